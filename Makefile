@@ -9,7 +9,7 @@ include $(sort $(wildcard mk/*.mk))
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) rtl-test
+	$(MAKE) rtl-lint rtl-cosim
 
 signoff: all
 	@for config in $(CONFIGS); do \

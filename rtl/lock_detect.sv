@@ -1,0 +1,72 @@
+// Lock and loss-of-lock detection from the fine code's update directions.
+module lock_detect (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic clear,      // restart the history, drop lock
+    input  logic update,     // a tracking update this cycle
+    input  logic down,       // its direction, 1 = more delay
+    input  logic carry,      // the update was a coarse carry
+    input  logic saturated,  // coarse code at 0 or 15 and asked to go further
+    output logic lock,
+    output logic lost        // one-cycle pulse at a loss of lock
+);
+
+  localparam int WINDOW = 8;
+  localparam int REVERSALS = 4;
+  localparam int RUN_LIMIT = 8;
+
+  // DIRECTION HISTORY
+  logic [WINDOW-2:0] history;  // the window's older updates
+  logic [WINDOW-2:0] filled;
+  logic [WINDOW-1:0] history_next;
+  logic [WINDOW-1:0] filled_next;
+  logic [3:0] reversals;
+
+  assign history_next = {history, down};
+  assign filled_next  = {filled, 1'b1};
+
+  always_comb begin
+    reversals = '0;
+    for (int i = 0; i < WINDOW - 1; i++)
+      if (filled_next[i+1] && (history_next[i] != history_next[i+1])) reversals = reversals + 4'd1;
+  end
+
+  // RUN IN ONE DIRECTION
+  logic [3:0] run;
+  logic run_out;
+
+  assign run_out = update && !carry && filled[0] && (history[0] == down) && (run == 4'(RUN_LIMIT - 1));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      history   <= '0;
+      filled    <= '0;
+      run       <= '0;
+      lock      <= 1'b0;
+      lost      <= 1'b0;
+    end else begin
+      lost <= 1'b0;
+      if (clear) begin
+        history <= '0;
+        filled  <= '0;
+        run     <= '0;
+        lock    <= 1'b0;
+      end else if (update) begin
+        history <= history_next[WINDOW-2:0];
+        filled  <= filled_next[WINDOW-2:0];
+
+        if (carry) run <= '0;
+        else if (filled[0] && history[0] == down) run <= (run == 4'd15) ? run : run + 4'd1;
+        else run <= 4'd1;
+
+        if (saturated || run_out) begin
+          lock <= 1'b0;
+          lost <= lock;
+        end else if (reversals >= 4'(REVERSALS)) begin
+          lock <= 1'b1;
+        end
+      end
+    end
+  end
+
+endmodule

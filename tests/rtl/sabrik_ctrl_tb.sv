@@ -1,0 +1,730 @@
+// Self-checking testbench of sabrik_ctrl around a behavioural delay line.
+`timescale 1ps / 1ps
+
+module sabrik_ctrl_tb;
+
+  // DUT
+  logic        clk_ctl = 1'b0;
+  logic        clk_reg = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        pd_q = 1'b0;
+  logic [3:0]  addr = 4'h0;
+  logic [15:0] wdata = 16'h0;
+  logic        we = 1'b0;
+  logic [8:0]  mcode_a;
+  logic [8:0]  mcode_b;
+  logic [8:0]  scode;
+  logic        sld;
+  logic        park;
+  logic        en;
+  logic [15:0] rdata;
+  logic        locked;
+  logic        ref_lost;
+  logic        cal_fail;
+
+  sabrik_ctrl dut (.*);
+
+  localparam logic [3:0] CTRL = 4'h0;
+  localparam logic [3:0] STATUS = 4'h1;
+  localparam logic [3:0] MCODE = 4'h2;
+  localparam logic [3:0] SCODE = 4'h3;
+  localparam logic [3:0] CARRY = 4'h4;
+
+  int failures = 0;
+  int cases_run = 0;
+  string case_name = "";
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failures++;
+      $display("check failed [%s] at %0t ps: %s", case_name, $time, what);
+    end
+  endtask
+
+  // LINE MODEL
+  // A segment delays by D(k, f) = F + k tc + R s(f). The master is two
+  // segments on mcode_a and two on mcode_b.
+  real line_fixed = 150.0;
+  real line_coarse = 38.0;
+  real line_range = 75.0;
+  int  period = 1250;  // reference period, ps
+
+  function automatic real s_of(input int fine);
+    return 62.0 / (31.0 + fine) - 1.0;
+  endfunction
+
+  function automatic real segment(input int coarse, input int fine);
+    return line_fixed + coarse * line_coarse + line_range * s_of(fine);
+  endfunction
+
+  function automatic int gray_to_bin(input logic [4:0] gray, input int bits);
+    int value;
+    value = 0;
+    for (int i = bits - 1; i >= 0; i--) value = (value << 1) | ((value & 1) ^ int'(gray[i]));
+    return value;
+  endfunction
+
+  function automatic int coarse_of(input logic [8:0] code);
+    return gray_to_bin({1'b0, code[8:5]}, 4);
+  endfunction
+
+  function automatic int fine_of(input logic [8:0] code);
+    return gray_to_bin(code[4:0], 5);
+  endfunction
+
+  function automatic real segment_of(input logic [8:0] code);
+    return segment(coarse_of(code), fine_of(code));
+  endfunction
+
+  function automatic real master_delay();
+    return 2.0 * segment_of(mcode_a) + 2.0 * segment_of(mcode_b);
+  endfunction
+
+  function automatic logic [8:0] gray_of(input int coarse, input int fine);
+    logic [3:0] k;
+    logic [4:0] f;
+    k = 4'(coarse);
+    f = 5'(fine);
+    return {k ^ (k >> 1), f ^ (f >> 1)};
+  endfunction
+
+  // Highest coarse code whose master delay at f = 31 is within one period.
+  function automatic int expected_coarse();
+    int best;
+    best = -1;
+    for (int k = 0; k < 16; k++) if (4.0 * segment(k, 31) <= period) best = k;
+    return best;
+  endfunction
+
+  function automatic real largest_fine_step();
+    return line_range * (s_of(0) - s_of(1));
+  endfunction
+
+  // PHASE DETECTOR
+  // The master edge is sampled by the next reference edges, so the decision
+  // is periodic in the master delay. A 1 asks for more delay.
+  int  pd_mode = 0;  // 0 line, 1 stuck low, 2 stuck high
+  bit  force_confirm_low = 1'b0;
+  bit  forced = 1'b0;
+  int  last_coarse = 0;
+  bit  coarse_fell = 1'b0;
+  bit  acquiring = 1'b0;
+
+  function automatic bit decide();
+    real turns;
+    real phase;
+    turns = master_delay() / period;
+    phase = turns - $floor(turns);
+    return (phase > 0.5) || (phase < 1.0e-9);
+  endfunction
+
+  // The decision is held from the last reference cycle before clk_ctl rises.
+  always @(posedge clk_ctl) begin
+    #(5 * period);
+    if (pd_mode == 1) pd_q = 1'b0;
+    else if (pd_mode == 2) pd_q = 1'b1;
+    else pd_q = decide();
+    if (force_confirm_low && !forced && acquiring && coarse_fell) begin
+      pd_q   = 1'b0;
+      forced = 1'b1;
+    end
+  end
+
+  // CLOCKS
+  // clk_ctl is ref / 8; it stops at its present level while ref_running is low.
+  bit ref_running = 1'b1;
+  int reg_half = 5000;
+  int reg_shift = 0;
+
+  initial forever begin
+    #(4 * period);
+    if (ref_running) clk_ctl = ~clk_ctl;
+  end
+
+  int   reg_delay;
+  logic beat_early = 1'b0;  // watchdog toggle 20 ps before each clk_reg edge
+
+  initial forever begin
+    reg_delay = reg_half + reg_shift;
+    reg_shift = 0;
+    #(reg_delay - 20);
+    beat_early = dut.u_ref_watchdog.beat;
+    #20;
+    clk_reg = ~clk_reg;
+  end
+
+  // METASTABILITY
+  // A clk_reg edge that lands within 20 ps after the watchdog's toggle
+  // changed leaves the first synchroniser flop at a random level.
+  int seed = 1;
+  int metastable_samples = 0;
+
+  always @(posedge clk_reg) begin
+    #1;
+    if (dut.u_ref_watchdog.beat !== beat_early) begin
+      dut.u_ref_watchdog.u_sync_beat.meta = 1'($random(seed));
+      metastable_samples++;
+    end
+  end
+
+  // MONITORS
+  realtime sld_rise = 0;
+  realtime sld_fall = 0;
+  realtime park_fall = 0;
+  realtime park_rise = 0;
+  int      sld_pulses = 0;
+  int      ref_lost_events = 0;
+  int      lol_events = 0;
+
+  always @(posedge sld) sld_rise = $realtime;
+
+  always @(negedge sld) begin
+    if (sld_rise > sld_fall) begin
+      sld_fall = $realtime;
+      sld_pulses++;
+      check(sld_fall - sld_rise >= 2 * 8 * period - 1, "sld pulse shorter than two clk_ctl cycles");
+    end
+  end
+
+  always @(scode) if (sld === 1'b1) check(1'b0, "scode changed while sld was high");
+
+  always @(posedge park) park_rise = $realtime;
+
+  always @(negedge park) begin
+    park_fall = $realtime;
+    check(sld === 1'b0 && sld_fall > sld_rise && sld_fall > park_rise && sld_fall < park_fall,
+          "park fell without a completed sld pulse since it rose");
+  end
+
+  always @(posedge locked) begin
+    check(park === 1'b0, "locked rose while parked");
+    check($realtime - park_fall >= 2 * 8 * period - 1, "locked rose within two clk_ctl cycles of park falling");
+  end
+
+  always @(posedge ref_lost) ref_lost_events++;
+  always @(negedge locked) if (rst_n && !ref_lost && !park) lol_events++;
+
+  // Acquisition record: the coarse code at which the fine search starts, and
+  // any upward coarse step after the first downward one.
+  int  search_coarse = -1;
+  int  acquisition_up_after_down = 0;
+
+  always @(negedge clk_ctl) begin
+    if (acquiring) begin
+      if (fine_of(mcode_b) != 31) begin
+        acquiring     = 1'b0;
+        search_coarse = coarse_of(mcode_b);
+      end else begin
+        if (coarse_of(mcode_b) > last_coarse && coarse_fell) acquisition_up_after_down++;
+        if (coarse_of(mcode_b) < last_coarse) coarse_fell = 1'b1;
+      end
+    end
+    last_coarse = coarse_of(mcode_b);
+  end
+
+  // Tracking record: every code change after release is one fine step or a
+  // carry, and each carry moves the segment delay by little.
+  bit  tracking = 1'b0;
+  int  carries_up = 0;
+  int  carries_down = 0;
+  real worst_carry = 0.0;
+  int  jumps = 0;
+  logic [8:0] previous_code = '0;
+  int  k0, f0, k1, f1;
+  real change;
+
+  always @(negedge clk_ctl) begin
+    if (tracking && mcode_b != previous_code) begin
+      k0 = coarse_of(previous_code);
+      f0 = fine_of(previous_code);
+      k1 = coarse_of(mcode_b);
+      f1 = fine_of(mcode_b);
+      change = segment(k1, f1) - segment(k0, f0);
+      if (k1 == k0 + 1 && f0 == 0) carries_up++;
+      else if (k1 == k0 - 1 && f0 == 31) carries_down++;
+      else if (!(k1 == k0 && (f1 == f0 + 1 || f1 == f0 - 1))) jumps++;
+      if (k1 != k0 && (change > worst_carry || -change > worst_carry))
+        worst_carry = (change > 0.0) ? change : -change;
+      check(mcode_a == mcode_b, "mcode_a differs from mcode_b in tracking");
+    end
+    previous_code = mcode_b;
+  end
+
+  // BUS
+  task automatic reg_write(input logic [3:0] where, input logic [15:0] value);
+    @(negedge clk_reg);
+    addr  = where;
+    wdata = value;
+    we    = 1'b1;
+    @(negedge clk_reg);
+    we = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [3:0] where, output logic [15:0] value);
+    @(negedge clk_reg);
+    addr = where;
+    #1;
+    value = rdata;
+  endtask
+
+  // SEQUENCES
+  task automatic set_line(input real fixed, input real coarse, input real range, input int ref_period);
+    line_fixed  = fixed;
+    line_coarse = coarse;
+    line_range  = range;
+    period      = ref_period;
+  endtask
+
+  task automatic start_case(input string name);
+    case_name = name;
+    cases_run++;
+    tracking  = 1'b0;
+    pd_mode   = 0;
+    force_confirm_low = 1'b0;
+    forced    = 1'b0;
+  endtask
+
+  // Starts the acquisition record once the codes are back at their reset value.
+  task automatic arm_acquisition();
+    while (mcode_b != gray_of(0, 31)) @(mcode_b);
+    #1;
+    last_coarse   = 0;
+    coarse_fell   = 1'b0;
+    forced        = 1'b0;
+    search_coarse = -1;
+    acquisition_up_after_down = 0;
+    acquiring     = 1'b1;
+  endtask
+
+  task automatic reset_dut();
+    rst_n = 1'b0;
+    we    = 1'b0;
+    addr  = CTRL;
+    wdata = '0;
+    repeat (3) @(posedge clk_ctl);
+    repeat (2) @(posedge clk_reg);
+    arm_acquisition();
+    rst_n = 1'b1;
+  endtask
+
+  // Waits up to a number of reference cycles for locked, returns the cycles.
+  task automatic wait_locked(input int limit, output int cycles);
+    realtime start;
+    start  = $realtime;
+    while (locked !== 1'b1 && $realtime - start < limit * period) @(posedge locked or posedge clk_ctl);
+    cycles = (locked === 1'b1) ? int'(($realtime - start) / period) : -1;
+  endtask
+
+  // In lock the master is within one step of a period, the slave has the
+  // master's code, and the learned carries are near their ideal.
+  task automatic check_lock(input int lock_cycles, input string label);
+    real error;
+    real slave_error;
+    real delta;
+    int  ideal_up;
+    int  ideal_down;
+    logic [15:0] carry;
+    $display("lock_cycles.%s = %0d", label, lock_cycles);
+    check(lock_cycles >= 0 && lock_cycles <= 1024, "no lock within 1,024 cycles");
+    if (lock_cycles < 0) return;
+    check(search_coarse == expected_coarse(), $sformatf("fine search began at coarse %0d, expected %0d",
+                                                        search_coarse, expected_coarse()));
+    check(acquisition_up_after_down == 0, "acquisition stepped up after stepping down");
+    repeat (4) @(negedge clk_ctl);
+    error = master_delay() - period;
+    check(error <= 4.0 * largest_fine_step() && -error <= 4.0 * largest_fine_step(),
+          $sformatf("master delay %0.1f ps off one period", error));
+    slave_error = segment_of(scode) - period / 4.0;
+    check(slave_error <= largest_fine_step() && -slave_error <= largest_fine_step(),
+          $sformatf("slave delay %0.1f ps off a quarter period", slave_error));
+    check(coarse_of(scode) == coarse_of(mcode_b) && (fine_of(scode) - fine_of(mcode_b)) <= 1 &&
+          (fine_of(mcode_b) - fine_of(scode)) <= 1, "slave code is not the master's");
+    check(park === 1'b0 && cal_fail === 1'b0 && ref_lost === 1'b0, "lock with park, cal_fail or ref_lost");
+    delta = line_coarse / line_range;
+    ideal_up   = int'($floor(62.0 / (2.0 - delta) - 31.0 + 0.5));
+    ideal_down = int'($floor(62.0 / (1.0 + delta) - 31.0 + 0.5));
+    reg_read(CARRY, carry);
+    check(int'(carry[4:0]) - ideal_up <= 2 && ideal_up - int'(carry[4:0]) <= 2,
+          $sformatf("f_up %0d, ideal %0d", carry[4:0], ideal_up));
+    check(int'(carry[9:5]) - ideal_down <= 2 && ideal_down - int'(carry[9:5]) <= 2,
+          $sformatf("f_dn %0d, ideal %0d", carry[9:5], ideal_down));
+  endtask
+
+  task automatic lock_case(input string label, input real fixed, input real coarse, input real range,
+                           input int ref_period);
+    int cycles;
+    start_case({"lock_", label});
+    set_line(fixed, coarse, range, ref_period);
+    reset_dut();
+    wait_locked(1100, cycles);
+    check_lock(cycles, label);
+  endtask
+
+  // CASES
+  task automatic case_locks();
+    lock_case("tt_800", 150.0, 38.0, 75.0, 1250);
+    lock_case("tt_533", 150.0, 38.0, 75.0, 1875);
+    lock_case("slow_800", 200.0, 60.0, 85.0, 1250);
+    lock_case("slow_533", 200.0, 60.0, 85.0, 1875);
+    lock_case("fast_800", 110.0, 27.0, 66.0, 1250);
+    lock_case("fast_533", 110.0, 27.0, 66.0, 1875);
+    // The high-to-low change is found at the top coarse code itself.
+    lock_case("top_code", 110.0, 27.0, 66.0, 2000);
+  endtask
+
+  task automatic case_calibration_fails();
+    int cycles;
+    int pulses;
+    start_case("cal_fail_short_line");
+    set_line(60.0, 10.0, 20.0, 1875);
+    reset_dut();
+    pulses = sld_pulses;
+    wait_locked(1100, cycles);
+    check(cycles < 0, "locked with a line that cannot reach half a period");
+    check(cal_fail === 1'b1 && park === 1'b1 && sld_pulses == pulses, "cal_fail not set, or the strobe released");
+    check(coarse_of(mcode_b) == 15, "cal_fail before coarse code 15 was tried");
+
+    start_case("cal_fail_stuck_high");
+    set_line(150.0, 38.0, 75.0, 1250);
+    pd_mode = 2;
+    reset_dut();
+    wait_locked(1100, cycles);
+    check(cycles < 0 && cal_fail === 1'b1 && park === 1'b1, "cal_fail not set with the detector stuck high");
+    pd_mode = 0;
+  endtask
+
+  task automatic case_forced_confirm();
+    int cycles;
+    start_case("forced_low_at_confirm");
+    set_line(150.0, 38.0, 75.0, 1250);
+    force_confirm_low = 1'b1;
+    reset_dut();
+    wait_locked(1100, cycles);
+    force_confirm_low = 1'b0;
+    check(forced, "the confirm sample was never forced");
+    $display("lock_cycles.forced_confirm = %0d", cycles);
+    check(cycles >= 0 && cycles <= 1024, "no lock within 1,024 cycles after a low confirm sample");
+    check(search_coarse == expected_coarse() - 1, "a low confirm sample did not lower the coarse code once more");
+    check(acquisition_up_after_down == 0, "acquisition stepped up after stepping down");
+    repeat (4) @(negedge clk_ctl);
+    check(master_delay() - period <= 4.0 * largest_fine_step() &&
+          period - master_delay() <= 4.0 * largest_fine_step(), "lock point off after a low confirm sample");
+  endtask
+
+  // The period drifts slowly so that tracking carries up and then down.
+  task automatic case_carries(input string label, input real fixed, input real coarse, input real range,
+                              input int ref_period);
+    int cycles;
+    int start_coarse;
+    logic [15:0] status;
+    start_case({"carries_", label});
+    set_line(fixed, coarse, range, ref_period);
+    reset_dut();
+    wait_locked(1100, cycles);
+    check(cycles >= 0, "no lock before the drift");
+    if (cycles < 0) return;
+    repeat (10) @(negedge clk_ctl);
+    reg_write(STATUS, 16'h0008);
+    tracking     = 1'b1;
+    carries_up   = 0;
+    carries_down = 0;
+    worst_carry  = 0.0;
+    jumps        = 0;
+    lol_events   = 0;
+    start_coarse = coarse_of(mcode_b);
+    while (carries_up == 0 && period < ref_period + 600) begin
+      repeat (2) @(posedge clk_ctl);
+      period = period + 1;
+    end
+    while (carries_down == 0 && period > ref_period - 600) begin
+      repeat (2) @(posedge clk_ctl);
+      period = period - 1;
+    end
+    repeat (40) @(posedge clk_ctl);
+    tracking = 1'b0;
+    $display("carry_ps.%s = %0.2f", label, worst_carry);
+    check(carries_up > 0 && carries_down > 0, $sformatf("carries up %0d, down %0d", carries_up, carries_down));
+    check(worst_carry <= 7.0 && worst_carry <= 2.0 * largest_fine_step(),
+          $sformatf("a carry moved the segment by %0.2f ps", worst_carry));
+    check(jumps == 0, "a code change was neither a fine step nor a carry");
+    check(locked === 1'b1 && lol_events == 0, "lock was lost during the drift");
+    reg_read(STATUS, status);
+    check(status[3] == 1'b0, "loss of lock flagged during the drift");
+    period = ref_period;
+  endtask
+
+  // The reference stops at a level, and returns after a microsecond.
+  task automatic case_reference_loss(input string label, input int ref_period, input bit stop_high);
+    int cycles;
+    realtime stopped;
+    realtime flagged;
+    logic [15:0] status;
+    start_case({"ref_loss_", label});
+    set_line(150.0, 38.0, 75.0, ref_period);
+    reset_dut();
+    wait_locked(1100, cycles);
+    check(cycles >= 0, "no lock before the reference stopped");
+    repeat (5) @(posedge clk_ctl);
+    if (stop_high) @(posedge clk_ctl);
+    else @(negedge clk_ctl);
+    ref_running = 1'b0;
+    stopped = $realtime;
+    fork
+      wait (ref_lost === 1'b1);
+      #(400_000);
+    join_any
+    disable fork;
+    flagged = $realtime - stopped;
+    $display("ref_lost_ns.%s = %0.1f", label, flagged / 1000.0);
+    check(ref_lost === 1'b1 && flagged <= 200_000, "reference loss not flagged within 200 ns");
+    #1;
+    check(park === 1'b1 && locked === 1'b0, "strobe not parked, or locked held, after reference loss");
+    repeat (4) @(posedge clk_reg);
+    reg_read(STATUS, status);
+    check(status[1] == 1'b1 && status[0] == 1'b0, "STATUS does not show the loss");
+
+    // A single spurious clk_ctl pulse must not clear the flag.
+    #(300_000);
+    clk_ctl = ~clk_ctl;
+    #(2 * period);
+    clk_ctl = ~clk_ctl;
+    #(700_000);
+    check(ref_lost === 1'b1 && park === 1'b1, "one spurious clk_ctl pulse released the reference loss");
+
+    arm_acquisition();
+    ref_running = 1'b1;
+    wait_locked(1100, cycles);
+    check(ref_lost === 1'b0, "ref_lost still set after the reference returned");
+    check_lock(cycles, {"relock_", label});
+  endtask
+
+  // Moves clk_reg to rise offset ps after clk_ctl, and runs some cycles.
+  task automatic align_register_clock(input int offset, input int cycles);
+    realtime control_edge;
+    int now;
+    @(posedge clk_ctl);
+    control_edge = $realtime;
+    @(posedge clk_reg);
+    now = int'($realtime - control_edge) % (8 * period);
+    reg_shift = ((offset - now) % (8 * period) + 8 * period) % (8 * period);
+    repeat (cycles) @(posedge clk_reg);
+  endtask
+
+  // Both clocks at exactly 100 MHz, with the register clock's phase stepped
+  // through the sampling edge, and then a slow beat between them.
+  task automatic case_watchdog_phase();
+    int cycles;
+    int events;
+    start_case("watchdog_equal_clocks");
+    set_line(150.0, 38.0, 75.0, 1250);
+    reset_dut();
+    wait_locked(1100, cycles);
+    check(cycles >= 0, "no lock before the phase sweep");
+    events = ref_lost_events;
+    for (int offset = 0; offset < 10000; offset += 500) align_register_clock(offset, 100);
+    for (int offset = -40; offset <= 40; offset += 4) align_register_clock(offset, 100);
+    reg_half = 5005;
+    repeat (2100) @(posedge clk_reg);
+    reg_half = 5000;
+    $display("metastable_samples = %0d", metastable_samples);
+    check(metastable_samples > 100, "the phase sweep never hit the synchroniser's aperture");
+    check(ref_lost_events == events, "reference loss flagged with both clocks running");
+    check(locked === 1'b1, "lock lost during the phase sweep");
+  endtask
+
+  task automatic case_registers();
+    int cycles;
+    logic [15:0] value;
+    logic [15:0] carry;
+    logic [8:0] frozen_a;
+    logic [8:0] frozen_b;
+    logic [8:0] prior;
+    int k;
+    int f;
+    int preset_fine;
+    start_case("registers");
+    set_line(150.0, 38.0, 75.0, 1250);
+    reset_dut();
+    reg_read(CTRL, value);
+    check(value == 16'h0001, $sformatf("CTRL reads %h after reset", value));
+    check(en === 1'b1, "en low after reset");
+    wait_locked(1100, cycles);
+    check(cycles >= 0, "no lock");
+
+    repeat (4) @(posedge clk_reg);
+    reg_read(STATUS, value);
+    check(value == 16'h0001, $sformatf("STATUS reads %h in lock", value));
+    repeat (2) @(posedge clk_ctl);
+    reg_read(MCODE, value);
+    check(value[8:5] == 4'(coarse_of(mcode_b)) && (int'(value[4:0]) - fine_of(mcode_b) <= 1) &&
+          (fine_of(mcode_b) - int'(value[4:0]) <= 1), "MCODE does not read the master code");
+    reg_read(SCODE, value);
+    check(value[8:5] == 4'(coarse_of(scode)), "SCODE does not read the slave code");
+
+    // CARRY is read only outside override.
+    reg_read(CARRY, value);
+    reg_write(CARRY, 16'h03ff);
+    reg_read(CARRY, carry);
+    check(carry[9:0] != 10'h3ff || value[9:0] == 10'h3ff, "CARRY written outside override");
+
+    // Hold freezes the codes while the period moves.
+    reg_write(CTRL, 16'h0005);
+    repeat (4) @(posedge clk_ctl);
+    frozen_a = mcode_a;
+    frozen_b = mcode_b;
+    period = 1290;
+    repeat (20) @(posedge clk_ctl);
+    check(mcode_a == frozen_a && mcode_b == frozen_b, "codes moved under hold");
+    reg_write(CTRL, 16'h0001);
+    repeat (40) @(posedge clk_ctl);
+    check(mcode_b != frozen_b, "codes did not move after hold was cleared");
+    period = 1250;
+    repeat (60) @(posedge clk_ctl);
+
+    // A period step that the loop takes many updates to follow loses lock.
+    lol_events = 0;
+    period = 1450;
+    repeat (40) @(posedge clk_ctl);
+    check(lol_events > 0, "no loss of lock after a period step");
+    reg_read(STATUS, value);
+    check(value[3] == 1'b1, "lol not set after loss of lock");
+    period = 1250;
+    repeat (120) @(posedge clk_ctl);
+    reg_write(STATUS, 16'h0008);
+    repeat (2) @(posedge clk_reg);
+    reg_read(STATUS, value);
+    check(value[3] == 1'b0 && value[0] == 1'b1, $sformatf("STATUS reads %h after lol was cleared", value));
+
+    // Override starts from the live codes, then takes written ones at once.
+    prior = mcode_b;
+    reg_write(CTRL, 16'h0009);
+    #1;
+    k = coarse_of(mcode_b);
+    f = fine_of(mcode_b);
+    check(k == coarse_of(prior) && f - fine_of(prior) <= 2 && fine_of(prior) - f <= 2,
+          "setting override moved the codes");
+    preset_fine = (f > 16) ? f - 6 : f + 6;
+    reg_write(MCODE, {7'd0, 4'(k), 5'(preset_fine)});
+    #1;
+    check(mcode_a == gray_of(k, preset_fine) && mcode_b == gray_of(k, preset_fine),
+          "MCODE under override does not drive mcode_a and mcode_b");
+    reg_write(SCODE, {7'd0, 4'd3, 5'd7});
+    #1;
+    check(scode == gray_of(3, 7), "SCODE under override does not drive scode");
+    reg_write(CARRY, {6'd0, 5'd12, 5'd9});
+    reg_read(CARRY, value);
+    check(value[9:0] == {5'd12, 5'd9}, "CARRY not written under override");
+    repeat (10) @(posedge clk_ctl);
+    check(mcode_b == gray_of(k, preset_fine) && locked === 1'b0, "override did not hold the sequencer");
+
+    // Leaving override tracks from the written code, one step at a time.
+    previous_code = mcode_b;
+    jumps         = 0;
+    tracking      = 1'b1;
+    reg_write(CTRL, 16'h0001);
+    wait_locked(600, cycles);
+    $display("relock_cycles.override_exit = %0d", cycles);
+    check(cycles >= 0, "no lock after override was cleared");
+    repeat (4) @(negedge clk_ctl);
+    tracking = 1'b0;
+    check(jumps == 0, "a code jump after override was cleared");
+    check(master_delay() - period <= 4.0 * largest_fine_step() &&
+          period - master_delay() <= 4.0 * largest_fine_step(), "off lock after override was cleared");
+    check(scode == mcode_b || fine_of(scode) - fine_of(mcode_b) <= 1 && fine_of(mcode_b) - fine_of(scode) <= 1,
+          "slave code does not follow the master after override");
+
+    // Enable low parks the strobe and drops the bias.
+    reg_write(CTRL, 16'h0000);
+    repeat (4) @(posedge clk_ctl);
+    check(en === 1'b0 && park === 1'b1 && locked === 1'b0, "enable low did not park and disable");
+    arm_acquisition();
+    reg_write(CTRL, 16'h0001);
+    wait_locked(1100, cycles);
+    check(cycles >= 0 && en === 1'b1, "no lock after enable was set again");
+  endtask
+
+  // Locked at the top coarse code, then asked for more delay than it has.
+  task automatic case_saturation();
+    int cycles;
+    int updates;
+    logic [15:0] status;
+    start_case("saturation");
+    set_line(150.0, 38.0, 75.0, 1250);
+    reset_dut();
+    wait_locked(1100, cycles);
+    check(cycles >= 0, "no lock before the override");
+    reg_write(CTRL, 16'h0009);
+    reg_write(MCODE, {7'd0, 4'd15, 5'd1});
+    period = 3170;
+    reg_write(CTRL, 16'h0001);
+    wait_locked(600, cycles);
+    check(cycles >= 0 && coarse_of(mcode_b) == 15, "no lock at the top coarse code");
+    reg_write(STATUS, 16'h0008);
+    @(posedge clk_ctl);
+    period  = 3260;
+    updates = 0;
+    while (locked === 1'b1 && updates < 16) begin
+      @(posedge clk_ctl);
+      updates++;
+    end
+    $display("saturation_cycles = %0d", updates);
+    check(locked === 1'b0 && updates <= 8, "lock held with the coarse code saturated");
+    repeat (4) @(posedge clk_reg);
+    reg_read(STATUS, status);
+    check(status[3] == 1'b1, "saturation did not set lol");
+    period = 1250;
+  endtask
+
+  task automatic case_restart();
+    int cycles;
+    int pulses;
+    realtime written;
+    start_case("restart_parks");
+    set_line(150.0, 38.0, 75.0, 1875);
+    reset_dut();
+    wait_locked(1100, cycles);
+    check(cycles >= 0, "no lock before restart");
+    pulses = sld_pulses;
+    reg_write(CTRL, 16'h0003);
+    written = $realtime;
+    fork
+      wait (park === 1'b1);
+      #(100_000);
+    join_any
+    disable fork;
+    check(park === 1'b1 && $realtime - written <= 20_000, "restart did not park the strobe at once");
+    check(locked === 1'b0, "locked held through a restart");
+    arm_acquisition();
+    wait_locked(1100, cycles);
+    check(sld_pulses > pulses, "no sld pulse before the strobe was released again");
+    check_lock(cycles, "restart");
+  endtask
+
+  // RUN
+  initial begin
+    case_locks();
+    case_calibration_fails();
+    case_forced_confirm();
+    case_carries("tt", 150.0, 38.0, 75.0, 1250);
+    case_carries("slow", 200.0, 60.0, 85.0, 1875);
+    case_carries("fast", 110.0, 27.0, 66.0, 1250);
+    case_reference_loss("high_800", 1250, 1'b1);
+    case_reference_loss("low_533", 1875, 1'b0);
+    case_watchdog_phase();
+    case_registers();
+    case_saturation();
+    case_restart();
+    $display("cases_run = %0d", cases_run);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #(20_000_000_000);
+    $display("check failed: bench timeout");
+    $display("cases_run = %0d", cases_run);
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule

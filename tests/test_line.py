@@ -1,0 +1,161 @@
+import numpy as np
+import pytest
+
+from benches import line, waves
+
+
+def two_edges(shift_rise, shift_fall, step=0.5e-12):
+    time = np.arange(0, 2e-9, step)
+    corners_t = [0, 100e-12, 130e-12, 1000e-12, 1030e-12, 2e-9]
+    corners_v = [0, 0, 1.8, 1.8, 0, 0]
+    source = np.interp(time, corners_t, corners_v)
+    shifted_t = [0, 100e-12 + shift_rise, 130e-12 + shift_rise, 1000e-12 + shift_fall, 1030e-12 + shift_fall, 2e-9]
+    target = np.interp(time, shifted_t, corners_v)
+    return {"time": time, "a": source, "b": target}
+
+
+# DELAYS
+
+def test_pair_delay_averages_rise_and_fall():
+    wave = two_edges(40e-12, 60e-12)
+    assert line.pair_delay(wave, "a", "b", 0.9) == pytest.approx(50e-12, abs=0.05e-12)
+
+
+def test_pair_delay_needs_both_edges():
+    wave = two_edges(40e-12, 60e-12)
+    wave["b"] = np.where(wave["time"] > 600e-12, 1.8, wave["b"])
+    with pytest.raises(waves.WaveError):
+        line.pair_delay(wave, "a", "b", 0.9)
+
+
+# STEPS
+
+def test_fine_steps_known_line():
+    fine = np.arange(32)
+    delays = 100e-12 + 80e-12 * (62 / (31 + fine) - 1)
+    steps = line.fine_steps(delays)
+    assert steps.max() == pytest.approx(80e-12 * (62 / 31 - 62 / 32), rel=1e-9)
+    assert steps.min() == pytest.approx(80e-12 * (62 / 61 - 62 / 62), rel=1e-9)
+    assert steps.argmax() == 0 and steps.argmin() == 30
+
+
+def test_fine_steps_catch_a_reversed_step_in_either_order():
+    delays = np.linspace(300e-12, 200e-12, 32)
+    delays[16] = delays[14]
+    assert line.fine_steps(delays).min() < 0
+    assert line.fine_steps(delays[::-1]).max() > 0 and line.fine_steps(delays[::-1]).min() < 0
+
+
+def test_fine_steps_wrong_length_fails():
+    with pytest.raises(line.BenchError):
+        line.fine_steps(np.zeros(31))
+
+
+def test_coarse_steps_pick_the_largest_in_either_order():
+    delays = 100e-12 + 38e-12 * np.arange(16)
+    delays[9:] += 7e-12
+    steps = line.coarse_steps(delays)
+    assert steps.max() == pytest.approx(45e-12)
+    assert steps.min() == pytest.approx(38e-12)
+    reversed_steps = line.coarse_steps(delays[::-1])
+    assert reversed_steps.min() == pytest.approx(-45e-12)
+
+
+def test_coarse_steps_wrong_length_fails():
+    with pytest.raises(line.BenchError):
+        line.coarse_steps(np.zeros(15))
+
+
+# SETTLING
+
+def exponential_step(tau, start=1e-9, step=1e-12, rise=0.1):
+    time = np.arange(0, 5e-9, step)
+    value = 0.8 + rise * (1 - np.exp(-np.clip(time - start, 0, None) / tau)) * (time > start)
+    return time, value
+
+
+def test_settle_time_of_a_known_exponential():
+    tau = 40e-12
+    time, value = exponential_step(tau)
+    found = line.settle_time(time, value, 1e-9, 4.9e-9, band=0.02)
+    assert found == pytest.approx(tau * np.log(50), abs=2e-12)
+
+
+def test_settle_time_same_for_a_falling_step():
+    tau = 40e-12
+    time, value = exponential_step(tau, rise=-0.1)
+    found = line.settle_time(time, value, 1e-9, 4.9e-9, band=0.02)
+    assert found == pytest.approx(tau * np.log(50), abs=2e-12)
+
+
+def test_settle_time_slower_node_is_longer():
+    time, fast = exponential_step(40e-12)
+    _, slow = exponential_step(80e-12)
+    assert line.settle_time(time, slow, 1e-9, 4.9e-9) == pytest.approx(
+        2 * line.settle_time(time, fast, 1e-9, 4.9e-9), rel=0.05)
+
+
+def test_settle_time_without_a_step_fails():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(line.BenchError):
+        line.settle_time(time, np.full(time.size, 0.8), 1e-9, 4.9e-9)
+
+
+def test_settle_time_unsettled_fails():
+    time, value = exponential_step(2e-9)
+    with pytest.raises(line.BenchError):
+        line.settle_time(time, value, 1e-9, 4.9e-9)
+
+
+# SENSITIVITIES AND EDGES
+
+def test_relative_sensitivity_sign_and_size():
+    assert line.relative_sensitivity(101.6, 98.4, 100, 0.99, 1.01, 1.0) == pytest.approx(-1.6)
+    assert line.relative_sensitivity(98.4, 101.6, 100, 0.99, 1.01, 1.0) == pytest.approx(1.6)
+
+
+def test_relative_sensitivity_bad_input_fails():
+    with pytest.raises(line.BenchError):
+        line.relative_sensitivity(1, 2, 0, 0.99, 1.01, 1.0)
+    with pytest.raises(line.BenchError):
+        line.relative_sensitivity(1, 2, 1.5, 1.0, 1.0, 1.0)
+
+
+def test_edge_time_of_a_known_ramp():
+    time = np.arange(0, 1e-9, 0.1e-12)
+    value = np.interp(time, [0, 200e-12, 300e-12, 1e-9], [0, 0, 1.8, 1.8])
+    assert line.edge_time(time, value, 1.8) == pytest.approx(60e-12, abs=0.1e-12)
+
+
+def test_edge_time_without_an_edge_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(line.BenchError):
+        line.edge_time(time, np.zeros(time.size), 1.8)
+
+
+# CODES AND CONDITIONS
+
+def test_gray_codes():
+    assert line.gray(0, 5) == [0, 0, 0, 0, 0]
+    assert line.gray(31, 5) == [1, 0, 0, 0, 0]
+    assert line.gray(5, 4) == [0, 1, 1, 1]
+    assert line.segment_code(1, 16) == [0, 0, 0, 1, 1, 1, 0, 0, 0]
+    with pytest.raises(ValueError):
+        line.gray(16, 4)
+
+
+def test_conditions_need_every_variable(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    environ = {
+        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header), "SIGNOFF_DIR": str(tmp_path),
+        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_SEED": "",
+    }
+    assert line.conditions(environ)["sample"] is False
+    assert line.conditions({**environ, "SIGNOFF_SEED": "3"})["sample"] is True
+    with pytest.raises(line.BenchError):
+        line.conditions({key: value for key, value in environ.items() if key != "SIGNOFF_NETLIST"})
+    with pytest.raises(line.BenchError):
+        line.conditions({**environ, "SIGNOFF_VDD": "1.8V"})
+    with pytest.raises(line.BenchError):
+        line.conditions({**environ, "SIGNOFF_HEADER": str(tmp_path / "none.spice")})

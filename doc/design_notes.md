@@ -21,3 +21,21 @@ Each entry is a design failure met while building Sabrik, with its cause and the
 - **vlnggen names its library after the first .v argument.** Given only .sv files it left the library in its object folder. The wrapper is passed through a .v link, and Verilator still parses it as SystemVerilog.
 - **Verilator starts every flop at zero.** The chained asynchronous reset then sees no edge and only acts at a clock edge, so ``park`` reads 0 until the first clock. Every deck holds ``rst_n`` low across edges of both clocks.
 - **A zero-delay simulation can't show the watchdog's sampling hazard.** A broken toggle passed the first bench. The bench now puts a random level into the first synchroniser flop whenever a ``clk_reg`` edge lands within 20 ps of a toggle change, and the broken toggle is caught.
+
+## Fine line and bias reference
+
+- **Series DAC switches kicked the bias node.** Switching units on and off pulled their drains to 0 V, so a code step kicked ``vbp`` by about 0.5 V and it took nanoseconds to recover. The units now steer their current between the bias diode and a replica dump diode.
+- **Cascodes in triode halved the 15 to 16 step.** ``vcn`` sat at 1.42 V and the unit drains followed the switch node, so that step was 1.64 ps, half its neighbours. Cascode widths followed the bit weight and the step became 3.2 to 3.6 ps. A later pass removed the cascodes and their bias branch, because the long units (0.6/6 and 2/4 um) hold their current without them.
+- **Skewed break-before-make drivers made settling worse.** They were tried to stop the switch node collapsing during a changeover, and were dropped.
+- **The first bias_ref sink had a stable zero-current state.** A resistor into the source of an NMOS was replaced by a low-Vt diode sink.
+- **The bias_ref start-up was too strong.** A pull-down at L = 1 held the core saturated. It is now L = 8 with a low-Vt sense device.
+- **bias_ref lost headroom at 1.71 V.** The core and output PMOS went into triode and flattened the supply coefficient. Both are now low-Vt.
+- **Four light starved stages did not shorten the line.** With slow input ramps the switches, not the sources, set each stage's delay, at about 40 ps a stage, and R fell to 34 ps with the line still at 263 ps (tt, scratch deck). Two stages with wider switches were kept.
+- **Stages starved on one edge only were slower.** The next stage switched only near 0.7 V against the starved current, and the line went to 339 ps with R = 155 ps. Kick devices as positive feedback made it worse.
+- **The out buffer's first inverter was the slow part of the line.** At a fan-out of three behind the starved ramp it took about 100 ps at tt. Widening it to 2/1 um cut the segment's fixed delay by 11 ps (line bench, tt).
+
+## Open: the fixed delay F
+
+The segment's fixed delay is the largest open problem. The line bench gives F = 357 ps at tt, 480 to 499 ps at slow and 296 ps at fast, against the 312.5 ps that one segment must reach at 800 MHz. A fit of D = A + B/I to probes at tt shows that the fine line at f = 31 costs R (about 97 ps) plus a current-independent part A of about 125 ps, of which each starved stage takes about 33 ps and the out buffer about 57 ps. The input stage and the tap mux add about 120 ps before it. The mux output also rises slowly in its upper half (0.9 to 1.5 V in about 200 ps), so the first starved stage conducts weakly at f = 31. The plan assumed the fine line cost about R alone and a coarse step of 38 ps.
+
+A pseudo-differential coarse chain (two cross-coupled inverter rails, taps alternating between them) with a single-level 16:1 mux was tried on scratch copies. It brought the coarse step from 67 to 50 ps at slow and from 51 to 38.5 ps at tt, but the input-to-mux delay grew by 20 ps and the chain's switched charge by 3 to 7%, so the net gain at slow was about 20 ps. It was not adopted. Tristate-leaf muxes were slower (352 and 604 ps at slow), because stacked standard pfets are weak at ss and 125 C.

@@ -27,6 +27,18 @@ xmnw y a ns vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 xmns ns vbn vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends fine_stage
 
+* OUT BUFFER
+* The first inverter is twice the old size, because at fan-out three it was the
+* slow part of the buffer, not the ramp on x2. Benches drive segment inputs
+* through this same subcircuit.
+.subckt out_buffer a y vdd vss
+xmo1p ob a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo1n ob a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo2p y ob vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one input stage and its wire
+xmo2n y ob vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cw_ob ob vss 0.5f
+.ends out_buffer
+
 .subckt fine_line in out lck iref f0 f1 f2 f3 f4 vdd vss
 
 * REFERENCE
@@ -62,13 +74,7 @@ cw_x1 x1 vss 0.8f ; 8 um
 cw_x2 x2 vss 0.8f
 
 * OUT BUFFER
-* The first inverter is twice the old size, because at fan-out three it was the
-* slow part of the buffer, not the ramp on x2.
-xmo1p ob x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmo1n ob x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo2p out ob vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one input stage and its wire
-xmo2n out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cw_ob ob vss 0.5f
+xout x2 out vdd vss out_buffer
 
 * LATCH CLOCK BUFFER
 xml1p lb x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; light load on x2

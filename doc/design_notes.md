@@ -39,3 +39,12 @@ Each entry is a design failure met while building Sabrik, with its cause and the
 The segment's fixed delay is the largest open problem. The line bench gives F = 357 ps at tt, 480 to 499 ps at slow and 296 ps at fast, against the 312.5 ps that one segment must reach at 800 MHz. A fit of D = A + B/I to probes at tt shows that the fine line at f = 31 costs R (about 97 ps) plus a current-independent part A of about 125 ps, of which each starved stage takes about 33 ps and the out buffer about 57 ps. The input stage and the tap mux add about 120 ps before it. The mux output also rises slowly in its upper half (0.9 to 1.5 V in about 200 ps), so the first starved stage conducts weakly at f = 31. The plan assumed the fine line cost about R alone and a coarse step of 38 ps.
 
 A pseudo-differential coarse chain (two cross-coupled inverter rails, taps alternating between them) with a single-level 16:1 mux was tried on scratch copies. It brought the coarse step from 67 to 50 ps at slow and from 51 to 38.5 ps at tt, but the input-to-mux delay grew by 20 ps and the chain's switched charge by 3 to 7%, so the net gain at slow was about 20 ps. It was not adopted. Tristate-leaf muxes were slower (352 and 604 ps at slow), because stacked standard pfets are weak at ss and 125 C.
+
+## Code latch and code filter
+
+- **Weak-keeper flops did not switch.** With 0.42/1 um keepers the slave node stuck at 0.77 V with about 450 uA of contention, because at L = 1 um the keeper is still too strong against a minimum inverter writing through a pass gate. The flops now use clocked feedback, which ``ld`` also cuts.
+- **One small NOR drove all 72 clocked gates.** Its edges took about 500 ps with 400 to 600 uA of through-current, and clock-to-q was about 600 ps. The coarse and fine flops now have separate drivers behind a strong NOR.
+- **Two minimum pass gates in series slowed the write.** Writing the master took about 300 ps, so setup was over 170 ps at tt. The master pass gate is wider and the load mux is gone.
+- **A load-enable mux in front of each flop missed its deadline.** The path from ``en`` through the mux did not fit in half a period at slow, and a skewed bus loaded a mixed sample after ``en`` fell. ``en`` now gates the clock in the first NOR stage.
+- **Comparing the filter's outputs was too slow.** q plus the compare took longer than T/2 at 800 MHz, tt, so ``en`` came from a half-updated sample. The comparator now reads the value held in each sample flop's master half, and the ``en`` flop has its own clock driver.
+- **The latch is slow for 800 MHz.** From the falling edge of ``lck`` to a coarse select takes 276 ps at tt and 370 ps at slow, and the fine bits settle up to 0.8 ns after the edge at slow. A late fine bit gives one edge at an in-between delay, not a runt. The strobe bench will show whether the coarse selects meet the window at 800 MHz.

@@ -291,6 +291,25 @@ def measure_settle(cond):
     return {"bias_settle_ps": max(worst) * 1e12}
 
 
+# PASSIVE CROSSING
+
+def low_passives(header_text):
+    """The slow corner's model lines with low resistors and capacitors in place of high ones."""
+    if "res_high" not in header_text or "cap_high" not in header_text:
+        raise BenchError("the header names no high resistor and capacitor corner to swap")
+    return header_text.replace("res_high", "res_low").replace("cap_high", "cap_low")
+
+
+def measure_low_passives(cond):
+    header = cond["dir"] / "header_low_passives.spice"
+    header.write_text(low_passives(cond["header"].read_text()))
+    crossing = dict(cond, header=header, dir=cond["dir"] / "low_passives")
+    crossing["dir"].mkdir(exist_ok=True)
+    (crossing["dir"] / ".spiceinit").write_text((cond["dir"] / ".spiceinit").read_text())
+    segment = measure_segment(crossing)
+    return {"low_res_range_coarse": segment["seg_r_ps"] / segment["seg_tc_ps"]}
+
+
 # MAIN
 
 def main():
@@ -312,6 +331,9 @@ def main():
             ("segment", lambda: measure_segment(cond)),
             ("settle", lambda: measure_settle(cond)),
         ]
+    # Slow transistors also meet low resistors, where the compensated bias gives the least fine range.
+    if cond["corner"] == "slow" and not cond["sample"]:
+        steps.append(("low_passives", lambda: measure_low_passives(cond)))
     for name, step in steps:
         try:
             figures.update(step())

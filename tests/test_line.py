@@ -159,3 +159,11 @@ def test_conditions_need_every_variable(tmp_path):
         line.conditions({**environ, "SIGNOFF_VDD": "1.8V"})
     with pytest.raises(line.BenchError):
         line.conditions({**environ, "SIGNOFF_HEADER": str(tmp_path / "none.spice")})
+
+
+def test_low_passives_swaps_both_and_refuses_a_header_without_them():
+    text = ".include x/parameters_res_high.spice\n.include x/rescap/res_high__cap_high.spice\n"
+    swapped = line.low_passives(text)
+    assert "res_low__cap_low" in swapped and "high" not in swapped
+    with pytest.raises(line.BenchError):
+        line.low_passives(".include x/parameters_res_nom.spice\n")

@@ -1,0 +1,26 @@
+.subckt sabrik ref dqs strobe clk_ctl hold pd_q
++ mcode_a8 mcode_a7 mcode_a6 mcode_a5 mcode_a4 mcode_a3 mcode_a2 mcode_a1 mcode_a0
++ mcode_b8 mcode_b7 mcode_b6 mcode_b5 mcode_b4 mcode_b3 mcode_b2 mcode_b1 mcode_b0
++ scode8 scode7 scode6 scode5 scode4 scode3 scode2 scode1 scode0 sld park en vdd vss
+
+* BIAS
+xbias en iref0 iref1 iref2 iref3 iref4 vdd vss bias_ref
+
+* MASTER LINE
+* Master latches load on every falling edge of their own output, so en is tied high and ld low.
+xseg0 ref m1 lck0 iref0 mcode_a8 mcode_a7 mcode_a6 mcode_a5 mcode_a4 mcode_a3 mcode_a2 mcode_a1 mcode_a0 vdd vss vdd vss segment
+xseg1 m1 m2 lck1 iref1 mcode_a8 mcode_a7 mcode_a6 mcode_a5 mcode_a4 mcode_a3 mcode_a2 mcode_a1 mcode_a0 vdd vss vdd vss segment
+xseg2 m2 m3 lck2 iref2 mcode_b8 mcode_b7 mcode_b6 mcode_b5 mcode_b4 mcode_b3 mcode_b2 mcode_b1 mcode_b0 vdd vss vdd vss segment
+xseg3 m3 master lck3 iref3 mcode_b8 mcode_b7 mcode_b6 mcode_b5 mcode_b4 mcode_b3 mcode_b2 mcode_b1 mcode_b0 vdd vss vdd vss segment
+
+* DETECTOR AND DIVIDER
+* div8 has no reset here: its phase is arbitrary, and the controller only counts its edges.
+xpd master ref hold pd_q vdd vss pd
+xdiv ref vss clk_ctl hold vdd vss div8
+
+* SLAVE
+xfilter lck4 sld scode8 scode7 scode6 scode5 scode4 scode3 scode2 scode1 scode0
++ sq8 sq7 sq6 sq5 sq4 sq3 sq2 sq1 sq0 slave_en vdd vss code_filter
+xseg4 dqs slave lck4 iref4 sq8 sq7 sq6 sq5 sq4 sq3 sq2 sq1 sq0 slave_en sld vdd vss segment
+xstrobe slave park strobe vdd vss strobe_buf
+.ends sabrik

@@ -55,13 +55,17 @@ Every row of the specification is listed with its limit and the worst figure of 
 | fine_range_low_res | ≥ 1.2 coarse steps | no figure |  | bench failed | `line` | schematic |
 <!-- results: end -->
 
+The closed loop locks at the typical corner at 533 MHz (`doc/lock_tt_533.png`, the loop bench's settling run from a preset code 64 ps of master delay away from the lock pair: fitted behavioural segments, pd on transistors, the controller in d_cosim). At 800 MHz it does not lock yet, because the segment's fixed delay F (356 ps at tt, from the line bench) is longer than a quarter period. The design notes give the breakdown of F.
+
+![Lock transient, tt, 533 MHz](doc/lock_tt_533.png)
+
 ## Using it
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | builds the controller and runs the main job, the closed loop at the typical corner at 800 MHz, and writes its lock transient to `doc/lock_tt.png` |
+| `make lock` | builds the controller and runs the main job, the loop bench at the typical corner at 533 and 800 MHz, and copies the lock transient of each rate that settles to `doc/lock_tt_<rate>.png` |
 | `make check` | builds everything, runs the project's own tests, then `signoff run` on each configuration in `signoff/` |
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`).

@@ -48,3 +48,17 @@ A pseudo-differential coarse chain (two cross-coupled inverter rails, taps alter
 - **A load-enable mux in front of each flop missed its deadline.** The path from ``en`` through the mux did not fit in half a period at slow, and a skewed bus loaded a mixed sample after ``en`` fell. ``en`` now gates the clock in the first NOR stage.
 - **Comparing the filter's outputs was too slow.** q plus the compare took longer than T/2 at 800 MHz, tt, so ``en`` came from a half-updated sample. The comparator now reads the value held in each sample flop's master half, and the ``en`` flop has its own clock driver.
 - **The latch is slow for 800 MHz.** From the falling edge of ``lck`` to a coarse select takes 276 ps at tt and 370 ps at slow, and the fine bits settle up to 0.8 ns after the edge at slow. A late fine bit gives one edge at an in-between delay, not a runt. The strobe bench will show whether the coarse selects meet the window at 800 MHz.
+
+## Loop model and loop bench
+
+- **ngspice's default truncation tolerance let the step grow until a segment read 2% long** (28 ps at D(15, 0)). The model decks set ``trtol=1``, which holds the error near 0.3%.
+- **The sparse solver was slow.** KLU with ``bypass=1`` cut 30 to 40% of the CPU time, and ``bypass`` moved delays by under 1 ps.
+- **The behavioural segment's ramp start and output edge were placed by the time step**, with 1 to 2 ps errors at 50 steps a cycle. RC corners of 5 and 8 ps now put both under step control, and their lag is taken out of the fitted table.
+- **A model source divided by the supply node and blew up** when the operating point fell back to source stepping. It divides by the supply's value, and the ramps are held by a conductance above 0.9 VDD.
+- **A detector built from XSPICE flops jittered by a time step** (up to 37 ps). The model's detector is an analog track-and-hold with the fitted skew of the transistor pd (+5.0 ps at tt). The settling run uses the transistor pd itself.
+- **A preset on the neighbouring coarse code locked to another pair**, because R > tc gives two valid pairs. The preset now sits on the pair's own coarse code, 64 ps away, and the model's walk checks it.
+- **The whole-IP master came out 9 ps longer than the model.** ``ref`` also loads div8's clock input, and seg0's input stage slows by 4.9 ps on that edge. The settling run now carries that load and the model's seg0 carries the 4.9 ps, which leaves about 2.5 ps.
+- **The first ten-cycle edge ran with an unsettled DAC**, and one cycle at the low code decided 0. ``ref`` now stays low for 3 ns before the first counted edge.
+- **Register writes 0.3 ns apart were lost**, because ``d_source`` drops closer events. Writes are at least 1 ns apart and ``d_cosim`` has ``delay=1e-12``.
+- **A fine step of 31 to 0 was not settled 500 ps later**, so the next pulse read 13.5 ps long. The fit waits 3 ns after such a step. This is the bias settling open in the fine line (561 ps at tt against 156 ps).
+- **The loop bench costs about 21 CPU minutes a rate at tt**, over its 14-minute budget. A segment holds about 630 devices (tap_mux 240, code_latch about 230), so the whole IP has about 3,400 rather than 1,700. The fit takes 8.5 minutes, the ten-cycle run 9, the settling run 4 and the model run 2.

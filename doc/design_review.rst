@@ -89,7 +89,7 @@ First review
      - A fixed 32-cycle bias wait was shorter than the bias settling.
      - Minor
      - The wait comes from the bias_ref run at the slow corner.
-     - Pending with the bias start-up run at slow.
+     - Not fixed yet. A scratch run gives a start-up of 206 ns at slow against a wait of 8 ``clk_ctl`` cycles, so the case still holds (design notes, bias reference).
    * - DR16
      - The code latches cost 1 to 1.5 mW, not 0.5 mW.
      - Minor

@@ -34,6 +34,8 @@ Each entry is a design failure met while building Sabrik, with its cause and the
 - **Stages starved on one edge only were slower.** The next stage switched only near 0.7 V against the starved current, and the line went to 339 ps with R = 155 ps. Kick devices as positive feedback made it worse.
 - **The out buffer's first inverter was the slow part of the line.** At a fan-out of three behind the starved ramp it took about 100 ps at tt. Widening it to 2/1 um cut the segment's fixed delay by 11 ps (line bench, tt).
 
+- **The bias reference starts slowly.** From a 10 ns supply ramp its output reaches 90% after 181 ns at tt, 155 ns at fast and 206 ns at slow (scratch deck of bias_ref with five fine-line reference diodes). A stronger start-up device (0.42/1 um instead of 0.42/8 um) only brings this to 95 to 151 ns, because the large mirror gates charge from about 10 uA. At fast the operating point of the loop bench's fit deck lands in the zero-current state, and the segment gives no output for the first 107 ns, so the fit fails there. The controller's bias wait (8 ``clk_ctl`` cycles) is shorter than this start-up. Both are open.
+
 ## Open: the fixed delay F
 
 The segment's fixed delay is the largest open problem. The line bench gives F = 357 ps at tt, 480 to 499 ps at slow and 296 ps at fast, against the 312.5 ps that one segment must reach at 800 MHz. A fit of D = A + B/I to probes at tt shows that the fine line at f = 31 costs R (about 97 ps) plus a current-independent part A of about 125 ps, of which each starved stage takes about 33 ps and the out buffer about 57 ps. The input stage and the tap mux add about 120 ps before it. The mux output also rises slowly in its upper half (0.9 to 1.5 V in about 200 ps), so the first starved stage conducts weakly at f = 31. The plan assumed the fine line cost about R alone and a coarse step of 38 ps.

@@ -70,7 +70,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`).
 
-CI (`.ci/run`: installs, builds, tests and the whole sign-off run) took 1,262 s (21 minutes) on 8 cores on a clean clone. The longest single job is the loop bench at tt, 533 MHz, at about 1,120 CPU seconds.
+CI (`.ci/run`: installs, builds, tests and the whole sign-off run) took 1,262 s and 1,607 s (21 and 27 minutes) in two runs on 8 cores on clean clones. The longest single job is the loop bench at tt, 533 MHz, at 1,120 to 1,390 CPU seconds.
 
 ## Layout of the repository
 

@@ -55,7 +55,7 @@ Every row of the specification is listed with its limit and the worst figure of 
 | fine_range_low_res | ≥ 1.2 coarse steps | 0.8526 coarse steps | slow | unmet, pending | `line` | schematic |
 <!-- results: end -->
 
-The closed loop locks at the typical corner at 533 MHz (`doc/lock_tt_533.png`, the loop bench's settling run from a preset code 64 ps of master delay away from the lock pair: fitted behavioural segments, pd on transistors, the controller in d_cosim). At 800 MHz it does not lock yet, because the segment's fixed delay F (356 ps at tt, from the line bench) is longer than a quarter period. The design notes give the breakdown of F.
+The closed loop locks at the typical corner at 533 MHz (`doc/lock_tt_533.png`, from a run of the loop bench by hand at tt, 533 MHz: the settling run from a preset code 64 ps of master delay away from the lock pair, with behavioural segments fitted to the schematic, pd on transistors and the controller in d_cosim). CI's sign-off run of the same bench settles in the same 100 cycles on the same pair (1, 13) and (1, 12). At 800 MHz it does not lock yet, because the segment's fixed delay F (356 ps at tt, line bench in CI's sign-off run, schematic) is longer than a quarter period. The design notes give the breakdown of F.
 
 ![Lock transient, tt, 533 MHz](doc/lock_tt_533.png)
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building Sabrik, with its cause and the fix. Figures name the run that made them. All are schematic figures unless marked otherwise.
+Each entry is a design failure met while building Sabrik, with its cause and the fix. Figures name the run that made them. All are schematic figures. Figures that name no bench come from the block's own scratch testbench at the corner given, driven through a 50 ohm source and an inverter pair; those scratch decks were not committed.
 
 ## Coarse chain and tap mux
 
@@ -52,6 +52,8 @@ A pseudo-differential coarse chain (two cross-coupled inverter rails, taps alter
 - **The latch is slow for 800 MHz.** From the falling edge of ``lck`` to a coarse select takes 276 ps at tt and 370 ps at slow, and the fine bits settle up to 0.8 ns after the edge at slow. A late fine bit gives one edge at an in-between delay, not a runt. The strobe bench will show whether the coarse selects meet the window at 800 MHz.
 
 ## Loop model and loop bench
+
+- **The first whole sign-off run could not build the loop bench's netlist.** ``input_stage`` was defined inside coarse_chain.spice, so the schematics of pd and strobe_buf, which instance it, had no definition of their own and every loop run ended before simulating. ``input_stage`` is now a leaf cell in its own file, listed in the library and in both benches.
 
 - **ngspice's default truncation tolerance let the step grow until a segment read 2% long** (28 ps at D(15, 0)). The model decks set ``trtol=1``, which holds the error near 0.3%.
 - **The sparse solver was slow.** KLU with ``bypass=1`` cut 30 to 40% of the CPU time, and ``bypass`` moved delays by under 1 ps.

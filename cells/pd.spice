@@ -75,3 +75,9 @@ cw_dbuf dbuf vss 1f
 cw_sample sample vss 0.5f
 cw_pd_q pd_q vss 3f ; 30 um to the controller
 .ends
+
+* RANGE GUARD
+* The same detector on m2, with extra delay on its D path (sized from the detector offset, the split and the ref duty range).
+.subckt pd_guard d ck hold pd_q vdd vss
+xpd d ck hold pd_q vdd vss pd
+.ends pd_guard

@@ -1,4 +1,4 @@
-.subckt sabrik ref dqs strobe clk_ctl hold pd_q
+.subckt sabrik ref dqs strobe clk_ctl hold pd_q guard_q
 + mcode_a8 mcode_a7 mcode_a6 mcode_a5 mcode_a4 mcode_a3 mcode_a2 mcode_a1 mcode_a0
 + mcode_b8 mcode_b7 mcode_b6 mcode_b5 mcode_b4 mcode_b3 mcode_b2 mcode_b1 mcode_b0
 + scode8 scode7 scode6 scode5 scode4 scode3 scode2 scode1 scode0 sld park en vdd vss
@@ -13,9 +13,17 @@ xseg1 m1 m2 lck1 iref1 mcode_a8 mcode_a7 mcode_a6 mcode_a5 mcode_a4 mcode_a3 mco
 xseg2 m2 m3 lck2 iref2 mcode_b8 mcode_b7 mcode_b6 mcode_b5 mcode_b4 mcode_b3 mcode_b2 mcode_b1 mcode_b0 vdd vss vdd vss segment
 xseg3 m3 master lck3 iref3 mcode_b8 mcode_b7 mcode_b6 mcode_b5 mcode_b4 mcode_b3 mcode_b2 mcode_b1 mcode_b0 vdd vss vdd vss segment
 
-* DETECTOR AND DIVIDER
+* EQUAL OUTPUT LOADS
+* Each segment output drives the next input stage and one sampler or dummy input stage.
+xdum1 m1 dum1 vdd vss input_stage
+xdum3 m3 dum3 vdd vss input_stage
+xdumm master dumm vdd vss input_stage
+xdums slave dums vdd vss input_stage
+
+* DETECTOR, RANGE GUARD AND DIVIDER
 * div8 has no reset here: its phase is arbitrary, and the controller only counts its edges.
 xpd master ref hold pd_q vdd vss pd
+xguard m2 ref hold guard_q vdd vss pd_guard
 xdiv ref vss clk_ctl hold vdd vss div8
 
 * SLAVE

@@ -9,6 +9,10 @@ vvp -n bench.vvp > bench.log
 grep -E '^(cases_run|failures) = [0-9]+$' bench.log
 [ "$(grep -cE '^(cases_run|failures) = [0-9]+$' bench.log)" = 2 ] || { echo "the bench printed no counts"; exit 1; }
 
+# LOCK TIMES
+grep -E '^(lock_cycles_worst|relock_cycles_worst|bias_wait_cycles) = [0-9.]+$' bench.log
+[ "$(grep -cE '^(lock_cycles_worst|relock_cycles_worst) = [0-9]+$' bench.log)" = 2 ] || { echo "the bench printed no lock times"; exit 1; }
+
 iverilog -g2012 -o reset.vvp $sources "$root/tests/rtl/sabrik_ctrl_reset_tb.sv"
 vvp -n reset.vvp > reset.log
 grep -E '^unknown_outputs = [0-9]+$' reset.log || { echo "the reset test printed no count"; exit 1; }

@@ -3,6 +3,8 @@ module dll_fsm (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       pd_q,           // 1 = add delay
+    input  logic       guard_q,        // 1 = minimum master delay past a period
+    input  logic       bias_settled,   // the wait has run since the bias was enabled
     input  logic       hold,
     input  logic       override,
     input  logic [8:0] preset_master,  // {coarse, fine}, binary
@@ -19,14 +21,18 @@ module dll_fsm (
     output logic       locked,
     output logic       cal_fail,
     output logic       overridden,
-    output logic       lock_lost
+    output logic       lock_lost,
+    output logic       bias_waited
 );
 
-  localparam int BIAS_WAIT = 8;               // clk_ctl cycles
+  // Twice the worst bias_ref start-up (210 ns) at the fastest clk_ctl (100 MHz).
+  localparam int BIAS_WAIT_CYCLES = 42;
+  localparam int WAIT_BITS = $clog2(BIAS_WAIT_CYCLES);
   localparam logic [4:0] CARRY_DEFAULT = 5'd10;  // s = 0.5, used until learned
 
   typedef enum logic [3:0] {
     WAIT,
+    GUARD,
     ACQUIRE,
     CONFIRM,
     SEARCH,
@@ -169,6 +175,25 @@ module dll_fsm (
     else delta = 11'(delta_raw);
   end
 
+  // HALVING SEARCH
+  // low holds a code that sampled low (master long), high one that sampled
+  // high; they close in on the pair (code, code + 1).
+  logic       halve_done;
+  logic [4:0] halve_pair;
+  logic [4:0] halve_next;
+
+  always_comb begin
+    if (pd_q) begin
+      halve_done = (fine == low + 5'd1);
+      halve_pair = low;
+      halve_next = 5'((6'(low) + 6'(fine)) >> 1);
+    end else begin
+      halve_done = (high == fine + 5'd1);
+      halve_pair = fine;
+      halve_next = 5'((6'(fine) + 6'(high)) >> 1);
+    end
+  end
+
   // WALK AFTER A CARRY
   logic walk;
   logic walk_after_up;
@@ -200,8 +225,9 @@ module dll_fsm (
 
   // SEQUENCER
   logic       seen_high;
-  logic       last_down;
-  logic [2:0] wait_count;
+  logic [WAIT_BITS-1:0] wait_count;
+  logic                 guard_read;  // the first guard read is done
+  logic                 guard_high;  // and it was high
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -212,8 +238,10 @@ module dll_fsm (
       f_up           <= CARRY_DEFAULT;
       f_dn           <= CARRY_DEFAULT;
       wait_count     <= '0;
+      bias_waited    <= 1'b0;
+      guard_read     <= 1'b0;
+      guard_high     <= 1'b0;
       seen_high      <= 1'b0;
-      last_down      <= 1'b0;
       pair_base      <= '0;
       pair_moved     <= '0;
       learn_down     <= 1'b0;
@@ -246,8 +274,29 @@ module dll_fsm (
 
       case (state)
         WAIT: begin
-          wait_count <= wait_count + 3'd1;
-          if (wait_count == 3'(BIAS_WAIT - 1)) state <= ACQUIRE;
+          wait_count <= wait_count + 1'b1;
+          if (bias_settled) begin
+            state <= GUARD;
+          end else if (wait_count == WAIT_BITS'(BIAS_WAIT_CYCLES - 1)) begin
+            bias_waited <= 1'b1;
+            state       <= GUARD;
+          end
+        end
+
+        // Two high reads at the minimum code mean that the master's shortest
+        // delay is past a period, where acquisition would lock on 2T. One high
+        // read alone is taken as an odd decision.
+        GUARD: begin
+          guard_read <= 1'b1;
+          guard_high <= guard_q;
+          if (guard_read) begin
+            if (guard_high && guard_q) begin
+              state    <= FAIL;
+              cal_fail <= 1'b1;
+            end else begin
+              state <= ACQUIRE;
+            end
+          end
         end
 
         // Step up until a high sample is followed by a low one.
@@ -269,9 +318,10 @@ module dll_fsm (
         // Never step up again here, to avoid a harmonic lock.
         CONFIRM: begin
           if (pd_q) begin
-            fine      <= 5'd30;
-            last_down <= 1'b1;
-            state     <= SEARCH;
+            low   <= 5'd0;
+            high  <= 5'd31;
+            fine  <= 5'd15;
+            state <= SEARCH;
           end else if (coarse == 4'd0) begin
             state    <= FAIL;
             cal_fail <= 1'b1;
@@ -281,13 +331,13 @@ module dll_fsm (
           end
         end
 
-        // Walk the fine code to the first reversal, which gives the pair.
+        // Halve between f = 31, just confirmed high, and f = 0, which is
+        // longer than the next coarse code that sampled low.
         SEARCH: begin
-          if (track_saturated) begin
-            state    <= FAIL;
-            cal_fail <= 1'b1;
-          end else if (!track_carry && last_down != step_down) begin
-            pair_base <= step_down ? fine - 5'd1 : fine;
+          if (pd_q) high <= fine;
+          else low <= fine;
+          if (halve_done) begin
+            pair_base <= halve_pair;
             if (coarse != 4'd15) begin
               coarse_a   <= coarse + 4'd1;
               fine       <= 5'd31;
@@ -299,10 +349,7 @@ module dll_fsm (
             end
             state <= PROBE;
           end else begin
-            coarse    <= track_coarse;
-            coarse_a  <= track_coarse;
-            fine      <= track_fine;
-            last_down <= step_down;
+            fine <= halve_next;
           end
         end
 
@@ -345,22 +392,13 @@ module dll_fsm (
 
         // Halving search for the pair with seg0..1 moved.
         HALVE: begin
-          if (pd_q) begin
-            high <= fine;
-            if (fine == low + 5'd1) begin
-              pair_moved <= low;
-              state      <= LEARNED;
-            end else begin
-              fine <= 5'((6'(low) + 6'(fine)) >> 1);
-            end
+          if (pd_q) high <= fine;
+          else low <= fine;
+          if (halve_done) begin
+            pair_moved <= halve_pair;
+            state      <= LEARNED;
           end else begin
-            low <= fine;
-            if (high == fine + 5'd1) begin
-              pair_moved <= fine;
-              state      <= LEARNED;
-            end else begin
-              fine <= 5'((6'(fine) + 6'(high)) >> 1);
-            end
+            fine <= halve_next;
           end
         end
 

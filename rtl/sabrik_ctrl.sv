@@ -4,6 +4,7 @@ module sabrik_ctrl (
     input  logic        clk_reg,
     input  logic        rst_n,
     input  logic        pd_q,
+    input  logic        guard_q,
     input  logic [3:0]  addr,
     input  logic [15:0] wdata,
     input  logic        we,
@@ -88,6 +89,21 @@ module sabrik_ctrl (
       .q    (ctl_rst_n)
   );
 
+  // BIAS SETTLED
+  // A reference loss leaves the bias on and this flag set, so the relock
+  // skips the wait. The flag is only set by a running sequencer, never at
+  // the release of its own reset, which therefore needs no synchroniser.
+  logic bias_run;
+  logic bias_waited;
+  logic bias_settled;
+
+  assign bias_run = rst_n && enable && !restart;
+
+  always_ff @(posedge clk_ctl or negedge bias_run) begin
+    if (!bias_run) bias_settled <= 1'b0;
+    else if (bias_waited) bias_settled <= 1'b1;
+  end
+
   // CLK_REG TO CLK_CTL
   logic hold_ctl;
   logic override_ctl;
@@ -110,6 +126,8 @@ module sabrik_ctrl (
       .clk          (clk_ctl),
       .rst_n        (ctl_rst_n),
       .pd_q         (pd_q),
+      .guard_q      (guard_q),
+      .bias_settled (bias_settled),
       .hold         (hold_ctl),
       .override     (override_ctl),
       .preset_master(preset_master),
@@ -126,7 +144,8 @@ module sabrik_ctrl (
       .locked       (ctl_locked),
       .cal_fail     (ctl_cal_fail),
       .overridden   (overridden),
-      .lock_lost    (lock_lost)
+      .lock_lost    (lock_lost),
+      .bias_waited  (bias_waited)
   );
 
   // Loss-of-lock events cross as a toggle that only rst_n clears, so a

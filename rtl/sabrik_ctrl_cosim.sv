@@ -1,7 +1,7 @@
 // Controller with one input and one output vector, for ngspice d_cosim.
 module sabrik_ctrl_cosim (
-    // a [clk_ctl clk_reg rst_n pd_q we addr3..0 wdata15..0] [mcode_a8..0 mcode_b8..0 scode8..0 sld park locked ref_lost cal_fail] model
-    input  logic [24:0] d_in,
+    // a [clk_ctl clk_reg rst_n pd_q guard_q we addr3..0 wdata15..0] [mcode_a8..0 mcode_b8..0 scode8..0 sld park locked ref_lost cal_fail] model
+    input  logic [25:0] d_in,
     output logic [31:0] d_out
 );
 
@@ -13,10 +13,11 @@ module sabrik_ctrl_cosim (
   /* verilator lint_on UNUSEDSIGNAL */
 
   sabrik_ctrl u_ctrl (
-      .clk_ctl (d_in[24]),
-      .clk_reg (d_in[23]),
-      .rst_n   (d_in[22]),
-      .pd_q    (d_in[21]),
+      .clk_ctl (d_in[25]),
+      .clk_reg (d_in[24]),
+      .rst_n   (d_in[23]),
+      .pd_q    (d_in[22]),
+      .guard_q (d_in[21]),
       .we      (d_in[20]),
       .addr    (d_in[19:16]),
       .wdata   (d_in[15:0]),

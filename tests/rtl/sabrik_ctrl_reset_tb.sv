@@ -7,6 +7,7 @@ module sabrik_ctrl_reset_tb;
   logic        clk_reg = 1'b0;
   logic        rst_n = 1'b1;
   logic        pd_q = 1'b0;
+  logic        guard_q = 1'b0;
   logic [3:0]  addr = 4'h0;
   logic [15:0] wdata = 16'h0;
   logic        we = 1'b0;
@@ -64,6 +65,7 @@ module sabrik_ctrl_reset_tb;
     for (int i = 0; i < 400; i++) begin
       @(negedge clk_ctl);
       pd_q = (i % 7) < 3;
+      guard_q = (i % 5) == 1;
       addr = 4'(i % 5);
       sample();
     end

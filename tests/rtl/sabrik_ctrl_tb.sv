@@ -8,6 +8,7 @@ module sabrik_ctrl_tb;
   logic        clk_reg = 1'b0;
   logic        rst_n = 1'b0;
   logic        pd_q = 1'b0;
+  logic        guard_q = 1'b0;
   logic [3:0]  addr = 4'h0;
   logic [15:0] wdata = 16'h0;
   logic        we = 1'b0;
@@ -47,7 +48,9 @@ module sabrik_ctrl_tb;
   real line_fixed = 150.0;
   real line_coarse = 38.0;
   real line_range = 75.0;
-  int  period = 1250;  // reference period, ps
+  int  period = 1250;         // reference period, ps
+  real duty = 0.5;            // high time of ref over its period
+  real guard_offset = 22.0;   // extra delay on the guard's D path, ps
 
   function automatic real s_of(input int fine);
     return 62.0 / (31.0 + fine) - 1.0;
@@ -100,33 +103,50 @@ module sabrik_ctrl_tb;
     return line_range * (s_of(0) - s_of(1));
   endfunction
 
-  // PHASE DETECTOR
-  // The master edge is sampled by the next reference edges, so the decision
-  // is periodic in the master delay. A 1 asks for more delay.
-  int  pd_mode = 0;  // 0 line, 1 stuck low, 2 stuck high
+  // DETECTOR AND RANGE GUARD
+  // Both sample a copy of ref, delayed by the line, at a rising edge of ref,
+  // so each decision is periodic in its delay and depends on the duty cycle.
+  // The detector sees the master, the guard m2 (seg0 and seg1 on mcode_a).
+  // A 1 from the detector asks for more delay.
+  int  pd_mode = 0;     // 0 line, 1 stuck low, 2 stuck high
+  int  guard_mode = 0;  // 0 line, 1 stuck low
+  int  guard_spike = 0; // 1 or 2: that guard read alone is forced high
+  bit  spiked = 1'b0;
   bit  force_confirm_low = 1'b0;
   bit  forced = 1'b0;
   int  last_coarse = 0;
   bit  coarse_fell = 1'b0;
   bit  acquiring = 1'b0;
 
-  function automatic bit decide();
+  function automatic bit sample(input real delay);
     real turns;
     real phase;
-    turns = master_delay() / period;
+    turns = delay / period;
     phase = turns - $floor(turns);
-    return (phase > 0.5) || (phase < 1.0e-9);
+    return (phase > 1.0 - duty) || (phase < 1.0e-9);
   endfunction
 
-  // The decision is held from the last reference cycle before clk_ctl rises.
+  function automatic real midpoint_delay();
+    return 2.0 * segment_of(mcode_a) + guard_offset;
+  endfunction
+
+  // The decisions are held from the last reference cycle before clk_ctl
+  // rises. The spike is placed by the sequencer's own guard-read flag, so
+  // it lands on exactly the read asked for.
   always @(posedge clk_ctl) begin
     #(5 * period);
     if (pd_mode == 1) pd_q = 1'b0;
     else if (pd_mode == 2) pd_q = 1'b1;
-    else pd_q = decide();
+    else pd_q = sample(master_delay());
     if (force_confirm_low && !forced && acquiring && coarse_fell) begin
       pd_q   = 1'b0;
       forced = 1'b1;
+    end
+    guard_q = (guard_mode == 0) ? sample(midpoint_delay()) : 1'b0;
+    if (guard_spike != 0 && !spiked && dut.u_dll_fsm.state == dut.u_dll_fsm.GUARD &&
+        int'(dut.u_dll_fsm.guard_read) == guard_spike - 1) begin
+      guard_q = 1'b1;
+      spiked  = 1'b1;
     end
   end
 
@@ -202,14 +222,28 @@ module sabrik_ctrl_tb;
   end
 
   always @(posedge ref_lost) ref_lost_events++;
+
+  realtime ref_back_at = 0;
+  int      en_falls = 0;
+
+  always @(negedge ref_lost) ref_back_at = $realtime;
+  always @(negedge en) en_falls++;
   always @(negedge locked) if (rst_n && !ref_lost && !park) lol_events++;
 
   // Acquisition record: the coarse code at which the fine search starts, and
   // any upward coarse step after the first downward one.
-  int  search_coarse = -1;
-  int  acquisition_up_after_down = 0;
+  int      search_coarse = -1;
+  int      acquisition_up_after_down = 0;
+  realtime first_step = -1;        // first code change of the acquisition
+  realtime first_guard_read = -1;  // first clk_ctl edge that reads guard_q
+
+  always @(posedge clk_ctl)
+    if (acquiring && first_guard_read < 0 && dut.u_dll_fsm.state == dut.u_dll_fsm.GUARD &&
+        !dut.u_dll_fsm.guard_read)
+      first_guard_read = $realtime;
 
   always @(negedge clk_ctl) begin
+    if (acquiring && first_step < 0 && mcode_b != gray_of(0, 31)) first_step = $realtime;
     if (acquiring) begin
       if (fine_of(mcode_b) != 31) begin
         acquiring     = 1'b0;
@@ -268,6 +302,9 @@ module sabrik_ctrl_tb;
   endtask
 
   // SEQUENCES
+  localparam int BIAS_WAIT_MIN = 42;     // clk_ctl cycles, twice the worst bias start-up at 100 MHz
+  localparam int RELOCK_GUARD = 4;       // clk_ctl cycles: reset release and the first read
+  realtime released_at = 0;
   task automatic set_line(input real fixed, input real coarse, input real range, input int ref_period);
     line_fixed  = fixed;
     line_coarse = coarse;
@@ -280,6 +317,9 @@ module sabrik_ctrl_tb;
     cases_run++;
     tracking  = 1'b0;
     pd_mode   = 0;
+    guard_mode  = 0;
+    guard_spike = 0;
+    duty      = 0.5;
     force_confirm_low = 1'b0;
     forced    = 1'b0;
   endtask
@@ -291,7 +331,10 @@ module sabrik_ctrl_tb;
     last_coarse   = 0;
     coarse_fell   = 1'b0;
     forced        = 1'b0;
+    spiked        = 1'b0;
     search_coarse = -1;
+    first_step    = -1;
+    first_guard_read = -1;
     acquisition_up_after_down = 0;
     acquiring     = 1'b1;
   endtask
@@ -305,7 +348,27 @@ module sabrik_ctrl_tb;
     repeat (2) @(posedge clk_reg);
     arm_acquisition();
     rst_n = 1'b1;
+    released_at = $realtime;
   endtask
+
+  real bias_wait_cycles = 1.0e9;  // fewest clk_ctl cycles from reset release to a guard read
+  real relock_guard_cycles = 0.0;  // most clk_ctl cycles from the reference's return to a guard read
+
+  task automatic check_bias_wait();
+    check(cycles_to_guard(released_at) >= BIAS_WAIT_MIN, "the guard was read inside the bias wait");
+    if (cycles_to_guard(released_at) < bias_wait_cycles) bias_wait_cycles = cycles_to_guard(released_at);
+  endtask
+
+  task automatic check_relock_guard();
+    check(cycles_to_guard(ref_back_at) >= 0 && cycles_to_guard(ref_back_at) <= RELOCK_GUARD,
+          $sformatf("guard read %0.1f clk_ctl cycles after ref_lost fell", cycles_to_guard(ref_back_at)));
+    if (cycles_to_guard(ref_back_at) > relock_guard_cycles) relock_guard_cycles = cycles_to_guard(ref_back_at);
+  endtask
+
+  // clk_ctl cycles from a release to the first guard read
+  function automatic real cycles_to_guard(input realtime from);
+    return (first_guard_read < 0) ? -1.0 : (first_guard_read - from) / (8.0 * period);
+  endfunction
 
   // Waits up to a number of reference cycles for locked, returns the cycles.
   task automatic wait_locked(input int limit, output int cycles);
@@ -318,13 +381,17 @@ module sabrik_ctrl_tb;
   // In lock the master is within one step of a period, the slave has the
   // master's code, and the learned carries are near their ideal.
   task automatic check_lock(input int lock_cycles, input string label);
+    $display("lock_cycles.%s = %0d", label, lock_cycles);
+    check_lock_point(lock_cycles);
+  endtask
+
+  task automatic check_lock_point(input int lock_cycles);
     real error;
     real slave_error;
     real delta;
     int  ideal_up;
     int  ideal_down;
     logic [15:0] carry;
-    $display("lock_cycles.%s = %0d", label, lock_cycles);
     check(lock_cycles >= 0 && lock_cycles <= 1024, "no lock within 1,024 cycles");
     if (lock_cycles < 0) return;
     check(search_coarse == expected_coarse(), $sformatf("fine search began at coarse %0d, expected %0d",
@@ -357,6 +424,7 @@ module sabrik_ctrl_tb;
     set_line(fixed, coarse, range, ref_period);
     reset_dut();
     wait_locked(1100, cycles);
+    check_bias_wait();
     check_lock(cycles, label);
   endtask
 
@@ -491,10 +559,15 @@ module sabrik_ctrl_tb;
     #(700_000);
     check(ref_lost === 1'b1 && park === 1'b1, "one spurious clk_ctl pulse released the reference loss");
 
+    check(en === 1'b1, "en fell with the reference lost");
+
     arm_acquisition();
+    en_falls    = 0;
     ref_running = 1'b1;
     wait_locked(1100, cycles);
     check(ref_lost === 1'b0, "ref_lost still set after the reference returned");
+    check(en_falls == 0, "en fell during the relock");
+    check_relock_guard();
     check_lock(cycles, {"relock_", label});
   endtask
 
@@ -542,6 +615,7 @@ module sabrik_ctrl_tb;
     int k;
     int f;
     int preset_fine;
+    realtime written;
     start_case("registers");
     set_line(150.0, 38.0, 75.0, 1250);
     reset_dut();
@@ -639,8 +713,10 @@ module sabrik_ctrl_tb;
     check(en === 1'b0 && park === 1'b1 && locked === 1'b0, "enable low did not park and disable");
     arm_acquisition();
     reg_write(CTRL, 16'h0001);
+    written = $realtime;
     wait_locked(1100, cycles);
     check(cycles >= 0 && en === 1'b1, "no lock after enable was set again");
+    check(cycles_to_guard(written) >= BIAS_WAIT_MIN, "the bias wait was skipped after enable was set again");
   endtask
 
   // Locked at the top coarse code, then asked for more delay than it has.
@@ -697,7 +773,170 @@ module sabrik_ctrl_tb;
     arm_acquisition();
     wait_locked(1100, cycles);
     check(sld_pulses > pulses, "no sld pulse before the strobe was released again");
+    check(cycles_to_guard(written) >= BIAS_WAIT_MIN, "a restart skipped the bias wait");
     check_lock(cycles, "restart");
+  endtask
+
+  // RANGE GUARD
+  // The line of the 2T case: at f = 31 codes 0 to 3 sample low, 4 to 6 high
+  // and 7 low, and the minimum master delay (1,320 ps) is past one period.
+  task automatic set_long_line();
+    set_line(330.0, 45.0, 75.0, 1250);
+  endtask
+
+  task automatic expect_refusal(input string what);
+    int cycles;
+    int pulses;
+    logic [15:0] status;
+    pulses = sld_pulses;
+    wait_locked(1100, cycles);
+    check(cycles < 0, {"locked with ", what});
+    check(cal_fail === 1'b1 && park === 1'b1 && sld_pulses == pulses,
+          {"cal_fail not set, or the strobe released, with ", what});
+    check(mcode_a == gray_of(0, 31) && mcode_b == gray_of(0, 31), {"codes left the minimum with ", what});
+    reg_read(STATUS, status);
+    check(status[2] == 1'b1 && status[0] == 1'b0, {"STATUS does not show cal_fail with ", what});
+  endtask
+
+  task automatic case_guard_long_line();
+    int cycles;
+    realtime written;
+    start_case("guard_long_line");
+    set_long_line();
+    for (int k = 0; k < 8; k++)
+      check(sample(4.0 * segment(k, 31)) == (k >= 4 && k <= 6), $sformatf("the long line samples wrong at code %0d", k));
+    duty = 0.49;
+    reset_dut();
+    expect_refusal("a line too long, duty 49%");
+    duty = 0.51;
+    reset_dut();
+    expect_refusal("a line too long, duty 51%");
+
+    // Restart clears cal_fail, pays the bias wait and reads the guard again.
+    reg_write(CTRL, 16'h0003);
+    written = $realtime;
+    fork
+      wait (cal_fail === 1'b0);
+      #(100_000);
+    join_any
+    disable fork;
+    check(cal_fail === 1'b0 && $realtime - written <= 20_000, "restart did not clear cal_fail");
+    arm_acquisition();
+    expect_refusal("a line too long, after restart");
+    check(cycles_to_guard(written) >= BIAS_WAIT_MIN, "a restart skipped the bias wait");
+
+    // At 533 MHz the same line is in range, and a restart locks it.
+    period = 1875;
+    arm_acquisition();
+    reg_write(CTRL, 16'h0003);
+    wait_locked(1100, cycles);
+    check_lock(cycles, "guard_restart_533");
+  endtask
+
+  // With the guard held low the long line locks on 2T, which shows that the
+  // case above is refused by the guard alone.
+  task automatic case_guard_held_low();
+    int cycles;
+    start_case("guard_held_low_2t");
+    set_long_line();
+    guard_mode = 1;
+    reset_dut();
+    wait_locked(1100, cycles);
+    repeat (4) @(negedge clk_ctl);
+    $display("master_over_period.guard_held_low = %0.3f", master_delay() / period);
+    check(cycles >= 0 && master_delay() - 2.0 * period <= 4.0 * largest_fine_step() &&
+          2.0 * period - master_delay() <= 4.0 * largest_fine_step(), "the long line did not lock on 2T");
+  endtask
+
+  // Both ends of the duty range: a master just past one period is refused,
+  // and one inside the guard's margin locks.
+  task automatic case_guard_duty();
+    int cycles;
+    start_case("guard_duty_ends");
+    for (int i = 0; i < 2; i++) begin
+      set_line(315.0, 38.0, 75.0, 1250);
+      duty = (i == 0) ? 0.49 : 0.51;
+      reset_dut();
+      expect_refusal($sformatf("4 D(0, 31) = 1,260 ps at 800 MHz, duty %0.2f", duty));
+      set_line(290.0, 38.0, 75.0, 1250);
+      reset_dut();
+      wait_locked(1100, cycles);
+      check_lock(cycles, $sformatf("guard_margin_duty_%0d", int'(100.0 * duty)));
+    end
+  endtask
+
+  // One high guard read of the two, in either order, is not a refusal.
+  task automatic case_guard_one_read();
+    int cycles;
+    start_case("guard_one_high_read");
+    for (int read = 1; read <= 2; read++) begin
+      set_line(150.0, 38.0, 75.0, 1250);
+      guard_spike = read;
+      reset_dut();
+      wait_locked(1100, cycles);
+      check(spiked, $sformatf("guard read %0d was never forced high", read));
+      check_lock(cycles, $sformatf("guard_high_read_%0d", read));
+    end
+  endtask
+
+  // LOCK TIME
+  // Lock pairs at coarse 14, the highest the plant allows, across the fine
+  // range, so acquisition takes every coarse step. tc = T / 100 and R = 1.3 tc.
+  task automatic set_top_line(input int ref_period, input real fine_target);
+    real coarse;
+    real range;
+    real s_target;
+    coarse   = ref_period / 100.0;
+    range    = 1.3 * coarse;
+    s_target = 62.0 / (31.0 + fine_target) - 1.0;
+    set_line(ref_period / 4.0 - 14.0 * coarse - range * s_target, coarse, range, ref_period);
+  endtask
+
+  int lock_cycles_worst = 0;
+  int relock_cycles_worst = 0;
+
+  // Lock from reset, then a reference loss of 1 us and the relock.
+  task automatic case_lock_time(input string rate, input int ref_period);
+    int cycles;
+    int lock_worst;
+    int relock_worst;
+    start_case({"lock_time_", rate});
+    lock_worst   = 0;
+    relock_worst = 0;
+    for (int i = 0; i < 8; i++) begin
+      set_top_line(ref_period, (i < 7) ? 4.5 + 4.0 * i : 30.5);
+      reset_dut();
+      wait_locked(1100, cycles);
+      check(expected_coarse() == 14, "the top line does not lock at coarse 14");
+      check_bias_wait();
+      check_lock_point(cycles);
+      lock_worst = (cycles < 0 || lock_worst < 0) ? -1 : (cycles > lock_worst ? cycles : lock_worst);
+      if (cycles < 0) continue;
+
+      repeat (3) @(posedge clk_ctl);
+      if (i % 2 == 0) @(negedge clk_ctl);
+      ref_running = 1'b0;
+      fork
+        wait (ref_lost === 1'b1);
+        #(400_000);
+      join_any
+      disable fork;
+      check(ref_lost === 1'b1, "reference loss not flagged");
+      #(1_000_000);
+      arm_acquisition();
+      en_falls    = 0;
+      ref_running = 1'b1;
+      wait_locked(1100, cycles);
+      check(en_falls == 0, "en fell during the relock");
+      check_relock_guard();
+      check_lock_point(cycles);
+      relock_worst = (cycles < 0 || relock_worst < 0) ? -1 : (cycles > relock_worst ? cycles : relock_worst);
+    end
+    $display("lock_cycles_worst.%s = %0d", rate, lock_worst);
+    $display("relock_cycles_worst.%s = %0d", rate, relock_worst);
+    if (lock_cycles_worst >= 0 && (lock_worst < 0 || lock_worst > lock_cycles_worst)) lock_cycles_worst = lock_worst;
+    if (relock_cycles_worst >= 0 && (relock_worst < 0 || relock_worst > relock_cycles_worst))
+      relock_cycles_worst = relock_worst;
   endtask
 
   // RUN
@@ -714,6 +953,16 @@ module sabrik_ctrl_tb;
     case_registers();
     case_saturation();
     case_restart();
+    case_guard_long_line();
+    case_guard_held_low();
+    case_guard_duty();
+    case_guard_one_read();
+    case_lock_time("800", 1250);
+    case_lock_time("533", 1875);
+    $display("bias_wait_cycles = %0.1f", bias_wait_cycles);
+    $display("relock_guard_cycles = %0.1f", relock_guard_cycles);
+    $display("lock_cycles_worst = %0d", lock_cycles_worst);
+    $display("relock_cycles_worst = %0d", relock_cycles_worst);
     $display("cases_run = %0d", cases_run);
     $display("failures = %0d", failures);
     $finish;

@@ -25,14 +25,27 @@ module dll_fsm (
     output logic       bias_waited
 );
 
-  // Twice the worst bias_ref start-up (210 ns) at the fastest clk_ctl (100 MHz).
-  localparam int BIAS_WAIT_CYCLES = 42;
+  // Twice the worst bias_ref start-up (216 ns) at the fastest clk_ctl (100 MHz).
+  localparam int BIAS_WAIT_CYCLES = 44;
   localparam int WAIT_BITS = $clog2(BIAS_WAIT_CYCLES);
+
+  // The fine lines' DAC mirrors settle to 1% only 801 ns after power-up at
+  // slow, and the line is long until then. The last of 48 reads after the
+  // wait comes about 930 ns after power-up at 100 MHz.
+  localparam int GUARD_READS = 48;
+  localparam int GUARD_BITS = $clog2(GUARD_READS);
+
+  // A line read high was still settling, and its delay keeps falling after
+  // the guard reads low. Acquisition waits 16 cycles more, 2.5 time constants
+  // of the slow settling (65 ns), so that the search and the carry learning
+  // see a settled line.
+  localparam int SETTLE_CYCLES = 16;
   localparam logic [4:0] CARRY_DEFAULT = 5'd10;  // s = 0.5, used until learned
 
   typedef enum logic [3:0] {
     WAIT,
     GUARD,
+    SETTLE,
     ACQUIRE,
     CONFIRM,
     SEARCH,
@@ -225,9 +238,8 @@ module dll_fsm (
 
   // SEQUENCER
   logic       seen_high;
-  logic [WAIT_BITS-1:0] wait_count;
-  logic                 guard_read;  // the first guard read is done
-  logic                 guard_high;  // and it was high
+  logic [WAIT_BITS-1:0]  wait_count;
+  logic [GUARD_BITS-1:0] guard_count;  // high guard reads, then settling cycles
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -239,8 +251,7 @@ module dll_fsm (
       f_dn           <= CARRY_DEFAULT;
       wait_count     <= '0;
       bias_waited    <= 1'b0;
-      guard_read     <= 1'b0;
-      guard_high     <= 1'b0;
+      guard_count    <= '0;
       seen_high      <= 1'b0;
       pair_base      <= '0;
       pair_moved     <= '0;
@@ -283,20 +294,27 @@ module dll_fsm (
           end
         end
 
-        // Two high reads at the minimum code mean that the master's shortest
-        // delay is past a period, where acquisition would lock on 2T. One high
-        // read alone is taken as an odd decision.
+        // A guard high at every read of the window means that the master's
+        // shortest delay is past a period, where acquisition would lock on 2T.
+        // The delay only falls while the bias settles, so the first low read
+        // ends the window.
         GUARD: begin
-          guard_read <= 1'b1;
-          guard_high <= guard_q;
-          if (guard_read) begin
-            if (guard_high && guard_q) begin
-              state    <= FAIL;
-              cal_fail <= 1'b1;
-            end else begin
-              state <= ACQUIRE;
-            end
+          if (!guard_q && guard_count == '0) begin
+            state <= ACQUIRE;
+          end else if (!guard_q) begin
+            guard_count <= '0;
+            state       <= SETTLE;
+          end else if (guard_count == GUARD_BITS'(GUARD_READS - 1)) begin
+            state    <= FAIL;
+            cal_fail <= 1'b1;
+          end else begin
+            guard_count <= guard_count + 1'b1;
           end
+        end
+
+        SETTLE: begin
+          guard_count <= guard_count + 1'b1;
+          if (guard_count == GUARD_BITS'(SETTLE_CYCLES - 1)) state <= ACQUIRE;
         end
 
         // Step up until a high sample is followed by a low one.

@@ -52,12 +52,19 @@ module sabrik_ctrl_tb;
   real duty = 0.5;            // high time of ref over its period
   real guard_offset = 22.0;   // extra delay on the guard's D path, ps
 
+  // While the fine lines' bias settles after power-up every segment is
+  // longer by an excess that decays from settle_start with settle_tau.
+  real settle_start = 0.0;    // ps at the release of reset
+  real settle_tau = 150_000.0;
+  real settle_excess = 0.0;
+  realtime released_at = 0;
+
   function automatic real s_of(input int fine);
     return 62.0 / (31.0 + fine) - 1.0;
   endfunction
 
   function automatic real segment(input int coarse, input int fine);
-    return line_fixed + coarse * line_coarse + line_range * s_of(fine);
+    return line_fixed + settle_excess + coarse * line_coarse + line_range * s_of(fine);
   endfunction
 
   function automatic int gray_to_bin(input logic [4:0] gray, input int bits);
@@ -110,8 +117,7 @@ module sabrik_ctrl_tb;
   // A 1 from the detector asks for more delay.
   int  pd_mode = 0;     // 0 line, 1 stuck low, 2 stuck high
   int  guard_mode = 0;  // 0 line, 1 stuck low
-  int  guard_spike = 0; // 1 or 2: that guard read alone is forced high
-  bit  spiked = 1'b0;
+  int  guard_forced_high = 0;  // the first reads of the window forced high
   bit  force_confirm_low = 1'b0;
   bit  forced = 1'b0;
   int  last_coarse = 0;
@@ -131,10 +137,11 @@ module sabrik_ctrl_tb;
   endfunction
 
   // The decisions are held from the last reference cycle before clk_ctl
-  // rises. The spike is placed by the sequencer's own guard-read flag, so
-  // it lands on exactly the read asked for.
+  // rises. Forced reads are counted by the sequencer's own guard counter, so
+  // they land on exactly the reads asked for.
   always @(posedge clk_ctl) begin
     #(5 * period);
+    settle_excess = settle_start * $exp(-($realtime - released_at) / settle_tau);
     if (pd_mode == 1) pd_q = 1'b0;
     else if (pd_mode == 2) pd_q = 1'b1;
     else pd_q = sample(master_delay());
@@ -143,11 +150,8 @@ module sabrik_ctrl_tb;
       forced = 1'b1;
     end
     guard_q = (guard_mode == 0) ? sample(midpoint_delay()) : 1'b0;
-    if (guard_spike != 0 && !spiked && dut.u_dll_fsm.state == dut.u_dll_fsm.GUARD &&
-        int'(dut.u_dll_fsm.guard_read) == guard_spike - 1) begin
+    if (dut.u_dll_fsm.state == dut.u_dll_fsm.GUARD && int'(dut.u_dll_fsm.guard_count) < guard_forced_high)
       guard_q = 1'b1;
-      spiked  = 1'b1;
-    end
   end
 
   // CLOCKS
@@ -236,11 +240,21 @@ module sabrik_ctrl_tb;
   int      acquisition_up_after_down = 0;
   realtime first_step = -1;        // first code change of the acquisition
   realtime first_guard_read = -1;  // first clk_ctl edge that reads guard_q
+  int      guard_reads = 0;
+  int      guard_high_reads = 0;
+  int      guard_low_reads = 0;
+  realtime guard_low_at = -1;      // clk_ctl edge of the low read
 
   always @(posedge clk_ctl)
-    if (acquiring && first_guard_read < 0 && dut.u_dll_fsm.state == dut.u_dll_fsm.GUARD &&
-        !dut.u_dll_fsm.guard_read)
-      first_guard_read = $realtime;
+    if (acquiring && dut.u_dll_fsm.state == dut.u_dll_fsm.GUARD && dut.ctl_rst_n && !dut.hold_ctl) begin
+      if (first_guard_read < 0) first_guard_read = $realtime;
+      guard_reads++;
+      if (guard_q) guard_high_reads++;
+      else begin
+        guard_low_reads++;
+        guard_low_at = $realtime;
+      end
+    end
 
   always @(negedge clk_ctl) begin
     if (acquiring && first_step < 0 && mcode_b != gray_of(0, 31)) first_step = $realtime;
@@ -302,9 +316,10 @@ module sabrik_ctrl_tb;
   endtask
 
   // SEQUENCES
-  localparam int BIAS_WAIT_MIN = 42;     // clk_ctl cycles, twice the worst bias start-up at 100 MHz
-  localparam int RELOCK_GUARD = 4;       // clk_ctl cycles: reset release and the first read
-  realtime released_at = 0;
+  localparam int BIAS_WAIT_MIN = 44;  // clk_ctl cycles, twice the worst bias start-up at 100 MHz
+  localparam int GUARD_READS = 48;    // high reads in a row that refuse a line
+  localparam int SETTLE_MIN = 16;     // clk_ctl cycles from a low read after high ones to acquisition
+  localparam int RELOCK_GUARD = 4;    // clk_ctl cycles, reset release and the first read
   task automatic set_line(input real fixed, input real coarse, input real range, input int ref_period);
     line_fixed  = fixed;
     line_coarse = coarse;
@@ -318,7 +333,9 @@ module sabrik_ctrl_tb;
     tracking  = 1'b0;
     pd_mode   = 0;
     guard_mode  = 0;
-    guard_spike = 0;
+    guard_forced_high = 0;
+    settle_start  = 0.0;
+    settle_excess = 0.0;
     duty      = 0.5;
     force_confirm_low = 1'b0;
     forced    = 1'b0;
@@ -331,10 +348,13 @@ module sabrik_ctrl_tb;
     last_coarse   = 0;
     coarse_fell   = 1'b0;
     forced        = 1'b0;
-    spiked        = 1'b0;
     search_coarse = -1;
     first_step    = -1;
     first_guard_read = -1;
+    guard_reads      = 0;
+    guard_high_reads = 0;
+    guard_low_reads  = 0;
+    guard_low_at     = -1;
     acquisition_up_after_down = 0;
     acquiring     = 1'b1;
   endtask
@@ -363,6 +383,16 @@ module sabrik_ctrl_tb;
     check(cycles_to_guard(ref_back_at) >= 0 && cycles_to_guard(ref_back_at) <= RELOCK_GUARD,
           $sformatf("guard read %0.1f clk_ctl cycles after ref_lost fell", cycles_to_guard(ref_back_at)));
     if (cycles_to_guard(ref_back_at) > relock_guard_cycles) relock_guard_cycles = cycles_to_guard(ref_back_at);
+  endtask
+
+  // After high guard reads the codes stay at the minimum for the settling
+  // time. The first step comes one edge after it and is seen half a cycle
+  // later, at the falling edge.
+  task automatic check_settle_time();
+    real cycles;
+    cycles = (first_step - guard_low_at) / (8.0 * period);
+    check(guard_low_at >= 0 && first_step > guard_low_at && cycles > SETTLE_MIN + 1.0,
+          $sformatf("acquisition began %0.1f clk_ctl cycles after the low guard read", cycles));
   endtask
 
   // clk_ctl cycles from a release to the first guard read
@@ -784,6 +814,7 @@ module sabrik_ctrl_tb;
     set_line(330.0, 45.0, 75.0, 1250);
   endtask
 
+  // A refusal comes only after a whole window of high reads.
   task automatic expect_refusal(input string what);
     int cycles;
     int pulses;
@@ -793,6 +824,8 @@ module sabrik_ctrl_tb;
     check(cycles < 0, {"locked with ", what});
     check(cal_fail === 1'b1 && park === 1'b1 && sld_pulses == pulses,
           {"cal_fail not set, or the strobe released, with ", what});
+    check(guard_reads == GUARD_READS && guard_high_reads == GUARD_READS,
+          $sformatf("refused after %0d guard reads, %0d high, with %s", guard_reads, guard_high_reads, what));
     check(mcode_a == gray_of(0, 31) && mcode_b == gray_of(0, 31), {"codes left the minimum with ", what});
     reg_read(STATUS, status);
     check(status[2] == 1'b1 && status[0] == 1'b0, {"STATUS does not show cal_fail with ", what});
@@ -865,18 +898,59 @@ module sabrik_ctrl_tb;
     end
   endtask
 
-  // One high guard read of the two, in either order, is not a refusal.
-  task automatic case_guard_one_read();
+  // High reads at the start of the window, then low: the line locks, up to
+  // one read short of the window, and a whole window of them refuses it.
+  task automatic case_guard_early_reads();
     int cycles;
-    start_case("guard_one_high_read");
-    for (int read = 1; read <= 2; read++) begin
+    int forced [3] = '{1, 5, GUARD_READS - 1};
+    start_case("guard_early_high_reads");
+    for (int i = 0; i < 3; i++) begin
       set_line(150.0, 38.0, 75.0, 1250);
-      guard_spike = read;
+      guard_forced_high = forced[i];
       reset_dut();
-      wait_locked(1100, cycles);
-      check(spiked, $sformatf("guard read %0d was never forced high", read));
-      check_lock(cycles, $sformatf("guard_high_read_%0d", read));
+      wait_locked(1400, cycles);
+      check(guard_high_reads == forced[i] && guard_low_reads == 1,
+            $sformatf("%0d guard reads high and %0d low, %0d forced", guard_high_reads, guard_low_reads, forced[i]));
+      check_settle_time();
+      if (i < 2) begin
+        check_lock(cycles, $sformatf("guard_high_reads_%0d", forced[i]));
+      end else begin
+        $display("lock_cycles.guard_high_reads_%0d = %0d", forced[i], cycles);
+        check(cycles >= 0 && cal_fail === 1'b0, "no lock after one read short of the window");
+        check(search_coarse == expected_coarse(), "the late guard read changed the lock point");
+      end
     end
+    set_line(150.0, 38.0, 75.0, 1250);
+    guard_forced_high = GUARD_READS;
+    reset_dut();
+    expect_refusal("a whole window of high reads on a line in range");
+  endtask
+
+  // Every segment is long at power-up and settles into range with tau =
+  // 150 ns, settle_ps inside the guard's threshold. The guard crosses it at
+  // cross_ns after the release of reset, and the line must lock on T.
+  task automatic guard_settling(input string label, input int ref_period, input real settle_ps, input real cross_ns);
+    int cycles;
+    real threshold;
+    start_case({"guard_settling_", label});
+    threshold = (ref_period * (1.0 - duty) - guard_offset) / 2.0;
+    set_line(threshold - settle_ps, 38.0, 75.0, ref_period);
+    settle_start = settle_ps * $exp(1000.0 * cross_ns / settle_tau);
+    reset_dut();
+    wait_locked(1400, cycles);
+    $display("guard_high_reads.settling_%s = %0d", label, guard_high_reads);
+    check(guard_high_reads > 0 && guard_low_reads == 1, "the settling line was never read high, or read low twice");
+    check(cal_fail === 1'b0, "a settling line was refused");
+    check_settle_time();
+    check(expected_coarse() == 0, "the settled line is not at the bottom of the range");
+    check_lock(cycles, {"guard_settling_", label});
+    check(master_delay() < 1.5 * period, "a settling line locked on 2T");
+  endtask
+
+  task automatic case_guard_settling();
+    guard_settling("800", 1250, 15.0, 620.0);
+    guard_settling("533", 1875, 15.0, 900.0);
+    guard_settling("late_800", 1250, 15.0, 800.0);
   endtask
 
   // LOCK TIME
@@ -956,7 +1030,8 @@ module sabrik_ctrl_tb;
     case_guard_long_line();
     case_guard_held_low();
     case_guard_duty();
-    case_guard_one_read();
+    case_guard_early_reads();
+    case_guard_settling();
     case_lock_time("800", 1250);
     case_lock_time("533", 1875);
     $display("bias_wait_cycles = %0.1f", bias_wait_cycles);

@@ -1,44 +1,57 @@
 .subckt bias_ref en iref0 iref1 iref2 iref3 iref4 vdd vss
-* The output is I = 2*I0 - Isub, with I0 = Vgs(xm1)/R1 nearly flat in supply and
-* Isub = (vdd - Vgs(xm7))/R2. The R1/R2 ratio sets dI/I = -2.6 per dV/V at
-* 1.8 V, typical, so the starved stages slow down with supply and offset part of
-* the -1.5 %/% of the CMOS delay in a segment. A stronger coefficient would cost
-* too much fine range at 1.71 V with low resistors.
+* The output is I = Vx/R1 - (vdd - Vx)/R2 - Ib, the current that xp must add at nb.
+* Vx = Vgs(xa1) + Vgs(xmp1) - Vgs(xm1) + V(ra). The three gate voltages cancel to first
+* order when every current moves with the resistors, so both resistor voltages hold
+* still and I follows 1/R despite the gain of the subtraction. V(ra) is PTAT and offsets
+* the fall of the thresholds with temperature. R2/R1 sets -2.6 %/% of supply at 1.8 V.
 
-* CORE
-xm1 na nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Vgs about 0.74 V at 11 uA
-xm2 pg na nb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; low Vt for headroom at 1.71 V
-xr1 nb vss vss sky130_fd_pr__res_high_po w=0.69 l=94 ; R1
-xm3 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; long for supply rejection
-xm4 na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ENABLE
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpqoff pq en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnaoff na en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkdoff kd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsr2 rt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.2% of R2
+
+* PTAT CURRENT AND REFERENCE STACK
+xpq pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=22.6 l=2.8 ad=6.554 as=6.554 pd=45.78 ps=45.78 ; Ip about 10 uA
+xpr nr pq vdd vdd sky130_fd_pr__pfet_01v8 w=22.6 l=2.8 ad=6.554 as=6.554 pd=45.78 ps=45.78
+xa1 nr nr g1 vss sky130_fd_pr__nfet_01v8_lvt w=22.6 l=2.8 ad=6.554 as=6.554 pd=45.78 ps=45.78 ; stacked on the PTAT diode, keeps nr under 1.4 V
+xmp1 g1 g1 ra vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1.4 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; weak inversion
+xmp2 pq g1 sp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1.4 m=8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xrb sp ra vss sky130_fd_pr__res_high_po w=1.41 l=34.5 ; Ip = dVgs/Rb
+xra ra vss vss sky130_fd_pr__res_high_po w=1.41 l=50 ; carries 2 Ip, the PTAT part of Vx
+
+* REGULATOR
+xpb na pq vdd vdd sky130_fd_pr__pfet_01v8 w=22.6 l=2.8 ad=6.554 as=6.554 pd=45.78 ps=45.78 ; Ib = Ip
+xm1 na nr nb vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=5.6 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; its density sets the cancellation
+xp nb na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide for headroom of xm1 at 1.71 V
+xr1 nb vss vss sky130_fd_pr__res_high_po w=1.41 l=63.2 ; R1
+xr2 rt nb vss sky130_fd_pr__res_high_po w=1.41 l=223 ; R2
 
 * START-UP
-* A weak pull-down on pg injects a few uA until R1 carries current. It is
-* released once nb rises above the threshold of xs2.
-xs1 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs2 st nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3 pg st sx vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs4 sx en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs5 pg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; off: core
-xs6 po en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; off: outputs
-
-* SUPPLY-PROPORTIONAL CURRENT
-xr2 vdd x vss sky130_fd_pr__res_high_po w=0.69 l=101 ; R2
-xs7 x en xd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off: R2
-xm7 xd xd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; large, the difference amplifies its mismatch
-xm8 sum xd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* DIFFERENCE
-xm5 sum pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 2*I0
-xm9 sum sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm10 po sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* st is high until g1 rises. It pulls pq down to start the PTAT loop and lifts nr
+* through a follower to about 1 V, below its final value, so the stack does not
+* overshoot. Both are released before the loop settles.
+xsu st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsd st g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsdoff st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsi pq st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn vdd st nr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Once the reference is up, na is pulled down until a 1/16 replica of the output
+* carries more than Ip/20, which is 65 to 90% of the final current over the corners.
+* Without it na slews on the few uA that xm1 has to spare.
+xkr kd na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xks kd g1 ra vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xkip kb kd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkin kb kd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk na kb kx vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk2 kx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; no kick before the reference is up
 
 * OUTPUTS
-* Low Vt keeps the mirror saturated into a fine_line input at 1.71 V.
-xm11 po po vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long, lvt pfet mismatch is large
-xo0 iref0 po vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xo1 iref1 po vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xo2 iref2 po vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xo3 iref3 po vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xo4 iref4 po vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xo0 iref0 na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as xp
+xo1 iref1 na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xo2 iref2 na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xo3 iref3 na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xo4 iref4 na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends bias_ref

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import json
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,101 +11,160 @@ sys.path.insert(0, str(ROOT))
 
 from benches.waves import WaveError, crossings, read_wrdata
 from model import spice
-from model.behaviour import detector_model
-from model.fit import DividerFit, detector_skew, divider_delays, fit_segment_at, out_buffer_copy, reference_edge
-from model.loop import (CTRL, ENABLE, MCODE, OVERRIDE, SCODE, bus_program, bus_source,
-                        controller, run_settling, transistor_detector)
-from model.measure import count_decisions, cycle_decisions, edges_between, farthest
-from model.segment import SegmentFit, lock_pair, preset_code, register_code
+from model.fit import bench_driver, blocks_at, fit_segment_at, replay_at
+from model.loop import (CARRY, CODES, CTRL, ENABLE, MCODE, OVERRIDE, SCODE, bus_program, bus_source, controller,
+                        model_detector, run_scenario, run_settling, transistor_detector)
+from model.measure import bus_history, read_vcd
+from model.segment import (FINE_CODES, acquisition_coarse, carry_codes, decode_word, lock_pair, multiple_of_period,
+                           preset_code, register_code, replay_codes, step, track)
 
 PHASE_STEP = -64e-12          # preset master delay against the lock pair
-LOW_EDGES = 4                 # ref edges launched at the low-delay code
-HIGH_EDGES = 4
-CODE_EDGE = 50e-12            # controller output edges
+DUTY_RANGE = (0.49, 0.51)     # ref duty at both ends of the datasheet's range
+LOCK_SPAN = 1100              # cycles simulated for lock from reset, and again after the reference returns
+ACQUIRE_SPAN = 1100
 SOURCE_EDGE = 100e-12
-# Ref falls from its held high level and stays low this long, so every latch has loaded the low code
-# and the DAC has settled from the power-up code before the first counted edge.
-FIRST_LOW = 3e-9
-
-# div8's state that makes clk_ctl rise after ref edges 1 and 9, found by running div8 from each state
-DIVIDER_START = {"qb3": 1.0, "qb2": 0.0, "qb1": 0.0, "clk_next": 0.0, "hold_q": 0.0}
-
+CODE_EDGE = 50e-12
 
 # TEN-CYCLE RUN
+# clk_ctl must first rise after ref edge 4 or 5 (edge 0 is the first), so that the held decision comes from a
+# master edge launched at the written code, and again eight edges later.
+FIRST_HOLD_EDGES = (5, 4)
+LAST_EDGE = 13                # the run ends after this ref edge
+ENABLE_EDGE = 3               # the IP's clk_ctl reaches the controller from here on, while it is low
+REFERENCE_FALL = 9e-9
+DAC_SETTLE = 2e-9             # the DACs' largest step settles in under 1 ns at slow
+# Controller clock edges before ref starts: reset, the override's synchroniser and entry, its release, and
+# one tracking cycle without an update, so the first clk_ctl edge of the run is an update.
+PRESET_CLOCKS = (0.5e-9, 2.5e-9, 3.0e-9, 3.5e-9, 6.5e-9, 7.0e-9, 7.5e-9, 8.0e-9)
+REGISTER_EDGES = (1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9)
+
 
 @dataclass
 class TenCycle:
-    low_added: int
-    low_cycles: int
-    high_removed: int
-    high_cycles: int
+    first_decision: int           # pd_q at the first clk_ctl edge (written code, the pair's low-delay code)
+    second_decision: int          # pd_q at the second (after the update)
+    ref_per_clk_ctl: int
     clk_ctl_edges: int
-    ref_per_clk_ctl: list
-    low_master: float             # ref to master delay of the low-code edges
-    high_master: float
+    code_after: tuple             # master code after the update
+    master_before: float          # ref to master, launched at the written code
+    master_after: float           # the same after the update
 
-    @property
-    def passed(self):
-        return (self.low_added == self.low_cycles and self.high_removed == self.high_cycles
-                and self.ref_per_clk_ctl and all(count == 8 for count in self.ref_per_clk_ctl))
+    def passed(self, pair, carry):
+        asked = step(pair[0], bool(self.first_decision), carry)
+        moved = self.master_after - self.master_before
+        right_sign = moved > 0 if self.first_decision else moved < 0
+        return (self.first_decision == 1 and self.second_decision == 0 and self.ref_per_clk_ctl == 8
+                and self.clk_ctl_edges == 2 and self.code_after == asked == pair[1] and right_sign)
 
 
-def ten_cycle_deck(conditions, fit, pair, name):
-    """The whole IP from a held reference: the low-delay code is written while ref is high and still, ref
-    falls and then runs at the period, and the high-delay code is written between the master's last
-    low-code load and seg0's first high-code load."""
+def divider_states():
+    """div8's count states as initial levels of its ripple counter (count = not qb3 qb2 qb1) and retimed outputs."""
+    states = []
+    for count in range(8):
+        qb = [1 - (count >> bit & 1) for bit in (2, 1, 0)]
+        states.append({"qb3": qb[0], "qb2": qb[1], "qb1": qb[2], "clk_next": count >> 2 & 1,
+                       "hold_q": int(count == 3)})
+    return states
+
+
+def divider_start_deck(conditions, name):
+    """div8 from each count state at once, clocked like the ten-cycle run's ref."""
     vdd, period = conditions.vdd, conditions.period
-    low, high = pair
-    start = 3.5e-9
-    first_rise = start + FIRST_LOW
+    first_rise = REFERENCE_FALL + period + DAC_SETTLE
+    stop = first_rise + (LAST_EDGE + 0.6) * period
+    states = divider_states()
+    instances = [f"xdiv{count} ref vss clk{count} hold{count} vdd vss div8" for count in range(len(states))]
+    initial = " ".join(f"v(xdiv{count}.{node})={level * vdd:g}" for count, state in enumerate(states)
+                       for node, level in state.items())
+    lines = [f"* divider start {name}", spice.includes(conditions), spice.OPTIONS, bench_driver(),
+             f"vdd vdd 0 {vdd}", "vss vss 0 0",
+             f"vref ref_source 0 pwl({reference_wave(vdd, REFERENCE_FALL, first_rise, period, stop)})",
+             "rref ref_source ref_drive 50", "xrefdriver ref_drive ref vdd vss bench_driver",
+             *instances, f".ic {initial}", ".control", spice.transient(period, stop),
+             "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {name}.dat v(ref) " + " ".join(f"v(clk{count})" for count in range(len(states))),
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-    def rise(edge):
-        return first_rise + (edge - 1) * period
 
-    last_low = rise(LOW_EDGES)
-    fall_delay = fit.delay(*low) + fit.fall_offset
-    earliest = last_low - period / 2 + 4 * fall_delay
-    latest = last_low + period / 2 + fall_delay
-    if latest - earliest < 4 * CODE_EDGE:
-        raise WaveError("ten-cycle run: no room to change the code between two master loads")
-    write = 0.5 * (earliest + latest) - CODE_EDGE
-    edges = [1e-9, 2e-9, 3e-9, write]
-    writes = [(0, CTRL, ENABLE | OVERRIDE), (1, MCODE, register_code(*low)), (2, SCODE, register_code(*low)),
-              (3, MCODE, register_code(*high))]
-    bus_program(conditions.folder / f"{name}_bus.txt", edges, 0.5e-9, writes)
-    stop = rise(LOW_EDGES + HIGH_EDGES + 1) + 0.6 * period
+def divider_start(conditions, name="divider_start"):
+    """The initial state of div8 that makes clk_ctl rise after ref edge 5 (or 4) and eight edges later, counting
+    only from ENABLE_EDGE on, and that edge. Found by running every state, because a state set on the ripple
+    counter and the retiming flops alone settles in the operating point in ways that are hard to foresee."""
+    spice.run(divider_start_deck(conditions, name), conditions.folder, name)
+    wave = read_wrdata(conditions.folder / f"{name}.dat")
+    ref = crossings(wave["time"], wave["v(ref)"], 0.5 * conditions.vdd, "rise")
+    if ref.size <= LAST_EDGE:
+        raise WaveError(f"divider start: {ref.size} ref edges, fewer than {LAST_EDGE + 1}")
+    found = {}
+    for count, state in enumerate(divider_states()):
+        clock = crossings(wave["time"], wave[f"v(clk{count})"], 0.5 * conditions.vdd, "rise")
+        clock = clock[clock > ref[ENABLE_EDGE]]
+        after = [int(np.count_nonzero(ref < edge)) - 1 for edge in clock]
+        if len(after) == 2 and after[1] == after[0] + 8:
+            found.setdefault(after[0], state)
+    for first in FIRST_HOLD_EDGES:
+        if first in found:
+            return found[first], first
+    raise WaveError(f"divider start: no state of div8 puts clk_ctl after ref edge {FIRST_HOLD_EDGES} and eight later")
 
-    codes = ([f"mcode_a{bit}" for bit in range(8, -1, -1)] + [f"mcode_b{bit}" for bit in range(8, -1, -1)]
-             + [f"scode{bit}" for bit in range(8, -1, -1)] + ["sld", "park"])
-    initial = " ".join(f"v(xip.xdiv.{node})={level * vdd:g}" for node, level in DIVIDER_START.items())
+
+def ten_cycle_deck(conditions, pair, carry, name, divider):
+    """The whole IP from a held reference, with the low-delay code of the pair written through the override."""
+    vdd, period = conditions.vdd, conditions.period
+    low = pair[0]
+    first_rise = REFERENCE_FALL + period + DAC_SETTLE
+    stop = first_rise + (LAST_EDGE + 0.5) * period
+    fine_up, fine_down = carry
+    writes = [(1, CTRL, ENABLE | OVERRIDE), (2, MCODE, register_code(*low)), (3, SCODE, register_code(*low)),
+              (4, CARRY, fine_down << 5 | fine_up), (5, CTRL, ENABLE)]
+    bus_program(conditions.folder / f"{name}_bus.txt", list(REGISTER_EDGES), 1.5e-9, writes)
+    preset = " ".join(f"{time - 20e-12:.4g} 0 {time:.4g} {vdd} {time + 150e-12:.4g} {vdd} {time + 170e-12:.4g} 0"
+                      for time in PRESET_CLOCKS)
+    enable = first_rise + ENABLE_EDGE * period
+    initial = " ".join(f"v(xip.xdiv.{node})={level * vdd:g}" for node, level in divider.items())
+    codes = " ".join(CODES)
+    recorded = " ".join(["d_" + code for code in CODES[:9]] + ["clk_logic"])
     lines = [f"* ten-cycle run {name}", spice.includes(conditions, ["segment", "sabrik"]), spice.OPTIONS,
+             bench_driver(),
              f".model code_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={CODE_EDGE:g} t_fall={CODE_EDGE:g}",
              f".model clock_bridge adc_bridge in_low={0.5 * vdd - 0.01:.4f} in_high={0.5 * vdd + 0.01:.4f} "
              "rise_delay=1e-12 fall_delay=1e-12",
-             out_buffer_copy(), f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}",
-             f"vref ref_source 0 pwl({reference_wave(vdd, start, first_rise, period, stop)})",
-             f"rref ref_source ref_drive {50}", "xrefdriver ref_drive ref vdd vss bench_driver",
+             ".model clock_or d_or rise_delay=1e-12 fall_delay=1e-12",
+             ".model clock_and d_and rise_delay=1e-12 fall_delay=1e-12",
+             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}",
+             f"vref ref_source 0 pwl({reference_wave(vdd, REFERENCE_FALL, first_rise, period, stop)})",
+             "rref ref_source ref_drive 50", "xrefdriver ref_drive ref vdd vss bench_driver",
              "vdqs dqs_drive 0 0", "xdqsdriver dqs_drive dqs vdd vss bench_driver",
-             f"xip ref dqs strobe clk_ctl hold pd_q {' '.join(codes)} en vdd vss sabrik",
+             f"xip ref dqs strobe clk_ctl hold pd_q guard_q {codes} sld park en vdd vss sabrik",
              "cstrobe strobe 0 100f", "cclock clk_ctl 0 20f",
-             f"acodes [{' '.join('d_' + code for code in codes)}] [{' '.join(codes)}] code_bridge",
-             "aclock [clk_ctl pd_q] [d_clk_ctl d_pd_q] clock_bridge",
-             controller({"clk_ctl": "d_clk_ctl", "pd_q_logic": "d_pd_q", **{code: "d_" + code for code in codes}}),
+             f"acodes [{' '.join('d_' + code for code in CODES)} d_sld d_park] [{codes} sld park] code_bridge",
+             f"vpreset preset 0 pwl(0 0 {preset})",
+             f"venable enable 0 pwl(0 0 {enable:.6g} 0 {enable + 20e-12:.6g} {vdd})",
+             "aclock [clk_ctl pd_q guard_q preset enable] [d_clk_ip d_pd_q d_guard_q d_preset d_enable] clock_bridge",
+             "agate [d_clk_ip d_enable] d_clk_gated clock_and",
+             "aor [d_clk_gated d_preset] clk_logic clock_or",
+             controller({"clk_ctl": "clk_logic", "pd_q_logic": "d_pd_q", "guard_q_logic": "d_guard_q",
+                         "sld": "d_sld", "park": "d_park",
+                         "locked": "d_locked", "ref_lost": "d_ref_lost", "cal_fail": "d_cal_fail"}),
              bus_source(f"{name}_bus.txt"),
              f".ic {initial}",
              ".control",
              spice.transient(period, stop),
+             f"eprvcd {recorded} > {name}.vcd",
              "set wr_singlescale", "set wr_vecnames",
-             f"wrdata {name}.dat v(ref) v(clk_ctl) v(hold) v(pd_q) v(xip.xpd.sample) v(xip.m1) v(xip.m2) v(xip.m3) "
-             "v(xip.master)",
+             f"wrdata {name}.dat v(ref) v(clk_ctl) v(pd_q) v(xip.master)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def reference_wave(vdd, fall, first_rise, period, stop):
-    """PWL points of ref: high, falling at fall, then rising at first_rise and every period after."""
+    """PWL points of ref: high, falling at fall, one more pulse, then low until first_rise and rising there and
+    every period after. The extra pulse gives every master latch the edges it loads on, and the low time lets the
+    DACs settle to the written code before edge 0."""
     half = SOURCE_EDGE / 2
-    points = [(0.0, vdd), (fall - half, vdd), (fall + half, 0.0)]
+    points = [(0.0, vdd), (fall - half, vdd), (fall + half, 0.0), (fall + period / 2 - half, 0.0),
+              (fall + period / 2 + half, vdd), (fall + period - half, vdd), (fall + period + half, 0.0)]
     rise = first_rise
     while rise < stop:
         points += [(rise - half, 0.0), (rise + half, vdd), (rise + period / 2 - half, vdd),
@@ -115,35 +173,63 @@ def reference_wave(vdd, fall, first_rise, period, stop):
     return " ".join(f"{time:.6g} {level:g}" for time, level in points)
 
 
-def run_ten_cycle(conditions, fit, pair, name="tencycle"):
-    spice.run(ten_cycle_deck(conditions, fit, pair, name), conditions.folder, name)
-    return measure_ten_cycle(read_wrdata(conditions.folder / f"{name}.dat"), conditions.vdd)
+def run_ten_cycle(conditions, pair, carry, name="tencycle"):
+    divider, first = divider_start(conditions)
+    spice.run(ten_cycle_deck(conditions, pair, carry, name, divider), conditions.folder, name)
+    wave = read_wrdata(conditions.folder / f"{name}.dat")
+    changes = read_vcd(conditions.folder / f"{name}.vcd")
+    return measure_ten_cycle(wave, changes, conditions.vdd, first)
 
 
-def measure_ten_cycle(wave, vdd):
-    """Decisions of ref edges 2..LOW_EDGES+1 sample low-code master edges (must add delay, 1), and the next
-    HIGH_EDGES sample high-code edges (must remove, 0). Edge 1 samples the line's start-up and is left out."""
-    decisions = cycle_decisions(wave, "v(ref)", "v(xip.xpd.sample)", vdd)
-    low_added, low_cycles = count_decisions(decisions, 2, LOW_EDGES + 1, 1)
-    high_removed, high_cycles = count_decisions(decisions, LOW_EDGES + 2, LOW_EDGES + HIGH_EDGES + 1, 0)
-    spacing = edges_between(wave, "v(ref)", "v(clk_ctl)", vdd)
-    launched = master_delays(wave, vdd)
-    low = [launched[edge] for edge in range(2, LOW_EDGES + 1) if edge in launched]
-    high = [launched[edge] for edge in range(LOW_EDGES + 1, LOW_EDGES + HIGH_EDGES + 1) if edge in launched]
-    if not low or not high:
-        raise WaveError("ten-cycle run: no master edge to time at one of the codes")
-    return TenCycle(low_added, low_cycles, high_removed, high_cycles, len(spacing) + 1, spacing,
-                    float(np.median(low)), float(np.median(high)))
+def measure_ten_cycle(wave, changes, vdd, first=FIRST_HOLD_EDGES[0]):
+    """pd_q read where the controller reads it, at each rising edge of clk_ctl; the ref edges between the two;
+    the master code after the first update; and the master delay before it and after it has reached every
+    segment."""
+    for name in ("v(ref)", "v(clk_ctl)", "v(pd_q)", "v(xip.master)"):
+        if name not in wave:
+            raise WaveError(f"ten-cycle run: no signal {name}")
+    time = wave["time"]
+    ref = crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
+    if ref.size < first + 9:
+        raise WaveError(f"ten-cycle run: {ref.size} ref edges, fewer than {first + 9}")
+    clock = crossings(time, wave["v(clk_ctl)"], 0.5 * vdd, "rise")
+    clock = clock[clock > ref[ENABLE_EDGE]]
+    if clock.size != 2:
+        raise WaveError(f"ten-cycle run: clk_ctl rose {clock.size} times, not twice")
+    decisions = []
+    for edge in clock:
+        level = float(np.interp(edge - 20e-12, time, wave["v(pd_q)"]))
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise WaveError(f"ten-cycle run: pd_q at {level:.2f} V at clk_ctl's edge, no decision")
+        decisions.append(int(level > 0.5 * vdd))
+    between = int(np.count_nonzero((ref > clock[0]) & (ref < clock[1])))
+    if not (ref[first] < clock[0] < ref[first + 1]):
+        raise WaveError(f"ten-cycle run: the first clk_ctl edge does not follow ref edge {first}, so div8 did "
+                        "not start where it was set")
+    history = bus_history(changes, ["d_" + code for code in CODES[:9]])
+    code_after = [value for when, value in history if when < clock[1]][-1]
+    if code_after is None:
+        raise WaveError("ten-cycle run: the master code is unknown after the update")
+    delays = master_delays(wave, vdd)
+    # launched at the written code, and once every segment holds the updated code
+    before = [delays.get(edge) for edge in range(first - 3, first)]
+    after = [delays.get(edge) for edge in range(first + 4, first + 7)]
+    if None in before or None in after:
+        raise WaveError("ten-cycle run: a master edge to time is missing")
+    return TenCycle(decisions[0], decisions[1], between, int(clock.size), decode_word(code_after),
+                    float(np.mean(before)), float(np.mean(after)))
 
 
 def master_delays(wave, vdd):
-    """{ref edge number (from 1): delay to the master edge it launched, half to one and a half periods on}."""
+    """{ref edge number (from 0): delay to the master edge it launched, half to one and a half periods on}."""
     time = wave["time"]
     ref = crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
     master = crossings(time, wave["v(xip.master)"], 0.5 * vdd, "rise")
+    if ref.size < 2:
+        raise WaveError("fewer than two ref edges")
     period = float(np.median(np.diff(ref)))
     found = {}
-    for number, edge in enumerate(ref, start=1):
+    for number, edge in enumerate(ref):
         arrived = master[(master > edge + 0.5 * period) & (master < edge + 1.5 * period)]
         if arrived.size:
             found[number] = float(arrived[0] - edge)
@@ -152,26 +238,56 @@ def master_delays(wave, vdd):
 
 # REPORT
 
-def save_fit(path, fit, divider, skew, edge):
-    """The fitted figures, kept beside the run for reruns of the model alone."""
-    record = {"segment": {name: (value.tolist() if hasattr(value, "tolist") else value)
-                          for name, value in vars(fit).items() if name != "measured"},
-              "measured": [[*code, value] for code, value in fit.measured.items()],
-              "divider": vars(divider), "detector_skew": skew, "reference_edge": edge}
-    path.write_text(json.dumps(record, indent=1))
-
-
-def load_fit(path):
-    record = json.loads(Path(path).read_text())
-    segment = dict(record["segment"])
-    for name in ("residual_max", "residual_min", "residual_fine"):
-        segment[name] = np.array(segment[name])
-    fit = SegmentFit(**segment, measured={(k, f): value for k, f, value in record["measured"]})
-    return fit, DividerFit(**record["divider"]), record["detector_skew"], record["reference_edge"]
-
-
 def figure(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def print_fit(line, blocks):
+    for edge in ("rise", "fall"):
+        terms = getattr(line, edge)
+        figure(f"fit_fixed_{edge}_ps", 1e12 * terms.fixed)
+        figure(f"fit_coarse_step_{edge}_ps", 1e12 * terms.coarse_step)
+        figure(f"fit_fine_range_{edge}_ps", 1e12 * terms.fine_range)
+        figure(f"fit_bow_{edge}_ps", 1e12 * terms.bow)
+    figure("fit_inverting", int(line.inverting))
+    figure("fit_divider_delay_ps", 1e12 * blocks.divider.clock_rise)
+    figure("fit_detector_skew_ps", 1e12 * blocks.detector_skew)
+    figure("fit_detector_hysteresis_ps", 1e12 * (blocks.detector_skew - blocks.detector_return))
+    figure("fit_guard_skew_ps", 1e12 * blocks.guard_skew)
+    figure("fit_reference_rise_ps", 1e12 * blocks.reference_rise)
+    figure("fit_reference_fall_ps", 1e12 * blocks.reference_fall)
+
+
+def straddling(line, codes, target):
+    """The two neighbouring codes of a settled set (two or three codes, shorter delay first) whose master delays
+    lie either side of target."""
+    if len(codes) == 2:
+        return tuple(codes)
+    return (codes[1], codes[2]) if line.master(*codes[1]) < target else (codes[0], codes[1])
+
+
+def guard_refuses(line, blocks, period, high_fraction):
+    """The model's range guard at the minimum code: m2's falling edge later than the guard's skew."""
+    offset = blocks.reference_fall if line.inverting else blocks.reference_rise
+    return line.guard_lateness(period, high_fraction, offset) > blocks.guard_skew
+
+
+def model_pair(line, blocks, period):
+    """(pair, carry) as the model's acquisition and tracking find them, or None where there is no pair."""
+    if guard_refuses(line, blocks, period, 0.5):
+        return None
+    try:
+        coarse = acquisition_coarse(line, period, blocks.detector_skew)
+        carry = carry_codes(line, coarse)
+        return lock_pair(line, period, carry, (coarse, FINE_CODES - 1), blocks.detector_skew), carry
+    except ValueError:
+        return None
+
+
+def false_lock(scenario, line, period):
+    if scenario.locked is None:
+        return 0
+    return int(multiple_of_period(line.master(*scenario.lock_code), period) > 1)
 
 
 def plot_settling(settling, period, path):
@@ -195,96 +311,165 @@ def plot_settling(settling, period, path):
     bottom.set_ylabel("master code, 32 k + f")
     bottom.set_xlabel("reference cycles after release")
     bottom.set_xlim(left=-20)
-    top.set_title(f"Settling run: pair {settling.pair[0]} / {settling.pair[1]} after {settling.cycles:.0f} cycles")
+    codes = " / ".join(str(code) for code in settling.pair)
+    top.set_title(f"Settling run: codes {codes} after {settling.cycles:.0f} cycles")
     figure_.tight_layout()
     figure_.savefig(path, dpi=110)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--plot", type=Path, help="write the settling run's lock transient here")
-    parser.add_argument("--fit", type=Path, help="reuse the fit a previous run saved (fit.json)")
-    arguments = parser.parse_args()
+# BENCHES
 
-    conditions = spice.Conditions.from_environment()
-    cpu_start = spice.own_cpu() + spice.child_cpu()
+def acquisition_without_pair(conditions, line, blocks):
+    """No lock pair: acquisition from reset in the model at both ends of ref's duty range, where the guard must
+    refuse. Returns (locked, cal_fail, false_lock), each the worst of the runs."""
     period = conditions.period
+    worst = [0, 1, 0]
+    for high_fraction in (0.5, *DUTY_RANGE):
+        name = f"acquire_{round(100 * high_fraction)}"
+        scenario = run_scenario(conditions, line, blocks, name, ACQUIRE_SPAN, loss=False, high_fraction=high_fraction)
+        locked, failed, wrong = int(scenario.locked is not None), int(scenario.cal_fail is not None), \
+            false_lock(scenario, line, period)
+        figure(f"{name}_locked", locked)
+        figure(f"{name}_cal_fail", failed)
+        figure(f"{name}_false_lock", wrong)
+        worst = [max(worst[0], locked), min(worst[1], failed), max(worst[2], wrong)]
+    return worst
 
-    # FIT
-    if arguments.fit:
-        fit, divider, skew, edge = load_fit(arguments.fit)
-        repeat = 0.0
-    else:
-        fit, repeat = fit_segment_at(conditions)
-        divider = divider_delays(conditions)
-        skew = detector_skew(conditions)
-        edge = reference_edge(conditions)
-        save_fit(conditions.folder / "fit.json", fit, divider, skew, edge)
-    figure("fit_fixed_ps", 1e12 * fit.fixed)
-    figure("fit_coarse_step_ps", 1e12 * fit.coarse_step)
-    figure("fit_fine_range_ps", 1e12 * fit.fine_range)
-    residuals = [*fit.residual_max, *fit.residual_min, *fit.residual_fine]
-    figure("fit_residual_max_ps", 1e12 * abs(farthest(residuals, 0.0)))
-    figure("fit_repeat_ps", 1e12 * repeat)
-    figure("fit_lock_coarse", fit.lock_coarse)
-    figure("fit_divider_delay_ps", 1e12 * divider.clock_rise)
-    figure("fit_detector_skew_ps", 1e12 * skew)
-    figure("fit_reference_edge_ps", 1e12 * edge)
-    carry = fit.carry_codes()
-    try:
-        pair = lock_pair(fit, period, carry, offset=skew)
-    except ValueError as problem:
-        print(f"no lock pair in the fitted line: {problem}", file=sys.stderr)
+
+def loop_bench(conditions, line, blocks, arguments):
+    period = conditions.period
+    found = model_pair(line, blocks, period)
+    if found is None:
+        print("no lock pair in the model: the guard or acquisition refuses, so no transistor run", file=sys.stderr)
+        locked, failed, wrong = acquisition_without_pair(conditions, line, blocks)
         figure("locked", 0)
-        figure("cpu_s", spice.own_cpu() + spice.child_cpu() - cpu_start)
-        return 0
-    preset = preset_code(fit, pair, PHASE_STEP, carry, period, skew)
-    figure("fit_preset_step_ps", 1e12 * (fit.master(*preset) - 0.5 * (fit.master(*pair[0]) + fit.master(*pair[1]))))
+        figure("cal_fail", failed)
+        figure("false_lock", wrong)
+        return
+    pair, carry = found
+    skew = blocks.detector_skew
+    figure("model_low_coarse", pair[0][0])
+    figure("model_low_fine", pair[0][1])
+    figure("model_high_fine", pair[1][1])
+    preset = preset_code(line, pair, PHASE_STEP, carry, period, skew)
+    figure("preset_step_ps", 1e12 * (line.master(*preset) - 0.5 * (line.master(*pair[0]) + line.master(*pair[1]))))
+
+    # CODES THE RUNS VISIT
+    replay = replay_at(conditions, line, replay_codes(line, period, preset, carry, skew))
+    residuals = [1e12 * (line.delay(*code, edge) - replay.delay(*code, edge))
+                 for code in replay.measured for edge in ("rise", "fall")]
+    figure("fit_residual_max_ps", max(residuals, key=abs))
+    try:
+        replay_pair = lock_pair(replay, period, carry, preset, skew)
+        walk_line = replay
+    except (KeyError, ValueError):
+        replay_pair, walk_line = pair, line
 
     # SETTLING RUN
     settled = None
     try:
-        settled = run_settling(conditions, fit, divider, preset, carry, pair, transistor_detector(), "settling",
-                               skew=skew, reference_edge=edge)
+        settled = run_settling(conditions, replay, blocks, preset, carry, walk_line, replay_pair, transistor_detector(),
+                               "settling")
+        unmeasured = sorted(settled.visited - set(replay.measured))
+        if unmeasured:
+            raise WaveError(f"the settling run visited codes {unmeasured} that were not measured")
         figure("settling_cycles", settled.cycles)
         figure("settling_held_updates", settled.held)
-        for side, code in zip(("low", "high"), settled.pair):
+        figure("settling_codes", len(settled.pair))
+        for side, code in zip(("low", "high"), (settled.pair[0], settled.pair[-1])):
             figure(f"settling_{side}_coarse", code[0])
             figure(f"settling_{side}_fine", code[1])
-    except WaveError as problem:
+        try:
+            plot_settling(settled, period, arguments.plot or conditions.folder / "lock.png")
+        except ImportError:
+            print("matplotlib is not installed, so the lock transient was not plotted", file=sys.stderr)
+    except (WaveError, ValueError) as problem:
         print(f"settling run did not settle: {problem}", file=sys.stderr)
-    if settled:
-        plot_settling(settled, period, arguments.plot or conditions.folder / "lock.png")
+        settled = None
 
-    # MODEL
+    # MODEL RUN
     model = None
     try:
-        model = run_settling(conditions, fit, divider, preset, carry, pair,
-                             detector_model(conditions.vdd, period, skew + edge) + "\nxpd master ref hold pd_q vdd vss detector_model",
-                             "model", skew=skew, reference_edge=edge)
+        model = run_settling(conditions, line, blocks, preset, carry, line, pair,
+                             model_detector(conditions.vdd, period, blocks), "model", spare_updates=16)
         figure("model_settling_cycles", model.cycles)
-    except WaveError as problem:
+        figure("model_settling_codes", len(model.pair))
+        for side, code in zip(("low", "high"), (model.pair[0], model.pair[-1])):
+            figure(f"model_settling_{side}_coarse", code[0])
+            figure(f"model_settling_{side}_fine", code[1])
+    except (WaveError, ValueError) as problem:
         print(f"model run did not settle: {problem}", file=sys.stderr)
 
     # TEN-CYCLE RUN
     ten = None
     if settled:
-        ten = run_ten_cycle(conditions, fit, settled.pair)
-        figure("tencycle_low_decisions", ten.low_added)
-        figure("tencycle_low_cycles", ten.low_cycles)
-        figure("tencycle_high_decisions", ten.high_removed)
-        figure("tencycle_high_cycles", ten.high_cycles)
-        figure("tencycle_clk_ctl_edges", ten.clk_ctl_edges)
-        figure("tencycle_ref_per_clk_ctl", farthest(ten.ref_per_clk_ctl, 8))
-        figure("tencycle_low_master_error_ps", 1e12 * (ten.low_master - fit.master(*settled.pair[0]) - edge))
-        figure("tencycle_high_master_error_ps", 1e12 * (ten.high_master - fit.master(*settled.pair[1]) - edge))
+        pair = straddling(replay, settled.pair, period + skew)
+        ten = run_ten_cycle(conditions, pair, carry)
+        figure("tencycle_first_decision", ten.first_decision)
+        figure("tencycle_second_decision", ten.second_decision)
+        figure("tencycle_ref_per_clk_ctl", ten.ref_per_clk_ctl)
+        figure("tencycle_correction_ps", 1e12 * (ten.master_after - ten.master_before))
+        figure("tencycle_master_error_ps", 1e12 * (ten.master_before - replay.master(*pair[0])
+                                                   - blocks.reference_rise))
 
-    locked = bool(settled and ten and ten.passed)
+    # A cycle over three codes settles, and is compared with the model, but it is not a lock on a pair.
+    locked = bool(settled and len(settled.pair) == 2 and ten and ten.passed(pair, carry))
     figure("locked", int(locked))
+    if settled:
+        figure("false_lock", int(multiple_of_period(replay.master(*settled.pair[-1]), period) > 1))
     if settled and model:
         figure("settle_error_pct", 100 * abs(model.cycles - settled.cycles) / settled.cycles)
         if ten:
-            figure("same_pair", int(ten.passed and model.pair == settled.pair))
+            figure("same_pair", int(model.pair == settled.pair and ten.first_decision == 1
+                                    and ten.second_decision == 0))
+
+
+def model_bench(conditions, line, blocks):
+    period = conditions.period
+    scenario = run_scenario(conditions, line, blocks, "scenario", LOCK_SPAN)
+    simulated = (scenario.stop - scenario.reset_release) / period
+    if scenario.locked is None:
+        print(f"no lock within {LOCK_SPAN} cycles of reset (cal_fail {int(scenario.cal_fail is not None)})",
+              file=sys.stderr)
+        figure("lock_cycles", float(LOCK_SPAN))
+    else:
+        figure("lock_cycles", (scenario.locked - scenario.reset_release) / period)
+        figure("lock_coarse", scenario.lock_code[0])
+        figure("lock_fine", scenario.lock_code[1])
+    figure("cal_fail", int(scenario.cal_fail is not None))
+    if scenario.ref_lost is None:
+        raise WaveError("ref_lost never rose after the reference stopped")
+    figure("refloss_flag_ns", 1e9 * (scenario.ref_lost - scenario.ref_stop))
+    figure("strobe_parked", int(not scenario.strobe_high_while_parked))
+    if scenario.relocked is None:
+        print(f"no relock within {LOCK_SPAN} cycles of the reference's return", file=sys.stderr)
+        figure("relock_cycles", float(LOCK_SPAN))
+    else:
+        figure("relock_cycles", (scenario.relocked - scenario.ref_back) / period)
+    if scenario.released is not None and scenario.relocked is not None:
+        figure("park_release_lead_cycles", (scenario.relocked - scenario.released) / period)
+    figure("false_lock", false_lock(scenario, line, period))
+    figure("simulated_cycles", simulated)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--model", action="store_true", help="the model bench: fit, then the model from reset")
+    parser.add_argument("--plot", type=Path, help="write the settling run's lock transient here")
+    arguments = parser.parse_args()
+
+    conditions = spice.Conditions.from_environment()
+    cpu_start = spice.own_cpu() + spice.child_cpu()
+
+    # FIT
+    line, _, _ = fit_segment_at(conditions)
+    blocks = blocks_at(conditions)
+    print_fit(line, blocks)
+
+    if arguments.model:
+        model_bench(conditions, line, blocks)
+    else:
+        loop_bench(conditions, line, blocks, arguments)
     figure("cpu_s", spice.own_cpu() + spice.child_cpu() - cpu_start)
     return 0
 

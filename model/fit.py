@@ -2,20 +2,24 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches.waves import WaveError, crossings, edge_delay, read_wrdata
+from benches.waves import WaveError, crossings, read_wrdata
 from model import spice
-from model.measure import cycle_decisions
-from model.segment import COARSE_CODES, FINE_CODES, acquisition_coarse, code_word, fine_shape, fit_segment
+from model.segment import FINE_CODES, Replay, code_word, fine_shape, fit_line
 
-# delay guesses that only size the sweep's time slots; the sweep checks that every edge fitted its slot,
-# and an idle slot costs little beside an edge, so they are generous
-GUESS_FIXED, GUESS_STEP, GUESS_RANGE = 400e-12, 55e-12, 160e-12
-CORNER_SCALE = {"tt": 1.0, "slow": 1.7, "fast": 0.8}
-PULSE_WIDTH = 500e-12
-SETTLE = 500e-12              # DAC bias settling after a code change, with margin
+# Guesses that only size the sweep's time slots. The sweep checks that every edge fell inside its slot.
+GUESS_FIXED, GUESS_STEP, GUESS_RANGE = 400e-12, 70e-12, 160e-12
+CORNER_SCALE = {"tt": 1.0, "slow": 1.5, "fast": 0.8}
+SETTLE = 500e-12              # DAC bias after a one-code step, with margin
 SETTLE_LONG = 3e-9            # after a fine step of more than one code, which settles slower
+# A retried sweep waits this long before its first pulse. At fast the operating point can leave bias_ref in
+# its zero-current state, and the segment then makes no edge for about 20 ns.
+START_WAIT = 60e-9
 SOURCE_EDGE = 100e-12
 SOURCE_RESISTANCE = 50
+
+# Codes of the small fit: three fine codes at k = 0 give R and the bow (f = 10 is mid-range, s = 0.51), the
+# coarse codes at f = 31 give tc.
+FIT_CODES = [(0, 0), (0, 10), (0, FINE_CODES - 1), (8, FINE_CODES - 1), (15, FINE_CODES - 1)]
 
 
 @dataclass
@@ -31,47 +35,73 @@ class DividerFit:
     hold_lead: int                # ck edges from hold rising to clk_ctl rising
 
 
-def out_buffer_copy():
-    """The driver of every bench input: an input stage and a copy of the fine line's out buffer, so each
-    block sees the edge that a segment's out buffer gives."""
+@dataclass
+class BlockFit:
+    """What the model takes from pd, pd_guard, div8 and the edge of ref."""
+
+    divider: DividerFit
+    detector_skew: float          # d rising edge against ck at which pd turns from 1 to 0, walking later
+    detector_return: float        # the same walking earlier, where pd turns from 0 back to 1
+    guard_skew: float             # d falling edge against ck at which pd_guard decides 50/50
+    reference_rise: float         # extra input-stage delay on ref's rising edge over a segment's edge
+    reference_fall: float
+
+
+def bench_driver():
+    """Source to node: a kit inverter and a copy of the segment's restoring inverter, so the node gets the
+    interface edge."""
     return """
 .subckt bench_driver in out vdd vss
-xstage in middle vdd vss input_stage
-xmo1p buffer middle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo1n buffer middle vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmo2p out buffer vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmo2n out buffer vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdp middle in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn middle in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrestore middle out vdd vss restore_inv
 .ends bench_driver
 """
 
 
-def divider_input_copy():
-    """div8's first clock inverter, the third load on ref beside seg0's and pd's input stages."""
-    return """
-.subckt divider_input in out vdd vss
-xmpi1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmni1 out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends divider_input
-"""
+def divider_input():
+    """A copy of div8's clock inverter, taken from its cell so that it can't drift from it."""
+    devices = []
+    for line in (spice.PARENTS / "div8.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].startswith("X") and words[2] == "ck" and words[1] == "ckn":
+            devices.append(" ".join([words[0], "out", "in", *words[3:]]).split(";")[0])
+    if len(devices) != 2:
+        raise WaveError(f"div8: found {len(devices)} devices on ck, expected its clock inverter's two")
+    return "\n.subckt divider_input in out vdd vss\n" + "\n".join(devices) + "\n.ends divider_input\n"
 
 
-def reference_loads(node):
-    """What ref drives in the IP besides seg0: pd's clock input stage and div8's clock inverter."""
-    return (f"x{node}_detector {node} {node}_detector vdd vss input_stage\n"
-            f"x{node}_divider {node} {node}_divider vdd vss divider_input")
+def reference_diode(node):
+    """A copy of the fine line's reference diode on iref, taken from its cell, to load a bias_ref output that
+    feeds no segment in a bench, as the other four segments load it in the IP."""
+    text = (spice.PARENTS / "fine_line.spice").read_text()
+    body = text[text.index(".subckt fine_line "):]
+    devices = [line.split(";")[0].split() for line in body.splitlines()[1:]
+               if line.startswith(("X", "x")) and line.split()[1:3] == ["iref", "iref"]]
+    if not devices:
+        raise WaveError("fine_line: no reference diode on iref to copy")
+    return "\n".join(" ".join([f"{words[0]}_{node}", node, node, *words[3:]]) for words in devices)
 
 
-def source(name, node, conditions, delay, period, width=None):
-    """A clock from a 50 ohm source with real edges, through a copy of the out buffer."""
-    vdd = conditions.vdd
+def source(name, node, vdd, delay, period, width=None):
+    """A clock from a 50 ohm source with real edges, through the bench driver."""
     width = period / 2 - SOURCE_EDGE if width is None else width
     return (f"v{name} {name}_source 0 pulse(0 {vdd} {delay:.6g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {width:.6g} {period:.6g})\n"
             f"r{name} {name}_source {name}_drive {SOURCE_RESISTANCE}\n"
             f"x{name}driver {name}_drive {node} vdd vss bench_driver")
 
 
-def guess_delay(conditions, coarse, fine):
-    scale = CORNER_SCALE.get(conditions.corner, 1.7)
+def reference_loads(node, prefix):
+    """What ref drives in the IP besides seg0: the clock inputs of pd, pd_guard and div8. The held decisions
+    and the divider's outputs are left open."""
+    return (f"x{prefix}pd {prefix}_d_pd {node} vdd {prefix}_pd_q vdd vss pd\n"
+            f"x{prefix}guard {prefix}_d_guard {node} vdd {prefix}_guard_q vdd vss pd_guard\n"
+            f"x{prefix}div {node} vss {prefix}_clk_ctl {prefix}_hold vdd vss div8\n"
+            f"v{prefix}dpd {prefix}_d_pd 0 0\nv{prefix}dguard {prefix}_d_guard 0 0")
+
+
+def guess_delay(corner, coarse, fine):
+    scale = CORNER_SCALE.get(corner, 1.5)
     return scale * (GUESS_FIXED + coarse * GUESS_STEP + GUESS_RANGE * fine_shape(fine))
 
 
@@ -92,125 +122,262 @@ class SlotTooShort(WaveError):
     """A code's delay did not fit the time slot the sweep gave it."""
 
 
-def segment_sweep(conditions, codes, name, margin=1.3):
-    """Rising and falling delay of one segment at each code, and the out buffer's 10-90% time."""
-    try:
-        return segment_sweep_once(conditions, codes, name, margin)
-    except SlotTooShort:
-        return segment_sweep_once(conditions, codes, name, 2.5 * margin)
-
-
-def schedule(conditions, codes, margin):
-    """Each code's pulse start and the time its output edges are allowed, the code changes, the end."""
-    time = 1e-9
+def schedule(conditions, codes, margin, guess=None, start=0.5e-9):
+    """Each code's pulse start and the time its output edges are allowed, the code changes, and the end. The
+    first code is set from the start, so the operating point settles the DAC to it."""
+    time = start
     slots, code_changes = [], []
-    last_fine = 0
+    last = codes[0]
+    width = conditions.period / 2
     for coarse, fine in codes:
         code_changes.append((time, code_word(coarse, fine)))
-        time += SETTLE_LONG if abs(fine - last_fine) > 1 else SETTLE
-        last_fine = fine
-        allowance = margin * guess_delay(conditions, coarse, fine) + 200e-12
+        if (coarse, fine) != last:
+            time += SETTLE_LONG if abs(fine - last[1]) > 1 else SETTLE
+        last = (coarse, fine)
+        expected = guess(coarse, fine) if guess else guess_delay(conditions.corner, coarse, fine)
+        allowance = margin * expected + 200e-12
         slots.append((time, allowance))
-        time += PULSE_WIDTH + allowance + 200e-12
+        time += width + allowance + 100e-12
     return slots, code_changes, time
 
 
-def segment_sweep_once(conditions, codes, name, margin):
-    vdd = conditions.vdd
-    slots, code_changes, stop = schedule(conditions, codes, margin)
+def segment_sweep(conditions, codes, name, margin=1.3, guess=None):
+    """Rising and falling output delay of one segment at each code, and its output's 10-90% time. guess gives
+    the delay expected at a code, which sizes its time slot."""
+    try:
+        return segment_sweep_once(conditions, codes, name, margin, guess)
+    except SlotTooShort:
+        return segment_sweep_once(conditions, codes, name, 2.0 * margin, start=START_WAIT)
 
-    lines = [f"* sweep {name}", spice.includes(conditions, ["segment"]), spice.OPTIONS, out_buffer_copy(),
-             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}", f"vld ld 0 {vdd}"]
+
+def segment_sweep_once(conditions, codes, name, margin, guess=None, start=0.5e-9):
+    vdd = conditions.vdd
+    # The first pulse after the operating point reads up to a coarse step off, so it is sent twice and its
+    # first reading dropped.
+    codes = [codes[0], *codes]
+    slots, code_changes, stop = schedule(conditions, codes, margin, guess, start)
+    width = conditions.period / 2
     pulses = " ".join(f"{start - SOURCE_EDGE / 2:.6g} 0 {start + SOURCE_EDGE / 2:.6g} {vdd} "
-                      f"{start + PULSE_WIDTH - SOURCE_EDGE / 2:.6g} {vdd} {start + PULSE_WIDTH + SOURCE_EDGE / 2:.6g} 0"
+                      f"{start + width - SOURCE_EDGE / 2:.6g} {vdd} {start + width + SOURCE_EDGE / 2:.6g} 0"
                       for start, _ in slots)
-    lines += [f"vin in_source 0 pwl(0 0 {pulses})", f"rin in_source in_drive {SOURCE_RESISTANCE}",
-              "xdriver in_drive in vdd vss bench_driver"]
+    lines = [f"* segment sweep {name}", spice.includes(conditions, ["segment"]), spice.OPTIONS, bench_driver(),
+             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}", f"vld ld 0 {vdd}",
+             f"vin in_source 0 pwl(0 0 {pulses})", f"rin in_source in_drive {SOURCE_RESISTANCE}",
+             "xdriver in_drive in vdd vss bench_driver", "xindummy in in_dummy vdd vss input_stage"]
     for bit in range(9):
         levels = [(when, (word >> bit) & 1) for when, word in code_changes]
         lines.append(f"vc{bit} c{bit} 0 pwl({pwl_levels(levels, vdd)})")
     codes_text = " ".join(f"c{bit}" for bit in range(8, -1, -1))
     lines += ["xbias en iref0 iref1 iref2 iref3 iref4 vdd vss bias_ref",
+              *(reference_diode(f"iref{index}") for index in range(1, 5)),
               f"xsegment in out lck iref0 {codes_text} en ld vdd vss segment",
-              "xload out load_out vdd vss input_stage",
-              "xload2 load_out load_out2 vdd vss input_stage",
+              "* next input stage and the sampler or dummy on every segment output",
+              "xnext out next vdd vss input_stage",
+              "xdummy out dummy vdd vss input_stage",
               ".control",
               spice.transient(conditions.period, stop),
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.dat v(in) v(out)",
               ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", conditions.folder, name)
-    wave = read_wrdata(conditions.folder / f"{name}.dat")
-    return measure_sweep(wave, slots, codes, vdd)
+    return measure_sweep(read_wrdata(conditions.folder / f"{name}.dat"), slots, codes, vdd, skip=1)
 
 
-def measure_sweep(wave, slots, codes, vdd):
-    """Delays of each slot's pulse: the output edge must fall inside the slot's allowance."""
+def measure_sweep(wave, slots, codes, vdd, skip=0):
+    """Delays of each slot's pulse by output edge, whether the segment inverts, and its output's 10-90% time.
+    The output edge that follows the input's rising edge tells the polarity. The first skip slots are left
+    out."""
     time = wave["time"]
+    if "v(in)" not in wave or "v(out)" not in wave:
+        raise WaveError("sweep: v(in) or v(out) missing")
     in_rise = crossings(time, wave["v(in)"], 0.5 * vdd, "rise")
     in_fall = crossings(time, wave["v(in)"], 0.5 * vdd, "fall")
     out_rise = crossings(time, wave["v(out)"], 0.5 * vdd, "rise")
     out_fall = crossings(time, wave["v(out)"], 0.5 * vdd, "fall")
-    if not (len(in_rise) == len(in_fall) == len(out_rise) == len(out_fall) == len(slots)):
+    if not (len(in_rise) == len(in_fall) == len(slots)):
+        raise WaveError(f"sweep: {len(slots)} pulses planned, {len(in_rise)} went in")
+    if not (len(out_rise) == len(out_fall) == len(slots)):
         raise SlotTooShort(f"sweep: {len(slots)} pulses sent, {len(out_rise)} rising and {len(out_fall)} "
-                        "falling edges came out")
+                           "falling edges came out")
+    inverting = bool(out_fall[0] < out_rise[0])
+    after_rise, after_fall = (out_fall, out_rise) if inverting else (out_rise, out_fall)
     rise, fall = {}, {}
     for index, ((start, allowance), code) in enumerate(zip(slots, codes)):
-        rising = out_rise[index] - in_rise[index]
-        falling = out_fall[index] - in_fall[index]
-        if not (0 < rising < allowance and 0 < falling < allowance):
-            raise SlotTooShort(f"sweep: code {code} took {rising * 1e12:.0f} ps, more than its slot")
-        rise.setdefault(code, []).append(rising)
-        fall.setdefault(code, []).append(falling)
+        from_rise = after_rise[index] - in_rise[index]
+        from_fall = after_fall[index] - in_fall[index]
+        if not (0 < from_rise < allowance and 0 < from_fall < allowance):
+            raise SlotTooShort(f"sweep: code {code} took {max(from_rise, from_fall) * 1e12:.0f} ps, more than "
+                               "its slot, or the output changed polarity")
+        out_rising, out_falling = (from_fall, from_rise) if inverting else (from_rise, from_fall)
+        if index < skip:
+            continue
+        rise.setdefault(code, []).append(out_rising)
+        fall.setdefault(code, []).append(out_falling)
     edges = []
     for level_low, level_high, edge in ((0.1, 0.9, "rise"), (0.9, 0.1, "fall")):
         first = crossings(time, wave["v(out)"], level_low * vdd, edge)
         second = crossings(time, wave["v(out)"], level_high * vdd, edge)
         count = min(len(first), len(second))
         edges.extend(second[:count] - first[:count])
-    return rise, fall, float(np.median(edges))
+    if not edges:
+        raise WaveError("sweep: no output edge to time")
+    return ({code: float(np.mean(values)) for code, values in rise.items()},
+            {code: float(np.mean(values)) for code, values in fall.items()}, inverting, float(np.median(edges)))
 
 
 def fit_segment_at(conditions):
-    """Coarse sweep at f = 31 and f = 0, then the fine curve at the coarse code acquisition stops at."""
-    coarse_codes = [(k, FINE_CODES - 1) for k in range(COARSE_CODES)] + [(k, 0) for k in range(COARSE_CODES)]
-    rise, fall, edge = segment_sweep(conditions, coarse_codes, "fit_coarse")
-    quarter = conditions.period / 4
-    lock_coarse = acquisition_coarse([np.mean(rise[(k, FINE_CODES - 1)]) for k in range(COARSE_CODES)], quarter)
-    fine_codes = [(lock_coarse, f) for f in range(FINE_CODES)]
-    fine_rise, fine_fall, fine_edge = segment_sweep(conditions, fine_codes, "fit_fine")
-    repeat = [abs(np.mean(rise[code]) - np.mean(fine_rise[code])) for code in fine_rise if code in rise]
-    for code in fine_rise:
-        rise.setdefault(code, []).extend(fine_rise[code])
-        fall.setdefault(code, []).extend(fine_fall[code])
-    fit = fit_segment({code: float(np.mean(value)) for code, value in rise.items()},
-                      {code: float(np.mean(value)) for code, value in fall.items()},
-                      0.5 * (edge + fine_edge), lock_coarse)
-    return fit, max(repeat)
+    """The model's line from the small fit."""
+    rise, fall, inverting, edge = segment_sweep(conditions, FIT_CODES, "fit_segment")
+    return fit_line(rise, fall, edge, inverting), rise, fall
 
 
-# DIVIDER
+def replay_at(conditions, line, codes):
+    """Transistor delays at the codes a replayed run visits, swept in fine order so each change is one code."""
+    ordered = sorted(codes, key=lambda code: (code[0], code[1]))
+    rise, fall, inverting, _ = segment_sweep(conditions, ordered, "replay", margin=1.1,
+                                             guess=lambda k, f: max(line.delay(k, f, "rise"), line.delay(k, f, "fall")))
+    if inverting != line.inverting:
+        raise WaveError("replay sweep: the segment's polarity differs from the fit's")
+    return Replay(line, {code: (rise[code], fall[code]) for code in ordered})
 
-def divider_delays(conditions, cycles=24):
-    """div8 from a reset, clocked through the bench driver at fclk."""
+
+# DETECTOR, GUARD, DIVIDER AND REF EDGE
+
+SKEW_STEP = 1.5e-12
+GUARD_STEP = 2e-12
+DETECTOR_WALK = (-24e-12, 24e-12)
+GUARD_WALK = (-48e-12, 24e-12)
+DIVIDER_RESET = 1.5e-9
+HELD_LATENCY = 2.25           # cycles from a ck edge to the middle of its decision's slot on pd_q (hold high)
+
+
+def walk_cycles(walk, step_size=SKEW_STEP):
+    return int(round((walk[1] - walk[0]) / step_size)) + 1
+
+
+def blocks_deck(conditions):
+    """pd, pd_guard and div8 on one ref node loaded as in the IP, and an input stage on that node against one on
+    a segment-like node."""
     vdd, period = conditions.vdd, conditions.period
     start = 2e-9
-    lines = [f"* divider", spice.includes(conditions), spice.OPTIONS, out_buffer_copy(),
-             f"vdd vdd 0 {vdd}", "vss vss 0 0",
-             source("ck", "ck", conditions, start, period),
-             f"vrst rst 0 pwl(0 {vdd} {start - 0.5e-9:.6g} {vdd} {start - 0.45e-9:.6g} 0)",
-             "xdiv ck rst clk_ctl hold vdd vss div8",
-             "cclk clk_ctl 0 20f",
+    cycles = max(walk_cycles(DETECTOR_WALK), walk_cycles(GUARD_WALK, GUARD_STEP), 24) + 3
+    guard_start = start - period / 2 + GUARD_WALK[0]
+    lines = ["* pd, pd_guard, div8 and the ref edge", spice.includes(conditions), spice.OPTIONS, bench_driver(),
+             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vhold hold 0 {vdd}",
+             source("ck", "ref", vdd, start, period),
+             "xrefstage ref ref_tap vdd vss input_stage",
+             f"xdetector dpd ref hold detector_q vdd vss pd",
+             f"xguard dguard ref hold guard_q vdd vss pd_guard",
+             f"xdivider ref rst clk_ctl div_hold vdd vss div8",
+             "cclock clk_ctl 0 20f",
+             f"vrst rst 0 pwl(0 {vdd} {DIVIDER_RESET:.6g} {vdd} {DIVIDER_RESET + 50e-12:.6g} 0)",
+             "* d of pd: rising edges walk from early to late across ref's",
+             source("dpd", "dpd", vdd, start + DETECTOR_WALK[0], period + SKEW_STEP),
+             "xdpddummy dpd dpd_dummy vdd vss input_stage",
+             "* a second pd whose d walks from late to early, for the return threshold",
+             f"xreturn dback ref hold return_q vdd vss pd",
+             source("dback", "dback", vdd, start + DETECTOR_WALK[1], period - SKEW_STEP),
+             "xdbackdummy dback dback_dummy vdd vss input_stage",
+             "* d of the guard: falling edges walk across ref's rising edges",
+             source("dguard", "dguard", vdd, guard_start, period + GUARD_STEP),
+             "xdguarddummy dguard dguard_dummy vdd vss input_stage",
+             "* a segment-like node: the next input stage and one dummy",
+             source("segment", "segment", vdd, start, period),
+             "xsegmentstage segment segment_tap vdd vss input_stage",
+             "xsegmentdummy segment segment_dummy vdd vss input_stage",
              ".control", spice.transient(period, start + cycles * period),
              "set wr_singlescale", "set wr_vecnames",
-             "wrdata divider.dat v(ck) v(clk_ctl) v(hold)", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", conditions.folder, "divider")
-    return measure_divider(read_wrdata(conditions.folder / "divider.dat"), vdd)
+             "wrdata blocks.dat v(ref) v(ref_tap) v(segment) v(segment_tap) v(dpd) v(dguard) v(detector_q) "
+             "v(guard_q) v(clk_ctl) v(div_hold) v(dback) v(return_q)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def measure_divider(wave, vdd):
+def blocks_at(conditions):
+    spice.run(blocks_deck(conditions), conditions.folder, "blocks")
+    return measure_blocks(read_wrdata(conditions.folder / "blocks.dat"), conditions.vdd)
+
+
+def measure_blocks(wave, vdd):
+    rising_ref, falling_ref = stage_delays(wave, "v(ref)", "v(ref_tap)", vdd)
+    rising_segment, falling_segment = stage_delays(wave, "v(segment)", "v(segment_tap)", vdd)
+    divider = measure_divider(wave, "v(ref)", "v(clk_ctl)", "v(div_hold)", vdd)
+    detector = measure_skew(wave, "v(ref)", "v(dpd)", "v(detector_q)", vdd, "rise")
+    back = measure_skew(wave, "v(ref)", "v(dback)", "v(return_q)", vdd, "rise", later=False)
+    guard = measure_skew(wave, "v(ref)", "v(dguard)", "v(guard_q)", vdd, "fall")
+    return BlockFit(divider, detector, back, guard, rising_ref - rising_segment, falling_ref - falling_segment)
+
+
+def stage_delays(wave, source_name, stage_name, vdd):
+    """Median delay of an input stage (non-inverting) on each edge of its input, the first edge left out."""
     time = wave["time"]
-    ck = crossings(time, wave["v(ck)"], 0.5 * vdd, "rise")
+    found = []
+    for edge in ("rise", "fall"):
+        starts = crossings(time, wave[source_name], 0.5 * vdd, edge)[1:]
+        ends = crossings(time, wave[stage_name], 0.5 * vdd, edge)
+        values = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+        if len(values) < 2:
+            raise WaveError(f"{stage_name}: fewer than two {edge} edges to time")
+        found.append(float(np.median(values)))
+    return tuple(found)
+
+
+def held_decisions(wave, clock, held, vdd, latency=HELD_LATENCY):
+    """With hold high the detector passes every decision: the decision of clock edge n sits on its output
+    from the falling edge after edge n+1 to the one after edge n+2. Returns (edge time, level) for each edge."""
+    for name in (clock, held):
+        if name not in wave:
+            raise WaveError(f"no signal {name} in the waveform")
+    time = wave["time"]
+    edges = crossings(time, wave[clock], 0.5 * vdd, "rise")
+    if edges.size < 3:
+        raise WaveError(f"fewer than three rising edges on {clock}")
+    period = float(np.median(np.diff(edges)))
+    found = []
+    for edge in edges:
+        probe = edge + latency * period
+        if probe > time[-1]:
+            break
+        level = float(np.interp(probe, time, wave[held]))
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise WaveError(f"{held} is at {level:.2f} V, {probe * 1e9:.3f} ns: no decision")
+        found.append((float(edge), int(level > 0.5 * vdd)))
+    return found
+
+
+def measure_skew(wave, clock, data, held, vdd, edge, later=True):
+    """The skew of data's edge against the clock's rising edge at which the decision changes, midway between
+    the last skew of one decision and the first of the other, for a walk from early to late (later) or back.
+    A rising d decides 1 while early, a falling d decides 1 while late."""
+    decisions = held_decisions(wave, clock, held, vdd)
+    time = wave["time"]
+    data_edges = crossings(time, wave[data], 0.5 * vdd, edge)
+    if data_edges.size < 3:
+        raise WaveError(f"fewer than three {edge} edges on {data}")
+    spacing = float(np.median(np.diff(data_edges)))
+    skews, levels = [], []
+    for clock_edge, level in decisions:
+        nearest = data_edges[np.argmin(abs(data_edges - clock_edge))]
+        if abs(nearest - clock_edge) > 0.25 * spacing:
+            continue
+        skews.append(nearest - clock_edge)
+        levels.append(level)
+    if len(levels) < 3 or np.any(np.diff(skews) <= 0 if later else np.diff(skews) >= 0):
+        raise WaveError(f"{held}: the {data} edges do not walk across the clock edges")
+    first = int((edge == "rise") == later)
+    changes = np.nonzero(np.diff(levels))[0]
+    if len(changes) != 1 or levels[0] != first:
+        raise WaveError(f"{held}: decisions {levels} do not change once from {first} to {1 - first}")
+    index = changes[0]
+    return 0.5 * (skews[index] + skews[index + 1])
+
+
+def measure_divider(wave, clock, divided, hold, vdd):
+    time = wave["time"]
+    for name in (clock, divided, hold):
+        if name not in wave:
+            raise WaveError(f"no signal {name} in the waveform")
+    ck = crossings(time, wave[clock], 0.5 * vdd, "rise")
 
     def after_edge(events):
         found = []
@@ -222,10 +389,10 @@ def measure_divider(wave, vdd):
             raise WaveError("divider: fewer than two edges to time")
         return found
 
-    clock_rise = after_edge(crossings(time, wave["v(clk_ctl)"], 0.5 * vdd, "rise"))
-    clock_fall = after_edge(crossings(time, wave["v(clk_ctl)"], 0.5 * vdd, "fall"))
-    hold_rise = after_edge(crossings(time, wave["v(hold)"], 0.5 * vdd, "rise"))
-    hold_fall = after_edge(crossings(time, wave["v(hold)"], 0.5 * vdd, "fall"))
+    clock_rise = after_edge(crossings(time, wave[divided], 0.5 * vdd, "rise"))
+    clock_fall = after_edge(crossings(time, wave[divided], 0.5 * vdd, "fall"))
+    hold_rise = after_edge(crossings(time, wave[hold], 0.5 * vdd, "rise"))
+    hold_fall = after_edge(crossings(time, wave[hold], 0.5 * vdd, "fall"))
     spacing = np.diff([index for index, _ in clock_rise])
     if np.any(spacing != 8):
         raise WaveError(f"divider: clk_ctl rises {list(spacing)} ck edges apart, not 8")
@@ -233,87 +400,11 @@ def measure_divider(wave, vdd):
              for rise_index, _ in clock_rise[1:]]
     if len(set(leads)) != 1:
         raise WaveError(f"divider: hold leads clk_ctl by {leads} ck edges")
-    first = crossings(time, wave["v(hold)"], 0.1 * vdd, "rise")
-    second = crossings(time, wave["v(hold)"], 0.9 * vdd, "rise")
+    first = crossings(time, wave[hold], 0.1 * vdd, "rise")
+    second = crossings(time, wave[hold], 0.9 * vdd, "rise")
     count = min(len(first), len(second))
-    return spice_divider_fit(vdd, clock_rise, clock_fall, hold_rise, hold_fall,
-                             float(np.median(second[:count] - first[:count])), leads[0])
 
-
-def spice_divider_fit(vdd, clock_rise, clock_fall, hold_rise, hold_fall, hold_edge, lead):
     def typical(events):
         return float(np.median([delay for _, delay in events[1:]]))
     return DividerFit(vdd, typical(clock_rise), typical(clock_fall), typical(hold_rise), typical(hold_fall),
-                      hold_edge, lead)
-
-
-# REFERENCE EDGE
-
-def reference_edge(conditions):
-    """Extra delay of an input stage driven by ref, which carries three loads, over one driven by a segment's
-    out buffer: the behavioural seg0 adds it, because the fit drives every segment like seg1..3."""
-    vdd, period = conditions.vdd, conditions.period
-    start = 1e-9
-    lines = ["* reference edge", spice.includes(conditions), spice.OPTIONS, out_buffer_copy(), divider_input_copy(),
-             f"vdd vdd 0 {vdd}", "vss vss 0 0",
-             f"vin in_source 0 pulse(0 {vdd} {start:.6g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} "
-             f"{period / 2 - SOURCE_EDGE:.6g} {period:.6g})",
-             f"rin in_source in_drive {SOURCE_RESISTANCE}",
-             "xsegment in_drive segment vdd vss bench_driver", "xsegmentstage segment segment_tap vdd vss input_stage",
-             "xsegmentnext segment_tap segment_next vdd vss coarse_buffer",
-             "xreference in_drive ref vdd vss bench_driver", "xrefstage ref ref_tap vdd vss input_stage",
-             "xrefnext ref_tap ref_next vdd vss coarse_buffer", reference_loads("ref"),
-             ".control", spice.transient(period, start + 4 * period),
-             "set wr_singlescale", "set wr_vecnames",
-             "wrdata reference.dat v(segment) v(segment_tap) v(ref) v(ref_tap)", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", conditions.folder, "reference")
-    wave = read_wrdata(conditions.folder / "reference.dat")
-    segment = edge_delay(wave, "v(segment)", "v(segment_tap)", 0.5 * vdd)[1:]
-    reference = edge_delay(wave, "v(ref)", "v(ref_tap)", 0.5 * vdd)[1:]
-    if len(segment) < 2 or len(reference) < 2:
-        raise WaveError("reference edge: fewer than two edges")
-    return float(np.median(reference) - np.median(segment))
-
-
-# DETECTOR
-
-SKEW_RANGE = 24e-12
-SKEW_STEP = 1.5e-12
-
-
-def detector_skew(conditions):
-    """The d-to-ck skew at which pd decides 50/50: d walks from early to late by SKEW_STEP a cycle."""
-    vdd, period = conditions.vdd, conditions.period
-    start = 2e-9
-    cycles = int(round(2 * SKEW_RANGE / SKEW_STEP)) + 1
-    lines = ["* detector", spice.includes(conditions), spice.OPTIONS, out_buffer_copy(),
-             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vhold hold 0 {vdd}",
-             source("ck", "ck", conditions, start, period),
-             source("d", "d", conditions, start - SKEW_RANGE, period + SKEW_STEP),
-             "xpd d ck hold pd_q vdd vss pd",
-             ".control", spice.transient(period, start + (cycles + 0.6) * period),
-             "set wr_singlescale", "set wr_vecnames",
-             "wrdata detector.dat v(ck) v(d) v(xpd.sample)", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", conditions.folder, "detector")
-    return measure_skew(read_wrdata(conditions.folder / "detector.dat"), vdd)
-
-
-def measure_skew(wave, vdd):
-    """Midpoint between the last skew decided 1 (d early) and the first decided 0, from one walk."""
-    decisions = cycle_decisions(wave, "v(ck)", "v(xpd.sample)", vdd)
-    time = wave["time"]
-    d_edges = crossings(time, wave["v(d)"], 0.5 * vdd, "rise")
-    skews, levels = [], []
-    for edge, level in decisions:
-        nearest = d_edges[np.argmin(abs(d_edges - edge))] if d_edges.size else None
-        if nearest is None or abs(nearest - edge) > 0.25 * np.median(np.diff(d_edges)):
-            continue
-        skews.append(nearest - edge)
-        levels.append(level)
-    if len(levels) < 3 or np.any(np.diff(skews) <= 0):
-        raise WaveError("detector: the d edges do not walk across the ck edges")
-    changes = np.nonzero(np.diff(levels))[0]
-    if len(changes) != 1 or levels[0] != 1:
-        raise WaveError(f"detector: decisions {levels} do not change once from 1 to 0")
-    index = changes[0]
-    return 0.5 * (skews[index] + skews[index + 1])
+                      float(np.median(second[:count] - first[:count])), leads[0])

@@ -87,13 +87,14 @@ def bus_history(changes, bits):
 
 # SETTLING
 
-def settling(history, release, period, hold_updates=8):
+def settling(history, release, period, hold_updates=8, widest=2):
     """Cycles from release to the first update onto the pair the code ends on, and that pair.
 
     history is [(time, code), ...] of the master code; only changes after release count as updates. The
     pair must hold for the last hold_updates updates. After the first update onto it the code may leave
     the pair for single updates (a tie within the detector's resolution); a longer excursion restarts
-    the count from the next update onto the pair.
+    the count from the next update onto the pair. widest = 3 lets the held set be three codes, the cycle a
+    detector with hysteresis of about a step makes.
     """
     if period <= 0:
         raise WaveError("the reference period must be positive")
@@ -108,10 +109,10 @@ def settling(history, release, period, hold_updates=8):
 
     start = len(codes) - 1
     pair = {codes[start]}
-    while start > 0 and (codes[start - 1] in pair or len(pair) < 2):
+    while start > 0 and (codes[start - 1] in pair or len(pair) < widest):
         pair.add(codes[start - 1])
         start -= 1
-    if len(pair) != 2:
+    if not 2 <= len(pair) <= widest:
         raise WaveError("the master code did not settle on a dither pair")
     held = len(codes) - 1 - start
     if held < hold_updates:

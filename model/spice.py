@@ -62,9 +62,17 @@ class Conditions:
                    environment["SIGNOFF_CORNER"], vdd, temp, fclk)
 
 
+# Subcircuits the benches use that sit in a leaf cell's file without being instanced by that cell, so the
+# netlist can leave them out; the cell's file is then included after the netlist, whose own copies win.
+COMPANIONS = {"restore_inv": "fine_line", "pd_guard": "pd"}
+
+
 def includes(conditions, parents=()):
-    """The corner's model lines, every leaf cell, and the parent cells named."""
+    """The corner's model lines, every leaf cell, the companions the netlist lacks, and the parent cells named."""
     lines = [f".include {conditions.header}", f".temp {conditions.temp}", f".include {conditions.netlist}"]
+    netlist = conditions.netlist.read_text().lower()
+    lines += [f".include {PARENTS / (cell + '.spice')}" for name, cell in COMPANIONS.items()
+              if f".subckt {name} " not in netlist]
     lines += [f".include {PARENTS / (parent + '.spice')}" for parent in parents]
     return "\n".join(lines)
 

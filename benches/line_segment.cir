@@ -5,18 +5,9 @@
 .include @PARTS@
 .option method=trap
 
-* BIAS
-ven en 0 {vsup}
-xbias en iref0 iref1 iref2 iref3 iref4 vdd 0 bias_ref
-xl1 iref1 0 line_iref_load
-xl2 iref2 0 line_iref_load
-xl3 iref3 0 line_iref_load
-xl4 iref4 0 line_iref_load
-
 * SEGMENT
-xseg din sout slck iref0 c8 c7 c6 c5 c4 c3 c2 c1 c0 0 ld vdd 0 segment
-xnext sout n0 vdd 0 input_stage
-xnext1 n0 n1 vdd 0 coarse_buffer
+xseg din out lck iref0 c8 c7 c6 c5 c4 c3 c2 c1 c0 0 ld vdd 0 segment
+xnext out vdd 0 line_next
 
 * CODE
 * Static Gray levels, loaded asynchronously through the segment's latch (ld high)

@@ -1,8 +1,8 @@
 .subckt coarse_buffer in out vdd vss
-Xmn1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; lvt, 11% faster, less vdd slope
-Xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; std, lvt pfet needs l=0.35
-Xmn2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; fo1 stages, near self-loaded
-Xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xmn1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98  ; lvt, 11% faster, less vdd slope
+Xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98  ; fan-out near the output inverter's, so rise and fall steps match at every corner
+Xmn2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  ; drives the next buffer and the tap mux
+Xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 .ends coarse_buffer
 
 .subckt coarse_chain in t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss
@@ -27,8 +27,8 @@ xb14 t13 t14 vdd vss coarse_buffer
 xb15 t14 t15 vdd vss coarse_buffer
 
 * DUMMY LOAD ON T15
-Xmndum dum t15 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; next buffer's input
-Xmpdum dum t15 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xmndum dum t15 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98  ; next buffer's input
+Xmpdum dum t15 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * TAP WIRES
 cw_t0 t0 0 1f  ; about 10 um to its mux leaf

@@ -18,26 +18,23 @@ xmi2n fd fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 .ends fine_bit
 
 * STARVED STAGE
-* Sources are at minimum length because their gate area loads vbp and vbn,
-* which must settle within T/8 after a code change.
-.subckt fine_stage a y vbp vbn vdd vss wp=2.5 wn=1.25
+* Sources are at minimum length. At 0.3 um they match better but cost 10 to 20 ps
+* of F, and their gate area slows vbp and vbn after a code change.
+.subckt fine_stage a y vbp vbn vdd vss wp=4.1 wn=1.65
 xmps ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmpw y a ps vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; wide, so the source sets the current at f = 31
-xmnw y a ns vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmpw y a ps vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; wide, so the source sets the current at f = 31
+xmnw y a ns vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; lvt, 17 ps less F at slow than std
 xmns ns vbn vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends fine_stage
 
-* OUT BUFFER
-* The first inverter is twice the old size, because at fan-out three it was the
-* slow part of the buffer, not the ramp on x2. Benches drive segment inputs
-* through this same subcircuit.
-.subckt out_buffer a y vdd vss
-xmo1p ob a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmo1n ob a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo2p y ob vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one input stage and its wire
-xmo2n y ob vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cw_ob ob vss 0.5f
-.ends out_buffer
+* RESTORING INVERTER
+* Ends every segment, and benches drive segment inputs through a copy of it, so
+* its edge into one input stage and one dummy input stage is the interface edge.
+.subckt restore_inv a y vdd vss
+xmrip y a vdd vdd sky130_fd_pr__pfet_01v8 w=4.75 l=0.15 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 ; p/n ratio trims the segment's rise/fall split
+xmrin y a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
+cw_y y vss 1f
+.ends restore_inv
 
 .subckt fine_line in out lck iref f0 f1 f2 f3 f4 vdd vss
 
@@ -63,24 +60,24 @@ xmdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8
 xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmddp dnp dnp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; dump replica
 xmddn dnn dnn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cw_vbp vbp vss 3f ; 30 um to both stages
+cw_vbp vbp vss 3f ; 30 um to the stage
 cw_vbn vbn vss 3f
 
-* STARVED STAGES
-* The second stage drives the two buffers, so it gets about twice the current.
-xs1 in x1 vbp vbn vdd vss fine_stage wp=2.6 wn=1.3
-xs2 x1 x2 vbp vbn vdd vss fine_stage wp=4.8 wn=2.4
+* STARVED STAGE
+* One stage: it sets the fine range, and the restoring inverter after it keeps
+* the code-dependent slope of x1 inside the segment.
+xs1 in x1 vbp vbn vdd vss fine_stage ; sources 4.1/1.65 um give equal R on both edges
 cw_x1 x1 vss 0.8f ; 8 um
-cw_x2 x2 vss 0.8f
 
-* OUT BUFFER
-xout x2 out vdd vss out_buffer
+* RESTORING INVERTER
+xout x1 out vdd vss restore_inv
 
 * LATCH CLOCK BUFFER
-xml1p lb x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; light load on x2
-xml1n lb x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xml2p lck lb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; up to 19 flop clocks
-xml2n lck lb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Taken from out, because a gate on x1 would add to the starved load.
+xml1p lb out vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; about 6 fF on out, for 20 ps of window
+xml1n lb out vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xml2p lck lb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the code latch's clock gates, about 35 fF with wire
+xml2n lck lb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 cw_lb lb vss 0.5f
 cw_lck lck vss 4f ; 40 um along the latch row
 .ends fine_line

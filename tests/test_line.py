@@ -1,31 +1,74 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import line, waves
 
-
-def two_edges(shift_rise, shift_fall, step=0.5e-12):
-    time = np.arange(0, 2e-9, step)
-    corners_t = [0, 100e-12, 130e-12, 1000e-12, 1030e-12, 2e-9]
-    corners_v = [0, 0, 1.8, 1.8, 0, 0]
-    source = np.interp(time, corners_t, corners_v)
-    shifted_t = [0, 100e-12 + shift_rise, 130e-12 + shift_rise, 1000e-12 + shift_fall, 1030e-12 + shift_fall, 2e-9]
-    target = np.interp(time, shifted_t, corners_v)
-    return {"time": time, "a": source, "b": target}
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 # DELAYS
 
-def test_pair_delay_averages_rise_and_fall():
-    wave = two_edges(40e-12, 60e-12)
-    assert line.pair_delay(wave, "a", "b", 0.9) == pytest.approx(50e-12, abs=0.05e-12)
+def inverted_pulse(fall_delay, rise_delay, step=0.5e-12):
+    """din pulses high from 100 to 700 ps; out answers inverted after the given delays."""
+    time = np.arange(0, 2e-9, step)
+    source = np.interp(time, [0, 100e-12, 130e-12, 700e-12, 730e-12, 2e-9], [0, 0, 1.8, 1.8, 0, 0])
+    fall_at, rise_at = 100e-12 + fall_delay, 700e-12 + rise_delay
+    target = np.interp(time, [0, fall_at, fall_at + 30e-12, rise_at, rise_at + 30e-12, 2e-9],
+                       [1.8, 1.8, 0, 0, 1.8, 1.8])
+    return {"time": time, "a": source, "b": target}
 
 
-def test_pair_delay_needs_both_edges():
-    wave = two_edges(40e-12, 60e-12)
-    wave["b"] = np.where(wave["time"] > 600e-12, 1.8, wave["b"])
+def test_inverting_delays_known_edges_in_both_orders():
+    rise, fall = line.inverting_delays(inverted_pulse(fall_delay=60e-12, rise_delay=40e-12), "a", "b", 0.9)
+    assert rise == pytest.approx(40e-12, abs=0.05e-12)
+    assert fall == pytest.approx(60e-12, abs=0.05e-12)
+    rise, fall = line.inverting_delays(inverted_pulse(fall_delay=40e-12, rise_delay=60e-12), "a", "b", 0.9)
+    assert (rise, fall) == (pytest.approx(60e-12, abs=0.05e-12), pytest.approx(40e-12, abs=0.05e-12))
+
+
+def test_inverting_delays_longer_than_the_pulse():
+    rise, fall = line.inverting_delays(inverted_pulse(fall_delay=900e-12, rise_delay=950e-12), "a", "b", 0.9)
+    assert rise == pytest.approx(950e-12, abs=0.05e-12)
+    assert fall == pytest.approx(900e-12, abs=0.05e-12)
+
+
+def test_inverting_delays_refuse_a_path_that_does_not_invert():
+    wave = inverted_pulse(60e-12, 40e-12)
+    wave["b"] = 1.8 - wave["b"]
+    with pytest.raises(line.BenchError):
+        line.inverting_delays(wave, "a", "b", 0.9)
+
+
+def test_inverting_delays_refuse_a_missing_edge():
+    wave = inverted_pulse(60e-12, 40e-12)
+    wave["b"] = np.where(wave["time"] > 400e-12, 0.0, wave["b"])
+    with pytest.raises(line.BenchError):
+        line.inverting_delays(wave, "a", "b", 0.9)
     with pytest.raises(waves.WaveError):
-        line.pair_delay(wave, "a", "b", 0.9)
+        line.inverting_delays(wave, "a", "c", 0.9)
+
+
+def test_inverting_delays_from_a_wrdata_file():
+    wave = waves.read_wrdata(CASES / "line_pulse.dat")
+    rise, fall = line.inverting_delays(wave, "v(din)", "v(out)", 0.9)
+    assert rise == pytest.approx(300e-12, abs=0.5e-12)
+    assert fall == pytest.approx(250e-12, abs=0.5e-12)
+
+
+def test_split_is_the_largest_difference_either_way():
+    assert line.split([300e-12, 310e-12], [305e-12, 298e-12]) == pytest.approx(12e-12)
+    assert line.split([305e-12, 298e-12], [300e-12, 310e-12]) == pytest.approx(12e-12)
+
+
+def test_split_refuses_unequal_or_missing_codes():
+    with pytest.raises(line.BenchError):
+        line.split([300e-12, 310e-12], [305e-12])
+    with pytest.raises(line.BenchError):
+        line.split([], [])
+    with pytest.raises(line.BenchError):
+        line.split([300e-12, np.nan], [305e-12, 298e-12])
 
 
 # STEPS
@@ -44,6 +87,16 @@ def test_fine_steps_catch_a_reversed_step_in_either_order():
     delays[16] = delays[14]
     assert line.fine_steps(delays).min() < 0
     assert line.fine_steps(delays[::-1]).max() > 0 and line.fine_steps(delays[::-1]).min() < 0
+
+
+def test_step_extremes_take_the_worst_edge_in_either_order():
+    rise, fall = [3.1e-12, 5.9e-12, 1.4e-12], [2.2e-12, 6.3e-12, 1.9e-12]
+    assert line.step_extremes(rise, fall) == (pytest.approx(1.4e-12), pytest.approx(6.3e-12))
+    assert line.step_extremes(fall, rise) == (pytest.approx(1.4e-12), pytest.approx(6.3e-12))
+    with pytest.raises(line.BenchError):
+        line.step_extremes([], fall)
+    with pytest.raises(line.BenchError):
+        line.step_extremes([np.nan], fall)
 
 
 def test_fine_steps_wrong_length_fails():
@@ -127,10 +180,34 @@ def test_edge_time_of_a_known_ramp():
     assert line.edge_time(time, value, 1.8) == pytest.approx(60e-12, abs=0.1e-12)
 
 
+def test_edge_time_of_a_falling_ramp():
+    time = np.arange(0, 1e-9, 0.1e-12)
+    value = np.interp(time, [0, 200e-12, 400e-12, 1e-9], [1.8, 1.8, 0, 0])
+    assert line.edge_time(time, value, 1.8, "fall") == pytest.approx(120e-12, abs=0.1e-12)
+    assert line.edge_time(time, 1.8 - value, 1.8, "rise") == pytest.approx(120e-12, abs=0.1e-12)
+
+
 def test_edge_time_without_an_edge_fails():
     time = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(line.BenchError):
         line.edge_time(time, np.zeros(time.size), 1.8)
+
+
+def test_largest_magnitude_keeps_the_sign():
+    assert line.largest_magnitude([-1.6, 0.9]) == pytest.approx(-1.6)
+    assert line.largest_magnitude([0.9, -1.6]) == pytest.approx(-1.6)
+    assert line.largest_magnitude([1.7, -1.6]) == pytest.approx(1.7)
+    with pytest.raises(line.BenchError):
+        line.largest_magnitude([])
+
+
+# RANGE
+
+def test_fine_range_takes_the_smaller_edge_in_either_order():
+    assert line.fine_range(90.0, 75.0, 60.0) == pytest.approx(1.25)
+    assert line.fine_range(75.0, 90.0, 60.0) == pytest.approx(1.25)
+    with pytest.raises(line.BenchError):
+        line.fine_range(90.0, 75.0, 0.0)
 
 
 # CODES AND CONDITIONS
@@ -142,6 +219,15 @@ def test_gray_codes():
     assert line.segment_code(1, 16) == [0, 0, 0, 1, 1, 1, 0, 0, 0]
     with pytest.raises(ValueError):
         line.gray(16, 4)
+
+
+def test_path_levels_one_hot_by_tap_number():
+    levels = dict(line.path_levels(6, 20))
+    assert [levels[f"s{tap}"] for tap in range(16)] == [int(tap == 6) for tap in range(16)]
+    assert [levels[f"g{group}"] for group in range(4)] == [0, 1, 0, 0]
+    assert [levels[f"b{bit}"] for bit in range(5)] == [0, 0, 1, 0, 1]
+    with pytest.raises(ValueError):
+        line.path_levels(16, 0)
 
 
 def test_conditions_need_every_variable(tmp_path):

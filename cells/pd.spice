@@ -20,30 +20,24 @@ Xmp9 qn sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 Xmn9 qn sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-.subckt pd d ck hold pd_q vdd vss
+* SAMPLER BEHIND THE INPUT STAGES
+* dn and cbuf are d and ck inverted, as the input stages leave them.
+.subckt pd_core dn cbuf hold pd_q vdd vss
 
-* INPUT STAGES
-xdin d dbuf vdd vss input_stage
-xckin ck cbuf vdd vss input_stage
-
-* D AND CLOCK SPLIT
-* Each input stage drives the same two inverters, so the D and CK paths stay matched up to the flop.
-Xmpd dn dbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as rckb
-Xmnd dn dbuf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmpdd ddum dbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; dummy, same as ckx1
-Xmndd ddum dbuf vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* The sampling clock gets two more inverters than D, which cancels the setup time of the flop.
-* The last of them (ckb) is kept small and tunes the offset to zero at tt.
+* SAMPLING CLOCK
 Xmpx1 ckx1 cbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xmnx1 ckx1 cbuf vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-Xmpx2 ckx2 ckx1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmnx2 ckx2 ckx1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmpc1 ckb ckx2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; slow edge sets the offset
-Xmnc1 ckb ckx2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmpc1 ckb ckx1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmnc1 ckb ckx1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; its falling edge samples
 Xmpc2 ckd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmnc2 ckd ckb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmpr1 rckb cbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmnr1 rckb cbuf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* RESOLVING CLOCK
+* It runs one inverter ahead of the sampling clock, so the resolving flop takes the last sample first.
+Xmpr0 rck cbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmnr0 rck cbuf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmpr1 rckb rck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmnr1 rckb rck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmpr2 rckd rckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmnr2 rckd rckb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -71,13 +65,49 @@ Xmnq2 pd_q feedback vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * WIRE LOADS
 cw_cbuf cbuf vss 1f ; 10 um to both clock inverters
-cw_dbuf dbuf vss 1f
 cw_sample sample vss 0.5f
 cw_pd_q pd_q vss 3f ; 30 um to the controller
-.ends
+.ends pd_core
+
+* DETECTOR
+.subckt pd d ck hold pd_q vdd vss
+xdin d dbuf vdd vss input_stage
+xckin ck cbuf vdd vss input_stage
+
+* D LOADS
+* ddum1 and ddum2 copy the two inverters on cbuf. D reaches the flop straight from its
+* input stage, two inverters ahead of the clock, and ddum3 slows it to cancel the rest.
+Xmpd1 ddum1 dbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xmnd1 ddum1 dbuf vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Xmpd2 ddum2 dbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmnd2 ddum2 dbuf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmpd3 ddum3 dbuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; trims the offset to zero at tt
+Xmnd3 ddum3 dbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_dbuf dbuf vss 1f
+
+xcore dbuf cbuf hold pd_q vdd vss pd_core
+.ends pd
 
 * RANGE GUARD
-* The same detector on m2, with extra delay on its D path (sized from the detector offset, the split and the ref duty range).
+* The detector on m2 with one inverter more on D, so it reads m2 high while
+* m2 still falls a margin before the ref edge. The output inverter restores the
+* sense that the extra inversion takes away.
 .subckt pd_guard d ck hold pd_q vdd vss
-xpd d ck hold pd_q vdd vss pd
+xdin d dbuf vdd vss input_stage
+xckin ck cbuf vdd vss input_stage
+
+* D LOADS AND DELAY
+Xmpd1 ddum1 dbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xmnd1 ddum1 dbuf vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Xmpd2 ddum2 dbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmnd2 ddum2 dbuf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Its falling edge, which m2's falling edge becomes, sets the margin. It is sized at fast,
+* where it is smallest: 16 ps covers 1% of duty at 800 MHz (12.5 ps) with room for mismatch.
+Xmpg dlate dbuf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmng dlate dbuf vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+cw_dbuf dbuf vss 1f
+
+xcore dlate cbuf hold guard_n vdd vss pd_core
+Xmpo pd_q guard_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the route to the controller
+Xmno pd_q guard_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pd_guard

@@ -1,0 +1,750 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.line import segment_code  # noqa: E402
+from benches.waves import WaveError, crossings, read_wrdata  # noqa: E402
+from model import spice  # noqa: E402
+from model.segment import COARSE_CODES, FINE_CODES, fine_shape  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+SOURCE_EDGE = 100e-12
+SOURCE_RESISTANCE = 50
+MINIMUM = (0, FINE_CODES - 1)
+STEP_CODE = (2, FINE_CODES - 1)    # with the minimum, gives the coarse step the search starts from
+DUTY_RANGE = (0.49, 0.51)          # ref high time over its period, both ends
+# pd_q holds the sample of edge n from shortly after the falling edge that follows edge n + 1; the sampling
+# flop's own output holds it until edge n + 1.
+HELD = (2, 0.1)                    # latency in edges, and offset in periods, to read pd_q
+SAMPLED = (0, 0.5)                 # the same for the sampling flop, half a period after its edge
+SEARCH_ROUNDS = 4
+CONFIRM_STEPS = 2                  # codes the master may add beyond the searched pair
+
+# Delay guesses only size each run's stop time, so they are generous.
+GUESS = {"fixed": 420e-12, "step": 90e-12, "range": 140e-12}
+CORNER_SCALE = {"tt": 1.0, "slow": 1.5, "fast": 0.8}
+
+# Detector walks: (first skew of d against ck, step a cycle, cycles). The guard's threshold moves by tens
+# of ps over the corners, so its walk is wider.
+WALK_PERIOD = 1.25e-9
+DETECTOR_WALK = (-20e-12, 2e-12, 21)
+GUARD_WALK = (-60e-12, 1.5e-12, 41)
+
+
+class BenchError(RuntimeError):
+    """A run or measurement that can't give its figure."""
+
+
+# CONDITIONS
+
+def conditions(environment=None):
+    environment = os.environ if environment is None else environment
+    try:
+        found = spice.Conditions.from_environment(environment)
+    except spice.SimulationError as problem:
+        raise BenchError(str(problem)) from None
+    return found, bool(environment.get("SIGNOFF_SEED", "").strip())
+
+
+def code_params(code):
+    return [f"c{8 - index}v={level}" for index, level in enumerate(segment_code(*code))]
+
+
+def guess_delay(corner, code):
+    coarse, fine = code
+    scale = CORNER_SCALE.get(corner, 1.5)
+    return scale * (GUESS["fixed"] + coarse * GUESS["step"] + GUESS["range"] * fine_shape(fine))
+
+
+def fill(template, swaps):
+    text = (HERE / template).read_text()
+    for key, value in swaps.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in text.replace("@@", ""):
+        left = text[text.index("@"):].split()[0]
+        raise BenchError(f"{template}: placeholder {left} not filled")
+    return text
+
+
+def common_swaps(cond):
+    return {
+        "INCLUDES": spice.includes(cond, ["segment"]),
+        "PARTS": HERE / "ms_parts.cir",
+        "VDD": repr(cond.vdd),
+        "EDGE": f"{SOURCE_EDGE:g}",
+        "RESISTANCE": SOURCE_RESISTANCE,
+    }
+
+
+# EDGES
+
+@dataclass
+class SegmentDelay:
+    """One segment's delay from each input edge to the output edge it causes."""
+
+    in_rise: float
+    in_fall: float
+    inverting: bool
+
+    @property
+    def share(self):
+        """A quarter of the master's rising-edge delay if all four segments were this one. With inverting
+        segments the master's edge passes each edge of a segment twice."""
+        return 0.5 * (self.in_rise + self.in_fall) if self.inverting else self.in_rise
+
+    @property
+    def split(self):
+        return self.in_rise - self.in_fall
+
+
+def segment_delay(wave, vdd, source="v(in)", target="v(out)"):
+    """First rising and first falling input edge to the output edge each causes. The output's level before
+    the first input edge gives the polarity, and its edges follow the input's in order, whatever the delay."""
+    for name in (source, target):
+        if name not in wave:
+            raise WaveError(f"no signal {name} in the waveform")
+    time, level = wave["time"], 0.5 * vdd
+    if wave[source][0] > level:
+        raise WaveError("input starts high")
+    rises = crossings(time, wave[source], level, "rise")
+    if rises.size == 0:
+        raise WaveError("no rising input edge")
+    falls = crossings(time, wave[source], level, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise WaveError("no falling input edge after the rising one")
+    inverting = bool(wave[target][0] > level)
+    first = crossings(time, wave[target], level, "fall" if inverting else "rise")
+    second = crossings(time, wave[target], level, "rise" if inverting else "fall")
+    first = first[first > rises[0]]
+    if first.size == 0:
+        raise WaveError("the output did not follow the rising input edge")
+    second = second[second > first[0]]
+    if second.size == 0:
+        raise WaveError("the output did not follow the falling input edge")
+    return SegmentDelay(float(first[0] - rises[0]), float(second[0] - falls[0]), inverting)
+
+
+def pin_delays(wave, vdd, source, target, after=0.0):
+    """For each rising and each falling edge of source after the given time, the delay to the next target
+    edge it causes: {'rise': [...], 'fall': [...]} keyed by the source edge. The levels at the start give
+    the polarity; a delay must be shorter than a period."""
+    for name in (source, target):
+        if name not in wave:
+            raise WaveError(f"no signal {name} in the waveform")
+    time, level = wave["time"], 0.5 * vdd
+    inverting = (wave[source][0] > level) != (wave[target][0] > level)
+    found = {}
+    for edge in ("rise", "fall"):
+        caused = {"rise": "fall", "fall": "rise"}[edge] if inverting else edge
+        starts = crossings(time, wave[source], level, edge)
+        ends = crossings(time, wave[target], level, caused)
+        delays = []
+        for start in starts[starts >= after]:
+            later = ends[ends > start]
+            if later.size:
+                delays.append(float(later[0] - start))
+        if not delays:
+            raise WaveError(f"no {source} {edge} edge followed by a {target} edge")
+        found[edge] = delays
+    return found
+
+
+def held_decisions(wave, vdd, clock, decision, edges, latency, offset):
+    """The level of decision at offset periods after rising clock edge n + latency, for each listed edge n
+    (counted from 0). A level between 20% and 80% of vdd is not a decision and fails."""
+    for name in (clock, decision):
+        if name not in wave:
+            raise WaveError(f"no signal {name} in the waveform")
+    time = wave["time"]
+    rises = crossings(time, wave[clock], 0.5 * vdd, "rise")
+    if rises.size < 2:
+        raise WaveError(f"fewer than two rising edges on {clock}")
+    period = float(np.median(np.diff(rises)))
+    found = []
+    for edge in edges:
+        if edge + latency >= rises.size:
+            raise WaveError(f"edge {edge} has no edge {latency} cycles later to read it at")
+        probe = rises[edge + latency] + offset * period
+        if probe > time[-1]:
+            raise WaveError(f"the run ends before edge {edge}'s decision can be read")
+        level = float(np.interp(probe, time, wave[decision]))
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise WaveError(f"{decision} is at {level:.2f} V at {probe * 1e9:.3f} ns: no decision")
+        found.append(int(level > 0.5 * vdd))
+    return found
+
+
+def one_decision(levels):
+    if not levels:
+        raise WaveError("no decisions")
+    if len(set(levels)) != 1:
+        raise WaveError(f"the detector decided {levels} at one code")
+    return levels[0]
+
+
+# LOCK SEARCH
+
+def fine_pair(delays, quarter):
+    """Adjacent fine codes (f, f + 1) with D(f) > quarter >= D(f + 1), from a map of fine code to delay;
+    None where the measured codes hold no such neighbours."""
+    for fine in sorted(delays):
+        if fine + 1 in delays and delays[fine] > quarter >= delays[fine + 1]:
+            return fine, fine + 1
+    return None
+
+
+def fine_guess(fixed, fine_range, quarter):
+    """The fine code f with D(f) > quarter >= D(f + 1) for D(f) = fixed + fine_range*s(f), clamped."""
+    if fine_range <= 0:
+        raise BenchError("fine range is not positive")
+    target = (quarter - fixed) / fine_range
+    for fine in range(FINE_CODES - 1):
+        if fine_shape(fine + 1) <= target:
+            return fine
+    return FINE_CODES - 2
+
+
+def spare_coarse(coarse, minimum, quarter, step):
+    """Coarse codes to spare at the nearer end of 0..15. Without a lock code it is the negative count of
+    coarse steps by which the minimum delay misses a quarter period."""
+    if coarse is not None:
+        return min(coarse, COARSE_CODES - 1 - coarse)
+    if step <= 0:
+        raise BenchError("coarse step is not positive")
+    return -math.ceil((minimum - quarter) / step)
+
+
+@dataclass
+class Search:
+    quarter: float
+    delays: dict = field(default_factory=dict)    # code -> SegmentDelay
+    coarse: object = None
+    pair: object = None                           # (higher-delay code, lower-delay code)
+    sessions: int = 0
+
+    def share(self, code):
+        return self.delays[code].share
+
+
+def crossing_guess(measured, quarter, fine_range):
+    """Next fine code to try at one coarse code, from a map of fine code to delay that holds f = 31: the
+    delay is taken as linear in s(f) between the nearest measured codes either side of a quarter period,
+    or as fine_range*s(f) above f = 31 where no measured code is longer."""
+    shorter = [fine for fine in measured if measured[fine] <= quarter]
+    longer = [fine for fine in measured if measured[fine] > quarter]
+    if not shorter:
+        raise BenchError("no measured fine code is at or below a quarter period")
+    low = min(shorter)
+    if longer:
+        high = max(longer)
+        span = measured[high] - measured[low]
+        shape = fine_shape(low) + (quarter - measured[low]) / span * (fine_shape(high) - fine_shape(low))
+        return fine_guess(0.0, 1.0, shape)
+    return fine_guess(measured[low] - fine_range * fine_shape(low), fine_range, quarter)
+
+
+def search_lock(measure, quarter, delays=None):
+    """The lock pair as acquisition and tracking would find it, on one segment: the highest coarse code k
+    with D(k, 31) at or below quarter, then the fine pair there. measure(codes) returns a SegmentDelay for
+    each code; delays holds those measured before, and gains the new ones."""
+    search = Search(quarter, {} if delays is None else delays)
+
+    def run(codes):
+        codes = [code for code in dict.fromkeys(codes) if code not in search.delays]
+        if codes:
+            search.delays.update(measure(codes))
+            search.sessions += 1
+
+    run([MINIMUM, STEP_CODE, (0, 0)])
+    minimum = search.share(MINIMUM)
+    step = (search.share(STEP_CODE) - minimum) / STEP_CODE[0]
+    fine_range = search.share((0, 0)) - minimum
+    if minimum > quarter:
+        return search
+    coarse = min(max(int((quarter - minimum) // step), 0), COARSE_CODES - 2)
+    for _ in range(SEARCH_ROUNDS):
+        guess = fine_guess(minimum + coarse * step, fine_range, quarter)
+        run([(coarse, FINE_CODES - 1), (coarse + 1, FINE_CODES - 1)]
+            + [(coarse, fine) for fine in range(max(guess - 1, 0), min(guess + 2, FINE_CODES - 1))])
+        if search.share((coarse, FINE_CODES - 1)) > quarter:
+            coarse -= 1
+        elif search.share((coarse + 1, FINE_CODES - 1)) <= quarter:
+            if coarse + 1 == COARSE_CODES - 1:
+                coarse += 1
+                break
+            coarse += 1
+        else:
+            break
+    else:
+        raise BenchError("coarse search did not settle")
+    search.coarse = coarse
+
+    for _ in range(SEARCH_ROUNDS):
+        measured = {fine: search.share((k, fine)) for (k, fine) in search.delays if k == coarse}
+        found = fine_pair(measured, quarter)
+        if found:
+            search.pair = ((coarse, found[0]), (coarse, found[1]))
+            return search
+        if 0 in measured and measured[0] <= quarter:
+            if coarse == COARSE_CODES - 1:
+                return search
+            search.pair = ((coarse + 1, FINE_CODES - 1), (coarse, 0))
+            return search
+        guess = crossing_guess(measured, quarter, fine_range)
+        run([(coarse, fine) for fine in range(guess, min(guess + 2, FINE_CODES))])
+    raise BenchError("fine search did not find a pair")
+
+
+def next_code(code, more_delay):
+    """The neighbouring fine code with more or less delay; None at the end of the fine range."""
+    coarse, fine = code
+    fine += -1 if more_delay else 1
+    return (coarse, fine) if 0 <= fine < FINE_CODES else None
+
+
+def confirm_pair(decide, pair, steps=CONFIRM_STEPS):
+    """Moves the pair until the detector on the master decides 1 (add delay) at its lower-delay code and 0
+    at the other. decide(code) gives the decision; the lower-delay code is asked first, and a 0 there moves
+    the pair without asking the other, which has more delay. Returns the pair, or None."""
+    high, low = pair
+    for _ in range(steps + 1):
+        if decide(low) == 0:
+            high, low = low, next_code(low, False)
+        elif decide(high) == 1:
+            high, low = next_code(high, True), high
+        else:
+            return high, low
+        if high is None or low is None:
+            return None
+    return None
+
+
+# SLAVE
+
+def slave_errors(delays, quarter):
+    """Worst signed error against a quarter period for each DQS edge, over every code:
+    delays maps code to {'rise': [...], 'fall': [...]}."""
+    if not delays:
+        raise BenchError("no slave delays")
+    worst = {}
+    for edge in ("rise", "fall"):
+        values = [value for code in delays for value in delays[code][edge]]
+        if not values or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"no finite slave delays on the {edge} edge")
+        worst[edge] = max((value - quarter for value in values), key=lambda error: (abs(error), error))
+    return worst
+
+
+# RANGE GUARD
+
+def walk_threshold(skews, levels):
+    """Skew midway between the two neighbours where the decisions change, for a walk of strictly
+    increasing skews whose decisions change exactly once."""
+    if len(skews) != len(levels) or len(levels) < 3:
+        raise BenchError("a walk needs three decisions or more, one for each skew")
+    if np.any(np.diff(skews) <= 0):
+        raise BenchError("walk skews do not increase")
+    changes = np.nonzero(np.diff(levels))[0]
+    if len(changes) != 1:
+        raise BenchError(f"walk decisions {list(levels)} do not change exactly once")
+    index = changes[0]
+    return 0.5 * (skews[index] + skews[index + 1]), (levels[index], levels[index + 1])
+
+
+def guard_margin(m2_fall, low_times, threshold, expected):
+    """Distance in master delay (twice m2's) from m2's falling delay to the guard's threshold at each ref
+    low time, on the side the guard should decide; the worst of them. The guard reads high when m2 falls
+    later than ref's low time plus the threshold skew (negative: the guard's D path is slower)."""
+    if not low_times:
+        raise BenchError("no ref low times")
+    margins = [2 * (m2_fall - (low + threshold)) for low in low_times]
+    return min(margins) if expected else min(-margin for margin in margins)
+
+
+def duty_wave(vdd, start, period, duties, edge=SOURCE_EDGE):
+    """PWL points of a clock whose cycle n has high time duties[n]*period, first rising edge at start."""
+    points = [(0.0, 0.0)]
+    for index, duty in enumerate(duties):
+        rise = start + index * period
+        fall = rise + duty * period
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+
+
+def low_times(wave, vdd, clock):
+    """Each low time of clock between a falling and the next rising edge: {rising edge index: low time}."""
+    time = wave["time"]
+    rises = crossings(time, wave[clock], 0.5 * vdd, "rise")
+    falls = crossings(time, wave[clock], 0.5 * vdd, "fall")
+    found = {}
+    for index, rise in enumerate(rises):
+        before = falls[falls < rise]
+        if index and before.size:
+            found[index] = float(rise - before[-1])
+    if not found:
+        raise WaveError(f"no low time on {clock}")
+    return found
+
+
+# DECKS
+
+def settled_start(wave, vdd, names):
+    """Every named signal must start within 10% of a rail: a run whose operating point left a logic node
+    in between did not start from a state the circuit can hold."""
+    for name in names:
+        if name not in wave:
+            raise WaveError(f"no signal {name} in the waveform")
+        level = float(wave[name][0])
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise WaveError(f"{name} starts at {level:.2f} V: the operating point is not a logic state")
+
+
+# With bypass on, an operating point that needed true gmin stepping once came back with every logic node
+# of the master near 0.8 V and the bias in a wrong state; ngspice only says that dynamic gmin stepping
+# failed. Such a session is run again without bypass, and so is every later one, since the corner that
+# needed it once tends to need it again.
+SAFE_OPTIONS = spice.OPTIONS.replace(" bypass=1", "")
+OPERATING_POINT_DOUBT = "gmin stepping failed"
+retries = []
+
+
+def run_deck(cond, template, swaps, name):
+    """Runs a deck with bypass, or without it once a deck of this bench has needed that."""
+    if retries:
+        spice.run(fill(template, dict(swaps, OPTIONS=SAFE_OPTIONS)), cond.folder, name)
+        return
+    output = spice.run(fill(template, dict(swaps, OPTIONS=spice.OPTIONS)), cond.folder, name)
+    if OPERATING_POINT_DOUBT in output.lower():
+        if SAFE_OPTIONS == spice.OPTIONS:
+            raise BenchError(f"{name}: doubtful operating point and no bypass to turn off")
+        retries.append(name)
+        spice.run(fill(template, dict(swaps, OPTIONS=SAFE_OPTIONS)), cond.folder, name)
+
+
+def tran_lines(params, period, stop, data, vectors, first):
+    """One run; the first of a session takes its code from the deck, the others alter it and reset."""
+    lines = [] if first else [f"alterparam {param}" for param in params] + ["reset"]
+    return lines + [spice.transient(period, stop), f"wrdata {data} {' '.join(vectors)}"]
+
+
+def pulse_swaps(cond, start):
+    return {"DELAY": f"{start:g}", "WIDTH": f"{cond.period / 2 - SOURCE_EDGE:.6g}", "PERIOD": f"{cond.period:.6g}"}
+
+
+def measure_segments(cond, codes, name):
+    """One segment at each code, one pulse a run."""
+    start = 100e-12
+    runs, files = [], {}
+    for code in codes:
+        data = f"{name}_{code[0]:02d}_{code[1]:02d}.dat"
+        files[code] = data
+        stop = start + cond.period / 2 + 1.2 * guess_delay(cond.corner, code) + 200e-12
+        runs += tran_lines(code_params(code), cond.period, stop, data, ["v(in)", "v(out)"], not runs)
+    swaps = common_swaps(cond)
+    swaps.update(pulse_swaps(cond, start))
+    swaps.update({"CODE": " ".join(code_params(codes[0])), "RUNS": "\n".join(runs)})
+    run_deck(cond, "ms_segment.cir", swaps, name)
+    found = {}
+    for code, data in files.items():
+        wave = read_wrdata(cond.folder / data)
+        settled_start(wave, cond.vdd, ["v(in)", "v(out)"])
+        found[code] = segment_delay(wave, cond.vdd)
+    return found
+
+
+def measure_slave(cond, codes, name="slave"):
+    """The slave from the dqs pin to the strobe buffer's input, two DQS cycles at each code."""
+    start = 100e-12
+    runs, files = [], {}
+    for code in codes:
+        data = f"{name}_{code[0]:02d}_{code[1]:02d}.dat"
+        files[code] = data
+        stop = start + 1.5 * cond.period + 1.2 * guess_delay(cond.corner, code) + 200e-12
+        runs += tran_lines(code_params(code), cond.period, stop, data, ["v(dqs)", "v(slave)"], not runs)
+    swaps = common_swaps(cond)
+    swaps.update(pulse_swaps(cond, start))
+    swaps.update({"CODE": " ".join(code_params(codes[0])), "RUNS": "\n".join(runs)})
+    run_deck(cond, "ms_slave.cir", swaps, name)
+    found = {}
+    for code, data in files.items():
+        wave = read_wrdata(cond.folder / data)
+        settled_start(wave, cond.vdd, ["v(dqs)", "v(slave)"])
+        found[code] = pin_delays(wave, cond.vdd, "v(dqs)", "v(slave)")
+    return found
+
+
+@dataclass
+class MasterRun:
+    decision: int
+    master: float                  # ref rising to master rising, first edge
+
+
+# The master run reads the decision from the sampling flop half a period after the edge, two cycles before
+# pd_q holds it; the detector walk shows pd_q following it. One code a session with no reset, because
+# parsing this deck costs about as much as simulating it.
+MASTER_DECISION = "v(xpd.xcore.sample)"
+MASTER_CYCLES = 1.65
+
+
+def measure_master(cond, code, name):
+    start = 200e-12
+    stop = start + MASTER_CYCLES * cond.period
+    data = f"{name}.dat"
+    runs = [spice.transient(cond.period, stop), f"wrdata {data} v(ref) v(m1) v(m2) v(m3) v(master) {MASTER_DECISION}"]
+    swaps = common_swaps(cond)
+    swaps.update({"REF_DELAY": f"{start:g}", "REF_WIDTH": f"{cond.period / 2 - SOURCE_EDGE:.6g}",
+                  "PERIOD": f"{cond.period:.6g}", "CODE": " ".join(code_params(code)), "RUNS": "\n".join(runs)})
+    run_deck(cond, "ms_master.cir", swaps, name)
+    return master_run(read_wrdata(cond.folder / data), cond.vdd)
+
+
+def master_run(wave, vdd):
+    """The detector's decision on the first master edge, which ref edge 1 samples, and that edge's delay."""
+    settled_start(wave, vdd, ["v(ref)", "v(master)", MASTER_DECISION])
+    time = wave["time"]
+    ref = crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
+    master = crossings(time, wave["v(master)"], 0.5 * vdd, "rise")
+    if ref.size < 2 or master.size == 0:
+        raise WaveError("no ref or master edge to time")
+    later = master[master > ref[0]]
+    if later.size == 0:
+        raise WaveError("the master did not follow ref")
+    decision = held_decisions(wave, vdd, "v(ref)", MASTER_DECISION, [1], *SAMPLED)[0]
+    return MasterRun(decision, float(later[0] - ref[0]))
+
+
+# The guard deck reads the guard's sampling flop too. It samples d itself, not d inverted as in pd,
+# so its level is the inverse of guard_q's.
+GUARD_DECISION = "v(xguard.xcore.sample)"
+GUARD_EDGES = (1, 2)               # decided on the low times of cycles 0 and 1, one at each end of the range
+
+
+def measure_guard(cond, name="guard"):
+    period = cond.period
+    start = 200e-12
+    cycles = max(GUARD_EDGES) + SAMPLED[0] + 1
+    duties = [DUTY_RANGE[index % 2] for index in range(cycles)]
+    stop = start + (cycles - 1 + SAMPLED[1] + 0.15) * period
+    data = f"{name}.dat"
+    runs = [spice.transient(period, stop), f"wrdata {data} v(ref) v(m2) {GUARD_DECISION}"]
+    swaps = common_swaps(cond)
+    swaps.update({"REF_PWL": duty_wave(cond.vdd, start, period, duties), "RUNS": "\n".join(runs)})
+    run_deck(cond, "ms_guard.cir", swaps, name)
+    return guard_run(read_wrdata(cond.folder / data), cond.vdd, duties)
+
+
+@dataclass
+class Guard:
+    by_duty: dict                  # duty -> {'decisions': [...], 'low': [...]}
+    m2_rise: float                 # ref to m2 at the minimum code, each edge
+    m2_fall: float
+
+
+def guard_run(wave, vdd, duties, edges=GUARD_EDGES):
+    """Guard decisions and ref low times for each end of the duty range, and m2's delays. The
+    decision at ref edge n is made on the low time that ends there, that of cycle n - 1."""
+    settled_start(wave, vdd, ["v(ref)", "v(m2)", GUARD_DECISION])
+    levels = [1 - level for level in held_decisions(wave, vdd, "v(ref)", GUARD_DECISION, list(edges), *SAMPLED)]
+    lows = low_times(wave, vdd, "v(ref)")
+    by_duty = {}
+    for edge, level in zip(edges, levels):
+        if edge not in lows:
+            raise WaveError(f"no ref low time before edge {edge}")
+        entry = by_duty.setdefault(duties[edge - 1], {"decisions": [], "low": []})
+        entry["decisions"].append(level)
+        entry["low"].append(lows[edge])
+    delays = pin_delays(wave, vdd, "v(ref)", "v(m2)")
+    return Guard(by_duty, float(np.median(delays["rise"])), float(np.median(delays["fall"])))
+
+
+def measure_detector(cond, name="detector"):
+    """One walk for each sampler: pd's d rises, the guard's d falls, a step later every cycle."""
+    vdd, period = cond.vdd, WALK_PERIOD
+    start = 1e-9
+    cycles = max(DETECTOR_WALK[2], GUARD_WALK[2])
+    width = period / 2 - SOURCE_EDGE
+    # a pulse's edge is centred half a ramp after the time the source starts it
+    d_delay = start + DETECTOR_WALK[0]
+    g_delay = start + GUARD_WALK[0] - SOURCE_EDGE - width
+    stop = start + (cycles + HELD[0] + HELD[1] + 0.2) * period
+    data = f"{name}.dat"
+    runs = [spice.transient(period, stop), f"wrdata {data} v(ck) v(d) v(g) v(pd_q) v(guard_q)"]
+    swaps = common_swaps(cond)
+    swaps.update({
+        "CK_DELAY": f"{start:.6g}", "CK_WIDTH": f"{width:.6g}", "CK_PERIOD": f"{period:.6g}",
+        "D_DELAY": f"{d_delay:.6g}", "D_WIDTH": f"{width:.6g}", "D_PERIOD": f"{period + DETECTOR_WALK[1]:.6g}",
+        "G_DELAY": f"{g_delay:.6g}", "G_WIDTH": f"{width:.6g}", "G_PERIOD": f"{period + GUARD_WALK[1]:.6g}",
+        "RUNS": "\n".join(runs)})
+    run_deck(cond, "ms_detector.cir", swaps, name)
+    wave = read_wrdata(cond.folder / data)
+    settled_start(wave, vdd, ["v(ck)", "v(d)", "v(g)"])
+    return (walk(wave, vdd, "v(d)", "rise", "v(pd_q)", DETECTOR_WALK[2]),
+            walk(wave, vdd, "v(g)", "fall", "v(guard_q)", GUARD_WALK[2]))
+
+
+def walk(wave, vdd, data, edge, decision, cycles):
+    """Threshold skew (data edge minus ck edge) of one walk, and the decisions either side of it."""
+    time = wave["time"]
+    clock = crossings(time, wave["v(ck)"], 0.5 * vdd, "rise")
+    moves = crossings(time, wave[data], 0.5 * vdd, edge)
+    if clock.size < cycles or moves.size < cycles:
+        raise WaveError(f"walk on {data}: {clock.size} clock and {moves.size} data edges for {cycles} cycles")
+    skews = [float(moves[index] - clock[index]) for index in range(cycles)]
+    levels = held_decisions(wave, vdd, "v(ck)", decision, list(range(cycles)), *HELD)
+    return walk_threshold(skews, levels)
+
+
+# MAIN
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def stage_cpu(name, since):
+    now = spice.child_cpu()
+    figure(f"{name}_cpu_s", now - since)
+    return now
+
+
+STEPS = (BenchError, WaveError, spice.SimulationError)
+
+
+def search_figures(delays):
+    minimum = delays[MINIMUM]
+    figure("segment_min_ps", minimum.share * 1e12)
+    figure("segment_min_in_rise_ps", minimum.in_rise * 1e12)
+    figure("segment_min_in_fall_ps", minimum.in_fall * 1e12)
+    figure("segment_min_split_ps", minimum.split * 1e12)
+    figure("segment_inverting", int(minimum.inverting))
+    figure("coarse_step_ps", (delays[STEP_CODE].share - minimum.share) / STEP_CODE[0] * 1e12)
+
+
+def lock_and_slave(cond, measure, delays, half_offset):
+    """The lock pair aimed at the master, confirmed by pd on it, and the slave at that pair. half_offset is
+    m2's delay at the minimum code less two search segments, so twice it is the first guess of the master's
+    own offset; each master run then gives the offset itself."""
+    period, quarter = cond.period, cond.period / 4
+    minimum = delays[MINIMUM]
+    step = (delays[STEP_CODE].share - minimum.share) / STEP_CODE[0]
+    runs = {}
+
+    def master(code):
+        if code not in runs:
+            runs[code] = measure_master(cond, code, f"master{len(runs)}")
+        return runs[code]
+
+    guessed = search_lock(measure, (period - 2 * half_offset) / 4, delays)
+    first = guessed.pair[1] if guessed.pair else MINIMUM
+    offset = master(first).master - 4 * delays[first].share
+    figure("master_offset_guess_ps", 2 * half_offset * 1e12)
+    figure("master_offset_ps", offset * 1e12)
+    aimed = search_lock(measure, (period - offset) / 4, delays)
+    figure("search_codes", len(delays))
+
+    pair = confirm_pair(lambda code: master(code).decision, aimed.pair) if aimed.pair else None
+    figure("lock_pair_found", int(aimed.pair is not None))
+    figure("lock_pair_confirmed", int(pair is not None))
+    figure("master_runs", len(runs))
+    if aimed.pair:
+        pair = pair or aimed.pair
+        figure("spare_coarse", spare_coarse(aimed.coarse, minimum.share, quarter, step))
+        figure("pair_coarse", pair[1][0])
+        figure("pair_fine_low_delay", pair[1][1])
+        figure("pair_fine_high_delay", pair[0][1])
+        for name, code in (("low", pair[1]), ("high", pair[0])):
+            if code in runs:
+                figure(f"master_{name}_ps", runs[code].master * 1e12)
+                figure(f"pd_{name}", runs[code].decision)
+        if all(code in runs for code in pair):
+            # where pd on the master divides the pair, against a period: its offset with the IP's own edges
+            figure("master_lock_error_ps", (0.5 * (runs[pair[0]].master + runs[pair[1]].master) - period) * 1e12)
+        codes = list(pair)
+    else:
+        # counted on the master's own minimum delay, a quarter of it against a quarter period
+        figure("spare_coarse", spare_coarse(None, master(MINIMUM).master / 4, quarter, step))
+        figure("quarter_shortfall_ps", (minimum.share - quarter) * 1e12)
+        figure("master_min_ps", master(MINIMUM).master * 1e12)
+        figure("pd_min", master(MINIMUM).decision)
+        codes = [MINIMUM]
+
+    # slave at the pair, or at the minimum where there is none
+    errors = slave_errors(measure_slave(cond, codes), quarter)
+    figure("slave_rise_error_ps", errors["rise"] * 1e12)
+    figure("slave_fall_error_ps", errors["fall"] * 1e12)
+    figure("slave_error_ps", max(abs(errors["rise"]), abs(errors["fall"])) * 1e12)
+
+
+def guard_figures(cond, guard, minimum):
+    (offset, _), (threshold, _) = measure_detector(cond)
+    figure("pd_offset_ps", offset * 1e12)
+    figure("guard_threshold_ps", threshold * 1e12)
+    figure("m2_min_rise_ps", guard.m2_rise * 1e12)
+    figure("m2_min_fall_ps", guard.m2_fall * 1e12)
+    for duty in DUTY_RANGE:
+        figure(f"guard_q_duty{round(duty * 100)}", one_decision(guard.by_duty[duty]["decisions"]))
+    expected = 4 * minimum > cond.period
+    figure("guard_expected", int(expected))
+    lows = [low for duty in DUTY_RANGE for low in guard.by_duty[duty]["low"]]
+    figure("guard_margin_ps", guard_margin(guard.m2_fall, lows, threshold, expected) * 1e12)
+
+
+def main():
+    try:
+        cond, sample = conditions()
+    except BenchError as problem:
+        print(f"ms.py: {problem}", file=sys.stderr)
+        return 2
+    figure("quarter_ps", cond.period / 4 * 1e12)
+    failed = []
+    spent = spice.child_cpu()
+    delays, guard = {}, None
+    sessions = iter(range(1000))
+
+    def measure(codes):
+        return measure_segments(cond, codes, f"segment{next(sessions)}")
+
+    # ONE SEGMENT AT THE MINIMUM, GUARD ON THE FIRST TWO
+    # The search proper waits for the guard run, whose m2 gives the first guess of the master's offset.
+    try:
+        delays.update(measure([MINIMUM, STEP_CODE, (0, 0)]))
+        search_figures(delays)
+        guard = measure_guard(cond)
+    except STEPS as problem:
+        failed.append("search")
+        print(f"ms.py: search and guard: {problem}", file=sys.stderr)
+    spent = stage_cpu("guard", spent)
+
+    # LOCK PAIR AND SLAVE
+    if guard:
+        try:
+            lock_and_slave(cond, measure, delays, guard.m2_rise - 2 * delays[MINIMUM].share)
+        except STEPS as problem:
+            failed.append("lock")
+            print(f"ms.py: lock pair and slave: {problem}", file=sys.stderr)
+        spent = stage_cpu("lock", spent)
+
+    # DETECTOR AND GUARD FIGURES
+    # They hold no row under mismatch, so sample runs leave out the detector walk.
+    if guard and not sample:
+        try:
+            guard_figures(cond, guard, delays[MINIMUM].share)
+        except STEPS as problem:
+            failed.append("guard")
+            print(f"ms.py: detector and guard: {problem}", file=sys.stderr)
+        stage_cpu("detector", spent)
+    figure("operating_point_retries", len(retries))
+    figure("cpu_s", spice.child_cpu() + spice.own_cpu())
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+* ms bench: master line, detector and range guard, wired as in the IP
+@INCLUDES@
+.include @PARTS@
+@OPTIONS@
+
+vdd vdd 0 @VDD@
+vss vss 0 0
+ven en 0 @VDD@
+vhold hold 0 @VDD@
+
+* BIAS
+xbias en iref0 iref1 iref2 iref3 iref4 vdd vss bias_ref
+xiref4 iref4 vss ms_iref_load
+
+* REF
+vref ref_source 0 pulse(0 @VDD@ @REF_DELAY@ @EDGE@ @EDGE@ @REF_WIDTH@ @PERIOD@)
+rref ref_source ref_drive @RESISTANCE@
+xrefdriver ref_drive ref vdd vss ms_driver
+
+* MASTER LINE
+* Masters load their code asynchronously here (ld high), so each run starts with its
+* code in place. The IP ties ld low and loads on every output edge.
+xseg0 ref m1 lck0 iref0 c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vdd vdd vss segment
+xseg1 m1 m2 lck1 iref1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vdd vdd vss segment
+xseg2 m2 m3 lck2 iref2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vdd vdd vss segment
+xseg3 m3 master lck3 iref3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vdd vdd vss segment
+
+* EQUAL OUTPUT LOADS
+xdum1 m1 dum1 vdd vss input_stage
+xdum3 m3 dum3 vdd vss input_stage
+xdumm master dumm vdd vss input_stage
+
+* DETECTOR, RANGE GUARD AND DIVIDER
+* hold is tied high, so pd_q and guard_q follow every ref cycle.
+xpd master ref hold pd_q vdd vss pd
+xguard m2 ref hold guard_q vdd vss pd_guard
+xdiv ref vss clk_ctl div_hold vdd vss div8
+
+* CODE
+.param @CODE@
+vc8 c8 0 {@VDD@*c8v}
+vc7 c7 0 {@VDD@*c7v}
+vc6 c6 0 {@VDD@*c6v}
+vc5 c5 0 {@VDD@*c5v}
+vc4 c4 0 {@VDD@*c4v}
+vc3 c3 0 {@VDD@*c3v}
+vc2 c2 0 {@VDD@*c2v}
+vc1 c1 0 {@VDD@*c1v}
+vc0 c0 0 {@VDD@*c0v}
+
+.control
+set wr_singlescale
+set wr_vecnames
+@RUNS@
+.endc
+.end

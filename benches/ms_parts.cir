@@ -1,0 +1,22 @@
+* BENCH DRIVER
+* A kit-device inverter behind the source resistor, then a copy of the restoring
+* inverter, so every pin sees the edge of a segment output.
+.subckt ms_driver in out vdd vss
+xmp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrestore mid out vdd vss restore_inv
+.ends ms_driver
+
+* REFERENCE DIODE OF A FINE LINE
+* Stands in on the bias outputs of segments that a deck leaves out.
+.subckt ms_iref_load iref vss
+xm iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+.ends ms_iref_load
+
+* NEXT SEGMENT INPUT
+* The input stage with the first chain buffer behind it, standing in for a
+* segment that a deck leaves out.
+.subckt ms_next_input in vdd vss
+xstage in tap vdd vss input_stage
+xbuffer tap tap_next vdd vss coarse_buffer
+.ends ms_next_input

@@ -1,0 +1,331 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import ms
+from benches.waves import WaveError, read_wrdata
+from model.segment import fine_shape
+
+VDD = 1.8
+CASES = Path(__file__).resolve().parent / "cases"
+STEP = 0.5e-12
+
+
+def trapezoid(time, edges, start_high=False, ramp=30e-12):
+    """A logic signal that toggles at each listed time, with linear ramps centred there."""
+    level = np.full(time.shape, VDD if start_high else 0.0)
+    high = start_high
+    for edge in edges:
+        ramp_part = np.clip((time - edge + ramp / 2) / ramp, 0, 1)
+        level = np.where(time > edge - ramp / 2, (1 - ramp_part) * VDD if high else ramp_part * VDD, level)
+        high = not high
+    return level
+
+
+def wave_of(stop, **signals):
+    time = np.arange(0, stop, STEP)
+    wave = {"time": time}
+    for name, (edges, start_high) in signals.items():
+        wave[f"v({name})"] = trapezoid(time, edges, start_high)
+    return wave
+
+
+# SEGMENT EDGES
+
+def test_segment_delay_inverting_known_answer():
+    wave = wave_of(3e-9, **{"in": ([0.2e-9, 0.8e-9], False), "out": ([0.2e-9 + 300e-12, 0.8e-9 + 280e-12], True)})
+    found = ms.segment_delay(wave, VDD)
+    assert found.inverting
+    assert found.in_rise == pytest.approx(300e-12, abs=0.2e-12)
+    assert found.in_fall == pytest.approx(280e-12, abs=0.2e-12)
+    assert found.share == pytest.approx(290e-12, abs=0.2e-12)
+    assert found.split == pytest.approx(20e-12, abs=0.3e-12)
+
+
+def test_segment_delay_longer_than_the_pulse():
+    wave = wave_of(3e-9, **{"in": ([0.2e-9, 0.7e-9], False), "out": ([0.2e-9 + 900e-12, 0.7e-9 + 940e-12], False)})
+    found = ms.segment_delay(wave, VDD)
+    assert not found.inverting
+    assert found.in_rise == pytest.approx(900e-12, abs=0.2e-12)
+    assert found.in_fall == pytest.approx(940e-12, abs=0.2e-12)
+    assert found.share == pytest.approx(900e-12, abs=0.2e-12)
+
+
+def test_segment_delay_without_output_edge_fails():
+    wave = wave_of(3e-9, **{"in": ([0.2e-9, 0.8e-9], False), "out": ([0.5e-9], True)})
+    with pytest.raises(WaveError):
+        ms.segment_delay(wave, VDD)
+
+
+def test_segment_delay_missing_signal_fails():
+    wave = wave_of(3e-9, **{"in": ([0.2e-9, 0.8e-9], False)})
+    with pytest.raises(WaveError):
+        ms.segment_delay(wave, VDD)
+
+
+# PIN DELAYS AND DECISIONS
+
+def test_pin_delays_follow_the_polarity():
+    dqs = [0.5e-9, 1.1e-9, 1.7e-9, 2.3e-9]
+    slave = [dqs[0] + 310e-12, dqs[1] + 330e-12, dqs[2] + 312e-12, dqs[3] + 331e-12]
+    wave = wave_of(3e-9, dqs=(dqs, False), slave=(slave, True))
+    found = ms.pin_delays(wave, VDD, "v(dqs)", "v(slave)")
+    assert found["rise"] == pytest.approx([310e-12, 312e-12], abs=0.2e-12)
+    assert found["fall"] == pytest.approx([330e-12, 331e-12], abs=0.2e-12)
+
+
+def test_pin_delays_longer_than_half_a_period():
+    ref = [0.2e-9, 0.8e-9, 1.4e-9, 2.0e-9]
+    m2 = [edge + 700e-12 for edge in ref]
+    wave = wave_of(3e-9, ref=(ref, False), m2=(m2, False))
+    found = ms.pin_delays(wave, VDD, "v(ref)", "v(m2)")
+    assert found["fall"] == pytest.approx([700e-12, 700e-12], abs=0.2e-12)
+
+
+def test_held_decisions_read_after_the_latency():
+    clock = [0.5e-9 + 1e-9 * n + half for n in range(6) for half in (0, 0.5e-9)]
+    wave = wave_of(6.4e-9, ck=(clock, False), q=([3.3e-9, 4.3e-9], False))
+    assert ms.held_decisions(wave, VDD, "v(ck)", "v(q)", [0, 1, 2, 3], 2, 0.1) == [0, 1, 0, 0]
+    assert ms.held_decisions(wave, VDD, "v(ck)", "v(q)", [1, 2], 1, -0.1) == [0, 1]
+
+
+def test_held_decisions_fail_between_levels_and_past_the_end():
+    clock = [0.5e-9 + 1e-9 * n + half for n in range(4) for half in (0, 0.5e-9)]
+    wave = wave_of(4.4e-9, ck=(clock, False), q=([], False))
+    wave["v(q)"] = np.full(wave["time"].shape, 0.9)
+    with pytest.raises(WaveError):
+        ms.held_decisions(wave, VDD, "v(ck)", "v(q)", [0], 2, 0.1)
+    wave["v(q)"] = np.zeros(wave["time"].shape)
+    with pytest.raises(WaveError):
+        ms.held_decisions(wave, VDD, "v(ck)", "v(q)", [2], 2, 0.1)
+
+
+def test_one_decision_needs_agreement():
+    assert ms.one_decision([1, 1]) == 1
+    with pytest.raises(WaveError):
+        ms.one_decision([1, 0])
+    with pytest.raises(WaveError):
+        ms.one_decision([])
+
+
+# LOCK SEARCH
+
+def line(fixed=280e-12, step=60e-12, fine_range=90e-12):
+    return lambda coarse, fine: fixed + coarse * step + fine_range * fine_shape(fine)
+
+
+def measure_with(delay):
+    calls = []
+
+    def measure(codes):
+        calls.append(list(codes))
+        return {code: ms.SegmentDelay(delay(*code) + 5e-12, delay(*code) - 5e-12, True) for code in codes}
+    return measure, calls
+
+
+def test_fine_pair_and_guess():
+    delay = line()
+    quarter = 312.5e-12
+    delays = {f: delay(0, f) for f in range(32)}
+    pair = ms.fine_pair(delays, quarter)
+    assert delays[pair[0]] > quarter >= delays[pair[1]] and pair[1] == pair[0] + 1
+    assert ms.fine_guess(280e-12, 90e-12, quarter) == pair[0]
+    assert ms.fine_pair({0: 400e-12, 5: 300e-12}, quarter) is None
+
+
+def test_crossing_guess_interpolates_in_the_fine_shape():
+    delay = line()
+    quarter = 312.5e-12
+    measured = {31: delay(0, 31), 10: delay(0, 10)}
+    pair = ms.fine_pair({f: delay(0, f) for f in range(32)}, quarter)
+    assert abs(ms.crossing_guess(measured, quarter, 90e-12) - pair[0]) <= 1
+    assert ms.crossing_guess({31: delay(0, 31)}, quarter, 90e-12) == pair[0]
+    with pytest.raises(ms.BenchError):
+        ms.crossing_guess({31: 400e-12}, quarter, 90e-12)
+
+
+def test_spare_coarse_both_ends_and_without_lock():
+    assert ms.spare_coarse(3, 280e-12, 468.75e-12, 60e-12) == 3
+    assert ms.spare_coarse(14, 280e-12, 468.75e-12, 60e-12) == 1
+    assert ms.spare_coarse(None, 370e-12, 312.5e-12, 80e-12) == -1
+    assert ms.spare_coarse(None, 420e-12, 312.5e-12, 50e-12) == -3
+
+
+def test_search_finds_the_pair_in_few_sessions():
+    delay = line()
+    quarter = 468.75e-12
+    measure, calls = measure_with(delay)
+    search = ms.search_lock(measure, quarter)
+    assert search.coarse == 3
+    high, low = search.pair
+    assert high[0] == low[0] == 3 and low[1] == high[1] + 1
+    assert delay(*high) > quarter >= delay(*low)
+    assert len(calls) <= 3 and sum(len(codes) for codes in calls) <= 14
+
+
+def test_search_reports_no_pair_when_the_minimum_is_too_long():
+    measure, calls = measure_with(line(fixed=360e-12))
+    search = ms.search_lock(measure, 312.5e-12)
+    assert search.coarse is None and search.pair is None and len(calls) == 1
+
+
+def test_search_across_a_gap_in_the_fine_range():
+    delay = line(step=80e-12, fine_range=60e-12)
+    quarter = 280e-12 + 80e-12 * 2 + 70e-12
+    measure, _ = measure_with(delay)
+    search = ms.search_lock(measure, quarter)
+    assert search.pair == ((3, 31), (2, 0))
+
+
+def test_confirm_pair_moves_towards_the_master():
+    master = {(3, f): 1250e-12 + 4e-12 * (20 - f) for f in range(32)}
+    decide = lambda code: int(master[code] < 1250e-12 - 6e-12)
+    assert ms.confirm_pair(decide, ((3, 20), (3, 21))) == ((3, 21), (3, 22))
+    assert ms.confirm_pair(decide, ((3, 22), (3, 23))) == ((3, 21), (3, 22))
+    assert ms.confirm_pair(decide, ((3, 10), (3, 11))) is None
+
+
+def test_confirm_pair_asks_the_lower_delay_code_first():
+    asked = []
+
+    def decide(code):
+        asked.append(code)
+        return int(code[1] >= 23)
+    assert ms.confirm_pair(decide, ((3, 21), (3, 22))) == ((3, 22), (3, 23))
+    assert asked == [(3, 22), (3, 23), (3, 22)]
+
+
+def test_confirm_pair_never_confirms_a_reversed_detector():
+    assert ms.confirm_pair(lambda code: int(code[1] < 21), ((3, 20), (3, 21))) is None
+
+
+# SLAVE
+
+def test_slave_errors_pick_the_worst_in_either_order():
+    quarter = 312.5e-12
+    first = {(3, 20): {"rise": [300e-12, 330e-12], "fall": [320e-12]}, (3, 21): {"rise": [310e-12], "fall": [290e-12]}}
+    second = {(3, 21): {"rise": [310e-12], "fall": [290e-12]}, (3, 20): {"rise": [330e-12, 300e-12], "fall": [320e-12]}}
+    for delays in (first, second):
+        errors = ms.slave_errors(delays, quarter)
+        assert errors["rise"] == pytest.approx(17.5e-12)
+        assert errors["fall"] == pytest.approx(-22.5e-12)
+
+
+def test_slave_errors_need_finite_delays():
+    with pytest.raises(ms.BenchError):
+        ms.slave_errors({}, 312.5e-12)
+    with pytest.raises(ms.BenchError):
+        ms.slave_errors({(0, 31): {"rise": [float("nan")], "fall": [300e-12]}}, 312.5e-12)
+    with pytest.raises(ms.BenchError):
+        ms.slave_errors({(0, 31): {"rise": [], "fall": [300e-12]}}, 312.5e-12)
+
+
+# RANGE GUARD
+
+def test_walk_threshold_known_answer_both_senses():
+    skews = [-6e-12, -4e-12, -2e-12, 0.0, 2e-12]
+    assert ms.walk_threshold(skews, [1, 1, 1, 0, 0])[0] == pytest.approx(-1e-12)
+    assert ms.walk_threshold(skews, [0, 1, 1, 1, 1]) == (pytest.approx(-5e-12), (0, 1))
+
+
+def test_walk_threshold_fails_without_one_change():
+    skews = [-4e-12, -2e-12, 0.0, 2e-12]
+    for levels in ([1, 1, 1, 1], [1, 0, 1, 0]):
+        with pytest.raises(ms.BenchError):
+            ms.walk_threshold(skews, levels)
+    with pytest.raises(ms.BenchError):
+        ms.walk_threshold([0.0, -2e-12, 2e-12], [1, 1, 0])
+
+
+def test_guard_margin_known_answer():
+    # m2 falls 600 ps after ref falls; the guard flips when m2 falls 30 ps before ref rises
+    # at the longer low time it reads low (15 ps of master delay short), at the shorter one high (35 ps over)
+    lows = [637.5e-12, 612.5e-12]
+    for order in (lows, lows[::-1]):
+        assert ms.guard_margin(600e-12, order, -30e-12, True) == pytest.approx(-15e-12)
+        assert ms.guard_margin(600e-12, order, -30e-12, False) == pytest.approx(-35e-12)
+    assert ms.guard_margin(560e-12, lows, -30e-12, False) == pytest.approx(45e-12)
+    with pytest.raises(ms.BenchError):
+        ms.guard_margin(600e-12, [], -30e-12, True)
+
+
+def test_duty_wave_gives_the_low_times():
+    period = 1.25e-9
+    duties = [0.49, 0.51, 0.49, 0.51]
+    text = ms.duty_wave(VDD, 0.2e-9, period, duties).split()
+    points = np.array(text, float).reshape(-1, 2)
+    time = np.arange(0, 0.2e-9 + 4 * period, STEP)
+    wave = {"time": time, "v(ref)": np.interp(time, points[:, 0], points[:, 1])}
+    lows = ms.low_times(wave, VDD, "v(ref)")
+    assert lows[1] == pytest.approx(0.51 * period, abs=0.2e-12)
+    assert lows[2] == pytest.approx(0.49 * period, abs=0.2e-12)
+
+
+def test_guard_run_sorts_decisions_by_duty():
+    period = 1.25e-9
+    duties = [0.49, 0.51, 0.49, 0.51, 0.49]
+    ref = [0.2e-9 + n * period + part for n in range(5) for part in (0, duties[n] * period)]
+    m2 = [edge + 600e-12 for edge in ref]
+    m2[1::2] = [edge + 10e-12 for edge in m2[1::2]]
+    # the guard's sampling flop holds the inverse: high after edge 1 (guard low), low after edge 2
+    wave = wave_of(5.0e-9, ref=(ref, False), m2=(m2, False), sample=([1.5e-9, 2.75e-9], False))
+    wave["v(xguard.xcore.sample)"] = wave.pop("v(sample)")
+    guard = ms.guard_run(wave, VDD, duties)
+    assert guard.by_duty[0.49]["decisions"] == [0] and guard.by_duty[0.51]["decisions"] == [1]
+    assert guard.by_duty[0.49]["low"][0] == pytest.approx(0.51 * period, abs=0.3e-12)
+    assert guard.by_duty[0.51]["low"][0] == pytest.approx(0.49 * period, abs=0.3e-12)
+    assert guard.m2_rise == pytest.approx(600e-12, abs=0.2e-12)
+    assert guard.m2_fall == pytest.approx(610e-12, abs=0.2e-12)
+
+
+# DECKS AND FILES
+
+def test_fill_fails_on_a_placeholder_left_open():
+    with pytest.raises(ms.BenchError):
+        ms.fill("ms_segment.cir", {"VDD": "1.8"})
+
+
+def test_conditions_need_the_environment():
+    with pytest.raises(ms.BenchError):
+        ms.conditions({"SIGNOFF_CORNER": "tt"})
+
+
+def test_master_run_from_a_case_file():
+    run = ms.master_run(read_wrdata(CASES / "ms_master.dat"), VDD)
+    assert run.decision == 1
+    assert run.master == pytest.approx(1240e-12, abs=1e-12)
+
+
+def test_master_run_fails_from_a_state_between_rails():
+    wave = read_wrdata(CASES / "ms_master.dat")
+    wave["v(master)"] = wave["v(master)"] + 0.8
+    with pytest.raises(WaveError):
+        ms.master_run(wave, VDD)
+
+
+def test_master_run_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.dat"
+    text = (CASES / "ms_master.dat").read_text().splitlines()
+    path.write_text("\n".join(text[:5] + ["0.1 x 0 0"] + text[6:]))
+    with pytest.raises(WaveError):
+        ms.master_run(read_wrdata(path), VDD)
+    with pytest.raises(WaveError):
+        read_wrdata(tmp_path / "missing.dat")
+
+
+def test_run_deck_repeats_a_doubtful_operating_point_without_bypass(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        return "Warning: Dynamic gmin stepping failed" if len(decks) == 1 else ""
+    monkeypatch.setattr(ms.spice, "run", fake_run)
+    monkeypatch.setattr(ms, "retries", [])
+    cond = type("Cond", (), {"folder": tmp_path})()
+    swaps = {key: "x" for key in ("INCLUDES", "PARTS", "VDD", "EDGE", "RESISTANCE", "DELAY", "WIDTH", "PERIOD", "CODE", "RUNS")}
+    ms.run_deck(cond, "ms_segment.cir", swaps, "segment0")
+    assert len(decks) == 2 and "bypass=1" in decks[0] and "bypass" not in decks[1]
+    assert ms.retries == ["segment0"]
+    ms.run_deck(cond, "ms_segment.cir", swaps, "segment1")
+    assert len(decks) == 3 and "bypass" not in decks[2]

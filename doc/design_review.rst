@@ -48,7 +48,7 @@ First review
    * - DR7
      - A multi-bit slave change could be captured mid-burst, giving (k+1, 0) for one edge.
      - Serious
-     - Replaced by the two-sample filter of DR21 and DR26.
+     - Replaced by the two-sample filter of DR21 and SR4.
      - Strobe bench (pending).
    * - DR8
      - A 0 to 31 DAC step settled over 2 to 8 ns with decoupled bias nodes.
@@ -152,7 +152,7 @@ Check of the fixes
 Second review of the plan
 -------------------------
 
-A second reading of the plan and the specification gave five more cases. Each was checked with the shortest run or test that shows it.
+A second reading of the plan and the specification gave five more cases, numbered SR1 to SR5 here. Each was checked with the shortest run or test that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -163,27 +163,27 @@ A second reading of the plan and the specification gave five more cases. Each wa
      - Severity
      - Fix
      - Covered by
-   * - DR25
+   * - SR1
      - With the supply-compensated bias, R falls at 1.71 V, and slow transistors may meet low resistors. The case held: the line bench at ss, 1.71 V, 125 C with low resistors gives a fine range of 0.85 coarse steps (R = 57.7 ps, tc = 67.7 ps) against the required 1.2, so carry learning can fail there.
      - Serious
      - Not fixed yet. R/tc must be sized for this crossing, which also pushes the fixed delay F up (see the design notes on F).
      - Row ``fine_range_low_res`` of the project's configuration (line bench at slow). It stands in the pending list with its figure.
-   * - DR26
+   * - SR2
      - A low sample at the confirm step of acquisition had no defined action. Read as a false detection, stepping would resume and could lock at 2T under supply ripple.
      - Serious
      - A low confirm sample lowers k by one more and confirms again. Upward stepping never resumes after the first high-to-low change.
      - RTL bench, case with the confirm sample forced low.
-   * - DR27
+   * - SR3
      - The model's agreement rows compared two copies of the same fitted delays, and the ten-cycle run stepped the reference period around the locked delay, so a wrong fit could still pass.
      - Serious
      - The ten-cycle run holds the period at 1/fclk and steps the master between the settled pair's two codes. ``locked`` needs a 1 at the low code and a 0 at the high code in every cycle.
      - Loop bench, ten-cycle run.
-   * - DR28
+   * - SR4
      - The slave filter stored one sample and compared it with live ``scode``, and its load enable could fall while the latch flops were clocked, so a mixed code (k+1, 0) could load.
      - Serious
      - The comparator result is captured in one flop on the rising edge of the slave's output, and that flop drives every load enable. The latch takes the stored sample.
      - code_filter runs at tt, slow and fast with code changes at ±20 and ±60 ps around both edges (no mixed code loaded). The strobe bench is pending.
-   * - DR29
+   * - SR5
      - ``park`` could fall during a DQS pulse after ``locked`` was already high, cutting the first strobe pulse to about 8% of a period.
      - Serious
      - ``park`` passes a latch in strobe_buf that is transparent only while the slave output is low, and the controller sets ``locked`` two ``clk_ctl`` cycles after ``park`` falls.

@@ -22,6 +22,14 @@ Each entry is a design failure met while building Sabrik, with its cause and the
 - **Verilator starts every flop at zero.** The chained asynchronous reset then sees no edge and only acts at a clock edge, so ``park`` reads 0 until the first clock. Every deck holds ``rst_n`` low across edges of both clocks.
 - **A zero-delay simulation can't show the watchdog's sampling hazard.** A broken toggle passed the first bench. The bench now puts a random level into the first synchroniser flop whenever a ``clk_reg`` edge lands within 20 ps of a toggle change, and the broken toggle is caught.
 
+- **Two d_cosim controllers in one deck crashed ngspice.** A second instance of the Verilator library in the smoke deck ended the run with a segmentation fault. The smoke deck keeps one instance with the guard low, and the refusal is covered by the Icarus and Verilator bench.
+- **A relock repeated the bias wait.** ``ref_lost`` holds the ``clk_ctl`` domain in reset, the wait counter included, so the guard was read 44 ``clk_ctl`` cycles after ``ref_lost`` fell (rtl bench). A flag that only ``rst_n``, restart and enable low clear now skips the wait, and ``en`` stays high through a loss.
+- **The one-code fine walk left little margin once the bias wait was counted.** With a 42-cycle wait the slowest lock (pair at coarse 14, near f = 4) took 877 cycles at 800 MHz (rtl bench). The fine search now halves between f = 31 and f = 0, as carry learning already did.
+- **A guard read too early refused good lines.** Each fine line's DAC mirror settles to 1% only 651 ns (tt) and 801 ns (slow) after power-up, and until then the line is long, so the guard could read high at the minimum code on a line that is inside its range once settled. The guard is read at every ``clk_ctl`` cycle after the 44-cycle wait. The first low read ends the window, and only 48 high reads in a row set ``cal_fail``.
+- **Acquisition right after a late low guard read failed on a settling line.** In the rtl bench at 800 MHz, with the line 15 ps inside the guard's threshold and settling with τ = 150 ns, the guard read low at 628 ns and the carry-learning probe at 718 ns still saw the line 8 ps long a segment. The probe one coarse code up sampled low, no step down exists at k = 0, and ``cal_fail`` was set on a good line. A low read after high reads now waits 16 ``clk_ctl`` cycles before acquisition. The worst lock from reset is 718 cycles and the worst relock 449 (rtl bench, both rates).
+- **A still-drifting line learns wrong carries (open).** When the guard reads low at once but the line is still 10 to 40 ps long a segment, f_up is off by up to 9 codes and the fine search can start one coarse code low (scratch bench, Icarus, behavioural line). Every such run locks on T, and the walks in tracking correct the carries later, but the first carries can move the strobe by about 10 ps. The fix belongs in the fine line's start-up.
+- **A refusal check hung the bench.** With the guard removed, an unbounded wait for ``cal_fail`` never returned. Every wait in the guard cases is bounded.
+
 ## Fine line and bias reference
 
 - **Series DAC switches kicked the bias node.** Switching units on and off pulled their drains to 0 V, so a code step kicked ``vbp`` by about 0.5 V and it took nanoseconds to recover. The units now steer their current between the bias diode and a replica dump diode.
@@ -34,13 +42,41 @@ Each entry is a design failure met while building Sabrik, with its cause and the
 - **Stages starved on one edge only were slower.** The next stage switched only near 0.7 V against the starved current, and the line went to 339 ps with R = 155 ps. Kick devices as positive feedback made it worse.
 - **The out buffer's first inverter was the slow part of the line.** At a fan-out of three behind the starved ramp it took about 100 ps at tt. Widening it to 2/1 um cut the segment's fixed delay by 11 ps (line bench, tt).
 
-- **The bias reference starts slowly.** From a 10 ns supply ramp its output reaches 90% after 181 ns at tt, 155 ns at fast and 206 ns at slow (scratch deck of bias_ref with five fine-line reference diodes). A stronger start-up device (0.42/1 um instead of 0.42/8 um) only brings this to 95 to 151 ns, because the large mirror gates charge from about 10 uA. At fast the operating point of the loop bench's fit deck lands in the zero-current state, and the segment gives no output for the first 107 ns, so the fit fails there. The controller's bias wait (8 ``clk_ctl`` cycles) is shorter than this start-up. Both are open.
+- **The subtraction amplified the resistor spread.** With I = 2·I0 - Isub and α = 0.67, each branch's voltage moved with its own current, so the output spread 1.54 from low to high resistors at slow (line_bias, old cell), and the same gain of about 3 turned the reference's mismatch into a whole-current error. Weak inversion alone still leaves nVt·ln 1.34, about 13 mV at 125 C, or 10% after the gain. Both resistors now meet at one regulated node, held at two stacked gate voltages minus the sense device's, which cancel as every current scales with the resistor, plus a PTAT drop set by a resistor ratio. The spread is 1.28 at slow, 1.37 at tt and 1.40 at fast, the supply coefficient -2.29, -2.61 and -2.71 %/%, and the mismatch σ of the output 3.6% against 5.7% (32 samples at slow, scratch deck of bias_ref alone).
+- **A resistor-free bias for the Vgs device tied the current to the supply.** A grounded-gate pfet made the coefficient +2.0 %/% at tt, and in weak inversion the current ran from 4.5 to 17 uA over the corners (scratch).
+- **A current-insensitive sum of gate voltages behaves like a threshold.** It fell 70 mV from tt to slow and took the slow current to 5.3 uA (scratch). The PTAT drop (0.21 V at tt, 0.26 V at slow) restores 8.3 uA.
+- **Headroom at 1.71 V.** A separate stack fed by its own pfet copy reached 1.46 V, and the slow coefficient fell to between -0.2 and -1.4 %/% (scratch). The stack now sits on the PTAT diode, the PTAT pair is low-Vt and the pass device is 16/4 um.
+- **The new reference started slowly.** With 2.4 uA on nodes of 1 to 5 pF it took 350 to 600 ns, and a hard kick made the PTAT loop overshoot (scratch). The reference now runs at about 10 uA on the same gate area, a follower lifts nr to about 1 V, and na is pulled down until a 1/16 replica of the output passes a twentieth of the current. Start-up from a zero seed and from a 10 ns supply ramp takes 174 to 209 ns (line bench, every corner) and at most 216 ns in four mismatch samples a corner. No operating point stays at zero current.
+- **The compensation stops above about 1 MHz.** An AC run at slow gives -2.30 %/% up to 100 kHz, -1.95 at 1 MHz and about 0.7 in magnitude with a leading phase from 3 to 30 MHz. The first cell did the same (1.30 at 10 MHz). This bears on the ripple row, below.
 
-## Open: the fixed delay F
+### Ripple jitter estimate
 
-The segment's fixed delay is the largest open problem. The line bench gives F = 357 ps at tt, 480 to 499 ps at slow and 296 ps at fast, against the 312.5 ps that one segment must reach at 800 MHz. A fit of D = A + B/I to probes at tt shows that the fine line at f = 31 costs R (about 97 ps) plus a current-independent part A of about 125 ps, of which each starved stage takes about 33 ps and the out buffer about 57 ps. The input stage and the tap mux add about 120 ps before it. The mux output also rises slowly in its upper half (0.9 to 1.5 V in about 200 ps), so the first starved stage conducts weakly at f = 31. The plan assumed the fine line cost about R alone and a coarse step of 38 ps.
+This is an estimate, not a ripple bench run. With the new bias the segment's sensitivity is -1.07 %/% (line bench, slow, schematic). 50 mV pk-pk is 2.9% of 1.71 V, which on the slave's 469 ps at 533 MHz gives 14.7 ps, plus up to one fine step (6.0 ps), about 21 ps, if the compensation held at 20 MHz. It does not. Taking the CMOS part at -1.8 %/% and the starved share near 14%, the sensitivity at 20 MHz is near 1.4 %/%, which gives 19 ps, or about 25 ps with dither. Both exceed the 18 ps at which the plan calls for a replica-biased source-follower supply for the lines. The ripple bench has to confirm them.
 
-A pseudo-differential coarse chain (two cross-coupled inverter rails, taps alternating between them) with a single-level 16:1 mux was tried on scratch copies. It brought the coarse step from 67 to 50 ps at slow and from 51 to 38.5 ps at tt, but the input-to-mux delay grew by 20 ps and the chain's switched charge by 3 to 7%, so the net gain at slow was about 20 ps. It was not adopted. Tristate-leaf muxes were slower (352 and 604 ps at slow), because stacked standard pfets are weak at ss and 125 C.
+## Segment minimum path
+
+Every segment inverts. A one-inverter input stage (4.5/1.8 um) drives tap 0, the chain's buffers are non-inverting, a two-level TG tree takes one of 16 taps, and one starved stage drives a restoring inverter, which drives the next input stage and one dummy. The code latch drives the TG gates directly, and ``lck`` comes from two inverters on ``out``. The first loop's segment gave F = 356 ps at tt, 481 at slow and 285 at fast, with a two-inverter out buffer in front of a two-inverter input stage. The line bench now gives F = 289.6 / 286.5 ps (rise / fall) at tt, 376.9 / 374.3 at slow and 216.1 / 226.5 at fast, tc = 49.3 / 64.8 / 37.6 ps and R/tc = 1.82 / 1.47 / 2.15.
+
+- **The first loop's mux pfets slowed the rising edge by 50 ps.** With 0.6 and 0.48 um pfets the mux took 152 ps rising and 101 ps falling at slow, a 60 ps split (scratch deck of the segment path). With 2 um pfets beside 1.2 um LVT nfets it takes 113 and 101 ps. Narrower leaves behind wider group gates cost 18 ps of F at tt and 31 ps at slow.
+- **Unequal mirror ratios tilted the split over the fine range.** With sources of 3.64/1.82 um, R was 72 ps rising and 93 ps falling at slow, and the split moved 22 ps from f = 31 to f = 0. With 4.1/1.65 um, R matches within 1.7 ps at every corner and the split stays flat over the code. The restoring inverter's p/n ratio centres it.
+- **A small first inverter in the chain buffers split the coarse steps at fast.** With 3/1.2 um ahead of 4.5/1.8 um the rising step was 2.1 ps shorter than the falling one, which gave 23.5 ps of split at k = 7 (line bench, fast). With 4.2/1.7 um the steps match within 0.6 ps and tc falls by 1.5 to 4 ps.
+- **A standard-Vt switch nfet** cost 17 ps of F at slow and did not narrow the split's spread over the corners.
+- **A minimum ``lck`` buffer lagged ``out`` by 150 ps at slow.** Taking ``lck`` from x1 instead cost 10 ps of F for 5 ps less lag. The buffer is now 2.52/1.26 then 6/3 um, which costs about 3 ps of F at tt and gives a lag of 91 ps at tt (line bench).
+- **A short bench pulse hid a history effect.** With two edges 0.6 ns apart, R on the rising edge read 75 ps instead of 90 ps at fast, because at f = 0 the starved node settles slowly near the rail. With a continuous 800 MHz clock, D_rise at f = 0 is 5 ps shorter at tt and 11 ps shorter at fast than for isolated edges; at 533 MHz the difference is under 1 ps. The bench spaces its edges 1 ns apart. The effect is open, and the first DQS edges after the preamble see it.
+- **Mismatch in the L = 0.15 um starved-stage mirrors splits the edges (open, serious).** In 8 slow samples of the line bench ``split_k0_ps`` was 41.8, 11.3, 2.7, 3.9, 22.9, 45.2, 60.3 and 26.0 ps, and ``fine_step_max_ps`` exceeded 8 ps in 2 of 8 (8.06 and 8.15), both on the rising edge, where R spread from 49 to 131 ps. The nfet pair dominates. An nfet pair at L = 0.3 um halved the spread of the split over six seeds (26 against 51 ps) for 1 to 4 ps of F, but the split then spread 24 ps across the corners. Both pairs at L = 0.3 um unbalanced R across the corners (91/107 ps at slow, 75/69 ps at fast). L = 0.5 um cost 25 to 43 ps of F.
+- **The line bench ran over its CPU budget with the new latch.** The supply, R and tc runs moved to a path deck without the latch, the segment deck keeps one run, and the settling deck drives the fine bits directly. A corner run takes 212 to 316 CPU s with the window and bias parts, against 240 s.
+
+### Rows out of reach
+
+Three attempts at F + tc ≤ 312.5 ps at tt and slow and at F < 312.5 ps at slow, on the scratch deck of the segment path (no latch, with the previous bias_ref). The design point then read F + tc = 336.0 / 329.1 ps (rise / fall) at tt and 434.6 / 427.7 ps at slow.
+
+| Attempt | F + tc, tt (ps) | F + tc, slow (ps) | F, slow (ps) | R/tc at slow |
+|---|---|---|---|---|
+| 1. sources 1.13 times wider | 323.4 / 317.0 | 421.8 / 414.9 | 357.1 / 349.7 | 1.12 |
+| 2. every inverter 1.33 times wider, sources rebalanced, restoring inverter 7.2/2.08 um | 327.0 / 318.8 | 421.0 / 413.5 | 358.9 / 350.7 | 1.28 |
+| 3. as 2, sources 1.49 times wider | 308.2 / 304.8 | 403.0 / 397.8 | 340.8 / 335.1 | 0.89 |
+
+Only attempt 3 meets F + tc ≤ 312.5 ps at tt, and it breaks the fine range at slow. The best result that keeps the fine range is 318.8 ps. At slow F + tc misses by about 90 ps and F by about 35 ps (best 350.7 ps with the fine range kept). Attempt 2 was not adopted, because it adds about 1.2 mW at 800 MHz, its split reaches 10.1 ps at fast, and it changes no row's outcome. So 800 MHz locks at tt without a spare code, and at slow the highest clock is about 663 MHz, or 566 MHz with a spare code (line bench figures).
 
 ## Code latch and code filter
 
@@ -49,7 +85,29 @@ A pseudo-differential coarse chain (two cross-coupled inverter rails, taps alter
 - **Two minimum pass gates in series slowed the write.** Writing the master took about 300 ps, so setup was over 170 ps at tt. The master pass gate is wider and the load mux is gone.
 - **A load-enable mux in front of each flop missed its deadline.** The path from ``en`` through the mux did not fit in half a period at slow, and a skewed bus loaded a mixed sample after ``en`` fell. ``en`` now gates the clock in the first NOR stage.
 - **Comparing the filter's outputs was too slow.** q plus the compare took longer than T/2 at 800 MHz, tt, so ``en`` came from a half-updated sample. The comparator now reads the value held in each sample flop's master half, and the ``en`` flop has its own clock driver.
-- **The latch is slow for 800 MHz.** From the falling edge of ``lck`` to a coarse select takes 276 ps at tt and 370 ps at slow, and the fine bits settle up to 0.8 ns after the edge at slow. A late fine bit gives one edge at an in-between delay, not a runt. The strobe bench will show whether the coarse selects meet the window at 800 MHz.
+- **Latching the predecoded lines left six gates after the falling edge.** The first cut of the new latch captured on rising ``lck``, latched group and leaf one-hot lines while ``lck`` was low, and then decoded through NAND2s and inverters. From ``lck`` falling to the last enable took 495 ps at tt (scratch latch deck, 3 fF loads), because every stage ran at a fan-out of 5 to 8.
+- **Opening the pass pfets straight from ``lck`` loaded ``lck`` too much.** About 60 fF on ``lck`` made the lck buffer 119 ps late, 375 ps from ``out`` falling, and the first tt window run gave -61 / -18 ps. The hold latches now hold the fully decoded enables and drive the mux gates themselves, and their pass gates open one gate after ``ck``.
+- **A NOR2 could not charge a hold latch output through its pass gate.** Its series pfets left the output rising for over 100 ps. The leaf decode is a NAND2 fed by inverted predecodes.
+- **The Gray-to-binary ripple did not settle within the high phase at slow.** f2 moved 420 ps after ``lck`` fell (slow, scratch), because four pass-gate XORs rippled from minimum flop outputs. A parallel prefix with restoring inverters moves it at 295 ps.
+- **A latch set that powers up with no tap selected stops the segment.** With ``ck`` stopped high, the hold latches would never open again. They also open while no tap has both its leaf and its group on, and that guard never switched during normal changes (slow, scratch).
+- **``bypass=1`` gave the window deck a false operating point at fast**, with every node near mid-rail and 340 mA from the supply. The window deck runs without bypass.
+- **The change window at 800 MHz.** The line bench's window run makes carries (0, 0) to (1, 31) and back at 800 MHz and sweeps a change across the capture edge in six steps. The margin was -61 ps at tt with the first latch, -13.8 ps with the present latch and the first ``lck`` buffer, and +0.5 ps with the larger buffer (line bench, tt). It is +104.7 ps at fast and -170 ps at slow, where the segment does not reach T/4 at 800 MHz. No swept change left the mux without a tap at any corner. The tt margin is thin. The latch holds 612 devices, against about 400 for the old latch with the decode that moved out of the mux.
+
+## Detector and range guard
+
+- **The one-inverter input stage turned the detector over.** pd's D and CK input stages copy the segment's, so with one inverter the old clock chain sampled on ``ref``'s falling edge and inverted the decision. D now goes from its input stage straight into the sampling flop, the sampling clock has two inverters before the flop, and the resolving clock three. pd and pd_guard share one core behind the input stages.
+- **Offset retune.** With the old clock inverter the offset was +10.8 ps at tt, and widening its nfet moved it non-monotonically (+5.4, +7.4, +7.5 and +11.7 ps for 1, 1.5, 2 and 3 um). The clock inverter is now 0.5/1 um, and a 2/1 um dummy on the D input stage trims D smoothly, about 6 ps per um. The walk offset is +0.22 ps at tt and -5.5 ps at slow (ms bench), +1.5 ps at fast (scratch walk).
+- **Two inverters on the guard's D path refused good lines.** They cost 28 to 34 ps at fast, which would refuse 800 MHz at tt for F above about 284 ps. The guard has one 0.84/0.6 um inverter, and its threshold is -16.2 ps at fast, -23.5 at tt and -34.6 at slow (ms bench walks and a scratch walk at fast). It is sized at fast to cover 1% of duty at 800 MHz (12.5 ps). It does not cover 1% at 533 MHz (18.8 ps), where the minimum master delay is at least 400 ps short of T at every corner run.
+- **A segment fed by a segment is slower than one fed by the bench driver.** In a master run at tt, 800 MHz, each segment was 4.5 ps slower on a rising input edge and about 12 ps slower on a falling one than the lone segment, because the restoring inverter's edge follows the starved ramp into it. The ms bench aims its pair search at the master's measured offset.
+- **False operating points with bypass.** With ``bypass=1``, after dynamic gmin stepping failed, the master deck twice came back with every logic node near 0.8 V and the bias at a third of its current. A session whose log says so is rerun without bypass, and every run checks that its logic nodes start at a rail.
+- **Parsing the master deck costs as much as simulating it.** Parameter expansion took 63 s and parsing 33 s for about 2,800 devices, against 58 s of analysis, and a ``reset`` repeats both.
+
+## Strobe path
+
+- **The filter's enable moved at the latch's capture edge.** The first filter registered ``en`` on the rising edge of ``lck``, which is now the edge at which the code latch captures. The filter now keeps two falling-edge samples, compares them, and holds the result in a latch open while ``lck`` is low, so ``en`` moves only in the low half, where the latch's clock gate ignores it.
+- **Comparing the flops' outputs was too late at 800 MHz.** ``en`` came 431 to 485 ps after ``lck`` fell at tt and 574 ps at slow, against a 625 ps half period (scratch deck of the filter at 800 MHz with ``scode`` moving across the sampling edge, 15 ps between bits). The compare reads the sample flops' master nodes and the previous-sample latches, and ``en`` settles 151 ps after the edge with ``scode`` steady and 448 ps with it moving (slow).
+- **The park latch resolved too slowly when ``park`` moved as it closed.** With a weak keeper and the gate's load inside its loop, the next strobe pulse started 50 to 173 ps late, 36.1% of the period at tt, 800 MHz (scratch deck of strobe_buf with 40 ``park`` edges 5 ps apart). The keeper is a full clocked inverter, the gate is driven through a two-inverter buffer, and the latch is open only while both ends of that delay are low. The worst pulse in the same sweep is 48.4%. The cost is 348 ps from the slave's falling edge to the strobe's rising edge at tt, against 184 ps.
+- **Coarse steps at 800 MHz land on a rising tap.** In the strobe bench at tt, 800 MHz, the step (1, 13) to (0, 13) gave one edge at 355 ps, between 371.5 and 322.3 ps, 16.6 ps from the nearer. At slow the step (0, 18) to (1, 18) gave 23.8 ps. The enables follow ``lck``, which trails the slave's output. This is the change window of the code latch above, and it leaves little of the 25 ps.
 
 ## Loop model and loop bench
 
@@ -66,3 +124,15 @@ A pseudo-differential coarse chain (two cross-coupled inverter rails, taps alter
 - **Register writes 0.3 ns apart were lost**, because ``d_source`` drops closer events. Writes are at least 1 ns apart and ``d_cosim`` has ``delay=1e-12``.
 - **A fine step of 31 to 0 was not settled 500 ps later**, so the next pulse read 13.5 ps long. The fit waits 3 ns after such a step. This is the bias settling open in the fine line (561 ps at tt against 156 ps).
 - **The loop bench costs about 21 CPU minutes a rate at tt**, over its 14-minute budget. A segment holds about 630 devices (tap_mux 240, code_latch about 230), so the whole IP has about 3,400 rather than 1,700. The fit takes 8.5 minutes, the ten-cycle run 9, the settling run 4 and the model run 2.
+
+The model's segment is now its equations, D(k, f) = F + k·tc + R·s(f) + b·s(f)·(1 - s(f)), for each output edge apart, with four terms fitted at the corner from five codes on transistors ((0, 0), (0, 10), (0, 31), (8, 31) and (15, 31)), driven through the restoring inverter itself. The settling run's segments replay the delays measured on transistors at every code the run can visit, and the bench fails if the run visits one that was not measured.
+
+- **A pure 1/I(f) fine curve missed the middle codes by 2 to 3 ps a segment.** With F, tc and R fitted from the ends of the fine range, the curve bowed below the line by 2.9 ps at f = 16 (tt, 533 MHz). A bow term fitted at f = 10 brings the largest difference between the equations and the transistor delays at the visited codes to 0.5 ps at tt, 533 MHz, and 1.4 ps at 800 MHz. At slow it is still 6.2 ps.
+- **The first pulse after the operating point read up to a coarse step off**, because the code latch had not yet taken the code. Every sweep sends its first code twice and drops the first reading.
+- **XSPICE flops default to a 1 ns output delay.** The model's latches applied each code 1 ns late, and its detector was late by as much. Every model flop sets both delays to 1 ps.
+- **Two segments can't share one ramp.** A half-master model ran nine times faster, but its delay at lock is T/2, and the ramp is reset by the input's next edge before it crosses.
+- **The behavioural segment's edges moved by 1.6 ps rms from cycle to cycle**, because of clipped edges and a 20 mV input threshold. A tanh output edge and a 100 mV threshold bring it to 0.4 ps rms, with a fixed offset of 0.35 ps a segment.
+- **A code passed in the middle of the output edge, and a transmission line that delayed d, each stalled the time step.** The model latch passes the code 100 ps after the output's falling crossing, and d is delayed through four buffered RC sections.
+- **The transistor pd has hysteresis.** Walking d later it turns from 1 to 0 at +2.5 ps, walking back it returns to 1 only at -3.4 ps, a band of 5.9 ps at tt and 7.5 ps at slow, against master steps of 6 to 10 ps, so the loop can cycle over three codes. The fit walks both ways, and the model detector uses both thresholds.
+- **div8's start state can't be set through its counter alone.** Initial levels settled in the operating point to other counts. The ten-cycle run first runs div8 alone from all eight states and takes the one whose ``clk_ctl`` rises after the wanted ``ref`` edge.
+- **The whole-IP master was 30 ps longer than the replayed master at tt, 533 MHz**, because the fit's bias_ref drove only one fine line. Copies of the reference diode now load its other outputs.

@@ -39,14 +39,20 @@ cw_y y vss 1f
 .subckt fine_line in out lck iref f0 f1 f2 f3 f4 vdd vss
 
 * REFERENCE
-* iref (10.6 uA at typical) into five units gives 2.1 uA a unit on both DACs
+* iref (10.6 uA at typical) into five units gives 2.1 uA a unit on both DACs.
+* vrp carries twice iref into ten units, so it charges the pfet gates twice as
+* fast after power-up.
 xmrn iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmrx vrp iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmrp vrp vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrx vrp iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=10 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmrp vrp vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIXED UNITS
-xmfn vbp iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=31 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmfp vbn vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=31 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 34 units against 31 binary ones keep R near 1.3 coarse steps at slow, so the
+* f = 0 step stays under 8 ps with mismatch in the starved sources. The fixed
+* units stay at the unit length, because shorter ones moved the balance of R
+* between the edges with the corner.
+xmfn vbp iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=34 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmfp vbn vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=34 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BINARY UNITS
 xb0 f0 vbp vbn iref vrp dnp dnn vdd vss fine_bit k=1

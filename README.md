@@ -2,21 +2,25 @@
 
 Sabrik is the read-strobe delay-locked loop of a DDR3 PHY on SKY130, for a 533 to 800 MHz clock (DDR3-1066 to DDR3-1600). A master line of four matched segments is locked to one clock period. Its codes set a fifth, slave segment, which delays DQS by a quarter period (313 to 469 ps) to centre it in the data eye. Supply is 1.8 V ±5% and the temperature range is -40 to 125 °C.
 
-Each segment has a 16-tap coarse chain of CMOS buffers behind a transmission-gate tap mux, and a fine line of current-starved inverters biased by a 5-bit DAC with 31 fixed units. The bias reference has a designed negative supply coefficient, so the starved stages slow down with supply and cancel part of the CMOS delay's supply sensitivity (the supply-compensated segment). A SystemVerilog controller on ref/8 acquires, learns the coarse carry and tracks one fine step every 16 cycles.
+Each segment inverts. A one-inverter input stage drives a 16-tap coarse chain of CMOS buffers behind a transmission-gate tap mux, and one current-starved stage, biased by a 5-bit DAC with 34 fixed units, drives a restoring inverter, whose edge is the interface edge for `ref` and `dqs`. The code latch takes the Gray code on the rising edge of the segment's output and changes the mux enables only after its falling edge. The bias reference has a designed negative supply coefficient, so the starved stage slows down with supply and cancels part of the CMOS delay's supply sensitivity (the supply-compensated segment). A range guard samples the master's midpoint and refuses a line whose shortest delay is already past a period, so the loop never locks on 2T. A SystemVerilog controller on ref/8 waits for the bias, reads the guard, acquires, learns the coarse carry and tracks one fine step every 16 cycles.
+
+`ref` is specified at 50 ± 1% duty, and `ref` and `dqs` must arrive with the edge of a segment's restoring inverter driving one input stage.
 
 ## Block diagram
 
 ```
-ref ----+--> seg0 --> seg1 --> seg2 --> seg3 --> pd.d
-        +--> pd.ck                                pd_q --> controller
-        +--> div8 (TSPC) --> clk_ctl, hold ------------> controller (RTL)
+ref ----+--> seg0 -m1-> seg1 -m2-> seg2 -m3-> seg3 --> pd.d      (every segment output also drives one
+        |                     +--> guard.d (pd_guard)               sampler or dummy input stage)
+        +--> pd.ck, guard.ck                              pd_q, guard_q --> controller
+        +--> div8 (TSPC) --> clk_ctl, hold ------------------------> controller (RTL)
 dqs -------> seg4 (slave) --> strobe_buf --> strobe (100 fF)
 bias_ref (res_high_po) --> one reference current to each fine line
 controller: mcode_a --> seg0, seg1    mcode_b --> seg2, seg3
             scode, sld --> code_filter --> seg4    park --> strobe_buf
 
-segment: input stage (tap 0) -> coarse_chain (taps 1..15) -> tap_mux -> fine_line -> out buffer
-         fine_line's latch clock buffer -> code_latch -> tap_mux selects, DAC bits
+segment (inverting): input stage (tap 0) -> coarse_chain (taps 1..15) -> tap_mux (TG tree)
+                     -> fine_line (one starved stage, restoring inverter) -> out
+                     lck (from out) -> code_latch (Gray capture on rise, enables on fall) -> tap_mux, DAC
 ```
 
 ## Results

@@ -49,6 +49,8 @@ Each entry is a design failure met while building Sabrik, with its cause and the
 - **The new reference started slowly.** With 2.4 uA on nodes of 1 to 5 pF it took 350 to 600 ns, and a hard kick made the PTAT loop overshoot (scratch). The reference now runs at about 10 uA on the same gate area, a follower lifts nr to about 1 V, and na is pulled down until a 1/16 replica of the output passes a twentieth of the current. Start-up from a zero seed and from a 10 ns supply ramp takes 174 to 209 ns (line bench, every corner) and at most 216 ns in four mismatch samples a corner. No operating point stays at zero current.
 - **The compensation stops above about 1 MHz.** An AC run at slow gives -2.30 %/% up to 100 kHz, -1.95 at 1 MHz and about 0.7 in magnitude with a leading phase from 3 to 30 MHz. The first cell did the same (1.30 at 10 MHz). This bears on the ripple row, below.
 
+- **The bias reference looked dead at fast in the strobe and loop fit decks.** Both showed g1 at 0.02 V and iref0 at 0.35 V, the slave never switched, and the fit saw no segment edge until 21 ns. This was not a state of bias_ref. Dynamic gmin stepping failed on the whole deck, and with ``bypass=1`` true gmin stepping returned a point that breaks KCL (78 uA driven into a node whose devices sink 1.4 nA), with every logic node near 0.89 V and 333 to 466 mA from the supply. With resistors in place of bias_ref the deck came back in the same mid-rail state. Without bypass both decks reach the live bias (13.24 uA, 0.48 mA from the supply), and the strobe deck gives six slave edges for six DQS edges. bias_ref alone reaches the live state at every corner from the normal operating point, gmin stepping, source stepping, a zero seed and a 10 ns ramp. A deck whose log says that gmin stepping failed is run again without bypass.
+
 ### Ripple jitter estimate
 
 This is an estimate, not a ripple bench run. With the new bias the segment's sensitivity is -1.07 %/% (line bench, slow, schematic). 50 mV pk-pk is 2.9% of 1.71 V, which on the slave's 469 ps at 533 MHz gives 14.7 ps, plus up to one fine step (6.0 ps), about 21 ps, if the compensation held at 20 MHz. It does not. Taking the CMOS part at -1.8 %/% and the starved share near 14%, the sensitivity at 20 MHz is near 1.4 %/%, which gives 19 ps, or about 25 ps with dither. Both exceed the 18 ps at which the plan calls for a replica-biased source-follower supply for the lines. The ripple bench has to confirm them.
@@ -64,6 +66,9 @@ Every segment inverts. A one-inverter input stage (4.5/1.8 um) drives tap 0, the
 - **A minimum ``lck`` buffer lagged ``out`` by 150 ps at slow.** Taking ``lck`` from x1 instead cost 10 ps of F for 5 ps less lag. The buffer is now 2.52/1.26 then 6/3 um, which costs about 3 ps of F at tt and gives a lag of 91 ps at tt (line bench).
 - **A short bench pulse hid a history effect.** With two edges 0.6 ns apart, R on the rising edge read 75 ps instead of 90 ps at fast, because at f = 0 the starved node settles slowly near the rail. With a continuous 800 MHz clock, D_rise at f = 0 is 5 ps shorter at tt and 11 ps shorter at fast than for isolated edges; at 533 MHz the difference is under 1 ps. The bench spaces its edges 1 ns apart. The effect is open, and the first DQS edges after the preamble see it.
 - **Mismatch in the L = 0.15 um starved-stage mirrors splits the edges (open, serious).** In 8 slow samples of the line bench ``split_k0_ps`` was 41.8, 11.3, 2.7, 3.9, 22.9, 45.2, 60.3 and 26.0 ps, and ``fine_step_max_ps`` exceeded 8 ps in 2 of 8 (8.06 and 8.15), both on the rising edge, where R spread from 49 to 131 ps. The nfet pair dominates. An nfet pair at L = 0.3 um halved the spread of the split over six seeds (26 against 51 ps) for 1 to 4 ps of F, but the split then spread 24 ps across the corners. Both pairs at L = 0.3 um unbalanced R across the corners (91/107 ps at slow, 75/69 ps at fast). L = 0.5 um cost 25 to 43 ps of F.
+- **Mismatch in the starved sources made the slow fine step exceed 8 ps.** The step at f = 0 is about R/16, and with the rising R spreading from 49 to 131 ps between slow samples, two of eight gave 8.06 and 8.15 ps. The fixed DAC units went from 31 to 34 on both sides, which cuts R at slow from 98 to 85 ps and shortens F by 4 ps. In eight slow samples the largest step is then 6.92 ps (line bench on the committed netlists, run through the bench script with the sign-off tool's slow sample headers, seeds 1 to 8). R is 1.28 coarse steps at slow, the low-resistor crossing falls to 0.99, and the current spans 65:34 rather than 2:1. The controller's table of s(f) still assumes 31 fixed units, which moves an equal-delay carry by under 1 ps. The spread of the split between samples is unchanged, because the starved sources are untouched.
+- **Shorter fixed units unbalanced the two edges across corners.** Fixed units built as two-unit devices at half length cut the gate area on iref and vrp by three quarters, but the short pfets gave 4 to 6% more current a square and the split reached 14.2 ps at fast. With only the nfet shortened, the split reached 11.3 ps at fast. The fixed units stay at the unit size.
+- **The DAC's pfet reference settled 300 ns after bias_ref.** At power-up vrp has to fall about 0.9 V across 67 pfet gates of 2/4 um on a current of only iref. vrp now carries twice iref into ten diode units, and the pfet-side current reaches 1% at 499 ns at tt and 635 ns at slow, instead of 649 and 799 ns. The nfet side settles to 1% at 435 and 571 ns (scratch deck of bias_ref and five fine lines from a supply ramp). Both still exceed the 440 ns bias wait at slow, which the controller's guard window covers. A start-up pull on iref is the next step.
 - **The line bench ran over its CPU budget with the new latch.** The supply, R and tc runs moved to a path deck without the latch, the segment deck keeps one run, and the settling deck drives the fine bits directly. A corner run takes 212 to 316 CPU s with the window and bias parts, against 240 s.
 
 ### Rows out of reach

@@ -20,7 +20,8 @@ SOURCE_EDGE = 100e-12
 SOURCE_RESISTANCE = 50
 MINIMUM = (0, FINE_CODES - 1)
 STEP_CODE = (2, FINE_CODES - 1)    # with the minimum, gives the coarse step the search starts from
-DUTY_RANGE = (0.49, 0.51)          # ref high time over its period, both ends
+DUTY_RANGE = (0.49, 0.51)          # ref high time over its period at the pin, both ends
+DUTY_TOLERANCE = 0.0005            # largest pin duty error before the guard run is repeated once
 # pd_q holds the sample of edge n from shortly after the falling edge that follows edge n + 1; the sampling
 # flop's own output holds it until edge n + 1.
 HELD = (2, 0.1)                    # latency in edges, and offset in periods, to read pd_q
@@ -28,8 +29,9 @@ SAMPLED = (0, 0.5)                 # the same for the sampling flop, half a peri
 SEARCH_ROUNDS = 4
 CONFIRM_STEPS = 2                  # codes the master may add beyond the searched pair
 
-# Delay guesses only size each run's stop time, so they are generous.
-GUESS = {"fixed": 420e-12, "step": 90e-12, "range": 140e-12}
+# Delay guesses only size each run's stop time, so they are generous. The offset guess (master less four
+# search segments) only aims the first master session where no guard run gives a better one.
+GUESS = {"fixed": 420e-12, "step": 90e-12, "range": 140e-12, "offset": 30e-12}
 CORNER_SCALE = {"tt": 1.0, "slow": 1.5, "fast": 0.8}
 
 # Detector walks: (first skew of d against ck, step a cycle, cycles). The guard's threshold moves by tens
@@ -54,8 +56,16 @@ def conditions(environment=None):
     return found, bool(environment.get("SIGNOFF_SEED", "").strip())
 
 
-def code_params(code):
-    return [f"c{8 - index}v={level}" for index, level in enumerate(segment_code(*code))]
+def code_levels(code, vdd):
+    return [(f"vc{8 - index}", f"c{8 - index}", vdd * level) for index, level in enumerate(segment_code(*code))]
+
+
+def code_sources(code, vdd):
+    return "\n".join(f"{source} {node} 0 {level:g}" for source, node, level in code_levels(code, vdd))
+
+
+def code_alters(code, vdd):
+    return [f"alter {source} dc = {level:g}" for source, _, level in code_levels(code, vdd)]
 
 
 def guess_delay(corner, code):
@@ -395,6 +405,26 @@ def low_times(wave, vdd, clock):
     return found
 
 
+def high_times(wave, vdd, clock):
+    """Each high time of clock between a rising and the next falling edge: {rising edge index: high time}."""
+    time = wave["time"]
+    rises = crossings(time, wave[clock], 0.5 * vdd, "rise")
+    falls = crossings(time, wave[clock], 0.5 * vdd, "fall")
+    found = {}
+    for index, rise in enumerate(rises):
+        after = falls[falls > rise]
+        if after.size and (index + 1 == rises.size or after[0] < rises[index + 1]):
+            found[index] = float(after[0] - rise)
+    if not found:
+        raise WaveError(f"no high time on {clock}")
+    return found
+
+
+def driver_stretch(wave, vdd, pin, source_high):
+    """High time the bench driver adds: the median of the pin's high times less the source's."""
+    return float(np.median(list(high_times(wave, vdd, pin).values()))) - source_high
+
+
 # DECKS
 
 def settled_start(wave, vdd, names):
@@ -430,10 +460,14 @@ def run_deck(cond, template, swaps, name):
         spice.run(fill(template, dict(swaps, OPTIONS=SAFE_OPTIONS)), cond.folder, name)
 
 
-def tran_lines(params, period, stop, data, vectors, first):
-    """One run; the first of a session takes its code from the deck, the others alter it and reset."""
-    lines = [] if first else [f"alterparam {param}" for param in params] + ["reset"]
+def tran_lines(code, vdd, period, stop, data, vectors, first):
+    """One run; the first of a session takes its code from the deck, the others alter the code sources."""
+    lines = [] if first else code_alters(code, vdd)
     return lines + [spice.transient(period, stop), f"wrdata {data} {' '.join(vectors)}"]
+
+
+def code_file(name, code):
+    return f"{name}_{code[0]:02d}_{code[1]:02d}.dat"
 
 
 def pulse_swaps(cond, start):
@@ -445,13 +479,13 @@ def measure_segments(cond, codes, name):
     start = 100e-12
     runs, files = [], {}
     for code in codes:
-        data = f"{name}_{code[0]:02d}_{code[1]:02d}.dat"
+        data = code_file(name, code)
         files[code] = data
         stop = start + cond.period / 2 + 1.2 * guess_delay(cond.corner, code) + 200e-12
-        runs += tran_lines(code_params(code), cond.period, stop, data, ["v(in)", "v(out)"], not runs)
+        runs += tran_lines(code, cond.vdd, cond.period, stop, data, ["v(in)", "v(out)"], not runs)
     swaps = common_swaps(cond)
     swaps.update(pulse_swaps(cond, start))
-    swaps.update({"CODE": " ".join(code_params(codes[0])), "RUNS": "\n".join(runs)})
+    swaps.update({"CODE": code_sources(codes[0], cond.vdd), "RUNS": "\n".join(runs)})
     run_deck(cond, "ms_segment.cir", swaps, name)
     found = {}
     for code, data in files.items():
@@ -466,13 +500,13 @@ def measure_slave(cond, codes, name="slave"):
     start = 100e-12
     runs, files = [], {}
     for code in codes:
-        data = f"{name}_{code[0]:02d}_{code[1]:02d}.dat"
+        data = code_file(name, code)
         files[code] = data
         stop = start + 1.5 * cond.period + 1.2 * guess_delay(cond.corner, code) + 200e-12
-        runs += tran_lines(code_params(code), cond.period, stop, data, ["v(dqs)", "v(slave)"], not runs)
+        runs += tran_lines(code, cond.vdd, cond.period, stop, data, ["v(dqs)", "v(slave)"], not runs)
     swaps = common_swaps(cond)
     swaps.update(pulse_swaps(cond, start))
-    swaps.update({"CODE": " ".join(code_params(codes[0])), "RUNS": "\n".join(runs)})
+    swaps.update({"CODE": code_sources(codes[0], cond.vdd), "RUNS": "\n".join(runs)})
     run_deck(cond, "ms_slave.cir", swaps, name)
     found = {}
     for code, data in files.items():
@@ -489,22 +523,26 @@ class MasterRun:
 
 
 # The master run reads the decision from the sampling flop half a period after the edge, two cycles before
-# pd_q holds it; the detector walk shows pd_q following it. One code a session with no reset, because
-# parsing this deck costs about as much as simulating it.
+# pd_q holds it; the detector walk shows pd_q following it. Parsing this deck costs about as much as
+# simulating one code, so a session runs every code it is given.
 MASTER_DECISION = "v(xpd.xcore.sample)"
 MASTER_CYCLES = 1.65
 
 
-def measure_master(cond, code, name):
+def measure_master(cond, codes, name):
+    """The master at each code, one run a code in one session: {code: MasterRun}."""
     start = 200e-12
     stop = start + MASTER_CYCLES * cond.period
-    data = f"{name}.dat"
-    runs = [spice.transient(cond.period, stop), f"wrdata {data} v(ref) v(m1) v(m2) v(m3) v(master) {MASTER_DECISION}"]
+    vectors = ["v(ref)", "v(m1)", "v(m2)", "v(m3)", "v(master)", MASTER_DECISION]
+    runs, files = [], {}
+    for code in codes:
+        files[code] = code_file(name, code)
+        runs += tran_lines(code, cond.vdd, cond.period, stop, files[code], vectors, not runs)
     swaps = common_swaps(cond)
     swaps.update({"REF_DELAY": f"{start:g}", "REF_WIDTH": f"{cond.period / 2 - SOURCE_EDGE:.6g}",
-                  "PERIOD": f"{cond.period:.6g}", "CODE": " ".join(code_params(code)), "RUNS": "\n".join(runs)})
+                  "PERIOD": f"{cond.period:.6g}", "CODE": code_sources(codes[0], cond.vdd), "RUNS": "\n".join(runs)})
     run_deck(cond, "ms_master.cir", swaps, name)
-    return master_run(read_wrdata(cond.folder / data), cond.vdd)
+    return {code: master_run(read_wrdata(cond.folder / data), cond.vdd) for code, data in files.items()}
 
 
 def master_run(wave, vdd):
@@ -525,28 +563,53 @@ def master_run(wave, vdd):
 # The guard deck reads the guard's sampling flop too. It samples d itself, not d inverted as in pd,
 # so its level is the inverse of guard_q's.
 GUARD_DECISION = "v(xguard.xcore.sample)"
-GUARD_EDGES = (1, 2)               # decided on the low times of cycles 0 and 1, one at each end of the range
+# The guard is read on cycles 1 and 2, one at each end of the range, because the driver's first high time
+# after the operating point runs about 1.3 ps longer than the later ones.
+GUARD_EDGES = (2, 3)
 
 
-def measure_guard(cond, name="guard"):
+def measure_guard(cond, stretch, name="guard"):
+    """The guard at both ends of the duty range at the ref pin. stretch maps each duty to the high time the
+    driver adds, which the source leaves out."""
     period = cond.period
     start = 200e-12
     cycles = max(GUARD_EDGES) + SAMPLED[0] + 1
     duties = [DUTY_RANGE[index % 2] for index in range(cycles)]
+    sources = [duty - stretch[duty] / period for duty in duties]
     stop = start + (cycles - 1 + SAMPLED[1] + 0.15) * period
     data = f"{name}.dat"
     runs = [spice.transient(period, stop), f"wrdata {data} v(ref) v(m2) {GUARD_DECISION}"]
     swaps = common_swaps(cond)
-    swaps.update({"REF_PWL": duty_wave(cond.vdd, start, period, duties), "RUNS": "\n".join(runs)})
+    swaps.update({"REF_PWL": duty_wave(cond.vdd, start, period, sources), "RUNS": "\n".join(runs)})
     run_deck(cond, "ms_guard.cir", swaps, name)
     return guard_run(read_wrdata(cond.folder / data), cond.vdd, duties)
 
 
+def pin_guard(cond, stretch):
+    """The guard run with the source corrected for the driver, and run once more with the pin's own
+    residual where a pin duty misses its end of the range by more than the tolerance."""
+    guard = measure_guard(cond, stretch, "guard0")
+    errors = {duty: guard.pin_duty(duty) - duty for duty in DUTY_RANGE}
+    if max(abs(error) for error in errors.values()) <= DUTY_TOLERANCE:
+        return guard
+    corrected = {duty: stretch[duty] + errors[duty] * cond.period for duty in DUTY_RANGE}
+    guard = measure_guard(cond, corrected, "guard1")
+    for duty in DUTY_RANGE:
+        if abs(guard.pin_duty(duty) - duty) > DUTY_TOLERANCE:
+            raise BenchError(f"ref pin duty {guard.pin_duty(duty):.4f} for {duty} after one correction")
+    return guard
+
+
 @dataclass
 class Guard:
-    by_duty: dict                  # duty -> {'decisions': [...], 'low': [...]}
+    by_duty: dict                  # duty -> {'decisions': [...], 'low': [...], 'high': [...]}
     m2_rise: float                 # ref to m2 at the minimum code, each edge
     m2_fall: float
+    period: float = 0.0            # between ref's rising edges
+
+    def pin_duty(self, duty):
+        """Duty at the ref pin of the cycles driven at one end of the range, the one furthest from it."""
+        return max((high / self.period for high in self.by_duty[duty]["high"]), key=lambda pin: abs(pin - duty))
 
 
 def guard_run(wave, vdd, duties, edges=GUARD_EDGES):
@@ -555,15 +618,19 @@ def guard_run(wave, vdd, duties, edges=GUARD_EDGES):
     settled_start(wave, vdd, ["v(ref)", "v(m2)", GUARD_DECISION])
     levels = [1 - level for level in held_decisions(wave, vdd, "v(ref)", GUARD_DECISION, list(edges), *SAMPLED)]
     lows = low_times(wave, vdd, "v(ref)")
+    highs = high_times(wave, vdd, "v(ref)")
     by_duty = {}
     for edge, level in zip(edges, levels):
-        if edge not in lows:
-            raise WaveError(f"no ref low time before edge {edge}")
-        entry = by_duty.setdefault(duties[edge - 1], {"decisions": [], "low": []})
+        if edge not in lows or edge - 1 not in highs:
+            raise WaveError(f"no ref low or high time before edge {edge}")
+        entry = by_duty.setdefault(duties[edge - 1], {"decisions": [], "low": [], "high": []})
         entry["decisions"].append(level)
         entry["low"].append(lows[edge])
+        entry["high"].append(highs[edge - 1])
     delays = pin_delays(wave, vdd, "v(ref)", "v(m2)")
-    return Guard(by_duty, float(np.median(delays["rise"])), float(np.median(delays["fall"])))
+    rises = crossings(wave["time"], wave["v(ref)"], 0.5 * vdd, "rise")
+    return Guard(by_duty, float(np.median(delays["rise"])), float(np.median(delays["fall"])),
+                 float(np.median(np.diff(rises))))
 
 
 def measure_detector(cond, name="detector"):
@@ -588,7 +655,8 @@ def measure_detector(cond, name="detector"):
     wave = read_wrdata(cond.folder / data)
     settled_start(wave, vdd, ["v(ck)", "v(d)", "v(g)"])
     return (walk(wave, vdd, "v(d)", "rise", "v(pd_q)", DETECTOR_WALK[2]),
-            walk(wave, vdd, "v(g)", "fall", "v(guard_q)", GUARD_WALK[2]))
+            walk(wave, vdd, "v(g)", "fall", "v(guard_q)", GUARD_WALK[2]),
+            driver_stretch(wave, vdd, "v(ck)", width + SOURCE_EDGE))
 
 
 def walk(wave, vdd, data, edge, decision, cycles):
@@ -628,32 +696,40 @@ def search_figures(delays):
     figure("coarse_step_ps", (delays[STEP_CODE].share - minimum.share) / STEP_CODE[0] * 1e12)
 
 
-def lock_and_slave(cond, measure, delays, half_offset):
-    """The lock pair aimed at the master, confirmed by pd on it, and the slave at that pair. half_offset is
-    m2's delay at the minimum code less two search segments, so twice it is the first guess of the master's
-    own offset; each master run then gives the offset itself."""
+def lock_and_slave(cond, measure, delays, offset_guess):
+    """The lock pair aimed at the master, confirmed by pd on it, and the slave at that pair. offset_guess is
+    the first guess of the master's delay less four search segments; the first master session gives the
+    offset itself."""
     period, quarter = cond.period, cond.period / 4
     minimum = delays[MINIMUM]
     step = (delays[STEP_CODE].share - minimum.share) / STEP_CODE[0]
-    runs = {}
+    runs, sessions = {}, []
 
-    def master(code):
-        if code not in runs:
-            runs[code] = measure_master(cond, code, f"master{len(runs)}")
-        return runs[code]
+    def master(*codes):
+        missing = [code for code in codes if code not in runs]
+        if missing:
+            runs.update(measure_master(cond, missing, f"master{len(sessions)}"))
+            sessions.append(missing)
+        return runs[codes[0]]
 
-    guessed = search_lock(measure, (period - 2 * half_offset) / 4, delays)
-    first = guessed.pair[1] if guessed.pair else MINIMUM
-    offset = master(first).master - 4 * delays[first].share
-    figure("master_offset_guess_ps", 2 * half_offset * 1e12)
+    # The first session also runs the next shorter code, because pd on the master has asked for less delay
+    # than the pair aimed at its measured offset at every corner run so far.
+    guessed = search_lock(measure, (period - offset_guess) / 4, delays)
+    first = guessed.pair[::-1] if guessed.pair else (MINIMUM,)
+    shorter = next_code(first[0], False) if guessed.pair else None
+    offset = master(*first, *([shorter] if shorter else [])).master - 4 * delays[first[0]].share
+    figure("master_offset_guess_ps", offset_guess * 1e12)
     figure("master_offset_ps", offset * 1e12)
     aimed = search_lock(measure, (period - offset) / 4, delays)
     figure("search_codes", len(delays))
 
+    if aimed.pair:
+        master(*aimed.pair[::-1])
     pair = confirm_pair(lambda code: master(code).decision, aimed.pair) if aimed.pair else None
     figure("lock_pair_found", int(aimed.pair is not None))
     figure("lock_pair_confirmed", int(pair is not None))
     figure("master_runs", len(runs))
+    figure("master_sessions", len(sessions))
     if aimed.pair:
         pair = pair or aimed.pair
         figure("spare_coarse", spare_coarse(aimed.coarse, minimum.share, quarter, step))
@@ -683,13 +759,14 @@ def lock_and_slave(cond, measure, delays, half_offset):
     figure("slave_error_ps", max(abs(errors["rise"]), abs(errors["fall"])) * 1e12)
 
 
-def guard_figures(cond, guard, minimum):
-    (offset, _), (threshold, _) = measure_detector(cond)
+def guard_figures(cond, guard, minimum, walks):
+    (offset, _), (threshold, _), _ = walks
     figure("pd_offset_ps", offset * 1e12)
     figure("guard_threshold_ps", threshold * 1e12)
     figure("m2_min_rise_ps", guard.m2_rise * 1e12)
     figure("m2_min_fall_ps", guard.m2_fall * 1e12)
     for duty in DUTY_RANGE:
+        figure(f"ref_pin_duty{round(duty * 100)}_pct", guard.pin_duty(duty) * 100)
         figure(f"guard_q_duty{round(duty * 100)}", one_decision(guard.by_duty[duty]["decisions"]))
     expected = 4 * minimum > cond.period
     figure("guard_expected", int(expected))
@@ -712,35 +789,40 @@ def main():
     def measure(codes):
         return measure_segments(cond, codes, f"segment{next(sessions)}")
 
-    # ONE SEGMENT AT THE MINIMUM, GUARD ON THE FIRST TWO
-    # The search proper waits for the guard run, whose m2 gives the first guess of the master's offset.
+    # ONE SEGMENT AT THE MINIMUM, DETECTOR WALKS, GUARD ON THE FIRST TWO
+    # The walks and the guard hold no row under mismatch, so sample runs leave them out. The walk's clock
+    # carries ref's loads, so its pin gives the driver's stretch for the guard's source. Where the guard
+    # runs, its m2 gives the first guess of the master's offset.
+    offset_guess = CORNER_SCALE.get(cond.corner, 1.5) * GUESS["offset"]
     try:
         delays.update(measure([MINIMUM, STEP_CODE, (0, 0)]))
         search_figures(delays)
-        guard = measure_guard(cond)
+        if not sample:
+            walks = measure_detector(cond)
+            figure("driver_stretch_ps", walks[2] * 1e12)
+            guard = pin_guard(cond, {duty: walks[2] for duty in DUTY_RANGE})
+            offset_guess = 2 * (guard.m2_rise - 2 * delays[MINIMUM].share)
     except STEPS as problem:
         failed.append("search")
         print(f"ms.py: search and guard: {problem}", file=sys.stderr)
     spent = stage_cpu("guard", spent)
 
     # LOCK PAIR AND SLAVE
-    if guard:
+    if not failed:
         try:
-            lock_and_slave(cond, measure, delays, guard.m2_rise - 2 * delays[MINIMUM].share)
+            lock_and_slave(cond, measure, delays, offset_guess)
         except STEPS as problem:
             failed.append("lock")
             print(f"ms.py: lock pair and slave: {problem}", file=sys.stderr)
         spent = stage_cpu("lock", spent)
 
     # DETECTOR AND GUARD FIGURES
-    # They hold no row under mismatch, so sample runs leave out the detector walk.
-    if guard and not sample:
+    if guard:
         try:
-            guard_figures(cond, guard, delays[MINIMUM].share)
+            guard_figures(cond, guard, delays[MINIMUM].share, walks)
         except STEPS as problem:
             failed.append("guard")
             print(f"ms.py: detector and guard: {problem}", file=sys.stderr)
-        stage_cpu("detector", spent)
     figure("operating_point_retries", len(retries))
     figure("cpu_s", spice.child_cpu() + spice.own_cpu())
     return 1 if failed else 0

@@ -30,16 +30,9 @@ xstrobe slave park strobe vdd vss strobe_buf
 cstrobe strobe vss 100f
 
 * CODE
-.param @CODE@
-vc8 c8 0 {@VDD@*c8v}
-vc7 c7 0 {@VDD@*c7v}
-vc6 c6 0 {@VDD@*c6v}
-vc5 c5 0 {@VDD@*c5v}
-vc4 c4 0 {@VDD@*c4v}
-vc3 c3 0 {@VDD@*c3v}
-vc2 c2 0 {@VDD@*c2v}
-vc1 c1 0 {@VDD@*c1v}
-vc0 c0 0 {@VDD@*c0v}
+* Each later run of a session alters these sources, since a parameter change
+* needs a reset, which parses the deck again.
+@CODE@
 
 .control
 set wr_singlescale

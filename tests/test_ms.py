@@ -271,7 +271,7 @@ def test_guard_run_sorts_decisions_by_duty():
     # the guard's sampling flop holds the inverse: high after edge 1 (guard low), low after edge 2
     wave = wave_of(5.0e-9, ref=(ref, False), m2=(m2, False), sample=([1.5e-9, 2.75e-9], False))
     wave["v(xguard.xcore.sample)"] = wave.pop("v(sample)")
-    guard = ms.guard_run(wave, VDD, duties)
+    guard = ms.guard_run(wave, VDD, duties, (1, 2))
     assert guard.by_duty[0.49]["decisions"] == [0] and guard.by_duty[0.51]["decisions"] == [1]
     assert guard.by_duty[0.49]["low"][0] == pytest.approx(0.51 * period, abs=0.3e-12)
     assert guard.by_duty[0.51]["low"][0] == pytest.approx(0.49 * period, abs=0.3e-12)
@@ -279,7 +279,83 @@ def test_guard_run_sorts_decisions_by_duty():
     assert guard.m2_fall == pytest.approx(610e-12, abs=0.2e-12)
 
 
+def test_high_times_and_driver_stretch_known_answer():
+    edges = [0.2e-9, 0.2e-9 + 638e-12, 1.45e-9, 1.45e-9 + 631e-12, 2.7e-9, 2.7e-9 + 630e-12]
+    wave = wave_of(4e-9, ref=(edges, False))
+    highs = ms.high_times(wave, VDD, "v(ref)")
+    assert highs[0] == pytest.approx(638e-12, abs=0.2e-12)
+    assert highs[1] == pytest.approx(631e-12, abs=0.2e-12)
+    # the median leaves out the longer first high time after the operating point
+    assert ms.driver_stretch(wave, VDD, "v(ref)", 625e-12) == pytest.approx(6e-12, abs=0.2e-12)
+
+
+def test_high_times_without_a_falling_edge_fails():
+    wave = wave_of(3e-9, ref=([0.2e-9], False))
+    with pytest.raises(WaveError):
+        ms.high_times(wave, VDD, "v(ref)")
+
+
+def test_pin_duty_gives_the_worst_cycle_in_both_orders():
+    by_duty = {0.49: {"high": [0.4920e-9, 0.4890e-9]}, 0.51: {"high": [0.5085e-9, 0.5101e-9]}}
+    guard = ms.Guard(by_duty, 0.0, 0.0, 1e-9)
+    assert guard.pin_duty(0.49) == pytest.approx(0.4920)
+    assert guard.pin_duty(0.51) == pytest.approx(0.5085)
+    by_duty[0.49]["high"].reverse()
+    by_duty[0.51]["high"].reverse()
+    assert guard.pin_duty(0.49) == pytest.approx(0.4920)
+    assert guard.pin_duty(0.51) == pytest.approx(0.5085)
+
+
+def fake_guards(monkeypatch, pins):
+    """Replaces the guard run with one whose pin duty is the source duty plus each listed offset in turn."""
+    sources = []
+
+    def fake(cond, stretch, name):
+        extra = pins[len(sources)]
+        sources.append(dict(stretch))
+        by_duty = {duty: {"high": [(duty - stretch[duty] / cond.period + extra[duty]) * cond.period]}
+                   for duty in ms.DUTY_RANGE}
+        return ms.Guard(by_duty, 0.0, 0.0, cond.period)
+    monkeypatch.setattr(ms, "measure_guard", fake)
+    return sources
+
+
+def test_pin_guard_corrects_the_source_once(monkeypatch):
+    cond = type("Cond", (), {"period": 1.25e-9})()
+    # the driver adds 5.5 ps on the short cycle and 6.5 ps on the long one; the bench guessed 5.5 for both
+    pins = [{0.49: 5.5e-12 / 1.25e-9, 0.51: 6.5e-12 / 1.25e-9}] * 2
+    sources = fake_guards(monkeypatch, pins)
+    guard = ms.pin_guard(cond, {0.49: 5.5e-12, 0.51: 5.5e-12})
+    assert len(sources) == 2
+    assert sources[1][0.49] == pytest.approx(5.5e-12) and sources[1][0.51] == pytest.approx(6.5e-12)
+    assert guard.pin_duty(0.49) == pytest.approx(0.49) and guard.pin_duty(0.51) == pytest.approx(0.51)
+
+
+def test_pin_guard_runs_once_when_the_pin_is_right(monkeypatch):
+    cond = type("Cond", (), {"period": 1.875e-9})()
+    sources = fake_guards(monkeypatch, [{0.49: 5e-12 / 1.875e-9, 0.51: 5e-12 / 1.875e-9}])
+    ms.pin_guard(cond, {0.49: 5e-12, 0.51: 5e-12})
+    assert len(sources) == 1
+
+
+def test_pin_guard_fails_when_the_correction_does_not_hold(monkeypatch):
+    cond = type("Cond", (), {"period": 1.25e-9})()
+    pins = [{0.49: 0.0, 0.51: 0.0}, {0.49: 0.01, 0.51: 0.0}]
+    fake_guards(monkeypatch, pins)
+    with pytest.raises(ms.BenchError):
+        ms.pin_guard(cond, {0.49: 5e-12, 0.51: 5e-12})
+
+
 # DECKS AND FILES
+
+def test_tran_lines_alter_every_code_source_after_the_first_run():
+    assert not any(line.startswith("alter") for line in ms.tran_lines((3, 17), VDD, 1e-9, 2e-9, "a.dat", ["v(in)"], True))
+    lines = ms.tran_lines((3, 17), VDD, 1e-9, 2e-9, "a.dat", ["v(in)"], False)
+    alters = [line.split() for line in lines if line.startswith("alter")]
+    sources = ms.code_sources((3, 17), VDD).splitlines()
+    assert len(alters) == 9 and "reset" not in lines
+    assert [(words[1], words[-1]) for words in alters] == [(line.split()[0], line.split()[-1]) for line in sources]
+    assert ms.code_sources((3, 17), VDD) != ms.code_sources((3, 18), VDD)
 
 def test_fill_fails_on_a_placeholder_left_open():
     with pytest.raises(ms.BenchError):

@@ -19,22 +19,22 @@ First review
      - Typical corner, tc = 45 ps, R = 58 ps, locked at (k, 0): a carry to (k+1, 31) moved each segment by tc - R = -13.5 ps against the detector, and the walk back cleared ``locked``.
      - Serious
      - Carry to the equal-delay codes f_up and f_dn, learned with the strobe parked. The one-direction count restarts at a carry.
-     - RTL bench, carries both ways (delay change within two fine steps, ``locked`` held). The strobe bench's per-edge slave delay is pending.
+     - RTL bench, carries both ways (delay change within two fine steps, ``locked`` held). Project row ``strobe_edge_delay`` (strobe bench), carries both ways.
    * - DR2
      - R = 1.3 tc at typical gave R/tc of about 0.95 at the slow corner, because res_high_po moves the fine line by 1.13 while CMOS moves by 1.55.
      - Serious
      - R is about 2 tc at typical. R, tc and F are measured apart at every corner.
-     - ``fine_range`` at every corner (line bench). Crossings outside CI are pending.
+     - ``fine_range`` at every corner (line bench). Crossings outside CI (``make crossings``, doc/crossings.md).
    * - DR3
      - F was underestimated (178 to 208 ps at typical), so 1.55 (F + tc) exceeded 312.5 ps at 800 MHz, slow.
      - Serious
      - Tap 0 is the input stage, the latch has its own clock buffer, the mux is sized for speed.
-     - Line bench F and tc at every corner. ``range_spare`` (ms bench) is pending.
+     - Line bench F and tc at every corner. ``range_spare`` (ms bench).
    * - DR4
      - The ``dqs`` input stage sat outside the cancelled path, so the slave ran T/4 + 50 to 80 ps.
      - Serious
      - The input stage is part of every segment, and the detector's clock path copies it.
-     - ``slave_delay`` and ``slave_delay_corners`` (ms bench, pending).
+     - ``slave_delay`` and ``slave_delay_corners`` (ms bench).
    * - DR5
      - The CMOS supply sensitivity was taken as -0.8 %/% instead of -1.4 to -2.6 %/%, so ripple jitter reached 22 to 27 ps.
      - Serious
@@ -44,12 +44,12 @@ First review
      - At 800 MHz the watchdog's toggle and ``clk_reg`` were both 100 MHz, so a false ``ref_lost`` came with p = 1/64, and the toggle sat in the domain it reset.
      - Serious
      - Toggle every second ``clk_ctl`` cycle, reset only by ``rst_n``. Six cycles flag, four edges release.
-     - RTL bench, reference loss and return. Phase sweep case and the model rows are pending.
+     - RTL bench, reference loss and return. ``refloss_flag``, ``refloss_park`` and ``relock_time`` (model bench). The phase sweep case is not built.
    * - DR7
      - A multi-bit slave change could be captured mid-burst, giving (k+1, 0) for one edge.
      - Serious
      - Replaced by the two-sample filter of DR21 and SR4.
-     - Strobe bench (pending).
+     - Strobe bench, changes at the filter's sampling edge with skewed bits, and ``make strobe-sweep`` (doc/strobe_sweep.md).
    * - DR8
      - A 0 to 31 DAC step settled over 2 to 8 ns with decoupled bias nodes.
      - Serious
@@ -59,7 +59,7 @@ First review
      - The slave powered up with any code and its first load could cut a 230 ps low pulse.
      - Serious
      - While parked, ``sld`` loads the slave asynchronously before ``park`` falls.
-     - RTL bench checks that ``park`` falls only after ``sld``. Strobe bench from a far power-up code is pending.
+     - RTL bench checks that ``park`` falls only after ``sld``. Strobe bench, power-up at (15, 31) and ``sld`` while parked.
    * - DR10
      - The simulation budget was 2 to 6 times low.
      - Serious
@@ -109,7 +109,7 @@ First review
      - Updates every 8 cycles rely on the detector's resolving and hold flops sharing the ``ref`` edge.
      - Minor
      - One stale decision still leaves lock within 1,024 cycles.
-     - ``lock_time`` (model bench, pending).
+     - ``lock_time`` (model bench).
 
 Check of the fixes
 ------------------
@@ -132,12 +132,12 @@ Check of the fixes
      - The slave's toggle could load a mixed code and could lose updates at a fixed read phase.
      - Serious
      - ``code_filter`` loads only a code seen at two successive samples.
-     - Strobe bench (pending).
+     - Strobe bench, changes at the filter's sampling edge.
    * - DR22
      - A dummy load on ``dqs`` matched the wrong edge (32 ps against 25 ps).
      - Serious
      - ``dqs`` is specified with the edge of an out buffer driving one input stage. The dummy is dropped.
-     - ``line.edge_sens_ps_per_ps``. The ms bench is pending.
+     - ``line.edge_sens_ps_per_ps`` and ``slave_delay`` (ms bench).
    * - DR23
      - Carry learning is coarser than one dither step, so a first carry can land 6.7 ps off at slow.
      - Minor
@@ -182,9 +182,109 @@ A second reading of the plan and the specification gave five more cases, numbere
      - The slave filter stored one sample and compared it with live ``scode``, and its load enable could fall while the latch flops were clocked, so a mixed code (k+1, 0) could load.
      - Serious
      - The comparator result is captured in one flop on the rising edge of the slave's output, and that flop drives every load enable. The latch takes the stored sample.
-     - code_filter runs at tt, slow and fast with code changes at ±20 and ±60 ps around both edges (no mixed code loaded). The strobe bench is pending.
+     - code_filter runs at tt, slow and fast with code changes at ±20 and ±60 ps around both edges (no mixed code loaded). The strobe bench.
    * - SR5
      - ``park`` could fall during a DQS pulse after ``locked`` was already high, cutting the first strobe pulse to about 8% of a period.
      - Serious
      - ``park`` passes a latch in strobe_buf that is transparent only while the slave output is low, and the controller sets ``locked`` two ``clk_ctl`` cycles after ``park`` falls.
-     - strobe_buf runs at three corners (a release during a high pulse waits for the next low). RTL bench checks the order of ``park`` and ``locked``. The strobe bench is pending.
+     - strobe_buf runs at three corners (a release during a high pulse waits for the next low). RTL bench checks the order of ``park`` and ``locked``. The strobe bench.
+
+Review of the first loop
+------------------------
+
+The first loop was read as built: its netlists, benches, model and RTL, the waveforms of CI's sign-off run, and scratch studies of the segment's minimum path. DR37 to DR41 come from a check of the plan as revised after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - The segment's fixed delay F was 356 ps at tt, 481 ps at slow and 285 ps at fast (line bench, first loop), so 800 MHz had no lock pair at tt and slow, and 533 MHz none at slow.
+     - Serious
+     - The minimum path: an inverting segment with a one-inverter input stage, a two-level TG tree with 2 um pfets, one starved stage with wide switches and a restoring inverter. F is 289.6 / 286.5 ps (rise / fall) at tt, 376.9 / 374.3 at slow and 216.1 / 226.5 at fast. Three recorded attempts at F + tc ≤ 312.5 ps (tt, slow) and F < 312.5 ps (slow) failed, so 800 MHz locks at tt without a spare code and not at slow (design notes, Rows out of reach).
+     - Line bench ``seg_f_*`` and ``seg_tc_*`` at every corner. ``lock_tt``, ``lock_corners`` (loop bench) and ``range_spare`` (ms bench).
+   * - DR26
+     - With the minimum master delay longer than a period (F = 330 ps at 800 MHz), codes 0 to 3 sampled low, 4 to 6 high and 7 low, and acquisition confirmed code 6 at 2T, set ``locked`` and released the strobe at T/2.
+     - Serious
+     - The range guard: a second detector on m2, read by the controller at the minimum code through a window that covers the fine lines' start-up. 48 high reads in a row set ``cal_fail`` and keep the strobe parked.
+     - RTL bench cases ``guard_long_line`` (refused at 49% and 51% duty) and ``guard_held_low_2t`` (2.003 T without the guard). ms bench ``guard_q_duty49``, ``guard_q_duty51``, ``guard_expected`` at every corner. Project rows ``false_lock`` (loop bench) and ``false_lock_model`` (model bench) at every corner and rate.
+   * - DR27
+     - Rise and fall through a segment differed by 40 ps at tt (ten-cycle run, ref to m1) and 85 to 92 ps at slow, so the slave's falling edge ran early by as much, and the line bench averaged both edges.
+     - Serious
+     - Every delay figure is printed per edge. Inverting segments, equal R on both edges from matched mirror ratios, the restoring inverter's ratio centring the split, and matched chain-buffer fan-outs. The nominal split is 6.8 / 6.5 / 8.0 ps at tt / slow / fast. The split under mismatch (up to 60 ps in slow samples) is open.
+     - Project row ``edge_split`` (line bench, every corner). ``slave_delay`` per edge (ms bench). ``split_k0_ps`` in every sample run.
+   * - DR28
+     - At slow, R/tc was 1.40 with high resistors and 0.85 with low ones: the bias reference's subtraction (alpha = 0.67) turned the resistor's 1.34 spread into 1.54 in current, and the same gain turned its mismatch into the 8.56 ps fine step.
+     - Serious
+     - Both resistors of bias_ref meet at one regulated node held at a current-insensitive, PTAT-lifted voltage, so both branches scale with the resistor. The spread is 1.28 / 1.37 / 1.40 (slow / tt / fast) and the output's mismatch σ 3.6% (was 5.7%). The largest step under mismatch still exceeds 8 ps in some slow samples, now from the starved stage's own sources.
+     - ``line.bias_spread_res`` at every corner. ``fine_step_max`` (16 samples), ``fine_range``, the project's ``fine_range_low_res``.
+   * - DR29
+     - At 800 MHz, tt, a coarse step's leaf enables switched 70 to 180 ps after the selected tap rose again, and 491 to 623 ps after the latch clock at slow, against a 178 ps window.
+     - Serious
+     - The code latch captures the Gray code on the rising edge of ``lck``, decodes in the half period that follows, and latches the decoded enables, which drive the mux gates themselves. The ``lck`` buffer was enlarged. The window margin at 800 MHz is +0.5 ps at tt and +104.7 ps at fast. At slow the segment does not reach T/4 at 800 MHz.
+     - Line bench ``window_margin_ps`` at every corner and the project row ``code_window`` (tt and fast). ``strobe_no_runt`` and ``strobe_edge_delay`` (strobe bench).
+   * - DR30
+     - The agreement rows compared the model with itself (``settle_error_pct`` = 0.003 %), because the settling run and the model shared the fitted table, divider, controller and carry codes.
+     - Serious
+     - The model is the per-edge equation D(k, f) = F + k·tc + R·s(f) + b·s(f)·(1 - s(f)), four terms fitted from five transistor codes. The settling run replays the transistor delays of every code it visits, and ``same_pair`` also needs the ten-cycle run's transistor decisions at the model's pair.
+     - ``model_settle`` and ``model_pair`` (loop bench) at every corner and rate.
+   * - DR31
+     - One fit deck at fast started ``bias_ref`` in its zero-current state, and start-up from a supply ramp took 181 to 206 ns against an 80 to 120 ns bias wait.
+     - Serious
+     - bias_ref has no zero-current operating point and starts in 174 to 216 ns from a zero seed or a 10 ns supply ramp. The controller waits 44 ``clk_ctl`` cycles (440 ns at 100 MHz) and reads the guard through a 48-read window that covers the fine lines' DAC settling (651 to 801 ns). The zero-current point seen in large decks at fast was a false operating point returned with ``bypass=1`` after gmin stepping failed. Such decks run again without bypass.
+     - ``line.bias_startup_ns`` at every corner. RTL bench ``bias_wait_cycles``, ``guard_settling_800``, ``guard_settling_533``. The strobe, loop and model benches at fast.
+   * - DR32
+     - The loop bench took 1,067 to 1,390 CPU seconds a run, and with every row built CI would come to about 500 CPU minutes.
+     - Serious
+     - The fit measures only the codes its runs use, no transistor run is made where there is no lock pair, and the model bench ends at relock. The loop bench still takes 1,250 to 1,480 CPU s a run and the ms bench up to 900 s.
+     - Every bench's ``cpu_s``, and CI's time in the README.
+   * - DR33
+     - The fine steps were measured behind an input stage, while in the segment the fine line is driven by the mux, whose rising edge has a slow upper half.
+     - Moderate
+     - A path deck drives the fine line through the segment's own input stage, chain and mux, loaded by the next stage and a dummy.
+     - ``fine_step_min``, ``fine_step_max``, ``fine_range`` (line bench).
+   * - DR34
+     - The fit's driver was not the cell it claimed to copy (1/0.5 um first inverter against 2/1 um), which moved F by 11 ps.
+     - Moderate
+     - The fit instances ``restore_inv`` itself, and copies div8's input and the reference diode from their cells.
+     - Loop bench fit. Tests ``test_divider_input_is_copied_from_the_cell`` and ``test_reference_diode_is_copied_from_the_fine_line``.
+   * - DR35
+     - The ten-cycle run judged an inner node of the detector while ``pd_q`` stayed 0, and forced codes showed no correction.
+     - Moderate
+     - The ten-cycle run reads ``pd_q`` where the controller reads it, pulses the controller's clock beforehand so that an update lands inside the ten cycles, and checks that the master delay moves the way the held decision asked.
+     - Loop bench ten-cycle figures at every corner and rate.
+   * - DR36
+     - The bias nodes settled in 561 ps at tt and 925 ps at slow after a 0 to 31 fine step, against T/8 = 156 ps at 800 MHz.
+     - Moderate
+     - None beyond the equal-delay carry. The strobe bench measures the edge after each carry.
+     - Project row ``strobe_edge_delay`` (strobe bench): worst 6.8 ps across carries at slow, 533 MHz.
+   * - DR37
+     - A latch of decoded one-hot enables clocked during a coarse step could hold the old enable off and the new one not yet on. The mux output then floats, the segment stops, and its latch never reloads.
+     - Serious
+     - Flops take the Gray word, so every captured word decodes to exactly one tap, and the hold latches take the enables only after they have settled. They also open while no tap has its leaf and group on, so a set that powers up empty recovers.
+     - Line bench ``window_no_tap``: a change swept over about 150 ps around the capture edge in six steps at every corner, 0 cases without a tap. Strobe bench.
+   * - DR38
+     - With a bias wait of twice the slow start-up, relock came to about 1,030 cycles (1,064 with the 48-cycle release).
+     - Serious
+     - Relock skips the bias wait, because a reference loss leaves the bias enabled. The fine search halves between f = 31 and f = 0. The worst lock from reset is 718 cycles and the worst relock 449 cycles (rtl bench, both rates).
+     - RTL bench ``lock_time_800`` and ``lock_time_533``. ``lock_time`` and ``relock_time`` (model bench).
+   * - DR39
+     - A segment ending in its last starved stage hands the next input stage an edge whose slew follows 1/I(f), which moves the masters' delay by 15 to 38 ps over the fine range and not the slave's.
+     - Serious
+     - ``restore_inv`` ends every segment, and the benches drive ``ref`` and ``dqs`` through a copy of it. The next input stage's delay still moves 5.8 to 7.0 ps over the fine range. The benches' driver edge is faster than a segment's output edge, which leaves the slave 15 to 20 ps short of T/4 (ms bench); this is open.
+     - Line bench ``next_shift_ps`` and ``edge_sens_ps_per_ps``. ``slave_delay`` at both codes of the pair (ms bench).
+   * - DR40
+     - A subtraction ratio of 0.3 or less leaves -0.3 to -1.0 %/% of supply coefficient, so ripple jitter at 533 MHz slow reaches about 21 ps with dither.
+     - Serious
+     - The subtraction is kept (α-equivalent 0.74), with a supply coefficient of -2.61 / -2.29 / -2.71 %/% at tt / slow / fast. The compensation falls off above about 1 MHz, so the ripple estimate at 20 MHz is 19 to 25 ps (design notes).
+     - ``line.bias_supply_coeff`` and ``vdd_sens_pct_per_pct`` at every corner. ``ripple_jitter`` (ripple bench, not built).
+   * - DR41
+     - The guard samples m2's falling edge against ``ref``'s low time, so a rise/fall split or the ``ref`` duty cycle moves its threshold: with a 10 ps split a 4 D_rise of 1,260 ps at 800 MHz went unflagged.
+     - Serious
+     - The guard's D path has one inverter, which puts its threshold at -16.2 / -23.5 / -34.6 ps (fast / tt / slow) against the master's 12.5 ps for 1% of duty at 800 MHz. ``ref`` is specified at 50 ± 1%.
+     - ms bench ``guard_q_duty49`` and ``guard_q_duty51`` at every corner and rate. RTL bench ``guard_duty_ends``. Loop and model runs at slow, 800 MHz, at 49, 50 and 51% duty.

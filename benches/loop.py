@@ -30,9 +30,16 @@ CODE_EDGE = 50e-12
 # master edge launched at the written code, and again eight edges later.
 FIRST_HOLD_EDGES = (5, 4)
 LAST_EDGE = 13                # the run ends after this ref edge
+# ref's period is 3% long up to edge 7 and 3% short after it, so the held decisions must be 1 and then 0 while
+# the whole IP's master is within about 2% of the period. The settling run's replayed segments put the lock pair
+# up to 18 ps away from the whole IP's (tt), which same_pair judges.
+PERIOD_STEP = 0.03
+STEP_EDGE = 7
 ENABLE_EDGE = 3               # the IP's clk_ctl reaches the controller from here on, while it is low
 REFERENCE_FALL = 9e-9
-DAC_SETTLE = 2e-9             # the DACs' largest step settles in under 1 ns at slow
+# The latches take the written code at the extra pulse, and the master was still 70 ps long 2 ns later and 8 ps
+# long 3.3 ns later (tt, 800 MHz), so ref stays low 6 ns before edge 0.
+DAC_SETTLE = 6e-9
 # Controller clock edges before ref starts: reset, the override's synchroniser and entry, its release, and
 # one tracking cycle without an update, so the first clk_ctl edge of the run is an update.
 PRESET_CLOCKS = (0.5e-9, 2.5e-9, 3.0e-9, 3.5e-9, 6.5e-9, 7.0e-9, 7.5e-9, 8.0e-9)
@@ -49,12 +56,12 @@ class TenCycle:
     master_before: float          # ref to master, launched at the written code
     master_after: float           # the same after the update
 
-    def passed(self, pair, carry):
-        asked = step(pair[0], bool(self.first_decision), carry)
+    def passed(self, written, carry):
+        asked = step(written, bool(self.first_decision), carry)
         moved = self.master_after - self.master_before
         right_sign = moved > 0 if self.first_decision else moved < 0
         return (self.first_decision == 1 and self.second_decision == 0 and self.ref_per_clk_ctl == 8
-                and self.clk_ctl_edges == 2 and self.code_after == asked == pair[1] and right_sign)
+                and self.clk_ctl_edges == 2 and self.code_after == asked and right_sign)
 
 
 def divider_states():
@@ -158,18 +165,20 @@ def ten_cycle_deck(conditions, pair, carry, name, divider):
     return "\n".join(lines) + "\n"
 
 
-def reference_wave(vdd, fall, first_rise, period, stop):
-    """PWL points of ref: high, falling at fall, one more pulse, then low until first_rise and rising there and
-    every period after. The extra pulse gives every master latch the edges it loads on, and the low time lets the
-    DACs settle to the written code before edge 0."""
+def reference_wave(vdd, fall, first_rise, period, stop, step=PERIOD_STEP):
+    """PWL points of ref: high, falling at fall, one more pulse, then low until first_rise and rising there, with
+    the period longer by step up to STEP_EDGE and shorter by step after it. The extra pulse gives every master latch
+    the edges it loads on, and the low time lets the DACs settle to the written code before edge 0."""
     half = SOURCE_EDGE / 2
     points = [(0.0, vdd), (fall - half, vdd), (fall + half, 0.0), (fall + period / 2 - half, 0.0),
               (fall + period / 2 + half, vdd), (fall + period - half, vdd), (fall + period + half, 0.0)]
-    rise = first_rise
+    rise, edge = first_rise, 0
     while rise < stop:
-        points += [(rise - half, 0.0), (rise + half, vdd), (rise + period / 2 - half, vdd),
-                   (rise + period / 2 + half, 0.0)]
-        rise += period
+        cycle = period * (1 + step if edge < STEP_EDGE else 1 - step)
+        points += [(rise - half, 0.0), (rise + half, vdd), (rise + cycle / 2 - half, vdd),
+                   (rise + cycle / 2 + half, 0.0)]
+        rise += cycle
+        edge += 1
     return " ".join(f"{time:.6g} {level:g}" for time, level in points)
 
 
@@ -413,15 +422,18 @@ def loop_bench(conditions, line, blocks, arguments):
                                                    - blocks.reference_rise))
 
     # A cycle over three codes settles, and is compared with the model, but it is not a lock on a pair.
-    locked = bool(settled and len(settled.pair) == 2 and ten and ten.passed(pair, carry))
+    locked = bool(settled and len(settled.pair) == 2 and ten and ten.passed(pair[0], carry))
     figure("locked", int(locked))
     if settled:
         figure("false_lock", int(multiple_of_period(replay.master(*settled.pair[-1]), period) > 1))
     if settled and model:
         figure("settle_error_pct", 100 * abs(model.cycles - settled.cycles) / settled.cycles)
         if ten:
-            figure("same_pair", int(model.pair == settled.pair and ten.first_decision == 1
-                                    and ten.second_decision == 0))
+            # The whole IP's master, launched at each code of the pair, must straddle the period as well.
+            straddles = (ten.code_after == pair[1]
+                         and ten.master_before - blocks.reference_rise < period + skew
+                         < ten.master_after - blocks.reference_rise)
+            figure("same_pair", int(model.pair == settled.pair and straddles))
 
 
 def model_bench(conditions, line, blocks):

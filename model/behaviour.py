@@ -187,10 +187,16 @@ def detector_model(vdd, period, skew=0.0, name="detector_model", back=None):
                   f"c{node} {node} vss 10f", f"r{node} {node} vss 1e9",
                   f"b{node} vss {node} i = v({node}_gate, vss)*(v({node}_d, vss) - v({node}, vss))*"
                   f"{10e-15 / SAMPLE_TIME:.4g}"]
+    # The held levels are read by a bridge without a band, so a decision is always 0 or 1, as the transistor
+    # latch resolves it. A level held inside model_adc's band came out as x, an x decision kept itself through
+    # the hysteresis logic while d was early, and the controller read it as a low pd_q.
+    decide = [f".model detector_decision adc_bridge in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} "
+              f"rise_delay={STEP} fall_delay={STEP}",
+              "aclock_in [ck hold] [ck_logic hold_logic] model_adc"]
     if back is None:
-        pick = "aconvert [held ck hold] [next ck_logic hold_logic] model_adc"
+        pick = "\n".join(decide + ["adecide [held] [next] detector_decision"])
     else:
-        pick = "\n".join(["aconvert [held held_back ck hold] [high_side low_side ck_logic hold_logic] model_adc",
+        pick = "\n".join(decide + ["adecide [held held_back] [high_side low_side] detector_decision",
                            "alast sample last_low model_inverter",
                            "akeep [sample high_side] keep detector_and",
                            "areturn [last_low low_side] return detector_and",

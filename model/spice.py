@@ -16,6 +16,10 @@ HARMLESS = ("warning: singular matrix",)
 # trtol=1 because the default lets the step grow until a segment's delay is off by 2%; bypass
 # skips devices whose bias did not move, which costs under 1 ps on a segment
 OPTIONS = ".option method=trap trtol=1 bypass=1 klu"
+# After a failed dynamic gmin stepping, the true gmin stepping that follows can end in a false operating point
+# with bypass on (logic nodes near mid-rail, bias_ref nearly off, fast corner). Such a run is repeated once
+# without bypass.
+FALSE_START = "dynamic gmin stepping failed"
 
 
 class SimulationError(RuntimeError):
@@ -101,12 +105,11 @@ def run(deck_text, folder, name, timeout=3600):
         init.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     deck = folder / f"{name}.cir"
     deck.write_text(deck_text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran longer than {timeout} s") from None
-    output = result.stdout + result.stderr
+    result, output = _ngspice(folder, deck, timeout)
+    if result.returncode == 0 and without_bypass(deck_text, output):
+        (folder / f"{name}_bypass.log").write_text(output)
+        deck.write_text(without_bypass(deck_text, output))
+        result, output = _ngspice(folder, deck, timeout)
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {folder / name}.log")
@@ -115,3 +118,19 @@ def run(deck_text, folder, name, timeout=3600):
         if any(mark in lowered for mark in FAILURE_MARKS) and not lowered.startswith(HARMLESS):
             raise SimulationError(f"{name}: {line.strip()}")
     return output
+
+
+def _ngspice(folder, deck, timeout):
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck.stem}: ngspice ran longer than {timeout} s") from None
+    return result, result.stdout + result.stderr
+
+
+def without_bypass(deck_text, output):
+    """The deck with bypass off if its run reported a failed gmin stepping with bypass on, else None."""
+    if FALSE_START not in output.lower() or OPTIONS not in deck_text:
+        return None
+    return deck_text.replace(OPTIONS, OPTIONS.replace("bypass=1", "bypass=0"))

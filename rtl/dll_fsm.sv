@@ -53,6 +53,7 @@ module dll_fsm (
     HALVE,
     LEARNED,
     CARRIES,
+    UNLEARNED,
     TRACK,
     FAIL,
     OVERRIDE
@@ -385,8 +386,9 @@ module dll_fsm (
             end
           end else if (!learn_down) begin
             if (coarse == 4'd0) begin
-              state    <= FAIL;
-              cal_fail <= 1'b1;
+              coarse_a <= coarse;
+              fine     <= pair_base;
+              state    <= UNLEARNED;
             end else begin
               coarse_a   <= coarse - 4'd1;
               fine       <= 5'd0;
@@ -403,8 +405,9 @@ module dll_fsm (
               state <= HALVE;
             end
           end else begin
-            state    <= FAIL;
-            cal_fail <= 1'b1;
+            coarse_a <= coarse;
+            fine     <= pair_base;
+            state    <= UNLEARNED;
           end
         end
 
@@ -432,6 +435,16 @@ module dll_fsm (
         CARRIES: begin
           f_up  <= nearest(11'd1024 - delta_held);
           f_dn  <= nearest(delta_held);
+          walk  <= 1'b0;
+          state <= TRACK;
+        end
+
+        // Neither step is in fine range, which happens at either end of the
+        // coarse range. Tracking starts on the default carries, and the walk
+        // after each carry corrects them.
+        UNLEARNED: begin
+          f_up  <= CARRY_DEFAULT;
+          f_dn  <= CARRY_DEFAULT;
           walk  <= 1'b0;
           state <= TRACK;
         end

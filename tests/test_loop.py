@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import loop as bench
-from benches.waves import WaveError, edge_delay, read_wrdata
+from benches.waves import WaveError, crossings, edge_delay, read_wrdata
 from model import behaviour, fit, measure, segment, spice
 from model.loop import BUS, bus_program, measure_scenario
 
@@ -500,17 +500,29 @@ def test_ten_cycle_reads_decisions_count_and_correction():
     assert result.ref_per_clk_ctl == 8
     assert result.code_after == (3, 11)
     assert result.master_after - result.master_before == pytest.approx(8e-12, abs=0.3e-12)
-    assert result.passed(((3, 12), (3, 11)), (10, 20))
+    assert result.passed((3, 12), (10, 20))
 
 
 def test_ten_cycle_fails_on_a_swapped_sign_a_wrong_correction_or_a_wrong_count():
     wave, changes = ten_cycle_inputs(first=0, second=1)
-    assert not bench.measure_ten_cycle(wave, changes, VDD).passed(((3, 12), (3, 11)), (10, 20))
+    assert not bench.measure_ten_cycle(wave, changes, VDD).passed((3, 12), (10, 20))
     wave, changes = ten_cycle_inputs(moved=-8e-12)
-    assert not bench.measure_ten_cycle(wave, changes, VDD).passed(((3, 12), (3, 11)), (10, 20))
+    assert not bench.measure_ten_cycle(wave, changes, VDD).passed((3, 12), (10, 20))
     wave, changes = ten_cycle_inputs(spacing=4)
     result = bench.measure_ten_cycle(wave, changes, VDD)
-    assert result.ref_per_clk_ctl == 4 and not result.passed(((3, 12), (3, 11)), (10, 20))
+    assert result.ref_per_clk_ctl == 4 and not result.passed((3, 12), (10, 20))
+
+
+def test_reference_steps_from_a_long_period_to_a_short_one():
+    period = 1.25e-9
+    values = [float(word) for word in bench.reference_wave(VDD, 9e-9, 12e-9, period, 40e-9).split()]
+    time, level = np.array(values[0::2]), np.array(values[1::2])
+    rises = crossings(time, level, 0.5 * VDD, "rise")
+    first = rises[rises > 11e-9]
+    spacing = np.diff(first)
+    assert first[0] == pytest.approx(12e-9, abs=1e-12)
+    assert spacing[:bench.STEP_EDGE] == pytest.approx(1.03 * period, abs=1e-13)
+    assert spacing[bench.STEP_EDGE:] == pytest.approx(0.97 * period, abs=1e-13)
 
 
 def test_ten_cycle_fails_on_a_missing_signal_or_no_decision():
@@ -639,6 +651,41 @@ wrdata detector.dat v(ck) v(q)
     assert wave["v(q)"][-1] == pytest.approx(VDD * expected, abs=0.1)
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_model_detector_resolves_a_level_held_inside_the_bridge_band(tmp_path):
+    """d is late for two cycles, sits 2 mV above mid-rail for three, and then leads ck by 30 ps: a held level
+    inside the bridge's band must not leave the decision stuck at 0."""
+    period = 1.25e-9
+    points = ["0 0", f"{1e-9 + 2 * period:.5g} 0", f"{1e-9 + 2 * period + 10e-12:.5g} {0.5 * VDD + 2e-3}",
+              f"{1e-9 + 5 * period - 200e-12:.5g} {0.5 * VDD + 2e-3}", f"{1e-9 + 5 * period - 190e-12:.5g} 0"]
+    for cycle in range(5, 10):
+        edge = 1e-9 + cycle * period - 30e-12
+        points += [f"{edge - 10e-12:.5g} 0", f"{edge + 10e-12:.5g} {VDD}",
+                   f"{edge + period / 2 - 10e-12:.5g} {VDD}", f"{edge + period / 2 + 10e-12:.5g} 0"]
+    deck = f"""model detector
+{spice.OPTIONS}
+vdd vdd 0 {VDD}
+vss vss 0 0
+vhold hold 0 {VDD}
+vck ck 0 pulse(0 {VDD} 0.99n 20p 20p {period / 2 - 20e-12:.4g} {period:.4g})
+vd d 0 pwl({' '.join(points)})
+{behaviour.digital_models(VDD)}
+{behaviour.detector_model(VDD, period, 5e-12, "detector_model", back=-5e-12)}
+x1 d ck hold q vdd vss detector_model
+.control
+tran 10p 14n
+set wr_singlescale
+set wr_vecnames
+wrdata detector.dat v(ck) v(q)
+.endc
+.end
+"""
+    (tmp_path / "detector.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "detector.cir"], cwd=tmp_path, capture_output=True, check=True)
+    wave = read_wrdata(tmp_path / "detector.dat")
+    assert wave["v(q)"][-1] == pytest.approx(VDD, abs=0.1)
+
+
 def test_straddling_pair_of_a_three_code_cycle():
     line = synthetic_line()
     codes = ((3, 14), (3, 13), (3, 12))
@@ -660,3 +707,12 @@ def test_reference_diode_is_copied_from_the_fine_line():
     text = fit.reference_diode("iref3")
     assert text.split()[1:3] == ["iref3", "iref3"]
     assert "sky130_fd_pr__nfet_01v8" in text
+
+
+def test_a_failed_gmin_stepping_reruns_without_bypass():
+    deck = f"title\n{spice.OPTIONS}\n.end\n"
+    failed = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    rerun = spice.without_bypass(deck, failed)
+    assert "bypass=0" in rerun and "bypass=1" not in rerun
+    assert spice.without_bypass(deck, "Note: Starting dynamic gmin stepping\n") is None
+    assert spice.without_bypass(rerun, failed) is None

@@ -509,6 +509,32 @@ module sabrik_ctrl_tb;
           period - master_delay() <= 4.0 * largest_fine_step(), "lock point off after a low confirm sample");
   endtask
 
+  // Lock pair at k = 0 with R too small for seg0..1 one coarse code up, so
+  // neither learning step is reachable. The loop locks on the default carries.
+  task automatic case_carry_unreachable();
+    int cycles;
+    real error;
+    logic [15:0] carry;
+    start_case("carry_unreachable_k0");
+    set_line(452.75, 38.0, 60.0, 1875);
+    check(4.0 * (line_fixed + line_coarse) > period && 4.0 * line_fixed < period,
+          "the line does not put the lock pair at k = 0");
+    check(4.0 * line_fixed + 2.0 * line_coarse > period, "the step up is within fine range");
+    reset_dut();
+    wait_locked(1100, cycles);
+    $display("lock_cycles.carry_unreachable_k0 = %0d", cycles);
+    check(cycles >= 0 && cycles <= 1024, "no lock within 1,024 cycles with neither learning step in range");
+    check(cal_fail === 1'b0 && park === 1'b0, "cal_fail set, or the strobe parked, with neither step in range");
+    check(search_coarse == 0 && expected_coarse() == 0, $sformatf("fine search began at coarse %0d", search_coarse));
+    repeat (4) @(negedge clk_ctl);
+    error = master_delay() - period;
+    check(error <= 4.0 * largest_fine_step() && -error <= 4.0 * largest_fine_step(),
+          $sformatf("master delay %0.1f ps off one period", error));
+    check(mcode_a == mcode_b, "codes left unequal after the failed learning");
+    reg_read(CARRY, carry);
+    check(carry[9:0] == {5'd10, 5'd10}, $sformatf("carries %0d and %0d, not the defaults", carry[9:5], carry[4:0]));
+  endtask
+
   // The period drifts slowly so that tracking carries up and then down.
   task automatic case_carries(input string label, input real fixed, input real coarse, input real range,
                               input int ref_period);
@@ -1018,6 +1044,7 @@ module sabrik_ctrl_tb;
     case_locks();
     case_calibration_fails();
     case_forced_confirm();
+    case_carry_unreachable();
     case_carries("tt", 150.0, 38.0, 75.0, 1250);
     case_carries("slow", 200.0, 60.0, 85.0, 1875);
     case_carries("fast", 110.0, 27.0, 66.0, 1250);

@@ -28,6 +28,7 @@ Each entry is a design failure met while building Sabrik, with its cause and the
 - **A guard read too early refused good lines.** Each fine line's DAC mirror settles to 1% only 651 ns (tt) and 801 ns (slow) after power-up, and until then the line is long, so the guard could read high at the minimum code on a line that is inside its range once settled. The guard is read at every ``clk_ctl`` cycle after the 44-cycle wait. The first low read ends the window, and only 48 high reads in a row set ``cal_fail``.
 - **Acquisition right after a late low guard read failed on a settling line.** In the rtl bench at 800 MHz, with the line 15 ps inside the guard's threshold and settling with τ = 150 ns, the guard read low at 628 ns and the carry-learning probe at 718 ns still saw the line 8 ps long a segment. The probe one coarse code up sampled low, no step down exists at k = 0, and ``cal_fail`` was set on a good line. A low read after high reads now waits 16 ``clk_ctl`` cycles before acquisition. The worst lock from reset is 718 cycles and the worst relock 449 (rtl bench, both rates).
 - **A still-drifting line learns wrong carries (open).** When the guard reads low at once but the line is still 10 to 40 ps long a segment, f_up is off by up to 9 codes and the fine search can start one coarse code low (scratch bench, Icarus, behavioural line). Every such run locks on T, and the walks in tracking correct the carries later, but the first carries can move the strobe by about 10 ps. The fix belongs in the fine line's start-up.
+- **Carry learning at k = 0 set ``cal_fail`` on a good line.** At tt, 800 MHz the pair sits at k = 0, because F is about 286 ps against T/4 = 312.5 ps. The probe one coarse code up still read low at f = 31, and there is no code below k = 0 (model bench, tt and slow, 800 MHz). When neither probe is in fine range, the controller now keeps f_up = f_dn = 10, restores equal codes and goes on to lock, and the walk after each carry corrects the carries. The rtl bench case with the pair at k = 0 (R = 60 ps, tc = 38 ps) locks in 551 cycles, and the model at tt, 800 MHz locks in 574.
 - **A refusal check hung the bench.** With the guard removed, an unbounded wait for ``cal_fail`` never returned. Every wait in the guard cases is bounded.
 
 ## Fine line and bias reference
@@ -107,6 +108,11 @@ Only attempt 3 meets F + tc ≤ 312.5 ps at tt, and it breaks the fine range at 
 - **False operating points with bypass.** With ``bypass=1``, after dynamic gmin stepping failed, the master deck twice came back with every logic node near 0.8 V and the bias at a third of its current. A session whose log says so is rerun without bypass, and every run checks that its logic nodes start at a rail.
 - **Parsing the master deck costs as much as simulating it.** Parameter expansion took 63 s and parsing 33 s for about 2,800 devices, against 58 s of analysis, and a ``reset`` repeats both.
 
+- **The bench driver stretches ``ref``'s high time.** It adds 5.2 to 7.9 ps of high time at the ``ref`` pin, so the first guard runs at "49 and 51%" were really at about 49.45 and 51.45%. The ms bench now corrects the source by the stretch measured at the detector walk's clock pin, which carries ``ref``'s loads, and the pin duties land within 0.02% of 49% and 51%.
+- **The guard refuses a good line at tt, 800 MHz (open).** At 50.996% pin duty ``guard_q`` reads 1 although 4·D(0, 31), about 1,152 ps, is below a period (ms bench, tt, 800 MHz). From the walked threshold of -23.5 ps, m2 should fall 3.4 ps clear of it. The walk's driver edge is faster than m2's restoring-inverter edge, so the walked threshold does not hold for m2, and the guard needs about 4 ps more margin at tt.
+- **The detector on the master locks short of a period.** The master's lock error is -5.5 ps at tt, 800 MHz, -12.0 ps at tt, 533 MHz and -19.0 ps at slow, 533 MHz, against walk offsets of +0.2 and -5.5 ps (ms bench). With the slave driven by the bench's faster edge, the slave comes out 15 to 21 ps short of T/4. Driving ``ref`` and ``dqs`` with a segment's own output edge is the next step.
+- **Master sessions dominate the ms bench's CPU.** Codes now change through ``alter`` on the code sources with no ``reset``, and a session runs every code it is given, but a run still takes 370 to 1,180 CPU s, because a pair move starts a new session of about 96 s of parsing plus 60 to 90 s a code, and every fast session needs the rerun without bypass.
+
 ## Strobe path
 
 - **The filter's enable moved at the latch's capture edge.** The first filter registered ``en`` on the rising edge of ``lck``, which is now the edge at which the code latch captures. The filter now keeps two falling-edge samples, compares them, and holds the result in a latch open while ``lck`` is low, so ``en`` moves only in the low half, where the latch's clock gate ignores it.
@@ -141,3 +147,10 @@ The model's segment is now its equations, D(k, f) = F + k·tc + R·s(f) + b·s(f
 - **The transistor pd has hysteresis.** Walking d later it turns from 1 to 0 at +2.5 ps, walking back it returns to 1 only at -3.4 ps, a band of 5.9 ps at tt and 7.5 ps at slow, against master steps of 6 to 10 ps, so the loop can cycle over three codes. The fit walks both ways, and the model detector uses both thresholds.
 - **div8's start state can't be set through its counter alone.** Initial levels settled in the operating point to other counts. The ten-cycle run first runs div8 alone from all eight states and takes the one whose ``clk_ctl`` rises after the wanted ``ref`` edge.
 - **The whole-IP master was 30 ps longer than the replayed master at tt, 533 MHz**, because the fit's bias_ref drove only one fine line. Copies of the reference diode now load its other outputs.
+- **Tracking ran off after carry learning in the model (tt, 533 MHz).** The model removed delay at every update, from (3, 14) to (0, 18), while the master was up to 130 ps early. A master edge on the sampling instant left the held level inside the digital bridge's ±10 mV band, the hysteresis logic kept that unknown for as long as d was early, and the bridge turned it into a low ``pd_q``. The held levels are now read by a bridge with no band, and the model locks in 644 cycles at 533 MHz and 574 at 800 MHz (model bench, tt).
+- **A regenerating hold node stuck at mid-rail.** Positive feedback on the held level was tried first, but with time steps much longer than its time constant the implicit integration stayed on the unstable point.
+- **The fit failed at fast.** Dynamic gmin stepping failed, and true gmin stepping with bypass gave a false operating point with ``out`` at 0.89 V. Runs whose log reports the failure are repeated without bypass, and the fast corner now runs through.
+- **The whole IP's master is about 31 ps longer than the settling run at the same code** (ten-cycle run, tt, 533 MHz; the ms bench gives 32 ps). A segment fed by another segment's restoring inverter is slower than one fed by the bench driver. The ten-cycle run steps ``ref``'s period by ±3% at edge 7, so ``locked`` judges the count, the signs and the correction, while ``same_pair`` compares the whole IP's master with the period at both codes of the pair. ``same_pair`` stays missed until the fit drives seg1 to seg3 from a segment's edge.
+- **The ten-cycle master was still settling.** It was 70 ps long 2 ns after the latches took the code and 8 ps long 3.3 ns after, so ``ref`` now stays low 6 ns before edge 0.
+- **At tt, 800 MHz the loop cycles over three codes.** The settling run cycles over (0, 20), (0, 19) and (0, 18), because the detector's hysteresis (5.9 ps at tt) is close to the master's fine step at k = 0. The detector needs a band well below one fine step.
+

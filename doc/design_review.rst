@@ -176,8 +176,8 @@ A second reading of the plan and the specification gave five more cases, numbere
    * - SR3
      - The model's agreement rows compared two copies of the same fitted delays, and the ten-cycle run stepped the reference period around the locked delay, so a wrong fit could still pass.
      - Serious
-     - The ten-cycle run holds the period at 1/fclk and steps the master between the settled pair's two codes. ``locked`` needs a 1 at the low code and a 0 at the high code in every cycle.
-     - Loop bench, ten-cycle run.
+     - Superseded by DR30 and DR35. The ten-cycle run steps ``ref``'s period by ±3% around the pair and judges the count, both signs and a correction, and ``same_pair`` needs the whole IP's master, launched at each code of the pair, to straddle the period.
+     - Loop bench, ten-cycle run and ``model_pair``.
    * - SR4
      - The slave filter stored one sample and compared it with live ``scode``, and its load enable could fall while the latch flops were clocked, so a mixed code (k+1, 0) could load.
      - Serious
@@ -288,3 +288,8 @@ The first loop was read as built: its netlists, benches, model and RTL, the wave
      - Serious
      - The guard's D path has one inverter, which puts its threshold at -16.2 / -23.5 / -34.6 ps (fast / tt / slow) against the master's 12.5 ps for 1% of duty at 800 MHz. ``ref`` is specified at 50 ± 1%.
      - ms bench ``guard_q_duty49`` and ``guard_q_duty51`` at every corner and rate. RTL bench ``guard_duty_ends``. Loop and model runs at slow, 800 MHz, at 49, 50 and 51% duty.
+   * - DR42
+     - At tt, 800 MHz the lock pair sits at k = 0, where carry learning can step neither down (no code below) nor up (out of fine range), and the controller set ``cal_fail`` on a good line.
+     - Serious
+     - When neither probe is in fine range the controller keeps the default carries (f_up = f_dn = 10), restores equal codes and goes on to lock. The walk after each carry corrects them.
+     - RTL bench case ``carry_unreachable_k0`` (locks in 551 cycles). Model bench at tt, 800 MHz (locks in 574 cycles).

@@ -288,7 +288,22 @@ The first loop was read as built: its netlists, benches, model and RTL, the wave
      - Serious
      - The guard's D path has one inverter, which puts its threshold at -16.2 / -23.5 / -34.6 ps (fast / tt / slow) against the master's 12.5 ps for 1% of duty at 800 MHz. ``ref`` is specified at 50 ± 1%.
      - ms bench ``guard_q_duty49`` and ``guard_q_duty51`` at every corner and rate. RTL bench ``guard_duty_ends``. Loop and model runs at slow, 800 MHz, at 49, 50 and 51% duty.
-   * - DR42
+
+Found while building
+--------------------
+
+Cases met while building the corners, outside the reviews, that changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
      - At tt, 800 MHz the lock pair sits at k = 0, where carry learning can step neither down (no code below) nor up (out of fine range), and the controller set ``cal_fail`` on a good line.
      - Serious
      - When neither probe is in fine range the controller keeps the default carries (f_up = f_dn = 10), restores equal codes and goes on to lock. The walk after each carry corrects them.

@@ -48,3 +48,21 @@ signoff sim exit 1.
 | Largest difference between the rising and falling delay of one segment over the fine range, at k = 0 and at a mid coarse code (transistors, line bench) | at most 10 | 12.18 | ps | ff_high_rc | 12.18 | 12.18 | missed on the schematic |
 
 <!-- crossings: end -->
+
+## Notes
+
+The tables above come from one run of `make crossings CROSSING_BENCHES=line`, on the netlists before the fine line's DAC went to 34 fixed units (the line bench only; the ms, strobe and model benches were not run at the crossings yet). The window and start-up figures below come from the same runs' logs.
+
+| Crossing | F rise / fall (ps) | Split (ps) | Fine range | Window at 800 MHz (ps) | Bias start-up (ns) |
+|---|---|---|---|---|---|
+| slow_cold | 384.3 / 316.6 | 77.6 | 1.36 | -80.6 | 225.1 |
+| fast_hot_low | 297.4 / 300.0 | 23.6 | 1.84 | -3.3 | 251.4 |
+| ss_low_rc | 364.1 / 356.3 | 9.9 | 1.16 | -124.2 | 186.7 |
+| ff_high_rc | 252.2 / 262.4 | 12.2 | 2.72 | +52.3 | 156.7 |
+
+What missed, and where it stands:
+
+- The rise/fall split misses 10 ps at three crossings, by far the most in the cold at slow, where the bias current rises to 13.5 uA and the rising edge runs 68 ps behind the falling one at k = 0. The split is balanced at the three sign-off corners only. This is listed under `crossings` in `signoff/pending`.
+- The fine range falls to 1.16 coarse steps with slow transistors and low passives, the same crossing as the project's row `fine_range_low_res`, which stands in `signoff/pending`.
+- The code-change window is 3.3 ps short at fast and hot at 1.71 V, where the segment still reaches T/4 at 800 MHz (F is about 300 ps). At slow and cold and with low passives at slow the segment does not reach T/4 at 800 MHz, so the window is not required there.
+- The bias start-up reaches 251 ns at fast and hot at 1.71 V, so the controller's 440 ns wait is less than twice the worst start-up there. The guard's read window covers it, because the first guard read that comes too early reads high and the window waits.

@@ -65,4 +65,4 @@ What missed, and where it stands:
 - The rise/fall split misses 10 ps at three crossings, by far the most in the cold at slow, where the bias current rises to 13.5 uA and the rising edge runs 68 ps behind the falling one at k = 0. The split is balanced at the three sign-off corners only. This is listed under `crossings` in `signoff/pending`.
 - The fine range falls to 1.16 coarse steps with slow transistors and low passives, the same crossing as the project's row `fine_range_low_res`, which stands in `signoff/pending`.
 - The code-change window is 3.3 ps short at fast and hot at 1.71 V, where the segment still reaches T/4 at 800 MHz (F is about 300 ps). At slow and cold and with low passives at slow the segment does not reach T/4 at 800 MHz, so the window is not required there.
-- The bias start-up reaches 251 ns at fast and hot at 1.71 V, so the controller's 440 ns wait is less than twice the worst start-up there. The guard's read window covers it, because the first guard read that comes too early reads high and the window waits.
+- The bias start-up reaches 251 ns at fast and hot at 1.71 V, so the controller's 440 ns wait is less than twice the worst start-up there. A line whose bias is still starting is long, so its guard reads high and the controller's 48-read window waits for it. That was not run at the crossing, and the case is listed under `crossings` in `signoff/pending`.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the README's table of results from a sign-off run's values."""
+"""Write the README's table of results from the values of one or more sign-off runs."""
 
 import csv
 import re
@@ -32,11 +32,12 @@ def rows():
     return found
 
 
-def values(path):
+def values(paths):
     table = {}
-    with open(path, newline="") as stream:
-        for record in csv.DictReader(stream):
-            table.setdefault(record["row"], []).append((float(record["value"]), record["where"]))
+    for path in paths:
+        with open(path, newline="") as stream:
+            for record in csv.DictReader(stream):
+                table.setdefault(record["row"], []).append((float(record["value"]), record["where"]))
     return table
 
 
@@ -86,10 +87,10 @@ def table(found, measured, pending):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: results.py VALUES_CSV", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: results.py VALUES_CSV...", file=sys.stderr)
         return 2
-    measured = values(argv[1])
+    measured = values(argv[1:])
     pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()}
     readme = ROOT / "README.md"
     text = readme.read_text()

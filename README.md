@@ -59,9 +59,11 @@ Every row of the specification is listed with its limit and the worst figure of 
 | fine_range_low_res | ≥ 1.2 coarse steps | 0.8526 coarse steps | slow | unmet, pending | `line` | schematic |
 <!-- results: end -->
 
-The closed loop locks at the typical corner at 533 MHz (`doc/lock_tt_533.png`, from a run of the loop bench by hand at tt, 533 MHz: the settling run from a preset code 64 ps of master delay away from the lock pair, with behavioural segments fitted to the schematic, pd on transistors and the controller in d_cosim). CI's sign-off run of the same bench settles in the same 100 cycles on the same pair (1, 13) and (1, 12). At 800 MHz it does not lock yet, because the segment's fixed delay F (356 ps at tt, line bench in CI's sign-off run, schematic) is longer than a quarter period. The design notes give the breakdown of F.
+The closed loop locks at the typical corner at 533 MHz (loop bench, `signoff sim` at tt on this version, schematic). The settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles in 100 cycles on the pair (3, 13) and (3, 12) from a preset 62 ps of master delay away, and the ten-cycle run of the whole IP on transistors shows both decisions, eight `ref` edges a `clk_ctl` cycle and a correction of +11.0 ps in the right direction. At 800 MHz the segment now reaches a quarter period at tt (F = 285.9 ps rising, 282.3 ps falling, from the same run's fit), and the settling run settles in 118 cycles on (0, 16) and (0, 15), but the ten-cycle run's whole-IP master is 54 ps longer than the replayed one and both of its decisions ask for less delay, so `locked` is 0 there. A segment fed by another segment's restoring inverter is slower than one fed by the benches' driver, and the fit does not see it yet. At slow the segment's fixed delay (377 ps) is longer than a quarter period at 800 MHz, and the range guard refuses to lock (`cal_fail` = 1, `false_lock` = 0). The design notes give the three recorded attempts at the range rows.
 
 ![Lock transient, tt, 533 MHz](doc/lock_tt_533.png)
+
+![Settling run, tt, 800 MHz (the ten-cycle run does not confirm it)](doc/lock_tt_800.png)
 
 ## Using it
 
@@ -74,7 +76,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`).
 
-CI (`.ci/run`: installs, builds, tests and the whole sign-off run) took 1,262 s and 1,607 s (21 and 27 minutes) in two runs on 8 cores on clean clones. The longest single job is the loop bench at tt, 533 MHz, at 1,120 to 1,390 CPU seconds.
+CI (`.ci/run`: installs, builds, tests and the whole sign-off run) took 21 to 27 minutes on 8 cores with the first loop's benches. The benches added since (ms with its 12 mismatch samples, strobe, model, and the loop bench at every corner) bring the sign-off run to about 8.4 CPU hours by their printed `cpu_s` (loop 1,230 to 1,470 s a run, ms 340 to 890 s a run and a sample), so CI now takes over an hour on 8 cores. This stands in `signoff/pending` as `ci_time`. A whole CI run on a clean clone of this version was started but stopped after 27 minutes, once the line, rtl and ms corner runs had given their figures.
 
 ## Layout of the repository
 
@@ -82,8 +84,9 @@ CI (`.ci/run`: installs, builds, tests and the whole sign-off run) took 1,262 s 
 |---|---|
 | `cells/` | one SPICE subcircuit file a block, and the parents `segment.spice` and `sabrik.spice` |
 | `rtl/` | the controller in SystemVerilog and its d_cosim wrapper |
-| `benches/` | the command benches (`line`, `loop`, `rtl`) and their decks and measurement code |
+| `benches/` | the command benches (`line`, `loop` and `model`, `ms`, `strobe`, `rtl`) and their decks and measurement code |
 | `model/` | the behavioural loop model and its fit to the block benches |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
+| `mk/` | make fragments: the controller build, `make lock`, `make strobe-sweep` and `make crossings` (with its configuration) |
 | `tests/` | tests of the measurement code and the controller, with their inputs in `tests/cases/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | design review, design notes, crossings, the strobe sweep and plots |

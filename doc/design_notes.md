@@ -152,5 +152,5 @@ The model's segment is now its equations, D(k, f) = F + k·tc + R·s(f) + b·s(f
 - **The fit failed at fast.** Dynamic gmin stepping failed, and true gmin stepping with bypass gave a false operating point with ``out`` at 0.89 V. Runs whose log reports the failure are repeated without bypass, and the fast corner now runs through.
 - **The whole IP's master is about 31 ps longer than the settling run at the same code** (ten-cycle run, tt, 533 MHz; the ms bench gives 32 ps). A segment fed by another segment's restoring inverter is slower than one fed by the bench driver. The ten-cycle run steps ``ref``'s period by ±3% at edge 7, so ``locked`` judges the count, the signs and the correction, while ``same_pair`` compares the whole IP's master with the period at both codes of the pair. ``same_pair`` stays missed until the fit drives seg1 to seg3 from a segment's edge.
 - **The ten-cycle master was still settling.** It was 70 ps long 2 ns after the latches took the code and 8 ps long 3.3 ns after, so ``ref`` now stays low 6 ns before edge 0.
-- **At tt, 800 MHz the loop cycles over three codes.** The settling run cycles over (0, 20), (0, 19) and (0, 18), because the detector's hysteresis (5.9 ps at tt) is close to the master's fine step at k = 0. The detector needs a band well below one fine step.
+- **At tt, 800 MHz the loop cycled over three codes, and now fails in its ten-cycle run.** On the netlists before the DAC went to 34 fixed units, the settling run cycled over (0, 20), (0, 19) and (0, 18), because the detector's hysteresis (5.9 ps at tt) is close to the master's fine step at k = 0. On the present netlists it settles in 118 cycles on (0, 16) and (0, 15), while the model still cycles over three codes, and the ten-cycle run's whole-IP master is 54 ps longer than the replayed one, so both of its decisions ask for less delay and ``locked`` is 0 (loop bench, tt, 800 MHz, schematic). At 533 MHz the same runs lock at tt and at slow. The fit must drive seg1 to seg3 from a segment's own edge, and the detector needs a band well below one fine step.
 

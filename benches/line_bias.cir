@@ -1,7 +1,7 @@
 * line bench: bias reference start-up, current, supply and resistor sensitivity
 .include @HEADER@
 .include @NETLIST@
-.option method=trap
+.option method=trap klu
 
 * SUPPLY
 * The PWL starts at start, so the same source gives the operating point and

@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @PARTS@
-.option method=trap
+.option method=trap klu
 
 * PATH
 * cedge slows the input edge for the edge sensitivity runs

@@ -3,7 +3,7 @@
 .include @NETLIST@
 .include @SEGMENT@
 .include @PARTS@
-.option method=trap
+.option method=trap klu
 
 * SEGMENT
 xseg din out lck iref0 c8 c7 c6 c5 c4 c3 c2 c1 c0 0 ld vdd 0 segment

@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @PARTS@
-.option method=trap
+.option method=trap klu
 
 * LINE
 * The line input is held low so only the bias nodes move.

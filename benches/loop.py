@@ -182,9 +182,12 @@ def reference_wave(vdd, fall, first_rise, period, stop, step=PERIOD_STEP):
     return " ".join(f"{time:.6g} {level:g}" for time, level in points)
 
 
+WHOLE_IP_GB = 4.8            # ngspice's peak on the whole IP's deck (4.63 GB measured at tt)
+
+
 def run_ten_cycle(conditions, pair, carry, name="tencycle"):
     divider, first = divider_start(conditions)
-    spice.run(ten_cycle_deck(conditions, pair, carry, name, divider), conditions.folder, name)
+    spice.run(ten_cycle_deck(conditions, pair, carry, name, divider), conditions.folder, name, memory_gb=WHOLE_IP_GB)
     wave = read_wrdata(conditions.folder / f"{name}.dat")
     changes = read_vcd(conditions.folder / f"{name}.vcd")
     return measure_ten_cycle(wave, changes, conditions.vdd, first)

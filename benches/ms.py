@@ -438,26 +438,37 @@ def settled_start(wave, vdd, names):
             raise WaveError(f"{name} starts at {level:.2f} V: the operating point is not a logic state")
 
 
-# With bypass on, an operating point that needed true gmin stepping once came back with every logic node
-# of the master near 0.8 V and the bias in a wrong state; ngspice only says that dynamic gmin stepping
-# failed. Such a session is run again without bypass, and so is every later one, since the corner that
-# needed it once tends to need it again.
-SAFE_OPTIONS = spice.OPTIONS.replace(" bypass=1", "")
-OPERATING_POINT_DOUBT = "gmin stepping failed"
-retries = []
-
+# A deck whose operating point is in doubt with bypass on is run again without it, by model/spice.py, which
+# also starts every later deck of the run without bypass.
 
 def run_deck(cond, template, swaps, name):
-    """Runs a deck with bypass, or without it once a deck of this bench has needed that."""
-    if retries:
-        spice.run(fill(template, dict(swaps, OPTIONS=SAFE_OPTIONS)), cond.folder, name)
-        return
-    output = spice.run(fill(template, dict(swaps, OPTIONS=spice.OPTIONS)), cond.folder, name)
-    if OPERATING_POINT_DOUBT in output.lower():
-        if SAFE_OPTIONS == spice.OPTIONS:
-            raise BenchError(f"{name}: doubtful operating point and no bypass to turn off")
-        retries.append(name)
-        spice.run(fill(template, dict(swaps, OPTIONS=SAFE_OPTIONS)), cond.folder, name)
+    spice.run(fill(template, dict(swaps, OPTIONS=spice.OPTIONS)), cond.folder, name)
+
+
+# The master deck costs about 200 s to parse at tt, four times a segment's squared, so the master runs of
+# one bench run share one session that parses it once; the code sources are altered before every run.
+open_sessions = {}
+MASTER_GB = 3.2                    # ngspice's peak on the master deck (3.05 GB measured at tt)
+# A group of master runs takes 2 to 4 minutes at tt and slow. At fast (-40 C) ngspice found no operating point
+# for this deck in over 10 CPU minutes, even from a warm guess and without bypass, so a group that runs past
+# this fails the bench rather than holding a core until the bench's own time-out.
+MASTER_TIMEOUT = 900
+
+
+def run_in_session(cond, template, swaps, name, commands):
+    """Runs commands in the template's session, which starts on first use."""
+    session = open_sessions.get(template)
+    if session is None:
+        session = spice.Session(fill(template, dict(swaps, OPTIONS=spice.OPTIONS, RUNS="")), cond.folder, name,
+                                timeout=MASTER_TIMEOUT, memory_gb=MASTER_GB)
+        open_sessions[template] = session
+    return session.send(commands)
+
+
+def close_sessions():
+    for session in open_sessions.values():
+        session.close()
+    open_sessions.clear()
 
 
 def tran_lines(code, vdd, period, stop, data, vectors, first):
@@ -523,8 +534,8 @@ class MasterRun:
 
 
 # The master run reads the decision from the sampling flop half a period after the edge, two cycles before
-# pd_q holds it; the detector walk shows pd_q following it. Parsing this deck costs about as much as
-# simulating one code, so a session runs every code it is given.
+# pd_q holds it; the detector walk shows pd_q following it. Parsing this deck costs about three times as much
+# as simulating one code, so every master run of a bench run goes to one session.
 MASTER_DECISION = "v(xpd.xcore.sample)"
 MASTER_CYCLES = 1.65
 
@@ -537,11 +548,11 @@ def measure_master(cond, codes, name):
     runs, files = [], {}
     for code in codes:
         files[code] = code_file(name, code)
-        runs += tran_lines(code, cond.vdd, cond.period, stop, files[code], vectors, not runs)
+        runs += tran_lines(code, cond.vdd, cond.period, stop, files[code], vectors, False)
     swaps = common_swaps(cond)
     swaps.update({"REF_DELAY": f"{start:g}", "REF_WIDTH": f"{cond.period / 2 - SOURCE_EDGE:.6g}",
-                  "PERIOD": f"{cond.period:.6g}", "CODE": code_sources(codes[0], cond.vdd), "RUNS": "\n".join(runs)})
-    run_deck(cond, "ms_master.cir", swaps, name)
+                  "PERIOD": f"{cond.period:.6g}", "CODE": code_sources(codes[0], cond.vdd)})
+    run_in_session(cond, "ms_master.cir", swaps, "master", runs)
     return {code: master_run(read_wrdata(cond.folder / data), cond.vdd) for code, data in files.items()}
 
 
@@ -729,7 +740,7 @@ def lock_and_slave(cond, measure, delays, offset_guess):
     figure("lock_pair_found", int(aimed.pair is not None))
     figure("lock_pair_confirmed", int(pair is not None))
     figure("master_runs", len(runs))
-    figure("master_sessions", len(sessions))
+    figure("master_groups", len(sessions))
     if aimed.pair:
         pair = pair or aimed.pair
         figure("spare_coarse", spare_coarse(aimed.coarse, minimum.share, quarter, step))
@@ -752,7 +763,8 @@ def lock_and_slave(cond, measure, delays, offset_guess):
         figure("pd_min", master(MINIMUM).decision)
         codes = [MINIMUM]
 
-    # slave at the pair, or at the minimum where there is none
+    # slave at the pair, or at the minimum where there is none; the master's session, about 3 GB, ends first
+    close_sessions()
     errors = slave_errors(measure_slave(cond, codes), quarter)
     figure("slave_rise_error_ps", errors["rise"] * 1e12)
     figure("slave_fall_error_ps", errors["fall"] * 1e12)
@@ -814,6 +826,7 @@ def main():
         except STEPS as problem:
             failed.append("lock")
             print(f"ms.py: lock pair and slave: {problem}", file=sys.stderr)
+        close_sessions()
         spent = stage_cpu("lock", spent)
 
     # DETECTOR AND GUARD FIGURES
@@ -823,7 +836,8 @@ def main():
         except STEPS as problem:
             failed.append("guard")
             print(f"ms.py: detector and guard: {problem}", file=sys.stderr)
-    figure("operating_point_retries", len(retries))
+    close_sessions()
+    figure("operating_point_retries", len(spice.retries))
     figure("cpu_s", spice.child_cpu() + spice.own_cpu())
     return 1 if failed else 0
 

@@ -302,7 +302,8 @@ def window_errors(starts, delays, senses, windows):
 # SIMULATION
 
 def run_timeline(cond, line, name):
-    runs = [f"tran 5p {line.end:.6g}",
+    # the step is held to a fiftieth of a period as in the other benches; the edges set it where they pass
+    runs = [spice.transient(cond.period, line.end),
             f"wrdata {name}.dat v(dqs) v(slave) v(lck) v(strobe) v(slave_en) v(park)"]
     text = (HERE / "strobe_slave.cir").read_text()
     swaps = {

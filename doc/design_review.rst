@@ -308,3 +308,8 @@ Cases met while building the corners, outside the reviews, that changed the plan
      - Serious
      - When neither probe is in fine range the controller keeps the default carries (f_up = f_dn = 10), restores equal codes and goes on to lock. The walk after each carry corrects them.
      - RTL bench case ``carry_unreachable_k0`` (locks in 551 cycles). Model bench at tt, 800 MHz (locks in 574 cycles).
+   * - B2
+     - At fast (-40 C) ngspice finds no operating point for the master line's or the whole IP's deck: gmin and source stepping fail, and with bypass on the true gmin stepping gives a false one. The fast ms and loop runs went past their time-outs, and the whole CI run past two hours.
+     - Serious (sign-off)
+     - A run that reports a failed gmin stepping starts again from its own operating point at 27 C as ``.nodeset``; later decks of the run start that way. Each ngspice run reserves its memory in a table shared by the benches.
+     - ``tests/test_spice.py`` (stand-in ngspice: doubt, warm guess, run without bypass, memory reservations). ms, loop and strobe benches at fast.

@@ -155,7 +155,9 @@ def segment_sweep_once(conditions, codes, name, margin, guess=None, start=0.5e-9
     # The first pulse after the operating point reads up to a coarse step off, so it is sent twice and its
     # first reading dropped.
     codes = [codes[0], *codes]
-    slots, code_changes, stop = schedule(conditions, codes, margin, guess, start)
+    # each slot holds the feeding segment's delay as well as the measured one's
+    single = guess or (lambda coarse, fine: guess_delay(conditions.corner, coarse, fine))
+    slots, code_changes, stop = schedule(conditions, codes, margin, lambda k, f: 2 * single(k, f), start)
     width = conditions.period / 2
     pulses = " ".join(f"{start - SOURCE_EDGE / 2:.6g} 0 {start + SOURCE_EDGE / 2:.6g} {vdd} "
                       f"{start + width - SOURCE_EDGE / 2:.6g} {vdd} {start + width + SOURCE_EDGE / 2:.6g} 0"
@@ -163,13 +165,17 @@ def segment_sweep_once(conditions, codes, name, margin, guess=None, start=0.5e-9
     lines = [f"* segment sweep {name}", spice.includes(conditions, ["segment"]), spice.OPTIONS, bench_driver(),
              f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}", f"vld ld 0 {vdd}",
              f"vin in_source 0 pwl(0 0 {pulses})", f"rin in_source in_drive {SOURCE_RESISTANCE}",
-             "xdriver in_drive in vdd vss bench_driver", "xindummy in in_dummy vdd vss input_stage"]
+             "xdriver in_drive feed vdd vss bench_driver", "xfeeddummy feed feed_dummy vdd vss input_stage"]
     for bit in range(9):
         levels = [(when, (word >> bit) & 1) for when, word in code_changes]
         lines.append(f"vc{bit} c{bit} 0 pwl({pwl_levels(levels, vdd)})")
     codes_text = " ".join(f"c{bit}" for bit in range(8, -1, -1))
     lines += ["xbias en iref0 iref1 iref2 iref3 iref4 vdd vss bias_ref",
-              *(reference_diode(f"iref{index}") for index in range(1, 5)),
+              *(reference_diode(f"iref{index}") for index in range(2, 5)),
+              "* The measured segment is fed by a segment at the same code, as segments 2 to 4 of the master are:",
+              "* a segment's output edge is slower than the bench driver's, and the next segment's delay follows it.",
+              f"xfeed feed in lck_feed iref1 {codes_text} en ld vdd vss segment",
+              "xindummy in in_dummy vdd vss input_stage",
               f"xsegment in out lck iref0 {codes_text} en ld vdd vss segment",
               "* next input stage and the sampler or dummy on every segment output",
               "xnext out next vdd vss input_stage",
@@ -199,7 +205,8 @@ def measure_sweep(wave, slots, codes, vdd, skip=0):
     if not (len(out_rise) == len(out_fall) == len(slots)):
         raise SlotTooShort(f"sweep: {len(slots)} pulses sent, {len(out_rise)} rising and {len(out_fall)} "
                            "falling edges came out")
-    inverting = bool(out_fall[0] < out_rise[0])
+    # the first input edge may fall (a pulse through an inverting feed), so polarity compares first edges
+    inverting = bool((in_fall[0] < in_rise[0]) != (out_fall[0] < out_rise[0]))
     after_rise, after_fall = (out_fall, out_rise) if inverting else (out_rise, out_fall)
     rise, fall = {}, {}
     for index, ((start, allowance), code) in enumerate(zip(slots, codes)):

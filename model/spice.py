@@ -8,18 +8,28 @@ ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ROOT / "cells"      # segment.spice and sabrik.spice, which the netlist leaves out
 
 # ngspice prints these when a run has gone wrong, even where it still exits with 0
-FAILURE_MARKS = ("error", "timestep too small", "simulation(s) aborted", "singular matrix",
-                 "no such vector", "cannot open", "can't find", "unknown subckt", "could not find")
+FAILURE_MARKS = ("error", "timestep too small", "simulation(s) aborted", "singular matrix", "no such vector",
+                 "is not available or has zero length", "cannot open", "can't find", "unknown subckt",
+                 "could not find")
 HARMLESS = ("warning: singular matrix",)
 
 
 # trtol=1 because the default lets the step grow until a segment's delay is off by 2%; bypass
 # skips devices whose bias did not move, which costs under 1 ps on a segment
 OPTIONS = ".option method=trap trtol=1 bypass=1 klu"
-# After a failed dynamic gmin stepping, the true gmin stepping that follows can end in a false operating point
-# with bypass on (logic nodes near mid-rail, bias_ref nearly off, fast corner). Such a run is repeated once
-# without bypass.
-FALSE_START = "dynamic gmin stepping failed"
+# At -40 C (fast corner) ngspice's own start fails on large decks: dynamic and true gmin stepping and source
+# stepping fail in turn, and with bypass on the true gmin stepping can end in a false operating point (logic
+# nodes near mid-rail, bench inputs at 0.76 V where their source holds 0 V). A lone NAND2 already needs gmin
+# stepping there, while the same decks converge at 27 C. So a run that reports a failed gmin stepping is
+# stopped there and started again from a guess: the deck's own operating point at 27 C, given as .nodeset.
+# From that guess the -40 C operating point converges at once and matches the one true gmin stepping finds
+# without bypass to 1 mV (code latch, fast). Every later deck of the same bench run starts from such a guess,
+# and a run that still reports a failed stepping runs once more without bypass.
+DOUBT = "gmin stepping failed"
+SAFE_OPTIONS = OPTIONS.replace("bypass=1", "bypass=0")
+WARM = 27.0                        # C, where the kit's models converge from ngspice's own start
+REFUSED = "KLU mode cannot create a new element"   # a .nodeset on a node outside the matrix
+retries = []                       # names of the decks that did not start the first way they tried
 
 
 class SimulationError(RuntimeError):
@@ -96,41 +106,368 @@ def own_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(deck_text, folder, name, timeout=3600):
-    """Runs one deck in batch mode in folder; returns ngspice's output. A failed run raises."""
+def _prepare(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = folder / ".spiceinit"
     if not init.exists():
         init.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    deck = folder / f"{name}.cir"
-    deck.write_text(deck_text)
-    result, output = _ngspice(folder, deck, timeout)
-    if result.returncode == 0 and without_bypass(deck_text, output):
-        (folder / f"{name}_bypass.log").write_text(output)
-        deck.write_text(without_bypass(deck_text, output))
-        result, output = _ngspice(folder, deck, timeout)
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {folder / name}.log")
+    return folder
+
+
+def failure(output):
+    """The first line of ngspice's output that marks a failed run, or None."""
     for line in output.splitlines():
         lowered = line.strip().lower()
         if any(mark in lowered for mark in FAILURE_MARKS) and not lowered.startswith(HARMLESS):
-            raise SimulationError(f"{name}: {line.strip()}")
-    return output
+            return line.strip()
+    return None
 
 
-def _ngspice(folder, deck, timeout):
+# MEMORY
+# The kit's transistors are subcircuits holding every model bin, so ngspice keeps about 1 to 1.6 MB a transistor:
+# 3.0 GB for the master line's deck and 4.6 GB for the whole IP's. Sign-off runs eight benches side by side, and
+# six whole-IP runs at once would not fit in the machine's memory. Each ngspice process reserves its expected
+# peak in a table shared by every bench on the machine and starts once the reservations fit.
+MEMORY_TABLE = Path("/tmp/sabrik-ngspice-memory.json")
+DEFAULT_GB = 1.6                   # the largest deck apart from the master line and the whole IP
+SPARE_GB = 2.0                     # left to the system and the benches' own Python
+
+
+def total_gb(meminfo=Path("/proc/meminfo")):
+    for line in meminfo.read_text().splitlines():
+        if line.startswith("MemTotal:"):
+            return int(line.split()[1]) / 2**20
+    raise SimulationError(f"{meminfo} gives no MemTotal")
+
+
+def _alive(pid):
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck.stem}: ngspice ran longer than {timeout} s") from None
-    return result, result.stdout + result.stderr
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
 
 
-def without_bypass(deck_text, output):
-    """The deck with bypass off if its run reported a failed gmin stepping with bypass on, else None."""
-    if FALSE_START not in output.lower() or OPTIONS not in deck_text:
-        return None
-    return deck_text.replace(OPTIONS, OPTIONS.replace("bypass=1", "bypass=0"))
+class Reservation:
+    """Waits until gb fits beside the live reservations of every bench on the machine, then holds it until
+    release. One reservation always starts, whatever its size, so a lone large deck is never refused."""
+
+    def __init__(self, gb, key, timeout=3600, table=None, budget=None, poll=2.0):
+        import fcntl
+        import json
+        import time
+
+        table = MEMORY_TABLE if table is None else table
+        self.table, self.key = table, f"{os.getpid()}:{key}"
+        budget = total_gb() - SPARE_GB if budget is None else budget
+        ends = time.monotonic() + timeout
+        while True:
+            with open(f"{table}.lock", "a") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                held = self._read(json)
+                held = {name: size for name, size in held.items() if _alive(int(name.split(":")[0]))}
+                if not held or sum(held.values()) + gb <= budget:
+                    held[self.key] = gb
+                    table.write_text(json.dumps(held))
+                    return
+                table.write_text(json.dumps(held))
+            if time.monotonic() > ends:
+                raise SimulationError(f"{key}: {gb:.1f} GB of memory did not come free in {timeout} s")
+            time.sleep(poll)
+
+    def _read(self, json):
+        try:
+            return json.loads(self.table.read_text())
+        except (OSError, ValueError):
+            return {}
+
+    def release(self):
+        import fcntl
+        import json
+
+        with open(f"{self.table}.lock", "a") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            held = self._read(json)
+            held.pop(self.key, None)
+            self.table.write_text(json.dumps(held))
+
+
+def warm_guess(folder, name, deck_text, timeout=3600):
+    """.nodeset lines from the deck's operating point at WARM C (bypass off), leaving out nodes the deck sets
+    with .ic."""
+    import re
+
+    control = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.S | re.M | re.I)
+    if not control.search(deck_text):
+        raise SimulationError(f"{name}: the deck has no .control block to take an operating point from")
+    table = f"{name}_warm.op"
+    warm = control.sub(lambda _: f".control\noption temp={WARM:g}\nop\nprint all > {table}\n.endc", deck_text,
+                       count=1)
+    _ngspice(Path(folder), f"{name}_warm", warm.replace(OPTIONS, SAFE_OPTIONS), timeout, None)
+    held = {node.lower() for node in re.findall(r"v\(([^)]+)\)\s*=", "\n".join(
+        line for line in deck_text.splitlines() if line.lower().startswith(".ic")))}
+    values = read_values(Path(folder) / table)
+    held |= digital_only(deck_text)
+    return [f".nodeset v({node})={value:.6g}" for node, value in values.items()
+            if "#" not in node and node.lower() not in held]
+
+
+def digital_only(deck_text):
+    """Top-level nodes that only XSPICE instances touch: they have no place in KLU's matrix, which refuses a
+    .nodeset on them."""
+    digital, analog = set(), set()
+    for line in deck_text.splitlines():
+        words = line.replace("[", " ").replace("]", " ").split()
+        if not words or words[0][0].lower() not in "abcdefghijlmqrvx" or words[0].startswith("."):
+            continue
+        nodes = [word.lower() for word in words[1:] if "=" not in word and not word.startswith("%")]
+        (digital if words[0][0].lower() == "a" else analog).update(nodes)
+    return digital - analog
+
+
+def read_values(path):
+    """{name: value} from ngspice's 'print all' output; a missing or empty table raises."""
+    values = {}
+    try:
+        text = path.read_text()
+    except OSError:
+        raise SimulationError(f"{path}: no operating point table") from None
+    for line in text.splitlines():
+        name, sign, value = line.partition("=")
+        if sign:
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise SimulationError(f"{path}: unreadable line '{line.strip()}'") from None
+    if not values:
+        raise SimulationError(f"{path}: no values")
+    return values
+
+
+def with_guess(deck_text, guess):
+    at = deck_text.lower().find("\n.control")
+    if at < 0:
+        raise SimulationError("the deck has no .control block")
+    return (deck_text[:at] + f"\n* operating point guess: this deck's own at {WARM:g} C\n" + "\n".join(guess)
+            + deck_text[at:])
+
+
+WAYS = [(False, False), (True, False), (True, True)]
+needed = [0]                       # the furthest of WAYS a deck of this bench run has needed
+
+
+def plans():
+    """The ways a deck is tried, in order, as (from a warm guess, without bypass): its own start, from a warm
+    guess, from a warm guess without bypass, each from the furthest a deck of this bench run has needed."""
+    return WAYS[needed[0]:]
+
+
+def went_on(name, way):
+    """Notes that deck name did not start the way it tried, so that later decks skip that way."""
+    if name not in retries:
+        retries.append(name)
+    needed[0] = max(needed[0], WAYS.index(way) + 1)
+
+
+class Starts:
+    """The deck's text for each plan, with the warm guess taken once."""
+
+    def __init__(self, folder, name, deck_text, timeout):
+        self.folder, self.name, self.deck_text, self.timeout, self.guess = folder, name, deck_text, timeout, None
+
+    def text(self, plan):
+        guess, safe = plan
+        text = self.deck_text.replace(OPTIONS, SAFE_OPTIONS) if safe else self.deck_text
+        if not guess:
+            return text
+        if self.guess is None:
+            self.guess = warm_guess(self.folder, self.name, self.deck_text, self.timeout)
+        return with_guess(text, self.guess)
+
+
+class Session:
+    """One ngspice process in pipe mode: it parses its deck once, then runs each group of commands it is sent
+    on the same circuit. Parsing grows with the square of the kit's device instances (about 250 s for the whole
+    IP, 200 s for the master line), so a bench that picks its next run from the last one keeps its deck open
+    here instead of parsing it again. The deck's own .control block runs once, on loading. Everything ngspice
+    prints goes to NAME.log in the folder. A group whose operating point is in doubt is sent again to a new
+    session started the next way (plans)."""
+
+    def __init__(self, deck_text, folder, name, timeout=3600, memory_gb=DEFAULT_GB):
+        self.folder, self.name, self.timeout = _prepare(folder), name, timeout
+        self.starts, self.plans, self.gb = Starts(self.folder, name, deck_text, timeout), plans(), memory_gb
+        self.memory = Reservation(memory_gb, name, timeout)
+        try:
+            self._start()
+        except BaseException:
+            self.memory.release()
+            raise
+
+    def _start(self):
+        import queue
+        import threading
+
+        self.text = self.starts.text(self.plans[0])
+        deck = self.folder / f"{self.name}.cir"
+        deck.write_text(self.text)
+        self.log = open(self.folder / f"{self.name}.log", "w")
+        self.lines = queue.Queue()
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        threading.Thread(target=_forward, args=(self.process.stdout, self.lines), daemon=True).start()
+        self.marks = 0
+        self._send([])
+
+    def send(self, commands):
+        """Runs the commands, waits for them to end and returns what ngspice printed. A failed run raises. A
+        group whose operating point is in doubt is sent again to a session started the next way (plans)."""
+        output = self._send(commands)
+        while output is None:
+            went_on(self.name, self.plans[0])
+            self.close(kill=True)
+            self.plans.pop(0)
+            guess, safe = self.plans[0]
+            self.name = f"{self.name}_{'safe' if safe else 'guess'}"
+            self.memory = Reservation(self.gb, self.name, self.timeout)
+            self._start()
+            output = self._send(commands)
+        return output
+
+    def _send(self, commands):
+        self.marks += 1
+        mark = f"session-mark-{self.marks}"
+        try:
+            self.process.stdin.write("\n".join(list(commands) + [f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimulationError(f"{self.name}: ngspice has ended, see {self.folder / self.name}.log") from None
+        try:
+            printed = _collect(self.lines, self.timeout, self.log, mark, DOUBT if len(self.plans) > 1 else None)
+        except SimulationError as problem:
+            self.close(kill=True)
+            raise SimulationError(f"{self.name}: {problem}, see {self.folder / self.name}.log") from None
+        if printed is None:
+            return None
+        output = "".join(line for line in printed if not (line.startswith("ngspice ") and " -> " in line))
+        wrong = failure(output)
+        if wrong:
+            self.close()
+            raise SimulationError(f"{self.name}: {wrong}")
+        return output
+
+    def close(self, kill=False):
+        """Ends the session: quit, or at once where kill is set (a run still going would finish first)."""
+        if kill and self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            try:
+                self.process.wait(30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+        if self.memory:
+            self.memory.release()
+            self.memory = None
+
+
+def _forward(stream, lines):
+    for line in stream:
+        lines.put(line)
+    lines.put(None)
+
+
+def _collect(lines, timeout, log, mark=None, doubt=None):
+    """Lines from the queue up to the mark (or the end of the output where mark is None), written to the log.
+    None where a line holds doubt. A time-out or, where a mark is awaited, the end of the output raises."""
+    import queue
+    import time
+
+    printed, ends = [], time.monotonic() + timeout
+    while True:
+        try:
+            line = lines.get(timeout=max(1.0, ends - time.monotonic()))
+        except queue.Empty:
+            raise SimulationError(f"ngspice ran longer than {timeout} s") from None
+        if line is None:
+            if mark is None:
+                break
+            raise SimulationError("ngspice ended before the commands did")
+        log.write(line)
+        if mark is not None and line.strip() == mark:
+            break
+        printed.append(line)
+        if doubt and doubt in line.lower():
+            log.flush()
+            return None
+    log.flush()
+    return printed
+
+
+def run(deck_text, folder, name, timeout=3600, memory_gb=DEFAULT_GB):
+    """Runs one deck in batch mode in folder; returns ngspice's output. A failed run raises. A run whose
+    operating point is in doubt is stopped there and run the next way (plans). memory_gb is the run's expected
+    peak, reserved before it starts."""
+    folder = _prepare(folder)
+    memory = Reservation(memory_gb, name, timeout)
+    starts, ways = Starts(folder, name, deck_text, timeout), plans()
+    try:
+        for number, plan in enumerate(ways):
+            last = number == len(ways) - 1
+            try:
+                output = _ngspice(folder, name, starts.text(plan), timeout, None if last else DOUBT)
+            except SimulationError:
+                if not (plan[0] and REFUSED in (folder / f"{name}.log").read_text()):
+                    raise
+                # a deck whose behavioural parts leave a guessed node out of KLU's matrix runs without the guess
+                (folder / f"{name}.log").rename(folder / f"{name}_refused.log")
+                output = _ngspice(folder, name, starts.text((False, plan[1])), timeout, None if last else DOUBT)
+            if output is not None:
+                return output
+            went_on(name, plan)
+            (folder / f"{name}.log").rename(folder / f"{name}_doubt{number}.log")
+    finally:
+        memory.release()
+    raise SimulationError(f"{name}: no plan ran")
+
+
+def _ngspice(folder, name, text, timeout, doubt):
+    """One batch run; None where the output showed doubt, which stops the run."""
+    import queue
+    import threading
+
+    deck = folder / f"{name}.cir"
+    deck.write_text(text)
+    lines = queue.Queue()
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+        threading.Thread(target=_forward, args=(process.stdout, lines), daemon=True).start()
+        try:
+            printed = _collect(lines, timeout, log, None, doubt)
+        except SimulationError:
+            process.kill()
+            process.wait()
+            raise SimulationError(f"{name}: ngspice ran longer than {timeout} s") from None
+        if printed is None:
+            process.kill()
+            process.wait()
+            return None
+        code = process.wait()
+    output = "".join(printed)
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exited with {code}, see {folder / name}.log")
+    wrong = failure(output)
+    if wrong:
+        raise SimulationError(f"{name}: {wrong}")
+    return output

@@ -186,6 +186,18 @@ def test_sweep_names_delays_by_output_edge():
     assert rise[(5, 0)] == pytest.approx(480e-12, abs=0.2e-12)
 
 
+def test_sweep_reads_low_going_input_pulses_from_an_inverting_feed():
+    wave, slots = sweep_wave([300e-12, 520e-12], [270e-12, 480e-12], inverting=True)
+    # the same edges with both signals upside down: the input's falling edge comes first in each slot
+    flipped = {"time": wave["time"], "v(in)": VDD - wave["v(in)"], "v(out)": VDD - wave["v(out)"]}
+    rise, fall, inverting, _ = fit.measure_sweep(flipped, slots, [(0, 31), (5, 0)], VDD)
+    assert inverting
+    # input falling edges (after 300 and 520 ps) now cause the output's rising edges
+    assert rise[(0, 31)] == pytest.approx(300e-12, abs=0.2e-12)
+    assert fall[(0, 31)] == pytest.approx(270e-12, abs=0.2e-12)
+    assert fall[(5, 0)] == pytest.approx(480e-12, abs=0.2e-12)
+
+
 def test_sweep_drops_the_warm_up_pulse():
     wave, slots = sweep_wave([250e-12, 300e-12], [250e-12, 270e-12])
     rise, _, _, _ = fit.measure_sweep(wave, slots, [(0, 31), (0, 31)], VDD, skip=1)
@@ -707,12 +719,3 @@ def test_reference_diode_is_copied_from_the_fine_line():
     text = fit.reference_diode("iref3")
     assert text.split()[1:3] == ["iref3", "iref3"]
     assert "sky130_fd_pr__nfet_01v8" in text
-
-
-def test_a_failed_gmin_stepping_reruns_without_bypass():
-    deck = f"title\n{spice.OPTIONS}\n.end\n"
-    failed = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-    rerun = spice.without_bypass(deck, failed)
-    assert "bypass=0" in rerun and "bypass=1" not in rerun
-    assert spice.without_bypass(deck, "Note: Starting dynamic gmin stepping\n") is None
-    assert spice.without_bypass(rerun, failed) is None

@@ -388,20 +388,3 @@ def test_master_run_garbled_file_fails(tmp_path):
         ms.master_run(read_wrdata(path), VDD)
     with pytest.raises(WaveError):
         read_wrdata(tmp_path / "missing.dat")
-
-
-def test_run_deck_repeats_a_doubtful_operating_point_without_bypass(monkeypatch, tmp_path):
-    decks = []
-
-    def fake_run(text, folder, name):
-        decks.append(text)
-        return "Warning: Dynamic gmin stepping failed" if len(decks) == 1 else ""
-    monkeypatch.setattr(ms.spice, "run", fake_run)
-    monkeypatch.setattr(ms, "retries", [])
-    cond = type("Cond", (), {"folder": tmp_path})()
-    swaps = {key: "x" for key in ("INCLUDES", "PARTS", "VDD", "EDGE", "RESISTANCE", "DELAY", "WIDTH", "PERIOD", "CODE", "RUNS")}
-    ms.run_deck(cond, "ms_segment.cir", swaps, "segment0")
-    assert len(decks) == 2 and "bypass=1" in decks[0] and "bypass" not in decks[1]
-    assert ms.retries == ["segment0"]
-    ms.run_deck(cond, "ms_segment.cir", swaps, "segment1")
-    assert len(decks) == 3 and "bypass" not in decks[2]

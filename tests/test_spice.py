@@ -1,0 +1,192 @@
+"""model/spice.py: batch runs and sessions against a stand-in ngspice that prints what a real one prints."""
+import json
+import os
+import time
+
+import pytest
+
+from model import spice
+
+# The stand-in reads its deck (batch) or its deck and stdin (pipe mode). A deck with bypass=1 and the word
+# DOUBT reports a failed gmin stepping and then hangs, as a long run would, unless it starts from a .nodeset
+# guess; STUBBORN does so even then. ERROR prints an error, EXIT3 exits with 3 and HANG hangs. A deck that asks
+# for 'print all > FILE' gets an operating point table with a node, a branch current and a node set by .ic.
+FAKE = r'''#!/usr/bin/env python3
+import re, sys, time
+mode, deck = sys.argv[1], open(sys.argv[2]).read()
+def analysis():
+    if "bypass=1" in deck and ("STUBBORN" in deck or ("DOUBT" in deck and ".nodeset" not in deck)):
+        print("Warning: Dynamic gmin stepping failed", flush=True)
+        time.sleep(60)
+    if "ERROR" in deck:
+        print("Error: no such device", flush=True)
+    if "BEHAVIOURAL" in deck and ".nodeset" in deck:
+        print("Warning: The needed element doesn't exist in the matrix, but KLU mode cannot create a new element.",
+              flush=True)
+        print("Error: incomplete or empty netlist", flush=True)
+    if "HANG" in deck:
+        time.sleep(60)
+    print("ran " + ("bypass=0" if "bypass=0" in deck else "bypass=1") + (" guess" if ".nodeset" in deck else ""),
+          flush=True)
+table = re.search(r"print all > (\S+)", deck)
+if table:
+    open(table.group(1), "w").write("xa.n1 = 1.25\nvdd#branch = -0.001\nxdiv.q = 0.5\n")
+    sys.exit(0)
+if mode == "-b":
+    analysis()
+    sys.exit(3 if "EXIT3" in deck else 0)
+for line in sys.stdin:
+    line = line.strip()
+    print(f"ngspice 1 -> {line}", flush=True)
+    if line.startswith("echo "):
+        print(line[5:], flush=True)
+    elif line == "tran":
+        analysis()
+    elif line == "quit":
+        break
+'''
+
+
+@pytest.fixture
+def fake(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(FAKE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "retries", [])
+    monkeypatch.setattr(spice, "needed", [0])
+    monkeypatch.setattr(spice, "MEMORY_TABLE", tmp_path / "memory.json")
+    return tmp_path / "run"
+
+
+def deck(*words):
+    return f"title\n{spice.OPTIONS}\n* {' '.join(words)}\n.ic v(xdiv.q)=0\n.control\ntran\n.endc\n.end\n"
+
+
+def test_a_clean_run_returns_its_output(fake):
+    assert "ran bypass=1" in spice.run(deck(), fake, "plain")
+    assert spice.retries == []
+
+
+def test_a_doubtful_operating_point_stops_the_run_and_starts_again_from_a_warm_guess(fake):
+    started = time.monotonic()
+    assert "ran bypass=1 guess" in spice.run(deck("DOUBT"), fake, "first")
+    assert time.monotonic() - started < 20          # stopped at the doubt, not after the stand-in's hang
+    assert spice.retries == ["first"]
+    text = (fake / "first.cir").read_text()
+    assert ".nodeset v(xa.n1)=1.25" in text and "bypass=1" in text
+    assert "#branch" not in text and "xdiv.q" not in text.split("operating point guess")[1]   # .ic nodes stay
+    assert (fake / "first_doubt0.log").is_file() and "option temp=27" in (fake / "first_warm.cir").read_text()
+    # a later deck starts from its guess at once
+    assert "ran bypass=1 guess" in spice.run(deck(), fake, "second")
+    assert spice.retries == ["first"] and not (fake / "second_doubt0.log").exists()
+
+
+def test_a_run_still_in_doubt_from_its_guess_runs_without_bypass_and_so_do_later_ones(fake):
+    assert "ran bypass=0 guess" in spice.run(deck("STUBBORN"), fake, "stubborn")
+    assert (fake / "stubborn_doubt1.log").is_file()
+    assert "ran bypass=0 guess" in spice.run(deck(), fake, "later")
+    assert not (fake / "later_doubt0.log").exists()
+
+
+def test_a_garbled_or_missing_operating_point_table_fails(tmp_path):
+    table = tmp_path / "warm.op"
+    with pytest.raises(spice.SimulationError):
+        spice.read_values(table)
+    table.write_text("xa.n1 = 1.2\nxa.n2 = high\n")
+    with pytest.raises(spice.SimulationError, match="unreadable"):
+        spice.read_values(table)
+    table.write_text("no values here\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_values(table)
+
+
+@pytest.mark.parametrize("words, says", [(("ERROR",), "no such device"), (("EXIT3",), "exited with 3")])
+def test_a_failed_run_raises(fake, words, says):
+    with pytest.raises(spice.SimulationError, match=says):
+        spice.run(deck(*words), fake, "bad")
+
+
+def test_a_run_past_its_time_raises(fake):
+    with pytest.raises(spice.SimulationError, match="longer than"):
+        spice.run(deck("HANG"), fake, "slow", timeout=2)
+
+
+def test_a_session_runs_each_group_on_one_process(fake):
+    session = spice.Session(deck(), fake, "kept")
+    first = session.send(["tran"])
+    process = session.process.pid
+    second = session.send(["tran"])
+    assert "ran bypass=1" in first and "ran bypass=1" in second and session.process.pid == process
+    assert "ngspice 1 ->" not in first            # prompts are left out
+    session.close()
+
+
+def test_a_session_with_a_doubtful_operating_point_starts_again_from_a_guess_then_without_bypass(fake):
+    session = spice.Session(deck("DOUBT"), fake, "master")
+    assert "ran bypass=1 guess" in session.send(["tran"])
+    assert spice.retries == ["master"] and session.name == "master_guess"
+    session.close()
+    session = spice.Session(deck("STUBBORN"), fake, "other")
+    assert "ran bypass=0 guess" in session.send(["tran"])
+    assert session.name == "other_safe"
+    session.close()
+
+
+def test_a_session_error_raises(fake):
+    session = spice.Session(deck("ERROR"), fake, "broken")
+    with pytest.raises(spice.SimulationError, match="no such device"):
+        session.send(["tran"])
+
+
+# MEMORY
+
+def test_a_reservation_that_fits_starts_and_a_release_frees_it(tmp_path):
+    table = tmp_path / "memory.json"
+    first = spice.Reservation(3.0, "a", table=table, budget=5.0)
+    second = spice.Reservation(2.0, "b", timeout=1, table=table, budget=5.0, poll=0.1)
+    assert sum(json.loads(table.read_text()).values()) == pytest.approx(5.0)
+    first.release()
+    second.release()
+    assert json.loads(table.read_text()) == {}
+
+
+def test_a_reservation_that_does_not_fit_waits_and_times_out(tmp_path):
+    table = tmp_path / "memory.json"
+    held = spice.Reservation(4.0, "big", table=table, budget=5.0)
+    started = time.monotonic()
+    with pytest.raises(spice.SimulationError, match="did not come free"):
+        spice.Reservation(2.0, "late", timeout=0.5, table=table, budget=5.0, poll=0.1)
+    assert time.monotonic() - started >= 0.5
+    held.release()
+    spice.Reservation(2.0, "late", timeout=0.5, table=table, budget=5.0, poll=0.1).release()
+
+
+def test_a_dead_process_reservation_is_dropped_and_a_lone_large_one_starts(tmp_path):
+    table = tmp_path / "memory.json"
+    table.write_text(json.dumps({"999999999:gone": 4.0}))
+    alone = spice.Reservation(9.0, "huge", timeout=0.5, table=table, budget=5.0, poll=0.1)
+    assert list(json.loads(table.read_text())) == [f"{os.getpid()}:huge"]
+    alone.release()
+
+
+def test_total_memory_is_read_and_a_garbled_meminfo_fails(tmp_path):
+    meminfo = tmp_path / "meminfo"
+    meminfo.write_text("MemTotal:       24576000 kB\nMemFree: 1 kB\n")
+    assert spice.total_gb(meminfo) == pytest.approx(24576000 / 2**20)
+    meminfo.write_text("MemFree: 1 kB\n")
+    with pytest.raises(spice.SimulationError):
+        spice.total_gb(meminfo)
+
+
+def test_nodes_only_xspice_touches_are_left_out_of_a_guess():
+    text = "title\nvsrc c8 0 1.8\nacode [c8 c7] [d8 d7] bridge\naclock [ck] [ck_d] bridge\nr1 ck 0 1k\n.end\n"
+    assert spice.digital_only(text) == {"c7", "d8", "d7", "ck_d", "bridge"}
+
+
+def test_a_deck_that_refuses_its_guess_runs_from_its_own_start(fake):
+    spice.run(deck("DOUBT"), fake, "first")         # a later deck now starts from a guess
+    assert "ran bypass=1\n" in spice.run(deck("BEHAVIOURAL"), fake, "settling")
+    assert (fake / "settling_refused.log").is_file()

@@ -183,11 +183,16 @@ def reference_wave(vdd, fall, first_rise, period, stop, step=PERIOD_STEP):
 
 
 WHOLE_IP_GB = 4.8            # ngspice's peak on the whole IP's deck (4.63 GB measured at tt)
+# The ten-cycle run took 15 to 21 minutes at tt with eight benches side by side. At fast (-40 C) ngspice finds
+# no operating point for the whole IP's deck (design notes, sign-off time), so the run fails after this rather
+# than hold a core until the bench's own time-out.
+WHOLE_IP_TIMEOUT = 1800
 
 
 def run_ten_cycle(conditions, pair, carry, name="tencycle"):
     divider, first = divider_start(conditions)
-    spice.run(ten_cycle_deck(conditions, pair, carry, name, divider), conditions.folder, name, memory_gb=WHOLE_IP_GB)
+    spice.run(ten_cycle_deck(conditions, pair, carry, name, divider), conditions.folder, name,
+              timeout=WHOLE_IP_TIMEOUT, memory_gb=WHOLE_IP_GB)
     wave = read_wrdata(conditions.folder / f"{name}.dat")
     changes = read_vcd(conditions.folder / f"{name}.vcd")
     return measure_ten_cycle(wave, changes, conditions.vdd, first)

@@ -418,20 +418,30 @@ def run(deck_text, folder, name, timeout=3600, memory_gb=DEFAULT_GB):
     """Runs one deck in batch mode in folder; returns ngspice's output. A failed run raises. A run whose
     operating point is in doubt is stopped there and run the next way (plans). memory_gb is the run's expected
     peak, reserved before it starts."""
+    import time
+
     folder = _prepare(folder)
+    ends = time.monotonic() + timeout           # for every way the deck is tried, together
+
+    def left():
+        remaining = ends - time.monotonic()
+        if remaining <= 0:
+            raise SimulationError(f"{name}: ngspice ran longer than {timeout} s over the ways it was tried")
+        return remaining
+
     memory = Reservation(memory_gb, name, timeout)
     starts, ways = Starts(folder, name, deck_text, timeout), plans()
     try:
         for number, plan in enumerate(ways):
             last = number == len(ways) - 1
             try:
-                output = _ngspice(folder, name, starts.text(plan), timeout, None if last else DOUBT)
+                output = _ngspice(folder, name, starts.text(plan), left(), None if last else DOUBT)
             except SimulationError:
                 if not (plan[0] and REFUSED in (folder / f"{name}.log").read_text()):
                     raise
                 # a deck whose behavioural parts leave a guessed node out of KLU's matrix runs without the guess
                 (folder / f"{name}.log").rename(folder / f"{name}_refused.log")
-                output = _ngspice(folder, name, starts.text((False, plan[1])), timeout, None if last else DOUBT)
+                output = _ngspice(folder, name, starts.text((False, plan[1])), left(), None if last else DOUBT)
             if output is not None:
                 return output
             went_on(name, plan)

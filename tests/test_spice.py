@@ -190,3 +190,10 @@ def test_a_deck_that_refuses_its_guess_runs_from_its_own_start(fake):
     spice.run(deck("DOUBT"), fake, "first")         # a later deck now starts from a guess
     assert "ran bypass=1\n" in spice.run(deck("BEHAVIOURAL"), fake, "settling")
     assert (fake / "settling_refused.log").is_file()
+
+
+def test_the_time_out_holds_for_every_way_a_deck_is_tried_together(fake):
+    started = time.monotonic()
+    with pytest.raises(spice.SimulationError, match="longer than"):
+        spice.run(deck("DOUBT", "HANG"), fake, "both", timeout=3)
+    assert time.monotonic() - started < 8

@@ -162,10 +162,14 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 - **Parsing grows with the square of the kit's transistor count.** The kit's transistors are subcircuits that carry every binned model card, and ngspice copies them for each instance and looks models up by name: 500 inverters of two transistors parse in 5.9 s, 1,000 in 21.8 s and 2,000 in 56 s (with `ngbehavior=hsa`; 90 s and 382 s without it), at about 1.6 MB a transistor. `strncmp` takes half the time. The master line's deck parses in about 200 s and holds 3.0 GB, the whole IP's in 247 s and 4.6 GB, a single segment's in 11 s. The ms bench parsed its master deck three times a run; its master runs now share one ngspice session in pipe mode (`model/spice.py`, `Session`), which took the tt runs from 1,179 to about 750 CPU s at 533 MHz and from 872 to about 585 at 800 MHz with the same figures (slave error 16.96 and 16.83 ps, spare codes 3 and 0).
 - **The ten-cycle run is a transient, not a parse.** At tt, 533 MHz it parses in 247 s and simulates 42 ns in 680 s: 4,927 accepted and 1,191 rejected points, 24,398 iterations at 18 ms each. From 16 ns on, 150 points a nanosecond are set by the edges in flight. It was left as it is.
 - **Eight runs side by side did not fit in 23 GB.** Four whole-IP runs and two master sessions held 22 GB with nothing free. Every ngspice run now reserves its expected peak (4.8 GB for the whole IP, 3.2 GB for the master session, 1.6 GB for any other deck) in a table shared by every bench on the machine, `/tmp/sabrik-ngspice-memory.json`, and starts once the reservations fit in the machine's memory less 2 GB.
-- **At fast (-40 C) ngspice could not start large decks.** A lone NAND2 with both inputs high already needs gmin stepping at ff, -40 C, while the same decks converge directly at 0 C and 27 C. On the code latch with its load input high, dynamic gmin stepping fails; with bypass the true gmin stepping that follows ends in a false operating point (the bench driver's output at 0.76 V with its source at 0 V); on the master line's and the whole IP's decks true gmin stepping and source stepping fail too, and the runs went past their time-outs (the ms master session after 20 CPU minutes without one run, the ten-cycle run after an hour). `.option` changes tried on the code latch alone did not help (`rshunt` down to 1 MOhm, `gmin`, `gminfactor`, `itl1`, `abstol`, `vntol`, `pivtol`, `pivrel`, `gminsteps` and `srcsteps`; `gminsteps=0 srcsteps=50` converged on the latch but stalled past 10 minutes on the fit deck). A run that reports a failed gmin stepping is now stopped there and started again from its own operating point at 27 C, given as `.nodeset`: on the code latch that converges at once and matches the operating point that true gmin stepping finds without bypass to 1 mV. Later decks of the same bench run start from such a guess, and a run still in doubt runs once more without bypass.
+- **At fast (-40 C) ngspice could not start large decks.** A lone NAND2 with both inputs high already needs gmin stepping at ff, -40 C, while the same decks converge directly at 0 C and 27 C. On the code latch with its load input high, dynamic gmin stepping fails; with bypass the true gmin stepping that follows ends in a false operating point (the bench driver's output at 0.76 V with its source at 0 V); on the master line's and the whole IP's decks true gmin stepping and source stepping fail too, and the runs went past their time-outs (the ms master session after 20 CPU minutes without one run, the ten-cycle run after an hour). `.option` changes tried on the code latch alone did not help (`rshunt` down to 1 MOhm, `gmin`, `gminfactor`, `itl1`, `abstol`, `vntol`, `pivtol`, `pivrel`, `gminsteps` and `srcsteps`; `gminsteps=0 srcsteps=50` converged on the latch but stalled past 10 minutes on the fit deck). A run that reports a failed gmin stepping is now stopped there and started again from its own operating point at 27 C, given as `.nodeset`: on the code latch that converges at once and matches the operating point that true gmin stepping finds without bypass to 1 mV. Later decks of the same bench run start as far along as an earlier deck needed, and a run still in doubt runs once more without bypass. With this the fit, blocks, replay and settling decks, the strobe bench and the line bench run through at fast (strobe at fast, 533 MHz: shortest pulse 47.61%, worst edge error 0.73 ps, 381 CPU s; it had timed out before). It does not rescue the two largest decks. The master line's deck still fails dynamic gmin stepping from the guess, and runs more than 10 CPU minutes without bypass without finishing its first operating point. On the whole IP's deck KLU refuses a `.nodeset` on a node outside its matrix (top-level nodes that only XSPICE bridges touch are left out of the guess, but the refusal remains), and the same guess with the default sparse solver had not converged after 4 minutes. So the ms master sessions at fast fail after 15 minutes a group and the ten-cycle run after 30 minutes in all, and the rows they feed at fast stand in `signoff/pending`. What is left to try: `.ic` with `uic` from the 27 C point and a settling time before the first edge, or an operating point chained through 0 C.
 - **The strobe bench stepped at 5 ps.** It now steps at most a fiftieth of a period, as the other benches do: 446 to 269 CPU s and 352 to 247 s at tt, with the shortest pulse unchanged (47.42 and 46.27%) and edge errors moved by up to 1.5 ps (0.59 to 0.83 ps at 533 MHz, 10.61 to 9.15 ps at 800 MHz), against a 25 ps limit.
 - **The line decks used the default sparse solver.** With KLU the tt run gives the same figures to the last printed digit, 291 to 276 CPU s.
 
 ## Fit from a segment's own edge
 
-The fit and the replay sweep now drive the measured segment from a segment at the same code (`model/fit.py`), as segments 2 to 4 of the master are driven. At tt, 800 MHz the fitted fixed delay rose from 285.9 to 296.3 ps on the rising edge and from 282.3 to 286.0 ps on the falling edge, and the fine range from 75.2 to 86.6 ps and 78.6 to 83.3 ps (loop bench, tt, schematic). The ten-cycle run's whole-IP master is now 6.8 ps shorter than the replayed master at 533 MHz (it was up to 31 ps longer) and 18.7 ps longer at 800 MHz (it was 54 ps longer). At 533 MHz the loop still locks (settling run 116 cycles on (3, 17) and (3, 16), ten-cycle decisions 1 then 0). At 800 MHz the settling run now cycles over three codes, (0, 21) to (0, 19), so `locked` stays 0; the detector's band (5.9 ps at tt) against the master's fine step at k = 0 is the next thing to change. The fit deck holds two segments, so the fit takes about 2.6 minutes and the replay about 5 on a loaded machine, against 0.8 and 2 before.
+The fit and the replay sweep now drive the measured segment from a segment at the same code (`model/fit.py`), as segments 2 to 4 of the master are driven. At tt, 800 MHz the fitted fixed delay rose from 285.9 to 296.3 ps on the rising edge and from 282.3 to 286.0 ps on the falling edge, and the fine range from 75.2 to 86.6 ps and 78.6 to 83.3 ps (loop bench, tt, schematic). The ten-cycle run's whole-IP master is now 6.8 ps shorter than the replayed master at 533 MHz (it was up to 31 ps longer) and 18.7 ps longer at 800 MHz (it was 54 ps longer). At 533 MHz the loop still locks at tt (settling run 116 cycles on (3, 17) and (3, 16), ten-cycle decisions 1 then 0). At slow, 533 MHz, which locked with the earlier fit, the ten-cycle run still decides 1 then 0 (whole-IP master 9.0 ps shorter than the replayed one), but the settling run now cycles over three codes, (1, 21) to (1, 23), so `locked` is 0 there (CI run of this version). At 800 MHz the settling run now cycles over three codes, (0, 21) to (0, 19), so `locked` stays 0; the detector's band (5.9 ps at tt) against the master's fine step at k = 0 is the next thing to change. The fit deck holds two segments, so the fit takes about 2.6 minutes and the replay about 5 on a loaded machine, against 0.8 and 2 before.
+
+### Mismatch samples of the slave in the CI run of this version
+
+In the CI run of this version the ms bench's tt samples read slave errors of 32.7, 32.6, 30.8, 32.8, 25.3 and 15.4 ps at 533 MHz (samples 1 to 6), and 30.6, 27.0 and 22.4 ps in samples 2, 3 and 5 at 800 MHz. Samples 1, 2, 4 and 5 at 533 MHz, and 2, 3 and 5 at 800 MHz, had a failed gmin stepping at tt and started their later decks from the warm guess; sample 3 at 533 MHz, which did not, reads 30.8 ps as before. Whether the warm-guess start moves the slave figure was not checked in this session: the check is a sample rerun with the guess and without it (bypass off), compared edge by edge. The row is pending either way.

@@ -37,9 +37,12 @@ PERIOD_STEP = 0.03
 STEP_EDGE = 7
 ENABLE_EDGE = 3               # the IP's clk_ctl reaches the controller from here on, while it is low
 REFERENCE_FALL = 9e-9
-# The latches take the written code at the extra pulse, and the master was still 70 ps long 2 ns later and 8 ps
+# The latches take the written code at the loading pulses, and the master was still 70 ps long 2 ns later and 8 ps
 # long 3.3 ns later (tt, 800 MHz), so ref stays low 6 ns before edge 0.
 DAC_SETTLE = 6e-9
+# The first pulse runs with the code latches in their power-up state, and at 800 MHz seg3 swallowed its narrowed
+# pulse and kept fine code 0 until edge 1, so two more pulses follow it. Edges are numbered from the last.
+EXTRA_PULSES = 3
 # Controller clock edges before ref starts: reset, the override's synchroniser and entry, its release, and
 # one tracking cycle without an update, so the first clk_ctl edge of the run is an update.
 PRESET_CLOCKS = (0.5e-9, 2.5e-9, 3.0e-9, 3.5e-9, 6.5e-9, 7.0e-9, 7.5e-9, 8.0e-9)
@@ -77,7 +80,7 @@ def divider_states():
 def divider_start_deck(conditions, name):
     """div8 from each count state at once, clocked like the ten-cycle run's ref."""
     vdd, period = conditions.vdd, conditions.period
-    first_rise = REFERENCE_FALL + period + DAC_SETTLE
+    first_rise = REFERENCE_FALL + EXTRA_PULSES * period + DAC_SETTLE
     stop = first_rise + (LAST_EDGE + 0.6) * period
     states = divider_states()
     instances = [f"xdiv{count} ref vss clk{count} hold{count} vdd vss div8" for count in range(len(states))]
@@ -100,7 +103,7 @@ def divider_start(conditions, name="divider_start"):
     counter and the retiming flops alone settles in the operating point in ways that are hard to foresee."""
     spice.run(divider_start_deck(conditions, name), conditions.folder, name)
     wave = read_wrdata(conditions.folder / f"{name}.dat")
-    ref = crossings(wave["time"], wave["v(ref)"], 0.5 * conditions.vdd, "rise")
+    ref = ref_edges(wave["time"], wave["v(ref)"], conditions.vdd)
     if ref.size <= LAST_EDGE:
         raise WaveError(f"divider start: {ref.size} ref edges, fewer than {LAST_EDGE + 1}")
     found = {}
@@ -120,7 +123,7 @@ def ten_cycle_deck(conditions, pair, carry, name, divider):
     """The whole IP from a held reference, with the low-delay code of the pair written through the override."""
     vdd, period = conditions.vdd, conditions.period
     low = pair[0]
-    first_rise = REFERENCE_FALL + period + DAC_SETTLE
+    first_rise = REFERENCE_FALL + EXTRA_PULSES * period + DAC_SETTLE
     stop = first_rise + (LAST_EDGE + 0.5) * period
     fine_up, fine_down = carry
     writes = [(1, CTRL, ENABLE | OVERRIDE), (2, MCODE, register_code(*low)), (3, SCODE, register_code(*low)),
@@ -165,13 +168,16 @@ def ten_cycle_deck(conditions, pair, carry, name, divider):
     return "\n".join(lines) + "\n"
 
 
-def reference_wave(vdd, fall, first_rise, period, stop, step=PERIOD_STEP):
-    """PWL points of ref: high, falling at fall, one more pulse, then low until first_rise and rising there, with
-    the period longer by step up to STEP_EDGE and shorter by step after it. The extra pulse gives every master latch
+def reference_wave(vdd, fall, first_rise, period, stop, step=PERIOD_STEP, pulses=EXTRA_PULSES):
+    """PWL points of ref: high, falling at fall, pulses more pulses, then low until first_rise and rising there,
+    with the period longer by step up to STEP_EDGE and shorter by step after it. The pulses give every master latch
     the edges it loads on, and the low time lets the DACs settle to the written code before edge 0."""
     half = SOURCE_EDGE / 2
-    points = [(0.0, vdd), (fall - half, vdd), (fall + half, 0.0), (fall + period / 2 - half, 0.0),
-              (fall + period / 2 + half, vdd), (fall + period - half, vdd), (fall + period + half, 0.0)]
+    points = [(0.0, vdd), (fall - half, vdd), (fall + half, 0.0)]
+    for pulse in range(pulses):
+        start = fall + pulse * period
+        points += [(start + period / 2 - half, 0.0), (start + period / 2 + half, vdd),
+                   (start + period - half, vdd), (start + period + half, 0.0)]
     rise, edge = first_rise, 0
     while rise < stop:
         cycle = period * (1 + step if edge < STEP_EDGE else 1 - step)
@@ -182,11 +188,16 @@ def reference_wave(vdd, fall, first_rise, period, stop, step=PERIOD_STEP):
     return " ".join(f"{time:.6g} {level:g}" for time, level in points)
 
 
+def ref_edges(time, ref, vdd):
+    """ref's rising edges, numbered from the last loading pulse's."""
+    return crossings(time, ref, 0.5 * vdd, "rise")[EXTRA_PULSES - 1:]
+
+
 WHOLE_IP_GB = 4.8            # ngspice's peak on the whole IP's deck (4.63 GB measured at tt)
-# The ten-cycle run took 15 to 21 minutes at tt with eight benches side by side. At fast (-40 C) ngspice finds
-# no operating point for the whole IP's deck (design notes, sign-off time), so the run fails after this rather
-# than hold a core until the bench's own time-out.
-WHOLE_IP_TIMEOUT = 1800
+# The ten-cycle run took 15 to 21 minutes at tt with eight benches side by side, and 23 minutes at fast on a
+# loaded machine, where it starts from the 27 C guess (one more parse and a 4-minute operating point). A run
+# past this fails rather than hold a core until the bench's own time-out.
+WHOLE_IP_TIMEOUT = 2700
 
 
 def run_ten_cycle(conditions, pair, carry, name="tencycle"):
@@ -206,7 +217,7 @@ def measure_ten_cycle(wave, changes, vdd, first=FIRST_HOLD_EDGES[0]):
         if name not in wave:
             raise WaveError(f"ten-cycle run: no signal {name}")
     time = wave["time"]
-    ref = crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
+    ref = ref_edges(time, wave["v(ref)"], vdd)
     if ref.size < first + 9:
         raise WaveError(f"ten-cycle run: {ref.size} ref edges, fewer than {first + 9}")
     clock = crossings(time, wave["v(clk_ctl)"], 0.5 * vdd, "rise")
@@ -240,7 +251,7 @@ def measure_ten_cycle(wave, changes, vdd, first=FIRST_HOLD_EDGES[0]):
 def master_delays(wave, vdd):
     """{ref edge number (from 0): delay to the master edge it launched, half to one and a half periods on}."""
     time = wave["time"]
-    ref = crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
+    ref = ref_edges(time, wave["v(ref)"], vdd)
     master = crossings(time, wave["v(xip.master)"], 0.5 * vdd, "rise")
     if ref.size < 2:
         raise WaveError("fewer than two ref edges")

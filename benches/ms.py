@@ -438,8 +438,8 @@ def settled_start(wave, vdd, names):
             raise WaveError(f"{name} starts at {level:.2f} V: the operating point is not a logic state")
 
 
-# A deck whose operating point is in doubt with bypass on is run again without it, by model/spice.py, which
-# also starts every later deck of the run without bypass.
+# A deck whose operating point is in doubt is run again without bypass and then from a warm guess, by
+# model/spice.py, which starts every later deck of the run the furthest way an earlier one needed.
 
 def run_deck(cond, template, swaps, name):
     spice.run(fill(template, dict(swaps, OPTIONS=spice.OPTIONS)), cond.folder, name)
@@ -449,17 +449,17 @@ def run_deck(cond, template, swaps, name):
 # one bench run share one session that parses it once; the code sources are altered before every run.
 open_sessions = {}
 MASTER_GB = 3.2                    # ngspice's peak on the master deck (3.05 GB measured at tt)
-# A group of master runs takes 2 to 4 minutes at tt and slow. At fast (-40 C) ngspice found no operating point
-# for this deck in over 10 CPU minutes, even from a warm guess and without bypass, so a group that runs past
-# this fails the bench rather than holding a core until the bench's own time-out.
+# A group of master runs takes 2 to 4 minutes at tt and slow and about 5 at fast, from the warm guess. A group
+# that runs past this fails the bench rather than holding a core until the bench's own time-out.
 MASTER_TIMEOUT = 900
 
 
 def run_in_session(cond, template, swaps, name, commands):
-    """Runs commands in the template's session, which starts on first use."""
+    """Runs commands in the template's session, which starts on first use. The master deck runs without bypass:
+    with mismatch at tt its gmin stepping failed with bypass in 10 of 12 samples, and each parsed it twice more."""
     session = open_sessions.get(template)
     if session is None:
-        session = spice.Session(fill(template, dict(swaps, OPTIONS=spice.OPTIONS, RUNS="")), cond.folder, name,
+        session = spice.Session(fill(template, dict(swaps, OPTIONS=spice.SAFE_OPTIONS, RUNS="")), cond.folder, name,
                                 timeout=MASTER_TIMEOUT, memory_gb=MASTER_GB)
         open_sessions[template] = session
     return session.send(commands)

@@ -13,7 +13,7 @@ vck ck_source 0 pulse(0 @VDD@ @CK_DELAY@ @EDGE@ @EDGE@ @CK_WIDTH@ @CK_PERIOD@)
 rck ck_source ck_drive @RESISTANCE@
 xckdriver ck_drive ck vdd vss ms_driver
 xseg0 ck vdd vss ms_next_input
-xdiv ck vss clk_ctl div_hold vdd vss div8
+xdiv ck vdd vss ms_divider_input
 
 * DETECTOR
 * Its d rises a little later every cycle against the clock.

@@ -29,7 +29,7 @@ xseg2 m2 vdd vss ms_next_input
 * REF LOADS, GUARD
 * The detector's d input is held low: only its clock input loads ref here.
 xpd vss ref hold pd_q vdd vss pd
-xdiv ref vss clk_ctl div_hold vdd vss div8
+xdiv ref vdd vss ms_divider_input
 xguard m2 ref hold guard_q vdd vss pd_guard
 
 * MINIMUM CODE

@@ -30,11 +30,11 @@ xdum1 m1 dum1 vdd vss input_stage
 xdum3 m3 dum3 vdd vss input_stage
 xdumm master dumm vdd vss input_stage
 
-* DETECTOR, RANGE GUARD AND DIVIDER
+* DETECTOR, RANGE GUARD AND DIVIDER INPUT
 * hold is tied high, so pd_q and guard_q follow every ref cycle.
 xpd master ref hold pd_q vdd vss pd
 xguard m2 ref hold guard_q vdd vss pd_guard
-xdiv ref vss clk_ctl div_hold vdd vss div8
+xdiv ref vdd vss ms_divider_input
 
 * CODE
 * Each later run of a session alters these sources, since a parameter change

@@ -232,7 +232,7 @@ The first loop was read as built: its netlists, benches, model and RTL, the wave
      - The agreement rows compared the model with itself (``settle_error_pct`` = 0.003 %), because the settling run and the model shared the fitted table, divider, controller and carry codes.
      - Serious
      - The model is the per-edge equation D(k, f) = F + k·tc + R·s(f) + b·s(f)·(1 - s(f)), four terms fitted from five transistor codes. The settling run replays the transistor delays of every code it visits, and ``same_pair`` also needs the ten-cycle run's transistor decisions at the model's pair.
-     - ``model_settle`` and ``model_pair`` (loop bench) at every corner and rate.
+     - ``model_settle`` and ``model_pair`` (loop bench) at every corner and rate. The replay read 4 to 7 ps longer than the whole IP's master, because its sweep held ``ld`` high and its quiet deck let the time step grow over the starved edge; the sweep now loads codes as the IP does and the replay steps at 5 ps at most (replay 1.8 ps long at tt, 800 MHz and 0.5 ps at 533 MHz, scratch fit and replay).
    * - DR31
      - One fit deck at fast started ``bias_ref`` in its zero-current state, and start-up from a supply ramp took 181 to 206 ns against an 80 to 120 ns bias wait.
      - Serious
@@ -256,8 +256,8 @@ The first loop was read as built: its netlists, benches, model and RTL, the wave
    * - DR35
      - The ten-cycle run judged an inner node of the detector while ``pd_q`` stayed 0, and forced codes showed no correction.
      - Moderate
-     - The ten-cycle run reads ``pd_q`` where the controller reads it, pulses the controller's clock beforehand so that an update lands inside the ten cycles, and checks that the master delay moves the way the held decision asked.
-     - Loop bench ten-cycle figures at every corner and rate.
+     - The ten-cycle run reads ``pd_q`` where the controller reads it, pulses the controller's clock beforehand so that an update lands inside the ten cycles, and checks that the master delay moves the way the held decision asked. Three loading pulses precede the counted edges: with one, seg3 swallowed its narrowed pulse at 800 MHz and ran the first counted edge at fine code 0 (master 1299 ps against 1238 ps settled, tt), so the first decision was wrong.
+     - Loop bench ten-cycle figures at every corner and rate. A scratch master line with the ten-cycle run's ``ref`` wave (tt, 800 MHz): edges 1 to 4 at 1238.0 to 1238.2 ps with three pulses.
    * - DR36
      - The bias nodes settled in 561 ps at tt and 925 ps at slow after a 0 to 31 fine step, against T/8 = 156 ps at 800 MHz.
      - Moderate

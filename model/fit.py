@@ -16,6 +16,16 @@ SETTLE_LONG = 3e-9            # after a fine step of more than one code, which s
 START_WAIT = 60e-9
 SOURCE_EDGE = 100e-12
 SOURCE_RESISTANCE = 50
+# ld is high only from each code change to just before the next pulse, because with ld held high the latch's
+# clocks stand still and the segment's falling output edge read 0.6 to 0.9 ps longer than in a master line (tt).
+# A window of 250 ps closed the feed's hold latches before the decode had settled, so the feed ran one code
+# behind and the measured rising edge read 4 ps long after a large fine step.
+LOAD_LEAD = 50e-12
+# The replay's deck is quiet, so ngspice's step grows across the starved stage's slow edge, and at 533 MHz each
+# edge read up to 0.6 ps long with steps of 7.5 ps or more. The whole IP's many edges keep its own steps short.
+# The fit keeps steps of a fiftieth of a period, because its long waits after large code steps would cost
+# half as much again.
+REPLAY_STEP = 5e-12
 
 # Codes of the small fit: three fine codes at k = 0 give R and the bow (f = 10 is mid-range, s = 0.51), the
 # coarse codes at f = 31 give tc.
@@ -105,15 +115,27 @@ def guess_delay(corner, coarse, fine):
     return scale * (GUESS_FIXED + coarse * GUESS_STEP + GUESS_RANGE * fine_shape(fine))
 
 
-def pwl_levels(times_levels, vdd, edge=30e-12):
-    points = ["0 0"]
-    level = 0
+def pwl_levels(times_levels, vdd, edge=30e-12, level=0):
+    points = [f"0 {level * vdd}"]
     for time, value in times_levels:
         if value != level:
             points.append(f"{time:.6g} {level * vdd}")
             points.append(f"{time + edge:.6g} {value * vdd}")
             level = value
     return " ".join(points)
+
+
+def load_pulses(code_changes, slots, vdd):
+    """ld through the operating point, which loads the first code, and from every later change of code until just
+    before its slot's pulse, so the latches take each code at once and otherwise clock it on every output edge,
+    as the IP's do."""
+    levels = [(slots[0][0] - 4 * LOAD_LEAD, 0)]
+    last = code_changes[0][1]
+    for (when, word), (start, _) in zip(code_changes[1:], slots[1:]):
+        if word != last:
+            levels += [(when - LOAD_LEAD, 1), (start - LOAD_LEAD, 0)]
+        last = word
+    return pwl_levels(levels, vdd, level=1)
 
 
 # SEGMENT SWEEP
@@ -141,34 +163,36 @@ def schedule(conditions, codes, margin, guess=None, start=0.5e-9):
     return slots, code_changes, time
 
 
-def segment_sweep(conditions, codes, name, margin=1.3, guess=None):
+def segment_sweep(conditions, codes, name, margin=1.3, guess=None, step=None):
     """Rising and falling output delay of one segment at each code, and its output's 10-90% time. guess gives
-    the delay expected at a code, which sizes its time slot."""
+    the delay expected at a code, which sizes its time slot, and step is the longest time step."""
     try:
-        return segment_sweep_once(conditions, codes, name, margin, guess)
+        return segment_sweep_once(conditions, codes, name, margin, guess, step=step)
     except SlotTooShort:
-        return segment_sweep_once(conditions, codes, name, 2.0 * margin, start=START_WAIT)
+        return segment_sweep_once(conditions, codes, name, 2.0 * margin, start=START_WAIT, step=step)
 
 
-def segment_sweep_once(conditions, codes, name, margin, guess=None, start=0.5e-9):
+def segment_sweep_once(conditions, codes, name, margin, guess=None, start=0.5e-9, step=None):
     vdd = conditions.vdd
     # The first pulse after the operating point reads up to a coarse step off, so it is sent twice and its
     # first reading dropped.
     codes = [codes[0], *codes]
     # each slot holds the feeding segment's delay as well as the measured one's
     single = guess or (lambda coarse, fine: guess_delay(conditions.corner, coarse, fine))
+    step = min(step or conditions.period / 50, conditions.period / 50)
     slots, code_changes, stop = schedule(conditions, codes, margin, lambda k, f: 2 * single(k, f), start)
     width = conditions.period / 2
     pulses = " ".join(f"{start - SOURCE_EDGE / 2:.6g} 0 {start + SOURCE_EDGE / 2:.6g} {vdd} "
                       f"{start + width - SOURCE_EDGE / 2:.6g} {vdd} {start + width + SOURCE_EDGE / 2:.6g} 0"
                       for start, _ in slots)
     lines = [f"* segment sweep {name}", spice.includes(conditions, ["segment"]), spice.OPTIONS, bench_driver(),
-             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}", f"vld ld 0 {vdd}",
+             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}",
+             f"vld ld 0 pwl({load_pulses(code_changes, slots, vdd)})",
              f"vin in_source 0 pwl(0 0 {pulses})", f"rin in_source in_drive {SOURCE_RESISTANCE}",
              "xdriver in_drive feed vdd vss bench_driver", "xfeeddummy feed feed_dummy vdd vss input_stage"]
     for bit in range(9):
         levels = [(when, (word >> bit) & 1) for when, word in code_changes]
-        lines.append(f"vc{bit} c{bit} 0 pwl({pwl_levels(levels, vdd)})")
+        lines.append(f"vc{bit} c{bit} 0 pwl({pwl_levels(levels, vdd, level=levels[0][1])})")
     codes_text = " ".join(f"c{bit}" for bit in range(8, -1, -1))
     lines += ["xbias en iref0 iref1 iref2 iref3 iref4 vdd vss bias_ref",
               *(reference_diode(f"iref{index}") for index in range(2, 5)),
@@ -181,7 +205,7 @@ def segment_sweep_once(conditions, codes, name, margin, guess=None, start=0.5e-9
               "xnext out next vdd vss input_stage",
               "xdummy out dummy vdd vss input_stage",
               ".control",
-              spice.transient(conditions.period, stop),
+              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.dat v(in) v(out)",
               ".endc", ".end"]
@@ -242,7 +266,8 @@ def replay_at(conditions, line, codes):
     """Transistor delays at the codes a replayed run visits, swept in fine order so each change is one code."""
     ordered = sorted(codes, key=lambda code: (code[0], code[1]))
     rise, fall, inverting, _ = segment_sweep(conditions, ordered, "replay", margin=1.1,
-                                             guess=lambda k, f: max(line.delay(k, f, "rise"), line.delay(k, f, "fall")))
+                                             guess=lambda k, f: max(line.delay(k, f, "rise"), line.delay(k, f, "fall")),
+                                             step=REPLAY_STEP)
     if inverting != line.inverting:
         raise WaveError("replay sweep: the segment's polarity differs from the fit's")
     return Replay(line, {code: (rise[code], fall[code]) for code in ordered})

@@ -20,11 +20,12 @@ OPTIONS = ".option method=trap trtol=1 bypass=1 klu"
 # At -40 C (fast corner) ngspice's own start fails on large decks: dynamic and true gmin stepping and source
 # stepping fail in turn, and with bypass on the true gmin stepping can end in a false operating point (logic
 # nodes near mid-rail, bench inputs at 0.76 V where their source holds 0 V). A lone NAND2 already needs gmin
-# stepping there, while the same decks converge at 27 C. So a run that reports a failed gmin stepping is
-# stopped there and started again from a guess: the deck's own operating point at 27 C, given as .nodeset.
-# From that guess the -40 C operating point converges at once and matches the one true gmin stepping finds
-# without bypass to 1 mV (code latch, fast). Every later deck of the same bench run starts from such a guess,
-# and a run that still reports a failed stepping runs once more without bypass.
+# stepping there, while the same decks converge at 27 C. At tt the master line's deck with mismatch fails
+# the same way with bypass on and converges without it. So a run that reports a failed gmin stepping is stopped
+# there and started again without bypass, and a run still in doubt then starts from a guess as well: the
+# deck's own operating point at 27 C, given as .nodeset. From that guess the -40 C operating point converges
+# at once and matches the one true gmin stepping finds without bypass to 1 mV (code latch, fast). Every later
+# deck of the same bench run starts the furthest way a deck of it has needed.
 DOUBT = "gmin stepping failed"
 SAFE_OPTIONS = OPTIONS.replace("bypass=1", "bypass=0")
 WARM = 27.0                        # C, where the kit's models converge from ngspice's own start
@@ -216,16 +217,19 @@ def warm_guess(folder, name, deck_text, timeout=3600):
 
 
 def digital_only(deck_text):
-    """Top-level nodes that only XSPICE instances touch: they have no place in KLU's matrix, which refuses a
-    .nodeset on them."""
-    digital, analog = set(), set()
+    """Top-level nodes that only XSPICE instances and voltage sources touch. Neither puts a term on the node's
+    own diagonal of KLU's matrix, which then refuses a .nodeset there (a source feeding a bridge's input)."""
+    outside, inside = set(), set()
     for line in deck_text.splitlines():
         words = line.replace("[", " ").replace("]", " ").split()
         if not words or words[0][0].lower() not in "abcdefghijlmqrvx" or words[0].startswith("."):
             continue
+        kind = words[0][0].lower()
         nodes = [word.lower() for word in words[1:] if "=" not in word and not word.startswith("%")]
-        (digital if words[0][0].lower() == "a" else analog).update(nodes)
-    return digital - analog
+        if kind == "v":
+            nodes = nodes[:2]
+        (outside if kind in "av" else inside).update(nodes)
+    return outside - inside
 
 
 def read_values(path):
@@ -255,14 +259,18 @@ def with_guess(deck_text, guess):
             + deck_text[at:])
 
 
-WAYS = [(False, False), (True, False), (True, True)]
+WAYS = [(False, False), (False, True), (True, True)]
 needed = [0]                       # the furthest of WAYS a deck of this bench run has needed
 
 
-def plans():
-    """The ways a deck is tried, in order, as (from a warm guess, without bypass): its own start, from a warm
-    guess, from a warm guess without bypass, each from the furthest a deck of this bench run has needed."""
-    return WAYS[needed[0]:]
+def plans(deck_text=OPTIONS):
+    """The ways a deck is tried, in order, as (from a warm guess, without bypass): its own start, without
+    bypass, from a warm guess without bypass, each from the furthest a deck of this bench run has needed. A deck
+    that already runs without bypass skips the second."""
+    ways = WAYS[needed[0]:]
+    if OPTIONS not in deck_text:
+        ways = [way for way in ways if way != (False, True)] or ways[-1:]
+    return ways
 
 
 def went_on(name, way):
@@ -273,10 +281,12 @@ def went_on(name, way):
 
 
 class Starts:
-    """The deck's text for each plan, with the warm guess taken once."""
+    """The deck's text for each plan, with the warm guess taken once. timeout is the time the guess may take,
+    or a function giving the time left."""
 
     def __init__(self, folder, name, deck_text, timeout):
-        self.folder, self.name, self.deck_text, self.timeout, self.guess = folder, name, deck_text, timeout, None
+        self.folder, self.name, self.deck_text, self.guess = folder, name, deck_text, None
+        self.timeout = timeout if callable(timeout) else (lambda: timeout)
 
     def text(self, plan):
         guess, safe = plan
@@ -284,7 +294,7 @@ class Starts:
         if not guess:
             return text
         if self.guess is None:
-            self.guess = warm_guess(self.folder, self.name, self.deck_text, self.timeout)
+            self.guess = warm_guess(self.folder, self.name, self.deck_text, self.timeout())
         return with_guess(text, self.guess)
 
 
@@ -298,7 +308,7 @@ class Session:
 
     def __init__(self, deck_text, folder, name, timeout=3600, memory_gb=DEFAULT_GB):
         self.folder, self.name, self.timeout = _prepare(folder), name, timeout
-        self.starts, self.plans, self.gb = Starts(self.folder, name, deck_text, timeout), plans(), memory_gb
+        self.starts, self.plans, self.gb = Starts(self.folder, name, deck_text, timeout), plans(deck_text), memory_gb
         self.memory = Reservation(memory_gb, name, timeout)
         try:
             self._start()
@@ -330,7 +340,7 @@ class Session:
             self.close(kill=True)
             self.plans.pop(0)
             guess, safe = self.plans[0]
-            self.name = f"{self.name}_{'safe' if safe else 'guess'}"
+            self.name = f"{self.name}_{'guess' if guess else 'safe'}"
             self.memory = Reservation(self.gb, self.name, self.timeout)
             self._start()
             output = self._send(commands)
@@ -430,14 +440,15 @@ def run(deck_text, folder, name, timeout=3600, memory_gb=DEFAULT_GB):
         return remaining
 
     memory = Reservation(memory_gb, name, timeout)
-    starts, ways = Starts(folder, name, deck_text, timeout), plans()
+    starts, ways = Starts(folder, name, deck_text, left), plans(deck_text)
     try:
         for number, plan in enumerate(ways):
             last = number == len(ways) - 1
             try:
                 output = _ngspice(folder, name, starts.text(plan), left(), None if last else DOUBT)
             except SimulationError:
-                if not (plan[0] and REFUSED in (folder / f"{name}.log").read_text()):
+                log = folder / f"{name}.log"
+                if not (plan[0] and log.is_file() and REFUSED in log.read_text()):
                     raise
                 # a deck whose behavioural parts leave a guessed node out of KLU's matrix runs without the guess
                 (folder / f"{name}.log").rename(folder / f"{name}_refused.log")

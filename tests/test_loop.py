@@ -485,22 +485,23 @@ def ten_cycle_inputs(first=1, second=0, spacing=8, moved=8e-12, code_after=(3, 1
     """ref from edge 0, clk_ctl rising after ref edges 5 and 5 + spacing, pd_q taking each level before its
     clk_ctl edge, and the master moving by moved from edge 7 on."""
     edges = 16
-    time = np.arange(0, (edges + 1) * period, 1e-12)
+    early = (bench.EXTRA_PULSES - 1) * period      # the loading pulses before edge 0
+    time = np.arange(0, (edges + 1) * period + early, 1e-12)
     ref = clock(time, period, period)
     divided = np.zeros_like(time)
     for start in (6 * period + 300e-12, (6 + spacing) * period + 300e-12):
-        divided[(time > start) & (time < start + 4 * period)] = VDD
+        divided[(time > start + early) & (time < start + early + 4 * period)] = VDD
     pd_q = np.zeros_like(time)
-    pd_q[(time > 4.6 * period) & (time < 7 * period)] = VDD * first
-    pd_q[(time > 12.6 * period) & (time < 14 * period)] = VDD * second
+    pd_q[(time > 4.6 * period + early) & (time < 7 * period + early)] = VDD * first
+    pd_q[(time > 12.6 * period + early) & (time < 14 * period + early)] = VDD * second
     master = np.zeros_like(time)
     for number in range(edges):
-        launch = (number + 1) * period
+        launch = (number + 1) * period + early
         delay = period + 4e-12 + (moved if number >= 7 else 0.0)
         master = np.maximum(master, clock(time, 100, launch + delay, high=period / 2) * (time < launch + delay + period / 2))
     wave = {"time": time, "v(ref)": ref, "v(clk_ctl)": divided, "v(pd_q)": pd_q, "v(xip.master)": master}
     before, after = segment.code_word(3, 12), segment.code_word(*code_after)
-    changes = {f"d_mcode_a{bit}": [(0.0, str(before >> bit & 1)), (6.3 * period, str(after >> bit & 1))]
+    changes = {f"d_mcode_a{bit}": [(0.0, str(before >> bit & 1)), (6.3 * period + early, str(after >> bit & 1))]
                for bit in range(9)}
     return wave, changes
 
@@ -527,12 +528,15 @@ def test_ten_cycle_fails_on_a_swapped_sign_a_wrong_correction_or_a_wrong_count()
 
 def test_reference_steps_from_a_long_period_to_a_short_one():
     period = 1.25e-9
-    values = [float(word) for word in bench.reference_wave(VDD, 9e-9, 12e-9, period, 40e-9).split()]
+    first_rise = 9e-9 + bench.EXTRA_PULSES * period + 3e-9
+    values = [float(word) for word in bench.reference_wave(VDD, 9e-9, first_rise, period, 40e-9).split()]
     time, level = np.array(values[0::2]), np.array(values[1::2])
     rises = crossings(time, level, 0.5 * VDD, "rise")
-    first = rises[rises > 11e-9]
+    loading = rises[rises < first_rise - 1e-9]
+    assert loading == pytest.approx(9e-9 + period * (np.arange(bench.EXTRA_PULSES) + 0.5), abs=1e-12)
+    first = rises[rises > first_rise - 1e-9]
     spacing = np.diff(first)
-    assert first[0] == pytest.approx(12e-9, abs=1e-12)
+    assert first[0] == pytest.approx(first_rise, abs=1e-12)
     assert spacing[:bench.STEP_EDGE] == pytest.approx(1.03 * period, abs=1e-13)
     assert spacing[bench.STEP_EDGE:] == pytest.approx(0.97 * period, abs=1e-13)
 
@@ -719,3 +723,25 @@ def test_reference_diode_is_copied_from_the_fine_line():
     text = fit.reference_diode("iref3")
     assert text.split()[1:3] == ["iref3", "iref3"]
     assert "sky130_fd_pr__nfet_01v8" in text
+
+
+# FIT DECK SOURCES
+
+def pwl_value(text, when):
+    values = [float(word) for word in text.split()]
+    return float(np.interp(when, values[0::2], values[1::2]))
+
+
+def test_load_pulses_only_at_a_change_of_code():
+    changes = [(0.5e-9, 17), (2.5e-9, 17), (5e-9, 18), (8e-9, 17)]
+    slots = [(0.5e-9, 1e-9), (2.5e-9, 1e-9), (5.5e-9, 1e-9), (11e-9, 1e-9)]
+    text = fit.load_pulses(changes, slots, VDD)
+    assert pwl_value(text, 0.0) == VDD and pwl_value(text, 0.45e-9) == 0.0
+    assert pwl_value(text, 2.5e-9) == 0.0
+    assert pwl_value(text, 5.2e-9) == VDD and pwl_value(text, 5.5e-9) == 0.0
+    assert pwl_value(text, 10.9e-9) == VDD and pwl_value(text, 11.1e-9) == 0.0
+
+
+def test_code_levels_hold_the_first_code_from_time_zero():
+    text = fit.pwl_levels([(0.5e-9, 1), (3e-9, 0)], VDD, level=1)
+    assert pwl_value(text, 0.0) == VDD and pwl_value(text, 2.9e-9) == VDD and pwl_value(text, 3.1e-9) == 0.0

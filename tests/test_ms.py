@@ -388,3 +388,21 @@ def test_master_run_garbled_file_fails(tmp_path):
         ms.master_run(read_wrdata(path), VDD)
     with pytest.raises(WaveError):
         read_wrdata(tmp_path / "missing.dat")
+
+
+def test_the_divider_input_copy_matches_the_divider_cell():
+    def devices(text, start, names):
+        body = text[text.lower().index(start):]
+        found = {}
+        for line in body.splitlines()[1:]:
+            words = line.split(";")[0].split()
+            if words and words[0].lower() in names:
+                found[words[0].lower()] = [word.lower() for word in words[1:]]
+            if line.lower().startswith(".ends"):
+                break
+        return found
+
+    names = {"xmpi1", "xmni1", "xmpi2", "xmni2"}
+    cell = devices((ms.ROOT / "cells" / "div8.spice").read_text(), ".subckt div8 ", names)
+    copy = devices((ms.HERE / "ms_parts.cir").read_text(), ".subckt ms_divider_input ", names)
+    assert len(cell) == 4 and copy == cell

@@ -8,14 +8,14 @@ import pytest
 from model import spice
 
 # The stand-in reads its deck (batch) or its deck and stdin (pipe mode). A deck with bypass=1 and the word
-# DOUBT reports a failed gmin stepping and then hangs, as a long run would, unless it starts from a .nodeset
-# guess; STUBBORN does so even then. ERROR prints an error, EXIT3 exits with 3 and HANG hangs. A deck that asks
+# DOUBT reports a failed gmin stepping and then hangs, as a long run would; STUBBORN does so with bypass off
+# too, unless it starts from a .nodeset guess. WARMHANG hangs in the operating point taken for the guess. ERROR prints an error, EXIT3 exits with 3 and HANG hangs. A deck that asks
 # for 'print all > FILE' gets an operating point table with a node, a branch current and a node set by .ic.
 FAKE = r'''#!/usr/bin/env python3
 import re, sys, time
 mode, deck = sys.argv[1], open(sys.argv[2]).read()
 def analysis():
-    if "bypass=1" in deck and ("STUBBORN" in deck or ("DOUBT" in deck and ".nodeset" not in deck)):
+    if ("DOUBT" in deck and "bypass=1" in deck) or ("STUBBORN" in deck and ".nodeset" not in deck):
         print("Warning: Dynamic gmin stepping failed", flush=True)
         time.sleep(60)
     if "ERROR" in deck:
@@ -30,6 +30,8 @@ def analysis():
           flush=True)
 table = re.search(r"print all > (\S+)", deck)
 if table:
+    if "WARMHANG" in deck:
+        time.sleep(60)
     open(table.group(1), "w").write("xa.n1 = 1.25\nvdd#branch = -0.001\nxdiv.q = 0.5\n")
     sys.exit(0)
 if mode == "-b":
@@ -66,27 +68,28 @@ def deck(*words):
 
 
 def test_a_clean_run_returns_its_output(fake):
-    assert "ran bypass=1" in spice.run(deck(), fake, "plain")
+    assert "ran bypass=1\n" in spice.run(deck(), fake, "plain")
     assert spice.retries == []
 
 
-def test_a_doubtful_operating_point_stops_the_run_and_starts_again_from_a_warm_guess(fake):
+def test_a_doubtful_operating_point_stops_the_run_and_starts_again_without_bypass(fake):
     started = time.monotonic()
-    assert "ran bypass=1 guess" in spice.run(deck("DOUBT"), fake, "first")
+    assert "ran bypass=0\n" in spice.run(deck("DOUBT"), fake, "first")
     assert time.monotonic() - started < 20          # stopped at the doubt, not after the stand-in's hang
     assert spice.retries == ["first"]
-    text = (fake / "first.cir").read_text()
-    assert ".nodeset v(xa.n1)=1.25" in text and "bypass=1" in text
-    assert "#branch" not in text and "xdiv.q" not in text.split("operating point guess")[1]   # .ic nodes stay
-    assert (fake / "first_doubt0.log").is_file() and "option temp=27" in (fake / "first_warm.cir").read_text()
-    # a later deck starts from its guess at once
-    assert "ran bypass=1 guess" in spice.run(deck(), fake, "second")
+    assert (fake / "first_doubt0.log").is_file() and not (fake / "first_warm.cir").exists()
+    # a later deck starts without bypass at once
+    assert "ran bypass=0\n" in spice.run(deck(), fake, "second")
     assert spice.retries == ["first"] and not (fake / "second_doubt0.log").exists()
 
 
-def test_a_run_still_in_doubt_from_its_guess_runs_without_bypass_and_so_do_later_ones(fake):
+def test_a_run_still_in_doubt_without_bypass_starts_from_a_warm_guess_and_so_do_later_ones(fake):
     assert "ran bypass=0 guess" in spice.run(deck("STUBBORN"), fake, "stubborn")
+    text = (fake / "stubborn.cir").read_text()
+    assert ".nodeset v(xa.n1)=1.25" in text and "bypass=0" in text
+    assert "#branch" not in text and "xdiv.q" not in text.split("operating point guess")[1]   # .ic nodes stay
     assert (fake / "stubborn_doubt1.log").is_file()
+    assert "option temp=27" in (fake / "stubborn_warm.cir").read_text()
     assert "ran bypass=0 guess" in spice.run(deck(), fake, "later")
     assert not (fake / "later_doubt0.log").exists()
 
@@ -124,14 +127,14 @@ def test_a_session_runs_each_group_on_one_process(fake):
     session.close()
 
 
-def test_a_session_with_a_doubtful_operating_point_starts_again_from_a_guess_then_without_bypass(fake):
+def test_a_session_with_a_doubtful_operating_point_starts_again_without_bypass_then_from_a_guess(fake):
     session = spice.Session(deck("DOUBT"), fake, "master")
-    assert "ran bypass=1 guess" in session.send(["tran"])
-    assert spice.retries == ["master"] and session.name == "master_guess"
+    assert "ran bypass=0\n" in session.send(["tran"])
+    assert spice.retries == ["master"] and session.name == "master_safe"
     session.close()
     session = spice.Session(deck("STUBBORN"), fake, "other")
     assert "ran bypass=0 guess" in session.send(["tran"])
-    assert session.name == "other_safe"
+    assert session.name == "other_guess"
     session.close()
 
 
@@ -181,14 +184,15 @@ def test_total_memory_is_read_and_a_garbled_meminfo_fails(tmp_path):
         spice.total_gb(meminfo)
 
 
-def test_nodes_only_xspice_touches_are_left_out_of_a_guess():
-    text = "title\nvsrc c8 0 1.8\nacode [c8 c7] [d8 d7] bridge\naclock [ck] [ck_d] bridge\nr1 ck 0 1k\n.end\n"
-    assert spice.digital_only(text) == {"c7", "d8", "d7", "ck_d", "bridge"}
+def test_nodes_only_xspice_and_sources_touch_are_left_out_of_a_guess():
+    text = ("title\nvsrc c8 0 1.8\nacode [c8 c7] [d8 d7] bridge\naclock [ck] [ck_d] bridge\nr1 ck 0 1k\n"
+            "vpre preset 0 pwl(0 0 1n 1.8)\naclk [preset] [d_preset] bridge\nvdd vdd 0 1.8\nx1 vdd out cell\n.end\n")
+    assert spice.digital_only(text) == {"c8", "c7", "d8", "d7", "ck_d", "bridge", "preset", "d_preset"}
 
 
 def test_a_deck_that_refuses_its_guess_runs_from_its_own_start(fake):
-    spice.run(deck("DOUBT"), fake, "first")         # a later deck now starts from a guess
-    assert "ran bypass=1\n" in spice.run(deck("BEHAVIOURAL"), fake, "settling")
+    spice.run(deck("STUBBORN"), fake, "first")      # a later deck now starts from a guess
+    assert "ran bypass=0\n" in spice.run(deck("BEHAVIOURAL"), fake, "settling")
     assert (fake / "settling_refused.log").is_file()
 
 
@@ -197,3 +201,16 @@ def test_the_time_out_holds_for_every_way_a_deck_is_tried_together(fake):
     with pytest.raises(spice.SimulationError, match="longer than"):
         spice.run(deck("DOUBT", "HANG"), fake, "both", timeout=3)
     assert time.monotonic() - started < 8
+
+
+def test_the_time_out_holds_for_the_warm_guess_too(fake):
+    started = time.monotonic()
+    with pytest.raises(spice.SimulationError, match="longer than"):
+        spice.run(deck("STUBBORN", "WARMHANG"), fake, "warm", timeout=4)
+    assert time.monotonic() - started < 9
+
+
+def test_a_deck_already_without_bypass_goes_from_its_own_start_to_the_guess(fake):
+    text = deck("STUBBORN").replace(spice.OPTIONS, spice.SAFE_OPTIONS)
+    assert "ran bypass=0 guess" in spice.run(text, fake, "safe")
+    assert (fake / "safe_doubt0.log").is_file() and not (fake / "safe_doubt1.log").exists()

@@ -112,6 +112,7 @@ Only attempt 3 meets F + tc ≤ 312.5 ps at tt, and it breaks the fine range at 
 - **The guard refuses a good line at tt, 800 MHz (open).** At 50.996% pin duty ``guard_q`` reads 1 although 4·D(0, 31), about 1,152 ps, is below a period (ms bench, tt, 800 MHz). From the walked threshold of -23.5 ps, m2 should fall 3.4 ps clear of it. The walk's driver edge is faster than m2's restoring-inverter edge, so the walked threshold does not hold for m2, and the guard needs about 4 ps more margin at tt.
 - **The detector on the master locks short of a period.** The master's lock error is -5.5 ps at tt, 800 MHz, -12.0 ps at tt, 533 MHz and -19.0 ps at slow, 533 MHz, against walk offsets of +0.2 and -5.5 ps (ms bench). With the slave driven by the bench's faster edge, the slave comes out 15 to 21 ps short of T/4. Driving ``ref`` and ``dqs`` with a segment's own output edge is the next step.
 - **Master sessions dominate the ms bench's CPU.** Codes now change through ``alter`` on the code sources with no ``reset``, and a session runs every code it is given, but a run still takes 370 to 1,180 CPU s, because a pair move starts a new session of about 96 s of parsing plus 60 to 90 s a code, and every fast session needs the rerun without bypass.
+- **The detector's hysteresis came from its slave latch.** Walking d later, pd turned from 1 to 0 at +1.35 ps, and walking back it returned to 1 only at -3.0 ps, a band of 4.4 ps at tt, 9.2 ps at slow and 3.7 ps at fast, alike at 800 and 533 MHz (scratch detector walk in 0.5 ps steps, schematic). The slave's input TG opened onto mb at the sampling edge while the master was still regenerating, and the slave node still held the previous decision. At a d skew of +0.24 ps (tt, 800 MHz), m at the edge was 0.43 or 0.41 V whatever the previous decision, but 40 ps later mb was 1.07 V with the slave high and 0.56 V with it low, and the master resolved to the previous decision each time. The slave now reads the master through its own minimum inverter on mb (Xmp10/Xmn10), and qn is taken from s, so the flop still inverts. An inverter on m also removed the band, but its gate load moved the offset by -5.3 ps at tt and the guard by 12 ps. With the inverter on mb the offset moved -0.6 ps at tt and the guard -3.1 ps at fast, and ddum3 (2/1 to 1.5/0.75 um) and the guard's Xmng (0.6 to 0.8 um) restore them. The band is now below the walk step at every corner and both rates (0.26 ps at tt, 0.31 ps at slow, 0.15 ps at fast in 0.25 ps walks at 800 MHz). The offset is -0.1 ps at tt, -4.7 ps at slow and +1.6 ps at fast, and the guard threshold is -14.5 ps at fast against -14.6 ps before. pd_q sits at a rail at every hold point across the 0.25 ps walks. The loop bench's fit now gives a hysteresis of -0.12 ps at tt and -1.5 ps at slow, within its 1.5 ps walk step, and the settling run settles on two codes at tt, 800 MHz ((0, 20) and (0, 19), 150 cycles) and at slow, 533 MHz ((1, 23) and (1, 22)), where the loop now locks (loop bench, tt and slow, schematic).
 
 ## Strobe path
 
@@ -144,7 +145,7 @@ The model's segment is now its equations, D(k, f) = F + k·tc + R·s(f) + b·s(f
 - **Two segments can't share one ramp.** A half-master model ran nine times faster, but its delay at lock is T/2, and the ramp is reset by the input's next edge before it crosses.
 - **The behavioural segment's edges moved by 1.6 ps rms from cycle to cycle**, because of clipped edges and a 20 mV input threshold. A tanh output edge and a 100 mV threshold bring it to 0.4 ps rms, with a fixed offset of 0.35 ps a segment.
 - **A code passed in the middle of the output edge, and a transmission line that delayed d, each stalled the time step.** The model latch passes the code 100 ps after the output's falling crossing, and d is delayed through four buffered RC sections.
-- **The transistor pd has hysteresis.** Walking d later it turns from 1 to 0 at +2.5 ps, walking back it returns to 1 only at -3.4 ps, a band of 5.9 ps at tt and 7.5 ps at slow, against master steps of 6 to 10 ps, so the loop can cycle over three codes. The fit walks both ways, and the model detector uses both thresholds.
+- **The transistor pd has hysteresis.** Walking d later it turns from 1 to 0 at +2.5 ps, walking back it returns to 1 only at -3.4 ps, a band of 5.9 ps at tt and 7.5 ps at slow, against master steps of 6 to 10 ps, so the loop can cycle over three codes. The fit walks both ways, and the model detector uses both thresholds. The band came from the detector's slave latch and is now below the walk step (Detector and range guard).
 - **div8's start state can't be set through its counter alone.** Initial levels settled in the operating point to other counts. The ten-cycle run first runs div8 alone from all eight states and takes the one whose ``clk_ctl`` rises after the wanted ``ref`` edge.
 - **The whole-IP master was 30 ps longer than the replayed master at tt, 533 MHz**, because the fit's bias_ref drove only one fine line. Copies of the reference diode now load its other outputs.
 - **Tracking ran off after carry learning in the model (tt, 533 MHz).** The model removed delay at every update, from (3, 14) to (0, 18), while the master was up to 130 ps early. A master edge on the sampling instant left the held level inside the digital bridge's ±10 mV band, the hysteresis logic kept that unknown for as long as d was early, and the bridge turned it into a low ``pd_q``. The held levels are now read by a bridge with no band, and the model locks in 644 cycles at 533 MHz and 574 at 800 MHz (model bench, tt).
@@ -153,6 +154,8 @@ The model's segment is now its equations, D(k, f) = F + k·tc + R·s(f) + b·s(f
 - **The whole IP's master is about 31 ps longer than the settling run at the same code** (ten-cycle run, tt, 533 MHz; the ms bench gives 32 ps). A segment fed by another segment's restoring inverter is slower than one fed by the bench driver. The ten-cycle run steps ``ref``'s period by ±3% at edge 7, so ``locked`` judges the count, the signs and the correction, while ``same_pair`` compares the whole IP's master with the period at both codes of the pair. ``same_pair`` stays missed until the fit drives seg1 to seg3 from a segment's edge.
 - **The ten-cycle master was still settling.** It was 70 ps long 2 ns after the latches took the code and 8 ps long 3.3 ns after, so ``ref`` now stays low 6 ns before edge 0.
 - **At tt, 800 MHz the loop cycled over three codes, and now fails in its ten-cycle run.** On the netlists before the DAC went to 34 fixed units, the settling run cycled over (0, 20), (0, 19) and (0, 18), because the detector's hysteresis (5.9 ps at tt) is close to the master's fine step at k = 0. On the present netlists it settles in 118 cycles on (0, 16) and (0, 15), while the model still cycles over three codes, and the ten-cycle run's whole-IP master is 54 ps longer than the replayed one, so both of its decisions ask for less delay and ``locked`` is 0 (loop bench, tt, 800 MHz, schematic). At 533 MHz the same runs lock at tt and at slow. The fit must drive seg1 to seg3 from a segment's own edge, and the detector needs a band well below one fine step.
+- **The ten-cycle master read 18.7 ps long at 800 MHz because seg3 missed the loading pulse.** The latches start from the operating point's state, and while seg0 to seg2 loaded their codes, m3's low pulse shrank to 290 ps and seg3 swallowed it. seg3 then ran edge 1 at fine code 0 (376 ps against 315 ps), so the master of edge 1 was 1299 ps against 1238 ps settled, and the first decision was 0 (scratch master line with the ten-cycle run's ``ref`` wave, tt, 800 MHz, schematic, matching the ten-cycle run to 0.3 ps). At 533 MHz the wider pulse loads every latch. With three loading pulses before the low time, edges 1 to 4 read 1238.0 to 1238.2 ps, and the ten-cycle run now has three.
+- **The replay read 4 to 7 ps longer than the whole IP's master.** The sweep held ``ld`` high, so the latch clocks stood still and the falling edge read 0.6 to 0.9 ps long. Its quiet deck also let the time step grow over the starved edge, so each edge read up to 0.6 ps long at 533 MHz. The sweep now raises ``ld`` only across code changes, and the replay steps at 5 ps at most. The replay is now 1.8 ps long at 800 MHz (0, 20) and 0.5 ps long at 533 MHz (3, 17) against the transistor master (scratch fit and replay, tt, schematic). A 250 ps ``ld`` window left the feed segment one code behind and read 4 ps long, so the window runs to the pulse. The replay costs about a quarter more at 533 MHz.
 
 
 ## Sign-off time and memory
@@ -162,9 +165,17 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 - **Parsing grows with the square of the kit's transistor count.** The kit's transistors are subcircuits that carry every binned model card, and ngspice copies them for each instance and looks models up by name: 500 inverters of two transistors parse in 5.9 s, 1,000 in 21.8 s and 2,000 in 56 s (with `ngbehavior=hsa`; 90 s and 382 s without it), at about 1.6 MB a transistor. `strncmp` takes half the time. The master line's deck parses in about 200 s and holds 3.0 GB, the whole IP's in 247 s and 4.6 GB, a single segment's in 11 s. The ms bench parsed its master deck three times a run; its master runs now share one ngspice session in pipe mode (`model/spice.py`, `Session`), which took the tt runs from 1,179 to about 750 CPU s at 533 MHz and from 872 to about 585 at 800 MHz with the same figures (slave error 16.96 and 16.83 ps, spare codes 3 and 0).
 - **The ten-cycle run is a transient, not a parse.** At tt, 533 MHz it parses in 247 s and simulates 42 ns in 680 s: 4,927 accepted and 1,191 rejected points, 24,398 iterations at 18 ms each. From 16 ns on, 150 points a nanosecond are set by the edges in flight. It was left as it is.
 - **Eight runs side by side did not fit in 23 GB.** Four whole-IP runs and two master sessions held 22 GB with nothing free. Every ngspice run now reserves its expected peak (4.8 GB for the whole IP, 3.2 GB for the master session, 1.6 GB for any other deck) in a table shared by every bench on the machine, `/tmp/sabrik-ngspice-memory.json`, and starts once the reservations fit in the machine's memory less 2 GB.
-- **At fast (-40 C) ngspice could not start large decks.** A lone NAND2 with both inputs high already needs gmin stepping at ff, -40 C, while the same decks converge directly at 0 C and 27 C. On the code latch with its load input high, dynamic gmin stepping fails; with bypass the true gmin stepping that follows ends in a false operating point (the bench driver's output at 0.76 V with its source at 0 V); on the master line's and the whole IP's decks true gmin stepping and source stepping fail too, and the runs went past their time-outs (the ms master session after 20 CPU minutes without one run, the ten-cycle run after an hour). `.option` changes tried on the code latch alone did not help (`rshunt` down to 1 MOhm, `gmin`, `gminfactor`, `itl1`, `abstol`, `vntol`, `pivtol`, `pivrel`, `gminsteps` and `srcsteps`; `gminsteps=0 srcsteps=50` converged on the latch but stalled past 10 minutes on the fit deck). A run that reports a failed gmin stepping is now stopped there and started again from its own operating point at 27 C, given as `.nodeset`: on the code latch that converges at once and matches the operating point that true gmin stepping finds without bypass to 1 mV. Later decks of the same bench run start as far along as an earlier deck needed, and a run still in doubt runs once more without bypass. With this the fit, blocks, replay and settling decks, the strobe bench and the line bench run through at fast (strobe at fast, 533 MHz: shortest pulse 47.61%, worst edge error 0.73 ps, 381 CPU s; it had timed out before). It does not rescue the two largest decks. The master line's deck still fails dynamic gmin stepping from the guess, and runs more than 10 CPU minutes without bypass without finishing its first operating point. On the whole IP's deck KLU refuses a `.nodeset` on a node outside its matrix (top-level nodes that only XSPICE bridges touch are left out of the guess, but the refusal remains), and the same guess with the default sparse solver had not converged after 4 minutes. So the ms master sessions at fast fail after 15 minutes a group and the ten-cycle run after 30 minutes in all, and the rows they feed at fast stand in `signoff/pending`. What is left to try: `.ic` with `uic` from the 27 C point and a settling time before the first edge, or an operating point chained through 0 C.
+- **At fast (-40 C) ngspice could not start large decks.** A lone NAND2 with both inputs high already needs gmin stepping at ff, -40 C, while the same decks converge directly at 0 C and 27 C. On the code latch with its load input high, dynamic gmin stepping fails; with bypass the true gmin stepping that follows ends in a false operating point (the bench driver's output at 0.76 V with its source at 0 V); on the master line's and the whole IP's decks true gmin stepping and source stepping fail too, and the runs went past their time-outs (the ms master session after 20 CPU minutes without one run, the ten-cycle run after an hour). `.option` changes tried on the code latch alone did not help (`rshunt` down to 1 MOhm, `gmin`, `gminfactor`, `itl1`, `abstol`, `vntol`, `pivtol`, `pivrel`, `gminsteps` and `srcsteps`; `gminsteps=0 srcsteps=50` converged on the latch but stalled past 10 minutes on the fit deck). A run that reports a failed gmin stepping is now stopped there and started again from its own operating point at 27 C, given as `.nodeset`: on the code latch that converges at once and matches the operating point that true gmin stepping finds without bypass to 1 mV. Later decks of the same bench run start as far along as an earlier deck needed, and a run still in doubt runs once more without bypass. With this the fit, blocks, replay and settling decks, the strobe bench and the line bench run through at fast (strobe at fast, 533 MHz: shortest pulse 47.61%, worst edge error 0.73 ps, 381 CPU s; it had timed out before). It does not rescue the two largest decks. The master line's deck still fails dynamic gmin stepping from the guess, and runs more than 10 CPU minutes without bypass without finishing its first operating point. On the whole IP's deck KLU refuses a `.nodeset` on a node outside its matrix (top-level nodes that only XSPICE bridges touch are left out of the guess, but the refusal remains), and the same guess with the default sparse solver had not converged after 4 minutes. So the ms master sessions at fast failed after 15 minutes a group and the ten-cycle run after 30 minutes in all. The next round found the causes (below).
 - **The strobe bench stepped at 5 ps.** It now steps at most a fiftieth of a period, as the other benches do: 446 to 269 CPU s and 352 to 247 s at tt, with the shortest pulse unchanged (47.42 and 46.27%) and edge errors moved by up to 1.5 ps (0.59 to 0.83 ps at 533 MHz, 10.61 to 9.15 ps at 800 MHz), against a 25 ps limit.
 - **The line decks used the default sparse solver.** With KLU the tt run gives the same figures to the last printed digit, 291 to 276 CPU s.
+
+### The operating point at fast
+
+- **ngspice's transient operating point does not settle the bias reference.** `optran` from the 27 C guess, with every source held at its value at time zero, left the bias reference in its start-up state after 40 ns (iref0 at 0.05 V) and still rising after 150 ns (iref0 at 0.71 V against about 1.0 V, 0.7 mV a picosecond later), at 65 and 260 s of analysis on the master line's deck (ms bench's master deck, fast, 533 MHz). Its first step starts every device from zero bias, whatever the node guess says.
+- **`.ic` with `uic` from the 27 C point starts the bias off its rails.** The transistors' internal body and drain nodes can't be named in `.ic`, so they start at 0 V, and the first step pushed the bias reference's mirror gate to 2.64 V, above the supply. It drifted for more than 80 ns (same deck). Neither way is used.
+- **The divider is what leaves the master line's deck without an operating point.** The same deck without div8 converges from the 27 C guess without bypass in 11 s of analysis, and with div8 (even with its three toggle outputs held by `.ic`) dynamic gmin stepping still fails. div8's TSPC stages leave a node floating in each clock phase (qb while the clock is low, y while it is high and x is low), held only by leakage, which at ff, -40 C is below ngspice's current tolerance. In the ms decks div8 only loads `ref`, so they now carry a copy of its first two clock inverters (`ms_divider_input` in `benches/ms_parts.cir`, checked against the cell by a test) in its place. The IP keeps its TSPC divider, which the controller only counts.
+- **KLU refused the whole IP's guess on nodes that only a source and a bridge touch.** `preset` and `enable` in the ten-cycle deck drive only the clock bridge, so neither has a diagonal entry. The guess now leaves out every top-level node that only XSPICE instances and voltage sources touch, and with it the whole IP's operating point at fast, 800 MHz converges from the 27 C guess without bypass at once (254 s of analysis, iref0 at 1.00 V).
+- **Bypass made the tt mismatch samples start twice.** In the last CI run, 10 of the 12 ms samples at tt failed the master deck's dynamic gmin stepping with bypass on, and each parsed the master deck twice more (once at 27 C for the guess, once from it), about 400 s a sample; the 27 C operating point, which is tt's own, converged at once without bypass. A deck in doubt now runs again without bypass first, and from the 27 C guess (still without bypass) only if it is still in doubt. Without bypass a segment's transient takes 12% longer and its delays move by at most 0.14 ps (ms bench's segment deck, tt, 533 MHz, five codes).
 
 ## Fit from a segment's own edge
 

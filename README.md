@@ -64,11 +64,11 @@ Every row of the specification is listed with its limit and the worst figure of 
 | code_window | ≥ 0 ps | 13.13 ps | tt | met | `line` | schematic |
 <!-- results: end -->
 
-The closed loop locks at the typical corner at 533 MHz (loop bench at tt, schematic, `signoff sim` on this version before its CI run). The settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles in 116 cycles on the pair (3, 17) and (3, 16), and the ten-cycle run of the whole IP on transistors shows both decisions, eight `ref` edges a `clk_ctl` cycle and a correction of +9.4 ps in the right direction; its whole-IP master is 6.8 ps shorter than the replayed one. The fit now drives each measured segment from a segment at the same code, as in the master (F = 296.3 ps rising and 286.0 ps falling at tt). At 800 MHz the settling run cycles over three codes, (0, 21) to (0, 19), because the detector's 5.9 ps band is close to the master's fine step at k = 0, and the whole-IP master is 18.7 ps longer than the replayed one, so both ten-cycle decisions ask for less delay and `locked` is 0 there. At slow, 533 MHz (loop bench in this version's CI run, schematic) the ten-cycle run decides 1 then 0, but the settling run also cycles over three codes, (1, 21) to (1, 23), so it is not counted as locked. At slow the segment's fixed delay (377 ps) is longer than a quarter period at 800 MHz, and the range guard refuses to lock (`cal_fail` = 1, `false_lock` = 0). At fast the whole IP's deck finds no operating point, so the loop runs there stop at the ten-cycle run. The design notes give the three recorded attempts at the range rows.
+The closed loop locks at the typical corner at both rates (loop bench at tt, schematic, `signoff sim` on this version before its CI run). At 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 16) and (3, 15) in 132 cycles, the model on the same pair, and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +9.8 ps; its whole-IP master is 0.6 ps shorter than the replayed one. At 800 MHz the settling run and the model settle on (0, 20) and (0, 19) in 134 cycles, and the ten-cycle run decides 1 then 0 with a correction of +7.5 ps, but the whole IP's master stays 4.6 ps short of the period at (0, 19), so `same_pair` is 0 there. The detector's slave latch no longer holds its last decision (the band fell from 4.4 ps to below 0.3 ps), which ended the cycles over three codes, and the ten-cycle run loads its latches with three pulses, which ended the 18.7 ps error at 800 MHz (design notes). At fast the loop locks at both rates (loop bench at fast, same version). At slow the segment's fixed delay (377 ps) is longer than a quarter period at 800 MHz, and the range guard refuses to lock (`cal_fail` = 1, `false_lock` = 0). The design notes give the three recorded attempts at the range rows.
 
 ![Lock transient, tt, 533 MHz](doc/lock_tt_533.png)
 
-![Settling run, tt, 800 MHz: it cycles over three codes, and the ten-cycle run does not confirm it](doc/lock_tt_800.png)
+![Lock transient, tt, 800 MHz](doc/lock_tt_800.png)
 
 ## Using it
 

@@ -175,7 +175,8 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 - **`.ic` with `uic` from the 27 C point starts the bias off its rails.** The transistors' internal body and drain nodes can't be named in `.ic`, so they start at 0 V, and the first step pushed the bias reference's mirror gate to 2.64 V, above the supply. It drifted for more than 80 ns (same deck). Neither way is used.
 - **The divider is what leaves the master line's deck without an operating point.** The same deck without div8 converges from the 27 C guess without bypass in 11 s of analysis, and with div8 (even with its three toggle outputs held by `.ic`) dynamic gmin stepping still fails. div8's TSPC stages leave a node floating in each clock phase (qb while the clock is low, y while it is high and x is low), held only by leakage, which at ff, -40 C is below ngspice's current tolerance. In the ms decks div8 only loads `ref`, so they now carry a copy of its first two clock inverters (`ms_divider_input` in `benches/ms_parts.cir`, checked against the cell by a test) in its place. The IP keeps its TSPC divider, which the controller only counts.
 - **KLU refused the whole IP's guess on nodes that only a source and a bridge touch.** `preset` and `enable` in the ten-cycle deck drive only the clock bridge, so neither has a diagonal entry. The guess now leaves out every top-level node that only XSPICE instances and voltage sources touch, and with it the whole IP's operating point at fast, 800 MHz converges from the 27 C guess without bypass at once (254 s of analysis, iref0 at 1.00 V).
-- **Bypass made the tt mismatch samples start twice.** In the last CI run, 10 of the 12 ms samples at tt failed the master deck's dynamic gmin stepping with bypass on, and each parsed the master deck twice more (once at 27 C for the guess, once from it), about 400 s a sample; the 27 C operating point, which is tt's own, converged at once without bypass. A deck in doubt now runs again without bypass first, and from the 27 C guess (still without bypass) only if it is still in doubt. Without bypass a segment's transient takes 12% longer and its delays move by at most 0.14 ps (ms bench's segment deck, tt, 533 MHz, five codes).
+- **Bypass made the tt mismatch samples start twice.** In the last CI run, 10 of the 12 ms samples at tt failed the master deck's dynamic gmin stepping with bypass on, and each parsed the master deck twice more (once at 27 C for the guess, once from it), about 400 s a sample; the 27 C operating point, which is tt's own, converged at once without bypass. The ms master session now runs without bypass from its start, and any other deck in doubt runs again without bypass first, and from the 27 C guess (still without bypass) only if it is still in doubt. Without bypass a segment's transient takes 12% longer and its delays move by at most 0.14 ps (ms bench's segment deck, tt, 533 MHz, five codes).
+- **What this gives at fast.** The ms bench now runs through at fast: 6 and 2 spare codes and slave errors of 14.8 and 13.9 ps at 533 and 800 MHz, in 1,087 and 932 CPU s, every deck from the 27 C guess after the first segment deck needed it (ms bench, fast, schematic). The loop bench locks at fast at both rates: settling run and model on (6, 21) and (6, 20) at 533 MHz and on (2, 24) and (2, 23) at 800 MHz, ten-cycle decisions 1 then 0, whole-IP master 2.2 and 1.3 ps shorter than the replay, `false_lock` = 0, in 2,931 and 2,441 CPU s, of which the ten-cycle run's guess and its operating point take about 9 minutes (loop bench, fast, schematic, before the replay's 5 ps step). At tt the ms master session without bypass ran its nominal runs and one of two mismatch samples at each rate without a retry (688 to 798 CPU s nominal, 584 and 660 s a sample), and the other sample at 533 MHz still failed its gmin stepping on its fourth master run and went on from the guess (1,349 s).
 
 ## Fit from a segment's own edge
 

@@ -91,18 +91,22 @@ signoff sim exit 1.
 
 ## Notes
 
-The tables above come from one run of `make crossings CROSSING_BENCHES=line`, on the netlists before the fine line's DAC went to 34 fixed units (the line bench only; the ms, strobe and model benches were not run at the crossings yet). The window and start-up figures below come from the same runs' logs.
+The tables above come from one run of `make crossings` on this version, with the line, ms, strobe and model benches at each crossing (schematic, estimated wire loads). The line figures below come from the same runs' logs.
 
-| Crossing | F rise / fall (ps) | Split (ps) | Fine range | Window at 800 MHz (ps) | Bias start-up (ns) |
-|---|---|---|---|---|---|
-| slow_cold | 384.3 / 316.6 | 77.6 | 1.36 | -80.6 | 225.1 |
-| fast_hot_low | 297.4 / 300.0 | 23.6 | 1.84 | -3.3 | 251.4 |
-| ss_low_rc | 364.1 / 356.3 | 9.9 | 1.16 | -124.2 | 186.7 |
-| ff_high_rc | 252.2 / 262.4 | 12.2 | 2.72 | +52.3 | 156.7 |
+| Crossing | F rise / fall (ps) | Split (ps) | Fine range | Window at 800 MHz (ps) | Bias current (uA) | Bias start-up (ns) |
+|---|---|---|---|---|---|---|
+| slow_cold | 381.1 / 313.2 | 77.7 | 1.16 | -83.8 | 13.5 | 225.1 |
+| fast_hot_low | 291.9 / 295.3 | 19.0 | 1.64 | +7.0 | 7.6 | 251.4 |
+| ss_low_rc | 361.2 / 353.1 | 10.2 | 0.99 | -120.8 | 10.7 | 186.7 |
+| ff_high_rc | 246.8 / 256.9 | 10.2 | 2.45 | +71.3 | 9.5 | 156.7 |
 
 What missed, and where it stands:
 
-- The rise/fall split misses 10 ps at three crossings, by far the most in the cold at slow, where the bias current rises to 13.5 uA and the rising edge runs 68 ps behind the falling one at k = 0. The split is balanced at the three sign-off corners only. This is listed under `crossings` in `signoff/pending`.
-- The fine range falls to 1.16 coarse steps with slow transistors and low passives, the same crossing as the project's row `fine_range_low_res`, which stands in `signoff/pending`.
-- The code-change window is 3.3 ps short at fast and hot at 1.71 V, where the segment still reaches T/4 at 800 MHz (F is about 300 ps). At slow and cold and with low passives at slow the segment does not reach T/4 at 800 MHz, so the window is not required there.
-- The bias start-up reaches 251 ns at fast and hot at 1.71 V, so the controller's 440 ns wait is less than twice the worst start-up there. A line whose bias is still starting is long, so its guard reads high and the controller's 48-read window waits for it. That was not run at the crossing, and the case is listed under `crossings` in `signoff/pending`.
+- The rise/fall split misses 10 ps at every crossing, by far the most in the cold at slow, where the bias current rises to 13.5 uA and the falling output edge runs 68 ps behind the rising one at k = 0. The split is balanced at the three sign-off corners only. At slow and cold this split also sets the slave's error at 533 MHz (54.0 ps on the rising edge, with a lock pair found), and the strobe's worst edge across a coarse step at 800 MHz is 25.9 ps.
+- The fine range falls to 1.16 coarse steps at slow and cold and to 0.99 with slow transistors and low passives, the crossing of the project's row `fine_range_low_res`. At 0.99 the strobe bench can't set up its carry case (a coarse step is 1.015 to 1.034 fine ranges), so it fails there without a figure.
+- At slow and cold and with low passives at slow the segment does not reach T/4 at 800 MHz (F is 313 to 381 ps), as at the slow corner: no lock pair (spare -1), the guard refuses, and the model's lock and relock run to their 1,100-cycle span with `cal_fail` set. The code-change window is not required there. At fast and hot at 1.71 V the window is now +7.0 ps, where it was -3.3 ps, and that crossing has no spare coarse code at 800 MHz (0).
+- The model bench fails at slow and cold. At 533 MHz every one of the 38 decisions of the fit's walk back across the detector's threshold reads 1, although the ms bench's walk at the same crossing finds the offset at +1.5 ps; the cause is not found yet. At 800 MHz the fit's sweep lost one of its six pulses, because the segment's delay outgrew its slot.
+- The ms bench fails with fast transistors, high passives and -40 C: the guard deck's operating point, taken from the 27 C guess, left the guard's sampling flop at 0.73 V, a metastable point, and the bench stops on it rather than read a decision from it.
+- The bias start-up reaches 251 ns at fast and hot at 1.71 V, more than half the controller's 440 ns wait. A line whose bias is still starting is long, so its guard reads high and the controller's 48-read window waits for it. That was not run at the crossing.
+
+Each of these stands under `crossings` in `signoff/pending`.

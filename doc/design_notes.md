@@ -182,6 +182,6 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 
 The fit and the replay sweep now drive the measured segment from a segment at the same code (`model/fit.py`), as segments 2 to 4 of the master are driven. At tt, 800 MHz the fitted fixed delay rose from 285.9 to 296.3 ps on the rising edge and from 282.3 to 286.0 ps on the falling edge, and the fine range from 75.2 to 86.6 ps and 78.6 to 83.3 ps (loop bench, tt, schematic). The ten-cycle run's whole-IP master is now 6.8 ps shorter than the replayed master at 533 MHz (it was up to 31 ps longer) and 18.7 ps longer at 800 MHz (it was 54 ps longer). At 533 MHz the loop still locks at tt (settling run 116 cycles on (3, 17) and (3, 16), ten-cycle decisions 1 then 0). At slow, 533 MHz, which locked with the earlier fit, the ten-cycle run still decides 1 then 0 (whole-IP master 9.0 ps shorter than the replayed one), but the settling run now cycles over three codes, (1, 21) to (1, 23), so `locked` is 0 there (CI run of this version). At 800 MHz the settling run now cycles over three codes, (0, 21) to (0, 19), so `locked` stays 0; the detector's band (5.9 ps at tt) against the master's fine step at k = 0 is the next thing to change. The fit deck holds two segments, so the fit takes about 2.6 minutes and the replay about 5 on a loaded machine, against 0.8 and 2 before.
 
-### Mismatch samples of the slave in the CI run of this version
+### Mismatch samples of the slave
 
-In the CI run of this version the ms bench's tt samples read slave errors of 32.7, 32.6, 30.8, 32.8, 25.3 and 15.4 ps at 533 MHz (samples 1 to 6), and 30.6, 27.0 and 22.4 ps in samples 2, 3 and 5 at 800 MHz. Samples 1, 2, 4 and 5 at 533 MHz, and 2, 3 and 5 at 800 MHz, had a failed gmin stepping at tt and started their later decks from the warm guess; sample 3 at 533 MHz, which did not, reads 30.8 ps as before. Whether the warm-guess start moves the slave figure was not checked in this session: the check is a sample rerun with the guess and without it (bypass off), compared edge by edge. The row is pending either way.
+In the CI run of the previous version the ms bench's tt samples read slave errors of 32.7, 32.6, 30.8, 32.8, 25.3 and 15.4 ps at 533 MHz (samples 1 to 6), and most of them had started their later decks from the warm guess after a failed gmin stepping. In this version's CI run the master session runs without bypass, and only sample 1 at 533 MHz and sample 3 at 800 MHz went on from the guess. The samples read 32.7, 30.7, 30.8, 32.8, 25.2 and 15.4 ps at 533 MHz and 31.6, 30.4, 26.8, 29.1, 22.5 and 12.9 ps at 800 MHz (ms bench, tt, schematic), Samples 4 and 5 at 533 MHz, which started from the guess before and from their own operating point now, read within 0.1 ps of their earlier figures, and sample 2 reads 1.9 ps lower. The detector changed between the two runs, so this is not a clean comparison, but samples that never touched the guess read as high (30.7 to 32.8 ps), so the high figures are not an artefact of the guess. The samples run 15 to 21 ps short of a quarter period with nominal devices, as the nominal runs do (14.8 and 16.8 ps), plus the split that the starved stage's mismatch puts between the edges, and `slave_delay` stays pending.

@@ -211,12 +211,12 @@ def warm_guess(folder, name, deck_text, timeout=3600):
     held = {node.lower() for node in re.findall(r"v\(([^)]+)\)\s*=", "\n".join(
         line for line in deck_text.splitlines() if line.lower().startswith(".ic")))}
     values = read_values(Path(folder) / table)
-    held |= digital_only(deck_text)
+    held |= outside_matrix(deck_text)
     return [f".nodeset v({node})={value:.6g}" for node, value in values.items()
             if "#" not in node and node.lower() not in held]
 
 
-def digital_only(deck_text):
+def outside_matrix(deck_text):
     """Top-level nodes that only XSPICE instances and voltage sources touch. Neither puts a term on the node's
     own diagonal of KLU's matrix, which then refuses a .nodeset there (a source feeding a bridge's input)."""
     outside, inside = set(), set()
@@ -269,7 +269,7 @@ def plans(deck_text=OPTIONS):
     that already runs without bypass skips the second."""
     ways = WAYS[needed[0]:]
     if OPTIONS not in deck_text:
-        ways = [way for way in ways if way != (False, True)] or ways[-1:]
+        ways = [way for way in ways if way != (False, True)]
     return ways
 
 

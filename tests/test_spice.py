@@ -187,7 +187,7 @@ def test_total_memory_is_read_and_a_garbled_meminfo_fails(tmp_path):
 def test_nodes_only_xspice_and_sources_touch_are_left_out_of_a_guess():
     text = ("title\nvsrc c8 0 1.8\nacode [c8 c7] [d8 d7] bridge\naclock [ck] [ck_d] bridge\nr1 ck 0 1k\n"
             "vpre preset 0 pwl(0 0 1n 1.8)\naclk [preset] [d_preset] bridge\nvdd vdd 0 1.8\nx1 vdd out cell\n.end\n")
-    assert spice.digital_only(text) == {"c8", "c7", "d8", "d7", "ck_d", "bridge", "preset", "d_preset"}
+    assert spice.outside_matrix(text) == {"c8", "c7", "d8", "d7", "ck_d", "bridge", "preset", "d_preset"}
 
 
 def test_a_deck_that_refuses_its_guess_runs_from_its_own_start(fake):

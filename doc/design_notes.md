@@ -158,6 +158,8 @@ The model's segment is now its equations, D(k, f) = F + k·tc + R·s(f) + b·s(f
 - **The replay read 4 to 7 ps longer than the whole IP's master.** The sweep held ``ld`` high, so the latch clocks stood still and the falling edge read 0.6 to 0.9 ps long. Its quiet deck also let the time step grow over the starved edge, so each edge read up to 0.6 ps long at 533 MHz. The sweep now raises ``ld`` only across code changes, and the replay steps at 5 ps at most. The replay is now 1.8 ps long at 800 MHz (0, 20) and 0.5 ps long at 533 MHz (3, 17) against the transistor master (scratch fit and replay, tt, schematic). A 250 ps ``ld`` window left the feed segment one code behind and read 4 ps long, so the window runs to the pulse. The replay costs about a quarter more at 533 MHz.
 
 
+- **At fast, 800 MHz the settling run drifts by one code after it settles (open).** In this version's CI run the settling run dithered on (2, 24) and (2, 23) for three updates and then on (2, 23) and (2, 22), and the model did the same, so three codes were visited and `locked` is 0 although the ten-cycle run passed (decisions 1 then 0, whole-IP master 0.16 ps shorter than the replay). An earlier run of the same corner, before the replay's 5 ps step and the three loading pulses, settled on (2, 24) and (2, 23). Since the model drifts too, the transistor pd is not the cause. What moves the decision at (2, 23) over time is not found yet. The crossing runs' failures (model bench at slow and cold, ms bench's guard deck at ff with high passives and -40 C) are described in the crossings notes.
+
 ## Sign-off time and memory
 
 The first whole CI run of the corner benches did not finish within two hours. What was found, measured on this machine one deck at a time (`rusage`, `/usr/bin/time`, `perf`):

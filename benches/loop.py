@@ -19,6 +19,7 @@ from model.segment import (FINE_CODES, acquisition_coarse, carry_codes, decode_w
                            preset_code, register_code, replay_codes, step, track)
 
 PHASE_STEP = -64e-12          # preset master delay against the lock pair
+REFUSED_AT = (0, FINE_CODES - 1)   # the minimum code, where the controller reads the guard
 DUTY_RANGE = (0.49, 0.51)     # ref duty at both ends of the datasheet's range
 LOCK_SPAN = 1100              # cycles simulated for lock from reset, and again after the reference returns
 ACQUIRE_SPAN = 1100
@@ -349,30 +350,95 @@ def plot_settling(settling, period, path):
 
 def acquisition_without_pair(conditions, line, blocks):
     """No lock pair: acquisition from reset in the model at both ends of ref's duty range, where the guard must
-    refuse. Returns (locked, cal_fail, false_lock), each the worst of the runs."""
+    refuse. Returns (locked, cal_fail, false_lock), each the worst of the runs, and the run at 50% duty."""
     period = conditions.period
-    worst = [0, 1, 0]
+    worst, nominal = [0, 1, 0], None
     for high_fraction in (0.5, *DUTY_RANGE):
         name = f"acquire_{round(100 * high_fraction)}"
         scenario = run_scenario(conditions, line, blocks, name, ACQUIRE_SPAN, loss=False, high_fraction=high_fraction)
+        nominal = nominal or scenario
         locked, failed, wrong = int(scenario.locked is not None), int(scenario.cal_fail is not None), \
             false_lock(scenario, line, period)
         figure(f"{name}_locked", locked)
         figure(f"{name}_cal_fail", failed)
         figure(f"{name}_false_lock", wrong)
         worst = [max(worst[0], locked), min(worst[1], failed), max(worst[2], wrong)]
-    return worst
+    return worst, nominal
+
+
+def codes_held(history, after, before=None):
+    """Codes of a bus history [(time, word)] held at any time from after to before: the one in place at after
+    and every later one."""
+    held, current = set(), None
+    for time, word in history:
+        if before is not None and time >= before:
+            break
+        if time <= after:
+            current = word
+            continue
+        if word is not None:
+            held.add(decode_word(word))
+    if current is not None:
+        held.add(decode_word(current))
+    return held
+
+
+def visited_codes(folder, name, after, before=None):
+    """Master codes a run from reset held after the reset's release (and before before)."""
+    changes = read_vcd(folder / f"{name}.vcd")
+    return codes_held(bus_history(changes, ["d_" + code for code in CODES[:9]]), after, before)
+
+
+def refusal_agreement(conditions, line, blocks, model):
+    """Where there is no pair, the settling run's counterpart: acquisition from reset with pd and pd_guard on
+    transistors and the segments replayed at the minimum code, where the controller reads the guard. Returns
+    (settle_error_pct, same_pair, false_lock): the cycles from reset to cal_fail against the model's, and 1 for
+    same_pair only where both refuse without locking and the transistor run holds the codes the model held. A
+    transistor run that walks past the minimum has already parted from the model; the codes it walks through
+    come from the equations and are counted, not replayed."""
+    period = conditions.period
+    replay = replay_at(conditions, line, [REFUSED_AT])
+    run = run_scenario(conditions, replay, blocks, "acquire_transistor", ACQUIRE_SPAN, loss=False, transistors=True)
+    held = visited_codes(conditions.folder, "acquire_transistor", run.reset_release, run.cal_fail)
+    model_held = visited_codes(conditions.folder, "acquire_50", model.reset_release, model.cal_fail)
+    figure("acquire_transistor_locked", int(run.locked is not None))
+    figure("acquire_transistor_cal_fail", int(run.cal_fail is not None))
+    figure("acquire_transistor_codes", len(held))
+    figure("acquire_model_codes", len(model_held))
+    for name, scenario in (("transistor", run), ("model", model)):
+        if scenario.cal_fail is not None:
+            figure(f"acquire_{name}_cal_fail_cycles", (scenario.cal_fail - scenario.reset_release) / period)
+    error, same = refusal_figures(run, model, period)
+    return error, int(same and held == model_held), int(run.locked is not None)
+
+
+def refusal_figures(transistor, model, period):
+    """(settle_error_pct, same_pair) of two acquisitions from reset that both ought to refuse: the model's
+    cycles to cal_fail against the transistor run's, and 1 only where both refuse and neither locks. A run
+    without cal_fail gives 100% and 0."""
+    if transistor.cal_fail is None or model.cal_fail is None:
+        return 100.0, 0
+    cycles = (transistor.cal_fail - transistor.reset_release) / period
+    model_cycles = (model.cal_fail - model.reset_release) / period
+    if cycles <= 0 or model_cycles <= 0:
+        raise WaveError("cal_fail rose before the reset was released")
+    same = int(transistor.locked is None and model.locked is None)
+    return 100 * abs(model_cycles - cycles) / cycles, same
 
 
 def loop_bench(conditions, line, blocks, arguments):
     period = conditions.period
     found = model_pair(line, blocks, period)
     if found is None:
-        print("no lock pair in the model: the guard or acquisition refuses, so no transistor run", file=sys.stderr)
-        locked, failed, wrong = acquisition_without_pair(conditions, line, blocks)
+        print("no lock pair in the model: acquisition from reset, in the model and with pd and pd_guard on transistors",
+              file=sys.stderr)
+        (locked, failed, wrong), nominal = acquisition_without_pair(conditions, line, blocks)
+        error, same, wrong_transistor = refusal_agreement(conditions, line, blocks, nominal)
         figure("locked", 0)
         figure("cal_fail", failed)
-        figure("false_lock", wrong)
+        figure("false_lock", max(wrong, wrong_transistor))
+        figure("settle_error_pct", error)
+        figure("same_pair", same)
         return
     pair, carry = found
     skew = blocks.detector_skew

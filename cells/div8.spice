@@ -71,8 +71,10 @@ Xmnd4 hold_next q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * RETIMING
 * Both outputs come from static flops on ck, so they have no decode glitch and keep their level when ck stops.
+* hold's flop takes the clock two inverters earlier (ckn, ckbuf), so hold rises about 100 ps sooner at slow
+* (346 against 445 ps after ref): pd's hold flop needs it by about 490 ps at slow, 800 MHz.
 xretime_clk q3 ckb ckd rst rstb clk_next vdd vss div8_flop
-xretime_hold hold_next ckb ckd rst rstb hold_q vdd vss div8_flop
+xretime_hold hold_next ckn ckbuf rst rstb hold_q vdd vss div8_flop
 
 * OUTPUT BUFFERS
 Xmpo1 clk_n clk_next vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

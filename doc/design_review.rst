@@ -313,3 +313,8 @@ Cases met while building the corners, outside the reviews, that changed the plan
      - Serious (sign-off)
      - A run that reports a failed gmin stepping starts again from its own operating point at 27 C as ``.nodeset``; later decks of the run start that way. Each ngspice run reserves its memory in a table shared by the benches.
      - ``tests/test_spice.py`` (stand-in ngspice: doubt, warm guess, run without bypass, memory reservations). ms, loop and strobe benches at fast.
+   * - B3
+     - At slow, 800 MHz, where the guard must refuse, pd and pd_guard on transistors kept their power-up decisions: ``hold`` rose after the point where pd's hold flop loads (about 490 ps after ``ref``), about 500 ps after ``ref`` from the model's divider and 445 ps from div8, so the controller read the guard low, walked the coarse code to 15 and refused only there.
+     - Serious
+     - The model's divider takes its bridges' ramp and step off the fitted delays, and div8's hold flop is clocked two inverters earlier, so ``hold`` rises 346 ps after ``ref`` at slow (192 ps at fast).
+     - Loop bench at slow, 800 MHz: transistor acquisition from reset against the model's (``acquire_transistor_codes``, ``settle_error_pct``, ``same_pair``). ``tests/test_loop.py`` (model divider's ``hold`` on each edge).

@@ -138,20 +138,26 @@ eout out vss smooth vss 1
 
 
 def divider_model(fit, name="divider_model"):
-    """ref/8 and the hold phase (the last ref cycle before clk_ctl rises), each with its fitted delay.
-    d_fdiv raises hold_lead ck edges ahead of clk_ctl when its i_count equals hold_lead."""
+    """ref/8 and the hold phase (the last ref cycle before clk_ctl rises), each with its fitted delay from ck's
+    crossing to the output's. d_fdiv raises hold_lead ck edges ahead of clk_ctl when its i_count equals
+    hold_lead. The input bridge adds STEP, and hold's bridge crosses half-way through its ramp, so both come off
+    the fitted delays."""
+    ramp = fit.hold_edge / 0.8
+    hold_rise, hold_fall = fit.hold_rise - STEP - ramp / 2, fit.hold_fall - STEP - ramp / 2
+    if min(hold_rise, hold_fall, fit.clock_rise - STEP, fit.clock_fall - STEP) <= 0:
+        raise ValueError("divider model: a fitted delay is shorter than its bridges")
     return f"""
 .subckt {name} ck clk_ctl hold vdd vss
 ack [ck] [ck_logic] model_adc
 adivide ck_logic clk_ctl divide_clock
 .model divide_clock d_fdiv div_factor=8 high_cycles=4 i_count=0
-+ rise_delay={fit.clock_rise:.4g} fall_delay={fit.clock_fall:.4g}
++ rise_delay={fit.clock_rise - STEP:.4g} fall_delay={fit.clock_fall - STEP:.4g}
 aphase ck_logic hold_logic divide_hold
 .model divide_hold d_fdiv div_factor=8 high_cycles=1 i_count={fit.hold_lead}
-+ rise_delay={fit.hold_rise:.4g} fall_delay={fit.hold_fall:.4g}
++ rise_delay={hold_rise:.4g} fall_delay={hold_fall:.4g}
 ahold [hold_logic] [hold] divide_hold_bridge
 .model divide_hold_bridge dac_bridge out_low=0 out_high={fit.vdd} out_undef=0
-+ t_rise={fit.hold_edge / 0.8:.4g} t_fall={fit.hold_edge / 0.8:.4g}
++ t_rise={ramp:.4g} t_fall={ramp:.4g}
 .ends {name}
 """
 

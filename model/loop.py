@@ -4,7 +4,7 @@ from pathlib import Path
 from benches.waves import WaveError, crossings, read_wrdata
 from model import spice
 from model.behaviour import detector_model, digital_models, divider_model, segment_model
-from model.fit import bench_driver, divider_input, source
+from model.fit import SOURCE_EDGE, bench_driver, divider_input, source
 from model.measure import bus_history, read_vcd, settling
 from model.segment import decode_word, register_code, track
 
@@ -235,11 +235,14 @@ class Scenario:
     stop: float = 0.0
 
 
-def scenario_deck(conditions, line, blocks, name, lock_span, loss=True, high_fraction=0.5):
+def scenario_deck(conditions, line, blocks, name, lock_span, loss=True, high_fraction=0.5, transistors=False):
     """The model alone from reset: master, guard and divider with the controller. DQS runs throughout, and the
     strobe is DQS gated by park, as strobe_buf gates it. With loss, ref stops LOSS_HOLD after the first lock
     (or after lock_span cycles without one) for LOSS_TIME, and the run ends at the relock or lock_span cycles
-    after the return."""
+    after the return. With transistors (no loss), pd and pd_guard are the cells, ref comes through the bench
+    driver with the IP's loads on it, and the run stops as cal_fail rises."""
+    if transistors and loss:
+        raise ValueError("the transistor acquisition runs without the reference loss")
     vdd, period = conditions.vdd, conditions.period
     loss_cycles = int(round(LOSS_TIME / period))
     stop = 2e-9 + (2 * lock_span + LOSS_HOLD + loss_cycles if loss else lock_span) * period
@@ -248,12 +251,27 @@ def scenario_deck(conditions, line, blocks, name, lock_span, loss=True, high_fra
     edge = line.edge / 0.8
     high = high_fraction * period - edge
     recorded = " ".join(["ref_logic", "strobe", "park", "locked", "ref_lost", "cal_fail"] + ["d_" + code for code in CODES[:9]])
-    lines = [f"* model run {name}", spice.OPTIONS, digital_models(vdd), divider_model(blocks.divider),
-             detector_model(vdd, period, blocks.detector_skew, back=blocks.detector_return),
-             detector_model(vdd, period, blocks.guard_skew, "guard_model"),
-             f"vdd vdd 0 {vdd}", "vss vss 0 0",
-             f"vclock clock 0 pulse(0 {vdd} 2n {edge:.4g} {edge:.4g} {high:.6g} {period:.6g})"]
-    control = [f"tran {period / 20:.4g} {stop:.6g} 0 {period / 20:.4g}"]
+    if transistors:
+        lines = [f"* acquisition run {name}", spice.includes(conditions), spice.OPTIONS, digital_models(vdd),
+                 divider_model(blocks.divider), bench_driver(), divider_input(),
+                 f"vdd vdd 0 {vdd}", "vss vss 0 0",
+                 source("ref", "ref", vdd, 2e-9, period, width=high_fraction * period - SOURCE_EDGE),
+                 "* seg0's input stage on ref, div8's clock inverter, and the dummy on the master, as in the IP",
+                 "xrefload ref ref_load vdd vss input_stage",
+                 "xdividerload ref divider_load vdd vss divider_input",
+                 "xmasterload master master_load vdd vss input_stage",
+                 "acalfail [cal_fail] [cal_fail_level] level_bridge",
+                 ".model level_bridge dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p"]
+        control = ["stop when v(cal_fail_level) > 0.5", spice.transient(period, stop)]
+        detectors = ["xpd master ref hold pd_q vdd vss pd", "xguard m2 ref hold guard_q vdd vss pd_guard"]
+    else:
+        lines = [f"* model run {name}", spice.OPTIONS, digital_models(vdd), divider_model(blocks.divider),
+                 detector_model(vdd, period, blocks.detector_skew, back=blocks.detector_return),
+                 detector_model(vdd, period, blocks.guard_skew, "guard_model"),
+                 f"vdd vdd 0 {vdd}", "vss vss 0 0",
+                 f"vclock clock 0 pulse(0 {vdd} 2n {edge:.4g} {edge:.4g} {high:.6g} {period:.6g})"]
+        control = [f"tran {period / 20:.4g} {stop:.6g} 0 {period / 20:.4g}"]
+        detectors = ["xpd master ref hold pd_q vdd vss detector_model", "xguard m2 ref hold guard_q vdd vss guard_model"]
     if loss:
         # A timer in microseconds starts at the first lock, or after lock_span cycles without one. The gate takes
         # its level at ref's falling edges, so ref stops and returns whole.
@@ -271,11 +289,9 @@ def scenario_deck(conditions, line, blocks, name, lock_span, loss=True, high_fra
                   "bref ref 0 v = v(clock)*(1 - v(gate_level))",
                   f"bdone done vss v = (v(locked_level) > 0.5)*(v(timer) > {end + 0.01:.6g})"]
         control = ["stop when v(done) > 0.5"] + control
-    else:
+    elif not transistors:
         lines.append("eref ref 0 clock 0 1")
-    lines += [master_line(line, vdd, blocks.reference_rise, blocks.reference_fall),
-              "xpd master ref hold pd_q vdd vss detector_model",
-              "xguard m2 ref hold guard_q vdd vss guard_model",
+    lines += [master_line(line, vdd, blocks.reference_rise, blocks.reference_fall), *detectors,
               "apd [pd_q guard_q ref] [pd_q_logic guard_q_logic ref_logic] model_adc",
               "xdivider ref clk_ctl hold vdd vss divider_model",
               "adqs 0 dqs dqs_clock",
@@ -291,8 +307,8 @@ def scenario_deck(conditions, line, blocks, name, lock_span, loss=True, high_fra
     return "\n".join(lines) + "\n", stop
 
 
-def run_scenario(conditions, line, blocks, name, lock_span, loss=True, high_fraction=0.5):
-    deck, stop = scenario_deck(conditions, line, blocks, name, lock_span, loss, high_fraction)
+def run_scenario(conditions, line, blocks, name, lock_span, loss=True, high_fraction=0.5, transistors=False):
+    deck, stop = scenario_deck(conditions, line, blocks, name, lock_span, loss, high_fraction, transistors)
     spice.run(deck, conditions.folder, name)
     changes = read_vcd(conditions.folder / f"{name}.vcd")
     return measure_scenario(changes, conditions.period, loss)
@@ -338,7 +354,8 @@ def measure_scenario(changes, period, loss=True):
     if loss and len(gaps) != 1:
         raise WaveError(f"ref stopped {len(gaps)} times, not once")
     ref_stop = ref_edges[gaps[0] - 1] if loss else None
-    first_end = ref_stop if ref_stop is not None else stop
+    # without a loss the run may stop on the event itself, so nothing bounds it
+    first_end = ref_stop
     found.locked = rising(changes, "locked", RESET_RELEASE, first_end)
     found.cal_fail = rising(changes, "cal_fail", RESET_RELEASE, first_end)
     if found.locked is not None:

@@ -7,7 +7,7 @@ import pytest
 from benches import loop as bench
 from benches.waves import WaveError, crossings, edge_delay, read_wrdata
 from model import behaviour, fit, measure, segment, spice
-from model.loop import BUS, bus_program, measure_scenario
+from model.loop import BUS, Scenario, bus_program, measure_scenario
 
 VDD = 1.8
 
@@ -556,6 +556,27 @@ def test_ten_cycle_fails_on_a_missing_signal_or_no_decision():
         bench.measure_ten_cycle(wave, changes, VDD)
 
 
+def model_wave(tmp_path, name, body, tran, probes):
+    """Runs a behavioural deck (supplies and the shared digital models around body) and reads its probes."""
+    deck = f"""model {name}
+{spice.OPTIONS}
+vdd vdd 0 {VDD}
+vss vss 0 0
+{behaviour.digital_models(VDD)}
+{body}
+.control
+{tran}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat {probes}
+.endc
+.end
+"""
+    (tmp_path / f"{name}.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=tmp_path, capture_output=True, check=True)
+    return read_wrdata(tmp_path / f"{name}.dat")
+
+
 # BEHAVIOURAL HALF
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
@@ -565,29 +586,14 @@ def test_model_half_follows_its_equations_on_each_edge(tmp_path):
     rows = [f"{index * 4e-9:.4e} " + " ".join("1s" if segment.code_word(*code) >> bit & 1 else "0s"
                                              for bit in range(8, -1, -1)) for index, code in enumerate(codes)]
     (tmp_path / "codes.txt").write_text("\n".join(rows) + "\n")
-    deck = f"""model half
-{spice.OPTIONS}
-vdd vdd 0 {VDD}
-vss vss 0 0
-vin in 0 pulse(0 {VDD} 1n 40p 40p 1.96n 4n)
-{behaviour.digital_models(VDD)}
+    body = f"""vin in 0 pulse(0 {VDD} 1n 40p 40p 1.96n 4n)
 acodes [d8 d7 d6 d5 d4 d3 d2 d1 d0] codes
 .model codes d_source input_file="codes.txt"
 alevels [d8 d7 d6 d5 d4 d3 d2 d1 d0] [c8 c7 c6 c5 c4 c3 c2 c1 c0] levels
 .model levels dac_bridge out_low=0 out_high={VDD} out_undef=0 t_rise=20p t_fall=20p
 x1 in out c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss half_model
-{behaviour.segment_model(half, VDD, "half_model", {"rise": 3e-12, "fall": 0.0})}
-.control
-{spice.transient(1.875e-9, 13e-9)}
-set wr_singlescale
-set wr_vecnames
-wrdata half.dat v(in) v(out)
-.endc
-.end
-"""
-    (tmp_path / "half.cir").write_text(deck)
-    subprocess.run(["ngspice", "-b", "half.cir"], cwd=tmp_path, capture_output=True, check=True)
-    wave = read_wrdata(tmp_path / "half.dat")
+{behaviour.segment_model(half, VDD, "half_model", {"rise": 3e-12, "fall": 0.0})}"""
+    wave = model_wave(tmp_path, "half", body, spice.transient(1.875e-9, 13e-9), "v(in) v(out)")
     rising = edge_delay(wave, "v(in)", "v(out)", VDD / 2)
     falling = edge_delay(wave, "v(in)", "v(out)", VDD / 2, "fall", "fall")
     # each code is taken at a rising output edge and used from the next falling one
@@ -600,27 +606,12 @@ wrdata half.dat v(in) v(out)
 @pytest.mark.parametrize("fall_after_ck, expected", [(-10e-12, 1), (-30e-12, 0)])
 def test_model_guard_samples_at_its_negative_skew(tmp_path, fall_after_ck, expected):
     period = 1.25e-9
-    deck = f"""model guard
-{spice.OPTIONS}
-vdd vdd 0 {VDD}
-vss vss 0 0
-vhold hold 0 {VDD}
+    body = f"""vhold hold 0 {VDD}
 vck ck 0 pulse(0 {VDD} 1n 20p 20p {period / 2 - 20e-12:.4g} {period:.4g})
 vd d 0 pulse(0 {VDD} {1e-9 + fall_after_ck - period / 2:.4g} 20p 20p {period / 2 - 20e-12:.4g} {period:.4g})
-{behaviour.digital_models(VDD)}
 {behaviour.detector_model(VDD, period, -20e-12, "guard_model")}
-x1 d ck hold q vdd vss guard_model
-.control
-tran 10p 8n
-set wr_singlescale
-set wr_vecnames
-wrdata guard.dat v(ck) v(q)
-.endc
-.end
-"""
-    (tmp_path / "guard.cir").write_text(deck)
-    subprocess.run(["ngspice", "-b", "guard.cir"], cwd=tmp_path, capture_output=True, check=True)
-    wave = read_wrdata(tmp_path / "guard.dat")
+x1 d ck hold q vdd vss guard_model"""
+    wave = model_wave(tmp_path, "guard", body, "tran 10p 8n", "v(ck) v(q)")
     assert wave["v(q)"][-1] == pytest.approx(VDD * expected, abs=0.1)
 
 
@@ -643,27 +634,12 @@ def test_model_detector_keeps_its_last_decision_between_thresholds(tmp_path, bef
         edge = 1e-9 + cycle * period + (before if cycle < 4 else 0.0)
         points += [f"{edge - 10e-12:.5g} 0", f"{edge + 10e-12:.5g} {VDD}",
                    f"{edge + period / 2 - 10e-12:.5g} {VDD}", f"{edge + period / 2 + 10e-12:.5g} 0"]
-    deck = f"""model detector
-{spice.OPTIONS}
-vdd vdd 0 {VDD}
-vss vss 0 0
-vhold hold 0 {VDD}
+    body = f"""vhold hold 0 {VDD}
 vck ck 0 pulse(0 {VDD} 0.99n 20p 20p {period / 2 - 20e-12:.4g} {period:.4g})
 vd d 0 pwl({' '.join(points)})
-{behaviour.digital_models(VDD)}
 {behaviour.detector_model(VDD, period, 5e-12, "detector_model", back=-5e-12)}
-x1 d ck hold q vdd vss detector_model
-.control
-tran 10p 12n
-set wr_singlescale
-set wr_vecnames
-wrdata detector.dat v(ck) v(q)
-.endc
-.end
-"""
-    (tmp_path / "detector.cir").write_text(deck)
-    subprocess.run(["ngspice", "-b", "detector.cir"], cwd=tmp_path, capture_output=True, check=True)
-    wave = read_wrdata(tmp_path / "detector.dat")
+x1 d ck hold q vdd vss detector_model"""
+    wave = model_wave(tmp_path, "detector", body, "tran 10p 12n", "v(ck) v(q)")
     assert wave["v(q)"][-1] == pytest.approx(VDD * expected, abs=0.1)
 
 
@@ -678,27 +654,12 @@ def test_model_detector_resolves_a_level_held_inside_the_bridge_band(tmp_path):
         edge = 1e-9 + cycle * period - 30e-12
         points += [f"{edge - 10e-12:.5g} 0", f"{edge + 10e-12:.5g} {VDD}",
                    f"{edge + period / 2 - 10e-12:.5g} {VDD}", f"{edge + period / 2 + 10e-12:.5g} 0"]
-    deck = f"""model detector
-{spice.OPTIONS}
-vdd vdd 0 {VDD}
-vss vss 0 0
-vhold hold 0 {VDD}
+    body = f"""vhold hold 0 {VDD}
 vck ck 0 pulse(0 {VDD} 0.99n 20p 20p {period / 2 - 20e-12:.4g} {period:.4g})
 vd d 0 pwl({' '.join(points)})
-{behaviour.digital_models(VDD)}
 {behaviour.detector_model(VDD, period, 5e-12, "detector_model", back=-5e-12)}
-x1 d ck hold q vdd vss detector_model
-.control
-tran 10p 14n
-set wr_singlescale
-set wr_vecnames
-wrdata detector.dat v(ck) v(q)
-.endc
-.end
-"""
-    (tmp_path / "detector.cir").write_text(deck)
-    subprocess.run(["ngspice", "-b", "detector.cir"], cwd=tmp_path, capture_output=True, check=True)
-    wave = read_wrdata(tmp_path / "detector.dat")
+x1 d ck hold q vdd vss detector_model"""
+    wave = model_wave(tmp_path, "detector", body, "tran 10p 14n", "v(ck) v(q)")
     assert wave["v(q)"][-1] == pytest.approx(VDD, abs=0.1)
 
 
@@ -745,3 +706,56 @@ def test_load_pulses_only_at_a_change_of_code():
 def test_code_levels_hold_the_first_code_from_time_zero():
     text = fit.pwl_levels([(0.5e-9, 1), (3e-9, 0)], VDD, level=1)
     assert pwl_value(text, 0.0) == VDD and pwl_value(text, 2.9e-9) == VDD and pwl_value(text, 3.1e-9) == 0.0
+
+
+def test_refusal_agreement_of_two_acquisitions_in_either_order():
+    period = 1.25e-9
+    release = 25e-9
+    def run(cycles, locked=None):
+        return Scenario(release, cal_fail=None if cycles is None else release + cycles * period, locked=locked)
+    error, same = bench.refusal_figures(run(400), run(420), period)
+    assert error == pytest.approx(5.0) and same == 1
+    error, same = bench.refusal_figures(run(420), run(400), period)
+    assert error == pytest.approx(100 * 20 / 420) and same == 1
+    # a lock in either run is no agreement, and a run without cal_fail gives no agreement at all
+    assert bench.refusal_figures(run(400, locked=release + 100 * period), run(400), period) == (0.0, 0)
+    assert bench.refusal_figures(run(None), run(400), period) == (100.0, 0)
+    assert bench.refusal_figures(run(400), run(None), period) == (100.0, 0)
+    with pytest.raises(WaveError):
+        bench.refusal_figures(Scenario(release, cal_fail=release - period), run(400), period)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_model_divider_hold_crosses_at_its_fitted_delay_on_each_edge(tmp_path):
+    period = 1.25e-9
+    divider = fit.DividerFit(VDD, 400e-12, 420e-12, 330e-12, 350e-12, 60e-12, 1)
+    body = f"""vck ck 0 pulse(0 {VDD} 1n 40p 40p {period / 2 - 40e-12:.4g} {period:.4g})
+{behaviour.divider_model(divider)}
+x1 ck clk_ctl hold vdd vss divider_model"""
+    wave = model_wave(tmp_path, "divider", body, "tran 1p 24n 0 1p", "v(ck) v(hold)")
+    time = wave["time"]
+    ck = crossings(time, wave["v(ck)"], VDD / 2, "rise")
+    for edge, expected in (("rise", 330e-12), ("fall", 350e-12)):
+        hold = crossings(time, wave["v(hold)"], VDD / 2, edge)
+        assert hold.size >= 2
+        delays = [event - ck[ck < event].max() for event in hold]
+        assert delays == pytest.approx([expected] * len(delays), abs=1e-12)
+    with pytest.raises(ValueError):
+        behaviour.divider_model(fit.DividerFit(VDD, 400e-12, 420e-12, 30e-12, 350e-12, 60e-12, 1))
+
+
+def test_codes_held_include_the_one_in_place_at_release():
+    word = segment.code_word
+    history = [(0.0, word(0, 0)), (2e-9, word(0, 31)), (30e-9, word(1, 31)), (40e-9, word(2, 31)), (50e-9, None)]
+    assert bench.codes_held(history, 25e-9) == {(0, 31), (1, 31), (2, 31)}
+    assert bench.codes_held(history, 25e-9, before=35e-9) == {(0, 31), (1, 31)}
+    assert bench.codes_held(history[:2], 25e-9) == {(0, 31)}
+    assert bench.codes_held([], 25e-9) == set()
+
+
+def test_scenario_without_loss_finds_cal_fail_on_the_last_event():
+    period = 1.25e-9
+    ref = [(2e-9 + index * period / 2, str(index % 2 ^ 1)) for index in range(20)]
+    changes = {"ref_logic": ref, "locked": [(0.0, "0")], "cal_fail": [(0.0, "0"), (962.7e-9, "1")]}
+    found = measure_scenario(changes, period, loss=False)
+    assert found.cal_fail == pytest.approx(962.7e-9) and found.locked is None

@@ -114,6 +114,8 @@ Only attempt 3 meets F + tc ≤ 312.5 ps at tt, and it breaks the fine range at 
 - **Master sessions dominate the ms bench's CPU.** Codes now change through ``alter`` on the code sources with no ``reset``, and a session runs every code it is given, but a run still takes 370 to 1,180 CPU s, because a pair move starts a new session of about 96 s of parsing plus 60 to 90 s a code, and every fast session needs the rerun without bypass.
 - **The detector's hysteresis came from its slave latch.** Walking d later, pd turned from 1 to 0 at +1.35 ps, and walking back it returned to 1 only at -3.0 ps, a band of 4.4 ps at tt, 9.2 ps at slow and 3.7 ps at fast, alike at 800 and 533 MHz (scratch detector walk in 0.5 ps steps, schematic). The slave's input TG opened onto mb at the sampling edge while the master was still regenerating, and the slave node still held the previous decision. At a d skew of +0.24 ps (tt, 800 MHz), m at the edge was 0.43 or 0.41 V whatever the previous decision, but 40 ps later mb was 1.07 V with the slave high and 0.56 V with it low, and the master resolved to the previous decision each time. The slave now reads the master through its own minimum inverter on mb (Xmp10/Xmn10), and qn is taken from s, so the flop still inverts. An inverter on m also removed the band, but its gate load moved the offset by -5.3 ps at tt and the guard by 12 ps. With the inverter on mb the offset moved -0.6 ps at tt and the guard -3.1 ps at fast, and ddum3 (2/1 to 1.5/0.75 um) and the guard's Xmng (0.6 to 0.8 um) restore them. The band is now below the walk step at every corner and both rates (0.26 ps at tt, 0.31 ps at slow, 0.15 ps at fast in 0.25 ps walks at 800 MHz). The offset is -0.1 ps at tt, -4.7 ps at slow and +1.6 ps at fast, and the guard threshold is -14.5 ps at fast against -14.6 ps before. pd_q sits at a rail at every hold point across the 0.25 ps walks. The loop bench's fit now gives a hysteresis of -0.12 ps at tt and -1.5 ps at slow, within its 1.5 ps walk step, and the settling run settles on two codes at tt, 800 MHz ((0, 20) and (0, 19), 150 cycles) and at slow, 533 MHz ((1, 23) and (1, 22)), where the loop now locks (loop bench, tt and slow, schematic).
 
+- **At slow, 800 MHz pd's hold flop missed a late hold, so the guard never refused (found by the loop bench's transistor acquisition).** Where there is no lock pair the loop bench now runs acquisition from reset with pd and pd_guard on transistors as well as in the model. At slow, 800 MHz the model refused at the guard (cal_fail after 750 cycles, the master held at (0, 31)), but on transistors ``guard_q`` and ``pd_q`` stayed at their power-up 0 although m2 was high at every ``ref`` edge: the controller left the guard at its first read, walked the coarse code to 15 and set ``cal_fail`` there (502 cycles), so the loop still refused, but not through the guard. In a scratch deck of pd_guard alone (slow, 800 MHz, m2 737 ps after ``ref``), ``guard_q`` rose with ``hold`` tied high or rising up to 463 ps after ``ref``'s rising edge, and stayed 0 with ``hold`` rising 521 ps or more after it: pd's hold flop needs ``hold`` by about 490 ps. Two causes: the behavioural divider put ``hold``'s half-way crossing 38 ps plus a bridge step late (the bridge's ramp was left out of the delay), at about 500 ps; and div8's own ``hold`` rose 445 ps after ``ref`` (scratch div8 at slow, 800 MHz), 45 ps inside the limit. The model's divider now takes the ramp and the bridge off its fitted delays (test: ``hold`` crosses 330 and 350 ps after ``ck`` as fitted), and div8's hold flop takes its clock from ckn and ckbuf, two inverters earlier, so ``hold`` rises 346 ps after ``ref`` at slow and 192 ps at fast (was 251), with ``clk_ctl`` within 5 ps of where it was. An earlier ``hold`` is safe at every corner, since the hold flop loads once a cycle at a fixed point after ``ref`` and ``hold`` stays high for a whole cycle after it rises.
+
 ## Strobe path
 
 - **The filter's enable moved at the latch's capture edge.** The first filter registered ``en`` on the rising edge of ``lck``, which is now the edge at which the code latch captures. The filter now keeps two falling-edge samples, compares them, and holds the result in a latch open while ``lck`` is low, so ``en`` moves only in the low half, where the latch's clock gate ignores it.
@@ -158,7 +160,7 @@ The model's segment is now its equations, D(k, f) = F + k·tc + R·s(f) + b·s(f
 - **The replay read 4 to 7 ps longer than the whole IP's master.** The sweep held ``ld`` high, so the latch clocks stood still and the falling edge read 0.6 to 0.9 ps long. Its quiet deck also let the time step grow over the starved edge, so each edge read up to 0.6 ps long at 533 MHz. The sweep now raises ``ld`` only across code changes, and the replay steps at 5 ps at most. The replay is now 1.8 ps long at 800 MHz (0, 20) and 0.5 ps long at 533 MHz (3, 17) against the transistor master (scratch fit and replay, tt, schematic). A 250 ps ``ld`` window left the feed segment one code behind and read 4 ps long, so the window runs to the pulse. The replay costs about a quarter more at 533 MHz.
 
 
-- **At fast, 800 MHz the settling run drifts by one code after it settles (open).** In this version's CI run the settling run dithered on (2, 24) and (2, 23) for three updates and then on (2, 23) and (2, 22), and the model did the same, so three codes were visited and `locked` is 0 although the ten-cycle run passed (decisions 1 then 0, whole-IP master 0.16 ps shorter than the replay). An earlier run of the same corner, before the replay's 5 ps step and the three loading pulses, settled on (2, 24) and (2, 23). Since the model drifts too, the transistor pd is not the cause. What moves the decision at (2, 23) over time is not found yet. The crossing runs' failures (model bench at slow and cold, ms bench's guard deck at ff with high passives and -40 C) are described in the crossings notes.
+- **At fast, 800 MHz the settling run and the model visit three codes (open, analysed).** In this version's CI run the settling run dithered on (2, 24) and (2, 23) for three updates and then on (2, 23) and (2, 22), and the model did the same, so three codes were visited and `locked` is 0 although the ten-cycle run passed (decisions 1 then 0, whole-IP master 0.16 ps shorter than the replay). A `signoff sim` run of the loop bench at fast, 800 MHz on this version (schematic) repeats it: the model, given 16 more updates, runs 24, 23, 24, 23, 24, 23, 22, 23, 22, 23, 24, 23, ... at coarse code 2, leaving (2, 23) for (2, 24) and for (2, 22) alike. The cause is the operating point, not a drift: with that run's fit (F 224.5 and 225.8 ps, tc 37.5 and 37.8 ps, R 78.6 and 76.3 ps for the rising and falling edge, detector skew 0.79 ps, seg0's extra 1.2 ps less on the edge that ref's rise starts), the master at (2, 23) lies 0.2 ps short of the period plus the skew, inside the fitted detector band (0.25 ps), while (2, 24) is 7.2 ps short and (2, 22) 7.0 ps long. So the decision at (2, 23) is set by the last decision and by the time step's placement of the edge, and a bang-bang loop whose middle code sits on the threshold visits both neighbours; its error stays within one fine step of the period, as a pair's does. The bench counts only a pair held for eight updates as a lock, so `lock_corners` stays missed at fast, 800 MHz; no change to the design moves one code off the threshold at every corner and rate, and the criterion is kept.
 
 ## Sign-off time and memory
 

@@ -114,7 +114,7 @@ Only attempt 3 meets F + tc ≤ 312.5 ps at tt, and it breaks the fine range at 
 - **Master sessions dominate the ms bench's CPU.** Codes now change through ``alter`` on the code sources with no ``reset``, and a session runs every code it is given, but a run still takes 370 to 1,180 CPU s, because a pair move starts a new session of about 96 s of parsing plus 60 to 90 s a code, and every fast session needs the rerun without bypass.
 - **The detector's hysteresis came from its slave latch.** Walking d later, pd turned from 1 to 0 at +1.35 ps, and walking back it returned to 1 only at -3.0 ps, a band of 4.4 ps at tt, 9.2 ps at slow and 3.7 ps at fast, alike at 800 and 533 MHz (scratch detector walk in 0.5 ps steps, schematic). The slave's input TG opened onto mb at the sampling edge while the master was still regenerating, and the slave node still held the previous decision. At a d skew of +0.24 ps (tt, 800 MHz), m at the edge was 0.43 or 0.41 V whatever the previous decision, but 40 ps later mb was 1.07 V with the slave high and 0.56 V with it low, and the master resolved to the previous decision each time. The slave now reads the master through its own minimum inverter on mb (Xmp10/Xmn10), and qn is taken from s, so the flop still inverts. An inverter on m also removed the band, but its gate load moved the offset by -5.3 ps at tt and the guard by 12 ps. With the inverter on mb the offset moved -0.6 ps at tt and the guard -3.1 ps at fast, and ddum3 (2/1 to 1.5/0.75 um) and the guard's Xmng (0.6 to 0.8 um) restore them. The band is now below the walk step at every corner and both rates (0.26 ps at tt, 0.31 ps at slow, 0.15 ps at fast in 0.25 ps walks at 800 MHz). The offset is -0.1 ps at tt, -4.7 ps at slow and +1.6 ps at fast, and the guard threshold is -14.5 ps at fast against -14.6 ps before. pd_q sits at a rail at every hold point across the 0.25 ps walks. The loop bench's fit now gives a hysteresis of -0.12 ps at tt and -1.5 ps at slow, within its 1.5 ps walk step, and the settling run settles on two codes at tt, 800 MHz ((0, 20) and (0, 19), 150 cycles) and at slow, 533 MHz ((1, 23) and (1, 22)), where the loop now locks (loop bench, tt and slow, schematic).
 
-- **At slow, 800 MHz pd's hold flop missed a late hold, so the guard never refused (found by the loop bench's transistor acquisition).** Where there is no lock pair the loop bench now runs acquisition from reset with pd and pd_guard on transistors as well as in the model. At slow, 800 MHz the model refused at the guard (cal_fail after 750 cycles, the master held at (0, 31)), but on transistors ``guard_q`` and ``pd_q`` stayed at their power-up 0 although m2 was high at every ``ref`` edge: the controller left the guard at its first read, walked the coarse code to 15 and set ``cal_fail`` there (502 cycles), so the loop still refused, but not through the guard. In a scratch deck of pd_guard alone (slow, 800 MHz, m2 737 ps after ``ref``), ``guard_q`` rose with ``hold`` tied high or rising up to 463 ps after ``ref``'s rising edge, and stayed 0 with ``hold`` rising 521 ps or more after it: pd's hold flop needs ``hold`` by about 490 ps. Two causes: the behavioural divider put ``hold``'s half-way crossing 38 ps plus a bridge step late (the bridge's ramp was left out of the delay), at about 500 ps; and div8's own ``hold`` rose 445 ps after ``ref`` (scratch div8 at slow, 800 MHz), 45 ps inside the limit. The model's divider now takes the ramp and the bridge off its fitted delays (test: ``hold`` crosses 330 and 350 ps after ``ck`` as fitted), and div8's hold flop takes its clock from ckn and ckbuf, two inverters earlier, so ``hold`` rises 346 ps after ``ref`` at slow and 192 ps at fast (was 251), with ``clk_ctl`` within 5 ps of where it was. An earlier ``hold`` is safe at every corner, since the hold flop loads once a cycle at a fixed point after ``ref`` and ``hold`` stays high for a whole cycle after it rises.
+- **At slow, 800 MHz pd's hold flop missed a late hold, so the guard never refused (found by the loop bench's transistor acquisition).** Where there is no lock pair the loop bench now runs acquisition from reset with pd and pd_guard on transistors as well as in the model. At slow, 800 MHz the model refused at the guard (cal_fail after 750 cycles, the master held at (0, 31)), but on transistors ``guard_q`` and ``pd_q`` stayed at their power-up 0 although m2 was high at every ``ref`` edge: the controller left the guard at its first read, walked the coarse code to 15 and set ``cal_fail`` there (502 cycles), so the loop still refused, but not through the guard. In a scratch deck of pd_guard alone (slow, 800 MHz, m2 737 ps after ``ref``), ``guard_q`` rose with ``hold`` tied high or rising up to 463 ps after ``ref``'s rising edge, and stayed 0 with ``hold`` rising 521 ps or more after it: pd's hold flop needs ``hold`` by about 490 ps. Two causes: the behavioural divider put ``hold``'s half-way crossing 38 ps plus a bridge step late (the bridge's ramp was left out of the delay), at about 500 ps; and div8's own ``hold`` rose 445 ps after ``ref`` (scratch div8 at slow, 800 MHz), 45 ps inside the limit. The model's divider now takes the ramp and the bridge off its fitted delays (test: ``hold`` crosses 330 and 350 ps after ``ck`` as fitted), and div8's hold flop takes its clock from ckn and ckbuf, two inverters earlier, so ``hold`` rises 346 ps after ``ref`` at slow and 192 ps at fast (was 251), with ``clk_ctl`` within 5 ps of where it was. An earlier ``hold`` is safe at every corner, since the hold flop loads once a cycle at a fixed point after ``ref`` and ``hold`` stays high for a whole cycle after it rises. With both changes the transistor acquisition at slow, 800 MHz refuses at the guard as the model does: ``cal_fail`` after 750.17 cycles against 750.10, holding (0, 31) only, so ``settle_error_pct`` is 0.009% and ``same_pair`` 1 there (loop bench, slow, 800 MHz, `signoff sim`, schematic). At tt the settling runs hold the same pairs as before the change, (3, 16)/(3, 15) at 533 MHz and (0, 20)/(0, 19) at 800 MHz, and both rates lock (loop bench, tt, `signoff sim`, schematic).
 
 ## Strobe path
 
@@ -172,6 +172,7 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 - **At fast (-40 C) ngspice could not start large decks.** A lone NAND2 with both inputs high already needs gmin stepping at ff, -40 C, while the same decks converge directly at 0 C and 27 C. On the code latch with its load input high, dynamic gmin stepping fails; with bypass the true gmin stepping that follows ends in a false operating point (the bench driver's output at 0.76 V with its source at 0 V); on the master line's and the whole IP's decks true gmin stepping and source stepping fail too, and the runs went past their time-outs (the ms master session after 20 CPU minutes without one run, the ten-cycle run after an hour). `.option` changes tried on the code latch alone did not help (`rshunt` down to 1 MOhm, `gmin`, `gminfactor`, `itl1`, `abstol`, `vntol`, `pivtol`, `pivrel`, `gminsteps` and `srcsteps`; `gminsteps=0 srcsteps=50` converged on the latch but stalled past 10 minutes on the fit deck). A run that reports a failed gmin stepping is now stopped there and started again from its own operating point at 27 C, given as `.nodeset`: on the code latch that converges at once and matches the operating point that true gmin stepping finds without bypass to 1 mV. Later decks of the same bench run start as far along as an earlier deck needed, and a run still in doubt runs once more without bypass. With this the fit, blocks, replay and settling decks, the strobe bench and the line bench run through at fast (strobe at fast, 533 MHz: shortest pulse 47.61%, worst edge error 0.73 ps, 381 CPU s; it had timed out before). It does not rescue the two largest decks. The master line's deck still fails dynamic gmin stepping from the guess, and runs more than 10 CPU minutes without bypass without finishing its first operating point. On the whole IP's deck KLU refuses a `.nodeset` on a node outside its matrix (top-level nodes that only XSPICE bridges touch are left out of the guess, but the refusal remains), and the same guess with the default sparse solver had not converged after 4 minutes. So the ms master sessions at fast failed after 15 minutes a group and the ten-cycle run after 30 minutes in all. The next round found the causes (below).
 - **The strobe bench stepped at 5 ps.** It now steps at most a fiftieth of a period, as the other benches do: 446 to 269 CPU s and 352 to 247 s at tt, with the shortest pulse unchanged (47.42 and 46.27%) and edge errors moved by up to 1.5 ps (0.59 to 0.83 ps at 533 MHz, 10.61 to 9.15 ps at 800 MHz), against a 25 ps limit.
 - **The line decks used the default sparse solver.** With KLU the tt run gives the same figures to the last printed digit, 291 to 276 CPU s.
+- **Where the CI run's time goes.** The last version's CI run took 110 minutes on one machine; this version's took 52 minutes (3,109 s, 4.7 CPU hours) on another of the same kind, where every bench run took about half the CPU time with the same decks. `signoff run` starts its runs in the order of the specification's rows, each with its corners (tt, slow, fast), rates and samples at the row's place (a scratch configuration of two benches that log their start times showed this), so the ms bench's six corner runs, the line bench's 16 samples at slow and three corners, the ms bench's 12 samples and the strobe bench's six runs all come before the first loop run, which started 41 to 48 minutes into the previous version's CI run. Run with two to five other ngspice runs on the machine rather than eight, the pieces took: a line sample 48 to 50 CPU s and the line bench at slow 149 s; an ms sample at tt, 533 MHz 389 s, or 828 s where a master run's gmin stepping fails and the session starts again from the 27 C guess (440 s more); the model bench 200 to 330 s; the loop bench 1,022 to 1,179 s at tt and 1,627 to 1,974 s at fast, where its ten-cycle run needs the 27 C guess of the whole IP (about 4 minutes) before its own parse and operating point (3.6 minutes). The fast loop runs took 50 to 60 minutes inside the CI run, about twice as long as with fewer runs beside them, most likely because eight ngspice runs share the memory bandwidth (not measured). The end of the run is the fast loop's: its start plus its length. In this version's CI run the loop runs started about 20 minutes in and the fast ones took 24 and 28 CPU minutes. Ways not yet taken, towards the 30 minutes aimed at: the loop bench's independent decks (the fit and the blocks, the settling and model runs, the ten-cycle run's 27 C guess) side by side where the machine has cores free, fewer master runs in an ms sample, and a master session that retries its operating point in place before it parses again.
 
 ### The operating point at fast
 

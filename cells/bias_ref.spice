@@ -1,9 +1,10 @@
 .subckt bias_ref en iref0 iref1 iref2 iref3 iref4 vdd vss
 * The output is I = Vx/R1 - (vdd - Vx)/R2 - Ib, the current that xp must add at nb.
-* Vx = Vgs(xa1) + Vgs(xmp1) - Vgs(xm1) + V(ra). The three gate voltages cancel to first
-* order when every current moves with the resistors, so both resistor voltages hold
-* still and I follows 1/R despite the gain of the subtraction. V(ra) is PTAT and offsets
-* the fall of the thresholds with temperature. R2/R1 sets -2.6 %/% of supply at 1.8 V.
+* Vx = Vgs(xa1) + Vgs(xmp1) - Vgs(xm1) + V(ra). xm1 runs at a higher current density
+* than the stack, so its gate voltage rises faster with the current and Vx falls as the
+* resistors fall. Through the gain of the subtraction this takes the spread of I from
+* low to high resistors at slow to 1.10, against 1.28 for plain 1/R. V(ra) is PTAT and
+* offsets the fall of the thresholds with temperature. R2/R1 sets -2.4 %/% of supply at 1.8 V.
 
 * ENABLE
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -24,9 +25,9 @@ xra ra vss vss sky130_fd_pr__res_high_po w=1.41 l=50 ; carries 2 Ip, the PTAT pa
 
 * REGULATOR
 xpb na pq vdd vdd sky130_fd_pr__pfet_01v8 w=22.6 l=2.8 ad=6.554 as=6.554 pd=45.78 ps=45.78 ; Ib = Ip
-xm1 na nr nb vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=5.6 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; its density sets the cancellation
+xm1 na nr nb vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=7.3 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; strong inversion, so Vx falls as the resistors fall
 xp nb na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide for headroom of xm1 at 1.71 V
-xr1 nb vss vss sky130_fd_pr__res_high_po w=1.41 l=63.2 ; R1
+xr1 nb vss vss sky130_fd_pr__res_high_po w=1.41 l=54.6 ; R1, holds the slow current with xm1
 xr2 rt nb vss sky130_fd_pr__res_high_po w=1.41 l=223 ; R2
 
 * START-UP

@@ -49,6 +49,16 @@ Each entry is a design failure met while building Sabrik, with its cause and the
 - **Headroom at 1.71 V.** A separate stack fed by its own pfet copy reached 1.46 V, and the slow coefficient fell to between -0.2 and -1.4 %/% (scratch). The stack now sits on the PTAT diode, the PTAT pair is low-Vt and the pass device is 16/4 um.
 - **The new reference started slowly.** With 2.4 uA on nodes of 1 to 5 pF it took 350 to 600 ns, and a hard kick made the PTAT loop overshoot (scratch). The reference now runs at about 10 uA on the same gate area, a follower lifts nr to about 1 V, and na is pulled down until a 1/16 replica of the output passes a twentieth of the current. Start-up from a zero seed and from a 10 ns supply ramp takes 174 to 209 ns (line bench, every corner) and at most 216 ns in four mismatch samples a corner. No operating point stays at zero current.
 - **The compensation stops above about 1 MHz.** An AC run at slow gives -2.30 %/% up to 100 kHz, -1.95 at 1 MHz and about 0.7 in magnitude with a leading phase from 3 to 30 MHz. The first cell did the same (1.30 at 10 MHz). This bears on the ripple row, below.
+- **The fine range fell to 0.99 coarse steps with low resistors at slow.** The output followed 1/R, so it moved by the full resistor spread (1.28) while tc stayed put. xm1 now runs in strong inversion (6.5/7.3 um, gm/Id about 5), so its gate voltage rises with the current, Vx falls as the resistors fall, and the subtraction cuts the spread to 1.10. R1 went from 63.2 to 54.6 um, which sets the slow current to 7.63 uA, so R is 1.40 coarse steps at slow and 1.27 with low resistors. The largest fine step in 16 slow samples is 7.49 ps. The same density raises the current by 8% at tt and 17% at fast, because the overdrive falls as the mobility rises, and R is then 1.48 and 1.66 coarse steps (line bench). Three attempts were run on the line bench (schematic), each changing only xm1 and R1:
+
+| Attempt | xm1 (um) | R1 (um) | Range, low resistors (slow) | Range (slow / tt / fast) | Largest step, 16 slow samples (ps) | Split (slow / tt / fast, ps) |
+|---|---|---|---|---|---|---|
+| before | 8.5/5.6 | 63.2 | 0.99 | 1.28 / 1.58 / 1.91 | 6.92 | 6.56 / 7.16 / 7.84 |
+| 1 | 4/5.6 | 47.8 | 1.29 | 1.29 / 1.25 / 1.35 | not run | 6.49 / 11.06 / 3.82 |
+| 2 (kept) | 6.5/7.3 | 54.6 | 1.27 | 1.40 / 1.48 / 1.66 | 7.49 | 5.52 / 8.11 / 6.77 |
+| 3 | 6.2/7.7 | 52 | 1.27 | 1.35 / 1.38 / 1.53 | 7.27 | 5.91 / 9.18 / 5.89 |
+
+Attempt 1 flattened the spread to 1.00, but its current rose by 28% at tt and 46% at fast and the split at tt reached 11.06 ps. Attempt 3 holds every row but leaves 0.8 ps of the split at tt. Raising Ra to restore Vx instead pushed nr to about 1.47 V and turned the slow supply coefficient positive (bias_ref alone), so it was dropped.
 
 - **The bias reference looked dead at fast in the strobe and loop fit decks.** Both showed g1 at 0.02 V and iref0 at 0.35 V, the slave never switched, and the fit saw no segment edge until 21 ns. This was not a state of bias_ref. Dynamic gmin stepping failed on the whole deck, and with ``bypass=1`` true gmin stepping returned a point that breaks KCL (78 uA driven into a node whose devices sink 1.4 nA), with every logic node near 0.89 V and 333 to 466 mA from the supply. With resistors in place of bias_ref the deck came back in the same mid-rail state. Without bypass both decks reach the live bias (13.24 uA, 0.48 mA from the supply), and the strobe deck gives six slave edges for six DQS edges. bias_ref alone reaches the live state at every corner from the normal operating point, gmin stepping, source stepping, a zero seed and a 10 ns ramp. A deck whose log says that gmin stepping failed is run again without bypass.
 

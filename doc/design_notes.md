@@ -58,7 +58,7 @@ Each entry is a design failure met while building Sabrik, with its cause and the
 | 2 (kept) | 6.5/7.3 | 54.6 | 1.27 | 1.40 / 1.48 / 1.66 | 7.49 | 5.52 / 8.11 / 6.77 |
 | 3 | 6.2/7.7 | 52 | 1.27 | 1.35 / 1.38 / 1.53 | 7.27 | 5.91 / 9.18 / 5.89 |
 
-Attempt 1 flattened the spread to 1.00, but its current rose by 28% at tt and 46% at fast and the split at tt reached 11.06 ps. Attempt 3 holds every row but leaves 0.8 ps of the split at tt. Raising Ra to restore Vx instead pushed nr to about 1.47 V and turned the slow supply coefficient positive (bias_ref alone), so it was dropped.
+Attempt 1 flattened the spread to 1.00, but its current rose by 28% at tt and 46% at fast and the split at tt reached 11.06 ps. Attempt 3 holds every row but leaves 0.8 ps of the split at tt. Raising Ra to restore Vx instead pushed nr to about 1.47 V and turned the slow supply coefficient positive (bias_ref alone), so it was dropped. In the CI run with attempt 2 the line bench reads 1.269 coarse steps with low resistors, 7.49 ps for the largest step over the 16 samples and 8.11 ps for the split at tt, and the loop locks at every corner and rate that has a lock pair.
 
 - **The bias reference looked dead at fast in the strobe and loop fit decks.** Both showed g1 at 0.02 V and iref0 at 0.35 V, the slave never switched, and the fit saw no segment edge until 21 ns. This was not a state of bias_ref. Dynamic gmin stepping failed on the whole deck, and with ``bypass=1`` true gmin stepping returned a point that breaks KCL (78 uA driven into a node whose devices sink 1.4 nA), with every logic node near 0.89 V and 333 to 466 mA from the supply. With resistors in place of bias_ref the deck came back in the same mid-rail state. Without bypass both decks reach the live bias (13.24 uA, 0.48 mA from the supply), and the strobe deck gives six slave edges for six DQS edges. bias_ref alone reaches the live state at every corner from the normal operating point, gmin stepping, source stepping, a zero seed and a 10 ns ramp. A deck whose log says that gmin stepping failed is run again without bypass.
 
@@ -170,7 +170,7 @@ The model's segment is now its equations, D(k, f) = F + k·tc + R·s(f) + b·s(f
 - **The replay read 4 to 7 ps longer than the whole IP's master.** The sweep held ``ld`` high, so the latch clocks stood still and the falling edge read 0.6 to 0.9 ps long. Its quiet deck also let the time step grow over the starved edge, so each edge read up to 0.6 ps long at 533 MHz. The sweep now raises ``ld`` only across code changes, and the replay steps at 5 ps at most. The replay is now 1.8 ps long at 800 MHz (0, 20) and 0.5 ps long at 533 MHz (3, 17) against the transistor master (scratch fit and replay, tt, schematic). A 250 ps ``ld`` window left the feed segment one code behind and read 4 ps long, so the window runs to the pulse. The replay costs about a quarter more at 533 MHz.
 
 
-- **At fast, 800 MHz the settling run and the model visit three codes (open, analysed).** In this version's CI run the settling run dithered on (2, 24) and (2, 23) for three updates and then on (2, 23) and (2, 22), and the model did the same, so three codes were visited and `locked` is 0 although the ten-cycle run passed (decisions 1 then 0, whole-IP master 0.16 ps shorter than the replay). A `signoff sim` run of the loop bench at fast, 800 MHz on this version (schematic) repeats it: the model, given 16 more updates, runs 24, 23, 24, 23, 24, 23, 22, 23, 22, 23, 24, 23, ... at coarse code 2, leaving (2, 23) for (2, 24) and for (2, 22) alike. The cause is the operating point, not a drift: with that run's fit (F 224.5 and 225.8 ps, tc 37.5 and 37.8 ps, R 78.6 and 76.3 ps for the rising and falling edge, detector skew 0.79 ps, seg0's extra 1.2 ps less on the edge that ref's rise starts), the master at (2, 23) lies 0.2 ps short of the period plus the skew, inside the fitted detector band (0.25 ps), while (2, 24) is 7.2 ps short and (2, 22) 7.0 ps long. So the decision at (2, 23) is set by the last decision and by the time step's placement of the edge, and a bang-bang loop whose middle code sits on the threshold visits both neighbours; its error stays within one fine step of the period, as a pair's does. The bench counts only a pair held for eight updates as a lock, so `lock_corners` stays missed at fast, 800 MHz; no change to the design moves one code off the threshold at every corner and rate, and the criterion is kept.
+- **At fast, 800 MHz the settling run and the model visit three codes (open, analysed).** In this version's CI run the settling run dithered on (2, 24) and (2, 23) for three updates and then on (2, 23) and (2, 22), and the model did the same, so three codes were visited and `locked` is 0 although the ten-cycle run passed (decisions 1 then 0, whole-IP master 0.16 ps shorter than the replay). A `signoff sim` run of the loop bench at fast, 800 MHz on this version (schematic) repeats it: the model, given 16 more updates, runs 24, 23, 24, 23, 24, 23, 22, 23, 22, 23, 24, 23, ... at coarse code 2, leaving (2, 23) for (2, 24) and for (2, 22) alike. The cause is the operating point, not a drift: with that run's fit (F 224.5 and 225.8 ps, tc 37.5 and 37.8 ps, R 78.6 and 76.3 ps for the rising and falling edge, detector skew 0.79 ps, seg0's extra 1.2 ps less on the edge that ref's rise starts), the master at (2, 23) lies 0.2 ps short of the period plus the skew, inside the fitted detector band (0.25 ps), while (2, 24) is 7.2 ps short and (2, 22) 7.0 ps long. So the decision at (2, 23) is set by the last decision and by the time step's placement of the edge, and a bang-bang loop whose middle code sits on the threshold visits both neighbours; its error stays within one fine step of the period, as a pair's does. The bench counts only a pair held for eight updates as a lock, so `lock_corners` stays missed at fast, 800 MHz; no change to the design moves one code off the threshold at every corner and rate, and the criterion is kept. The bias reference change that followed (fine line and bias reference) moved R, and in the CI run after it the loop locks at fast, 800 MHz on (2, 15) and (2, 14), with the model on the same pair.
 
 ## Sign-off time and memory
 
@@ -182,7 +182,7 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 - **At fast (-40 C) ngspice could not start large decks.** A lone NAND2 with both inputs high already needs gmin stepping at ff, -40 C, while the same decks converge directly at 0 C and 27 C. On the code latch with its load input high, dynamic gmin stepping fails; with bypass the true gmin stepping that follows ends in a false operating point (the bench driver's output at 0.76 V with its source at 0 V); on the master line's and the whole IP's decks true gmin stepping and source stepping fail too, and the runs went past their time-outs (the ms master session after 20 CPU minutes without one run, the ten-cycle run after an hour). `.option` changes tried on the code latch alone did not help (`rshunt` down to 1 MOhm, `gmin`, `gminfactor`, `itl1`, `abstol`, `vntol`, `pivtol`, `pivrel`, `gminsteps` and `srcsteps`; `gminsteps=0 srcsteps=50` converged on the latch but stalled past 10 minutes on the fit deck). A run that reports a failed gmin stepping is now stopped there and started again from its own operating point at 27 C, given as `.nodeset`: on the code latch that converges at once and matches the operating point that true gmin stepping finds without bypass to 1 mV. Later decks of the same bench run start as far along as an earlier deck needed, and a run still in doubt runs once more without bypass. With this the fit, blocks, replay and settling decks, the strobe bench and the line bench run through at fast (strobe at fast, 533 MHz: shortest pulse 47.61%, worst edge error 0.73 ps, 381 CPU s; it had timed out before). It does not rescue the two largest decks. The master line's deck still fails dynamic gmin stepping from the guess, and runs more than 10 CPU minutes without bypass without finishing its first operating point. On the whole IP's deck KLU refuses a `.nodeset` on a node outside its matrix (top-level nodes that only XSPICE bridges touch are left out of the guess, but the refusal remains), and the same guess with the default sparse solver had not converged after 4 minutes. So the ms master sessions at fast failed after 15 minutes a group and the ten-cycle run after 30 minutes in all. The next round found the causes (below).
 - **The strobe bench stepped at 5 ps.** It now steps at most a fiftieth of a period, as the other benches do: 446 to 269 CPU s and 352 to 247 s at tt, with the shortest pulse unchanged (47.42 and 46.27%) and edge errors moved by up to 1.5 ps (0.59 to 0.83 ps at 533 MHz, 10.61 to 9.15 ps at 800 MHz), against a 25 ps limit.
 - **The line decks used the default sparse solver.** With KLU the tt run gives the same figures to the last printed digit, 291 to 276 CPU s.
-- **Where the CI run's time goes.** The last version's CI run took 110 minutes on one machine; this version's took 52 minutes (3,109 s, 4.7 CPU hours) on another of the same kind, where every bench run took about half the CPU time with the same decks. `signoff run` starts its runs in the order of the specification's rows, each with its corners (tt, slow, fast), rates and samples at the row's place (a scratch configuration of two benches that log their start times showed this), so the ms bench's six corner runs, the line bench's 16 samples at slow and three corners, the ms bench's 12 samples and the strobe bench's six runs all come before the first loop run, which started 41 to 48 minutes into the previous version's CI run. Run with two to five other ngspice runs on the machine rather than eight, the pieces took: a line sample 48 to 50 CPU s and the line bench at slow 149 s; an ms sample at tt, 533 MHz 389 s, or 828 s where a master run's gmin stepping fails and the session starts again from the 27 C guess (440 s more); the model bench 200 to 330 s; the loop bench 1,022 to 1,179 s at tt and 1,627 to 1,974 s at fast, where its ten-cycle run needs the 27 C guess of the whole IP (about 4 minutes) before its own parse and operating point (3.6 minutes). The fast loop runs took 50 to 60 minutes inside the CI run, about twice as long as with fewer runs beside them, most likely because eight ngspice runs share the memory bandwidth (not measured). The end of the run is the fast loop's: its start plus its length. In this version's CI run the loop runs started about 20 minutes in and the fast ones took 24 and 28 CPU minutes. Ways not yet taken, towards the 30 minutes aimed at: the loop bench's independent decks (the fit and the blocks, the settling and model runs, the ten-cycle run's 27 C guess) side by side where the machine has cores free, fewer master runs in an ms sample, and a master session that retries its operating point in place before it parses again.
+- **Where the CI run's time goes.** The CI run of the version before the transistor acquisition took 110 minutes on one machine; the next version's took 52 minutes (3,109 s, 4.7 CPU hours) on another of the same kind, where every bench run took about half the CPU time with the same decks. `signoff run` starts its runs in the order of the specification's rows, each with its corners (tt, slow, fast), rates and samples at the row's place (a scratch configuration of two benches that log their start times showed this), so the ms bench's six corner runs, the line bench's 16 samples at slow and three corners, the ms bench's 12 samples and the strobe bench's six runs all come before the first loop run, which started 41 to 48 minutes into the previous version's CI run. Run with two to five other ngspice runs on the machine rather than eight, the pieces took: a line sample 48 to 50 CPU s and the line bench at slow 149 s; an ms sample at tt, 533 MHz 389 s, or 828 s where a master run's gmin stepping fails and the session starts again from the 27 C guess (440 s more); the model bench 200 to 330 s; the loop bench 1,022 to 1,179 s at tt and 1,627 to 1,974 s at fast, where its ten-cycle run needs the 27 C guess of the whole IP (about 4 minutes) before its own parse and operating point (3.6 minutes). The fast loop runs took 50 to 60 minutes inside the CI run, about twice as long as with fewer runs beside them, most likely because eight ngspice runs share the memory bandwidth (not measured). The end of the run is the fast loop's: its start plus its length. In that CI run the loop runs started about 20 minutes in and the fast ones took 24 and 28 CPU minutes. The next version's CI run, with scratch runs of the ms and line benches beside it on up to four cores, took 77 minutes, and two ms samples gave no value because their master decks waited 900 s for memory. Ways not yet taken, towards the 30 minutes aimed at: the loop bench's independent decks (the fit and the blocks, the settling and model runs, the ten-cycle run's 27 C guess) side by side where the machine has cores free, fewer master runs in an ms sample, and a master session that retries its operating point in place before it parses again.
 
 ### The operating point at fast
 
@@ -200,3 +200,14 @@ The fit and the replay sweep now drive the measured segment from a segment at th
 ### Mismatch samples of the slave
 
 In the CI run of the previous version the ms bench's tt samples read slave errors of 32.7, 32.6, 30.8, 32.8, 25.3 and 15.4 ps at 533 MHz (samples 1 to 6), and most of them had started their later decks from the warm guess after a failed gmin stepping. In this version's CI run the master session runs without bypass, and only sample 1 at 533 MHz and sample 3 at 800 MHz went on from the guess. The samples read 32.7, 30.7, 30.8, 32.8, 25.2 and 15.4 ps at 533 MHz and 31.6, 30.4, 26.8, 29.1, 22.5 and 12.9 ps at 800 MHz (ms bench, tt, schematic), Samples 4 and 5 at 533 MHz, which started from the guess before and from their own operating point now, read within 0.1 ps of their earlier figures, and sample 2 reads 1.9 ps lower. The detector changed between the two runs, so this is not a clean comparison, but samples that never touched the guess read as high (30.7 to 32.8 ps), so the high figures are not an artefact of the guess. The samples run 15 to 21 ps short of a quarter period with nominal devices, as the nominal runs do (14.8 and 16.8 ps), plus the split that the starved stage's mismatch puts between the edges, and `slave_delay` stays pending.
+
+Three attempts at `slave_delay` were run after this version's design, on scratch clones, and none was adopted. First the cause of the nominal error was measured. A segment fed by another segment at (3, 15) is 4.4 ps slower on a rising input edge and 12.8 ps slower on a falling one than the same segment fed by the bench driver, both into two input stages (4.3 and 12.6 ps at (3, 16); scratch deck, tt, 533 MHz). The restoring inverter behind the starved stage gives a 69 to 71 ps edge (20 to 80%), against 31 to 36 ps from the driver. `dqs` also drives one input stage against two on m1 and m3, which makes the slave another 3.9 and 4.7 ps faster. Together these account for about 11.5 of the 14.8 ps.
+
+| Attempt | Change | Slave error, rise / fall, 533 MHz (ps) | Same, 800 MHz (ps) |
+|---|---|---|---|
+| before | | -14.8 / -14.1 | -16.8 / -14.5 |
+| 1 | a dummy input stage on `dqs` (the pin then loads its driver twice) | -11.2 / -9.2 | -12.7 / -9.7 |
+| 2 | one more input stage on the slave's output | -2.3 / +1.8 | -4.6 / -1.8 |
+| 3 | a dummy coarse-buffer input, 1.25 times the chain's, on the slave's first tap | -1.4 / +4.4 | -4.4 / +2.5 |
+
+The master's figures did not move in any of them (ms bench, tt, schematic). Attempt 2 slows the slave's output edge from 71 to 84 ps, and the strobe bench's worst edge error at tt, 800 MHz moves from 9.15 to 9.72 ps. Its mismatch samples at 533 MHz still miss: 20.4, 18.2, 46.0, 13.2 and 2.4 ps (sample 4 gave no value, because its master deck waited past its time-out for memory on a machine shared with a CI run). In sample 3 the rising edge reads +2.5 ps and the falling one +46.0 ps, and the falling edge alone spans 66 ps over the samples, so the miss is the split that mismatch in the slave's starved stage puts between the edges, which no fixed offset removes. A restoring stage of three inverters cut the edge dependence to 1.7 and 2.3 ps but added 42 ps a segment, against 29 ps between D(0, 31) and T/4 at tt, 800 MHz, so it was not run further. The edge split under mismatch is the next thing to work on, and centring helps only after it.

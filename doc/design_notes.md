@@ -170,6 +170,7 @@ The model's segment is now its equations, D(k, f) = F + k·tc + R·s(f) + b·s(f
 - **The replay read 4 to 7 ps longer than the whole IP's master.** The sweep held ``ld`` high, so the latch clocks stood still and the falling edge read 0.6 to 0.9 ps long. Its quiet deck also let the time step grow over the starved edge, so each edge read up to 0.6 ps long at 533 MHz. The sweep now raises ``ld`` only across code changes, and the replay steps at 5 ps at most. The replay is now 1.8 ps long at 800 MHz (0, 20) and 0.5 ps long at 533 MHz (3, 17) against the transistor master (scratch fit and replay, tt, schematic). A 250 ps ``ld`` window left the feed segment one code behind and read 4 ps long, so the window runs to the pulse. The replay costs about a quarter more at 533 MHz.
 
 
+- **The first transistor acquisition read no `cal_fail` and no codes although both were in its VCD.** The run stops as `cal_fail` rises, so the event was also the last one, and the scenario's search took events only before the last; and the code held since before the reset's release is not a change after it, so the held codes came out empty. A run without a reference loss is now searched to its end, and the held codes include the one in place at the release (tests for both).
 - **At fast, 800 MHz the settling run and the model visit three codes (open, analysed).** In this version's CI run the settling run dithered on (2, 24) and (2, 23) for three updates and then on (2, 23) and (2, 22), and the model did the same, so three codes were visited and `locked` is 0 although the ten-cycle run passed (decisions 1 then 0, whole-IP master 0.16 ps shorter than the replay). A `signoff sim` run of the loop bench at fast, 800 MHz on this version (schematic) repeats it: the model, given 16 more updates, runs 24, 23, 24, 23, 24, 23, 22, 23, 22, 23, 24, 23, ... at coarse code 2, leaving (2, 23) for (2, 24) and for (2, 22) alike. The cause is the operating point, not a drift: with that run's fit (F 224.5 and 225.8 ps, tc 37.5 and 37.8 ps, R 78.6 and 76.3 ps for the rising and falling edge, detector skew 0.79 ps, seg0's extra 1.2 ps less on the edge that ref's rise starts), the master at (2, 23) lies 0.2 ps short of the period plus the skew, inside the fitted detector band (0.25 ps), while (2, 24) is 7.2 ps short and (2, 22) 7.0 ps long. So the decision at (2, 23) is set by the last decision and by the time step's placement of the edge, and a bang-bang loop whose middle code sits on the threshold visits both neighbours; its error stays within one fine step of the period, as a pair's does. The bench counts only a pair held for eight updates as a lock, so `lock_corners` stays missed at fast, 800 MHz; no change to the design moves one code off the threshold at every corner and rate, and the criterion is kept. The bias reference change that followed (fine line and bias reference) moved R, and in the CI run after it the loop locks at fast, 800 MHz on (2, 15) and (2, 14), with the model on the same pair.
 
 ## Sign-off time and memory

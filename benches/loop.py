@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -201,8 +202,8 @@ WHOLE_IP_GB = 4.8            # ngspice's peak on the whole IP's deck (4.63 GB me
 WHOLE_IP_TIMEOUT = 2700
 
 
-def run_ten_cycle(conditions, pair, carry, name="tencycle"):
-    divider, first = divider_start(conditions)
+def run_ten_cycle(conditions, pair, carry, divider_found, name="tencycle"):
+    divider, first = divider_found
     spice.run(ten_cycle_deck(conditions, pair, carry, name, divider), conditions.folder, name,
               timeout=WHOLE_IP_TIMEOUT, memory_gb=WHOLE_IP_GB)
     wave = read_wrdata(conditions.folder / f"{name}.dat")
@@ -348,13 +349,17 @@ def plot_settling(settling, period, path):
 
 # BENCHES
 
+def acquisition_name(high_fraction):
+    return f"acquire_{round(100 * high_fraction)}"
+
+
 def acquisition_without_pair(conditions, line, blocks):
     """No lock pair: acquisition from reset in the model at both ends of ref's duty range, where the guard must
     refuse. Returns (locked, cal_fail, false_lock), each the worst of the runs, and the run at 50% duty."""
     period = conditions.period
     worst, nominal = [0, 1, 0], None
     for high_fraction in (0.5, *DUTY_RANGE):
-        name = f"acquire_{round(100 * high_fraction)}"
+        name = acquisition_name(high_fraction)
         scenario = run_scenario(conditions, line, blocks, name, ACQUIRE_SPAN, loss=False, high_fraction=high_fraction)
         nominal = nominal or scenario
         locked, failed, wrong = int(scenario.locked is not None), int(scenario.cal_fail is not None), \
@@ -400,7 +405,7 @@ def refusal_agreement(conditions, line, blocks, model):
     replay = replay_at(conditions, line, [REFUSED_AT])
     run = run_scenario(conditions, replay, blocks, "acquire_transistor", ACQUIRE_SPAN, loss=False, transistors=True)
     held = visited_codes(conditions.folder, "acquire_transistor", run.reset_release, run.cal_fail)
-    model_held = visited_codes(conditions.folder, "acquire_50", model.reset_release, model.cal_fail)
+    model_held = visited_codes(conditions.folder, acquisition_name(0.5), model.reset_release, model.cal_fail)
     figure("acquire_transistor_locked", int(run.locked is not None))
     figure("acquire_transistor_cal_fail", int(run.cal_fail is not None))
     figure("acquire_transistor_codes", len(held))
@@ -426,7 +431,7 @@ def refusal_figures(transistor, model, period):
     return 100 * abs(model_cycles - cycles) / cycles, same
 
 
-def loop_bench(conditions, line, blocks, arguments):
+def loop_bench(conditions, line, blocks, divider, arguments):
     period = conditions.period
     found = model_pair(line, blocks, period)
     if found is None:
@@ -448,57 +453,66 @@ def loop_bench(conditions, line, blocks, arguments):
     preset = preset_code(line, pair, PHASE_STEP, carry, period, skew)
     figure("preset_step_ps", 1e12 * (line.master(*preset) - 0.5 * (line.master(*pair[0]) + line.master(*pair[1]))))
 
-    # CODES THE RUNS VISIT
-    replay = replay_at(conditions, line, replay_codes(line, period, preset, carry, skew))
-    residuals = [1e12 * (line.delay(*code, edge) - replay.delay(*code, edge))
-                 for code in replay.measured for edge in ("rise", "fall")]
-    figure("fit_residual_max_ps", max(residuals, key=abs))
-    try:
-        replay_pair = lock_pair(replay, period, carry, preset, skew)
-        walk_line = replay
-    except (KeyError, ValueError):
-        replay_pair, walk_line = pair, line
+    # The model run and the ten-cycle run at the model's pair need only the fit, so they go beside the replay
+    # and the settling run. Where the settling run ends on another pair, the ten-cycle run is made again there.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        modelled = pool.submit(model_run, conditions, line, blocks, preset, carry, pair)
+        guessed = straddling(line, pair, period + skew)
+        early = pool.submit(run_ten_cycle, conditions, guessed, carry, divider)
 
-    # SETTLING RUN
-    settled = None
-    try:
-        settled = run_settling(conditions, replay, blocks, preset, carry, walk_line, replay_pair, transistor_detector(),
-                               "settling")
-        unmeasured = sorted(settled.visited - set(replay.measured))
-        if unmeasured:
-            raise WaveError(f"the settling run visited codes {unmeasured} that were not measured")
-        figure("settling_cycles", settled.cycles)
-        figure("settling_held_updates", settled.held)
-        figure("settling_codes", len(settled.pair))
-        for side, code in zip(("low", "high"), (settled.pair[0], settled.pair[-1])):
-            figure(f"settling_{side}_coarse", code[0])
-            figure(f"settling_{side}_fine", code[1])
+        # CODES THE RUNS VISIT
+        replay = replay_at(conditions, line, replay_codes(line, period, preset, carry, skew))
+        residuals = [1e12 * (line.delay(*code, edge) - replay.delay(*code, edge))
+                     for code in replay.measured for edge in ("rise", "fall")]
+        figure("fit_residual_max_ps", max(residuals, key=abs))
         try:
-            plot_settling(settled, period, arguments.plot or conditions.folder / "lock.png")
-        except ImportError:
-            print("matplotlib is not installed, so the lock transient was not plotted", file=sys.stderr)
-    except (WaveError, ValueError) as problem:
-        print(f"settling run did not settle: {problem}", file=sys.stderr)
+            replay_pair = lock_pair(replay, period, carry, preset, skew)
+            walk_line = replay
+        except (KeyError, ValueError):
+            replay_pair, walk_line = pair, line
+
+        # SETTLING RUN
         settled = None
+        try:
+            settled = run_settling(conditions, replay, blocks, preset, carry, walk_line, replay_pair,
+                                   transistor_detector(), "settling")
+            unmeasured = sorted(settled.visited - set(replay.measured))
+            if unmeasured:
+                raise WaveError(f"the settling run visited codes {unmeasured} that were not measured")
+            figure("settling_cycles", settled.cycles)
+            figure("settling_held_updates", settled.held)
+            figure("settling_codes", len(settled.pair))
+            for side, code in zip(("low", "high"), (settled.pair[0], settled.pair[-1])):
+                figure(f"settling_{side}_coarse", code[0])
+                figure(f"settling_{side}_fine", code[1])
+            try:
+                plot_settling(settled, period, arguments.plot or conditions.folder / "lock.png")
+            except ImportError:
+                print("matplotlib is not installed, so the lock transient was not plotted", file=sys.stderr)
+        except (WaveError, ValueError) as problem:
+            print(f"settling run did not settle: {problem}", file=sys.stderr)
+            settled = None
+
+        # TEN-CYCLE RUN
+        ten = None
+        if settled:
+            pair = straddling(replay, settled.pair, period + skew)
+            if tuple(pair) == tuple(guessed):
+                ten = early.result()
+            else:
+                print(f"the settling run's pair {pair} is not the model's {guessed}: ten-cycle run again",
+                      file=sys.stderr)
+                ten = run_ten_cycle(conditions, pair, carry, divider, "tencycle_settled")
+        model = modelled.result()
 
     # MODEL RUN
-    model = None
-    try:
-        model = run_settling(conditions, line, blocks, preset, carry, line, pair,
-                             model_detector(conditions.vdd, period, blocks), "model", spare_updates=16)
+    if model:
         figure("model_settling_cycles", model.cycles)
         figure("model_settling_codes", len(model.pair))
         for side, code in zip(("low", "high"), (model.pair[0], model.pair[-1])):
             figure(f"model_settling_{side}_coarse", code[0])
             figure(f"model_settling_{side}_fine", code[1])
-    except (WaveError, ValueError) as problem:
-        print(f"model run did not settle: {problem}", file=sys.stderr)
-
-    # TEN-CYCLE RUN
-    ten = None
-    if settled:
-        pair = straddling(replay, settled.pair, period + skew)
-        ten = run_ten_cycle(conditions, pair, carry)
+    if ten:
         figure("tencycle_first_decision", ten.first_decision)
         figure("tencycle_second_decision", ten.second_decision)
         figure("tencycle_ref_per_clk_ctl", ten.ref_per_clk_ctl)
@@ -519,6 +533,16 @@ def loop_bench(conditions, line, blocks, arguments):
                          and ten.master_before - blocks.reference_rise < period + skew
                          < ten.master_after - blocks.reference_rise)
             figure("same_pair", int(model.pair == settled.pair and straddles))
+
+
+def model_run(conditions, line, blocks, preset, carry, pair):
+    """The settling run on the model's own segments and detector, or None where it does not settle."""
+    try:
+        return run_settling(conditions, line, blocks, preset, carry, line, pair,
+                            model_detector(conditions.vdd, conditions.period, blocks), "model", spare_updates=16)
+    except (WaveError, ValueError) as problem:
+        print(f"model run did not settle: {problem}", file=sys.stderr)
+        return None
 
 
 def model_bench(conditions, line, blocks):
@@ -559,14 +583,18 @@ def main():
     cpu_start = spice.own_cpu() + spice.child_cpu()
 
     # FIT
-    line, _, _ = fit_segment_at(conditions)
-    blocks = blocks_at(conditions)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        fitted = pool.submit(fit_segment_at, conditions)
+        measured = pool.submit(blocks_at, conditions)
+        started = None if arguments.model else pool.submit(divider_start, conditions)
+        line, blocks = fitted.result()[0], measured.result()
+        divider = started and started.result()
     print_fit(line, blocks)
 
     if arguments.model:
         model_bench(conditions, line, blocks)
     else:
-        loop_bench(conditions, line, blocks, arguments)
+        loop_bench(conditions, line, blocks, divider, arguments)
     figure("cpu_s", spice.own_cpu() + spice.child_cpu() - cpu_start)
     return 0
 

@@ -236,7 +236,7 @@ The first loop was read as built: its netlists, benches, model and RTL, the wave
    * - DR31
      - One fit deck at fast started ``bias_ref`` in its zero-current state, and start-up from a supply ramp took 181 to 206 ns against an 80 to 120 ns bias wait.
      - Serious
-     - bias_ref has no zero-current operating point and starts in 174 to 216 ns from a zero seed or a 10 ns supply ramp. The controller waits 44 ``clk_ctl`` cycles (440 ns at 100 MHz) and reads the guard through a 48-read window that covers the fine lines' DAC settling (651 to 801 ns). The zero-current point seen in large decks at fast was a false operating point returned with ``bypass=1`` after gmin stepping failed. Such decks run again without bypass.
+     - bias_ref has no zero-current operating point and starts in 221 to 243 ns from a zero seed or a 10 ns supply ramp at the three corners (line bench, schematic). Its start-up kick fires once per start, because a kick that re-armed made the reference oscillate at a hot, fast crossing. The controller waits 52 ``clk_ctl`` cycles (520 ns at 100 MHz) and reads the guard through a 48-read window that covers the fine lines' DAC settling (651 to 801 ns). The zero-current point seen in large decks at fast was a false operating point returned with ``bypass=1`` after gmin stepping failed. Such decks run again without bypass.
      - ``line.bias_startup_ns`` at every corner. RTL bench ``bias_wait_cycles``, ``guard_settling_800``, ``guard_settling_533``. The strobe, loop and model benches at fast.
    * - DR32
      - The loop bench took 1,067 to 1,390 CPU seconds a run, and with every row built CI would come to about 500 CPU minutes.

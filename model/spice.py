@@ -154,46 +154,61 @@ def _alive(pid):
 
 class Reservation:
     """Waits until gb fits beside the live reservations of every bench on the machine, then holds it until
-    release. One reservation always starts, whatever its size, so a lone large deck is never refused."""
+    release. Waiters are served in the order they came, so a large deck is not held back for ever by a stream
+    of small ones. One
+    reservation always starts, whatever its size, so a lone large deck is never refused. There is no time
+    limit on the wait: the bench's own time-out bounds it."""
 
-    def __init__(self, gb, key, timeout=3600, table=None, budget=None, poll=2.0):
-        import fcntl
-        import json
+    def __init__(self, gb, key, table=None, budget=None, poll=2.0):
         import time
 
         table = MEMORY_TABLE if table is None else table
         self.table, self.key = table, f"{os.getpid()}:{key}"
         budget = total_gb() - SPARE_GB if budget is None else budget
-        ends = time.monotonic() + timeout
+        # a waiter's entry carries its size in its name and 0 GB, so that every reader sums held memory alone
+        waiting = f"{os.getpid()}:wait:{time.time():.6f}:{gb:g}:{key}"
         while True:
-            with open(f"{table}.lock", "a") as lock:
-                fcntl.flock(lock, fcntl.LOCK_EX)
-                held = self._read(json)
-                held = {name: size for name, size in held.items() if _alive(int(name.split(":")[0]))}
-                if not held or sum(held.values()) + gb <= budget:
-                    held[self.key] = gb
-                    table.write_text(json.dumps(held))
+            with self._locked() as entries:
+                entries.setdefault(waiting, 0.0)
+                held = sum(size for name, size in entries.items() if not self._waiter(name))
+                earlier = sum(self._waiter(name)[1] for name in entries
+                              if self._waiter(name) and self._waiter(name)[0] < self._waiter(waiting)[0])
+                if (held == 0 and earlier == 0) or held + earlier + gb <= budget:
+                    del entries[waiting]
+                    entries[self.key] = gb
                     return
-                table.write_text(json.dumps(held))
-            if time.monotonic() > ends:
-                raise SimulationError(f"{key}: {gb:.1f} GB of memory did not come free in {timeout} s")
             time.sleep(poll)
 
-    def _read(self, json):
-        try:
-            return json.loads(self.table.read_text())
-        except (OSError, ValueError):
-            return {}
+    @staticmethod
+    def _waiter(name):
+        """(ticket, gb) of a waiter's entry, or None for a held one."""
+        parts = name.split(":")
+        if len(parts) >= 5 and parts[1] == "wait":
+            return float(parts[2]), float(parts[3])
+        return None
 
-    def release(self):
+    def _locked(self):
+        import contextlib
         import fcntl
         import json
 
-        with open(f"{self.table}.lock", "a") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            held = self._read(json)
-            held.pop(self.key, None)
-            self.table.write_text(json.dumps(held))
+        @contextlib.contextmanager
+        def locked():
+            with open(f"{self.table}.lock", "a") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                try:
+                    entries = json.loads(self.table.read_text())
+                except (OSError, ValueError):
+                    entries = {}
+                entries = {name: size for name, size in entries.items() if _alive(int(name.split(":")[0]))}
+                yield entries
+                self.table.write_text(json.dumps(entries))
+
+        return locked()
+
+    def release(self):
+        with self._locked() as entries:
+            entries.pop(self.key, None)
 
 
 def warm_guess(folder, name, deck_text, timeout=3600):
@@ -309,7 +324,7 @@ class Session:
     def __init__(self, deck_text, folder, name, timeout=3600, memory_gb=DEFAULT_GB):
         self.folder, self.name, self.timeout = _prepare(folder), name, timeout
         self.starts, self.plans, self.gb = Starts(self.folder, name, deck_text, timeout), plans(deck_text), memory_gb
-        self.memory = Reservation(memory_gb, name, timeout)
+        self.memory = Reservation(memory_gb, name)
         try:
             self._start()
         except BaseException:
@@ -341,7 +356,7 @@ class Session:
             self.plans.pop(0)
             guess, safe = self.plans[0]
             self.name = f"{self.name}_{'guess' if guess else 'safe'}"
-            self.memory = Reservation(self.gb, self.name, self.timeout)
+            self.memory = Reservation(self.gb, self.name)
             self._start()
             output = self._send(commands)
         return output
@@ -431,7 +446,8 @@ def run(deck_text, folder, name, timeout=3600, memory_gb=DEFAULT_GB):
     import time
 
     folder = _prepare(folder)
-    ends = time.monotonic() + timeout           # for every way the deck is tried, together
+    memory = Reservation(memory_gb, name)
+    ends = time.monotonic() + timeout           # for every way the deck is tried, together, once memory is free
 
     def left():
         remaining = ends - time.monotonic()
@@ -439,7 +455,6 @@ def run(deck_text, folder, name, timeout=3600, memory_gb=DEFAULT_GB):
             raise SimulationError(f"{name}: ngspice ran longer than {timeout} s over the ways it was tried")
         return remaining
 
-    memory = Reservation(memory_gb, name, timeout)
     starts, ways = Starts(folder, name, deck_text, left), plans(deck_text)
     try:
         for number, plan in enumerate(ways):

@@ -25,8 +25,9 @@ module dll_fsm (
     output logic       bias_waited
 );
 
-  // Twice the worst bias_ref start-up (216 ns) at the fastest clk_ctl (100 MHz).
-  localparam int BIAS_WAIT_CYCLES = 44;
+  // Twice 260 ns at the fastest clk_ctl (100 MHz): the worst bias_ref start-up is 243 ns (fast), with room
+  // for mismatch.
+  localparam int BIAS_WAIT_CYCLES = 52;
   localparam int WAIT_BITS = $clog2(BIAS_WAIT_CYCLES);
 
   // The fine lines' DAC mirrors settle to 1% only 801 ns after power-up at

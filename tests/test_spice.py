@@ -1,6 +1,7 @@
 """model/spice.py: batch runs and sessions against a stand-in ngspice that prints what a real one prints."""
 import json
 import os
+import threading
 import time
 
 import pytest
@@ -149,28 +150,56 @@ def test_a_session_error_raises(fake):
 def test_a_reservation_that_fits_starts_and_a_release_frees_it(tmp_path):
     table = tmp_path / "memory.json"
     first = spice.Reservation(3.0, "a", table=table, budget=5.0)
-    second = spice.Reservation(2.0, "b", timeout=1, table=table, budget=5.0, poll=0.1)
+    second = spice.Reservation(2.0, "b", table=table, budget=5.0, poll=0.1)
     assert sum(json.loads(table.read_text()).values()) == pytest.approx(5.0)
     first.release()
     second.release()
     assert json.loads(table.read_text()) == {}
 
 
-def test_a_reservation_that_does_not_fit_waits_and_times_out(tmp_path):
+def reserve_later(table, gb, key, started, budget=5.0):
+    """A reservation in a thread; started[key] holds it once it began."""
+    def wait():
+        started[key] = spice.Reservation(gb, key, table=table, budget=budget, poll=0.05)
+    thread = threading.Thread(target=wait)
+    thread.start()
+    return thread
+
+
+def test_a_reservation_that_does_not_fit_waits_for_a_release(tmp_path):
     table = tmp_path / "memory.json"
     held = spice.Reservation(4.0, "big", table=table, budget=5.0)
-    started = time.monotonic()
-    with pytest.raises(spice.SimulationError, match="did not come free"):
-        spice.Reservation(2.0, "late", timeout=0.5, table=table, budget=5.0, poll=0.1)
-    assert time.monotonic() - started >= 0.5
+    started = {}
+    thread = reserve_later(table, 2.0, "late", started)
+    time.sleep(0.4)
+    assert "late" not in started
     held.release()
-    spice.Reservation(2.0, "late", timeout=0.5, table=table, budget=5.0, poll=0.1).release()
+    thread.join(timeout=5)
+    assert "late" in started
+
+
+def test_waiters_are_served_in_the_order_they_came(tmp_path):
+    table = tmp_path / "memory.json"
+    held = spice.Reservation(3.0, "held", table=table, budget=5.5)
+    started = {}
+    large = reserve_later(table, 4.0, "large", started, budget=5.5)
+    time.sleep(0.3)
+    small = reserve_later(table, 2.0, "small", started, budget=5.5)     # fits beside held, but came later
+    time.sleep(0.4)
+    assert started == {}
+    held.release()
+    large.join(timeout=5)
+    time.sleep(0.3)
+    assert set(started) == {"large"}
+    started["large"].release()
+    small.join(timeout=5)
+    assert set(started) == {"large", "small"}
 
 
 def test_a_dead_process_reservation_is_dropped_and_a_lone_large_one_starts(tmp_path):
     table = tmp_path / "memory.json"
-    table.write_text(json.dumps({"999999999:gone": 4.0}))
-    alone = spice.Reservation(9.0, "huge", timeout=0.5, table=table, budget=5.0, poll=0.1)
+    table.write_text(json.dumps({"999999999:gone": 4.0, "999999999:wait:1.0:3:gone": 0.0}))
+    alone = spice.Reservation(9.0, "huge", table=table, budget=5.0, poll=0.1)
     assert list(json.loads(table.read_text())) == [f"{os.getpid()}:huge"]
     alone.release()
 

@@ -8,7 +8,7 @@ sabrik_ctrl through d_cosim, bias wait and acquisition steps with pd_q low and t
 + init_phase=90 rise_delay=10p fall_delay=10p
 .model osc20 d_osc cntl_array=[-1 1] freq_array=[20e6 20e6] duty_cycle=0.5
 + init_phase=0 rise_delay=10p fall_delay=10p
-.model osc846k d_osc cntl_array=[-1 1] freq_array=[0.846e6 0.846e6] duty_cycle=0.5
+.model osc768k d_osc cntl_array=[-1 1] freq_array=[0.768e6 0.768e6] duty_cycle=0.5
 + init_phase=0 rise_delay=10p fall_delay=10p
 .model step_up d_dff clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=10p fall_delay=10p
 .model high d_pullup load=1f
@@ -17,7 +17,7 @@ sabrik_ctrl through d_cosim, bias wait and acquisition steps with pd_q low and t
 
 * STIMULUS
 * A flop that takes a 1 at the first edge of a slow oscillator gives a single
-* step, rst_n at 25 ns and pd_q at 591 ns, after the bias wait. rst_n must
+* step, rst_n at 25 ns and pd_q at 651 ns, after the bias wait. rst_n must
 * stay low across the first clock edges, because Verilator starts every flop
 * at zero and applies the asynchronous reset at a clock edge.
 aclk_ctl 0 clk_ctl osc100
@@ -26,7 +26,7 @@ aone one high
 azero zero low
 areset_clock 0 reset_clock osc20
 areset one reset_clock NULL NULL rst_n NULL step_up
-adetector_clock 0 detector_clock osc846k
+adetector_clock 0 detector_clock osc768k
 adetector one detector_clock NULL NULL pd_q NULL step_up
 
 * CONTROLLER
@@ -41,7 +41,7 @@ aprobe [ma8 ma7 ma6 ma5 park cal_fail] [g3 g2 g1 g0 vpark vfail] level
 
 .control
 set num_threads=1
-tran 0.1n 720n
+tran 0.1n 800n
 
 * Coarse code at every falling edge of clk_ctl, from Gray to binary
 let failures = 0
@@ -51,7 +51,7 @@ let backwards = 0
 let last = 0
 let first_step = 0
 let i = 1
-while i < 72
+while i < 80
   let t = i * 10n
   meas tran m3 find v(g3) at=$&t
   meas tran m2 find v(g2) at=$&t
@@ -66,7 +66,7 @@ while i < 72
     let first_step = t
   end
   if coarse = last + 1
-    if t < 591n
+    if t < 651n
       let steps_low = steps_low + 1
     else
       let steps_high = steps_high + 1
@@ -78,8 +78,8 @@ while i < 72
   let last = coarse
   let i = i + 1
 end
-meas tran park_end find v(vpark) at=715n
-meas tran fail_end find v(vfail) at=715n
+meas tran park_end find v(vpark) at=795n
+meas tran fail_end find v(vfail) at=795n
 let first_step_ns = first_step * 1e9
 
 echo "cosim.first_step_ns = $&first_step_ns"
@@ -87,8 +87,8 @@ echo "cosim.steps_pd_low = $&steps_low"
 echo "cosim.steps_pd_high = $&steps_high"
 echo "cosim.final_coarse = $&last"
 echo "cosim.cal_fail = $&fail_end"
-* The bias wait is 44 clk_ctl cycles after rst_n rises at 25 ns.
-if first_step < 465n
+* The bias wait is 52 clk_ctl cycles after rst_n rises at 25 ns.
+if first_step < 545n
   let failures = failures + 1
 end
 if steps_low < 6

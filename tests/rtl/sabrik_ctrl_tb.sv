@@ -316,7 +316,7 @@ module sabrik_ctrl_tb;
   endtask
 
   // SEQUENCES
-  localparam int BIAS_WAIT_MIN = 44;  // clk_ctl cycles, twice the worst bias start-up at 100 MHz
+  localparam int BIAS_WAIT_MIN = 52;  // clk_ctl cycles, twice the worst bias start-up at 100 MHz
   localparam int GUARD_READS = 48;    // high reads in a row that refuse a line
   localparam int SETTLE_MIN = 16;     // clk_ctl cycles from a low read after high ones to acquisition
   localparam int RELOCK_GUARD = 4;    // clk_ctl cycles, reset release and the first read

@@ -62,6 +62,17 @@ Attempt 1 flattened the spread to 1.00, but its current rose by 28% at tt and 46
 
 - **The bias reference looked dead at fast in the strobe and loop fit decks.** Both showed g1 at 0.02 V and iref0 at 0.35 V, the slave never switched, and the fit saw no segment edge until 21 ns. This was not a state of bias_ref. Dynamic gmin stepping failed on the whole deck, and with ``bypass=1`` true gmin stepping returned a point that breaks KCL (78 uA driven into a node whose devices sink 1.4 nA), with every logic node near 0.89 V and 333 to 466 mA from the supply. With resistors in place of bias_ref the deck came back in the same mid-rail state. Without bypass both decks reach the live bias (13.24 uA, 0.48 mA from the supply), and the strobe deck gives six slave edges for six DQS edges. bias_ref alone reaches the live state at every corner from the normal operating point, gmin stepping, source stepping, a zero seed and a 10 ns ramp. A deck whose log says that gmin stepping failed is run again without bypass.
 
+- **The start-up kick made bias_ref oscillate with fast transistors, 125 C and low resistors (found at a crossing).** At ff, 1.71 V, 125 C with low resistors and capacitors the line bench's start-up runs ended 2.4% off the operating point: the current ran through a 96 ns relaxation cycle between 6.85 and 8.98 uA (`make crossings`, fast_hot_low, schematic). Ip is PTAT over R while the output falls with temperature, so there the output settles at 5.3 uA, below the kick's threshold of Ip/20 on a 1/16 replica. The kick released once the current passed the threshold, the current sagged back under it, and the kick fired again. Two fixes were run (line bench, schematic):
+
+| Change | Start-up tt / slow / fast (ns) | Crossing fast_hot_low |
+|---|---|---|
+| before | 236 / 208 / 195 | oscillates, 6.85 to 8.98 uA |
+| replica 2/4 um (threshold halved) | 277 / 354 / 211 | 5.34 uA, settles |
+| kick latched once per enable, armed by `en` | 349 / 509 / not run | 5.36 uA, settles |
+| kick latched once per enable, armed by `st` (kept) | 240 / 221 / 243 | 5.36 uA, settles in 425 ns |
+
+The latch holds kd high once the replica has passed the threshold, so the kick fires once per start and can't re-arm when the output settles below it. Armed by `en`, the latch set during the supply ramp before the reference was up, and the ramp start-up ran without a kick. Armed by `st`, which stays high until g1 rises, the kick fires as before. Current, range, split and window at tt, slow and fast moved by under 0.5% (line bench). The worst start-up at the three corners is now 243 ns (fast), so the controller's bias wait went from 44 to 52 `clk_ctl` cycles (520 ns at 100 MHz, twice 260 ns), and the rtl bench's worst lock from reset went from 718 to 782 cycles.
+
 ### Ripple jitter estimate
 
 This is an estimate, not a ripple bench run. With the new bias the segment's sensitivity is -1.07 %/% (line bench, slow, schematic). 50 mV pk-pk is 2.9% of 1.71 V, which on the slave's 469 ps at 533 MHz gives 14.7 ps, plus up to one fine step (6.0 ps), about 21 ps, if the compensation held at 20 MHz. It does not. Taking the CMOS part at -1.8 %/% and the starved share near 14%, the sensitivity at 20 MHz is near 1.4 %/%, which gives 19 ps, or about 25 ps with dither. Both exceed the 18 ps at which the plan calls for a replica-biased source-follower supply for the lines. The ripple bench has to confirm them.
@@ -184,6 +195,8 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 - **The strobe bench stepped at 5 ps.** It now steps at most a fiftieth of a period, as the other benches do: 446 to 269 CPU s and 352 to 247 s at tt, with the shortest pulse unchanged (47.42 and 46.27%) and edge errors moved by up to 1.5 ps (0.59 to 0.83 ps at 533 MHz, 10.61 to 9.15 ps at 800 MHz), against a 25 ps limit.
 - **The line decks used the default sparse solver.** With KLU the tt run gives the same figures to the last printed digit, 291 to 276 CPU s.
 - **Where the CI run's time goes.** The CI run of the version before the transistor acquisition took 110 minutes on one machine; the next version's took 52 minutes (3,109 s, 4.7 CPU hours) on another of the same kind, where every bench run took about half the CPU time with the same decks. `signoff run` starts its runs in the order of the specification's rows, each with its corners (tt, slow, fast), rates and samples at the row's place (a scratch configuration of two benches that log their start times showed this), so the ms bench's six corner runs, the line bench's 16 samples at slow and three corners, the ms bench's 12 samples and the strobe bench's six runs all come before the first loop run, which started 41 to 48 minutes into the previous version's CI run. Run with two to five other ngspice runs on the machine rather than eight, the pieces took: a line sample 48 to 50 CPU s and the line bench at slow 149 s; an ms sample at tt, 533 MHz 389 s, or 828 s where a master run's gmin stepping fails and the session starts again from the 27 C guess (440 s more); the model bench 200 to 330 s; the loop bench 1,022 to 1,179 s at tt and 1,627 to 1,974 s at fast, where its ten-cycle run needs the 27 C guess of the whole IP (about 4 minutes) before its own parse and operating point (3.6 minutes). The fast loop runs took 50 to 60 minutes inside the CI run, about twice as long as with fewer runs beside them, most likely because eight ngspice runs share the memory bandwidth (not measured). The end of the run is the fast loop's: its start plus its length. In that CI run the loop runs started about 20 minutes in and the fast ones took 24 and 28 CPU minutes. The next version's CI run, with scratch runs of the ms and line benches beside it on up to four cores, took 77 minutes, and two ms samples gave no value because their master decks waited 900 s for memory. Ways not yet taken, towards the 30 minutes aimed at: the loop bench's independent decks (the fit and the blocks, the settling and model runs, the ten-cycle run's 27 C guess) side by side where the machine has cores free, fewer master runs in an ms sample, and a master session that retries its operating point in place before it parses again.
+- **The loop bench now runs its independent decks side by side.** The fit, the detector and divider blocks and div8's start states run at once. After the fit the model run and the ten-cycle run at the model's pair go beside the replay sweep and the settling run, and where the settling run ends on another pair the ten-cycle run is made again there. At fast the ten-cycle run's 27 C guess now overlaps the replay. The loop bench at fast, 800 MHz took 16 minutes (wall clock, `signoff sim`, schematic, with six other ngspice runs on the machine) with the same figures as before (`locked` 1, `same_pair` 1, `model_settle` 0.008%), against 29 minutes in the CI run of 59fc46f. Of those, the fit takes 2 minutes, the guess 3 and the ten-cycle run 11.
+- **Memory waits have no time limit and are served in order.** Two ms samples gave no value in a CI run because their master decks waited 900 s for memory. A deck now waits until its memory is free, bounded only by the bench's own time-out, and the run's own time-out starts once it has its memory. Waiters are served in the order they came, so a whole-IP deck is not held back by a stream of smaller ones (tests with threads).
 
 ### The operating point at fast
 

@@ -154,10 +154,13 @@ def _alive(pid):
 
 class Reservation:
     """Waits until gb fits beside the live reservations of every bench on the machine, then holds it until
-    release. Waiters are served in the order they came, so a large deck is not held back for ever by a stream
-    of small ones. One
-    reservation always starts, whatever its size, so a lone large deck is never refused. There is no time
-    limit on the wait: the bench's own time-out bounds it."""
+    release. One reservation always starts, whatever its size, so a lone large deck is never refused. There is
+    no time limit on the wait: the bench's own time-out bounds it.
+
+    Waiters are served in the order they came, so a large deck is not held back for ever by a stream of small
+    ones, except that a process which already holds memory goes first. The ms bench keeps its master session
+    open while it runs segment decks, and were those to queue behind a whole-IP deck that waits for the
+    sessions' memory, neither would ever start."""
 
     def __init__(self, gb, key, table=None, budget=None, poll=2.0):
         import time
@@ -170,9 +173,14 @@ class Reservation:
         while True:
             with self._locked() as entries:
                 entries.setdefault(waiting, 0.0)
+                holders = {name.split(":")[0] for name in entries if not self._waiter(name)}
                 held = sum(size for name, size in entries.items() if not self._waiter(name))
+
+                def turn(name):
+                    return name.split(":")[0] not in holders, self._waiter(name)[0]
+
                 earlier = sum(self._waiter(name)[1] for name in entries
-                              if self._waiter(name) and self._waiter(name)[0] < self._waiter(waiting)[0])
+                              if self._waiter(name) and turn(name) < turn(waiting))
                 if (held == 0 and earlier == 0) or held + earlier + gb <= budget:
                     del entries[waiting]
                     entries[self.key] = gb

@@ -196,6 +196,18 @@ def test_waiters_are_served_in_the_order_they_came(tmp_path):
     assert set(started) == {"large", "small"}
 
 
+def test_a_process_that_holds_memory_goes_before_earlier_waiters(tmp_path):
+    table = tmp_path / "memory.json"
+    session = spice.Reservation(3.0, "session", table=table, budget=6.0)
+    whole = f"{os.getppid()}:wait:1.0:4:whole"            # an earlier waiter of a live process that holds nothing
+    table.write_text(json.dumps({**json.loads(table.read_text()), "1:held": 2.0, whole: 0.0}))
+    ours = spice.Reservation(1.0, "segment", table=table, budget=6.0, poll=0.05)     # fits, and we hold memory
+    held = json.loads(table.read_text())
+    assert held[f"{os.getpid()}:segment"] == 1.0 and whole in held
+    ours.release()
+    session.release()
+
+
 def test_a_dead_process_reservation_is_dropped_and_a_lone_large_one_starts(tmp_path):
     table = tmp_path / "memory.json"
     table.write_text(json.dumps({"999999999:gone": 4.0, "999999999:wait:1.0:3:gone": 0.0}))

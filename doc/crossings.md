@@ -10,19 +10,19 @@ signoff sim exit 1.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lock range 533 to 800 MHz: coarse codes to spare at the nearer end of 0..15 at lock (transistors) | at least 1 | -1 | codes | slow_cold fclk=800000000.0 | -1 | 1 | missed on the schematic |
-| Smallest fine step at every corner, nominal devices (transistors) | at least 0.1 | 1.024 | ps | slow_cold | 1.024 | 1.024 | met on the schematic |
-| Fine range in units of the largest coarse step; must be above 1.2 (transistors) | at least 1.2 | 1.16 | coarse steps | slow_cold | 1.16 | 1.16 | missed on the schematic |
-| The same at every corner, nominal devices (transistors) | at most 25 | 62.252 | ps | slow_cold fclk=800000000.0 | 53.982 | 62.252 | missed on the schematic |
-| Shortest strobe high or low pulse across every code change, at the strobe pin with 100 fF (transistors) | at least 40 | 41.21 | % of period | slow_cold fclk=800000000.0 | 41.21 | 46.31 | met on the schematic |
+| Smallest fine step at every corner, nominal devices (transistors) | at least 0.1 | 0.7067 | ps | slow_cold | 0.7067 | 0.7067 | met on the schematic |
+| Fine range in units of the largest coarse step; must be above 1.2 (transistors) | at least 1.2 | 0.9849 | coarse steps | slow_cold | 0.9849 | 0.9849 | missed on the schematic |
+| The same at every corner, nominal devices (transistors) | at most 25 | 58.071 | ps | slow_cold fclk=533333000.0 | 57.733 | 58.071 | missed on the schematic |
+| Shortest strobe high or low pulse across every code change, at the strobe pin with 100 fF (transistors) | at least 40 |  | % of period |  |  |  | not measured |
 | Lock from reset (model) | at most 1024 |  | cycles |  |  |  | not measured |
 | Reference loss flagged after the last reference edge (model) | at most 200 |  | ns |  |  |  | not measured |
 | Strobe held low from the flag until relock (model) | at least 1 |  | 1 = parked low |  |  |  | not measured |
 | Relock after the reference returns (model) | at most 1024 |  | cycles |  |  |  | not measured |
 | Fine range in coarse steps with slow transistors, 1.71 V and 125 C but low resistors and capacitors (transistors, line bench) | at least 1.2 |  | coarse steps |  |  |  | not measured |
-| Largest difference between the rising and falling delay of one segment over the fine range, at k = 0 and at a mid coarse code (transistors, line bench) | at most 10 | 77.74 | ps | slow_cold | 77.74 | 77.74 | missed on the schematic |
+| Largest difference between the rising and falling delay of one segment over the fine range, at k = 0 and at a mid coarse code (transistors, line bench) | at most 10 | 83.83 | ps | slow_cold | 83.83 | 83.83 | missed on the schematic |
 | The model's lock from reset and relock never end with the master on two periods or more (model) | at most 0 |  | 1 = locked on a multiple of the period |  |  |  | not measured |
-| Slave delay of every edge across each code change, within 25 ps of the old or new code's settled delay (transistors) | at most 25 | 25.86 | ps | slow_cold fclk=800000000.0 | 2.21 | 25.86 | missed on the schematic |
-| Margin between the last tap enable or fine bit switching and the close of the both-low window, carries both ways at 800 MHz (transistors, line bench) | at least 0 | -83.75 | ps | slow_cold | -83.75 | -83.75 | missed on the schematic |
+| Slave delay of every edge across each code change, within 25 ps of the old or new code's settled delay (transistors) | at most 25 |  | ps |  |  |  | not measured |
+| Margin between the last tap enable or fine bit switching and the close of the both-low window, carries both ways at 800 MHz (transistors, line bench) | at least 0 | -87.86 | ps | slow_cold | -87.86 | -87.86 | missed on the schematic |
 
 ### fast_hot_low (ff, 1.71 V, 125 C, low resistors and capacitors)
 
@@ -30,20 +30,20 @@ signoff sim exit 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lock range 533 to 800 MHz: coarse codes to spare at the nearer end of 0..15 at lock (transistors) | at least 1 | 0 | codes | fast_hot_low fclk=800000000.0 | 0 | 3 | missed on the schematic |
-| Smallest fine step at every corner, nominal devices (transistors) | at least 0.1 | 1.508 | ps | fast_hot_low | 1.508 | 1.508 | met on the schematic |
-| Fine range in units of the largest coarse step; must be above 1.2 (transistors) | at least 1.2 | 1.644 | coarse steps | fast_hot_low | 1.644 | 1.644 | met on the schematic |
-| The same at every corner, nominal devices (transistors) | at most 25 | 15.429 | ps | fast_hot_low fclk=800000000.0 | 12.814 | 15.429 | met on the schematic |
-| Shortest strobe high or low pulse across every code change, at the strobe pin with 100 fF (transistors) | at least 40 | 47.68 | % of period | fast_hot_low fclk=800000000.0 | 47.68 | 48.29 | met on the schematic |
-| Lock from reset (model) | at most 1024 | 611.98 | cycles | fast_hot_low fclk=533333000.0 | 549.96 | 611.98 | met on the schematic |
-| Reference loss flagged after the last reference edge (model) | at most 200 | 72.296 | ns | fast_hot_low fclk=800000000.0 | 71.981 | 72.296 | met on the schematic |
+| Lock range 533 to 800 MHz: coarse codes to spare at the nearer end of 0..15 at lock (transistors) | at least 1 | -1 | codes | fast_hot_low fclk=800000000.0 | -1 | 2 | missed on the schematic |
+| Smallest fine step at every corner, nominal devices (transistors) | at least 0.1 | 1.913 | ps | fast_hot_low | 1.913 | 1.913 | met on the schematic |
+| Fine range in units of the largest coarse step; must be above 1.2 (transistors) | at least 1.2 | 2.034 | coarse steps | fast_hot_low | 2.034 | 2.034 | met on the schematic |
+| The same at every corner, nominal devices (transistors) | at most 25 | 20.604 | ps | fast_hot_low fclk=533333000.0 | 19.607 | 20.604 | met on the schematic |
+| Shortest strobe high or low pulse across every code change, at the strobe pin with 100 fF (transistors) | at least 40 | 46.79 | % of period | fast_hot_low fclk=800000000.0 | 46.79 | 47.77 | met on the schematic |
+| Lock from reset (model) | at most 1024 | 1100 | cycles | fast_hot_low fclk=800000000.0 | 667.98 | 1100 | missed on the schematic |
+| Reference loss flagged after the last reference edge (model) | at most 200 | 86.966 | ns | fast_hot_low fclk=533333000.0 | 67.278 | 86.966 | met on the schematic |
 | Strobe held low from the flag until relock (model) | at least 1 | 1 | 1 = parked low | fast_hot_low fclk=533333000.0 | 1 | 1 | met on the schematic |
-| Relock after the reference returns (model) | at most 1024 | 335.2 | cycles | fast_hot_low fclk=533333000.0 | 279.3 | 335.2 | met on the schematic |
+| Relock after the reference returns (model) | at most 1024 | 1100 | cycles | fast_hot_low fclk=800000000.0 | 335.2 | 1100 | missed on the schematic |
 | Fine range in coarse steps with slow transistors, 1.71 V and 125 C but low resistors and capacitors (transistors, line bench) | at least 1.2 |  | coarse steps |  |  |  | not measured |
-| Largest difference between the rising and falling delay of one segment over the fine range, at k = 0 and at a mid coarse code (transistors, line bench) | at most 10 | 18.95 | ps | fast_hot_low | 18.95 | 18.95 | missed on the schematic |
+| Largest difference between the rising and falling delay of one segment over the fine range, at k = 0 and at a mid coarse code (transistors, line bench) | at most 10 | 37.36 | ps | fast_hot_low | 37.36 | 37.36 | missed on the schematic |
 | The model's lock from reset and relock never end with the master on two periods or more (model) | at most 0 | 0 | 1 = locked on a multiple of the period | fast_hot_low fclk=533333000.0 | 0 | 0 | met on the schematic |
-| Slave delay of every edge across each code change, within 25 ps of the old or new code's settled delay (transistors) | at most 25 | 7.18 | ps | fast_hot_low fclk=800000000.0 | 1.24 | 7.18 | met on the schematic |
-| Margin between the last tap enable or fine bit switching and the close of the both-low window, carries both ways at 800 MHz (transistors, line bench) | at least 0 | 7.046 | ps | fast_hot_low | 7.046 | 7.046 | met on the schematic |
+| Slave delay of every edge across each code change, within 25 ps of the old or new code's settled delay (transistors) | at most 25 | 21.77 | ps | fast_hot_low fclk=800000000.0 | 1.16 | 21.77 | met on the schematic |
+| Margin between the last tap enable or fine bit switching and the close of the both-low window, carries both ways at 800 MHz (transistors, line bench) | at least 0 | -28.58 | ps | fast_hot_low | -28.58 | -28.58 | missed on the schematic |
 
 ### ss_low_rc (ss, 1.71 V, 125 C, low resistors and capacitors)
 
@@ -51,20 +51,20 @@ signoff sim exit 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lock range 533 to 800 MHz: coarse codes to spare at the nearer end of 0..15 at lock (transistors) | at least 1 | -1 | codes | ss_low_rc fclk=800000000.0 | -1 | 1 | missed on the schematic |
-| Smallest fine step at every corner, nominal devices (transistors) | at least 0.1 | 0.948 | ps | ss_low_rc | 0.948 | 0.948 | met on the schematic |
-| Fine range in units of the largest coarse step; must be above 1.2 (transistors) | at least 1.2 | 0.9892 | coarse steps | ss_low_rc | 0.9892 | 0.9892 | missed on the schematic |
-| The same at every corner, nominal devices (transistors) | at most 25 | 42.139 | ps | ss_low_rc fclk=800000000.0 | 21.814 | 42.139 | missed on the schematic |
-| Shortest strobe high or low pulse across every code change, at the strobe pin with 100 fF (transistors) | at least 40 |  | % of period |  |  |  | not measured |
-| Lock from reset (model) | at most 1024 | 1100 | cycles | ss_low_rc fclk=800000000.0 | 604.07 | 1100 | missed on the schematic |
-| Reference loss flagged after the last reference edge (model) | at most 200 | 86.986 | ns | ss_low_rc fclk=533333000.0 | 67.299 | 86.986 | met on the schematic |
+| Lock range 533 to 800 MHz: coarse codes to spare at the nearer end of 0..15 at lock (transistors) | at least 1 | -2 | codes | ss_low_rc fclk=800000000.0 | -2 | 1 | missed on the schematic |
+| Smallest fine step at every corner, nominal devices (transistors) | at least 0.1 | 1.314 | ps | ss_low_rc | 1.314 | 1.314 | met on the schematic |
+| Fine range in units of the largest coarse step; must be above 1.2 (transistors) | at least 1.2 | 1.264 | coarse steps | ss_low_rc | 1.264 | 1.264 | met on the schematic |
+| The same at every corner, nominal devices (transistors) | at most 25 | 56.233 | ps | ss_low_rc fclk=800000000.0 | 20.95 | 56.233 | missed on the schematic |
+| Shortest strobe high or low pulse across every code change, at the strobe pin with 100 fF (transistors) | at least 40 | 45.11 | % of period | ss_low_rc fclk=800000000.0 | 45.11 | 46.81 | met on the schematic |
+| Lock from reset (model) | at most 1024 | 1100 | cycles | ss_low_rc fclk=800000000.0 | 676.06 | 1100 | missed on the schematic |
+| Reference loss flagged after the last reference edge (model) | at most 200 | 71.981 | ns | ss_low_rc fclk=533333000.0 | 67.293 | 71.981 | met on the schematic |
 | Strobe held low from the flag until relock (model) | at least 1 | 1 | 1 = parked low | ss_low_rc fclk=533333000.0 | 1 | 1 | met on the schematic |
 | Relock after the reference returns (model) | at most 1024 | 1100 | cycles | ss_low_rc fclk=800000000.0 | 335.29 | 1100 | missed on the schematic |
 | Fine range in coarse steps with slow transistors, 1.71 V and 125 C but low resistors and capacitors (transistors, line bench) | at least 1.2 |  | coarse steps |  |  |  | not measured |
-| Largest difference between the rising and falling delay of one segment over the fine range, at k = 0 and at a mid coarse code (transistors, line bench) | at most 10 | 10.2 | ps | ss_low_rc | 10.2 | 10.2 | missed on the schematic |
+| Largest difference between the rising and falling delay of one segment over the fine range, at k = 0 and at a mid coarse code (transistors, line bench) | at most 10 | 6.75 | ps | ss_low_rc | 6.75 | 6.75 | met on the schematic |
 | The model's lock from reset and relock never end with the master on two periods or more (model) | at most 0 | 0 | 1 = locked on a multiple of the period | ss_low_rc fclk=533333000.0 | 0 | 0 | met on the schematic |
-| Slave delay of every edge across each code change, within 25 ps of the old or new code's settled delay (transistors) | at most 25 |  | ps |  |  |  | not measured |
-| Margin between the last tap enable or fine bit switching and the close of the both-low window, carries both ways at 800 MHz (transistors, line bench) | at least 0 | -120.8 | ps | ss_low_rc | -120.8 | -120.8 | missed on the schematic |
+| Slave delay of every edge across each code change, within 25 ps of the old or new code's settled delay (transistors) | at most 25 | 17.03 | ps | ss_low_rc fclk=800000000.0 | 3.88 | 17.03 | met on the schematic |
+| Margin between the last tap enable or fine bit switching and the close of the both-low window, carries both ways at 800 MHz (transistors, line bench) | at least 0 | -139.1 | ps | ss_low_rc | -139.1 | -139.1 | missed on the schematic |
 
 ### ff_high_rc (ff, 1.89 V, -40 C, high resistors and capacitors)
 
@@ -72,41 +72,44 @@ signoff sim exit 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lock range 533 to 800 MHz: coarse codes to spare at the nearer end of 0..15 at lock (transistors) | at least 1 |  | codes |  |  |  | not measured |
-| Smallest fine step at every corner, nominal devices (transistors) | at least 0.1 | 1.726 | ps | ff_high_rc | 1.726 | 1.726 | met on the schematic |
-| Fine range in units of the largest coarse step; must be above 1.2 (transistors) | at least 1.2 | 2.451 | coarse steps | ff_high_rc | 2.451 | 2.451 | met on the schematic |
-| The same at every corner, nominal devices (transistors) | at most 25 |  | ps |  |  |  | not measured |
-| Shortest strobe high or low pulse across every code change, at the strobe pin with 100 fF (transistors) | at least 40 | 45.41 | % of period | ff_high_rc fclk=800000000.0 | 45.41 | 47.34 | met on the schematic |
-| Lock from reset (model) | at most 1024 | 627.93 | cycles | ff_high_rc fclk=533333000.0 | 613.9 | 627.93 | met on the schematic |
-| Reference loss flagged after the last reference edge (model) | at most 200 | 72.307 | ns | ff_high_rc fclk=800000000.0 | 71.996 | 72.307 | met on the schematic |
+| Lock range 533 to 800 MHz: coarse codes to spare at the nearer end of 0..15 at lock (transistors) | at least 1 | 2 | codes | ff_high_rc fclk=800000000.0 | 2 | 6 | met on the schematic |
+| Smallest fine step at every corner, nominal devices (transistors) | at least 0.1 | 1.413 | ps | ff_high_rc | 1.413 | 1.413 | met on the schematic |
+| Fine range in units of the largest coarse step; must be above 1.2 (transistors) | at least 1.2 | 2.105 | coarse steps | ff_high_rc | 2.105 | 2.105 | met on the schematic |
+| The same at every corner, nominal devices (transistors) | at most 25 | 15.158 | ps | ff_high_rc fclk=533333000.0 | 15.155 | 15.158 | met on the schematic |
+| Shortest strobe high or low pulse across every code change, at the strobe pin with 100 fF (transistors) | at least 40 | 46.2 | % of period | ff_high_rc fclk=800000000.0 | 46.2 | 47.52 | met on the schematic |
+| Lock from reset (model) | at most 1024 | 715.93 | cycles | ff_high_rc fclk=533333000.0 | 685.89 | 715.93 | met on the schematic |
+| Reference loss flagged after the last reference edge (model) | at most 200 | 87.002 | ns | ff_high_rc fclk=533333000.0 | 82.315 | 87.002 | met on the schematic |
 | Strobe held low from the flag until relock (model) | at least 1 | 1 | 1 = parked low | ff_high_rc fclk=533333000.0 | 1 | 1 | met on the schematic |
-| Relock after the reference returns (model) | at most 1024 | 351.16 | cycles | ff_high_rc fclk=533333000.0 | 343.25 | 351.16 | met on the schematic |
+| Relock after the reference returns (model) | at most 1024 | 383.16 | cycles | ff_high_rc fclk=533333000.0 | 359.24 | 383.16 | met on the schematic |
 | Fine range in coarse steps with slow transistors, 1.71 V and 125 C but low resistors and capacitors (transistors, line bench) | at least 1.2 |  | coarse steps |  |  |  | not measured |
-| Largest difference between the rising and falling delay of one segment over the fine range, at k = 0 and at a mid coarse code (transistors, line bench) | at most 10 | 10.21 | ps | ff_high_rc | 10.21 | 10.21 | missed on the schematic |
+| Largest difference between the rising and falling delay of one segment over the fine range, at k = 0 and at a mid coarse code (transistors, line bench) | at most 10 | 8.434 | ps | ff_high_rc | 8.434 | 8.434 | met on the schematic |
 | The model's lock from reset and relock never end with the master on two periods or more (model) | at most 0 | 0 | 1 = locked on a multiple of the period | ff_high_rc fclk=533333000.0 | 0 | 0 | met on the schematic |
-| Slave delay of every edge across each code change, within 25 ps of the old or new code's settled delay (transistors) | at most 25 | 8.25 | ps | ff_high_rc fclk=800000000.0 | 0.42 | 8.25 | met on the schematic |
-| Margin between the last tap enable or fine bit switching and the close of the both-low window, carries both ways at 800 MHz (transistors, line bench) | at least 0 | 71.25 | ps | ff_high_rc | 71.25 | 71.25 | met on the schematic |
+| Slave delay of every edge across each code change, within 25 ps of the old or new code's settled delay (transistors) | at most 25 | 2.06 | ps | ff_high_rc fclk=800000000.0 | 0.3 | 2.06 | met on the schematic |
+| Margin between the last tap enable or fine bit switching and the close of the both-low window, carries both ways at 800 MHz (transistors, line bench) | at least 0 | 110.2 | ps | ff_high_rc | 110.2 | 110.2 | met on the schematic |
 
 <!-- crossings: end -->
 
 ## Notes
 
-The tables above come from one run of `make crossings` on this version, with the line, ms, strobe and model benches at each crossing (schematic, estimated wire loads). The line figures below come from the same runs' logs.
+The tables above come from one run of `make crossings` on this version (the bias reference's kick fires once per start), with the line, ms, strobe and model benches at each crossing (schematic, estimated wire loads). It took 24 minutes on four cores. The line figures below come from the same runs' logs. `fine_range_low_res` is defined at slow only, so it reads "not measured" at every crossing.
 
 | Crossing | F rise / fall (ps) | Split (ps) | Fine range | Window at 800 MHz (ps) | Bias current (uA) | Bias start-up (ns) |
 |---|---|---|---|---|---|---|
-| slow_cold | 381.1 / 313.2 | 77.7 | 1.16 | -83.8 | 13.5 | 225.1 |
-| fast_hot_low | 291.9 / 295.3 | 19.0 | 1.64 | +7.0 | 7.6 | 251.4 |
-| ss_low_rc | 361.2 / 353.1 | 10.2 | 0.99 | -120.8 | 10.7 | 186.7 |
-| ff_high_rc | 246.8 / 256.9 | 10.2 | 2.45 | +71.3 | 9.5 | 156.7 |
+| slow_cold | 376.6 / 306.2 | 83.8 | 0.98 | -87.9 | 15.5 | 253.5 |
+| fast_hot_low | 338.3 / 333.8 | 37.4 | 2.03 | -28.6 | 5.4 | 424.5 |
+| ss_low_rc | 375.4 / 370.7 | 6.8 | 1.26 | -139.1 | 8.4 | 285.0 |
+| ff_high_rc | 225.4 / 234.8 | 8.4 | 2.11 | +110.2 | 11.7 | 253.8 |
+
+The first run of this version's crossings, before the kick was latched, found the bias reference oscillating at fast_hot_low: a 96 ns relaxation cycle between 6.85 and 8.98 uA, because the output settles below the kick's threshold there (design notes, fine line and bias reference). With the kick latched the current settles at 5.4 uA, and the figures of that crossing above are the settled ones.
 
 What missed, and where it stands:
 
-- The rise/fall split misses 10 ps at every crossing, by far the most in the cold at slow, where the bias current rises to 13.5 uA and the falling output edge runs 68 ps behind the rising one at k = 0. The split is balanced at the three sign-off corners only. At slow and cold this split also sets the slave's error at 533 MHz (54.0 ps on the rising edge, with a lock pair found), and the strobe's worst edge across a coarse step at 800 MHz is 25.9 ps.
-- The fine range falls to 1.16 coarse steps at slow and cold and to 0.99 with slow transistors and low passives, the crossing of the project's row `fine_range_low_res`. At 0.99 the strobe bench can't set up its carry case (a coarse step is 1.015 to 1.034 fine ranges), so it fails there without a figure.
-- At slow and cold and with low passives at slow the segment does not reach T/4 at 800 MHz (F is 313 to 381 ps), as at the slow corner: no lock pair (spare -1), the guard refuses, and the model's lock and relock run to their 1,100-cycle span with `cal_fail` set. The code-change window is not required there. At fast and hot at 1.71 V the window is now +7.0 ps, where it was -3.3 ps, and that crossing has no spare coarse code at 800 MHz (0).
-- The model bench fails at slow and cold. At 533 MHz every one of the 38 decisions of the fit's walk back across the detector's threshold reads 1, although the ms bench's walk at the same crossing finds the offset at +1.5 ps; the cause is not found yet. At 800 MHz the fit's sweep lost one of its six pulses, because the segment's delay outgrew its slot.
-- The ms bench fails with fast transistors, high passives and -40 C: the guard deck's operating point, taken from the 27 C guess, left the guard's sampling flop at 0.73 V, a metastable point, and the bench stops on it rather than read a decision from it.
-- The bias start-up reaches 251 ns at fast and hot at 1.71 V, more than half the controller's 440 ns wait. A line whose bias is still starting is long, so its guard reads high and the controller's 48-read window waits for it. That was not run at the crossing.
+- The bias current falls from 15.5 uA in the cold at slow to 5.4 uA hot and fast with low resistors. At fast_hot_low this lengthens F to 338 ps, so the segment no longer reaches a quarter period at 800 MHz: no lock pair (spare -1), the guard refuses, and the model's lock and relock run to their 1,100-cycle span with `cal_fail` set. In the earlier run the oscillating reference averaged about 7.5 uA and hid this. The reference's temperature coefficient is the next thing to change.
+- The rise/fall split misses 10 ps in the cold at slow (83.8 ps; the rising output edge runs 70 ps behind the falling one at k = 0) and hot at fast (37.4 ps). It meets 10 ps at the two passive crossings. At slow and cold the split also sets the slave's error (58.1 ps on the rising edge at 533 MHz, with a lock pair found).
+- The fine range falls to 0.98 coarse steps in the cold at slow, where the bias current is highest. There the strobe bench can't set up its carry case (a coarse step is 1.05 fine ranges), so it fails without a figure. With slow transistors and low passives the range is now 1.26, where it was 0.99 before the bias reference change.
+- At slow and cold and with low passives at slow the segment does not reach T/4 at 800 MHz (F is 306 to 377 ps), as at the slow corner: no lock pair (spare -1 and -2), the guard refuses, and the model's lock and relock run to their 1,100-cycle span. The slave at the minimum code is 56.2 ps off a quarter period with low passives at 800 MHz. The code-change window is not required where there is no pair.
+- The model bench fails at slow and cold. At 533 MHz every one of the 38 decisions of the fit's walk back across the detector's threshold reads 1, although the ms bench's walk at the same crossing finds a pair; the cause is not found yet.
+- The bias start-up reaches 425 ns at fast_hot_low and 285 ns with slow transistors and low passives, against the controller's 520 ns wait, which is twice the worst of the three sign-off corners. A line whose bias is still starting is long, so its guard reads high and the controller's 48-read window waits for it. That was not run at the crossing.
+- With fast transistors, high passives and -40 C every row is met now. The ms bench, which stopped there before on a metastable operating point of the guard deck, ran through.
 
 Each of these stands under `crossings` in `signoff/pending`.

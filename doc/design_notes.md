@@ -105,6 +105,8 @@ Three attempts at F + tc ≤ 312.5 ps at tt and slow and at F < 312.5 ps at slow
 
 Only attempt 3 meets F + tc ≤ 312.5 ps at tt, and it breaks the fine range at slow. The best result that keeps the fine range is 318.8 ps. At slow F + tc misses by about 90 ps and F by about 35 ps (best 350.7 ps with the fine range kept). Attempt 2 was not adopted, because it adds about 1.2 mW at 800 MHz, its split reaches 10.1 ps at fast, and it changes no row's outcome. So 800 MHz locks at tt without a spare code, and at slow the highest clock is about 663 MHz, or 566 MHz with a spare code (line bench figures).
 
+These three attempts are the recorded attempts for every row that misses because the segment can't reach a quarter period at 800 MHz: `range_spare` (no spare code at tt and no pair at slow), and at slow, 800 MHz `lock_corners`, `slave_delay_corners` (read at the minimum code), `lock_time` and `relock_time` (the guard refuses, so the model never locks).
+
 ## Code latch and code filter
 
 - **Weak-keeper flops did not switch.** With 0.42/1 um keepers the slave node stuck at 0.77 V with about 450 uA of contention, because at L = 1 um the keeper is still too strong against a minimum inverter writing through a pass gate. The flops now use clocked feedback, which ``ld`` also cuts.

@@ -165,7 +165,7 @@ def ten_cycle_deck(conditions, pair, carry, name, divider):
              spice.transient(period, stop),
              f"eprvcd {recorded} > {name}.vcd",
              "set wr_singlescale", "set wr_vecnames",
-             f"wrdata {name}.dat v(ref) v(clk_ctl) v(pd_q) v(xip.master)",
+             f"wrdata {name}.dat v(ref) v(clk_ctl) v(pd_q) v(xip.master) v(xip.m1) v(xip.m2) v(xip.m3)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

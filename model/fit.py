@@ -341,12 +341,14 @@ def measure_blocks(wave, vdd):
 
 
 def stage_delays(wave, source_name, stage_name, vdd):
-    """Median delay of an input stage (non-inverting) on each edge of its input, the first edge left out."""
+    """Median delay of an input stage on each edge of its input, the first edge left out. The stage is one
+    inverter, so a rising input is timed to the falling output. Timing it to the next rising output would add the
+    difference in high time between the two nodes, which a segment's own edge puts at 20 ps (slow)."""
     time = wave["time"]
     found = []
-    for edge in ("rise", "fall"):
+    for edge, output_edge in (("rise", "fall"), ("fall", "rise")):
         starts = crossings(time, wave[source_name], 0.5 * vdd, edge)[1:]
-        ends = crossings(time, wave[stage_name], 0.5 * vdd, edge)
+        ends = crossings(time, wave[stage_name], 0.5 * vdd, output_edge)
         values = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
         if len(values) < 2:
             raise WaveError(f"{stage_name}: fewer than two {edge} edges to time")

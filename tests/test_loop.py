@@ -288,11 +288,12 @@ def test_divider_by_four_or_a_missing_signal_fails():
         fit.measure_divider(divider_wave(), "v(ck)", "v(clk)", "v(hold)", VDD)
 
 
-def test_stage_delays_per_edge():
+def test_stage_delays_per_edge_of_an_inverting_stage():
     period = 1.25e-9
     time = np.arange(0, 8 * period, 0.5e-12)
-    source = clock(time, period, period)
-    stage = clock(time, period, period + 42e-12, high=period / 2 - 42e-12 + 35e-12)
+    source = clock(time, period, period, high=0.5 * period + 20e-12)
+    # output low 42 ps after the input rises, high again 35 ps after it falls
+    stage = VDD - clock(time, period, period + 42e-12, high=0.5 * period + 20e-12 - 42e-12 + 35e-12)
     rising, falling = fit.stage_delays({"time": time, "a": source, "b": stage}, "a", "b", VDD)
     assert rising == pytest.approx(42e-12, abs=0.3e-12)
     assert falling == pytest.approx(35e-12, abs=0.3e-12)

@@ -213,6 +213,52 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 
 The fit and the replay sweep now drive the measured segment from a segment at the same code (`model/fit.py`), as segments 2 to 4 of the master are driven. At tt, 800 MHz the fitted fixed delay rose from 285.9 to 296.3 ps on the rising edge and from 282.3 to 286.0 ps on the falling edge, and the fine range from 75.2 to 86.6 ps and 78.6 to 83.3 ps (loop bench, tt, schematic). The ten-cycle run's whole-IP master is now 6.8 ps shorter than the replayed master at 533 MHz (it was up to 31 ps longer) and 18.7 ps longer at 800 MHz (it was 54 ps longer). At 533 MHz the loop still locks at tt (settling run 116 cycles on (3, 17) and (3, 16), ten-cycle decisions 1 then 0). At slow, 533 MHz, which locked with the earlier fit, the ten-cycle run still decides 1 then 0 (whole-IP master 9.0 ps shorter than the replayed one), but the settling run now cycles over three codes, (1, 21) to (1, 23), so `locked` is 0 there (CI run of this version). At 800 MHz the settling run now cycles over three codes, (0, 21) to (0, 19), so `locked` stays 0; the detector's band (5.9 ps at tt) against the master's fine step at k = 0 is the next thing to change. The fit deck holds two segments, so the fit takes about 2.6 minutes and the replay about 5 on a loaded machine, against 0.8 and 2 before.
 
+### Where the whole IP's master and the replay part
+
+`model_pair` needs the model run and the settling run to hold the same pair and the whole IP's master, in the ten-cycle run, to straddle the period plus the detector skew at its two codes. In the CI run of 93f4f48 it was 0 at tt (both rates), slow, 533 MHz and fast, 533 MHz. At slow, 533 MHz the model and the settling run also part: the model holds (1, 26)/(1, 25) and the settling run (1, 27)/(1, 26), which is the 12.1% of `model_settle` there.
+
+We recorded m1, m2 and m3 in the ten-cycle run and timed every segment on its own, on both edges of `ref`, against the replayed delays at the same code (loop bench, `signoff sim`, slow and tt, 533 MHz, schematic, before any change below). The gap is the ten-cycle run's segment delay minus the replayed one, with `reference_rise` (or `reference_fall`) added to seg0's.
+
+| Corner, code | Edge of `ref` | seg0 | seg1 | seg2 | seg3 | Master |
+|---|---|---|---|---|---|---|
+| slow, (1, 27) | rising | -4.40 | -0.30 | -0.42 | 0.00 | -5.11 |
+| slow, (1, 26) | rising | -4.12 | -0.40 | -0.06 | -0.10 | -4.69 |
+| slow, (1, 26) | falling | -10.17 | +0.22 | -1.20 | +0.57 | -10.57 |
+| tt, (3, 13) | rising | -0.14 | -0.64 | +0.17 | -0.20 | -0.82 |
+| tt, (3, 12) | rising | -0.68 | -0.46 | -0.38 | -0.13 | -1.66 |
+| tt, (3, 12) | falling | -12.26 | -0.52 | -0.90 | -0.04 | -13.72 |
+
+All figures are in ps.
+
+- **Most of the gap is seg0.** Against the replay alone, seg0 on `ref`'s rising edge is 1.2 to 1.5 ps faster at slow and 0.4 to 1.0 ps faster at tt, and `reference_rise` adds +2.9 and -0.3 ps the other way. On `ref`'s falling edge seg0 is 6 to 8 ps faster than the replay, where `reference_fall` adds +4.0 and +4.2 ps. seg1 to seg3 stay within 0.7 ps on the rising chain, and seg2 reads 0.9 to 1.2 ps fast on the falling one.
+- **The gap is not in the time step or in the ten-cycle run's measurement.** Over edges 1 to 5 and 9 to 13 the master moves by at most 0.8 ps from edge to edge with no trend, so the DACs and latches have settled. The same code reads 1.1 ps longer after the period step than before it (slow, (1, 26), before and attempt 1 below). The settling deck gives the same segment delays to 0.3 ps with steps of 5 ps as with a fiftieth of a period (scratch rerun of attempt 2's settling deck).
+- **Most of the miss comes from the pair the settling run picks, not from the IP.** At slow the replay alone puts (1, 26) 12.1 ps short of the period plus the skew, and the settling run still held (1, 27)/(1, 26). Its transistor pd turned between 12.6 and 19.5 ps short of the period (pin to pin), against a walked skew of -5.8 ps. The walk drove pd's d from the bench driver (edge of 71 ps, 10 to 90%), while in the settling run d is the behavioural master, whose edge was 136 ps against 120 ps on the IP's master. The replayed segments also read 0.65 to 0.76 ps a segment longer than their table (about 2.8 ps on the master at slow, 1.8 to 2.3 ps at tt).
+- **`stage_delays` timed the inverting input stage rising edge to rising edge.** `reference_rise` was the stage's delay on the falling input plus the difference in high time between `ref` and the segment-like node. With the bench driver on both nodes that cost 0.1 to 0.2 ps. With a segment's own edge on one node it gave -23.6 and +21.7 ps. The fix times a rising input to the falling output.
+
+Three attempts were run, each on the loop bench at slow, 533 MHz (`signoff sim`, schematic, every one with the `stage_delays` fix). Attempt 2 was also run at tt, 533 MHz. Attempt 3 at tt stopped in the blocks deck, because the return walk's d edges did not move monotonically. Through the fine line they scatter by about 1 ps at the deck's step of a fiftieth of a period, against a walk step of 1.5 ps, so the skews of attempts 2 and 3 carry about that much. The margins are the whole IP's master less `reference_rise`, less the period plus the skew, at the pair's low code (must be below 0) and high code (must be above 0).
+
+| Run | `reference_rise` / `_fall` (ps) | Skew (ps) | Settling pair | Model pair | Master error (ps) | Margin low / high (ps) | `locked` | `settle_error_pct` | `same_pair` |
+|---|---|---|---|---|---|---|---|---|---|
+| slow, before | 2.90 / 3.99 | -5.76 | (1, 27)/(1, 26) | (1, 26)/(1, 25) | -5.10 | -24.97 / -16.75 | 1 | 12.12 | 0 |
+| slow, 1 | 0.39 / -2.58 | -5.72 | three codes, (1, 25) to (1, 27) | (1, 26)/(1, 25) | -3.24 | -15.35 / -6.74 | 0 | 0.012 | 0 |
+| slow, 2 | 0.34 / -1.65 | -11.49 | (1, 27)/(1, 26) | (1, 27)/(1, 26) | -2.53 | -16.67 / -8.46 | 1 | 0.0097 | 0 |
+| slow, 3 | 1.51 / -2.00 | -12.98 | (1, 26)/(1, 25) | (1, 27)/(1, 26) | -4.36 | -9.21 / -0.60 | 1 | 13.77 | 0 |
+| tt, before | -0.28 / 4.24 | -0.38 | (3, 13)/(3, 12) | (3, 13)/(3, 12) | -0.81 | -14.34 / -3.75 | 1 | 0.0095 | 0 |
+| tt, 2 | 0.33 / -2.71 | -4.83 | (3, 13)/(3, 12) | three codes, (3, 12) to (3, 14) | -1.43 | -10.50 / +0.09 | 1 | 13.80 | 0 |
+| slow, `stage_delays` fix only | 2.80 / 4.11 | -5.76 | (1, 27)/(1, 26) | (1, 26)/(1, 25) | -4.99 | -24.86 / -16.65 | 1 | 12.12 | 0 |
+| tt, `stage_delays` fix only | -0.16 / 4.05 | -0.38 | (3, 13)/(3, 12) | (3, 13)/(3, 12) | -0.94 | -14.47 / -3.87 | 1 | 0.011 | 0 |
+
+`false_lock` stayed 0 in every run.
+
+1. The segment-like node of the blocks deck is driven through a fine line at the expected pair's fine code (`segment_edge_driver`), so `reference_rise` compares `ref` with a segment's own edge.
+2. As 1, and pd's d in the skew walks is driven the same way. The skew moves by -5.7 ps at slow and -4.5 ps at tt.
+3. As 2, with the reference correction timed to the first chain buffer's output and the replayed segments' output edges taken from the replay at the model's pair (rising edge 121 ps against 136 ps).
+
+None was kept. Attempt 1 leaves the settling run cycling over three codes at slow. Attempt 2 brings the model and the settling run onto one pair at slow and the straddle within reach at tt, but the model then cycles over three codes at tt (its master at (3, 13) sits 0.2 ps inside its detector band), and `settle_error_pct` rises from 0.01 to 13.8%. Attempt 3 moves the settling pair by one code at slow, to 0.6 ps short of the straddle, but parts from the model again (13.8%). Timed through the first buffer, the reference correction moves seg0 the wrong way (+1.5 ps against -1.3 ps in the IP), so no blocks-deck correction we tried reproduces seg0 on `ref` (the IP's seg0 is 1.2 to 1.5 ps faster than the replay there). Only the `stage_delays` fix was kept. With it alone the figures move by about 0.1 ps: margins of -24.86 / -16.65 ps at slow and -14.47 / -3.87 ps at tt, `settle_error_pct` 12.12 and 0.011%, `locked` 1 and `same_pair` 0 at both (loop bench, slow and tt, 533 MHz, schematic). On its own it moves the margins by 0.1 ps and `settle_error_pct` by 0.001 points (the model run's settling time by 0.002 cycles).
+
+- **How small the gap must be.** A fine step at the pair is 8.2 to 8.6 ps at slow and 10.6 ps at tt. With the threshold anywhere in that step, a systematic gap g between what picks the pair and the IP fails the straddle with probability g over the step. The closest runs missed or held by 0.6 and 0.09 ps, and the IP's own master scatters by 0.2 to 0.4 ps from edge to edge. For one point to hold nine times in ten the gap must be under a tenth of a step (0.8 to 1.1 ps), and for the five points with a pair to hold together nine times in ten it must be under 2% of a step, about 0.2 ps. The model's equations read 5.6 to 7.2 ps longer than the replay at the pair (slow and tt), so model and settling run agreeing on a pair is a second chance of the same kind.
+- **Next.** Replay seg0 itself, fed from a `ref` node with pd, pd_guard and div8's clock input, rather than correcting a segment by a blocks-deck figure. Give the replayed segment's output edge the IP's shape at the pair, and take the 0.7 ps a segment out of the behavioural table.
+
 ### Mismatch samples of the slave
 
 In the CI run of the previous version the ms bench's tt samples read slave errors of 32.7, 32.6, 30.8, 32.8, 25.3 and 15.4 ps at 533 MHz (samples 1 to 6), and most of them had started their later decks from the warm guess after a failed gmin stepping. In this version's CI run the master session runs without bypass, and only sample 1 at 533 MHz and sample 3 at 800 MHz went on from the guess. The samples read 32.7, 30.7, 30.8, 32.8, 25.2 and 15.4 ps at 533 MHz and 31.6, 30.4, 26.8, 29.1, 22.5 and 12.9 ps at 800 MHz (ms bench, tt, schematic), Samples 4 and 5 at 533 MHz, which started from the guess before and from their own operating point now, read within 0.1 ps of their earlier figures, and sample 2 reads 1.9 ps lower. The detector changed between the two runs, so this is not a clean comparison, but samples that never touched the guess read as high (30.7 to 32.8 ps), so the high figures are not an artefact of the guess. The samples run 15 to 21 ps short of a quarter period with nominal devices, as the nominal runs do (14.8 and 16.8 ps), plus the split that the starved stage's mismatch puts between the edges, and `slave_delay` stays pending.

@@ -199,6 +199,7 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 - **Where the CI run's time goes.** The CI run of the version before the transistor acquisition took 110 minutes on one machine; the next version's took 52 minutes (3,109 s, 4.7 CPU hours) on another of the same kind, where every bench run took about half the CPU time with the same decks. `signoff run` starts its runs in the order of the specification's rows, each with its corners (tt, slow, fast), rates and samples at the row's place (a scratch configuration of two benches that log their start times showed this), so the ms bench's six corner runs, the line bench's 16 samples at slow and three corners, the ms bench's 12 samples and the strobe bench's six runs all come before the first loop run, which started 41 to 48 minutes into the previous version's CI run. Run with two to five other ngspice runs on the machine rather than eight, the pieces took: a line sample 48 to 50 CPU s and the line bench at slow 149 s; an ms sample at tt, 533 MHz 389 s, or 828 s where a master run's gmin stepping fails and the session starts again from the 27 C guess (440 s more); the model bench 200 to 330 s; the loop bench 1,022 to 1,179 s at tt and 1,627 to 1,974 s at fast, where its ten-cycle run needs the 27 C guess of the whole IP (about 4 minutes) before its own parse and operating point (3.6 minutes). The fast loop runs took 50 to 60 minutes inside the CI run, about twice as long as with fewer runs beside them, most likely because eight ngspice runs share the memory bandwidth (not measured). The end of the run is the fast loop's: its start plus its length. In that CI run the loop runs started about 20 minutes in and the fast ones took 24 and 28 CPU minutes. The next version's CI run, with scratch runs of the ms and line benches beside it on up to four cores, took 77 minutes, and two ms samples gave no value because their master decks waited 900 s for memory. Ways not yet taken, towards the 30 minutes aimed at: the loop bench's independent decks (the fit and the blocks, the settling and model runs, the ten-cycle run's 27 C guess) side by side where the machine has cores free, fewer master runs in an ms sample, and a master session that retries its operating point in place before it parses again.
 - **The loop bench now runs its independent decks side by side.** The fit, the detector and divider blocks and div8's start states run at once. After the fit the model run and the ten-cycle run at the model's pair go beside the replay sweep and the settling run, and where the settling run ends on another pair the ten-cycle run is made again there. At fast the ten-cycle run's 27 C guess now overlaps the replay. The loop bench at fast, 800 MHz took 16 minutes (wall clock, `signoff sim`, schematic, with six other ngspice runs on the machine) with the same figures as before (`locked` 1, `same_pair` 1, `model_settle` 0.008%), against 29 minutes in the CI run of 59fc46f. Of those, the fit takes 2 minutes, the guess 3 and the ten-cycle run 11.
 - **Memory waits have no time limit and are served in order.** Two ms samples gave no value in a CI run because their master decks waited 900 s for memory. A deck now waits until its memory is free, bounded only by the bench's own time-out, and the run's own time-out starts once it has its memory. Waiters are served in the order they came, so a whole-IP deck is not held back by a stream of smaller ones, except that a process which already holds memory goes first: the ms bench keeps its master session open while it runs segment decks, and had those queued behind a whole-IP deck waiting for the sessions' memory, neither would have started (tests with threads).
+- **This version's CI run took 42.5 minutes alone** (2,551 s, of which 2,522 s sign-off, 238 CPU minutes, clean clone, SIGNOFF FAIL only because `slave_delay` passed while it still stood in the pending list). The loop runs started 13.7 to 16.6 minutes in, against 19.5 to 21.9 before, since no ms sample waited for memory or started again from the 27 C guess. The loop bench took 8.5 and 10.3 minutes at tt, 11.7 and 16.3 at slow (533 and 800 MHz) and 25.9 and 19.9 at fast. At fast, 533 MHz the settling run ended on (6, 12)/(6, 11) while the model's pair was (6, 13)/(6, 12), so the ten-cycle run ran a second time from the settling run's result, and that run ends the sign-off. The model bench's behavioural decks each reserve the default 1.6 GB and waited for memory rather than cores while the whole-IP decks ran. Ways left towards 30 minutes: reservations measured for each deck kind, and the ten-cycle run at the replay's pair as soon as the replay is measured.
 
 ### The operating point at fast
 
@@ -273,3 +274,5 @@ Three attempts at `slave_delay` were run after this version's design, on scratch
 | 3 | a dummy coarse-buffer input, 1.25 times the chain's, on the slave's first tap | -1.4 / +4.4 | -4.4 / +2.5 |
 
 The master's figures did not move in any of them (ms bench, tt, schematic). Attempt 2 slows the slave's output edge from 71 to 84 ps, and the strobe bench's worst edge error at tt, 800 MHz moves from 9.15 to 9.72 ps. Its mismatch samples at 533 MHz still miss: 20.4, 18.2, 46.0, 13.2 and 2.4 ps (sample 4 gave no value, because its master deck waited past its time-out for memory on a machine shared with a CI run). In sample 3 the rising edge reads +2.5 ps and the falling one +46.0 ps, and the falling edge alone spans 66 ps over the samples, so the miss is the split that mismatch in the slave's starved stage puts between the edges, which no fixed offset removes. A restoring stage of three inverters cut the edge dependence to 1.7 and 2.3 ps but added 42 ps a segment, against 29 ps between D(0, 31) and T/4 at tt, 800 MHz, so it was not run further. The edge split under mismatch is the next thing to work on, and centring helps only after it.
+
+In the CI run of this version every one of the twelve samples met 25 ps: the larger edge error of each read 22.7, 21.0, 20.5, 14.1, 8.0 and 16.0 ps at 533 MHz and 18.9, 20.6, 23.8, 15.5, 10.0 and 19.1 ps at 800 MHz (ms bench, tt, schematic), so `slave_delay` is met and left the pending list. These are other draws than the runs above, because bias_ref gained two devices (the kick latch), which moves the mismatch draw of every later device. The rising edge spans 16 ps over the samples and the falling edge 39 ps at 533 MHz and 37 ps at 800 MHz, so the split is still the larger part of the spread, and the worst sample leaves 1.2 ps.

@@ -456,9 +456,9 @@ def loop_bench(conditions, line, blocks, divider, arguments):
     # The model run and the ten-cycle run at the model's pair need only the fit, so they go beside the replay
     # and the settling run. Where the settling run ends on another pair, the ten-cycle run is made again there.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        modelled = pool.submit(model_run, conditions, line, blocks, preset, carry, pair)
+        modelled = pool.submit(spice.branch(model_run), conditions, line, blocks, preset, carry, pair)
         guessed = straddling(line, pair, period + skew)
-        early = pool.submit(run_ten_cycle, conditions, guessed, carry, divider)
+        early = pool.submit(spice.branch(run_ten_cycle), conditions, guessed, carry, divider)
 
         # CODES THE RUNS VISIT
         replay = replay_at(conditions, line, replay_codes(line, period, preset, carry, skew))
@@ -498,12 +498,12 @@ def loop_bench(conditions, line, blocks, divider, arguments):
         if settled:
             pair = straddling(replay, settled.pair, period + skew)
             if tuple(pair) == tuple(guessed):
-                ten = early.result()
+                ten = spice.joined(early)
             else:
                 print(f"the settling run's pair {pair} is not the model's {guessed}: ten-cycle run again",
                       file=sys.stderr)
                 ten = run_ten_cycle(conditions, pair, carry, divider, "tencycle_settled")
-        model = modelled.result()
+        model = spice.joined(modelled)
 
     # MODEL RUN
     if model:
@@ -584,11 +584,11 @@ def main():
 
     # FIT
     with ThreadPoolExecutor(max_workers=3) as pool:
-        fitted = pool.submit(fit_segment_at, conditions)
-        measured = pool.submit(blocks_at, conditions)
-        started = None if arguments.model else pool.submit(divider_start, conditions)
-        line, blocks = fitted.result()[0], measured.result()
-        divider = started and started.result()
+        fitted = pool.submit(spice.branch(fit_segment_at), conditions)
+        measured = pool.submit(spice.branch(blocks_at), conditions)
+        started = None if arguments.model else pool.submit(spice.branch(divider_start), conditions)
+        line, blocks = spice.joined(fitted)[0], spice.joined(measured)
+        divider = started and spice.joined(started)
     print_fit(line, blocks)
 
     if arguments.model:

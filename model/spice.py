@@ -1,6 +1,7 @@
 import os
 import resource
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -284,13 +285,37 @@ def with_guess(deck_text, guess):
 
 WAYS = [(False, False), (False, True), (True, True)]
 needed = [0]                       # the furthest of WAYS a deck of this bench run has needed
+_branch = threading.local()
+
+
+def _needed():
+    return getattr(_branch, "needed", needed)
+
+
+def branch(function):
+    """function, to run in another thread, starting from the ways needed so far. What a deck of one branch
+    needs reaches the others only where the caller joins it, so no figure depends on which thread ran first."""
+    start = needed[0]
+
+    def run(*args, **kwargs):
+        _branch.needed = [start]
+        return function(*args, **kwargs), _branch.needed[0]
+
+    return run
+
+
+def joined(future):
+    """The result of a branch's future, taking the furthest way its decks needed."""
+    result, furthest = future.result()
+    needed[0] = max(needed[0], furthest)
+    return result
 
 
 def plans(deck_text=OPTIONS):
     """The ways a deck is tried, in order, as (from a warm guess, without bypass): its own start, without
     bypass, from a warm guess without bypass, each from the furthest a deck of this bench run has needed. A deck
     that already runs without bypass skips the second."""
-    ways = WAYS[needed[0]:]
+    ways = WAYS[_needed()[0]:]
     if OPTIONS not in deck_text:
         ways = [way for way in ways if way != (False, True)]
     return ways
@@ -300,7 +325,8 @@ def went_on(name, way):
     """Notes that deck name did not start the way it tried, so that later decks skip that way."""
     if name not in retries:
         retries.append(name)
-    needed[0] = max(needed[0], WAYS.index(way) + 1)
+    furthest = _needed()
+    furthest[0] = max(furthest[0], WAYS.index(way) + 1)
 
 
 class Starts:

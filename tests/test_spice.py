@@ -255,3 +255,30 @@ def test_a_deck_already_without_bypass_goes_from_its_own_start_to_the_guess(fake
     text = deck("STUBBORN").replace(spice.OPTIONS, spice.SAFE_OPTIONS)
     assert "ran bypass=0 guess" in spice.run(text, fake, "safe")
     assert (fake / "safe_doubt0.log").is_file() and not (fake / "safe_doubt1.log").exists()
+
+
+# BRANCHES
+
+def test_what_a_branch_needs_reaches_the_run_only_where_it_is_joined(monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    monkeypatch.setattr(spice, "needed", [0])
+    monkeypatch.setattr(spice, "retries", [])
+    seen = threading.Event()
+
+    def doubting():
+        spice.went_on("fit", spice.WAYS[1])
+        seen.set()
+        return len(spice.plans())
+
+    def waiting():
+        seen.wait(timeout=5)          # runs after the other branch's deck went on, yet starts from the same ways
+        return len(spice.plans())
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(spice.branch(doubting))
+        second = pool.submit(spice.branch(waiting))
+        assert spice.joined(second) == 3
+        assert spice.needed == [0]
+        assert spice.joined(first) == 1
+    assert spice.needed == [2]
+    assert len(spice.plans()) == 1

@@ -91,7 +91,7 @@ signoff sim exit 1.
 
 ## Notes
 
-The tables above come from one run of `make crossings` on this version (the bias reference's kick fires once per start), with the line, ms, strobe and model benches at each crossing (schematic, estimated wire loads). It took 24 minutes on four cores. The line figures below come from the same runs' logs. `fine_range_low_res` is defined at slow only, so it reads "not measured" at every crossing.
+The tables above come from one run of `make crossings` on the version whose bias reference kick fires once per start, with the line, ms, strobe and model benches at each crossing (schematic, estimated wire loads). The later fix to the reference correction's timing (design notes, where the whole IP's master and the replay part) moves the model bench's fit by about 0.1 ps and was not run at the crossings. It took 24 minutes on four cores. The line figures below come from the same runs' logs. `fine_range_low_res` is defined at slow only, so it reads "not measured" at every crossing.
 
 | Crossing | F rise / fall (ps) | Split (ps) | Fine range | Window at 800 MHz (ps) | Bias current (uA) | Bias start-up (ns) |
 |---|---|---|---|---|---|---|

@@ -198,6 +198,7 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 - **The line decks used the default sparse solver.** With KLU the tt run gives the same figures to the last printed digit, 291 to 276 CPU s.
 - **Where the CI run's time goes.** The CI run of the version before the transistor acquisition took 110 minutes on one machine; the next version's took 52 minutes (3,109 s, 4.7 CPU hours) on another of the same kind, where every bench run took about half the CPU time with the same decks. `signoff run` starts its runs in the order of the specification's rows, each with its corners (tt, slow, fast), rates and samples at the row's place (a scratch configuration of two benches that log their start times showed this), so the ms bench's six corner runs, the line bench's 16 samples at slow and three corners, the ms bench's 12 samples and the strobe bench's six runs all come before the first loop run, which started 41 to 48 minutes into the previous version's CI run. Run with two to five other ngspice runs on the machine rather than eight, the pieces took: a line sample 48 to 50 CPU s and the line bench at slow 149 s; an ms sample at tt, 533 MHz 389 s, or 828 s where a master run's gmin stepping fails and the session starts again from the 27 C guess (440 s more); the model bench 200 to 330 s; the loop bench 1,022 to 1,179 s at tt and 1,627 to 1,974 s at fast, where its ten-cycle run needs the 27 C guess of the whole IP (about 4 minutes) before its own parse and operating point (3.6 minutes). The fast loop runs took 50 to 60 minutes inside the CI run, about twice as long as with fewer runs beside them, most likely because eight ngspice runs share the memory bandwidth (not measured). The end of the run is the fast loop's: its start plus its length. In that CI run the loop runs started about 20 minutes in and the fast ones took 24 and 28 CPU minutes. The next version's CI run, with scratch runs of the ms and line benches beside it on up to four cores, took 77 minutes, and two ms samples gave no value because their master decks waited 900 s for memory. Ways not yet taken, towards the 30 minutes aimed at: the loop bench's independent decks (the fit and the blocks, the settling and model runs, the ten-cycle run's 27 C guess) side by side where the machine has cores free, fewer master runs in an ms sample, and a master session that retries its operating point in place before it parses again.
 - **The loop bench now runs its independent decks side by side.** The fit, the detector and divider blocks and div8's start states run at once. After the fit the model run and the ten-cycle run at the model's pair go beside the replay sweep and the settling run, and where the settling run ends on another pair the ten-cycle run is made again there. At fast the ten-cycle run's 27 C guess now overlaps the replay. The loop bench at fast, 800 MHz took 16 minutes (wall clock, `signoff sim`, schematic, with six other ngspice runs on the machine) with the same figures as before (`locked` 1, `same_pair` 1, `model_settle` 0.008%), against 29 minutes in the CI run of 59fc46f. Of those, the fit takes 2 minutes, the guess 3 and the ten-cycle run 11.
+- **Side by side, the loop bench's figures depended on which deck ran first.** Two clean-clone CI runs of the same version gave `lock_corners` 1 and 0 at fast, 533 MHz (`model_settle` 9.76 and 0.008%). In the first the blocks deck had waited for memory until the fit's first failed operating point had set every later deck to run without bypass; in the second it started at once with bypass, and the reference correction moved by 0.009 ps. That was enough to turn the settling run from the pair (6, 12)/(6, 11) into a cycle over three codes, and the model the other way, because a code there sits on the threshold. Each thread of the bench now starts from the ways the run had needed when it was started, and what its decks need reaches the rest of the run only where the bench takes its result (test with two threads).
 - **Memory waits have no time limit and are served in order.** Two ms samples gave no value in a CI run because their master decks waited 900 s for memory. A deck now waits until its memory is free, bounded only by the bench's own time-out, and the run's own time-out starts once it has its memory. Waiters are served in the order they came, so a whole-IP deck is not held back by a stream of smaller ones, except that a process which already holds memory goes first: the ms bench keeps its master session open while it runs segment decks, and had those queued behind a whole-IP deck waiting for the sessions' memory, neither would have started (tests with threads).
 - **This version's CI run took 42.5 minutes alone** (2,551 s, of which 2,522 s sign-off, 238 CPU minutes, clean clone, SIGNOFF FAIL only because `slave_delay` passed while it still stood in the pending list). The loop runs started 13.7 to 16.6 minutes in, against 19.5 to 21.9 before, since no ms sample waited for memory or started again from the 27 C guess. The loop bench took 8.5 and 10.3 minutes at tt, 11.7 and 16.3 at slow (533 and 800 MHz) and 25.9 and 19.9 at fast. At fast, 533 MHz the settling run ended on (6, 12)/(6, 11) while the model's pair was (6, 13)/(6, 12), so the ten-cycle run ran a second time from the settling run's result, and that run ends the sign-off. The model bench's behavioural decks each reserve the default 1.6 GB and waited for memory rather than cores while the whole-IP decks ran. Ways left towards 30 minutes: reservations measured for each deck kind, and the ten-cycle run at the replay's pair as soon as the replay is measured.
 

@@ -184,7 +184,7 @@ The model's segment is now its equations, D(k, f) = F + k·tc + R·s(f) + b·s(f
 
 
 - **The first transistor acquisition read no `cal_fail` and no codes although both were in its VCD.** The run stops as `cal_fail` rises, so the event was also the last one, and the scenario's search took events only before the last; and the code held since before the reset's release is not a change after it, so the held codes came out empty. A run without a reference loss is now searched to its end, and the held codes include the one in place at the release (tests for both).
-- **At fast, 800 MHz the settling run and the model visit three codes (open, analysed).** In this version's CI run the settling run dithered on (2, 24) and (2, 23) for three updates and then on (2, 23) and (2, 22), and the model did the same, so three codes were visited and `locked` is 0 although the ten-cycle run passed (decisions 1 then 0, whole-IP master 0.16 ps shorter than the replay). A `signoff sim` run of the loop bench at fast, 800 MHz on this version (schematic) repeats it: the model, given 16 more updates, runs 24, 23, 24, 23, 24, 23, 22, 23, 22, 23, 24, 23, ... at coarse code 2, leaving (2, 23) for (2, 24) and for (2, 22) alike. The cause is the operating point, not a drift: with that run's fit (F 224.5 and 225.8 ps, tc 37.5 and 37.8 ps, R 78.6 and 76.3 ps for the rising and falling edge, detector skew 0.79 ps, seg0's extra 1.2 ps less on the edge that ref's rise starts), the master at (2, 23) lies 0.2 ps short of the period plus the skew, inside the fitted detector band (0.25 ps), while (2, 24) is 7.2 ps short and (2, 22) 7.0 ps long. So the decision at (2, 23) is set by the last decision and by the time step's placement of the edge, and a bang-bang loop whose middle code sits on the threshold visits both neighbours; its error stays within one fine step of the period, as a pair's does. The bench counts only a pair held for eight updates as a lock, so `lock_corners` stays missed at fast, 800 MHz; no change to the design moves one code off the threshold at every corner and rate, and the criterion is kept. The bias reference change that followed (fine line and bias reference) moved R, and in the CI run after it the loop locks at fast, 800 MHz on (2, 15) and (2, 14), with the model on the same pair.
+- **At fast, 800 MHz the settling run and the model visit three codes (open, analysed).** In this version's CI run the settling run dithered on (2, 24) and (2, 23) for three updates and then on (2, 23) and (2, 22), and the model did the same, so three codes were visited and `locked` is 0 although the ten-cycle run passed (decisions 1 then 0, whole-IP master 0.16 ps shorter than the replay). A `signoff sim` run of the loop bench at fast, 800 MHz on this version (schematic) repeats it: the model, given 16 more updates, runs 24, 23, 24, 23, 24, 23, 22, 23, 22, 23, 24, 23, ... at coarse code 2, leaving (2, 23) for (2, 24) and for (2, 22) alike. The cause is the operating point, not a drift: with that run's fit (F 224.5 and 225.8 ps, tc 37.5 and 37.8 ps, R 78.6 and 76.3 ps for the rising and falling edge, detector skew 0.79 ps, seg0's extra 1.2 ps less on the edge that ref's rise starts), the master at (2, 23) lies 0.2 ps short of the period plus the skew, inside the fitted detector band (0.25 ps), while (2, 24) is 7.2 ps short and (2, 22) 7.0 ps long. So the decision at (2, 23) is set by the last decision and by the time step's placement of the edge, and a bang-bang loop whose middle code sits on the threshold visits both neighbours; its error stays within one fine step of the period, as a pair's does. The bench counts only a pair held for eight updates as a lock, so `lock_corners` stays missed at fast, 800 MHz; no change to the design moves one code off the threshold at every corner and rate, and the criterion is kept. The bias reference change that followed (fine line and bias reference) moved R, and in the CI run after it the loop locks at fast, 800 MHz on (2, 15) and (2, 14), with the model on the same pair. In this version's CI run fast, 533 MHz does the same: the settling run cycles over (6, 13), (6, 12) and (6, 11) from 148 cycles on, while the model holds (6, 13)/(6, 12), so `locked` is 0 there (loop bench, fast, 533 MHz, schematic). A 0.009 ps change in the reference correction had turned it into a pair and back (sign-off time and memory).
 
 ## Sign-off time and memory
 
@@ -200,7 +200,7 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 - **The loop bench now runs its independent decks side by side.** The fit, the detector and divider blocks and div8's start states run at once. After the fit the model run and the ten-cycle run at the model's pair go beside the replay sweep and the settling run, and where the settling run ends on another pair the ten-cycle run is made again there. At fast the ten-cycle run's 27 C guess now overlaps the replay. The loop bench at fast, 800 MHz took 16 minutes (wall clock, `signoff sim`, schematic, with six other ngspice runs on the machine) with the same figures as before (`locked` 1, `same_pair` 1, `model_settle` 0.008%), against 29 minutes in the CI run of 59fc46f. Of those, the fit takes 2 minutes, the guess 3 and the ten-cycle run 11.
 - **Side by side, the loop bench's figures depended on which deck ran first.** Two clean-clone CI runs of the same version gave `lock_corners` 1 and 0 at fast, 533 MHz (`model_settle` 9.76 and 0.008%). In the first the blocks deck had waited for memory until the fit's first failed operating point had set every later deck to run without bypass; in the second it started at once with bypass, and the reference correction moved by 0.009 ps. That was enough to turn the settling run from the pair (6, 12)/(6, 11) into a cycle over three codes, and the model the other way, because a code there sits on the threshold. Each thread of the bench now starts from the ways the run had needed when it was started, and what its decks need reaches the rest of the run only where the bench takes its result (test with two threads).
 - **Memory waits have no time limit and are served in order.** Two ms samples gave no value in a CI run because their master decks waited 900 s for memory. A deck now waits until its memory is free, bounded only by the bench's own time-out, and the run's own time-out starts once it has its memory. Waiters are served in the order they came, so a whole-IP deck is not held back by a stream of smaller ones, except that a process which already holds memory goes first: the ms bench keeps its master session open while it runs segment decks, and had those queued behind a whole-IP deck waiting for the sessions' memory, neither would have started (tests with threads).
-- **This version's CI run took 42.5 minutes alone** (2,551 s, of which 2,522 s sign-off, 238 CPU minutes, clean clone, SIGNOFF FAIL only because `slave_delay` passed while it still stood in the pending list). The loop runs started 13.7 to 16.6 minutes in, against 19.5 to 21.9 before, since no ms sample waited for memory or started again from the 27 C guess. The loop bench took 8.5 and 10.3 minutes at tt, 11.7 and 16.3 at slow (533 and 800 MHz) and 25.9 and 19.9 at fast. At fast, 533 MHz the settling run ended on (6, 12)/(6, 11) while the model's pair was (6, 13)/(6, 12), so the ten-cycle run ran a second time from the settling run's result, and that run ends the sign-off. The model bench's behavioural decks each reserve the default 1.6 GB and waited for memory rather than cores while the whole-IP decks ran. Ways left towards 30 minutes: reservations measured for each deck kind, and the ten-cycle run at the replay's pair as soon as the replay is measured.
+- **CI now takes about 40 minutes alone.** The final clean-clone run of this version took 40.0 minutes (2,402 s, 219 CPU minutes, SIGNOFF OPEN), and two earlier runs of nearly the same code took 42.5 and 37.3 minutes. In the final run the loop runs started 12.1 to 14.2 minutes in, against 19.5 to 21.9 before, since no ms sample waited for memory or started again from the 27 C guess. The loop bench took 9.3 and 7.6 minutes at tt, 11.8 and 16.9 at slow (533 and 800 MHz) and 25.6 and 18.9 at fast. At fast, 533 MHz the settling run ends away from the model's pair, so the ten-cycle run runs a second time from the settling run's result, and that run ends the sign-off. The model bench's behavioural decks each reserve the default 1.6 GB and waited for memory rather than cores while the whole-IP decks ran. Ways left towards 30 minutes: reservations measured for each deck kind, and the ten-cycle run at the replay's pair as soon as the replay is measured.
 
 ### The operating point at fast
 

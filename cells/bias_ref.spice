@@ -41,8 +41,9 @@ xsn vdd st nr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 * Once the reference is up, na is pulled down until a 1/16 replica of the output
 * carries more than Ip/20, which is 65 to 90% of the final current over the corners.
 * Without it na slews on the few uA that xm1 has to spare. The kick fires once per
-* enable: xkl holds kd high once it has risen. Hot and fast with low resistors the
-* output settles below the threshold, and a kick that re-armed there oscillated.
+* start: xkarm arms it while st is high, and xkl holds kd high once it has risen.
+* Hot and fast with low resistors the output settles below the threshold, and a
+* kick that re-armed there oscillated.
 xkr kd na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xks kd g1 ra vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xkip kb kd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

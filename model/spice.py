@@ -295,7 +295,7 @@ def _needed():
 def branch(function):
     """function, to run in another thread, starting from the ways needed so far. What a deck of one branch
     needs reaches the others only where the caller joins it, so no figure depends on which thread ran first."""
-    start = needed[0]
+    start = _needed()[0]
 
     def run(*args, **kwargs):
         _branch.needed = [start]
@@ -307,7 +307,8 @@ def branch(function):
 def joined(future):
     """The result of a branch's future, taking the furthest way its decks needed."""
     result, furthest = future.result()
-    needed[0] = max(needed[0], furthest)
+    ours = _needed()
+    ours[0] = max(ours[0], furthest)
     return result
 
 

@@ -179,7 +179,6 @@ def segment_sweep_once(conditions, codes, name, margin, guess=None, start=0.5e-9
     codes = [codes[0], *codes]
     # each slot holds the feeding segment's delay as well as the measured one's
     single = guess or (lambda coarse, fine: guess_delay(conditions.corner, coarse, fine))
-    step = min(step or conditions.period / 50, conditions.period / 50)
     slots, code_changes, stop = schedule(conditions, codes, margin, lambda k, f: 2 * single(k, f), start)
     width = conditions.period / 2
     pulses = " ".join(f"{start - SOURCE_EDGE / 2:.6g} 0 {start + SOURCE_EDGE / 2:.6g} {vdd} "
@@ -205,7 +204,7 @@ def segment_sweep_once(conditions, codes, name, margin, guess=None, start=0.5e-9
               "xnext out next vdd vss input_stage",
               "xdummy out dummy vdd vss input_stage",
               ".control",
-              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+              spice.transient(conditions.period, stop, step),
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.dat v(in) v(out)",
               ".endc", ".end"]

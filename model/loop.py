@@ -4,7 +4,7 @@ from pathlib import Path
 from benches.waves import WaveError, crossings, read_wrdata
 from model import spice
 from model.behaviour import detector_model, digital_models, divider_model, segment_model
-from model.fit import SOURCE_EDGE, bench_driver, divider_input, source
+from model.fit import REPLAY_STEP, SOURCE_EDGE, bench_driver, divider_input, source
 from model.measure import bus_history, read_vcd, settling
 from model.segment import decode_word, register_code, track
 
@@ -24,6 +24,10 @@ ENABLE, OVERRIDE = 0x1, 0x8
 REGISTER_PERIOD = 10e-9
 UPDATE_CYCLES = 16            # cycles between tracking updates in lock
 RELEASE_EDGE = 5              # register clock edge that ends the override
+# With steps of a fiftieth of a period the behavioural master's edge at one code moved by up to 0.9 ps from cycle
+# to cycle (fast, 533 MHz), so a code within a picosecond of the detector's threshold was decided either way and
+# the run visited both its neighbours. At the replay's own step the edge repeats to 0.02 ps.
+SETTLING_STEP = REPLAY_STEP
 
 
 # CONTROLLER AND REGISTER BUS
@@ -155,7 +159,7 @@ def settling_deck(conditions, model, blocks, preset, carry, stop, pd_text, name)
              "xdivider ref clk_ctl hold vdd vss divider_model",
              controller(), code_levels(vdd), bus_source(f"{name}_bus.txt"),
              ".control",
-             spice.transient(period, stop),
+             spice.transient(period, stop, SETTLING_STEP),
              f"eprvcd {recorded} > {name}.vcd",
              "set wr_singlescale", "set wr_vecnames",
              f"wrdata {name}.dat v(ref) v(master)",

@@ -93,9 +93,10 @@ def includes(conditions, parents=()):
     return "\n".join(lines)
 
 
-def transient(period, stop):
-    """About 50 steps a reference cycle at most."""
-    return f"tran {period / 50:.4g} {stop:.6g} 0 {period / 50:.4g}"
+def transient(period, stop, step=None):
+    """About 50 steps a reference cycle at most, or step where that is shorter."""
+    step = min(step or period / 50, period / 50)
+    return f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"
 
 
 def child_cpu():

@@ -282,3 +282,9 @@ def test_what_a_branch_needs_reaches_the_run_only_where_it_is_joined(monkeypatch
         assert spice.joined(first) == 1
     assert spice.needed == [2]
     assert len(spice.plans()) == 1
+
+
+@pytest.mark.parametrize("step, expected", [(None, "tran 2e-11 1e-08 0 2e-11"), (5e-12, "tran 5e-12 1e-08 0 5e-12"),
+                                            (4e-11, "tran 2e-11 1e-08 0 2e-11")])
+def test_a_transient_steps_at_a_fiftieth_of_a_period_or_less(step, expected):
+    assert spice.transient(1e-9, 10e-9, step) == expected

@@ -184,7 +184,8 @@ The model's segment is now its equations, D(k, f) = F + k·tc + R·s(f) + b·s(f
 
 
 - **The first transistor acquisition read no `cal_fail` and no codes although both were in its VCD.** The run stops as `cal_fail` rises, so the event was also the last one, and the scenario's search took events only before the last; and the code held since before the reset's release is not a change after it, so the held codes came out empty. A run without a reference loss is now searched to its end, and the held codes include the one in place at the release (tests for both).
-- **At fast, 800 MHz the settling run and the model visit three codes (open, analysed).** In this version's CI run the settling run dithered on (2, 24) and (2, 23) for three updates and then on (2, 23) and (2, 22), and the model did the same, so three codes were visited and `locked` is 0 although the ten-cycle run passed (decisions 1 then 0, whole-IP master 0.16 ps shorter than the replay). A `signoff sim` run of the loop bench at fast, 800 MHz on this version (schematic) repeats it: the model, given 16 more updates, runs 24, 23, 24, 23, 24, 23, 22, 23, 22, 23, 24, 23, ... at coarse code 2, leaving (2, 23) for (2, 24) and for (2, 22) alike. The cause is the operating point, not a drift: with that run's fit (F 224.5 and 225.8 ps, tc 37.5 and 37.8 ps, R 78.6 and 76.3 ps for the rising and falling edge, detector skew 0.79 ps, seg0's extra 1.2 ps less on the edge that ref's rise starts), the master at (2, 23) lies 0.2 ps short of the period plus the skew, inside the fitted detector band (0.25 ps), while (2, 24) is 7.2 ps short and (2, 22) 7.0 ps long. So the decision at (2, 23) is set by the last decision and by the time step's placement of the edge, and a bang-bang loop whose middle code sits on the threshold visits both neighbours; its error stays within one fine step of the period, as a pair's does. The bench counts only a pair held for eight updates as a lock, so `lock_corners` stays missed at fast, 800 MHz; no change to the design moves one code off the threshold at every corner and rate, and the criterion is kept. The bias reference change that followed (fine line and bias reference) moved R, and in the CI run after it the loop locks at fast, 800 MHz on (2, 15) and (2, 14), with the model on the same pair. In this version's CI run fast, 533 MHz does the same: the settling run cycles over (6, 13), (6, 12) and (6, 11) from 148 cycles on, while the model holds (6, 13)/(6, 12), so `locked` is 0 there (loop bench, fast, 533 MHz, schematic). A 0.009 ps change in the reference correction had turned it into a pair and back (sign-off time and memory).
+- **At fast, 800 MHz the settling run and the model visit three codes (open, analysed).** In this version's CI run the settling run dithered on (2, 24) and (2, 23) for three updates and then on (2, 23) and (2, 22), and the model did the same, so three codes were visited and `locked` is 0 although the ten-cycle run passed (decisions 1 then 0, whole-IP master 0.16 ps shorter than the replay). A `signoff sim` run of the loop bench at fast, 800 MHz on this version (schematic) repeats it: the model, given 16 more updates, runs 24, 23, 24, 23, 24, 23, 22, 23, 22, 23, 24, 23, ... at coarse code 2, leaving (2, 23) for (2, 24) and for (2, 22) alike. The cause is the operating point, not a drift: with that run's fit (F 224.5 and 225.8 ps, tc 37.5 and 37.8 ps, R 78.6 and 76.3 ps for the rising and falling edge, detector skew 0.79 ps, seg0's extra 1.2 ps less on the edge that ref's rise starts), the master at (2, 23) lies 0.2 ps short of the period plus the skew, inside the fitted detector band (0.25 ps), while (2, 24) is 7.2 ps short and (2, 22) 7.0 ps long. So the decision at (2, 23) is set by the last decision and by the time step's placement of the edge, and a bang-bang loop whose middle code sits on the threshold visits both neighbours; its error stays within one fine step of the period, as a pair's does. The bench counts only a pair held for eight updates as a lock, so `lock_corners` stays missed at fast, 800 MHz; no change to the design moves one code off the threshold at every corner and rate, and the criterion is kept. The bias reference change that followed (fine line and bias reference) moved R, and in the CI run after it the loop locks at fast, 800 MHz on (2, 15) and (2, 14), with the model on the same pair. In the CI run of 75b7a6c fast, 533 MHz did the same: the settling run cycled over (6, 13), (6, 12) and (6, 11) from 148 cycles on, while the model held (6, 13)/(6, 12), so `locked` was 0 there (loop bench, fast, 533 MHz, schematic). A 0.009 ps change in the reference correction had turned it into a pair and back (sign-off time and memory). The cause was the settling run's time step, not the detector (next entry).
+- **The settling run's master jittered by up to 0.9 ps at one code.** At fast, 533 MHz we timed the behavioural master's rising edge against the next `ref` edge in every cycle of the settling run (`signoff sim`, schematic, 9b71149). At (6, 13) it read -10.81 to -10.93 ps, but at (6, 12) it read anywhere from -0.50 to -2.84 ps, cycle to cycle, and the detector's threshold lies inside that spread. So (6, 12) was decided either way, and the run visited both neighbours. The settling deck stepped at a fiftieth of a period (37.5 ps), and each segment's tanh edge was placed by the step. The replay that feeds it is measured at 5 ps. With the settling deck at the same 5 ps (`SETTLING_STEP` in `model/loop.py`), every cycle at (6, 12) reads -1.88 ps within 0.02 ps, and the run holds (6, 12)/(6, 11) from 164 cycles on. The ten-cycle run at that pair decides 1 then 0 with a correction of +9.3 ps, so `locked` is 1 (loop bench, fast, 533 MHz, schematic). `reltol=1e-4` at the old step also gave the pair, but it left 0.2 ps of spread and took 5.1 minutes against 4.4. The model run holds (6, 13)/(6, 12) with either step, so `model_settle` reads 9.76% there and `same_pair` stays 0. At the other four points with a pair the settling run and the model hold the pairs they held in the CI run of 75b7a6c, in 116.0, 150.0, 132.1 and 165.9 cycles (tt at both rates, slow at 533 MHz, fast at 800 MHz), and `model_settle` stays at 12.1% at slow, 533 MHz and under 0.011% elsewhere. At the new step the settling deck takes 4 to 6 minutes rather than about 2.5 (same runs).
 
 ## Sign-off time and memory
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -455,55 +456,61 @@ def loop_bench(conditions, line, blocks, divider, arguments):
 
     # The model run and the ten-cycle run at the model's pair need only the fit, so they go beside the replay
     # and the settling run. Where the settling run ends on another pair, the ten-cycle run is made again there.
+    # The early run is cancelled where its pair is not the settling run's, because it would hold a core and
+    # 4.8 GB for up to half an hour beside the run that replaces it.
+    unused = threading.Event()
     with ThreadPoolExecutor(max_workers=2) as pool:
         modelled = pool.submit(spice.branch(model_run), conditions, line, blocks, preset, carry, pair)
         guessed = straddling(line, pair, period + skew)
-        early = pool.submit(spice.branch(run_ten_cycle), conditions, guessed, carry, divider)
-
-        # CODES THE RUNS VISIT
-        replay = replay_at(conditions, line, replay_codes(line, period, preset, carry, skew))
-        residuals = [1e12 * (line.delay(*code, edge) - replay.delay(*code, edge))
-                     for code in replay.measured for edge in ("rise", "fall")]
-        figure("fit_residual_max_ps", max(residuals, key=abs))
+        early = pool.submit(spice.branch(run_ten_cycle, unused), conditions, guessed, carry, divider)
         try:
-            replay_pair = lock_pair(replay, period, carry, preset, skew)
-            walk_line = replay
-        except (KeyError, ValueError):
-            replay_pair, walk_line = pair, line
-
-        # SETTLING RUN
-        settled = None
-        try:
-            settled = run_settling(conditions, replay, blocks, preset, carry, walk_line, replay_pair,
-                                   transistor_detector(), "settling")
-            unmeasured = sorted(settled.visited - set(replay.measured))
-            if unmeasured:
-                raise WaveError(f"the settling run visited codes {unmeasured} that were not measured")
-            figure("settling_cycles", settled.cycles)
-            figure("settling_held_updates", settled.held)
-            figure("settling_codes", len(settled.pair))
-            for side, code in zip(("low", "high"), (settled.pair[0], settled.pair[-1])):
-                figure(f"settling_{side}_coarse", code[0])
-                figure(f"settling_{side}_fine", code[1])
+            # CODES THE RUNS VISIT
+            replay = replay_at(conditions, line, replay_codes(line, period, preset, carry, skew))
+            residuals = [1e12 * (line.delay(*code, edge) - replay.delay(*code, edge))
+                         for code in replay.measured for edge in ("rise", "fall")]
+            figure("fit_residual_max_ps", max(residuals, key=abs))
             try:
-                plot_settling(settled, period, arguments.plot or conditions.folder / "lock.png")
-            except ImportError:
-                print("matplotlib is not installed, so the lock transient was not plotted", file=sys.stderr)
-        except (WaveError, ValueError) as problem:
-            print(f"settling run did not settle: {problem}", file=sys.stderr)
-            settled = None
+                replay_pair = lock_pair(replay, period, carry, preset, skew)
+                walk_line = replay
+            except (KeyError, ValueError):
+                replay_pair, walk_line = pair, line
 
-        # TEN-CYCLE RUN
-        ten = None
-        if settled:
-            pair = straddling(replay, settled.pair, period + skew)
-            if tuple(pair) == tuple(guessed):
-                ten = spice.joined(early)
-            else:
-                print(f"the settling run's pair {pair} is not the model's {guessed}: ten-cycle run again",
-                      file=sys.stderr)
-                ten = run_ten_cycle(conditions, pair, carry, divider, "tencycle_settled")
-        model = spice.joined(modelled)
+            # SETTLING RUN
+            settled = None
+            try:
+                settled = run_settling(conditions, replay, blocks, preset, carry, walk_line, replay_pair,
+                                       transistor_detector(), "settling")
+                unmeasured = sorted(settled.visited - set(replay.measured))
+                if unmeasured:
+                    raise WaveError(f"the settling run visited codes {unmeasured} that were not measured")
+                figure("settling_cycles", settled.cycles)
+                figure("settling_held_updates", settled.held)
+                figure("settling_codes", len(settled.pair))
+                for side, code in zip(("low", "high"), (settled.pair[0], settled.pair[-1])):
+                    figure(f"settling_{side}_coarse", code[0])
+                    figure(f"settling_{side}_fine", code[1])
+                try:
+                    plot_settling(settled, period, arguments.plot or conditions.folder / "lock.png")
+                except ImportError:
+                    print("matplotlib is not installed, so the lock transient was not plotted", file=sys.stderr)
+            except (WaveError, ValueError) as problem:
+                print(f"settling run did not settle: {problem}", file=sys.stderr)
+                settled = None
+
+            # TEN-CYCLE RUN
+            ten = None
+            if settled:
+                pair = straddling(replay, settled.pair, period + skew)
+                if tuple(pair) == tuple(guessed):
+                    ten = spice.joined(early)
+                else:
+                    unused.set()
+                    print(f"the settling run's pair {pair} is not the model's {guessed}: ten-cycle run again",
+                          file=sys.stderr)
+                    ten = run_ten_cycle(conditions, pair, carry, divider, "tencycle_settled")
+            model = spice.joined(modelled)
+        finally:
+            unused.set()
 
     # MODEL RUN
     if model:

@@ -38,6 +38,10 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed or printed an error."""
 
 
+class Cancelled(SimulationError):
+    """The run's branch was cancelled, because nothing would use its result."""
+
+
 @dataclass
 class Conditions:
     """The corner a bench runs at, as the sign-off tool hands it over."""
@@ -173,6 +177,12 @@ class Reservation:
         # a waiter's entry carries its size in its name and 0 GB, so that every reader sums held memory alone
         waiting = f"{os.getpid()}:wait:{time.time():.6f}:{gb:g}:{key}"
         while True:
+            try:
+                _check_cancelled()
+            except Cancelled:
+                with self._locked() as entries:
+                    entries.pop(waiting, None)
+                raise
             with self._locked() as entries:
                 entries.setdefault(waiting, 0.0)
                 holders = {name.split(":")[0] for name in entries if not self._waiter(name)}
@@ -293,16 +303,23 @@ def _needed():
     return getattr(_branch, "needed", needed)
 
 
-def branch(function):
+def branch(function, cancel=None):
     """function, to run in another thread, starting from the ways needed so far. What a deck of one branch
-    needs reaches the others only where the caller joins it, so no figure depends on which thread ran first."""
+    needs reaches the others only where the caller joins it, so no figure depends on which thread ran first.
+    Setting the event cancel kills the branch's ngspice runs and ends any wait for memory with Cancelled."""
     start = _needed()[0]
 
     def run(*args, **kwargs):
-        _branch.needed = [start]
+        _branch.needed, _branch.cancel = [start], cancel
         return function(*args, **kwargs), _branch.needed[0]
 
     return run
+
+
+def _check_cancelled():
+    cancel = getattr(_branch, "cancel", None)
+    if cancel is not None and cancel.is_set():
+        raise Cancelled("cancelled")
 
 
 def joined(future):
@@ -409,7 +426,8 @@ class Session:
             printed = _collect(self.lines, self.timeout, self.log, mark, DOUBT if len(self.plans) > 1 else None)
         except SimulationError as problem:
             self.close(kill=True)
-            raise SimulationError(f"{self.name}: {problem}, see {self.folder / self.name}.log") from None
+            kind = Cancelled if isinstance(problem, Cancelled) else SimulationError
+            raise kind(f"{self.name}: {problem}, see {self.folder / self.name}.log") from None
         if printed is None:
             return None
         output = "".join(line for line in printed if not (line.startswith("ngspice ") and " -> " in line))
@@ -448,6 +466,9 @@ def _forward(stream, lines):
     lines.put(None)
 
 
+CANCEL_POLL = 2.0                  # s between looks at a cancelled branch while ngspice prints nothing
+
+
 def _collect(lines, timeout, log, mark=None, doubt=None):
     """Lines from the queue up to the mark (or the end of the output where mark is None), written to the log.
     None where a line holds doubt. A time-out or, where a mark is awaited, the end of the output raises."""
@@ -456,10 +477,13 @@ def _collect(lines, timeout, log, mark=None, doubt=None):
 
     printed, ends = [], time.monotonic() + timeout
     while True:
+        _check_cancelled()
         try:
-            line = lines.get(timeout=max(1.0, ends - time.monotonic()))
+            line = lines.get(timeout=min(CANCEL_POLL, max(0.1, ends - time.monotonic())))
         except queue.Empty:
-            raise SimulationError(f"ngspice ran longer than {timeout} s") from None
+            if time.monotonic() >= ends:
+                raise SimulationError(f"ngspice ran longer than {timeout} s") from None
+            continue
         if line is None:
             if mark is None:
                 break
@@ -527,6 +551,10 @@ def _ngspice(folder, name, text, timeout, doubt):
         threading.Thread(target=_forward, args=(process.stdout, lines), daemon=True).start()
         try:
             printed = _collect(lines, timeout, log, None, doubt)
+        except Cancelled:
+            process.kill()
+            process.wait()
+            raise Cancelled(f"{name}: cancelled") from None
         except SimulationError:
             process.kill()
             process.wait()

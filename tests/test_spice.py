@@ -288,3 +288,39 @@ def test_what_a_branch_needs_reaches_the_run_only_where_it_is_joined(monkeypatch
                                             (4e-11, "tran 2e-11 1e-08 0 2e-11")])
 def test_a_transient_steps_at_a_fiftieth_of_a_period_or_less(step, expected):
     assert spice.transient(1e-9, 10e-9, step) == expected
+
+
+def test_a_cancelled_branch_kills_its_run_at_once_and_an_uncancelled_one_runs_on(fake, monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    monkeypatch.setattr(spice, "CANCEL_POLL", 0.2)
+    cancel = threading.Event()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        hung = pool.submit(spice.branch(spice.run, cancel), deck("HANG"), fake, "hung", 50)
+        clean = pool.submit(spice.branch(spice.run, threading.Event()), deck(), fake, "clean")
+        assert "ran bypass=1" in spice.joined(clean)
+        time.sleep(1.0)
+        assert not hung.done()
+        begun = time.monotonic()
+        cancel.set()
+        with pytest.raises(spice.Cancelled, match="hung"):
+            hung.result(timeout=10)
+        assert time.monotonic() - begun < 5
+    assert json.loads((fake.parent / "memory.json").read_text()) == {}
+
+
+def test_a_branch_cancelled_while_it_waits_for_memory_leaves_the_queue(tmp_path, monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    table = tmp_path / "memory.json"
+    monkeypatch.setattr(spice, "MEMORY_TABLE", table)
+    held = spice.Reservation(4.0, "big", table=table, budget=5.0)
+    cancel = threading.Event()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        waiting = pool.submit(spice.branch(lambda: spice.Reservation(2.0, "late", table=table, budget=5.0,
+                                                                     poll=0.1), cancel))
+        time.sleep(0.5)
+        assert not waiting.done()
+        cancel.set()
+        with pytest.raises(spice.Cancelled):
+            waiting.result(timeout=5)
+    assert list(json.loads(table.read_text())) == [held.key]
+    held.release()

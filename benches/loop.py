@@ -454,15 +454,14 @@ def loop_bench(conditions, line, blocks, divider, arguments):
     preset = preset_code(line, pair, PHASE_STEP, carry, period, skew)
     figure("preset_step_ps", 1e12 * (line.master(*preset) - 0.5 * (line.master(*pair[0]) + line.master(*pair[1]))))
 
-    # The model run and the ten-cycle run at the model's pair need only the fit, so they go beside the replay
-    # and the settling run. Where the settling run ends on another pair, the ten-cycle run is made again there.
-    # The early run is cancelled where its pair is not the settling run's, because it would hold a core and
-    # 4.8 GB for up to half an hour beside the run that replaces it.
+    # The model run needs only the fit, so it goes beside the replay and the settling run. The ten-cycle run
+    # starts beside the settling run, at the pair the replay predicts. It waits for the replay, because a
+    # whole-IP deck queued first held the replay's memory back for 15 minutes at fast in a loaded sign-off run.
+    # Where the settling run ends on another pair, the early run is cancelled, since it would hold a core and
+    # 4.8 GB for up to half an hour beside the run that replaces it, and the ten-cycle run is made again there.
     unused = threading.Event()
     with ThreadPoolExecutor(max_workers=2) as pool:
         modelled = pool.submit(spice.branch(model_run), conditions, line, blocks, preset, carry, pair)
-        guessed = straddling(line, pair, period + skew)
-        early = pool.submit(spice.branch(run_ten_cycle, unused), conditions, guessed, carry, divider)
         try:
             # CODES THE RUNS VISIT
             replay = replay_at(conditions, line, replay_codes(line, period, preset, carry, skew))
@@ -474,6 +473,8 @@ def loop_bench(conditions, line, blocks, divider, arguments):
                 walk_line = replay
             except (KeyError, ValueError):
                 replay_pair, walk_line = pair, line
+            guessed = straddling(walk_line, replay_pair, period + skew)
+            early = pool.submit(spice.branch(run_ten_cycle, unused), conditions, guessed, carry, divider)
 
             # SETTLING RUN
             settled = None
@@ -505,7 +506,7 @@ def loop_bench(conditions, line, blocks, divider, arguments):
                     ten = spice.joined(early)
                 else:
                     unused.set()
-                    print(f"the settling run's pair {pair} is not the model's {guessed}: ten-cycle run again",
+                    print(f"the settling run's pair {pair} is not the replay's {guessed}: ten-cycle run again",
                           file=sys.stderr)
                     ten = run_ten_cycle(conditions, pair, carry, divider, "tencycle_settled")
             model = spice.joined(modelled)

@@ -82,7 +82,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`).
 
-CI (`.ci/run`: installs, builds, tests and the whole sign-off run) took 39.2 minutes (2,351 s) on 8 cores on a clean clone of this version with nothing else running, and ended SIGNOFF OPEN with exit 0; its bench runs printed 250 CPU minutes in all. The table and figures above come from that run. A second clean-clone run on the same machine, of the version that only added this paragraph's figures and the `ci_time` row, took 42.7 minutes (2,563 s, 274 CPU minutes) and gave the same `spec/values.csv`. Both are inside the 60 minutes allowed, on this machine but not on every machine of its kind: CI runs of this version and of two versions just before it took 104, 93.5 and 106 minutes on other machines, where the same bench runs took two to three times the CPU (an ms mismatch sample 611 to 825 CPU s against 257 to 349 s here) and the loop bench at fast, 533 MHz ran past its 75-minute time-out (20.6 minutes here). The last of those ended SIGNOFF FAIL on that time-out, because its replay had waited 15 minutes for memory behind an early whole-IP deck; the loop bench now starts the ten-cycle run only after the replay, and its time-out is 90 minutes. For CI to stay within an hour on the slower machines the run's CPU has to fall by about half, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
+CI (`.ci/run`: installs, builds, tests and the whole sign-off run) took 39.2 minutes (2,351 s) on 8 cores on a clean clone of this version with nothing else running, and ended SIGNOFF OPEN with exit 0; its bench runs printed 250 CPU minutes in all. The table and figures above come from that run. A second clean-clone run on the same machine, of the version that only added this paragraph's figures and the `ci_time` row, took 42.7 minutes (2,563 s, 274 CPU minutes) and gave the same `spec/values.csv`. Both are inside the 60 minutes allowed, on this machine but not on every machine of its kind: CI runs of this version and of two versions just before it took 104, 93.5 and 106 minutes on other machines, where the same bench runs took two to three times the CPU (an ms mismatch sample 611 to 825 CPU s against 257 to 349 s here). The last of those ended SIGNOFF FAIL when the loop bench at fast, 533 MHz ran past its 75-minute time-out (20.6 minutes here), because its replay had waited 15 minutes for memory behind an early whole-IP deck; the loop bench now starts the ten-cycle run only after the replay, and its time-out is 90 minutes. For CI to stay within an hour on the slower machines the run's CPU has to fall by about half, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
 
 ## Layout of the repository
 

@@ -202,7 +202,7 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 - **Side by side, the loop bench's figures depended on which deck ran first.** Two clean-clone CI runs of the same version gave `lock_corners` 1 and 0 at fast, 533 MHz (`model_settle` 9.76 and 0.008%). In the first the blocks deck had waited for memory until the fit's first failed operating point had set every later deck to run without bypass; in the second it started at once with bypass, and the reference correction moved by 0.009 ps. That was enough to turn the settling run from the pair (6, 12)/(6, 11) into a cycle over three codes, and the model the other way, because a code there sits on the threshold. Each thread of the bench now starts from the ways the run had needed when it was started, and what its decks need reaches the rest of the run only where the bench takes its result (test with two threads).
 - **Memory waits have no time limit and are served in order.** Two ms samples gave no value in a CI run because their master decks waited 900 s for memory. A deck now waits until its memory is free, bounded only by the bench's own time-out, and the run's own time-out starts once it has its memory. Waiters are served in the order they came, so a whole-IP deck is not held back by a stream of smaller ones, except that a process which already holds memory goes first: the ms bench keeps its master session open while it runs segment decks, and had those queued behind a whole-IP deck waiting for the sessions' memory, neither would have started (tests with threads).
 - **CI now takes about 40 minutes alone.** The final clean-clone run of this version took 40.0 minutes (2,402 s, 219 CPU minutes, SIGNOFF OPEN), and two earlier runs of nearly the same code took 42.5 and 37.3 minutes. In the final run the loop runs started 12.1 to 14.2 minutes in, against 19.5 to 21.9 before, since no ms sample waited for memory or started again from the 27 C guess. The loop bench took 9.3 and 7.6 minutes at tt, 11.8 and 16.9 at slow (533 and 800 MHz) and 25.6 and 18.9 at fast. At fast, 533 MHz the settling run ends away from the model's pair, so the ten-cycle run runs a second time from the settling run's result, and that run ends the sign-off. The model bench's behavioural decks each reserve the default 1.6 GB and waited for memory rather than cores while the whole-IP decks ran. Ways left towards 30 minutes: reservations measured for each deck kind, and the ten-cycle run at the replay's pair as soon as the replay is measured.
-- **Three corners at two rates and three temperatures: 39 minutes here, over 90 on slower machines.** The specification's rows now start with the loop's, so `signoff run` starts the six loop runs first, beside the ms bench's two tt runs. The clean-clone CI run of 31ab961 on this machine took 39.2 minutes (2,351 s, SIGNOFF OPEN), and its bench runs printed 250 CPU minutes: loop 98, ms 93 (61 of them in the twelve mismatch samples), line 25 (16 samples and nine corner-temperature runs, each about 27 and 100 to 120 CPU s), model 20 and strobe 11. The loop runs ended 11.2 to 20.6 minutes in (fast, 533 MHz last, 1,429 CPU s), the ms corner runs by 25.5, the mismatch samples by 35.0, and the model bench, which comes last in the rows, at 38.6. For the first twenty minutes memory, not cores, set the pace: the load stood at 4.5 to 5 for ten minutes while three whole-IP decks held 4.8 GB each and three to six decks waited. Peaks read every 20 s in that run: whole IP 4.87 GB, its 27 C guess 3.98, ms master session 3.11, the fit deck 1.53, replay 1.38, ms slave 1.12, transistor acquisition 0.88, ms segment 0.76, settling run and model scenario 0.74, line decks 0.75 at most. Every deck but the whole IP and the master session reserves the default 1.6 GB, so reservations measured for each deck kind would let the small decks run beside the whole-IP ones. The ten-cycle run started at the replay's pair was used at tt, 800 MHz and at fast at both rates. At tt and slow, 533 MHz the settling run ended one and two fine codes from the replay's pair ((3, 13)/(3, 12) against (3, 12)/(3, 11), (1, 27)/(1, 26) against (1, 25)/(1, 24)), as the settling run's detector turns 7 to 14 ps from the walked skew (where the whole IP's master and the replay part), so the early run was cancelled after two to three minutes and the ten-cycle run made again. Other machines of the same kind ran the same decks two to three times slower in CPU seconds: an ms mismatch sample took 611 to 825 CPU s there against 257 to 349 s here. CI runs there took 93.5 minutes (6913a00, SIGNOFF OPEN), 106 minutes (2281e51, SIGNOFF FAIL) and 104 minutes (31ab961). The failed run's loop bench at fast, 533 MHz passed its 75-minute time-out: its replay had waited 15 minutes for memory behind the early ten-cycle run, which then started as soon as the fit ended. Since then the early run starts after the replay, a branch that nothing will use is cancelled (its ngspice run killed, its place in the memory queue left; tests with threads), and the loop bench's time-out is 90 minutes. A second clean-clone run on this machine, with only the docs and the pending list changed, took 42.7 minutes (2,563 s, 274 CPU minutes, the same `spec/values.csv`); its ms mismatch samples took 263 to 405 CPU s, so this machine's speed also moves by a tenth or so between runs. Within an hour on the slower machines needs the run's CPU about halved; the loop's whole-IP decks (parse, 27 C guess where it is needed, and the ten-cycle transient) and the ms mismatch samples' master sessions are most of it.
+- **Three corners at two rates and three temperatures: 39 minutes here, over 90 on slower machines.** The specification's rows now start with the loop's, so `signoff run` starts the six loop runs first, beside the ms bench's two tt runs. The clean-clone CI run of 31ab961 on this machine took 39.2 minutes (2,351 s, SIGNOFF OPEN), and its bench runs printed 250 CPU minutes: loop 98, ms 93 (59 of them in the twelve mismatch samples), line 28 (16 samples of about 27 CPU s, and nine corner-temperature runs and three plain-corner runs of 90 to 120 CPU s each), model 19 and strobe 11. The loop runs ended 11.2 to 20.6 minutes in (fast, 533 MHz last, 1,429 CPU s), the ms corner runs by 25.5, the mismatch samples by 35.0, and the model bench, which comes last in the rows, at 38.6. For the first twenty minutes memory, not cores, set the pace: the load stood at 4.5 to 5 for ten minutes while three whole-IP decks held 4.8 GB each and three to six decks waited. Peaks read every 20 s in that run: whole IP 4.87 GB, its 27 C guess 3.98, ms master session 3.11, the fit deck 1.53, replay 1.38, ms slave 1.12, transistor acquisition 0.88, ms segment 0.76, settling run and model scenario 0.74, line decks 0.75 at most. Every deck but the whole IP and the master session reserves the default 1.6 GB, so reservations measured for each deck kind would let the small decks run beside the whole-IP ones. The ten-cycle run started at the replay's pair was used at tt, 800 MHz and at fast at both rates. At tt and slow, 533 MHz the settling run ended one and two fine codes from the replay's pair ((3, 13)/(3, 12) against (3, 12)/(3, 11), (1, 27)/(1, 26) against (1, 25)/(1, 24)), as the settling run's detector turns 7 to 14 ps from the walked skew (where the whole IP's master and the replay part), so the early run was cancelled after two to three minutes and the ten-cycle run made again. Other machines of the same kind ran the same decks two to three times slower in CPU seconds: an ms mismatch sample took 611 to 825 CPU s there against 257 to 349 s here. CI runs there took 93.5 minutes (6913a00, SIGNOFF OPEN), 106 minutes (2281e51, SIGNOFF FAIL) and 104 minutes (31ab961). The failed run's loop bench at fast, 533 MHz passed its 75-minute time-out: its replay had waited 15 minutes for memory behind the early ten-cycle run, which then started as soon as the fit ended. Since then the early run starts after the replay, a branch that nothing will use is cancelled (its ngspice run killed, its place in the memory queue left; tests with threads), and the loop bench's time-out is 90 minutes. A second clean-clone run on this machine, with only the docs and the pending list changed, took 42.7 minutes (2,563 s, 274 CPU minutes, the same `spec/values.csv`); its ms mismatch samples took 263 to 405 CPU s, so this machine's speed also moves by a tenth or so between runs. Within an hour on the slower machines needs the run's CPU about halved; the loop's whole-IP decks (parse, 27 C guess where it is needed, and the ten-cycle transient) and the ms mismatch samples' master sessions are most of it.
 
 ### The operating point at fast
 

@@ -126,6 +126,8 @@ module controller_power_tb;
     #(8 * period - 400);
     window_start = $realtime;
     $dumpfile(vcd_file);
+    // Depth 2 takes the ports of every cell, because OpenSTA annotates
+    // activity on pins and skips the nets of a flat netlist.
     $dumpvars(2, dut);
 
     code_changes = 0;

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import ms
+from benches.controller_power import PowerError, controller_power
 from benches.line import segment_code
 from benches.waves import WaveError, read_wrdata
 from model import spice
@@ -192,8 +193,6 @@ def figure(name, value):
 
 
 def main():
-    from benches.controller_power import controller_power
-
     try:
         cond = spice.Conditions.from_environment()
     except spice.SimulationError as problem:
@@ -205,9 +204,11 @@ def main():
         figure("pair_fine_low_delay", lower[1])
         figure("pair_fine_high_delay", higher[1])
 
+        # the controller's share is a Liberty estimate from its synthesised netlist
         controller = controller_power(cond.folder / "controller", cond.fclk)
+        print(f"controller power: {controller.pop('basis')}", flush=True)
         for name, value in controller.items():
-            figure(f"controller_{name}" if not name.startswith("controller") else name, value)
+            figure(name if name.startswith("controller") else f"controller_{name}", value)
 
         spice.run(power_deck(cond, higher, lower, lower), cond.folder, "power", timeout=TIMEOUT,
                   memory_gb=WHOLE_IP_GB)
@@ -216,7 +217,7 @@ def main():
         supplies = supply_power(wave, cond.vdd, start, start + MEASURE_CYCLES * cond.period, STATIC_AT)
         for name, value in breakdown(supplies, controller["controller_mw"] * 1e-3).items():
             figure(name, value)
-    except (BenchError, WaveError, spice.SimulationError, ms.BenchError) as problem:
+    except (BenchError, WaveError, spice.SimulationError, ms.BenchError, PowerError) as problem:
         print(f"power.py: {problem}", file=sys.stderr)
         figure("cpu_s", spice.child_cpu() + spice.own_cpu())
         return 1

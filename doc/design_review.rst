@@ -289,6 +289,36 @@ The first loop was read as built: its netlists, benches, model and RTL, the wave
      - The guard's D path has one inverter, which puts its threshold at -16.2 / -23.5 / -34.6 ps (fast / tt / slow) against the master's 12.5 ps for 1% of duty at 800 MHz. ``ref`` is specified at 50 ± 1%.
      - ms bench ``guard_q_duty49`` and ``guard_q_duty51`` at every corner and rate. RTL bench ``guard_duty_ends``. Loop and model runs at slow, 800 MHz, at 49, 50 and 51% duty.
 
+Review of the corner version
+----------------------------
+
+The corner version was read as built, with a scratch run of the whole IP on transistors for its power. DR42 to DR55 come from that review and a check of the plan revised after it. The findings not listed here belong to parts still being built (temperature, matching, guard and controller modes, layout), and stand in ``signoff/pending`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR46
+     - POWER_CASE
+     - Serious
+     - POWER_FIX
+     - Project row ``power`` (power bench, tt, 800 MHz), with its parts by block in the bench's log.
+   * - DR54
+     - The synthesised controller on transistors would need tens of gigabytes and hours of CPU for two updates, so it can't run in CI.
+     - Serious
+     - The power bench runs the analog IP on transistors and adds the controller's share as a Liberty estimate: Yosys onto sky130_fd_sc_hd, Icarus on the netlist over two tracking updates with ``pd_q`` dithering, OpenSTA ``report_power`` with the tt Liberty.
+     - ``benches/controller_power.py`` inside the power bench, printed as ``controller_mw`` and labelled a Liberty estimate. ``tests/test_controller_power.py`` (report parser, one end-to-end run).
+   * - DR55
+     - Sizing the line for matching and split before the power cuts would size it twice, since gating the chain, scaling the DAC and reclocking the latch move every edge, R, tc and the window again. A DAC at 1/N of the starved current also slows its bias nodes.
+     - Serious
+     - The power cuts come first, then the bias reference over temperature, then the sizing for matching and the guard. The 0 to 31 bias settling is held to 925 ps at slow. The closed loop's rows come first in the limits, since signoff starts runs in row order.
+     - ``bias_settle_ps`` of the line bench at every corner. The line, ms, strobe and loop rows run again on the cut line in CI.
+
 Found while building
 --------------------
 

@@ -19,6 +19,7 @@ REF_TO_CTL = 8                 # clk_ctl is ref / 8
 INPUT_DRIVER = "sky130_fd_sc_hd__buf_2"
 OUTPUT_LOAD_PF = 0.01          # assumed, a code latch input and about 100 um of wire
 CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_16"
+CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
 WIRE_LOAD = "Small"            # the Liberty's default_wire_load
 TOOLS = ("yosys", "iverilog", "vvp", "sta")
 STEP_TIMEOUT = 600             # s, a step that hangs fails the run
@@ -82,17 +83,35 @@ def run(command, folder, log_name):
 # The clock buffers stand in for a clock tree, so that the switching of each
 # clock net is counted. OpenSTA gives no power to a net driven by a port.
 
+def kit_sources(folder, sources):
+    """The RTL with clock_gate.sv replaced by the kit's integrated clock gate."""
+    gate = folder / "clock_gate_kit.sv"
+    gate.write_text("\n".join([
+        "module clock_gate (",
+        "    input  logic clk,",
+        "    input  logic rst_n,",
+        "    input  logic enable,",
+        "    output logic gated",
+        ");",
+        f"  {CLOCK_GATE} u_cell (.CLK(clk), .GATE(enable || !rst_n), .GCLK(gated));",
+        "endmodule",
+    ]) + "\n")
+    return [gate if path.name == "clock_gate.sv" else path for path in sources]
+
+
 def synthesise(folder, sources, liberty):
     netlist = folder / f"{TOP}.v"
     statistics = folder / "stat.json"
     script = "\n".join([
         f"read_liberty -lib {liberty}",
-        f"read_slang {' '.join(str(path) for path in sources)} --top {TOP}",
+        f"read_slang {' '.join(str(path) for path in kit_sources(folder, sources))} --top {TOP}",
         f"synth -top {TOP} -flatten",
         # ABC otherwise takes the lpflow isolation cells for plain gates.
         f"dfflibmap -liberty {liberty} -dont_use *lpflow*",
         f"abc -liberty {liberty} -dont_use *lpflow* -dont_use *probe*",
         "setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__*/w:CLK =sky130_fd_sc_hd__*/w:CLK_N",
+        # A gated clock is driven by its gate cell, so it takes no buffer of its own.
+        f"setattr -set clkbuf_driver 1 ={CLOCK_GATE}/w:GCLK",
         f"clkbufmap -buf {CLOCK_BUFFER} X:A",
         "opt_clean",
         "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO",
@@ -119,6 +138,7 @@ def synthesise(folder, sources, liberty):
     return netlist, {
         "cells": sum(cells.values()),
         "flops": sum(count for name, count in cells.items() if "__df" in name),
+        "clock_gates": cells.get(CLOCK_GATE, 0),
         "area_um2": float(module["area"]),
     }
 
@@ -248,6 +268,7 @@ def controller_power(folder: Path = ROOT / "build" / "controller_power", fclk: f
         "controller_clock_mw": groups["clock"]["total"],
         "controller_cells": cells["cells"],
         "controller_flops": cells["flops"],
+        "controller_clock_gates": cells["clock_gates"],
         "controller_area_um2": cells["area_um2"],
         "fclk_mhz": 1e6 / period_ps,
         "clk_ctl_mhz": 1e6 / (REF_TO_CTL * period_ps),

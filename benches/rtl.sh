@@ -3,7 +3,7 @@
 set -euo pipefail
 root=$(pwd)
 cd "$SIGNOFF_DIR"
-sources=$(printf "$root/rtl/%s " sync2.sv ref_watchdog.sv lock_detect.sv dll_fsm.sv regs.sv sabrik_ctrl.sv)
+sources=$(printf "$root/rtl/%s " sync2.sv clock_gate.sv ref_watchdog.sv lock_detect.sv dll_fsm.sv regs.sv sabrik_ctrl.sv)
 iverilog -g2012 -o bench.vvp $sources "$root/tests/rtl/sabrik_ctrl_tb.sv"
 vvp -n bench.vvp > bench.log
 grep -E '^(cases_run|failures) = [0-9]+$' bench.log

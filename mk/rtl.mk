@@ -1,5 +1,5 @@
 # CONTROLLER RTL
-RTL_SOURCES := $(addprefix rtl/,sync2.sv ref_watchdog.sv lock_detect.sv dll_fsm.sv regs.sv sabrik_ctrl.sv)
+RTL_SOURCES := $(addprefix rtl/,sync2.sv clock_gate.sv ref_watchdog.sv lock_detect.sv dll_fsm.sv regs.sv sabrik_ctrl.sv)
 RTL_COSIM := build/rtl/sabrik_ctrl_cosim.so
 RTL_BENCH := tests/rtl/sabrik_ctrl_tb.sv
 RTL_RESET := tests/rtl/sabrik_ctrl_reset_tb.sv

@@ -251,16 +251,6 @@ module dll_fsm (
       fine           <= 5'd31;
       f_up           <= CARRY_DEFAULT;
       f_dn           <= CARRY_DEFAULT;
-      wait_count     <= '0;
-      bias_waited    <= 1'b0;
-      guard_count    <= '0;
-      seen_high      <= 1'b0;
-      pair_base      <= '0;
-      pair_moved     <= '0;
-      learn_down     <= 1'b0;
-      delta_held     <= '0;
-      low            <= '0;
-      high           <= '0;
       slow           <= 1'b0;
       phase          <= 1'b0;
       walk           <= 1'b0;
@@ -287,13 +277,7 @@ module dll_fsm (
 
       case (state)
         WAIT: begin
-          wait_count <= wait_count + 1'b1;
-          if (bias_settled) begin
-            state <= GUARD;
-          end else if (wait_count == WAIT_BITS'(BIAS_WAIT_CYCLES - 1)) begin
-            bias_waited <= 1'b1;
-            state       <= GUARD;
-          end
+          if (bias_settled || wait_count == WAIT_BITS'(BIAS_WAIT_CYCLES - 1)) state <= GUARD;
         end
 
         // A guard high at every read of the window means that the master's
@@ -304,24 +288,19 @@ module dll_fsm (
           if (!guard_q && guard_count == '0) begin
             state <= ACQUIRE;
           end else if (!guard_q) begin
-            guard_count <= '0;
-            state       <= SETTLE;
+            state <= SETTLE;
           end else if (guard_count == GUARD_BITS'(GUARD_READS - 1)) begin
             state    <= FAIL;
             cal_fail <= 1'b1;
-          end else begin
-            guard_count <= guard_count + 1'b1;
           end
         end
 
         SETTLE: begin
-          guard_count <= guard_count + 1'b1;
           if (guard_count == GUARD_BITS'(SETTLE_CYCLES - 1)) state <= ACQUIRE;
         end
 
         // Step up until a high sample is followed by a low one.
         ACQUIRE: begin
-          if (pd_q) seen_high <= 1'b1;
           if (!pd_q && seen_high) begin
             coarse   <= coarse - 4'd1;
             coarse_a <= coarse - 4'd1;
@@ -338,8 +317,6 @@ module dll_fsm (
         // Never step up again here, to avoid a harmonic lock.
         CONFIRM: begin
           if (pd_q) begin
-            low   <= 5'd0;
-            high  <= 5'd31;
             fine  <= 5'd15;
             state <= SEARCH;
           end else if (coarse == 4'd0) begin
@@ -354,18 +331,13 @@ module dll_fsm (
         // Halve between f = 31, just confirmed high, and f = 0, which is
         // longer than the next coarse code that sampled low.
         SEARCH: begin
-          if (pd_q) high <= fine;
-          else low <= fine;
           if (halve_done) begin
-            pair_base <= halve_pair;
             if (coarse != 4'd15) begin
-              coarse_a   <= coarse + 4'd1;
-              fine       <= 5'd31;
-              learn_down <= 1'b0;
+              coarse_a <= coarse + 4'd1;
+              fine     <= 5'd31;
             end else begin
-              coarse_a   <= coarse - 4'd1;
-              fine       <= 5'd0;
-              learn_down <= 1'b1;
+              coarse_a <= coarse - 4'd1;
+              fine     <= 5'd0;
             end
             state <= PROBE;
           end else begin
@@ -376,11 +348,8 @@ module dll_fsm (
         // End of the fine range with seg0..1 one coarse code up (or down).
         PROBE: begin
           if (!learn_down && pd_q) begin
-            low  <= pair_base;
-            high <= 5'd31;
             if (pair_base == 5'd30) begin
-              pair_moved <= 5'd30;
-              state      <= LEARNED;
+              state <= LEARNED;
             end else begin
               fine  <= 5'((6'(pair_base) + 6'd31) >> 1);
               state <= HALVE;
@@ -391,16 +360,12 @@ module dll_fsm (
               fine     <= pair_base;
               state    <= UNLEARNED;
             end else begin
-              coarse_a   <= coarse - 4'd1;
-              fine       <= 5'd0;
-              learn_down <= 1'b1;
+              coarse_a <= coarse - 4'd1;
+              fine     <= 5'd0;
             end
           end else if (!pd_q) begin
-            low  <= 5'd0;
-            high <= pair_base + 5'd1;
             if (pair_base == 5'd0) begin
-              pair_moved <= 5'd0;
-              state      <= LEARNED;
+              state <= LEARNED;
             end else begin
               fine  <= 5'((6'(pair_base) + 6'd1) >> 1);
               state <= HALVE;
@@ -414,11 +379,8 @@ module dll_fsm (
 
         // Halving search for the pair with seg0..1 moved.
         HALVE: begin
-          if (pd_q) high <= fine;
-          else low <= fine;
           if (halve_done) begin
-            pair_moved <= halve_pair;
-            state      <= LEARNED;
+            state <= LEARNED;
           end else begin
             fine <= halve_next;
           end
@@ -426,10 +388,9 @@ module dll_fsm (
 
         // Equal codes again, at the pair found first.
         LEARNED: begin
-          delta_held <= delta;
-          coarse_a   <= coarse;
-          fine       <= pair_base;
-          state      <= CARRIES;
+          coarse_a <= coarse;
+          fine     <= pair_base;
+          state    <= CARRIES;
         end
 
         // s(f_up) = 1 - tc / R and s(f_dn) = tc / R give carries of equal delay.
@@ -526,6 +487,92 @@ module dll_fsm (
         default: begin  // FAIL
           locked <= 1'b0;
         end
+      endcase
+    end
+  end
+
+  // ACQUISITION AND LEARNING
+  // These hold from CARRIES on, so their clock stops in tracking.
+  logic searching;
+  logic clk_search;
+
+  assign searching = (state != CARRIES) && (state != UNLEARNED) && (state != TRACK) && (state != FAIL)
+                     && (state != OVERRIDE);
+
+  clock_gate u_gate_search (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable(searching),
+      .gated (clk_search)
+  );
+
+  always_ff @(posedge clk_search or negedge rst_n) begin
+    if (!rst_n) begin
+      wait_count  <= '0;
+      bias_waited <= 1'b0;
+      guard_count <= '0;
+      seen_high   <= 1'b0;
+      pair_base   <= '0;
+      pair_moved  <= '0;
+      learn_down  <= 1'b0;
+      delta_held  <= '0;
+      low         <= '0;
+      high        <= '0;
+    end else if (!override && !hold) begin
+      case (state)
+        WAIT: begin
+          wait_count <= wait_count + 1'b1;
+          if (!bias_settled && wait_count == WAIT_BITS'(BIAS_WAIT_CYCLES - 1)) bias_waited <= 1'b1;
+        end
+
+        GUARD: begin
+          if (!guard_q) guard_count <= '0;
+          else if (guard_count != GUARD_BITS'(GUARD_READS - 1)) guard_count <= guard_count + 1'b1;
+        end
+
+        SETTLE: guard_count <= guard_count + 1'b1;
+
+        ACQUIRE: if (pd_q) seen_high <= 1'b1;
+
+        CONFIRM: begin
+          if (pd_q) begin
+            low  <= 5'd0;
+            high <= 5'd31;
+          end
+        end
+
+        SEARCH: begin
+          if (pd_q) high <= fine;
+          else low <= fine;
+          if (halve_done) begin
+            pair_base  <= halve_pair;
+            learn_down <= (coarse == 4'd15);
+          end
+        end
+
+        PROBE: begin
+          if (!learn_down && pd_q) begin
+            low  <= pair_base;
+            high <= 5'd31;
+            if (pair_base == 5'd30) pair_moved <= 5'd30;
+          end else if (!learn_down) begin
+            if (coarse != 4'd0) learn_down <= 1'b1;
+          end else if (!pd_q) begin
+            low  <= 5'd0;
+            high <= pair_base + 5'd1;
+            if (pair_base == 5'd0) pair_moved <= 5'd0;
+          end
+        end
+
+        HALVE: begin
+          if (pd_q) high <= fine;
+          else low <= fine;
+          if (halve_done) pair_moved <= halve_pair;
+        end
+
+        LEARNED: delta_held <= delta;
+
+        default: ;
       endcase
     end
   end

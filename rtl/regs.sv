@@ -50,13 +50,22 @@ module regs (
   // Bits are synchronised one by one and taken only when two successive
   // samples agree, so a read never returns a code torn by an update.
   logic [27:0] live_sync;
-  logic [27:0] live_last;
   logic [27:0] live;
   logic [8:0]  live_master;
   logic [8:0]  live_slave;
   logic [9:0]  live_carry;
+  logic [9:0]  fine_sync;    // both fine codes, which move at every update
+  logic [9:0]  fine_last;
+  logic [9:0]  fine_live;
+  logic [17:0] steady_sync;  // coarse codes and carries
+  logic [17:0] steady_last;
+  logic [17:0] steady_live;
+  logic        agree;
 
+  assign {steady_sync[17:8], steady_sync[7:4], fine_sync[9:5], steady_sync[3:0], fine_sync[4:0]} = live_sync;
+  assign live = {steady_live[17:8], steady_live[7:4], fine_live[9:5], steady_live[3:0], fine_live[4:0]};
   assign {live_carry, live_slave, live_master} = live;
+  assign agree = (fine_sync == fine_last) && (steady_sync == steady_last);
 
   sync2 #(
       .WIDTH(28),
@@ -70,11 +79,37 @@ module regs (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      live_last <= {5'd10, 5'd10, 4'd0, 5'd31, 4'd0, 5'd31};
-      live      <= {5'd10, 5'd10, 4'd0, 5'd31, 4'd0, 5'd31};
+      fine_last <= {5'd31, 5'd31};
+      fine_live <= {5'd31, 5'd31};
     end else begin
-      live_last <= live_sync;
-      if (live_sync == live_last) live <= live_sync;
+      fine_last <= fine_sync;
+      if (agree) fine_live <= fine_sync;
+    end
+  end
+
+  // The coarse codes and carries move only at a carry or a walk, so their
+  // stages after the synchroniser are clocked only while a new value passes.
+  // The synchroniser stays on clk, because its first stage samples the
+  // clk_ctl codes at any time and must feed nothing but the second.
+  logic steady_moving;
+  logic clk_steady;
+
+  assign steady_moving = (steady_sync != steady_last) || (steady_live != steady_last);
+
+  clock_gate u_gate_steady (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable(steady_moving),
+      .gated (clk_steady)
+  );
+
+  always_ff @(posedge clk_steady or negedge rst_n) begin
+    if (!rst_n) begin
+      steady_last <= {5'd10, 5'd10, 8'd0};
+      steady_live <= {5'd10, 5'd10, 8'd0};
+    end else begin
+      steady_last <= steady_sync;
+      if (agree) steady_live <= steady_sync;
     end
   end
 

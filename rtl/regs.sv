@@ -116,11 +116,19 @@ module regs (
   // WRITES
   logic [1:0] restart_count;
   logic       write_ctrl;
+  logic       clk_write;  // runs only for a bus write or a restart count
 
   assign write_ctrl = we && (addr == CTRL);
   assign restart    = (restart_count != 2'd0);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  clock_gate u_gate_write (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable(we || restart),
+      .gated (clk_write)
+  );
+
+  always_ff @(posedge clk_write or negedge rst_n) begin
     if (!rst_n) begin
       enable        <= 1'b1;
       restart_count <= '0;
@@ -129,8 +137,6 @@ module regs (
       preset_master <= {4'd0, 5'd31};
       preset_slave  <= {4'd0, 5'd31};
       preset_carry  <= {5'd10, 5'd10};
-      lost_last     <= 1'b0;
-      lol           <= 1'b0;
     end else begin
       // Restart holds the clk_ctl domain in reset for three clk_reg cycles.
       if (write_ctrl && wdata[1]) restart_count <= 2'd3;
@@ -152,7 +158,15 @@ module regs (
         if (addr == SCODE) preset_slave <= wdata[8:0];
         if (addr == CARRY && override) preset_carry <= wdata[9:0];
       end
+    end
+  end
 
+  // LOSS OF LOCK
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lost_last <= 1'b0;
+      lol       <= 1'b0;
+    end else begin
       lost_last <= lost_sync;
       if (lost_sync != lost_last) lol <= 1'b1;
       else if (we && addr == STATUS && wdata[3]) lol <= 1'b0;

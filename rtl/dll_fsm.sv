@@ -239,11 +239,25 @@ module dll_fsm (
   assign coarse_b     = coarse;
 
   // SEQUENCER
+  // In tracking the codes move only at an update, so the sequencer's clock
+  // runs at updates once park is released and the cadence has slowed.
   logic       seen_high;
   logic [WAIT_BITS-1:0]  wait_count;
   logic [GUARD_BITS-1:0] guard_count;  // high guard reads, then settling cycles
+  logic       sequencing;
+  logic       clk_sequencer;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  assign sequencing = override || ((state != TRACK) && (state != FAIL)) || update
+                      || ((state == TRACK) && (release_step != 3'd7 || !slow));
+
+  clock_gate u_gate_sequencer (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable(sequencing),
+      .gated (clk_sequencer)
+  );
+
+  always_ff @(posedge clk_sequencer or negedge rst_n) begin
     if (!rst_n) begin
       state          <= WAIT;
       coarse         <= 4'd0;
@@ -252,7 +266,6 @@ module dll_fsm (
       f_up           <= CARRY_DEFAULT;
       f_dn           <= CARRY_DEFAULT;
       slow           <= 1'b0;
-      phase          <= 1'b0;
       walk           <= 1'b0;
       walk_after_up  <= 1'b0;
       walk_moving    <= 1'b0;
@@ -262,7 +275,6 @@ module dll_fsm (
       slave_code     <= {4'd0, 5'd31};
       sld            <= 1'b0;
       park           <= 1'b1;
-      locked         <= 1'b0;
       cal_fail       <= 1'b0;
       overridden     <= 1'b0;
     end else if (override && state != OVERRIDE) begin
@@ -270,11 +282,8 @@ module dll_fsm (
       state      <= OVERRIDE;
       overridden <= 1'b1;
       sld        <= 1'b0;
-      locked     <= 1'b0;
       if (!released) release_step <= '0;
     end else if (!hold) begin
-      phase <= ~phase;
-
       case (state)
         WAIT: begin
           if (bias_settled || wait_count == WAIT_BITS'(BIAS_WAIT_CYCLES - 1)) state <= GUARD;
@@ -434,10 +443,7 @@ module dll_fsm (
             end
           end
 
-          if (lock && !slow) begin
-            slow  <= 1'b1;
-            phase <= 1'b0;
-          end
+          if (lock && !slow) slow <= 1'b1;
 
           // Copy, load the slave while parked, then release park.
           case (release_step)
@@ -464,7 +470,6 @@ module dll_fsm (
             default: ;
           endcase
           if (released && update) slave_code <= {track_coarse, track_fine};
-          locked <= lock && (release_step == 3'd6 || release_step == 3'd7);
         end
 
         OVERRIDE: begin
@@ -477,17 +482,30 @@ module dll_fsm (
             f_dn       <= preset_carry[9:5];
             walk       <= 1'b0;
             slow       <= 1'b1;
-            phase      <= 1'b0;
             cal_fail   <= 1'b0;
             overridden <= 1'b0;
             state      <= TRACK;
           end
         end
 
-        default: begin  // FAIL
-          locked <= 1'b0;
-        end
+        default: ;  // FAIL
       endcase
+    end
+  end
+
+  // CADENCE AND LOCKED
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase  <= 1'b0;
+      locked <= 1'b0;
+    end else if (override && state != OVERRIDE) begin
+      locked <= 1'b0;
+    end else if (!hold) begin
+      if ((state == TRACK && lock && !slow) || (state == OVERRIDE && !override)) phase <= 1'b0;
+      else phase <= ~phase;
+
+      if (state == TRACK) locked <= lock && (release_step == 3'd6 || release_step == 3'd7);
+      else if (state == FAIL) locked <= 1'b0;
     end
   end
 

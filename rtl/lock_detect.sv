@@ -37,15 +37,23 @@ module lock_detect (
 
   assign run_out = update && !carry && filled[0] && (history[0] == down) && (run == 4'(RUN_LIMIT - 1));
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // HISTORY CLOCK
+  logic clk_history;
+
+  clock_gate u_gate_history (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable(update || clear),
+      .gated (clk_history)
+  );
+
+  always_ff @(posedge clk_history or negedge rst_n) begin
     if (!rst_n) begin
-      history   <= '0;
-      filled    <= '0;
-      run       <= '0;
-      lock      <= 1'b0;
-      lost      <= 1'b0;
+      history <= '0;
+      filled  <= '0;
+      run     <= '0;
+      lock    <= 1'b0;
     end else begin
-      lost <= 1'b0;
       if (clear) begin
         history <= '0;
         filled  <= '0;
@@ -59,14 +67,16 @@ module lock_detect (
         else if (filled[0] && history[0] == down) run <= (run == 4'd15) ? run : run + 4'd1;
         else run <= 4'd1;
 
-        if (saturated || run_out) begin
-          lock <= 1'b0;
-          lost <= lock;
-        end else if (reversals >= 4'(REVERSALS)) begin
-          lock <= 1'b1;
-        end
+        if (saturated || run_out) lock <= 1'b0;
+        else if (reversals >= 4'(REVERSALS)) lock <= 1'b1;
       end
     end
+  end
+
+  // LOSS PULSE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) lost <= 1'b0;
+    else lost <= !clear && update && (saturated || run_out) && lock;
   end
 
 endmodule

@@ -239,15 +239,18 @@ module dll_fsm (
   assign coarse_b     = coarse;
 
   // SEQUENCER
-  // In tracking the codes move only at an update, so the sequencer's clock
-  // runs at updates once park is released and the cadence has slowed.
+  // In tracking the state, the release and the carries settle once park is
+  // released, and their clock then runs only at the end of a walk.
   logic       seen_high;
   logic [WAIT_BITS-1:0]  wait_count;
   logic [GUARD_BITS-1:0] guard_count;  // high guard reads, then settling cycles
+  logic       walk_end;                // the first reversal after a carry
   logic       sequencing;
   logic       clk_sequencer;
 
-  assign sequencing = override || ((state != TRACK) && (state != FAIL)) || update
+  assign walk_end = update && !track_carry && !track_saturated && walk && walk_moving
+                    && (walk_last_down != step_down);
+  assign sequencing = override || ((state != TRACK) && (state != FAIL)) || walk_end
                       || ((state == TRACK) && (release_step != 3'd7 || !slow));
 
   clock_gate u_gate_sequencer (
@@ -259,24 +262,16 @@ module dll_fsm (
 
   always_ff @(posedge clk_sequencer or negedge rst_n) begin
     if (!rst_n) begin
-      state          <= WAIT;
-      coarse         <= 4'd0;
-      coarse_a       <= 4'd0;
-      fine           <= 5'd31;
-      f_up           <= CARRY_DEFAULT;
-      f_dn           <= CARRY_DEFAULT;
-      slow           <= 1'b0;
-      walk           <= 1'b0;
-      walk_after_up  <= 1'b0;
-      walk_moving    <= 1'b0;
-      walk_last_down <= 1'b0;
-      release_step   <= '0;
-      released       <= 1'b0;
-      slave_code     <= {4'd0, 5'd31};
-      sld            <= 1'b0;
-      park           <= 1'b1;
-      cal_fail       <= 1'b0;
-      overridden     <= 1'b0;
+      state        <= WAIT;
+      f_up         <= CARRY_DEFAULT;
+      f_dn         <= CARRY_DEFAULT;
+      slow         <= 1'b0;
+      release_step <= '0;
+      released     <= 1'b0;
+      sld          <= 1'b0;
+      park         <= 1'b1;
+      cal_fail     <= 1'b0;
+      overridden   <= 1'b0;
     end else if (override && state != OVERRIDE) begin
       // Codes come from the registers meanwhile; an unfinished release restarts.
       state      <= OVERRIDE;
@@ -311,102 +306,47 @@ module dll_fsm (
         // Step up until a high sample is followed by a low one.
         ACQUIRE: begin
           if (!pd_q && seen_high) begin
-            coarse   <= coarse - 4'd1;
-            coarse_a <= coarse - 4'd1;
-            state    <= CONFIRM;
+            state <= CONFIRM;
           end else if (coarse == 4'd15) begin
             state    <= FAIL;
             cal_fail <= 1'b1;
-          end else begin
-            coarse   <= coarse + 4'd1;
-            coarse_a <= coarse + 4'd1;
           end
         end
 
         // Never step up again here, to avoid a harmonic lock.
         CONFIRM: begin
           if (pd_q) begin
-            fine  <= 5'd15;
             state <= SEARCH;
           end else if (coarse == 4'd0) begin
             state    <= FAIL;
             cal_fail <= 1'b1;
-          end else begin
-            coarse   <= coarse - 4'd1;
-            coarse_a <= coarse - 4'd1;
           end
         end
 
-        // Halve between f = 31, just confirmed high, and f = 0, which is
-        // longer than the next coarse code that sampled low.
-        SEARCH: begin
-          if (halve_done) begin
-            if (coarse != 4'd15) begin
-              coarse_a <= coarse + 4'd1;
-              fine     <= 5'd31;
-            end else begin
-              coarse_a <= coarse - 4'd1;
-              fine     <= 5'd0;
-            end
-            state <= PROBE;
-          end else begin
-            fine <= halve_next;
-          end
-        end
+        SEARCH: if (halve_done) state <= PROBE;
 
-        // End of the fine range with seg0..1 one coarse code up (or down).
         PROBE: begin
           if (!learn_down && pd_q) begin
-            if (pair_base == 5'd30) begin
-              state <= LEARNED;
-            end else begin
-              fine  <= 5'((6'(pair_base) + 6'd31) >> 1);
-              state <= HALVE;
-            end
+            if (pair_base == 5'd30) state <= LEARNED;
+            else state <= HALVE;
           end else if (!learn_down) begin
-            if (coarse == 4'd0) begin
-              coarse_a <= coarse;
-              fine     <= pair_base;
-              state    <= UNLEARNED;
-            end else begin
-              coarse_a <= coarse - 4'd1;
-              fine     <= 5'd0;
-            end
+            if (coarse == 4'd0) state <= UNLEARNED;
           end else if (!pd_q) begin
-            if (pair_base == 5'd0) begin
-              state <= LEARNED;
-            end else begin
-              fine  <= 5'((6'(pair_base) + 6'd1) >> 1);
-              state <= HALVE;
-            end
+            if (pair_base == 5'd0) state <= LEARNED;
+            else state <= HALVE;
           end else begin
-            coarse_a <= coarse;
-            fine     <= pair_base;
-            state    <= UNLEARNED;
+            state <= UNLEARNED;
           end
         end
 
-        // Halving search for the pair with seg0..1 moved.
-        HALVE: begin
-          if (halve_done) begin
-            state <= LEARNED;
-          end else begin
-            fine <= halve_next;
-          end
-        end
+        HALVE: if (halve_done) state <= LEARNED;
 
-        // Equal codes again, at the pair found first.
-        LEARNED: begin
-          coarse_a <= coarse;
-          fine     <= pair_base;
-          state    <= CARRIES;
-        end
+        LEARNED: state <= CARRIES;
 
         // s(f_up) = 1 - tc / R and s(f_dn) = tc / R give carries of equal delay.
         CARRIES: begin
           f_up  <= nearest(11'd1024 - delta_held);
           f_dn  <= nearest(delta_held);
-          walk  <= 1'b0;
           state <= TRACK;
         end
 
@@ -416,41 +356,21 @@ module dll_fsm (
         UNLEARNED: begin
           f_up  <= CARRY_DEFAULT;
           f_dn  <= CARRY_DEFAULT;
-          walk  <= 1'b0;
           state <= TRACK;
         end
 
         TRACK: begin
-          if (update) begin
-            coarse   <= track_coarse;
-            coarse_a <= track_coarse;
-            fine     <= track_fine;
-
-            // The first reversal after a carry shows the equal-delay code.
-            if (track_carry) begin
-              walk          <= 1'b1;
-              walk_after_up <= step_down;
-              walk_moving   <= 1'b0;
-            end else if (track_saturated) begin
-              walk <= 1'b0;
-            end else if (walk && !walk_moving) begin
-              walk_moving    <= 1'b1;
-              walk_last_down <= step_down;
-            end else if (walk && walk_last_down != step_down) begin
-              walk <= 1'b0;
-              if (walk_after_up) f_up <= step_down ? fine : fine + 5'd1;
-              else f_dn <= step_down ? fine - 5'd1 : fine;
-            end
+          // The first reversal after a carry shows the equal-delay code.
+          if (walk_end) begin
+            if (walk_after_up) f_up <= step_down ? fine : fine + 5'd1;
+            else f_dn <= step_down ? fine - 5'd1 : fine;
           end
 
           if (lock && !slow) slow <= 1'b1;
 
           // Copy, load the slave while parked, then release park.
           case (release_step)
-            3'd0: if (lock && !released) begin
-              slave_code   <= {track_coarse, track_fine};
-              release_step <= 3'd1;
-            end
+            3'd0: if (lock && !released) release_step <= 3'd1;
             3'd1: begin
               sld          <= 1'b1;
               release_step <= 3'd2;
@@ -469,18 +389,12 @@ module dll_fsm (
             3'd6: release_step <= 3'd7;
             default: ;
           endcase
-          if (released && update) slave_code <= {track_coarse, track_fine};
         end
 
         OVERRIDE: begin
           if (!override) begin
-            coarse     <= preset_master[8:5];
-            coarse_a   <= preset_master[8:5];
-            fine       <= preset_master[4:0];
-            slave_code <= preset_slave;
             f_up       <= preset_carry[4:0];
             f_dn       <= preset_carry[9:5];
-            walk       <= 1'b0;
             slow       <= 1'b1;
             cal_fail   <= 1'b0;
             overridden <= 1'b0;
@@ -489,6 +403,133 @@ module dll_fsm (
         end
 
         default: ;  // FAIL
+      endcase
+    end
+  end
+
+  // CODES
+  // In tracking these move only at an update, and at the copy to the slave.
+  logic stepping;
+  logic clk_codes;
+
+  assign stepping = ((state != TRACK) && (state != FAIL)) || update || ((state == TRACK) && !released);
+
+  clock_gate u_gate_codes (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable(stepping),
+      .gated (clk_codes)
+  );
+
+  always_ff @(posedge clk_codes or negedge rst_n) begin
+    if (!rst_n) begin
+      coarse         <= 4'd0;
+      coarse_a       <= 4'd0;
+      fine           <= 5'd31;
+      slave_code     <= {4'd0, 5'd31};
+      walk           <= 1'b0;
+      walk_after_up  <= 1'b0;
+      walk_moving    <= 1'b0;
+      walk_last_down <= 1'b0;
+    end else if (!override && !hold) begin
+      case (state)
+        ACQUIRE: begin
+          if (!pd_q && seen_high) begin
+            coarse   <= coarse - 4'd1;
+            coarse_a <= coarse - 4'd1;
+          end else if (coarse != 4'd15) begin
+            coarse   <= coarse + 4'd1;
+            coarse_a <= coarse + 4'd1;
+          end
+        end
+
+        CONFIRM: begin
+          if (pd_q) begin
+            fine <= 5'd15;
+          end else if (coarse != 4'd0) begin
+            coarse   <= coarse - 4'd1;
+            coarse_a <= coarse - 4'd1;
+          end
+        end
+
+        // Halve between f = 31, just confirmed high, and f = 0, which is
+        // longer than the next coarse code that sampled low.
+        SEARCH: begin
+          if (!halve_done) begin
+            fine <= halve_next;
+          end else if (coarse != 4'd15) begin
+            coarse_a <= coarse + 4'd1;
+            fine     <= 5'd31;
+          end else begin
+            coarse_a <= coarse - 4'd1;
+            fine     <= 5'd0;
+          end
+        end
+
+        // End of the fine range with seg0..1 one coarse code up (or down).
+        PROBE: begin
+          if (!learn_down && pd_q) begin
+            if (pair_base != 5'd30) fine <= 5'((6'(pair_base) + 6'd31) >> 1);
+          end else if (!learn_down) begin
+            if (coarse == 4'd0) begin
+              coarse_a <= coarse;
+              fine     <= pair_base;
+            end else begin
+              coarse_a <= coarse - 4'd1;
+              fine     <= 5'd0;
+            end
+          end else if (!pd_q) begin
+            if (pair_base != 5'd0) fine <= 5'((6'(pair_base) + 6'd1) >> 1);
+          end else begin
+            coarse_a <= coarse;
+            fine     <= pair_base;
+          end
+        end
+
+        // Halving search for the pair with seg0..1 moved.
+        HALVE: if (!halve_done) fine <= halve_next;
+
+        // Equal codes again, at the pair found first.
+        LEARNED: begin
+          coarse_a <= coarse;
+          fine     <= pair_base;
+        end
+
+        CARRIES, UNLEARNED: walk <= 1'b0;
+
+        TRACK: begin
+          if (update) begin
+            coarse   <= track_coarse;
+            coarse_a <= track_coarse;
+            fine     <= track_fine;
+
+            if (track_carry) begin
+              walk          <= 1'b1;
+              walk_after_up <= step_down;
+              walk_moving   <= 1'b0;
+            end else if (track_saturated) begin
+              walk <= 1'b0;
+            end else if (walk && !walk_moving) begin
+              walk_moving    <= 1'b1;
+              walk_last_down <= step_down;
+            end else if (walk_end) begin
+              walk <= 1'b0;
+            end
+          end
+
+          if ((release_step == 3'd0 && lock && !released) || (released && update))
+            slave_code <= {track_coarse, track_fine};
+        end
+
+        OVERRIDE: begin
+          coarse     <= preset_master[8:5];
+          coarse_a   <= preset_master[8:5];
+          fine       <= preset_master[4:0];
+          slave_code <= preset_slave;
+          walk       <= 1'b0;
+        end
+
+        default: ;
       endcase
     end
   end

@@ -77,14 +77,33 @@ module regs (
       .q    (live_sync)
   );
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      fine_last <= {5'd31, 5'd31};
-      fine_live <= {5'd31, 5'd31};
-    end else begin
-      fine_last <= fine_sync;
-      if (agree) fine_live <= fine_sync;
-    end
+  // The fine codes dither at every other update, so each of their two
+  // stages is clocked only for a sample that changes it.
+  logic clk_fine_last;
+  logic clk_fine_live;
+
+  clock_gate u_gate_fine_last (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable(fine_sync != fine_last),
+      .gated (clk_fine_last)
+  );
+
+  clock_gate u_gate_fine_live (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable(agree && (fine_sync != fine_live)),
+      .gated (clk_fine_live)
+  );
+
+  always_ff @(posedge clk_fine_last or negedge rst_n) begin
+    if (!rst_n) fine_last <= {5'd31, 5'd31};
+    else fine_last <= fine_sync;
+  end
+
+  always_ff @(posedge clk_fine_live or negedge rst_n) begin
+    if (!rst_n) fine_live <= {5'd31, 5'd31};
+    else fine_live <= fine_sync;
   end
 
   // The coarse codes and carries move only at a carry or a walk, so their

@@ -50,18 +50,15 @@ module lock_detect (
   always_ff @(posedge clk_history or negedge rst_n) begin
     if (!rst_n) begin
       history <= '0;
-      filled  <= '0;
       run     <= '0;
       lock    <= 1'b0;
     end else begin
       if (clear) begin
         history <= '0;
-        filled  <= '0;
         run     <= '0;
         lock    <= 1'b0;
       end else if (update) begin
         history <= history_next[WINDOW-2:0];
-        filled  <= filled_next[WINDOW-2:0];
 
         if (carry) run <= '0;
         else if (filled[0] && history[0] == down) run <= (run == 4'd15) ? run : run + 4'd1;
@@ -71,6 +68,23 @@ module lock_detect (
         else if (reversals >= 4'(REVERSALS)) lock <= 1'b1;
       end
     end
+  end
+
+  // WINDOW FILL
+  // The fill mask is full after the first window in tracking and then holds.
+  logic clk_filled;
+
+  clock_gate u_gate_filled (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable((clear && (filled != '0)) || (update && (filled != '1))),
+      .gated (clk_filled)
+  );
+
+  always_ff @(posedge clk_filled or negedge rst_n) begin
+    if (!rst_n) filled <= '0;
+    else if (clear) filled <= '0;
+    else if (update) filled <= filled_next[WINDOW-2:0];
   end
 
   // LOSS PULSE

@@ -47,14 +47,29 @@ module ref_watchdog (
   // LOSS AND RETURN
   logic [2:0] gap;
   logic [2:0] edges;
+  logic       gap_full;
+  logic       clk_loss;  // runs only while the reference is lost or a gap runs out
+
+  assign gap_full = (gap == 3'(GAP_LIMIT - 1));
 
   always_ff @(posedge clk_reg or negedge rst_n) begin
+    if (!rst_n) gap <= '0;
+    else if (edge_seen || gap_full) gap <= '0;
+    else gap <= gap + 3'd1;
+  end
+
+  clock_gate u_gate_loss (
+      .clk   (clk_reg),
+      .rst_n (rst_n),
+      .enable((edge_seen && ref_lost) || (!edge_seen && gap_full)),
+      .gated (clk_loss)
+  );
+
+  always_ff @(posedge clk_loss or negedge rst_n) begin
     if (!rst_n) begin
-      gap      <= '0;
       edges    <= '0;
       ref_lost <= 1'b0;
     end else if (edge_seen) begin
-      gap <= '0;
       if (ref_lost) begin
         if (edges == 3'(RETURN_EDGES - 1)) begin
           ref_lost <= 1'b0;
@@ -63,13 +78,10 @@ module ref_watchdog (
           edges <= edges + 3'd1;
         end
       end
-    end else if (gap == 3'(GAP_LIMIT - 1)) begin
+    end else if (gap_full) begin
       // A return that stalls again must count its edges afresh.
-      gap      <= '0;
       edges    <= '0;
       ref_lost <= 1'b1;
-    end else begin
-      gap <= gap + 3'd1;
     end
   end
 

@@ -103,7 +103,7 @@ module regs (
 
   always_ff @(posedge clk_fine_live or negedge rst_n) begin
     if (!rst_n) fine_live <= {5'd31, 5'd31};
-    else fine_live <= fine_sync;
+    else if (agree) fine_live <= fine_sync;
   end
 
   // The coarse codes and carries move only at a carry or a walk, so their

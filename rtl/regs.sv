@@ -77,8 +77,8 @@ module regs (
       .q    (live_sync)
   );
 
-  // The fine codes dither at every other update, so each of their two
-  // stages is clocked only for a sample that changes it.
+  // The fine codes move at every update, which comes every other clk_ctl
+  // cycle in lock, so each stage is clocked only for a sample that changes it.
   logic clk_fine_last;
   logic clk_fine_live;
 

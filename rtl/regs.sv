@@ -50,13 +50,22 @@ module regs (
   // Bits are synchronised one by one and taken only when two successive
   // samples agree, so a read never returns a code torn by an update.
   logic [27:0] live_sync;
-  logic [27:0] live_last;
   logic [27:0] live;
   logic [8:0]  live_master;
   logic [8:0]  live_slave;
   logic [9:0]  live_carry;
+  logic [9:0]  fine_sync;    // both fine codes, which move at every update
+  logic [9:0]  fine_last;
+  logic [9:0]  fine_live;
+  logic [17:0] steady_sync;  // coarse codes and carries
+  logic [17:0] steady_last;
+  logic [17:0] steady_live;
+  logic        agree;
 
+  assign {steady_sync[17:8], steady_sync[7:4], fine_sync[9:5], steady_sync[3:0], fine_sync[4:0]} = live_sync;
+  assign live = {steady_live[17:8], steady_live[7:4], fine_live[9:5], steady_live[3:0], fine_live[4:0]};
   assign {live_carry, live_slave, live_master} = live;
+  assign agree = (fine_sync == fine_last) && (steady_sync == steady_last);
 
   sync2 #(
       .WIDTH(28),
@@ -68,24 +77,77 @@ module regs (
       .q    (live_sync)
   );
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The fine codes move at every update, which comes every other clk_ctl
+  // cycle in lock, so each stage is clocked only for a sample that changes it.
+  logic clk_fine_last;
+  logic clk_fine_live;
+
+  clock_gate u_gate_fine_last (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable(fine_sync != fine_last),
+      .gated (clk_fine_last)
+  );
+
+  clock_gate u_gate_fine_live (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable(agree && (fine_sync != fine_live)),
+      .gated (clk_fine_live)
+  );
+
+  always_ff @(posedge clk_fine_last or negedge rst_n) begin
+    if (!rst_n) fine_last <= {5'd31, 5'd31};
+    else fine_last <= fine_sync;
+  end
+
+  always_ff @(posedge clk_fine_live or negedge rst_n) begin
+    if (!rst_n) fine_live <= {5'd31, 5'd31};
+    else if (agree) fine_live <= fine_sync;
+  end
+
+  // The coarse codes and carries move only at a carry or a walk, so their
+  // stages after the synchroniser are clocked only while a new value passes.
+  // The synchroniser stays on clk, because its first stage samples the
+  // clk_ctl codes at any time and must feed nothing but the second.
+  logic steady_moving;
+  logic clk_steady;
+
+  assign steady_moving = (steady_sync != steady_last) || (steady_live != steady_last);
+
+  clock_gate u_gate_steady (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable(steady_moving),
+      .gated (clk_steady)
+  );
+
+  always_ff @(posedge clk_steady or negedge rst_n) begin
     if (!rst_n) begin
-      live_last <= {5'd10, 5'd10, 4'd0, 5'd31, 4'd0, 5'd31};
-      live      <= {5'd10, 5'd10, 4'd0, 5'd31, 4'd0, 5'd31};
+      steady_last <= {5'd10, 5'd10, 8'd0};
+      steady_live <= {5'd10, 5'd10, 8'd0};
     end else begin
-      live_last <= live_sync;
-      if (live_sync == live_last) live <= live_sync;
+      steady_last <= steady_sync;
+      if (agree) steady_live <= steady_sync;
     end
   end
 
   // WRITES
   logic [1:0] restart_count;
   logic       write_ctrl;
+  logic       clk_write;  // runs only for a bus write or a restart count
 
   assign write_ctrl = we && (addr == CTRL);
   assign restart    = (restart_count != 2'd0);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  clock_gate u_gate_write (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .enable(we || restart),
+      .gated (clk_write)
+  );
+
+  always_ff @(posedge clk_write or negedge rst_n) begin
     if (!rst_n) begin
       enable        <= 1'b1;
       restart_count <= '0;
@@ -94,8 +156,6 @@ module regs (
       preset_master <= {4'd0, 5'd31};
       preset_slave  <= {4'd0, 5'd31};
       preset_carry  <= {5'd10, 5'd10};
-      lost_last     <= 1'b0;
-      lol           <= 1'b0;
     end else begin
       // Restart holds the clk_ctl domain in reset for three clk_reg cycles.
       if (write_ctrl && wdata[1]) restart_count <= 2'd3;
@@ -117,7 +177,15 @@ module regs (
         if (addr == SCODE) preset_slave <= wdata[8:0];
         if (addr == CARRY && override) preset_carry <= wdata[9:0];
       end
+    end
+  end
 
+  // LOSS OF LOCK
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lost_last <= 1'b0;
+      lol       <= 1'b0;
+    end else begin
       lost_last <= lost_sync;
       if (lost_sync != lost_last) lol <= 1'b1;
       else if (we && addr == STATUS && wdata[3]) lol <= 1'b0;

@@ -9,7 +9,8 @@ xm iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=
 * buffer and tap wire, and one dummy input stage
 .subckt line_next a vdd vss
 xin a n0 vdd vss input_stage
-xb1 n0 n1 vdd vss coarse_buffer
+xb1 n0 n1 foot vdd vdd vss coarse_buffer
+xfoot foot vdd vss coarse_footer
 cw_n0 n0 vss 1f
 xdummy a d0 vdd vss input_stage
 .ends line_next

@@ -18,7 +18,8 @@ xm iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=
 * segment that a deck leaves out.
 .subckt ms_next_input in vdd vss
 xstage in tap vdd vss input_stage
-xbuffer tap tap_next vdd vss coarse_buffer
+xbuffer tap tap_next foot vdd vdd vss coarse_buffer
+xfoot foot vdd vss coarse_footer
 .ends ms_next_input
 
 * DIVIDER CLOCK INPUT

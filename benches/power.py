@@ -29,6 +29,8 @@ SUPPLIES = ("bias", "master", "detector", "slave")
 CLOCK_START = 1e-9             # ref and dqs stand low before this, so the first samples give the static current
 STATIC_AT = 0.5e-9
 WARM_CYCLES = 6                # the master latches take the code at their first edges, and the DACs settle
+CODE_CHANGE = 1.6              # cycles after the first ref edge, where the master codes move to the lock pair
+CODE_EDGE = 50e-12
 MEASURE_CYCLES = 8             # one whole div8 cycle, so clk_ctl and hold switch once in the window
 DQS_PHASE = 0.3                # of a period after ref
 SLD_FALL = 0.4e-9
@@ -91,6 +93,21 @@ def code_levels(prefix, code, vdd):
     return [(f"{prefix}{8 - index}", vdd * level) for index, level in enumerate(segment_code(*code))]
 
 
+def code_source(node, first, last, vdd, at):
+    """A controller output that moves from its level at power-up to its level at lock at time at."""
+    if first == last:
+        return f"v{node} {node} 0 {last:g}"
+    return f"v{node} {node} 0 pwl(0 {first:g} {at:.6g} {first:g} {at + CODE_EDGE:.6g} {last:g})"
+
+
+def master_sources(prefix, code, vdd, at):
+    """The master codes start one coarse code higher, so every master latch sees its code change once, as after
+    acquisition, and its hold stage takes the lock code whatever state it powered up in."""
+    start = code_levels(prefix, (code[0] + 1, code[1]), vdd)
+    return [code_source(node, first, last, vdd, at)
+            for (node, first), (_, last) in zip(start, code_levels(prefix, code, vdd))]
+
+
 def clock(name, node, vdd, delay, period):
     edge = ms.SOURCE_EDGE
     return (f"v{name} {name}_source 0 pulse(0 {vdd} {delay:.6g} {edge:g} {edge:g} {period / 2 - edge:.6g} "
@@ -102,15 +119,16 @@ def clock(name, node, vdd, delay, period):
 def power_deck(cond, master_a, master_b, slave, name="power"):
     vdd, period = cond.vdd, cond.period
     stop = CLOCK_START + (WARM_CYCLES + MEASURE_CYCLES) * period
-    codes = code_levels("mcode_a", master_a, vdd) + code_levels("mcode_b", master_b, vdd) \
-        + code_levels("scode", slave, vdd)
+    change = CLOCK_START + CODE_CHANGE * period
+    codes = master_sources("mcode_a", master_a, vdd, change) + master_sources("mcode_b", master_b, vdd, change) \
+        + [f"v{node} {node} 0 {level:g}" for node, level in code_levels("scode", slave, vdd)]
     instances = split_supplies(top_instances())
     lines = [f"* power bench {name}", spice.includes(cond, ["segment"]), spice.OPTIONS, bench_driver(),
              *(f"vsupply_{group} vdd_{group} 0 {vdd}" for group in SUPPLIES),
              f"vsupply_bench vdd_bench 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}",
              clock("ref", "ref", vdd, CLOCK_START, period),
              clock("dqs", "dqs", vdd, CLOCK_START + DQS_PHASE * period, period),
-             *(f"v{node} {node} 0 {level:g}" for node, level in codes),
+             *codes,
              f"vsld sld 0 pwl(0 {vdd} {SLD_FALL:g} {vdd} {SLD_FALL + 50e-12:g} 0)",
              "vpark park 0 0",
              *instances,

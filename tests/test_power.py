@@ -129,3 +129,15 @@ def test_the_top_cell_splits_into_the_four_groups():
     split = power.split_supplies(power.top_instances())
     assert sum(" vdd " in f" {line} " for line in split) == 0
     assert len(split) == len(power.GROUPS)
+
+
+# CODES
+
+def test_master_codes_move_once_from_the_next_coarse_code():
+    sources = power.master_sources("mcode_a", (0, 15), VDD, 2e-9)
+    moving = [line for line in sources if "pwl" in line]
+    assert len(moving) == 1
+    assert moving[0].startswith("vmcode_a5 mcode_a5 0 pwl(0 1.8 2e-09 1.8 ")
+    assert moving[0].endswith(" 0)")
+    assert "vmcode_a0 mcode_a0 0 0" in sources
+    assert len(sources) == 9

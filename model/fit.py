@@ -193,11 +193,14 @@ def segment_sweep_once(conditions, codes, name, margin, guess=None, start=0.5e-9
         levels = [(when, (word >> bit) & 1) for when, word in code_changes]
         lines.append(f"vc{bit} c{bit} 0 pwl({pwl_levels(levels, vdd, level=levels[0][1])})")
     codes_text = " ".join(f"c{bit}" for bit in range(8, -1, -1))
+    feed_fine = " ".join(f"c{bit}" for bit in range(4, -1, -1))
     lines += ["xbias en iref0 iref1 iref2 iref3 iref4 vdd vss bias_ref",
               *(reference_diode(f"iref{index}") for index in range(2, 5)),
-              "* The measured segment is fed by a segment at the same code, as segments 2 to 4 of the master are:",
+              "* The measured segment is fed by a segment at the same fine code, as segments 2 to 4 of the master are:",
               "* a segment's output edge is slower than the bench driver's, and the next segment's delay follows it.",
-              f"xfeed feed in lck_feed iref1 {codes_text} en ld vdd vss segment",
+              "* The feed's coarse code stays 0, which leaves its edge as it is: its taps idle high here, so a load",
+              "* that enabled a held group of its chain would put a runt into the measured segment.",
+              f"xfeed feed in lck_feed iref1 vss vss vss vss {feed_fine} en ld vdd vss segment",
               "xindummy in in_dummy vdd vss input_stage",
               f"xsegment in out lck iref0 {codes_text} en ld vdd vss segment",
               "* next input stage and the sampler or dummy on every segment output",

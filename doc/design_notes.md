@@ -146,6 +146,35 @@ These three attempts are the recorded attempts for every row that misses because
 - **The park latch resolved too slowly when ``park`` moved as it closed.** With a weak keeper and the gate's load inside its loop, the next strobe pulse started 50 to 173 ps late, 36.1% of the period at tt, 800 MHz (scratch deck of strobe_buf with 40 ``park`` edges 5 ps apart). The keeper is a full clocked inverter, the gate is driven through a two-inverter buffer, and the latch is open only while both ends of that delay are low. The worst pulse in the same sweep is 48.4%. The cost is 348 ps from the slave's falling edge to the strobe's rising edge at tt, against 184 ps.
 - **Coarse steps at 800 MHz land on a rising tap.** In the strobe bench at tt, 800 MHz, the step (1, 13) to (0, 13) gave one edge at 355 ps, between 371.5 and 322.3 ps, 16.6 ps from the nearer. At slow the step (0, 18) to (1, 18) gave 23.8 ps. The enables follow ``lck``, which trails the slave's output. This is the change window of the code latch above, and it leaves little of the 25 ps.
 
+## Power
+
+The power bench (`benches/power.py`) runs the analog IP on transistors at tt, 800 MHz with `ref` and `dqs` toggling every cycle through the bench driver, 100 fF on `strobe`, and the codes at the pair that the ms bench's one-segment search aims at. Each block of the top cell draws from its own supply, so the total splits into bias, master line, detector and divider, and slave path, and the current at the operating point before the clocks start gives the static share. The controller's share is a Liberty estimate (`benches/controller_power.py`): Yosys maps the RTL onto sky130_fd_sc_hd, Icarus runs the netlist to lock and records two tracking updates with `pd_q` dithering, and OpenSTA weights that activity with the tt Liberty. The controller can't run on transistors in CI, because its netlist would need tens of gigabytes.
+
+| Run (power bench, tt, 800 MHz, schematic) | Total | Analog | Static | Master | Slave | Detector | Bias | Controller |
+|---|---|---|---|---|---|---|---|---|
+| before the cuts | 16.18 | 14.33 | 3.64 | 10.33 | 3.35 | 0.43 | 0.22 | 1.85 |
+| chain held, latch gated, controller gated | 9.47 | 8.47 | 3.61 | 5.65 | 2.18 | 0.43 | 0.22 | 1.00 |
+| chain held, DAC halved, controller gated | 10.65 | 9.65 | 2.95 | 6.59 | 2.41 | 0.43 | 0.22 | 1.00 |
+| all four cuts | 8.82 | 7.82 | 2.97 | 5.12 | 2.05 | 0.43 | 0.22 | 1.00 |
+
+All figures are in mW. The controller column is a Liberty estimate, the rest are schematic figures. The first row ran on the corner version, the others on scratch merges of the cuts; CI's run of this version is in the README. From these runs the coarse chains save about 4.0 mW, the gated hold clocks of the code latches 1.83 mW, the DAC 0.65 mW and the controller's clock gates 0.85 mW. What is left is mostly the master line's switching (about 3 mW for four segments with pd and div8), the DACs' static current (2.7 mW for five lines) and the slave path with the strobe buffer (2.0 mW).
+
+- **Every coarse chain switched all fifteen buffers whatever tap was selected.** At 800 MHz the loop locks at k = 0, and one segment drew 2.57 mW at (0, 16), (4, 16) and (8, 16) alike (tt, scratch deck of one segment). Buffers 5, 9 and 13 now hold the chain behind them while their group is off: their first inverter pulls down through a 16 um footer switched by an enable from the group latches, and a 0.42 um pfet holds `mid` high. Every other buffer has the same stack with its footer tied on, and the first inverter's nfet is 1.78 um instead of 1.7 to make up for it. A segment now draws 1.77, 2.06 and 2.36 mW at those codes. The cost is a longer coarse step: tc rises by 0.9 ps at tt, 0.6 ps at fast and 1.1 to 1.5 ps at slow, and the fine range falls by about 0.025 coarse steps at every corner. F, R and the window move by under 2 ps (line bench at three corners).
+- **Holding buffer 4 would have delayed a newly selected tap 4.** On a carry from (3, 0) to (4, 31) at tt, 800 MHz, the enable crosses half supply about 100 ps after t3 rises, because it is decoded from the hold latch outputs and drives a 16 um footer. Buffer 5 is held instead, so the buffer that drives a newly selected tap always runs, and a late enable only changes that tap's load for one edge (t4 0.3 ps later, scratch window deck).
+- **One footer shared by four neighbouring buffers made every fourth rising step 0.7 ps short.** A selected tap is still rising when the next buffer pulls on the shared footer. Odd and even buffers now use separate footers, and the rising steps are flat to 0.12 ps at tt.
+- **Held taps sit low, while a segment's taps idle high when its input idles low.** The input stage inverts, so a load through `ld` at idle that enables a group makes the held taps rise, and a newly selected tap behind a held buffer then puts a runt through the segment. The fit sweep's feed segment, which loads (0, 31), (8, 31) and (15, 31) at idle, sent seven pulses for six (loop bench, tt). Moving the hold to the second inverter, so that held taps sit high, passed the feed but broke the measured segment, whose input idles high (model bench, tt, scratch merge), so no single hold level suits both. The fit sweep's feed now stays at coarse code 0 with the measured segment's fine code, which leaves its output edge as it was. In the IP the masters change codes only inside the window, where the taps are low, and every coarse step of the controller is one code, whose new tap is driven by a running buffer. A slave load with `sld` that jumps across a group while DQS idles low can put one runt on the slave output while the strobe is parked (open, harmless to the strobe).
+- **The fine line's DAC drew 29 iref, 2.9 mW for five lines at tt.** Every unit stays on, steered to the bias diode or the dump diode. The nfet units, which feed vbp, now run at half current (1.15 uA at tt), and the pfet bias diode is one finger of a two-finger source (2.11 against 2.05 um). A line draws 255 uA instead of 327 uA (operating point, tt, iref included), and every line-bench figure at tt, slow and fast is within about 2% of before. The largest fine step in 16 slow samples is 7.12 ps.
+- **The bias settling after a 0 to 31 step is set by the unit drains, not by the diodes.** At slow, f = 31, vbn carries 89 fF, of which 83 fF are the drains of the 65 pfet units and their switches, against 2.1 kohm of diode (scratch AC deck). Halving a diode's current doubles that resistance, so the halved side has minimum-width units (0.42/6 um). The 0 to 31 settling at slow stays 872.5 ps, but at -40 C it slowed from 957.5 to 1,308 ps at slow and from 487.5 to 587.5 ps at tt (open, with the bias reference over temperature).
+- **Halving both sides of the DAC broke the mismatch step.** With the nfet diode at half width as well, a line drew 179 uA, but the largest fine step in 16 slow samples was 8.67 ps against 8, on the rising edge, through the nfet source mirror. The fine range in the cold also fell by about 0.13 coarse steps. Every part scaled by four settled in 1.31 ns at slow, and a cascode between the units and each diode settled in 1.28 ns at half current (scratch decks).
+- **A single half-width diode changed the mirror ratio.** Through the narrow-width effect a 2.1 um pfet diode gave 6% less stage current and a 0.75 um nfet diode 15% more, and the edges split by 25 to 47 ps. A diode that is one finger of a two-finger source fixed it.
+- **The hold stage of every code latch switched every cycle for a code that rarely changes.** `hold`, `holdb` and the pass gates of the 25 hold latches toggled on every `lck` cycle, although a master code moves at most once in eight cycles. The hold stage now opens only in a low phase whose captured code differs from the held one, and still whenever `ld` is high or no tap is on. Nine shadow latches on `hold` keep the Gray code the enables came from, each is compared with the first latch of its capture flop, and the result, masked by `en`, goes into a latch open while `lck` is high, which gates both hold clock stacks. One segment at tt, 800 MHz draws 1.225 mA with a static code against 1.429 mA before (scratch deck of one segment).
+- **The gated hold clocks cost window margin.** `lck` carries 25 um of gate where it carried 19, and the series pfets open `hold` later. `lck_lag` went from 90.5 to 94.0 ps and the window margin from 24.6 to 10.2 ps at tt, from 131 to 143.8 ps at fast and from -150.9 to -183.5 ps at slow (line bench). The strobe bench's worst edge error at tt rose from 8.17 to 13.59 ps at 800 MHz.
+- **Comparing the flop outputs did not settle before the falling edge.** q moves 260 to 300 ps after `lck` rises at tt, and the compare took about 250 ps more, so a carry's gate opened after `lck` fell. The compare reads each flop's first latch, as the filter's comparator does. Taking `hold` from an inverter on `holdb` was 33 ps late (margin -2.2 ps at tt), so `hold` comes from a NOR on a gated copy of `ck`.
+- **A latch set that powers up with a wrong tap kept it until the code changed.** The old latch rewrote its enables every cycle. If the shadow latches power up equal to the captured code, a wrong tap or two taps would stand until the next change, and the controller's reset code was the guard's own minimum code. The controller now shows fine code 30 during the bias wait and moves to (0, 31) when it leaves, so every master latch takes a change before the first guard read (rtl bench). A set with no tap still recovers through the guard (tap 0 on 233 ps after start with `ld` low, scratch deck).
+- **Every flop of the controller was clocked every cycle, though 54 of 305 change in lock.** The controller took 1.85 mW at 800 MHz (Liberty estimate). Registers that hold in tracking now sit behind latch-based clock gates (`rtl/clock_gate.sv`, mapped to sky130_fd_sc_hd__dlclkp_1 in the power flow only): the acquisition and learning registers, the sequencer's state, release and carries, the codes between updates, the lock detector's history and fill mask, the watchdog's loss state, the bus registers and the agreement stages of the live codes. Each enable is true whenever its registers would change, and the ports matched the previous RTL at every edge in the rtl, reset and power testbenches. The estimate is now 1.00 mW at 800 MHz and 0.73 mW at 533 MHz. What remains is the 56-flop live-code synchroniser (0.26 mW), which must sample the `clk_ctl` codes at every edge, 0.25 mW of logic and 0.10 mW in the two clock buffers, against 0.5 mW in the plan's budget. Sampling the live codes only while a code register is addressed reached 0.58 mW but made reads wait a few `clk_reg` cycles, which the register interface does not allow today.
+- **Verilator never reset the gated bus registers.** Verilator starts every flop at zero, and the testbenches hold `rst_n` low from time zero, so a reset acts only at a clock edge, and the bus registers' gate was closed in reset. Each gate now also opens while its registers' reset is asserted.
+- **OpenSTA annotates VCD activity on cell pins only.** A dump of the netlist's nets annotated just the 75 ports and gave 36 mW from default activity. The testbench dumps down to the cells' ports, and the bench fails if any pin is left on default activity. OpenSTA also gives no power to a net driven by a port, so one clkbuf_16 stands in for each clock tree.
+
 ## Loop model and loop bench
 
 - **The first whole sign-off run could not build the loop bench's netlist.** ``input_stage`` was defined inside coarse_chain.spice, so the schematics of pd and strobe_buf, which instance it, had no definition of their own and every loop run ended before simulating. ``input_stage`` is now a leaf cell in its own file, listed in the library and in both benches.

@@ -164,7 +164,7 @@ xkeep wantb keeps want ckn ck vdd vss code_latch_hold wt=0.42 wn=0.42 wp=0.84
 xkeepb want keep vdd vss code_latch_inv wn=1.5 wp=3 $ the wide pfets in xholdb and xckg
 
 * holdb opens the pass nfets one gate after ck falls. keep sits on the supply
-* side of both pfet stacks and is three times as wide as the ck pfet, because
+* side of both pfet stacks, about three times as wide as the ck pfet, because
 * it is steady while ck moves and so costs no lck load.
 xholdb ck keep ok holdb vdd vss code_latch_oai21 wn1=4 wn2=0.84 wnb=4 wp1=10 wp2=28 wpb=7 $ 34 pass nfets, 34 feedback pfets and wire, about 53 fF
 xckg keep ck ckg vdd vss code_latch_nor2 wn=1.5 wpa=12 wpb=4

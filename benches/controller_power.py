@@ -3,13 +3,15 @@ import argparse
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.spice import child_cpu, own_cpu  # noqa: E402
 TOP = "sabrik_ctrl"
 TESTBENCH = ROOT / "benches" / "controller_power_tb.sv"
 RTL_MAKEFILE = ROOT / "mk" / "rtl.mk"
@@ -277,16 +279,6 @@ def controller_power(folder: Path = ROOT / "build" / "controller_power", fclk: f
         "window_ns": figures["window_ns"],
         "window_updates": int(figures["window_updates"]),
     }
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def own_cpu():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():

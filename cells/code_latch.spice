@@ -11,11 +11,11 @@ xmp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29}
 xmp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends code_latch_nand2
 
-.subckt code_latch_nor2 a b y vdd vss wn=0.42 wpa=1.26 wpb=1.26
+.subckt code_latch_nor2 a b y vdd vss wn=0.42 wp=1.26
 xmn1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmn2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmp1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wpa} l=0.15 ad={wpa*0.29} as={wpa*0.29} pd={2*(wpa+0.29)} ps={2*(wpa+0.29)}
-xmp2 y b p1 vdd sky130_fd_pr__pfet_01v8 w={wpb} l=0.15 ad={wpb*0.29} as={wpb*0.29} pd={2*(wpb+0.29)} ps={2*(wpb+0.29)}
+xmp1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmp2 y b p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends code_latch_nor2
 
 * Minimum devices, it only has to settle within the half period
@@ -30,40 +30,11 @@ xmp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xmp4 y d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends code_latch_nand4
 
-.subckt code_latch_nand3 a b c y vdd vss
-xmn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xmn2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xmn3 n2 c vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xmp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends code_latch_nand3
-
-.subckt code_latch_nor3 a b c y vdd vss
-xmn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmp2 p2 b p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmp3 y c p2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-.ends code_latch_nor3
-
-* y = not((a1 or a2) and b), with a1 next to y in both stacks
-.subckt code_latch_oai21 a1 a2 b y vdd vss wn1=0.84 wn2=0.84 wnb=0.84 wp1=1.68 wp2=1.68 wpb=0.84
-xmn1 y a1 n1 vss sky130_fd_pr__nfet_01v8 w={wn1} l=0.15 ad={wn1*0.29} as={wn1*0.29} pd={2*(wn1+0.29)} ps={2*(wn1+0.29)}
-xmn2 y a2 n1 vss sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
-xmn3 n1 b vss vss sky130_fd_pr__nfet_01v8 w={wnb} l=0.15 ad={wnb*0.29} as={wnb*0.29} pd={2*(wnb+0.29)} ps={2*(wnb+0.29)}
-xmp1 y a1 p1 vdd sky130_fd_pr__pfet_01v8 w={wp1} l=0.15 ad={wp1*0.29} as={wp1*0.29} pd={2*(wp1+0.29)} ps={2*(wp1+0.29)}
-xmp2 p1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
-xmp3 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wpb} l=0.15 ad={wpb*0.29} as={wpb*0.29} pd={2*(wpb+0.29)} ps={2*(wpb+0.29)}
-.ends code_latch_oai21
-
 * CAPTURE FLOP
 * Two static latches with clocked feedback: the first is open while a is low,
 * the second while b is high, and both are open during ld. q is d, and qb is
-* buffered off q so the decode never loads the storage node. m and mb bring out
-* the first latch, which holds the captured bit from the rising edge on.
-.subckt code_latch_flop d q qb m mb a an b bn vdd vss
+* buffered off q so the decode never loads the storage node.
+.subckt code_latch_flop d q qb a an b bn vdd vss
 xmt1n d an m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt1p d a m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmi1n mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -113,23 +84,13 @@ xmiyn y yb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=
 xmiyp y yb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends code_latch_xor
 
-* COMPARE BIT
-* y = a xor s. s and sb only steer the gates and a and ab are driven outputs,
-* so no pass gate loads a storage node.
-.subckt code_latch_differ a ab s sb y vdd vss
-xmt1n a sb y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmt1p a s y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmt2n ab s y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmt2p ab sb y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends code_latch_differ
-
 .subckt code_latch ck en ld c8 c7 c6 c5 c4 c3 c2 c1 c0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 grp0 grp1 grp2 grp3 grpb0 grpb1 grpb2 grpb3 f4 f3 f2 f1 f0 vdd vss
 * CAPTURE CLOCKS
 * en gates ck in a NAND, so a change of en while ck is low (the slave's filter
 * moves it just after the falling edge) makes no clock pulse.
 xldb ld ldb vdd vss code_latch_inv
 xcke ck en cken vdd vss code_latch_nand2 wn=1.68 wp=1.68
-xa cken ld a vdd vss code_latch_nor2 wn=0.84 wpa=3 wpb=3 $ nine flops and wire, about 16 fF
+xa cken ld a vdd vss code_latch_nor2 wn=0.84 wp=3 $ nine flops and wire, about 16 fF
 xan a an vdd vss code_latch_inv wn=0.84 wp=1.68
 xb cken ldb b vdd vss code_latch_nand2 wn=2 wp=2
 xbn b bn vdd vss code_latch_inv wn=1 wp=2
@@ -139,10 +100,9 @@ cw_b b vss 3f
 cw_bn bn vss 3f
 
 * HOLD CLOCKS
-* The hold latches open while ck is low only in a cycle whose captured code
-* differs from the held one, and also while ld is high or no tap has both its
-* leaf and its group on. A set that powers up empty with ck stopped high would
-* otherwise leave the mux without a tap for good.
+* The hold latches are open while ck is low, and also while ld is high or no
+* tap has both its leaf and its group on. A set that powers up empty with ck
+* stopped high would otherwise leave the mux without a tap for good.
 xleaf0 selb0 selb1 selb2 selb3 leaf0 vdd vss code_latch_nand4
 xleaf1 selb4 selb5 selb6 selb7 leaf1 vdd vss code_latch_nand4
 xleaf2 selb8 selb9 selb10 selb11 leaf2 vdd vss code_latch_nand4
@@ -155,73 +115,23 @@ xpath pathb0 pathb1 pathb2 pathb3 path vdd vss code_latch_nand4
 xbad path ldb bad vdd vss code_latch_nand2 wn=0.42 wp=0.42
 xok bad ok vdd vss code_latch_inv
 
-* The compare reads the flops' first latches, which hold the new code from the
-* rising edge on, so it has settled long before ck falls. keep is taken while
-* ck is high and held while it is low, so the compare flipping as the hold
-* latches follow can never close them early.
-xckn ck ckn vdd vss code_latch_inv
-xkeep wantb keeps want ckn ck vdd vss code_latch_hold wt=0.42 wn=0.42 wp=0.84
-xkeepb want keep vdd vss code_latch_inv wn=1.5 wp=3 $ the wide pfets in xholdb and xckg
-
-* holdb opens the pass nfets one gate after ck falls. keep sits on the supply
-* side of both pfet stacks, about three times as wide as the ck pfet, because
-* it is steady while ck moves and so costs no lck load.
-xholdb ck keep ok holdb vdd vss code_latch_oai21 wn1=4 wn2=0.84 wnb=4 wp1=10 wp2=28 wpb=7 $ 34 pass nfets, 34 feedback pfets and wire, about 53 fF
-xckg keep ck ckg vdd vss code_latch_nor2 wn=1.5 wpa=12 wpb=4
-xhold ckg bad hold vdd vss code_latch_nor2 wn=4 wpa=6 wpb=6
+* holdb opens the pass nfets one gate after ck falls. It is most of the lck load.
+xholdb ck ok holdb vdd vss code_latch_nand2 wn=4 wp=7 $ 25 pass nfets, 25 feedback pfets and wire, about 45 fF
+xckb ck ckb vdd vss code_latch_inv wn=1.5 wp=3
+xhold ckb bad hold vdd vss code_latch_nor2 wn=4 wp=6
 cw_holdb holdb vss 5f $ 50 um along the latch row
 cw_hold hold vss 5f
 
-* SHADOW LATCHES
-* The held Gray code, taken with the hold latches
-xsg3 cg3b sg3s sg3 hold holdb vdd vss code_latch_hold wt=0.42 wn=0.42 wp=0.84
-xsg2 cg2b sg2s sg2 hold holdb vdd vss code_latch_hold wt=0.42 wn=0.42 wp=0.84
-xsg1 cg1b sg1s sg1 hold holdb vdd vss code_latch_hold wt=0.42 wn=0.42 wp=0.84
-xsg0 cg0b sg0s sg0 hold holdb vdd vss code_latch_hold wt=0.42 wn=0.42 wp=0.84
-xsf4 fg4b sf4s sf4 hold holdb vdd vss code_latch_hold wt=0.42 wn=0.42 wp=0.84
-xsf3 fg3b sf3s sf3 hold holdb vdd vss code_latch_hold wt=0.42 wn=0.42 wp=0.84
-xsf2 fg2b sf2s sf2 hold holdb vdd vss code_latch_hold wt=0.42 wn=0.42 wp=0.84
-xsf1 fg1b sf1s sf1 hold holdb vdd vss code_latch_hold wt=0.42 wn=0.42 wp=0.84
-xsf0 fg0b sf0s sf0 hold holdb vdd vss code_latch_hold wt=0.42 wn=0.42 wp=0.84
-xsg3b sg3 sg3b vdd vss code_latch_inv
-xsg2b sg2 sg2b vdd vss code_latch_inv
-xsg1b sg1 sg1b vdd vss code_latch_inv
-xsg0b sg0 sg0b vdd vss code_latch_inv
-xsf4b sf4 sf4b vdd vss code_latch_inv
-xsf3b sf3 sf3b vdd vss code_latch_inv
-xsf2b sf2 sf2b vdd vss code_latch_inv
-xsf1b sf1 sf1b vdd vss code_latch_inv
-xsf0b sf0 sf0b vdd vss code_latch_inv
-
-* COMPARE
-xdg3 sg3 sg3b cg3m cg3mb dg3 vdd vss code_latch_differ
-xdg2 sg2 sg2b cg2m cg2mb dg2 vdd vss code_latch_differ
-xdg1 sg1 sg1b cg1m cg1mb dg1 vdd vss code_latch_differ
-xdg0 sg0 sg0b cg0m cg0mb dg0 vdd vss code_latch_differ
-xdf4 sf4 sf4b fg4m fg4mb df4 vdd vss code_latch_differ
-xdf3 sf3 sf3b fg3m fg3mb df3 vdd vss code_latch_differ
-xdf2 sf2 sf2b fg2m fg2mb df2 vdd vss code_latch_differ
-xdf1 sf1 sf1b fg1m fg1mb df1 vdd vss code_latch_differ
-xdf0 sf0 sf0b fg0m fg0mb df0 vdd vss code_latch_differ
-xsame0 dg3 dg2 dg1 same0 vdd vss code_latch_nor3
-xsame1 dg0 df4 df3 same1 vdd vss code_latch_nor3
-xsame2 df2 df1 df0 same2 vdd vss code_latch_nor3
-xchanged same0 same1 same2 changed vdd vss code_latch_nand3
-
-* With en low the first latches follow the pins while the flops keep the old
-* code, so en must mask the compare to avoid opening the hold stage for nothing.
-xwantb changed en wantb vdd vss code_latch_nand2 wn=0.42 wp=0.42
-
 * CAPTURE FLOPS
-xcg3 c8 cg3 cg3b cg3m cg3mb a an b bn vdd vss code_latch_flop
-xcg2 c7 cg2 cg2b cg2m cg2mb a an b bn vdd vss code_latch_flop
-xcg1 c6 cg1 cg1b cg1m cg1mb a an b bn vdd vss code_latch_flop
-xcg0 c5 cg0 cg0b cg0m cg0mb a an b bn vdd vss code_latch_flop
-xfg4 c4 fg4 fg4b fg4m fg4mb a an b bn vdd vss code_latch_flop
-xfg3 c3 fg3 fg3b fg3m fg3mb a an b bn vdd vss code_latch_flop
-xfg2 c2 fg2 fg2b fg2m fg2mb a an b bn vdd vss code_latch_flop
-xfg1 c1 fg1 fg1b fg1m fg1mb a an b bn vdd vss code_latch_flop
-xfg0 c0 fg0 fg0b fg0m fg0mb a an b bn vdd vss code_latch_flop
+xcg3 c8 cg3 cg3b a an b bn vdd vss code_latch_flop
+xcg2 c7 cg2 cg2b a an b bn vdd vss code_latch_flop
+xcg1 c6 cg1 cg1b a an b bn vdd vss code_latch_flop
+xcg0 c5 cg0 cg0b a an b bn vdd vss code_latch_flop
+xfg4 c4 fg4 fg4b a an b bn vdd vss code_latch_flop
+xfg3 c3 fg3 fg3b a an b bn vdd vss code_latch_flop
+xfg2 c2 fg2 fg2b a an b bn vdd vss code_latch_flop
+xfg1 c1 fg1 fg1b a an b bn vdd vss code_latch_flop
+xfg0 c0 fg0 fg0b a an b bn vdd vss code_latch_flop
 
 * GROUP PREDECODE
 * Group j is the Gray code of j on cg3 cg2.

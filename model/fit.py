@@ -10,7 +10,8 @@ from model.segment import FINE_CODES, Replay, code_word, fine_shape, fit_line
 GUESS_FIXED, GUESS_STEP, GUESS_RANGE = 400e-12, 70e-12, 160e-12
 CORNER_SCALE = {"tt": 1.0, "slow": 1.5, "fast": 0.8}
 SETTLE = 500e-12              # DAC bias after a one-code step, with margin
-SETTLE_LONG = 3e-9            # after a fine step of more than one code, which settles slower
+SETTLE_LONG = 3e-9            # after a fine step of more than one code, which settles slower, or a coarse step,
+                              # whose group enables follow the hold latches about 1.6 ns after ld rises at slow
 # A retried sweep waits this long before its first pulse. At fast the operating point can leave bias_ref in
 # its zero-current state, and the segment then makes no edge for about 20 ns.
 START_WAIT = 60e-9
@@ -154,7 +155,7 @@ def schedule(conditions, codes, margin, guess=None, start=0.5e-9):
     for coarse, fine in codes:
         code_changes.append((time, code_word(coarse, fine)))
         if (coarse, fine) != last:
-            time += SETTLE_LONG if abs(fine - last[1]) > 1 else SETTLE
+            time += SETTLE_LONG if abs(fine - last[1]) > 1 or coarse != last[0] else SETTLE
         last = (coarse, fine)
         expected = guess(coarse, fine) if guess else guess_delay(conditions.corner, coarse, fine)
         allowance = margin * expected + 200e-12

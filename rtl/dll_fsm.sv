@@ -42,7 +42,6 @@ module dll_fsm (
   // see a settled line.
   localparam int SETTLE_CYCLES = 16;
   localparam logic [4:0] CARRY_DEFAULT = 5'd10;  // s = 0.5, used until learned
-  localparam logic [4:0] WAKE_FINE = 5'd30;      // master fine code in the bias wait
 
   typedef enum logic [3:0] {
     WAIT,
@@ -426,7 +425,7 @@ module dll_fsm (
     if (!rst_n) begin
       coarse         <= 4'd0;
       coarse_a       <= 4'd0;
-      fine           <= WAKE_FINE;
+      fine           <= 5'd31;
       slave_code     <= {4'd0, 5'd31};
       walk           <= 1'b0;
       walk_after_up  <= 1'b0;
@@ -434,13 +433,6 @@ module dll_fsm (
       walk_last_down <= 1'b0;
     end else if (!override && !hold) begin
       case (state)
-        // A master latch moves its tap enables only when its captured code
-        // changes, so the guard's code must differ from the one shown in the
-        // wait, or enables left from power-up would stand through the guard.
-        WAIT: begin
-          if (bias_settled || wait_count == WAIT_BITS'(BIAS_WAIT_CYCLES - 1)) fine <= 5'd31;
-        end
-
         ACQUIRE: begin
           if (!pd_q && seen_high) begin
             coarse   <= coarse - 4'd1;

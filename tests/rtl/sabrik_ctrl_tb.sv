@@ -256,11 +256,9 @@ module sabrik_ctrl_tb;
       end
     end
 
-  // The bias wait shows a fine code one off the guard's, so the record starts after it.
   always @(negedge clk_ctl) begin
-    if (acquiring && dut.u_dll_fsm.state != dut.u_dll_fsm.WAIT && first_step < 0 && mcode_b != gray_of(0, 31))
-      first_step = $realtime;
-    if (acquiring && dut.u_dll_fsm.state != dut.u_dll_fsm.WAIT) begin
+    if (acquiring && first_step < 0 && mcode_b != gray_of(0, 31)) first_step = $realtime;
+    if (acquiring) begin
       if (fine_of(mcode_b) != 31) begin
         acquiring     = 1'b0;
         search_coarse = coarse_of(mcode_b);
@@ -318,7 +316,6 @@ module sabrik_ctrl_tb;
   endtask
 
   // SEQUENCES
-  localparam int WAKE_FINE = 30;      // master fine code in the bias wait
   localparam int BIAS_WAIT_MIN = 52;  // clk_ctl cycles, twice the worst bias start-up at 100 MHz
   localparam int GUARD_READS = 48;    // high reads in a row that refuse a line
   localparam int SETTLE_MIN = 16;     // clk_ctl cycles from a low read after high ones to acquisition
@@ -344,9 +341,9 @@ module sabrik_ctrl_tb;
     forced    = 1'b0;
   endtask
 
-  // Starts the acquisition record once the codes are back at the minimum or at their reset value.
+  // Starts the acquisition record once the codes are back at their reset value.
   task automatic arm_acquisition();
-    while (coarse_of(mcode_b) != 0 || fine_of(mcode_b) < WAKE_FINE) @(mcode_b);
+    while (mcode_b != gray_of(0, 31)) @(mcode_b);
     #1;
     last_coarse   = 0;
     coarse_fell   = 1'b0;

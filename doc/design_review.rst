@@ -306,7 +306,7 @@ The corner version was read as built, with a scratch run of the whole IP on tran
    * - DR46
      - The whole IP drew 16.2 mW at tt, 800 MHz against 10 mW (power bench, with the controller's Liberty estimate of 1.85 mW). Every coarse chain switched all fifteen buffers at k = 0, every DAC unit stayed on, the code latches' hold clocks switched every cycle, and every controller flop was clocked every cycle.
      - Serious
-     - Buffers past the selected group are held, the DAC's nfet units run at half current, the hold stage of each code latch opens only when its code changes, and the controller's holding registers sit behind clock gates. The power bench reads 8.8 mW (controller 1.0 mW, a Liberty estimate). The latch change costs window margin (24.6 to 10.2 ps at tt) and the DAC change slows the cold bias settling, both in the design notes.
+     - Buffers past the selected group are held and the controller's holding registers sit behind clock gates (power bench: 11.3 mW, controller 1.0 mW of it a Liberty estimate; open, ``power`` pending). A half-current DAC and a code latch whose hold stage opens only on a change brought the IP to 8.8 mW, but broke ``fine_step_max`` and ``strobe_edge_delay`` in CI and were taken out (design notes, power).
      - Project row ``power`` (power bench, tt, 800 MHz), with its parts by block in the bench's log.
    * - DR54
      - The synthesised controller on transistors would need tens of gigabytes and hours of CPU for two updates, so it can't run in CI.
@@ -348,13 +348,8 @@ Cases met while building the corners, outside the reviews, that changed the plan
      - Serious
      - The model's divider takes its bridges' ramp and step off the fitted delays, and div8's hold flop is clocked two inverters earlier, so ``hold`` rises 346 ps after ``ref`` at slow (192 ps at fast).
      - Loop bench at slow, 800 MHz: transistor acquisition from reset against the model's (``acquire_transistor_codes``, ``settle_error_pct``, ``same_pair``). ``tests/test_loop.py`` (model divider's ``hold`` on each edge).
-   * - B4
-     - Once the code latch's hold stage opened only on a change of its captured code, a latch set that powered up with a wrong tap, or two, kept it until the code changed, and the controller's reset code was the guard's own minimum code (0, 31), so the first guard reads could see a wrong line.
-     - Serious
-     - The controller shows fine code 30 in the bias wait and (0, 31) from the guard on, so every master latch takes a change before the guard is read. A set with no tap still opens its hold stage through the guard.
-     - RTL bench (the acquisition record starts after the wait; 29 cases). Loop bench and power bench (their master codes change once after power-up).
    * - B5
      - Held coarse taps sit low, but a segment whose input idles low has its taps high, so a load through ``ld`` at idle that enabled a group sent a runt through the segment: the fit sweep's feed counted seven pulses for six. Held taps sitting high broke the measured segment instead, whose input idles high.
      - Moderate
      - The fit sweep's feed stays at coarse code 0 with the measured fine code. Masters change codes only in the window, and the controller's coarse steps are one code, whose new tap is driven by a running buffer. A slave load across a group at idle can still put one runt on the slave output while the strobe is parked.
-     - Loop and model benches' fit sweeps at every corner. Strobe bench (slave loads while parked).
+     - Loop and model benches' fit sweeps at every corner (the sweep waits 3 ns after a coarse step). Strobe bench (slave loads while parked).

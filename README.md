@@ -71,18 +71,20 @@ The closed loop locks at the typical corner at both rates, and at every other co
 
 ![Lock transient, tt, 800 MHz](doc/lock_tt_800.png)
 
+The power bench gives 11.30 mW at tt, 800 MHz against the specification's 10 mW (`signoff sim signoff/sabrik.toml power --corner tt` on this version, schematic): 10.30 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 7.11 mW, the slave path with the strobe buffer and 100 fF 2.55 mW, pd, the guard and div8 0.43 mW and the bias reference 0.22 mW, and 3.61 mW of the total is static, nearly all of it the five DACs. Before this version the same bench read 16.18 mW. Holding the coarse chain past the selected group saves about 4 mW and the controller's clock gates 0.85 mW. A half-current DAC and a code latch gated on a change brought the IP to 8.83 mW in CI but broke two rows and were taken out, so `power` stands in `signoff/pending` (design notes, power).
+
 ## Using it
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | builds the controller and runs the main job, the loop bench at the typical corner at 533 and 800 MHz, and copies the lock transient of each rate that settles to `doc/lock_tt_<rate>.png` |
-| `make check` | builds everything, runs the project's own tests, then `signoff run` on each configuration in `signoff/` |
+| `make lock` | installs the Python packages, builds the controller and runs the main job, the loop bench at the typical corner at 533 and 800 MHz, copies the lock transient of each rate that settles to `doc/lock_tt_<rate>.png`, and exits 0 only when `lock_tt` is met at both rates (the other rows are printed, met or not) |
+| `make check` | installs the Python packages, builds everything, runs the project's own tests, then `signoff run` on each configuration in `signoff/` |
 
-The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`).
+The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with `read_slang` and OpenSTA (`sta`) for the controller's power estimate, and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`, which both make commands install).
 
-CI (`.ci/run`: installs, builds, tests and the whole sign-off run) took 39.2 minutes (2,351 s) on 8 cores on a clean clone of this version with nothing else running, and ended SIGNOFF OPEN with exit 0; its bench runs printed 250 CPU minutes in all. The table and figures above come from that run. A second clean-clone run on the same machine, of the version that only added this paragraph's figures and the `ci_time` row, took 42.7 minutes (2,563 s, 274 CPU minutes) and gave the same `spec/values.csv`. Both are inside the 60 minutes allowed, on this machine but not on every machine of its kind: CI runs of this version and of two versions just before it took 104, 93.5 and 106 minutes on other machines, where the same bench runs took two to three times the CPU (an ms mismatch sample 611 to 825 CPU s against 257 to 349 s here). The last of those ended SIGNOFF FAIL when the loop bench at fast, 533 MHz ran past its 75-minute time-out (20.6 minutes here), because its replay had waited 15 minutes for memory behind an early whole-IP deck; the loop bench now starts the ten-cycle run only after the replay, and its time-out is 90 minutes. For CI to stay within an hour on the slower machines the run's CPU has to fall by about half, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
+The table above comes from the clean-clone CI run of 31ab961 (39.2 minutes, SIGNOFF OPEN). This version has not had a whole CI run of its own. The last clean-clone CI run, of 9d0b3fd, took 58.8 minutes (3,530 s) on 8 cores here and ended SIGNOFF FAIL: that version also carried a half-current DAC and a code latch gated on a change, which broke `fine_step_max` (8.47 ps in two slow samples) and `strobe_edge_delay` (27.3 ps at slow, 800 MHz), and a fit sweep whose feed segment had been moved to coarse code 0 lost pulses at slow, so the loop and model benches gave no figures there. The DAC and latch changes are taken out again and the fit sweep waits 3 ns after a coarse step; on this version the loop bench passes its fit sweep at slow and the strobe bench at slow, 800 MHz reads 15.09 ps (`signoff sim`, schematic), but the other rows were not rerun. CI runs of earlier versions took 93.5 to 106 minutes on other machines of the same kind, where the same bench runs took two to three times the CPU, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
 
 ## Layout of the repository
 
@@ -90,7 +92,7 @@ CI (`.ci/run`: installs, builds, tests and the whole sign-off run) took 39.2 min
 |---|---|
 | `cells/` | one SPICE subcircuit file a block, and the parents `segment.spice` and `sabrik.spice` |
 | `rtl/` | the controller in SystemVerilog and its d_cosim wrapper |
-| `benches/` | the command benches (`line`, `loop` and `model`, `ms`, `strobe`, `rtl`) and their decks and measurement code |
+| `benches/` | the command benches (`line`, `loop` and `model`, `ms`, `strobe`, `power`, `rtl`), the controller's power flow, and their decks and measurement code |
 | `model/` | the behavioural loop model and its fit to the block benches |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `mk/` | make fragments: the controller build, `make lock`, `make strobe-sweep` and `make crossings` (with its configuration) |

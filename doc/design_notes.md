@@ -148,32 +148,40 @@ These three attempts are the recorded attempts for every row that misses because
 
 ## Power
 
-The power bench (`benches/power.py`) runs the analog IP on transistors at tt, 800 MHz with `ref` and `dqs` toggling every cycle through the bench driver, 100 fF on `strobe`, and the codes at the pair that the ms bench's one-segment search aims at. Each block of the top cell draws from its own supply, so the total splits into bias, master line, detector and divider, and slave path, and the current at the operating point before the clocks start gives the static share. The controller's share is a Liberty estimate (`benches/controller_power.py`): Yosys maps the RTL onto sky130_fd_sc_hd, Icarus runs the netlist to lock and records two tracking updates with `pd_q` dithering, and OpenSTA weights that activity with the tt Liberty. The controller can't run on transistors in CI, because its netlist would need tens of gigabytes.
+The power bench (`benches/power.py`) runs the analog IP on transistors at tt, 800 MHz with `ref` and `dqs` toggling every cycle through the bench driver, 100 fF on `strobe`, and the codes at the pair that the ms bench's one-segment search aims at. The master codes start one coarse code up and move to the pair during the warm-up, as after acquisition. Each block of the top cell draws from its own supply, so the total splits into bias, master line, detector and divider, and slave path, and the current at the operating point before the clocks start gives the static share. The controller's share is a Liberty estimate (`benches/controller_power.py`): Yosys maps the RTL onto sky130_fd_sc_hd, Icarus runs the netlist to lock and records two tracking updates with `pd_q` dithering, and OpenSTA weights that activity with the tt Liberty. The controller can't run on transistors in CI, because its netlist would need tens of gigabytes.
 
 | Run (power bench, tt, 800 MHz, schematic) | Total | Analog | Static | Master | Slave | Detector | Bias | Controller |
 |---|---|---|---|---|---|---|---|---|
-| before the cuts | 16.18 | 14.33 | 3.64 | 10.33 | 3.35 | 0.43 | 0.22 | 1.85 |
-| chain held, latch gated, controller gated | 9.47 | 8.47 | 3.61 | 5.65 | 2.18 | 0.43 | 0.22 | 1.00 |
-| chain held, DAC halved, controller gated | 10.65 | 9.65 | 2.95 | 6.59 | 2.41 | 0.43 | 0.22 | 1.00 |
-| all four cuts | 8.82 | 7.82 | 2.97 | 5.12 | 2.05 | 0.43 | 0.22 | 1.00 |
+| before the cuts (17bcd0f, `signoff sim`) | 16.18 | 14.33 | 3.64 | 10.33 | 3.35 | 0.43 | 0.22 | 1.85 |
+| chain held, latch gated, controller gated (scratch merge) | 9.47 | 8.47 | 3.61 | 5.65 | 2.18 | 0.43 | 0.22 | 1.00 |
+| chain held, DAC halved, controller gated (scratch merge) | 10.65 | 9.65 | 2.95 | 6.59 | 2.41 | 0.43 | 0.22 | 1.00 |
+| all four cuts (9d0b3fd, clean-clone CI run) | 8.83 | 7.82 | 2.97 | 5.12 | 2.05 | 0.43 | 0.22 | 1.01 |
+| chain held, controller gated: this version (`signoff sim`) | 11.30 | 10.30 | 3.61 | 7.11 | 2.55 | 0.43 | 0.22 | 1.00 |
 
-All figures are in mW. The controller column is a Liberty estimate, the rest are schematic figures. The first row ran on the corner version, the others on scratch merges of the cuts; CI's run of this version is in the README. From these runs the coarse chains save about 4.0 mW, the gated hold clocks of the code latches 1.83 mW, the DAC 0.65 mW and the controller's clock gates 0.85 mW. What is left is mostly the master line's switching (about 3 mW for four segments with pd and div8), the DACs' static current (2.7 mW for five lines) and the slave path with the strobe buffer (2.0 mW).
+All figures are in mW. The controller column is a Liberty estimate, the rest are schematic figures. From these runs the coarse chains save about 4.0 mW, the gated hold clocks of the code latches 1.83 mW, the DAC 0.65 mW and the controller's clock gates 0.85 mW. With all four cuts the IP drew 8.83 mW, but the same clean-clone CI run (9d0b3fd, 58.8 minutes, SIGNOFF FAIL) showed that the latch and DAC cuts broke rows that were met before, so both were taken out again, and `power` stands in `signoff/pending` with this version's figure. What is left is mostly the master line's switching, the DACs' static current (3.3 mW for five lines) and the slave path with the strobe buffer.
+
+### Kept: the held coarse chain and the controller's clock gates
 
 - **Every coarse chain switched all fifteen buffers whatever tap was selected.** At 800 MHz the loop locks at k = 0, and one segment drew 2.57 mW at (0, 16), (4, 16) and (8, 16) alike (tt, scratch deck of one segment). Buffers 5, 9 and 13 now hold the chain behind them while their group is off: their first inverter pulls down through a 16 um footer switched by an enable from the group latches, and a 0.42 um pfet holds `mid` high. Every other buffer has the same stack with its footer tied on, and the first inverter's nfet is 1.78 um instead of 1.7 to make up for it. A segment now draws 1.77, 2.06 and 2.36 mW at those codes. The cost is a longer coarse step: tc rises by 0.9 ps at tt, 0.6 ps at fast and 1.1 to 1.5 ps at slow, and the fine range falls by about 0.025 coarse steps at every corner. F, R and the window move by under 2 ps (line bench at three corners).
 - **Holding buffer 4 would have delayed a newly selected tap 4.** On a carry from (3, 0) to (4, 31) at tt, 800 MHz, the enable crosses half supply about 100 ps after t3 rises, because it is decoded from the hold latch outputs and drives a 16 um footer. Buffer 5 is held instead, so the buffer that drives a newly selected tap always runs, and a late enable only changes that tap's load for one edge (t4 0.3 ps later, scratch window deck).
 - **One footer shared by four neighbouring buffers made every fourth rising step 0.7 ps short.** A selected tap is still rising when the next buffer pulls on the shared footer. Odd and even buffers now use separate footers, and the rising steps are flat to 0.12 ps at tt.
-- **Held taps sit low, while a segment's taps idle high when its input idles low.** The input stage inverts, so a load through `ld` at idle that enables a group makes the held taps rise, and a newly selected tap behind a held buffer then puts a runt through the segment. The fit sweep's feed segment, which loads (0, 31), (8, 31) and (15, 31) at idle, sent seven pulses for six (loop bench, tt). Moving the hold to the second inverter, so that held taps sit high, passed the feed but broke the measured segment, whose input idles high (model bench, tt, scratch merge), so no single hold level suits both. The fit sweep's feed now stays at coarse code 0 with the measured segment's fine code, which leaves its output edge as it was. In the IP the masters change codes only inside the window, where the taps are low, and every coarse step of the controller is one code, whose new tap is driven by a running buffer. A slave load with `sld` that jumps across a group while DQS idles low can put one runt on the slave output while the strobe is parked (open, harmless to the strobe).
+- **Held taps sit low, while a segment's taps idle high when its input idles low.** The input stage inverts, so a load through `ld` at idle that enables a group makes the held taps rise, and a newly selected tap behind a held buffer then puts a runt through the segment. The fit sweep's feed segment, which loads (0, 31), (8, 31) and (15, 31) at idle, sent seven pulses for six (loop bench, tt). Moving the hold to the second inverter, so that held taps sit high, passed the feed but broke the measured segment, whose input idles high (model bench, tt, scratch merge), so no single hold level suits both. The fit sweep's feed now stays at coarse code 0 with the measured segment's fine code, which leaves its output edge as it was. Its edge then reaches the measured segment about a feed's coarse span earlier, and at slow the group enables, which follow the hold latches about 1.6 ns after `ld` rises, came after the pulse: the clean-clone CI run of 9d0b3fd lost pulses in the fit sweep at slow, 533 and 800 MHz ("6 pulses sent, 5 rising and 5 falling edges came out"), so the loop and model benches gave no figures there. The sweep now waits its long settling (3 ns) after every coarse step as well as after fine steps of more than one code (loop bench at slow after the change, `signoff sim`, schematic: the fit passes, the loop locks at 533 MHz with a 10.8% settling difference, and at 800 MHz it refuses at the guard as the model does, as before). In the IP the masters change codes only inside the window, where the taps are low, and every coarse step of the controller is one code, whose new tap is driven by a running buffer. A slave load with `sld` that jumps across a group while DQS idles low can put one runt on the slave output while the strobe is parked (open, harmless to the strobe).
+- **Every flop of the controller was clocked every cycle, though 54 of 305 change in lock.** The controller took 1.85 mW at 800 MHz (Liberty estimate). Registers that hold in tracking now sit behind latch-based clock gates (`rtl/clock_gate.sv`, mapped to sky130_fd_sc_hd__dlclkp_1 in the power flow only): the acquisition and learning registers, the sequencer's state, release and carries, the codes between updates, the lock detector's history and fill mask, the watchdog's loss state, the bus registers and the agreement stages of the live codes. Each enable is true whenever its registers would change, and the ports matched the previous RTL at every edge in the rtl, reset and power testbenches. The estimate is now 1.00 mW at 800 MHz and 0.73 mW at 533 MHz. What remains is the 56-flop live-code synchroniser (0.26 mW), which must sample the `clk_ctl` codes at every edge, 0.25 mW of logic and 0.10 mW in the two clock buffers, against 0.5 mW in the plan's budget. The synthesised netlist also misses setup at 100 MHz by 0.43 ns at tt in OpenSTA (wire-load model, synthesis not timing-driven), which the controller's OpenROAD flow has still to close. Sampling the live codes only while a code register is addressed reached 0.58 mW but made reads wait a few `clk_reg` cycles, which the register interface does not allow today.
+- **Verilator never reset the gated bus registers.** Verilator starts every flop at zero, and the testbenches hold `rst_n` low from time zero, so a reset acts only at a clock edge, and the bus registers' gate was closed in reset. Each gate now also opens while its registers' reset is asserted.
+- **OpenSTA annotates VCD activity on cell pins only.** A dump of the netlist's nets annotated just the 75 ports and gave 36 mW from default activity. The testbench dumps down to the cells' ports, and the bench fails if any pin is left on default activity. OpenSTA also gives no power to a net driven by a port, so one clkbuf_16 stands in for each clock tree.
+
+### Tried and taken out: the half-current DAC and the gated latch hold stage
+
+- **The half-current DAC broke the largest fine step in CI.** In the clean-clone CI run of 9d0b3fd two of the 16 slow mismatch samples read 8.462 and 8.473 ps against the specification's 8 ps (`fine_step_max`), where the DAC's own 16-sample run on its branch had read 7.116 ps. The change is reverted, and its study follows.
 - **The fine line's DAC drew 29 iref, 2.9 mW for five lines at tt.** Every unit stays on, steered to the bias diode or the dump diode. The nfet units, which feed vbp, now run at half current (1.15 uA at tt), and the pfet bias diode is one finger of a two-finger source (2.11 against 2.05 um). A line draws 255 uA instead of 327 uA (operating point, tt, iref included), and every line-bench figure at tt, slow and fast is within about 2% of before. The largest fine step in 16 slow samples is 7.12 ps.
 - **The bias settling after a 0 to 31 step is set by the unit drains, not by the diodes.** At slow, f = 31, vbn carries 89 fF, of which 83 fF are the drains of the 65 pfet units and their switches, against 2.1 kohm of diode (scratch AC deck). Halving a diode's current doubles that resistance, so the halved side has minimum-width units (0.42/6 um). The 0 to 31 settling at slow stays 872.5 ps, but at -40 C it slowed from 957.5 to 1,308 ps at slow and from 487.5 to 587.5 ps at tt (open, with the bias reference over temperature).
 - **Halving both sides of the DAC broke the mismatch step.** With the nfet diode at half width as well, a line drew 179 uA, but the largest fine step in 16 slow samples was 8.67 ps against 8, on the rising edge, through the nfet source mirror. The fine range in the cold also fell by about 0.13 coarse steps. Every part scaled by four settled in 1.31 ns at slow, and a cascode between the units and each diode settled in 1.28 ns at half current (scratch decks).
 - **A single half-width diode changed the mirror ratio.** Through the narrow-width effect a 2.1 um pfet diode gave 6% less stage current and a 0.75 um nfet diode 15% more, and the edges split by 25 to 47 ps. A diode that is one finger of a two-finger source fixed it.
+- **The gated hold stage cost more window than the strobe path had.** In the same CI run the strobe bench's coarse step up at slow, 800 MHz gave an edge 27.34 ps off (`strobe_edge_delay`, max 25 ps), and one tt mismatch sample of the ms bench stopped with pd's sampling node at 1.06 V in the operating point, which was not traced to a cause. The latch is reverted with its study below. A hold stage gated by the change must win its window back first (a wider `lck` buffer or gated stacks), and its power-up state must be rewritten without relying on a code change.
 - **The hold stage of every code latch switched every cycle for a code that rarely changes.** `hold`, `holdb` and the pass gates of the 25 hold latches toggled on every `lck` cycle, although a master code moves at most once in eight cycles. The hold stage now opens only in a low phase whose captured code differs from the held one, and still whenever `ld` is high or no tap is on. Nine shadow latches on `hold` keep the Gray code the enables came from, each is compared with the first latch of its capture flop, and the result, masked by `en`, goes into a latch open while `lck` is high, which gates both hold clock stacks. One segment at tt, 800 MHz draws 1.225 mA with a static code against 1.429 mA before (scratch deck of one segment).
 - **The gated hold clocks cost window margin.** `lck` carries 25 um of gate where it carried 19, and the series pfets open `hold` later. `lck_lag` went from 90.5 to 94.0 ps and the window margin from 24.6 to 10.2 ps at tt, from 131 to 143.8 ps at fast and from -150.9 to -183.5 ps at slow (line bench). The strobe bench's worst edge error at tt rose from 8.17 to 13.59 ps at 800 MHz.
 - **Comparing the flop outputs did not settle before the falling edge.** q moves 260 to 300 ps after `lck` rises at tt, and the compare took about 250 ps more, so a carry's gate opened after `lck` fell. The compare reads each flop's first latch, as the filter's comparator does. Taking `hold` from an inverter on `holdb` was 33 ps late (margin -2.2 ps at tt), so `hold` comes from a NOR on a gated copy of `ck`.
-- **A latch set that powers up with a wrong tap kept it until the code changed.** The old latch rewrote its enables every cycle. If the shadow latches power up equal to the captured code, a wrong tap or two taps would stand until the next change, and the controller's reset code was the guard's own minimum code. The controller now shows fine code 30 during the bias wait and moves to (0, 31) when it leaves, so every master latch takes a change before the first guard read (rtl bench). A set with no tap still recovers through the guard (tap 0 on 233 ps after start with `ld` low, scratch deck).
-- **Every flop of the controller was clocked every cycle, though 54 of 305 change in lock.** The controller took 1.85 mW at 800 MHz (Liberty estimate). Registers that hold in tracking now sit behind latch-based clock gates (`rtl/clock_gate.sv`, mapped to sky130_fd_sc_hd__dlclkp_1 in the power flow only): the acquisition and learning registers, the sequencer's state, release and carries, the codes between updates, the lock detector's history and fill mask, the watchdog's loss state, the bus registers and the agreement stages of the live codes. Each enable is true whenever its registers would change, and the ports matched the previous RTL at every edge in the rtl, reset and power testbenches. The estimate is now 1.00 mW at 800 MHz and 0.73 mW at 533 MHz. What remains is the 56-flop live-code synchroniser (0.26 mW), which must sample the `clk_ctl` codes at every edge, 0.25 mW of logic and 0.10 mW in the two clock buffers, against 0.5 mW in the plan's budget. Sampling the live codes only while a code register is addressed reached 0.58 mW but made reads wait a few `clk_reg` cycles, which the register interface does not allow today.
-- **Verilator never reset the gated bus registers.** Verilator starts every flop at zero, and the testbenches hold `rst_n` low from time zero, so a reset acts only at a clock edge, and the bus registers' gate was closed in reset. Each gate now also opens while its registers' reset is asserted.
-- **OpenSTA annotates VCD activity on cell pins only.** A dump of the netlist's nets annotated just the 75 ports and gave 36 mW from default activity. The testbench dumps down to the cells' ports, and the bench fails if any pin is left on default activity. OpenSTA also gives no power to a net driven by a port, so one clkbuf_16 stands in for each clock tree.
+- **A latch set that powers up with a wrong tap kept it until the code changed.** The old latch rewrote its enables every cycle. If the shadow latches power up equal to the captured code, a wrong tap or two taps would stand until the next change, and the controller's reset code was the guard's own minimum code. The fix tried was a controller that shows fine code 30 during the bias wait and moves to (0, 31) when it leaves, so every master latch takes a change before the first guard read (rtl bench, 29 cases passed). It went out with the latch. A set with no tap still recovers through the guard (tap 0 on 233 ps after start with `ld` low, scratch deck).
 
 ## Loop model and loop bench
 

@@ -381,7 +381,9 @@ class Session:
         try:
             self._start()
         except BaseException:
-            self.memory.release()
+            # a failed start may already have closed the session and released its memory
+            if self.memory:
+                self.memory.release()
             raise
 
     def _start(self):

@@ -84,8 +84,25 @@ def fill(template, swaps):
     return text
 
 
+# HELD LATCHES AT THE START
+# Every deck starts with its clock low, where each detector's sampling and resolving flops hold in their
+# slave latches and its hold flop in its master. With mismatch the operating point can leave such a latch
+# at its balance point, a level it never holds (the sampling flop's output at 0.25 V at tt, 800 MHz,
+# sample 2). The .ic lines start every held latch in the logic state that the nominal operating point of
+# the master deck takes: the sampler's output high, the resolver's output low, the hold flop's master low.
+# The first ref edge overwrites the sampler, and no decision is read before it.
+HELD_LATCHES = (("xsample.s", 0), ("xresolve.s", 1), ("xhold.m", 0))
+DETECTORS = ("xpd", "xguard")
+
+
+def held_starts(vdd, detectors=DETECTORS):
+    return ".ic " + " ".join(f"v({detector}.xcore.{node})={level * vdd:g}"
+                             for detector in detectors for node, level in HELD_LATCHES)
+
+
 def common_swaps(cond):
     return {
+        "START": held_starts(cond.vdd),
         "INCLUDES": spice.includes(cond, ["segment"]),
         "PARTS": HERE / "ms_parts.cir",
         "VDD": repr(cond.vdd),

@@ -2,6 +2,7 @@
 @INCLUDES@
 .include @PARTS@
 @OPTIONS@
+@START@
 
 vdd vdd 0 @VDD@
 vss vss 0 0

@@ -357,6 +357,23 @@ def test_tran_lines_alter_every_code_source_after_the_first_run():
     assert [(words[1], words[-1]) for words in alters] == [(line.split()[0], line.split()[-1]) for line in sources]
     assert ms.code_sources((3, 17), VDD) != ms.code_sources((3, 18), VDD)
 
+def test_held_starts_name_latch_nodes_of_both_detectors_at_the_rails():
+    line = ms.held_starts(1.6)
+    assert line.startswith(".ic ")
+    pairs = dict(word.split("=") for word in line.split()[1:])
+    assert pairs["v(xpd.xcore.xsample.s)"] == "0" and pairs["v(xguard.xcore.xresolve.s)"] == "1.6"
+    assert len(pairs) == 6 and set(pairs.values()) == {"0", "1.6"}
+    cells = (ms.ROOT / "cells" / "pd.spice").read_text().lower()
+    for instance in ("xsample", "xresolve", "xhold"):
+        assert f"\n{instance} " in cells
+    flop = cells[cells.index(".subckt pd_flop"):cells.index(".ends", cells.index(".subckt pd_flop"))]
+    nodes = {word for line in flop.splitlines() if line.startswith("xm") for word in line.split()[1:4]}
+    assert {"s", "m"} <= nodes
+    for deck in ("ms_master.cir", "ms_guard.cir", "ms_detector.cir"):
+        text = (ms.HERE / deck).read_text()
+        assert "@START@" in text and "xpd " in text and "xguard " in text
+
+
 def test_fill_fails_on_a_placeholder_left_open():
     with pytest.raises(ms.BenchError):
         ms.fill("ms_segment.cir", {"VDD": "1.8"})

@@ -19,9 +19,9 @@ xl2 iref2 0 bias_load
 xl3 iref3 0 bias_load
 xl4 iref4 0 bias_load
 
-* Reference diode of a fine line, five 0.6/6 um units
+* Reference diode of a fine line, ten 0.42/6 um units
 .subckt bias_load iref vss
-xm iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bias_load
 
 .control

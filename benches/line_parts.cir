@@ -2,7 +2,7 @@
 
 * Reference diode of an unused fine line, on the other bias_ref outputs
 .subckt line_iref_load iref vss
-xm iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends line_iref_load
 
 * Load on a segment output: the next segment's input stage with its first

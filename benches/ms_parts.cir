@@ -10,7 +10,7 @@ xrestore mid out vdd vss restore_inv
 * REFERENCE DIODE OF A FINE LINE
 * Stands in on the bias outputs of segments that a deck leaves out.
 .subckt ms_iref_load iref vss
-xm iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ms_iref_load
 
 * NEXT SEGMENT INPUT

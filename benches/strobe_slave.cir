@@ -8,10 +8,10 @@ vsup vdd 0 {vsup}
 * The other four outputs carry the reference diodes of the master lines.
 ven en 0 {vsup}
 xbias en iref0 iref1 iref2 iref3 iref4 vdd 0 bias_ref
-xm1 iref1 iref1 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xm2 iref2 iref2 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xm3 iref3 iref3 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xm4 iref4 iref4 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm1 iref1 iref1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2 iref2 iref2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3 iref3 iref3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm4 iref4 iref4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DQS DRIVER
 * A segment's restoring inverter drives dqs into two input stages, as on every segment output.

@@ -3,7 +3,7 @@
 * units have no cascode: at l=6 their output resistance already holds the current,
 * and a cascode gate node on a small bias current would settle over nanoseconds.
 .subckt fine_bit f vbp vbn vrn vrp dnp dnn vdd vss k=1 wsn=0.42 wsp=0.42
-xmun sn vrn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m={k} ad=0.174 as=0.174 pd=1.78 ps=1.78 ; long unit for matching
+xmun sn vrn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 m={k} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long unit for matching, narrow for less drain on vbp
 xmsn vbp fd sn vss sky130_fd_pr__nfet_01v8 w={wsn} l=0.15 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
 xmdn dnp fb sn vss sky130_fd_pr__nfet_01v8 w={wsn} l=0.15 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
 xmup sp vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m={k} ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long unit for matching
@@ -19,9 +19,11 @@ xmi2n fd fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * STARVED STAGE
 * Sources are at minimum length. At 0.3 um they match better but cost 10 to 20 ps
-* of F, and their gate area slows vbp and vbn after a code change.
+* of F, and their gate area slows vbp and vbn after a code change. The pfet source
+* is two fingers, so that its bias diode can be about one finger. A single diode
+* of half the width gave 6% less current through the narrow-width effect.
 .subckt fine_stage a y vbp vbn vdd vss wp=4.1 wn=1.65
-xmps ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmps ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wp/2} l=0.15 m=2 ad={wp/2*0.29} as={wp/2*0.29} pd={2*(wp/2+0.29)} ps={2*(wp/2+0.29)}
 xmpw y a ps vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; wide, so the source sets the current at f = 31
 xmnw y a ns vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; lvt, 17 ps less F at slow than std
 xmns ns vbn vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -39,11 +41,13 @@ cw_y y vss 1f
 .subckt fine_line in out lck iref f0 f1 f2 f3 f4 vdd vss
 
 * REFERENCE
-* iref (10.6 uA at typical) into five units gives 2.1 uA a unit on both DACs.
-* vrp carries twice iref into ten units, so it charges the pfet gates twice as
-* fast after power-up.
-xmrn iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmrx vrp iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=10 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* iref (11.5 uA at typical) into ten units gives 1.15 uA an nfet unit, and vrp
+* carries twice iref into ten pfet units, 2.3 uA each. Only the nfet units, which
+* feed vbp, run at half current. The pfet units stay at full current, because
+* with the nfet diode halved too the nfet source mirror raised the largest fine
+* step in slow mismatch samples to 8.7 ps.
+xmrn iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrx vrp iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrp vrp vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIXED UNITS
@@ -51,7 +55,7 @@ xmrp vrp vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.5
 * f = 0 step stays under 8 ps with mismatch in the starved sources. The fixed
 * units stay at the unit length, because shorter ones moved the balance of R
 * between the edges with the corner.
-xmfn vbp iref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 m=34 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmfn vbp iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfp vbn vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=34 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BINARY UNITS
@@ -59,12 +63,15 @@ xb0 f0 vbp vbn iref vrp dnp dnn vdd vss fine_bit k=1
 xb1 f1 vbp vbn iref vrp dnp dnn vdd vss fine_bit k=2
 xb2 f2 vbp vbn iref vrp dnp dnn vdd vss fine_bit k=4
 xb3 f3 vbp vbn iref vrp dnp dnn vdd vss fine_bit k=8 wsn=0.42 wsp=0.84
-xb4 f4 vbp vbn iref vrp dnp dnn vdd vss fine_bit k=16 wsn=0.84 wsp=1.68
+xb4 f4 vbp vbn iref vrp dnp dnn vdd vss fine_bit k=16 wsn=0.42 wsp=1.68
 
 * BIAS DIODES
-xmdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+* xmdp is one source finger widened by 3%, which holds the stage current within
+* 1% of the full-current DAC at tt and slow. vbp and vbn settle on the diode's
+* gm against the drains of the units steered to them at f = 31.
+xmdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.11 l=0.15 ad=0.6119 as=0.6119 pd=4.8 ps=4.8
 xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmddp dnp dnp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; dump replica
+xmddp dnp dnp vdd vdd sky130_fd_pr__pfet_01v8 w=2.11 l=0.15 ad=0.6119 as=0.6119 pd=4.8 ps=4.8 ; dump replica
 xmddn dnn dnn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cw_vbp vbp vss 3f ; 30 um to the stage
 cw_vbn vbn vss 3f

@@ -306,7 +306,7 @@ The corner version was read as built, with a scratch run of the whole IP on tran
    * - DR46
      - The whole IP drew 16.2 mW at tt, 800 MHz against 10 mW (power bench, with the controller's Liberty estimate of 1.85 mW). Every coarse chain switched all fifteen buffers at k = 0, every DAC unit stayed on, the code latches' hold clocks switched every cycle, and every controller flop was clocked every cycle.
      - Serious
-     - Buffers past the selected group are held and the controller's holding registers sit behind clock gates (power bench: 11.3 mW, controller 1.0 mW of it a Liberty estimate; open, ``power`` pending). A half-current DAC and a code latch whose hold stage opens only on a change brought the IP to 8.8 mW, but broke ``fine_step_max`` and ``strobe_edge_delay`` in CI and were taken out (design notes, power).
+     - Buffers past the selected group are held, the DAC's nfet units run at half current, and the controller's holding registers sit behind clock gates (power bench: 10.65 mW, controller 1.0 mW of it a Liberty estimate; open, ``power`` pending). A code latch whose hold stage opens only on a change brought the IP to 8.8 mW but broke ``strobe_edge_delay`` in CI and was taken out (design notes, power).
      - Project row ``power`` (power bench, tt, 800 MHz), with its parts by block in the bench's log.
    * - DR54
      - The synthesised controller on transistors would need tens of gigabytes and hours of CPU for two updates, so it can't run in CI.
@@ -316,7 +316,7 @@ The corner version was read as built, with a scratch run of the whole IP on tran
    * - DR55
      - Sizing the line for matching and split before the power cuts would size it twice, since gating the chain, scaling the DAC and reclocking the latch move every edge, R, tc and the window again. A DAC at 1/N of the starved current also slows its bias nodes.
      - Serious
-     - The power cuts come first, then the bias reference over temperature, then the sizing for matching and the guard. The 0 to 31 bias settling is held to 925 ps at slow. The closed loop's rows come first in the limits, since signoff starts runs in row order.
+     - The power cuts come first, then the bias reference over temperature, then the sizing for matching and the guard. The 0 to 31 bias settling with the half-current DAC is 872.5 ps at slow and 922.5 ps at slow, 25 C, within 925 ps, but 1,308 ps at slow, -40 C (957.5 ps before), which is left to the bias reference over temperature (line bench, schematic). The closed loop's rows come first in the limits, since signoff starts runs in row order.
      - ``bias_settle_ps`` of the line bench at every corner. The line, ms, strobe and loop rows run again on the cut line in CI.
 
 Found while building
@@ -353,3 +353,13 @@ Cases met while building the corners, outside the reviews, that changed the plan
      - Moderate
      - The fit sweep's feed stays at coarse code 0 with the measured fine code. Masters change codes only in the window, and the controller's coarse steps are one code, whose new tap is driven by a running buffer. A slave load across a group at idle can still put one runt on the slave output while the strobe is parked.
      - Loop and model benches' fit sweeps at every corner (the sweep waits 3 ns after a coarse step). Strobe bench (slave loads while parked).
+   * - B6
+     - With mismatch the ms decks' operating point twice left pd's sampling flop, whose slave latch holds while ``ref`` is low, at its balance point (output at 1.06 and 0.25 V), and the bench stopped without a figure.
+     - Moderate (sign-off)
+     - The master, guard and detector decks start every held latch of pd and pd_guard in the nominal operating point's state through ``.ic``. The first ``ref`` edge overwrites the sampler before any decision is read.
+     - ms bench at tt, 800 MHz, sample 2 (runs through). ``tests/test_ms.py`` (the held latches' nodes and levels).
+   * - B7
+     - Devices added to a cell move the fixed-seed mismatch draw of every device after them. The held coarse chain's devices moved ``fine_step_max`` from 7.18 to 8.60 ps and ``slave_delay`` from 23.8 to 36.3 ps with the fine line and slave unchanged, and a half-current DAC judged by its own branch's draw was blamed for the same fine-step misses.
+     - Serious
+     - Open: the starved sources are to be sized for matching, so that the rows hold over draws. ``fine_step_max`` and ``slave_delay`` stand in ``signoff/pending``.
+     - ``fine_step_max`` (16 slow samples, line bench; 16 more at a second seed with ``signoff sim --seed 2``, design notes, power) and ``slave_delay`` (12 samples, ms bench).

@@ -129,6 +129,7 @@ These three attempts are the recorded attempts for every row that misses because
 - **Two inverters on the guard's D path refused good lines.** They cost 28 to 34 ps at fast, which would refuse 800 MHz at tt for F above about 284 ps. The guard has one 0.84/0.6 um inverter, and its threshold is -16.2 ps at fast, -23.5 at tt and -34.6 at slow (ms bench walks and a scratch walk at fast). It is sized at fast to cover 1% of duty at 800 MHz (12.5 ps). It does not cover 1% at 533 MHz (18.8 ps), where the minimum master delay is at least 400 ps short of T at every corner run.
 - **A segment fed by a segment is slower than one fed by the bench driver.** In a master run at tt, 800 MHz, each segment was 4.5 ps slower on a rising input edge and about 12 ps slower on a falling one than the lone segment, because the restoring inverter's edge follows the starved ramp into it. The ms bench aims its pair search at the master's measured offset.
 - **False operating points with bypass.** With ``bypass=1``, after dynamic gmin stepping failed, the master deck twice came back with every logic node near 0.8 V and the bias at a third of its current. A session whose log says so is rerun without bypass, and every run checks that its logic nodes start at a rail.
+- **A held latch of a detector could start at its balance point.** Every ms deck starts with its clock low, where pd's and the guard's sampling and resolving flops hold in their slave latches and the hold flop in its master. With mismatch the operating point twice left the sampling flop's slave between the rails, with its output at 1.06 V (tt, 533 MHz, sample 3, CI run of 9d0b3fd) and at 0.25 V (tt, 800 MHz, sample 2, CI run of acb1506), and the bench stopped, as it must. The master, guard and detector decks now start every held latch in the state of the nominal operating point through `.ic` (the sampler's output high, the resolver's output low, the hold flop's master low). The first `ref` edge overwrites the sampler before any decision is read, and the nominal runs give the same figures as before (ms bench, tt, 800 MHz, `signoff sim`, schematic). Sample 2 at 800 MHz now runs through and reads a slave error of 34.3 ps.
 - **Parsing the master deck costs as much as simulating it.** Parameter expansion took 63 s and parsing 33 s for about 2,800 devices, against 58 s of analysis, and a ``reset`` repeats both.
 
 - **The bench driver stretches ``ref``'s high time.** It adds 5.2 to 7.9 ps of high time at the ``ref`` pin, so the first guard runs at "49 and 51%" were really at about 49.45 and 51.45%. The ms bench now corrects the source by the stretch measured at the detector walk's clock pin, which carries ``ref``'s loads, and the pin duties land within 0.02% of 49% and 51%.
@@ -156,11 +157,12 @@ The power bench (`benches/power.py`) runs the analog IP on transistors at tt, 80
 | chain held, latch gated, controller gated (scratch merge) | 9.47 | 8.47 | 3.61 | 5.65 | 2.18 | 0.43 | 0.22 | 1.00 |
 | chain held, DAC halved, controller gated (scratch merge) | 10.65 | 9.65 | 2.95 | 6.59 | 2.41 | 0.43 | 0.22 | 1.00 |
 | all four cuts (9d0b3fd, clean-clone CI run) | 8.83 | 7.82 | 2.97 | 5.12 | 2.05 | 0.43 | 0.22 | 1.01 |
-| chain held, controller gated: this version (`signoff sim`) | 11.30 | 10.30 | 3.61 | 7.11 | 2.55 | 0.43 | 0.22 | 1.00 |
+| chain held, controller gated (acb1506, `signoff sim`) | 11.30 | 10.30 | 3.61 | 7.11 | 2.55 | 0.43 | 0.22 | 1.00 |
+| chain held, DAC halved, controller gated: this version (`signoff sim`) | 10.65 | 9.65 | 2.95 | 6.59 | 2.41 | 0.43 | 0.22 | 1.00 |
 
-All figures are in mW. The controller column is a Liberty estimate, the rest are schematic figures. From these runs the coarse chains save about 4.0 mW, the gated hold clocks of the code latches 1.83 mW, the DAC 0.65 mW and the controller's clock gates 0.85 mW. With all four cuts the IP drew 8.83 mW, but the same clean-clone CI run (9d0b3fd, 58.8 minutes, SIGNOFF FAIL) showed that the latch and DAC cuts broke rows that were met before, so both were taken out again, and `power` stands in `signoff/pending` with this version's figure. What is left is mostly the master line's switching, the DACs' static current (3.3 mW for five lines) and the slave path with the strobe buffer.
+All figures are in mW. The controller column is a Liberty estimate, the rest are schematic figures. From these runs the coarse chains save about 4.0 mW, the gated hold clocks of the code latches 1.83 mW, the DAC 0.65 mW and the controller's clock gates 0.85 mW. With all four cuts the IP drew 8.83 mW, but the same clean-clone CI run (9d0b3fd, 58.8 minutes, SIGNOFF FAIL) missed `fine_step_max` and `strobe_edge_delay`, and both the latch and the DAC were taken out. The fine-step misses turned out to come from the held chain's mismatch draw and not from the DAC (below), so the DAC is back, and this version draws 10.65 mW. The gated latch stays out, since its window cost is its own. Three attempts are recorded (the chain, the DAC and the latch, with the controller's gates beside them), and `power` stands in `signoff/pending` with this version's figure. What is left is mostly the master line's switching, the DACs' static current and the slave path with the strobe buffer.
 
-### Kept: the held coarse chain and the controller's clock gates
+### Kept: the held coarse chain, the controller's clock gates and the half-current DAC
 
 - **Every coarse chain switched all fifteen buffers whatever tap was selected.** At 800 MHz the loop locks at k = 0, and one segment drew 2.57 mW at (0, 16), (4, 16) and (8, 16) alike (tt, scratch deck of one segment). Buffers 5, 9 and 13 now hold the chain behind them while their group is off: their first inverter pulls down through a 16 um footer switched by an enable from the group latches, and a 0.42 um pfet holds `mid` high. Every other buffer has the same stack with its footer tied on, and the first inverter's nfet is 1.78 um instead of 1.7 to make up for it. A segment now draws 1.77, 2.06 and 2.36 mW at those codes. The cost is a longer coarse step: tc rises by 0.9 ps at tt, 0.6 ps at fast and 1.1 to 1.5 ps at slow, and the fine range falls by about 0.025 coarse steps at every corner. F, R and the window move by under 2 ps (line bench at three corners).
 - **Holding buffer 4 would have delayed a newly selected tap 4.** On a carry from (3, 0) to (4, 31) at tt, 800 MHz, the enable crosses half supply about 100 ps after t3 rises, because it is decoded from the hold latch outputs and drives a 16 um footer. Buffer 5 is held instead, so the buffer that drives a newly selected tap always runs, and a late enable only changes that tap's load for one edge (t4 0.3 ps later, scratch window deck).
@@ -170,13 +172,14 @@ All figures are in mW. The controller column is a Liberty estimate, the rest are
 - **Verilator never reset the gated bus registers.** Verilator starts every flop at zero, and the testbenches hold `rst_n` low from time zero, so a reset acts only at a clock edge, and the bus registers' gate was closed in reset. Each gate now also opens while its registers' reset is asserted.
 - **OpenSTA annotates VCD activity on cell pins only.** A dump of the netlist's nets annotated just the 75 ports and gave 36 mW from default activity. The testbench dumps down to the cells' ports, and the bench fails if any pin is left on default activity. OpenSTA also gives no power to a net driven by a port, so one clkbuf_16 stands in for each clock tree.
 
-### Tried and taken out: the half-current DAC and the gated latch hold stage
-
-- **The half-current DAC broke the largest fine step in CI.** In the clean-clone CI run of 9d0b3fd two of the 16 slow mismatch samples read 8.462 and 8.473 ps against the specification's 8 ps (`fine_step_max`), where the DAC's own 16-sample run on its branch had read 7.116 ps. The change is reverted, and its study follows.
+- **The half-current DAC is back: the slow fine-step misses were the held chain's mismatch draw.** The clean-clone CI run of 9d0b3fd read 8.462 and 8.473 ps in slow samples 6 and 1 (`fine_step_max`, max 8 ps), and the DAC was blamed because its own 16-sample run on its branch had read 7.116 ps. Without the DAC, the next CI run (acb1506) read 8.599 and 8.579 ps in the same two samples, and with the DAC back they read 8.462 and 8.473 ps again (line bench, slow, 16 samples, `signoff sim`, schematic). Tying the chain's group enables high in the line deck gave every sample's figures to the last digit, so the held state does not move the steps: the chain's new devices move the mismatch draw of every device after them in the netlist, as the kick latch did for the slave (Mismatch samples of the slave). Both misses are on the rising edge, in the samples whose split at k = 0 is largest (89.7 and 86.9 ps). Over two seeds the split at k = 0 spread from 5.6 to 89.7 and from 3.4 to 78.7 ps with the held chain, against 1.6 to 38.4 and 3.0 to 40.3 ps on the netlists before it (16 slow samples each). The path at k = 0 holds the same devices in both, so why the new draws spread the split twice as wide is not explained. The repair is the starved sources' matching, which is not made yet, and `fine_step_max` stands in `signoff/pending` with 8.47 ps.
 - **The fine line's DAC drew 29 iref, 2.9 mW for five lines at tt.** Every unit stays on, steered to the bias diode or the dump diode. The nfet units, which feed vbp, now run at half current (1.15 uA at tt), and the pfet bias diode is one finger of a two-finger source (2.11 against 2.05 um). A line draws 255 uA instead of 327 uA (operating point, tt, iref included), and every line-bench figure at tt, slow and fast is within about 2% of before. The largest fine step in 16 slow samples is 7.12 ps.
 - **The bias settling after a 0 to 31 step is set by the unit drains, not by the diodes.** At slow, f = 31, vbn carries 89 fF, of which 83 fF are the drains of the 65 pfet units and their switches, against 2.1 kohm of diode (scratch AC deck). Halving a diode's current doubles that resistance, so the halved side has minimum-width units (0.42/6 um). The 0 to 31 settling at slow stays 872.5 ps, but at -40 C it slowed from 957.5 to 1,308 ps at slow and from 487.5 to 587.5 ps at tt (open, with the bias reference over temperature).
 - **Halving both sides of the DAC broke the mismatch step.** With the nfet diode at half width as well, a line drew 179 uA, but the largest fine step in 16 slow samples was 8.67 ps against 8, on the rising edge, through the nfet source mirror. The fine range in the cold also fell by about 0.13 coarse steps. Every part scaled by four settled in 1.31 ns at slow, and a cascode between the units and each diode settled in 1.28 ns at half current (scratch decks).
 - **A single half-width diode changed the mirror ratio.** Through the narrow-width effect a 2.1 um pfet diode gave 6% less stage current and a 0.75 um nfet diode 15% more, and the edges split by 25 to 47 ps. A diode that is one finger of a two-finger source fixed it.
+
+### Tried and taken out: the gated latch hold stage
+
 - **The gated hold stage cost more window than the strobe path had.** In the same CI run the strobe bench's coarse step up at slow, 800 MHz gave an edge 27.34 ps off (`strobe_edge_delay`, max 25 ps), and one tt mismatch sample of the ms bench stopped with pd's sampling node at 1.06 V in the operating point, which was not traced to a cause. The latch is reverted with its study below. A hold stage gated by the change must win its window back first (a wider `lck` buffer or gated stacks), and its power-up state must be rewritten without relying on a code change.
 - **The hold stage of every code latch switched every cycle for a code that rarely changes.** `hold`, `holdb` and the pass gates of the 25 hold latches toggled on every `lck` cycle, although a master code moves at most once in eight cycles. The hold stage now opens only in a low phase whose captured code differs from the held one, and still whenever `ld` is high or no tap is on. Nine shadow latches on `hold` keep the Gray code the enables came from, each is compared with the first latch of its capture flop, and the result, masked by `en`, goes into a latch open while `lck` is high, which gates both hold clock stacks. One segment at tt, 800 MHz draws 1.225 mA with a static code against 1.429 mA before (scratch deck of one segment).
 - **The gated hold clocks cost window margin.** `lck` carries 25 um of gate where it carried 19, and the series pfets open `hold` later. `lck_lag` went from 90.5 to 94.0 ps and the window margin from 24.6 to 10.2 ps at tt, from 131 to 143.8 ps at fast and from -150.9 to -183.5 ps at slow (line bench). The strobe bench's worst edge error at tt rose from 8.17 to 13.59 ps at 800 MHz.
@@ -316,3 +319,5 @@ Three attempts at `slave_delay` were run after this version's design, on scratch
 The master's figures did not move in any of them (ms bench, tt, schematic). Attempt 2 slows the slave's output edge from 71 to 84 ps, and the strobe bench's worst edge error at tt, 800 MHz moves from 9.15 to 9.72 ps. Its mismatch samples at 533 MHz still miss: 20.4, 18.2, 46.0, 13.2 and 2.4 ps (sample 4 gave no value, because its master deck waited past its time-out for memory on a machine shared with a CI run). In sample 3 the rising edge reads +2.5 ps and the falling one +46.0 ps, and the falling edge alone spans 66 ps over the samples, so the miss is the split that mismatch in the slave's starved stage puts between the edges, which no fixed offset removes. A restoring stage of three inverters cut the edge dependence to 1.7 and 2.3 ps but added 42 ps a segment, against 29 ps between D(0, 31) and T/4 at tt, 800 MHz, so it was not run further. The edge split under mismatch is the next thing to work on, and centring helps only after it.
 
 In the CI run of this version every one of the twelve samples met 25 ps: the larger edge error of each read 22.7, 21.0, 20.5, 14.1, 8.0 and 16.0 ps at 533 MHz and 18.9, 20.6, 23.8, 15.5, 10.0 and 19.1 ps at 800 MHz (ms bench, tt, schematic), so `slave_delay` is met and left the pending list. These are other draws than the runs above, because bias_ref gained two devices (the kick latch), which moves the mismatch draw of every later device. The rising edge spans 16 ps over the samples and the falling edge 39 ps at 533 MHz and 37 ps at 800 MHz, so the split is still the larger part of the spread, and the worst sample leaves 1.2 ps.
+
+The held coarse chain moved the draw again, and `slave_delay` is missed once more. With the ms decks' held latches started in a logic state (Detector and range guard) and the half-current DAC, the larger edge error of each sample reads 22.0, 36.9, 20.2, 22.0, 19.5 and 33.5 ps at 533 MHz and 23.7, 34.9, 19.6, 27.8, 20.1 and 29.7 ps at 800 MHz (ms bench, tt, `signoff sim`, schematic), five of twelve over 25 ps. Sample 2 misses on the rising edge (-36.9 and -34.9 ps) and samples 4 and 6 on the falling one, while the nominal runs read 17.0 and 17.6 ps. Without the DAC the same samples read 23.3, 36.3, 21.9, 26.6, 20.3 and 33.2 ps at 533 MHz and 24.9, 34.3, 17.7, 26.8, 21.0 and 31.3 ps at 800 MHz, six of twelve over 25 ps, so the DAC moves a sample by up to 4.6 ps either way but not the misses. `slave_delay` stands in `signoff/pending` until the starved sources are sized for matching and the slave's nominal error is centred.

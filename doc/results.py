@@ -65,15 +65,47 @@ def benches():
     return {bench["name"] for bench in config.get("bench", [])}
 
 
-def table(found, measured, pending):
+# ROWS WITHOUT A FIGURE IN THE REPORT
+# signoff 1.6c reads each out_of_reach record of the locked limits as a file name and reports that error in
+# place of the row's own, and a row with a failed run has no figures in values.csv at all. For such a row the
+# table takes the figures of the runs that gave one from their logs and counts the rest.
+RUN_NAME = re.compile(r"^(tt|slow|fast)(?:_fclk_([0-9.e+]+))?$")
+
+
+def logged(row, spec):
+    """(points, runs asked, runs without the figure) from spec/BENCH/RUN/command.log of the row's plain runs."""
+    bench, name = row["figure"].split(".", 1)
+    rates = row.get("at", {}).get("fclk")
+    points, asked, missing = [], 0, 0
+    for folder in sorted((spec / bench).iterdir()) if (spec / bench).is_dir() else []:
+        match = RUN_NAME.match(folder.name)
+        if not match or (rates and match.group(2) is None) or (not rates and match.group(2)):
+            continue
+        asked += 1
+        log = folder / "command.log"
+        found = re.findall(rf"^{re.escape(name)} = (\S+)$", log.read_text(errors="replace"), re.M) if log.is_file() else []
+        if len(found) != 1:
+            missing += 1
+            continue
+        where = match.group(1) + (f" fclk={match.group(2)}" if match.group(2) else "")
+        points.append((float(found[0]), where))
+    return points, asked, missing
+
+
+def table(found, measured, pending, spec=None):
     lines = ["| Row | Limit | Worst figure | Where | Status | Bench | From |", "|---|---|---|---|---|---|---|"]
     for row in found:
         bench = row["figure"].split(".")[0]
         points = measured.get(row["name"], [])
+        note = ""
+        if not points and row.get("out_of_reach") and spec is not None:
+            points, asked, missing = logged(row, spec)
+            note = " (figure from the bench's log"
+            note += f", {missing} of {asked} runs without it)" if missing else ")"
         if points:
             value, where = worst(row, points)
             figure = f"{value:.4g} {row.get('unit', '')}".strip()
-            status = "met" if within(row, value) else "unmet"
+            status = ("met" if within(row, value) else "unmet") + note
         else:
             built = bench in benches()
             figure, where, status = "no figure", "", "bench failed" if built else "bench not built"
@@ -97,7 +129,7 @@ def main(argv):
     if BEGIN not in text or END not in text:
         print("README.md has no results markers", file=sys.stderr)
         return 1
-    body = table(rows(), measured, pending)
+    body = table(rows(), measured, pending, Path(argv[1]).resolve().parent)
     text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: f"{BEGIN}\n{body}\n{END}", text, flags=re.S)
     readme.write_text(text)
     return 0

@@ -32,19 +32,19 @@ Every row of the specification is listed with its limit and the worst figure of 
 |---|---|---|---|---|---|---|
 | lock_tt | ≥ 1 1 = locked | 1 1 = locked | tt fclk=533333000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
 | lock_corners | ≥ 1 1 = locked | 0 1 = locked | slow fclk=800000000.0 | unmet, pending | `loop` | model (settling run) and schematic (ten-cycle run) |
-| model_settle | ≤ 20 % | 12.12 % | slow fclk=533333000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
-| model_pair | ≥ 1 1 = same | 0 1 = same | fast fclk=533333000.0 | unmet, pending | `loop` | model (settling run) and schematic (ten-cycle run) |
+| model_settle | ≤ 20 % | 13.78 % | tt fclk=533333000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
+| model_pair | ≥ 1 1 = same | 0 1 = same | fast fclk=800000000.0 | unmet, pending | `loop` | model (settling run) and schematic (ten-cycle run) |
 | range_spare | ≥ 1 codes | -2 codes | slow fclk=800000000.0 | unmet, pending | `ms` | schematic |
 | lock_pair_hot | ≥ 0 codes | -2 codes | tt fclk=800000000.0 temp=125 | unmet, pending | `ms` | schematic |
-| fine_step_positive | ≥ 0.1 ps | 1.25 ps | slow sample 11 | met | `line` | schematic |
-| fine_step_max | ≤ 8 ps | 7.184 ps | slow sample 7 | met | `line` | schematic |
+| fine_step_positive | ≥ 0.1 ps | 0.8766 ps | slow sample 2 | met | `line` | schematic |
+| fine_step_max | ≤ 8 ps | 8.473 ps | slow sample 1 | unmet, pending | `line` | schematic |
 | fine_step_positive_corners | ≥ 0.1 ps | no figure |  | bench failed, pending | `line` | schematic |
 | fine_range | ≥ 1.2 coarse steps | no figure |  | bench failed, pending | `line` | schematic |
-| slave_delay | ≤ 25 ps | 23.84 ps | tt fclk=800000000.0 sample 3 | met | `ms` | schematic |
-| slave_delay_corners | ≤ 25 ps | 64.22 ps | slow fclk=800000000.0 | unmet, pending | `ms` | schematic |
-| strobe_no_runt | ≥ 40 % of period | 45.09 % of period | slow fclk=800000000.0 | met | `strobe` | schematic |
+| slave_delay | ≤ 25 ps | 36.89 ps | tt fclk=533333000.0 sample 2 | unmet, pending | `ms` | schematic |
+| slave_delay_corners | ≤ 25 ps | 64.06 ps | slow fclk=800000000.0 | unmet, pending | `ms` | schematic |
+| strobe_no_runt | ≥ 40 % of period | 45.01 % of period | slow fclk=800000000.0 | met | `strobe` | schematic |
 | ripple_jitter | ≤ 25 ps | no figure |  | bench not built, pending | `ripple` | schematic |
-| power | ≤ 10 mW | no figure |  | bench not built, pending | `power` | schematic |
+| power | ≤ 10 mW | 10.65 mW | tt fclk=800000000.0 | unmet, pending | `power` | schematic |
 | lock_time | ≤ 1024 cycles | 1100 cycles | slow fclk=800000000.0 | unmet, pending | `model` | model |
 | refloss_flag | ≤ 200 ns | 87.01 ns | fast fclk=533333000.0 | met | `model` | model |
 | refloss_park | ≥ 1 1 = parked low | 1 1 = parked low | fast fclk=533333000.0 | met | `model` | model |
@@ -57,15 +57,15 @@ Every row of the specification is listed with its limit and the worst figure of 
 | flow_slack_fast | ≥ 0 ns | no figure |  | bench not built, pending | `flow` | routed netlist |
 | rj_estimate | ≤ 2 ps rms | no figure |  | bench not built (stretch) | `rj` | estimate |
 | vt_shift_lock | ≥ 1 1 = locked | no figure |  | bench not built (stretch) | `vtshift` | schematic |
-| fine_range_low_res | ≥ 1.2 coarse steps | 1.263 coarse steps | slow | met | `line` | schematic |
-| edge_split | ≤ 10 ps | 8.123 ps | tt | met | `line` | schematic |
+| fine_range_low_res | ≥ 1.2 coarse steps | 1.232 coarse steps | slow | met | `line` | schematic |
+| edge_split | ≤ 10 ps | 8.168 ps | tt | met | `line` | schematic |
 | false_lock | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
 | false_lock_model | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `model` | model |
-| strobe_edge_delay | ≤ 25 ps | 15.07 ps | slow fclk=800000000.0 | met | `strobe` | schematic |
-| code_window | ≥ 0 ps | 24.6 ps | tt | met | `line` | schematic |
+| strobe_edge_delay | ≤ 25 ps | 14.77 ps | slow fclk=800000000.0 | met | `strobe` | schematic |
+| code_window | ≥ 0 ps | 26.36 ps | tt | met | `line` | schematic |
 <!-- results: end -->
 
-The closed loop locks at the typical corner at both rates, and at every other corner and rate where the line has a lock pair (loop bench, schematic, this version's CI run). At tt, 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 13) and (3, 12) in 116 cycles, the model on the same pair, and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +10.4 ps. At tt, 800 MHz both settle on (0, 16) and (0, 15) in 150 cycles, and the ten-cycle run decides 1 then 0 with a correction of +7.9 ps. In the same run the loop locks at slow, 533 MHz ((1, 27)/(1, 26), 132 cycles), at fast, 533 MHz ((6, 12)/(6, 11), 164 cycles, correction +9.3 ps) and at fast, 800 MHz ((2, 15)/(2, 14), 166 cycles). At fast, 533 MHz the settling run had cycled over three codes: the behavioural master's edge moved by up to 0.9 ps from cycle to cycle with steps of a fiftieth of a period, and a code within a picosecond of the detector's threshold was decided either way. The settling and model runs now step at the replay's 5 ps (design notes, loop model and loop bench). `same_pair` is 1 at fast, 800 MHz and slow, 800 MHz, but 0 at the other four points: at slow and fast, 533 MHz the model holds the neighbouring pair ((1, 26)/(1, 25) and (6, 13)/(6, 12)), and at tt the whole IP's master at the longer code of the pair stays short of the period plus the detector skew. The design notes trace that gap to seg0 and to the settling run's detector, with three recorded attempts. At slow the segment's fixed delay (377 ps) is longer than a quarter period at 800 MHz, and the range guard refuses to lock, in the model and with pd and pd_guard on transistors alike (`cal_fail` = 1, `false_lock` = 0). The design notes give the three recorded attempts at the range rows.
+The closed loop locks at the typical corner at both rates, and at every other corner and rate where the line has a lock pair (loop bench, schematic, clean-clone CI run of 6f5378a). At tt, 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 14) and (3, 13) in 116 cycles, and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +10.2 ps. At tt, 800 MHz the settling run settles on (0, 16) and (0, 15) in 118 cycles, and the ten-cycle run decides 1 then 0 with a correction of +7.2 ps. At tt the model settles 16 cycles later than the settling run at both rates (132 and 134 cycles, `model_settle` 13.8% against 20%). In the same run the loop locks at slow, 533 MHz ((1, 27)/(1, 26), 148 cycles), at fast, 533 MHz (148 cycles, correction +8.6 ps) and at fast, 800 MHz ((2, 15)/(2, 14), 166 cycles, correction +7.9 ps). `same_pair` is 1 at fast, 533 MHz and slow, 800 MHz, but 0 at the other four points: at tt, slow, 533 MHz and fast, 800 MHz the settling run ends one fine code from the replay's pair, and the whole IP's master at the longer code of the pair stays short of the period plus the detector skew. The design notes trace that gap to seg0 and to the settling run's detector, with three recorded attempts. At slow the segment's fixed delay (377 ps) is longer than a quarter period at 800 MHz, and the range guard refuses to lock, in the model and with pd and pd_guard on transistors alike (`cal_fail` = 1, `false_lock` = 0). The design notes give the three recorded attempts at the range rows.
 
 ![Lock transient, tt, 533 MHz](doc/lock_tt_533.png)
 
@@ -84,7 +84,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with `read_slang` and OpenSTA (`sta`) for the controller's power estimate, and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`, which both make commands install).
 
-The table above comes from the clean-clone CI run of 31ab961 (39.2 minutes, SIGNOFF OPEN). This version has not had a whole CI run of its own. The last clean-clone CI run, of 9d0b3fd, took 58.8 minutes (3,530 s) on 8 cores here and ended SIGNOFF FAIL: that version also carried a half-current DAC and a code latch gated on a change, which broke `fine_step_max` (8.47 ps in two slow samples) and `strobe_edge_delay` (27.3 ps at slow, 800 MHz), and a fit sweep whose feed segment had been moved to coarse code 0 lost pulses at slow, so the loop and model benches gave no figures there. The DAC and latch changes are taken out again and the fit sweep waits 3 ns after a coarse step; on this version the loop bench passes its fit sweep at slow and the strobe bench at slow, 800 MHz reads 15.09 ps (`signoff sim`, schematic), but the other rows were not rerun. CI runs of earlier versions took 93.5 to 106 minutes on other machines of the same kind, where the same bench runs took two to three times the CPU, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
+The table above comes from the clean-clone CI run of 6f5378a, which took 55.4 minutes (3,324 s) on 8 cores here and ended SIGNOFF OPEN; its bench runs printed 362 CPU minutes (ms 162, loop 127, line 32, model 20, strobe 13, power 7). The ms bench's twelve mismatch samples now need five to seven master runs each where the earlier draw needed fewer, and took 405 to 727 CPU s each. The same version's first clean-clone run shared the machine with two scratch studies and took 67.2 minutes; in it the ms master session at fast, 533 MHz passed its 900 s limit, so that run gave no lock figures, which only its log shows, because signoff reports the out_of_reach error of `range_spare` and `slave_delay_corners` in place of the row's own (`out_of_reach_records` in `signoff/pending`). Where a row has out_of_reach records and no figure in the report, the table takes the figures from the bench runs' logs and counts the runs without one. Versions before this one took 39.2 and 42.7 minutes here, and 93.5 to 106 minutes on other machines of the same kind, where the same bench runs took two to three times the CPU, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
 
 ## Layout of the repository
 

@@ -73,6 +73,26 @@ Attempt 1 flattened the spread to 1.00, but its current rose by 28% at tt and 46
 
 The latch holds kd high once the replica has passed the threshold, so the kick fires once per start and can't re-arm when the output settles below it. Armed by `en`, the latch set during the supply ramp before the reference was up, and the ramp start-up ran without a kick. Armed by `st`, which stays high until g1 rises, the kick fires as before. Current, range, split and window at tt, slow and fast moved by under 0.5% (line bench). The worst start-up at the three corners is now 243 ns (fast), so the controller's bias wait went from 44 to 52 `clk_ctl` cycles (520 ns at 100 MHz, twice 260 ns), and the rtl bench's worst lock from reset went from 718 to 782 cycles.
 
+### Bias reference over temperature (studies, not yet in the cell)
+
+The present reference gives 16.6, 11.5, 7.7 and 5.5 uA at -40, 25, 85 and 125 C on a typical die, and slow silicon carries more than typical silicon (12.7 against 11.5 uA at 25 C), so a typical die loses its 800 MHz pair when warm and the fine range falls to 0.98 coarse steps at slow, 25 C (line bench, schematic). The output is Vx/R1 - (vdd - Vx)/R2 - Ib. At tt, Vx falls from 0.60 to 0.53 V over the range while the poly resistors rise 9%, so Vx/R1 goes from 48 to 39 uA, and Ib, a PTAT current of 8 to 10.6 uA, is subtracted. The output is a small difference of large terms with a gain of about 3 to 4 from Vx. For 9.1 uA at tt, 125 C and at most 8.0 uA at slow, ss silicon may carry at most 0.83 of the typical current at equal supply, resistors and temperature, so the output must fall with threshold voltage.
+
+Two directions were studied on scratch decks of the reference alone into five fine-line loads (I in uA at -40 / 25 / 125 C; tt 1.8 V nominal, slow 1.71 V high resistors, fast 1.89 V low resistors) and then on the line bench in copies of the project.
+
+| Attempt | Change | tt | slow | fast | slow, low R |
+|---|---|---|---|---|---|
+| present cell | | 16.57 / 11.50 / 5.48 | 15.49 / 12.65 / 7.65 | 15.55 / 9.45 / 2.47 | 18.03 / 15.00 / 8.45 |
+| A1 | Ib = Ip/4, R1 and R2 refitted | 12.60 / 11.52 / 10.91 | 11.98 / 11.88 / 11.40 | 12.06 / 10.90 / 10.37 | 14.68 / 15.28 / 15.40 |
+| A3 | Ib = Ip/4, xa1 standard Vt, xm1 a 5 V nfet | 11.68 / 11.49 / 12.73 | 11.33 / 11.07 / 11.96 | 12.58 / 12.52 / 14.24 | 17.55 / 17.33 / 18.17 |
+| A7 | Ib = Ip/2, xm1 2.5/7.3 um, outputs 16/2 um | 16.52 / 11.54 / 5.77 | 16.93 / 12.94 / 7.89 | 15.46 / 9.47 / 2.81 | 20.84 / 15.70 / 7.90 |
+| B2 | standard pfet diode against a low-Vt pfet, all poly | 11.82 / 11.51 / 10.81 | 6.30 / 6.30 / 5.99 | 18.61 / 17.89 / 16.67 | 7.78 / 7.74 / 7.35 |
+| B6 | as B2, R1 60% n+ diffusion | 11.72 / 11.49 / 10.70 | 7.70 / 7.77 / 7.32 | 16.09 / 15.51 / 14.28 | 8.53 / 8.63 / 8.12 |
+| B7 | as B2, R1 80% n+ diffusion, start-up and kick | 12.11 / 11.44 / 10.17 | 8.40 / 8.10 / 7.24 | 15.80 / 14.72 / 13.00 | 8.79 / 8.45 / 7.46 |
+
+- **Re-weighting the present topology does not reach the targets.** Every gate voltage in the kit rises at ss (lvt nfet diodes by about 21 mV, standard nfets 15 mV, standard pfets 11 mV, lvt pfets 75 mV; scratch diodes at 125 C), so Vx rises at ss too. Fewer added than subtracted gate voltages need about 1 V of PTAT drop, which takes nr above 1.42 V, where the supply coefficient at slow turns positive. The lowest ss/tt ratio with headroom intact was 1.05 (A3). In every variant that kept slow at 8.0 uA, tt at 125 C ended at 5.6 to 6.0 uA. Seven attempts were run (A1 to A7, three in the table).
+- **A threshold difference of two pfets falls on slow silicon.** The current through R1 is Vsg of a standard pfet diode less Vsg of a low-Vt pfet at the same current, about 0.58 V at tt. The low-Vt pfet moves about six times as far over the corners, so the difference drops 70 mV at slow, and with R1 carrying about 2.8 times the output, slow gives 0.71 of the typical current. The difference rises 6% from -40 to 125 C. R2 from R1's end to ground sets the supply coefficient. All in poly (B2), the output followed 1/R and spread 1.23 at slow. With 80% of R1 as n+ diffusion, whose corner spread is about two thirds of the poly's, the subtraction cancels the resistor spread, and the diffusion's larger temperature coefficient (0.142 against 0.055 %/K) makes the output fall about 11% from 25 to 125 C. A flatter output (B6, 60% diffusion) left the fine range at 1.116 coarse steps at fast, 125 C.
+- **B7 on the line bench** (schematic, copy of the project): 11.46 / 10.20 uA at tt, 25 / 125 C, 8.13 / 7.27 at slow, 13.01 at fast, 125 C; fine range at least 1.206 coarse steps at every corner and temperature; F at tt, 125 C 288.5 / 295.3 ps (rise / fall) against 358.2 / 359.9; resistor spread 1.03 to 1.11 against 1.07 to 1.27; start-up 101 to 174 ns against up to 380 ns. The supply coefficient at slow is -2.84 %/% at 25 C and -3.16 at 125 C against -0.62 and -2.48, F at tt, 25 C is 0.4 to 0.5 ps longer, and `code_window` at slow, 25 C falls from -88.7 to -150.6 ps as the slow current drops. The output's mismatch sigma is 2.59% at slow against 4.39% (32 samples, scratch), but the kit's diffusion resistor has no mismatch model, so R1's diffusion part is not in that figure. The ms, loop, strobe and power benches and the mismatch samples have not been run on it.
+
 ### Ripple jitter estimate
 
 This is an estimate, not a ripple bench run. With the new bias the segment's sensitivity is -1.07 %/% (line bench, slow, schematic). 50 mV pk-pk is 2.9% of 1.71 V, which on the slave's 469 ps at 533 MHz gives 14.7 ps, plus up to one fine step (6.0 ps), about 21 ps, if the compensation held at 20 MHz. It does not. Taking the CMOS part at -1.8 %/% and the starved share near 14%, the sensitivity at 20 MHz is near 1.4 %/%, which gives 19 ps, or about 25 ps with dither. Both exceed the 18 ps at which the plan calls for a replica-biased source-follower supply for the lines. The ripple bench has to confirm them.
@@ -243,6 +263,7 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 - **Memory waits have no time limit and are served in order.** Two ms samples gave no value in a CI run because their master decks waited 900 s for memory. A deck now waits until its memory is free, bounded only by the bench's own time-out, and the run's own time-out starts once it has its memory. Waiters are served in the order they came, so a whole-IP deck is not held back by a stream of smaller ones, except that a process which already holds memory goes first: the ms bench keeps its master session open while it runs segment decks, and had those queued behind a whole-IP deck waiting for the sessions' memory, neither would have started (tests with threads).
 - **CI now takes about 40 minutes alone.** The final clean-clone run of this version took 40.0 minutes (2,402 s, 219 CPU minutes, SIGNOFF OPEN), and two earlier runs of nearly the same code took 42.5 and 37.3 minutes. In the final run the loop runs started 12.1 to 14.2 minutes in, against 19.5 to 21.9 before, since no ms sample waited for memory or started again from the 27 C guess. The loop bench took 9.3 and 7.6 minutes at tt, 11.8 and 16.9 at slow (533 and 800 MHz) and 25.6 and 18.9 at fast. At fast, 533 MHz the settling run ends away from the model's pair, so the ten-cycle run runs a second time from the settling run's result, and that run ends the sign-off. The model bench's behavioural decks each reserve the default 1.6 GB and waited for memory rather than cores while the whole-IP decks ran. Ways left towards 30 minutes: reservations measured for each deck kind, and the ten-cycle run at the replay's pair as soon as the replay is measured.
 - **Three corners at two rates and three temperatures: 39 minutes here, over 90 on slower machines.** The specification's rows now start with the loop's, so `signoff run` starts the six loop runs first, beside the ms bench's two tt runs. The clean-clone CI run of 31ab961 on this machine took 39.2 minutes (2,351 s, SIGNOFF OPEN), and its bench runs printed 250 CPU minutes: loop 98, ms 93 (59 of them in the twelve mismatch samples), line 28 (16 samples of about 27 CPU s, and nine corner-temperature runs and three plain-corner runs of 90 to 120 CPU s each), model 19 and strobe 11. The loop runs ended 11.2 to 20.6 minutes in (fast, 533 MHz last, 1,429 CPU s), the ms corner runs by 25.5, the mismatch samples by 35.0, and the model bench, which comes last in the rows, at 38.6. For the first twenty minutes memory, not cores, set the pace: the load stood at 4.5 to 5 for ten minutes while three whole-IP decks held 4.8 GB each and three to six decks waited. Peaks read every 20 s in that run: whole IP 4.87 GB, its 27 C guess 3.98, ms master session 3.11, the fit deck 1.53, replay 1.38, ms slave 1.12, transistor acquisition 0.88, ms segment 0.76, settling run and model scenario 0.74, line decks 0.75 at most. Every deck but the whole IP and the master session reserves the default 1.6 GB, so reservations measured for each deck kind would let the small decks run beside the whole-IP ones. The ten-cycle run started at the replay's pair was used at tt, 800 MHz and at fast at both rates. At tt and slow, 533 MHz the settling run ended one and two fine codes from the replay's pair ((3, 13)/(3, 12) against (3, 12)/(3, 11), (1, 27)/(1, 26) against (1, 25)/(1, 24)), as the settling run's detector turns 7 to 14 ps from the walked skew (where the whole IP's master and the replay part), so the early run was cancelled after two to three minutes and the ten-cycle run made again. Other machines of the same kind ran the same decks two to three times slower in CPU seconds: an ms mismatch sample took 611 to 825 CPU s there against 257 to 349 s here. CI runs there took 93.5 minutes (6913a00, SIGNOFF OPEN), 106 minutes (2281e51, SIGNOFF FAIL) and 104 minutes (31ab961). The failed run's loop bench at fast, 533 MHz passed its 75-minute time-out: its replay had waited 15 minutes for memory behind the early ten-cycle run, which then started as soon as the fit ended. Since then the early run starts after the replay, a branch that nothing will use is cancelled (its ngspice run killed, its place in the memory queue left; tests with threads), and the loop bench's time-out is 90 minutes. A second clean-clone run on this machine, with only the docs and the pending list changed, took 42.7 minutes (2,563 s, 274 CPU minutes, the same `spec/values.csv`); its ms mismatch samples took 263 to 405 CPU s, so this machine's speed also moves by a tenth or so between runs. Within an hour on the slower machines needs the run's CPU about halved; the loop's whole-IP decks (parse, 27 C guess where it is needed, and the ten-cycle transient) and the ms mismatch samples' master sessions are most of it.
+- **The power bench and the new mismatch draw cost 15 minutes.** The clean-clone CI run of 6f5378a took 55.4 minutes (3,324 s, SIGNOFF OPEN), and its bench runs printed 362 CPU minutes: ms 162, loop 127, line 32, model 20, strobe 13, power 7. On the draw that the held chain brought, the ms bench's mismatch samples need five to seven master runs each to find their pair, and took 405 to 727 CPU s against 257 to 349 s before. The first run of the same version shared the machine with two scratch studies (load 9 to 11) and took 67.2 minutes, and its ms master session at fast, 533 MHz passed the 900 s limit of one ngspice run, so that run gave no lock figures. The row printed only signoff's out_of_reach error, which hid it (`out_of_reach_records` in `signoff/pending`). The ngspice limits are wall-clock seconds, which other work on the machine stretches. Limits counted in the child's CPU seconds would hold whatever else runs, and are the next step.
 
 ### The operating point at fast
 

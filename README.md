@@ -71,7 +71,7 @@ The closed loop locks at the typical corner at both rates, and at every other co
 
 ![Lock transient, tt, 800 MHz](doc/lock_tt_800.png)
 
-The power bench gives 10.65 mW at tt, 800 MHz against the specification's 10 mW (`signoff sim signoff/sabrik.toml power --corner tt` on this version, schematic): 9.65 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.59 mW, the slave path with the strobe buffer and 100 fF 2.41 mW, pd, the guard and div8 0.43 mW and the bias reference 0.22 mW, and 2.95 mW of the total is static, nearly all of it the five DACs. Before the power work the same bench read 16.18 mW. Holding the coarse chain past the selected group saves about 4 mW, the half-current DAC 0.65 mW and the controller's clock gates 0.85 mW. A code latch gated on a change brought the IP to 8.83 mW in CI but broke `strobe_edge_delay` and was taken out, so `power` stands in `signoff/pending` (design notes, power).
+The power bench gives 10.65 mW at tt, 800 MHz against the specification's 10 mW (power bench, schematic, in the clean-clone CI run of 6f5378a and in `signoff sim signoff/sabrik.toml power --corner tt` before it): 9.65 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.59 mW, the slave path with the strobe buffer and 100 fF 2.41 mW, pd, the guard and div8 0.43 mW and the bias reference 0.22 mW, and 2.95 mW of the total is static, nearly all of it the five DACs. Before the power work the same bench read 16.18 mW. Holding the coarse chain past the selected group saves about 4 mW, the half-current DAC 0.65 mW and the controller's clock gates 0.85 mW. A code latch gated on a change brought the IP to 8.83 mW in CI but broke `strobe_edge_delay` and was taken out, so `power` stands in `signoff/pending` (design notes, power).
 
 ## Using it
 

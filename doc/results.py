@@ -66,9 +66,8 @@ def benches():
 
 
 # ROWS WITHOUT A FIGURE IN THE REPORT
-# signoff 1.6c reads each out_of_reach record of the locked limits as a file name and reports that error in
-# place of the row's own, and a row with a failed run has no figures in values.csv at all. For such a row the
-# table takes the figures of the runs that gave one from their logs and counts the rest.
+# values.csv holds a row only when every run of it gave a figure. For a row with a failed run the table takes
+# the figures of the runs that gave one from their logs and counts the rest.
 RUN_NAME = re.compile(r"^(tt|slow|fast)(?:_fclk_([0-9.e+]+))?$")
 
 
@@ -98,7 +97,7 @@ def table(found, measured, pending, spec=None):
         bench = row["figure"].split(".")[0]
         points = measured.get(row["name"], [])
         note = ""
-        if not points and row.get("out_of_reach") and spec is not None:
+        if not points and spec is not None:
             points, asked, missing = logged(row, spec)
             note = " (figure from the bench's log"
             note += f", {missing} of {asked} runs without it)" if missing else ")"

@@ -8,7 +8,7 @@ results = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(results)
 
 ROW = {"name": "range_spare", "figure": "ms.spare_coarse", "min": 1, "unit": "codes",
-       "at": {"fclk": [533333000.0, 800000000.0]}, "out_of_reach": ["attempt"]}
+       "at": {"fclk": [533333000.0, 800000000.0]}}
 
 
 def run(spec, name, text):
@@ -41,12 +41,13 @@ def test_table_takes_the_worst_logged_figure_both_ways(tmp_path):
     assert "| 64.1 ps | fast fclk=533333000.0 | unmet" in line
 
 
-def test_a_garbled_figure_counts_as_missing_and_a_row_without_records_is_not_read(tmp_path):
+def test_a_garbled_figure_counts_as_missing_and_a_row_without_logs_has_no_figure(tmp_path):
     run(tmp_path, "tt_fclk_800000000.0", "spare_coarse = 3\nspare_coarse = 4\n")
     assert results.logged(ROW, tmp_path) == ([], 1, 1)
-    plain = {key: value for key, value in ROW.items() if key != "out_of_reach"}
-    line = results.table([plain], {}, set(), tmp_path).splitlines()[-1]
-    assert "no figure" in line
+    line = results.table([ROW], {}, set(), tmp_path).splitlines()[-1]
+    assert "| no figure |" in line
+    line = results.table([ROW], {}, set(), tmp_path / "absent").splitlines()[-1]
+    assert "| no figure |" in line
     with pytest.raises(ValueError):
         run(tmp_path, "slow_fclk_800000000.0", "spare_coarse = x\n")
         results.logged(ROW, tmp_path)

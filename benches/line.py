@@ -462,7 +462,8 @@ def main():
         steps.append(("low_passives", lambda: measure_low_passives(cond, figures["tc_max_ps"])))
     if not cond["sample"]:
         from benches import line_bias, line_window
-        steps += [("window", lambda: line_window.measure(cond)), ("bias", lambda: line_bias.measure(cond))]
+        steps += [("window", lambda: line_window.measure(cond)), ("bias", lambda: line_bias.measure(cond)),
+                  ("starved", lambda: line_bias.measure_starved(cond))]
     for name, step in steps:
         try:
             figures.update(step())

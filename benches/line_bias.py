@@ -18,6 +18,8 @@ START_BAND = 0.10  # start-up ends when the current stays within this of its fin
 SETTLED = 0.02  # the end of each start-up run must agree with the operating point
 LIVE_CURRENT = 0.1e-6  # below this an output is taken as the zero-current state
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+RIPPLE = 20e6  # supply ripple frequency of the starved current's coefficient
+PROBE_FREQUENCY = 1e3  # small-signal probe of the bias diodes' gm/Id
 BenchError = line.BenchError
 
 
@@ -92,6 +94,101 @@ def spread(low_res_current, high_res_current):
     if min(low_res_current, high_res_current) < LIVE_CURRENT:
         raise BenchError("a resistor corner gave the zero-current state")
     return low_res_current / high_res_current
+
+
+# STARVED CURRENT
+
+def probe_gm_over_id(reference, probe_current, vbp_change, vbn_change):
+    """gm/Id of the pfet and nfet bias diodes from a small change of the reference current.
+
+    Every DAC unit mirrors the reference, so each diode's current moves by
+    probe_current / reference; vbp falls and vbn rises with it.
+    """
+    if reference < LIVE_CURRENT:
+        raise BenchError(f"reference current {reference * 1e6:.3g} uA is the zero-current state")
+    relative = probe_current / reference
+    if relative <= 0:
+        raise BenchError("the probe did not raise the reference current")
+    if vbp_change >= 0 or vbn_change <= 0:
+        raise BenchError("the bias diodes did not answer the probe with vbp falling and vbn rising")
+    return relative / -vbp_change, relative / vbn_change
+
+
+def gate_coefficient(gm_over_id, gate_change, supply_change, vdd):
+    """Relative change of a source's current per relative change of vdd (%/%), from the
+    AC phasors of its gate-source voltage and of vdd."""
+    if gm_over_id <= 0 or vdd <= 0 or supply_change == 0:
+        raise BenchError("coefficient needs a positive gm/Id and vdd and a supply change")
+    return gm_over_id * vdd * complex(gate_change) / complex(supply_change)
+
+
+def starved_figures(values, vdd, supply_low, supply_high):
+    """Supply coefficients of the starved stage's pfet and nfet source currents, at DC and at
+    the ripple frequency, from the values printed by the starved deck."""
+    gm_p, gm_n = probe_gm_over_id(values["starved_iref"], values["starved_probe_i"],
+                                  values["starved_probe_vbp"], values["starved_probe_vbn"])
+    figures = {}
+
+    # DC, from the operating points either side of the nominal supply
+    for edge, gm_over_id in (("p", gm_p), ("n", gm_n)):
+        gate = {side: values[f"starved_vgs{edge}_{side}"] for side in ("low", "mid", "high")}
+        current = {side: 1 + gm_over_id * (gate[side] - gate["mid"]) for side in gate}
+        figures[f"starved_vdd_coef_dc_{edge}_pct_per_pct"] = line.relative_sensitivity(
+            current["low"], current["high"], current["mid"], supply_low, supply_high, vdd)
+
+    # ripple, in phase with vdd and in quadrature, per unit AC on vdd
+    vbp = complex(values["starved_ac_vbp_re"], values["starved_ac_vbp_im"])
+    vbn = complex(values["starved_ac_vbn_re"], values["starved_ac_vbn_im"])
+    for edge, gm_over_id, gate in (("p", gm_p, 1 - vbp), ("n", gm_n, vbn)):
+        coefficient = gate_coefficient(gm_over_id, gate, 1.0, vdd)
+        figures[f"starved_vdd_coef_20mhz_{edge}_pct_per_pct"] = coefficient.real
+        figures[f"starved_vdd_coef_20mhz_{edge}_quad_pct_per_pct"] = coefficient.imag
+    figures["starved_vdd_coef_dc_pct_per_pct"] = line.largest_magnitude(
+        [figures["starved_vdd_coef_dc_p_pct_per_pct"], figures["starved_vdd_coef_dc_n_pct_per_pct"]])
+    figures["starved_gm_over_id_p"] = gm_p
+    figures["starved_gm_over_id_n"] = gm_n
+    return figures
+
+
+def starved_runs(vdd, low, high, fine):
+    runs = [f"alterparam b{bit}={(fine >> bit) & 1}" for bit in range(5)]
+    for side, supply in (("low", low), ("high", high), ("mid", vdd)):
+        runs += [f"alterparam vsup={supply!r}", "reset", "op",
+                 f"let starved_vgsp_{side} = v(vdd) - v(xfine.vbp)",
+                 f"let starved_vgsn_{side} = v(xfine.vbn)",
+                 f"print starved_vgsp_{side} starved_vgsn_{side}"]
+    runs += ["let starved_iref = i(vmeas)", "print starved_iref"]
+
+    # gm/Id of both diodes from the reference probe
+    runs += ["alter iprobe acmag=1e-9", f"ac lin 1 {PROBE_FREQUENCY:.4g} {PROBE_FREQUENCY:.4g}",
+             "let starved_probe_i = real(i(vmeas))",
+             "let starved_probe_vbp = real(v(xfine.vbp))",
+             "let starved_probe_vbn = real(v(xfine.vbn))",
+             "print starved_probe_i starved_probe_vbp starved_probe_vbn"]
+
+    # unit AC on the supply, en with it
+    runs += ["alter iprobe acmag=0", "alter vsup acmag=1", "alter ven acmag=1",
+             f"ac lin 1 {RIPPLE:.4g} {RIPPLE:.4g}"]
+    for node in ("vbp", "vbn"):
+        runs += [f"let starved_ac_{node}_re = real(v(xfine.{node}))",
+                 f"let starved_ac_{node}_im = imag(v(xfine.{node}))",
+                 f"print starved_ac_{node}_re starved_ac_{node}_im"]
+    return runs
+
+
+STARVED_VALUES = [f"starved_vgs{edge}_{side}" for edge in ("p", "n") for side in ("low", "mid", "high")]
+STARVED_VALUES += ["starved_iref", "starved_probe_i", "starved_probe_vbp", "starved_probe_vbn",
+                   "starved_ac_vbp_re", "starved_ac_vbp_im", "starved_ac_vbn_re", "starved_ac_vbn_im"]
+
+
+def measure_starved(cond):
+    """Supply coefficients of the starved current at the mid fine code."""
+    vdd = cond["vdd"]
+    low, high = vdd * (1 - line.SUPPLY_STEP), vdd * (1 + line.SUPPLY_STEP)
+    path = line.write_deck("starved", cond, starved_runs(vdd, low, high, line.MID_CODE[1]))
+    line.run_deck(path)
+    log = (path.parent / (path.stem + ".log")).read_text()
+    return starved_figures(read_values(log, STARVED_VALUES), vdd, low, high)
 
 
 # DECKS

@@ -69,12 +69,46 @@ xb4 f4 vbp vbn iref vrp dnp dnn vdd vss fine_bit k=16 wsn=0.42 wsp=1.68
 * xmdp is one source finger widened by 3%, which holds the stage current within
 * 1% of the full-current DAC at tt and slow. vbp and vbn settle on the diode's
 * gm against the drains of the units steered to them at f = 31.
-xmdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.11 l=0.15 ad=0.6119 as=0.6119 pd=4.8 ps=4.8
-xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdp vbp vbp vdd nwell sky130_fd_pr__pfet_01v8 w=2.11 l=0.15 ad=0.6119 as=0.6119 pd=4.8 ps=4.8 ; own nwell, see below
+xmdn vbn vbn vss pwell sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; isolated pwell in deep nwell
 xmddp dnp dnp vdd vdd sky130_fd_pr__pfet_01v8 w=2.11 l=0.15 ad=0.6119 as=0.6119 pd=4.8 ps=4.8 ; dump replica
 xmddn dnn dnn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cw_vbp vbp vss 3f ; 30 um to the stage
 cw_vbn vbn vss 3f
+
+* SUPPLY TERM AT THE DIODES
+* The reference lowers the current as vdd rises, but its mirrors pass little of
+* that at 20 MHz. Above about 3 MHz the diodes' wells stop following their rails:
+* the nwell is held to vss and the pwell lifted with vdd, so each diode's threshold
+* falls as vdd rises, vbp rises by more than vdd and vbn falls. Each well is at its
+* rail at DC, so the DC current, its supply coefficient and the settling are kept.
+xrnw vdd nwell vss sky130_fd_pr__res_high_po w=0.35 l=400 ; about 400 kohm
+xcnw nwell vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 ; 0.25 pF, 100 ns with the resistor
+cw_nwell nwell vss 10f ; nwell to substrate, about 12 x 6 um
+xrpw pwell vss vss sky130_fd_pr__res_high_po w=0.35 l=400
+xcpw vdd pwell sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+cw_pwell vdd pwell 20f ; pwell to deep nwell, about 8 x 6 um
+
+* The body term gives 70% of the reference's DC coefficient at slow and 50 to 70%
+* at fast. Two small transconductors give the rest. xmap sources current into vbp
+* from a gate held at its DC point, so the diode carries less as vdd rises. xman
+* sinks current from vbn with its gate coupled to vdd. Each copies a diode fed by
+* one DAC unit at low current density, and a unit-type device sized for the same
+* current cancels its DC current, so the code shape is kept. All are short, because
+* every fF on vbp adds about 10 ps to the settling at slow. Together they add about
+* 1 fF to each bias node.
+xmapi apref iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmapr apref apref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrap apref apgate vss sky130_fd_pr__res_high_po w=0.35 l=400
+xcap apgate vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xmap vbp apgate vdd nwell sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two nfet units' current
+xmapc vbp iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two units, cancels xmap at DC
+xmani anref vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmanr anref anref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xran anref angate vss sky130_fd_pr__res_high_po w=0.35 l=400
+xcan vdd angate sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xman vbn angate vss pwell sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmanc vbn vrp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit, cancels xman at DC
 
 * STARVED STAGE
 * One stage: it sets the fine range, and the restoring inverter after it keeps

@@ -78,7 +78,7 @@ cw_vbn vbn vss 3f
 
 * SUPPLY TERM AT THE DIODES
 * The reference lowers the current as vdd rises, but its mirrors pass little of
-* that at 20 MHz. Above about 3 MHz the diodes' wells stop following their rails:
+* that at 20 MHz. Above about 2 MHz the diodes' wells stop following their rails:
 * the nwell is held to vss and the pwell lifted with vdd, so each diode's threshold
 * falls as vdd rises, vbp rises by more than vdd and vbn falls. Each well is at its
 * rail at DC, so the DC current, its supply coefficient and the settling are kept.

@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -6,7 +7,8 @@ import numpy as np
 from benches import line, waves
 
 ROOT = Path(__file__).resolve().parent.parent
-RATE = 800e6
+RATE = 800e6  # unless the row names fclk
+RATE_RANGE = (533e6, 801e6)
 CARRY_UP = ((0, 0), (1, 31))
 LOAD_END = 0.6e-9  # ld falls here, after the first code is in
 FIRST_CHANGE = 0  # cycle of the first code change
@@ -17,6 +19,22 @@ EDGE = 30e-12
 PROBE_STEP = 0.3e-9  # the static runs time one spare pin driver from here
 PRE_RUN = 0.9e-9  # static run past the source's first falling edge
 TAIL = 0.15e-9  # run on past the last capture edge
+
+
+# RATE
+
+def window_rate(environ=os.environ):
+    """Clock rate of the window run: SIGNOFF_FCLK where a row sets it, else 800 MHz."""
+    text = environ.get("SIGNOFF_FCLK", "").strip()
+    if not text:
+        return RATE
+    try:
+        rate = float(text)
+    except ValueError:
+        raise line.BenchError(f"SIGNOFF_FCLK is not a number: {text!r}") from None
+    if not RATE_RANGE[0] <= rate <= RATE_RANGE[1]:
+        raise line.BenchError(f"SIGNOFF_FCLK {rate:.4g} Hz is outside the DLL's 533 to 800 MHz")
+    return rate
 
 
 # NETS
@@ -240,8 +258,9 @@ def capture_delay(wave, period, level):
     return rises[0] - start
 
 
-def measure(cond):
-    period = 1 / RATE
+def measure(cond, environ=os.environ):
+    rate = window_rate(environ)
+    period = 1 / rate
     vdd = cond["vdd"]
     level = vdd / 2
     segment_text = (ROOT / "cells" / "segment.spice").read_text()
@@ -309,4 +328,5 @@ def measure(cond):
     figures["window_no_tap"] = no_tap_cases(states, case_cycles)
     figures["window_sweep_min_ps"] = min(offsets) * 1e12
     figures["window_sweep_max_ps"] = max(offsets) * 1e12
+    figures["window_fclk_mhz"] = rate / 1e6
     return figures

@@ -36,6 +36,21 @@ def enable_levels(taps, groups, vdd=1.8):
     return levels
 
 
+# RATE
+
+def test_rate_defaults_to_800_mhz_and_follows_the_row():
+    assert line_window.window_rate({}) == 800e6
+    assert line_window.window_rate({"SIGNOFF_FCLK": " "}) == 800e6
+    assert line_window.window_rate({"SIGNOFF_FCLK": "533.333e6"}) == pytest.approx(533.333e6)
+    assert line_window.window_rate({"SIGNOFF_FCLK": "8e8"}) == 800e6
+
+
+def test_rate_refuses_a_garbled_or_foreign_clock():
+    for text in ("800MHz", "nan", "1.6e9", "266e6"):
+        with pytest.raises(line.BenchError):
+            line_window.window_rate({"SIGNOFF_FCLK": text})
+
+
 # NETS
 
 def test_latch_outputs_and_taps_follow_the_instances():

@@ -121,3 +121,56 @@ def test_measure_fails_when_the_models_are_missing(tmp_path):
             "corner": "tt", "vdd": 1.8, "sample": False}
     with pytest.raises((line.BenchError, OSError)):
         line_bias.measure(cond)
+
+
+# CELL
+
+CELL = Path(__file__).resolve().parents[1] / "cells" / "bias_ref.spice"
+
+
+def devices(text):
+    """Name, nodes, model and parameters of every kit device in a subcircuit."""
+    found = []
+    for row in text.splitlines():
+        words = row.split(";")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+        if len(models) != 1:
+            raise ValueError(f"no single kit model in {row!r}")
+        index = models[0]
+        params = dict(word.split("=", 1) for word in words[index + 1:])
+        found.append((words[0], words[1:index], words[index], params))
+    if not found:
+        raise ValueError("no kit devices")
+    return found
+
+
+def resistor_models(text):
+    return {model for _, _, model, _ in devices(text) if "__res_" in model}
+
+
+def output_sizes(text):
+    return {name: (params["w"], params["l"], model) for name, _, model, params in devices(text)
+            if name in ("xo0", "xo1", "xo2", "xo3", "xo4", "xpm")}
+
+
+def test_bias_ref_sets_its_current_with_high_po_poly_only():
+    text = CELL.read_text()
+    assert resistor_models(text) == {"sky130_fd_pr__res_high_po"}
+    assert resistor_models((CASES / "bias_ref_diffusion.spice").read_text()) == {
+        "sky130_fd_pr__res_high_po", "sky130_fd_pr__res_generic_nd"}
+
+
+def test_bias_ref_outputs_copy_the_mirror_diode():
+    sizes = output_sizes(CELL.read_text())
+    assert len(sizes) == 6 and len(set(sizes.values())) == 1
+    odd = output_sizes((CASES / "bias_ref_diffusion.spice").read_text())
+    assert len(set(odd.values())) == 2
+
+
+def test_bias_ref_parser_refuses_a_garbled_device():
+    with pytest.raises(ValueError):
+        devices("xr1 vdd b vss w=1.41 l=20\n")
+    with pytest.raises(ValueError):
+        devices("* nothing here\n")

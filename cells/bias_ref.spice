@@ -1,7 +1,7 @@
 .subckt bias_ref en iref0 iref1 iref2 iref3 iref4 vdd vss
 * R1 carries V1 = Vsg(xph) - Vsg(xpl), a high-Vt against a low-Vt pfet, and the
 * output is V1/R1 less the currents of R2 and R3 from b. The low-Vt threshold moves
-* about six times as far over the corners, so the output falls on slow silicon.
+* about three times as far over the corners, so the output falls on slow silicon.
 * R2 ends on an nfet diode, whose Vgs rises at ss and takes back part of that
 * fall, so hot fast over hot slow stays near 1.75. R2 and R3 set -2.4 %/% of supply.
 

@@ -16,7 +16,7 @@ xsd sd en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=
 
 * THRESHOLD DIFFERENCE
 xph a a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=14.65 l=2 m=5 ad=4.249 as=4.249 pd=29.88 ps=29.88 ; weak inversion, a stays above 0.44 V at ss, 1.71 V, -40 C
-xpl nd a b b sky130_fd_pr__pfet_01v8_lvt w=7.81 l=2 ad=2.265 as=2.265 pd=16.2 ps=16.2 ; denser than xph, so V1 falls as the current rises and the resistor spread is 1.10
+xpl nd a b b sky130_fd_pr__pfet_01v8_lvt w=7.81 l=2 ad=2.265 as=2.265 pd=16.2 ps=16.2 ; denser than xph, so V1 falls as the current rises and the resistor spread is 1.12
 xr1 vdd b vss sky130_fd_pr__res_high_po w=1.41 l=25.75 ; R1
 xr2 b rd vss sky130_fd_pr__res_high_po w=1.41 l=127.9 ; R2, 70% of the supply term
 xr3 b r3 vss sky130_fd_pr__res_high_po w=1.41 l=298.3 ; R3

@@ -73,7 +73,7 @@ Attempt 1 flattened the spread to 1.00, but its current rose by 28% at tt and 46
 
 The latch holds kd high once the replica has passed the threshold, so the kick fires once per start and can't re-arm when the output settles below it. Armed by `en`, the latch set during the supply ramp before the reference was up, and the ramp start-up ran without a kick. Armed by `st`, which stays high until g1 rises, the kick fires as before. Current, range, split and window at tt, slow and fast moved by under 0.5% (line bench). The worst start-up at the three corners is now 243 ns (fast), so the controller's bias wait went from 44 to 52 `clk_ctl` cycles (520 ns at 100 MHz, twice 260 ns), and the rtl bench's worst lock from reset went from 718 to 782 cycles.
 
-### Bias reference over temperature (studies, not yet in the cell)
+### Bias reference over temperature: first studies
 
 The present reference gives 16.6, 11.5, 7.7 and 5.5 uA at -40, 25, 85 and 125 C on a typical die, and slow silicon carries more than typical silicon (12.7 against 11.5 uA at 25 C), so a typical die loses its 800 MHz pair when warm and the fine range falls to 0.98 coarse steps at slow, 25 C (line bench, schematic). The output is Vx/R1 - (vdd - Vx)/R2 - Ib. At tt, Vx falls from 0.60 to 0.53 V over the range while the poly resistors rise 9%, so Vx/R1 goes from 48 to 39 uA, and Ib, a PTAT current of 8 to 10.6 uA, is subtracted. The output is a small difference of large terms with a gain of about 3 to 4 from Vx. For 9.1 uA at tt, 125 C and at most 8.0 uA at slow, ss silicon may carry at most 0.83 of the typical current at equal supply, resistors and temperature, so the output must fall with threshold voltage.
 
@@ -92,6 +92,204 @@ Two directions were studied on scratch decks of the reference alone into five fi
 - **Re-weighting the present topology does not reach the targets.** Every gate voltage in the kit rises at ss (lvt nfet diodes by about 21 mV, standard nfets 15 mV, standard pfets 11 mV, lvt pfets 75 mV; scratch diodes at 125 C), so Vx rises at ss too. Fewer added than subtracted gate voltages need about 1 V of PTAT drop, which takes nr above 1.42 V, where the supply coefficient at slow turns positive. The lowest ss/tt ratio with headroom intact was 1.05 (A3). In every variant that kept slow at 8.0 uA, tt at 125 C ended at 5.6 to 6.0 uA. Seven attempts were run (A1 to A7, three in the table).
 - **A threshold difference of two pfets falls on slow silicon.** The current through R1 is Vsg of a standard pfet diode less Vsg of a low-Vt pfet at the same current, about 0.58 V at tt. The low-Vt pfet moves about six times as far over the corners, so the difference drops 70 mV at slow, and with R1 carrying about 2.8 times the output, slow gives 0.71 of the typical current. The difference rises 6% from -40 to 125 C. R2 from R1's end to ground sets the supply coefficient. All in poly (B2), the output followed 1/R and spread 1.23 at slow. With 80% of R1 as n+ diffusion, whose corner spread is about two thirds of the poly's, the subtraction cancels the resistor spread, and the diffusion's larger temperature coefficient (0.142 against 0.055 %/K) makes the output fall about 11% from 25 to 125 C. A flatter output (B6, 60% diffusion) left the fine range at 1.116 coarse steps at fast, 125 C.
 - **B7 on the line bench** (schematic, copy of the project): 11.46 / 10.20 uA at tt, 25 / 125 C, 8.13 / 7.27 at slow, 13.01 at fast, 125 C; fine range at least 1.206 coarse steps at every corner and temperature; F at tt, 125 C 288.5 / 295.3 ps (rise / fall) against 358.2 / 359.9; resistor spread 1.03 to 1.11 against 1.07 to 1.27; start-up 101 to 174 ns against up to 380 ns. The supply coefficient at slow is -2.84 %/% at 25 C and -3.16 at 125 C against -0.62 and -2.48, F at tt, 25 C is 0.4 to 0.5 ps longer, and `code_window` at slow, 25 C falls from -88.7 to -150.6 ps as the slow current drops. The output's mismatch sigma is 2.59% at slow against 4.39% (32 samples, scratch), but the kit's diffusion resistor has no mismatch model, so R1's diffusion part is not in that figure. The ms, loop, strobe and power benches and the mismatch samples have not been run on it.
+
+### Bias reference over temperature: threshold difference against the supply term
+
+The reference is now built on a threshold difference of two pfets. A high-Vt pfet diode (`xph`, 73/2 um in five fingers, weak inversion) sets `a` one gate voltage below the supply. A low-Vt pfet (`xpl`, 7.8/2 um, its well tied to its source) follows from `a` to `b`, and R1 from the supply to `b` carries V1 = Vsg(xph) - Vsg(xpl), about 0.35 V at tt. Two resistors leave `b`, R3 to ground and R2 to an nfet diode (10/1 um). The output is the current of `xpl`, which is V1/R1 less the currents of R2 and R3, mirrored once in nfets and once in low-Vt pfets. All three resistors are res_high_po.
+
+- The low-Vt pfet's threshold moves about three times as far as the high-Vt one's over the corners (+71 against +25 mV at ss, 125 C), so V1 and the output fall on slow silicon. The old sum of gate voltages had this dependence the wrong way round.
+- The nfet diode at the end of R2 rises at ss and falls at ff, so the R2 current takes back part of the threshold term. With R2 on a plain resistor to ground (the notes' B2), hot fast over hot slow was about 2.0 and fast at 125 C near 17 uA. With 70% of the supply term through the diode it is 1.71.
+- `xpl` runs at a higher current density than `xph`, so V1 falls as the current rises. This holds the resistor spread at 1.12 at slow (1.28 for a plain 1/R), and the current is only weakly tied to the resistors: scaling all three by 6% moves the output by about 1.3%. The level is set by the pfet widths, with the resistors scaled inversely.
+- The supply term (R2 and R3 from `b`) sets -2.4 %/% at tt, 25 C, as before.
+- `xph` at 73/2 um keeps `a` at 0.44 V or more at ss, 1.71 V, -40 C, so `xns` stays in saturation.
+- Start-up: `st` stays high until `nd` rises. It pulls `a` down, so both pfets conduct, and pulls `pm` down. There is no kick and no latch. Start-up from a zero seed and from a 10 ns ramp takes 108 to 196 ns on the line bench at every corner and temperature, against 243 ns before, so the controller's bias wait keeps its margin.
+- The old PTAT loop, its start-up follower and the latched kick are gone.
+
+Currents of the kept cell in uA (tt is 1.8 V with nominal passives, slow is ss at 1.71 V with high resistors and capacitors, fast is ff at 1.89 V with low ones, slow low-R is ss at 1.71 V with low ones). Every row comes from the line bench (schematic), except the slow low-R row, which comes from the scratch deck of bias_ref alone into five fine-line reference diodes.
+
+| Corner | -40 C | 25 C | 125 C | Fall 25 to 125 C |
+|---|---|---|---|---|
+| tt | 12.81 | 11.29 | 10.11 | 10.5% |
+| slow | 9.41 | 8.31 | 7.55 | 9.1% |
+| fast | 16.49 | 14.55 | 12.92 | 11.2% |
+| slow, low R (scratch) | 10.76 | 9.41 | 8.49 | 9.8% |
+
+Before, the same rows read 16.57 / 11.50 / 5.48, 15.49 / 12.65 / 7.65, 15.55 / 9.45 / 2.47 and 18.03 / 15.00 / 8.45. Hot fast over hot slow is 1.71. The mismatch sigma of the output at slow, 125 C is 3.1% in 24 samples, against 3.2% for the old cell (scratch).
+
+Line bench on the kept cell, schematic. The tt and fast rows come from `signoff sim signoff/sabrik.toml line --corner C --samples 0 --at temp=-40,25,125`, and the slow rows from `signoff sim signoff/sabrik.toml line --corner slow --samples 16`, which runs the same three temperatures and the 16 mismatch samples.
+
+| Corner | T (C) | I (uA) | Range (coarse) | Range low R | Step min / max (ps) | F rise / fall (ps) | tc rise / fall (ps) | R rise / fall (ps) | Split (ps) | Supply coeff (%/%) | Spread | Start-up zero / ramp (ns) | Segment vdd sens (%/%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 12.81 | 1.471 | | 1.16 / 4.93 | 276.4 / 263.9 | 48.65 / 48.63 | 71.8 / 83.8 | 17.52 | -2.41 | 1.143 | 125 / 132 | -1.38 |
+| tt | 25 | 11.29 | 1.464 | | 1.23 / 4.43 | 281.1 / 276.9 | 50.22 / 50.46 | 74.3 / 74.2 | 8.04 | -2.39 | 1.132 | 143 / 150 | -1.03 |
+| tt | 125 | 10.11 | 1.280 | | 1.19 / 4.52 | 289.1 / 295.9 | 53.08 / 53.66 | 75.7 / 69.0 | 8.54 | -2.25 | 1.122 | 160 / 168 | -0.74 |
+| slow | -40 | 9.41 | 1.539 | 1.351 | 1.58 / 7.20 | 401.6 / 348.6 | 63.26 / 62.72 | 97.8 / 119.3 | 62.19 | -2.81 | 1.143 | 153 / 160 | -1.86 |
+| slow | 25 | 8.31 | 1.508 | 1.329 | 1.59 / 6.09 | 393.0 / 364.1 | 64.20 / 64.11 | 97.1 / 105.1 | 34.04 | -2.80 | 1.133 | 172 / 180 | -1.37 |
+| slow | 125 | 7.55 | 1.373 | 1.228 | 1.52 / 5.53 | 384.9 / 381.8 | 66.35 / 66.81 | 93.0 / 92.0 | 6.34 | -2.61 | 1.124 | 189 / 196 | -0.97 |
+| fast | -40 | 16.49 | 1.527 | | 0.93 / 3.47 | 199.9 / 204.3 | 38.09 / 38.36 | 58.8 / 59.5 | 3.15 | -2.18 | 1.143 | 108 / 115 | -0.89 |
+| fast | 25 | 14.55 | 1.356 | | 0.97 / 3.62 | 210.4 / 215.8 | 39.86 / 40.29 | 62.1 / 54.9 | 5.20 | -2.15 | 1.132 | 122 / 131 | -0.69 |
+| fast | 125 | 12.92 | 1.212 | | 0.93 / 3.87 | 225.6 / 235.1 | 42.97 / 43.62 | 65.6 / 53.2 | 12.02 | -2.02 | 1.121 | 141 / 148 | -0.50 |
+
+The largest fine step at slow over the 16 samples is 7.97 ps (sample 10, on its rising edge), so `fine_step_max` holds. `fine_range`, `fine_range_low_res`, `fine_step_positive` and `fine_step_positive_corners` hold at every corner and temperature. `edge_split` is still missed in the cold and at fast, 125 C, as before. `code_window` holds at tt (6.2 to 30.5 ps) and fast (124 to 167 ps) and is missed at slow (-152.7 ps at 125 C, against -88.7 ps at slow, 25 C before), because the slow current is now lower, as foreseen with B7 (-150.6 ps).
+
+The ms bench on the kept cell (`signoff sim signoff/sabrik.toml ms --corner tt --samples 0 --at temp=125 --at fclk=800e6`, schematic) finds a lock pair at 800 MHz on a typical die at 125 C. `spare_coarse` is 0, so `lock_pair_hot` is met. The pair is coarse 0, fine 23 and 24, the segment's shortest delay is 292.3 ps against a quarter period of 312.5 ps, and the coarse step is 53.7 ps. The same run gives `slave_delay_corners` 18.5 ps (at most 25) and a master lock error of -11.1 ps. `range_spare` reads 0 there, because F + tc is still over a quarter period.
+
+Against the targets:
+
+- A typical die at 125 C gets 10.11 uA (at least 9.1).
+- The slow corner gets 7.55 uA (6.8 to 8.0). The projection from the old worst draw (8.47 ps x 7.63 / 7.55) is 8.56 ps, but the 16 samples on this cell read 7.97 ps at most.
+- Fast at 125 C gets 12.92 uA and reads 1.212 coarse steps. At 13.14 uA it read 1.197, so the bound in this kit is near 13.0 uA, not 13.3.
+- The fall from 25 to 125 C is 9.1 to 11.2% (at most 12).
+- F at tt, 25 C is 281.1 / 276.9 ps, 1.4 and 1.2 ps longer than before (279.7 / 275.7). This target is missed. Fast runs at 1.29 times typical at every temperature, so 11.5 uA at tt, 25 C would need either more than 13.0 uA at fast, 125 C or a fall of more than 12% at fast.
+- F at tt, 125 C is 8.0 ps longer on the rising edge and 19.0 ps longer on the falling edge than at 25 C. The falling edge misses the 15 ps target. About 9 ps of it is the current's 10.5% fall, and the rest is the CMOS part of the falling edge, which moved 11 ps more than the rising one with the same current. Holding 15 ps would need about 10.7 uA at tt, 125 C, which at the present ratio of fast to typical gives about 13.6 uA at fast and a fine range near 1.15.
+- The supply coefficient is -2.39 %/% at tt, 25 C (-2.02 to -2.81 over the nine points).
+- Start-up holds everywhere within 196 ns, and no run ends at zero current.
+
+The reference draws 137 uA from the supply at tt, 25 C with its five outputs, against 121 uA before (scratch), which adds about 0.03 mW to the power row. Most of it is R1's current, about five times the output, which the supply term needs. A copy of the core at half current with a 1:2 nfet mirror would save about 60 uW. In eight scratch forms it changed the temperature slope (12.7 to 16.3% fall at tt) or raised the slow low-R current to 8.5 to 9.0 uA, because the halved pfets don't keep the same narrow-width and length behaviour, so it was not pursued.
+
+The supply coefficient holds further up in frequency than before. An AC run of bias_ref alone (scratch, 25 C) gives these magnitudes in %/%, with the phase in degrees in parentheses, where 180 is the sign at DC:
+
+| Cell | Corner | 100 kHz | 1 MHz | 5 MHz | 20 MHz |
+|---|---|---|---|---|---|
+| new | tt | 2.39 (178) | 2.35 (163) | 1.70 (105) | 0.51 (30) |
+| new | slow | 2.80 (178) | 2.73 (160) | 1.84 (95) | 0.50 (28) |
+| old | tt | 2.38 (177) | 2.10 (149) | 0.67 (119) | 0.62 (94) |
+| old | slow | 0.63 (174) | 0.56 (121) | 0.08 (5) | 0.45 (63) |
+
+At 20 MHz neither cell compensates.
+
+Enable works as before. With `en` low the reference draws 0.1 to 85 nA (the last at ff, 125 C), and after `en` rises it settles in 140 to 154 ns at tt, 25 C, ss, -40 C and ff, 125 C (scratch, attempt 2).
+
+At the `fast_hot_low` crossing (ff, 1.71 V, 125 C, low resistors) the current is 15.4 uA (scratch), so the fine range there would be near 1.0 coarse step. The sign-off corners don't include it.
+
+#### Attempts
+
+Currents are in uA at -40 / 25 / 125 C. The projected worst slow step is 8.47 ps x 7.63 uA / I(slow, 125 C), from the old worst draw. Where the 16 slow samples were run on the line bench, their largest step follows in parentheses. The fast range is the line bench's `fine_range_coarse` at fast, 125 C where the line bench was run, otherwise it is scaled from 1.212 at 12.92 uA.
+
+| Attempt | Change | tt | slow | fast | slow, low R | Worst slow step (ps) | Fast range, 125 C | Run |
+|---|---|---|---|---|---|---|---|---|
+| S1 | B2 rebuilt with a high-Vt diode (40/4 um) against a low-Vt follower (40/1 um), R2 to ground | 9.85 / 11.52 / 13.23 | 6.11 / 7.66 / 9.34 | 14.99 / 16.85 / 18.64 | 8.57 / 10.76 / 13.08 | 6.92 | about 0.84 | scratch |
+| S2 | as S1 with the `xpl` well tied to `b`, `xph` 100/2 um, `xpl` 20/1 um | 11.06 / 11.47 / 11.96 | 6.85 / 7.42 / 8.14 | 16.36 / 16.57 / 16.77 | 8.70 / 9.38 / 10.23 | 7.94 | about 0.93 | scratch |
+| S3 | as S2, R2 to an nfet diode (40/1 um) | 12.08 / 11.52 / 10.73 | 8.92 / 8.54 / 7.98 | 16.16 / 15.37 / 14.28 | 11.74 / 11.22 / 10.47 | 8.10 | about 1.10 | scratch |
+| S4 | `xpl` 4/2 um x 2, `xph` 40/2 um, 60% of the supply term through the diode (40/1 um) | 13.10 / 11.52 / 10.12 | 9.95 / 8.78 / 7.82 | 16.48 / 14.47 / 12.63 | 11.43 / 9.96 / 8.77 | 8.26 | about 1.24 | scratch |
+| 1 | `xpl` 8/2 um, `xph` 75/2 um, 60% of the supply term through the diode (40/1 um) | 13.13 / 11.48 / 10.22 | 9.49 / 8.31 / 7.51 | 17.03 / 14.91 / 13.14 | 10.65 / 9.23 / 8.28 | 8.60 | 1.197 | line bench, tt, slow, fast at -40, 25, 125 C |
+| 2 | as 1, both pfets 1.5% narrower, resistors 1.5% longer | 12.94 / 11.32 / 10.06 | 9.35 / 8.18 / 7.40 | 16.78 / 14.69 / 12.95 | 10.49 / 9.09 / 8.16 | 8.73 (8.105) | 1.210 | line bench, tt, slow, fast at -40, 25, 125 C, 16 slow samples, ms at tt, 125 C, 800 MHz |
+| 3 (kept) | as 2, 70% of the supply term through the diode, diode 10/1 um | 12.81 / 11.29 / 10.11 | 9.41 / 8.31 / 7.55 | 16.49 / 14.55 / 12.92 | 10.76 / 9.41 / 8.49 | 8.56 (7.974) | 1.212 | line bench, tt, slow, fast at -40, 25, 125 C, 16 slow samples, ms at tt, 125 C, 800 MHz |
+
+- **S1: the threshold difference alone was too strong on fast silicon.** The fast corner ran at about 1.4 times typical at 125 C, and fast over slow was 2.0.
+- **S1: the follower's body effect ate V1.** With its well on the supply, `xpl` sat 0.42 V above its source and V1 fell from about 0.56 to 0.49 V. Its well is now tied to `b`.
+- **A narrow high-Vt diode left `xns` in triode.** At 8/4 um `xph` needed 1.53 V, `a` sat at 0.27 V at tt, and the supply coefficient came out near zero. `xph` is now 73/2 um in weak inversion.
+- **S4: a narrower `xpl` flattened the process spread but made the current fall faster and the resistor spread grow.** Fast over slow was 1.61, but with fast held at 13 uA the slow corner lands at 8.0 uA and the slow low-R current at 9.1 uA, where the low-R range falls under 1.2.
+- **Attempt 1 missed the fine range at fast, 125 C (1.197 coarse steps at 13.14 uA).** Attempt 2 lowers every current by 1.5%. Longer resistors alone moved the current by under 1%, so the pfet widths were narrowed with them.
+- **Attempt 2 missed the slow fine step (8.105 ps in sample 10 of 16).** The sample's rising step is 8.1 ps and its falling one 5.4 ps, so the error is in the line's own sources, and the step scales as 1/I. Attempt 3 sends 70% of the supply term through a narrower diode, which pulls fast down against slow (1.71 against 1.75), so the slow current rises 2% with fast held at 12.9 uA. The slow low-R range falls from 1.278 to 1.228 for it.
+- **A stack of three nfet diodes on a fourth leg from `b`** was tried to subtract more at the fast corner's high supply only. With `xph` narrowed to 40/2 um to hold the temperature slope it gave 12.58 / 11.51 / 10.38 at tt, 9.19 / 8.50 / 7.87 at slow, 16.32 / 14.84 / 13.12 at fast and 10.69 / 9.78 / 9.00 at slow with low resistors (scratch). Fast over typical at 125 C fell only from 1.29 to 1.26, the slow low-R current rose to 9.0 uA, where the low-R range would be near 1.16, and a typical die held to the fast bound gains 0.2 uA, about 1 ps of F. It was dropped.
+- The DAC's fixed-unit count stays at 34. With 33 the fast range would rise by 4.6%, but the slow f = 0 step would rise by 6% and F by about 1 ps, and the slow step is the tighter limit.
+
+### Supply term at the bias diodes
+
+The reference gives the starved current a negative supply coefficient at DC, but the DAC's reference mirrors pass little of it at 20 MHz. At the ripple frequency the starved current was therefore flat or slightly positive (+0.13 to +0.40 %/%). A term now acts after the mirrors, at the `vbp` and `vbn` diodes, and lowers the starved current as vdd rises from a few MHz to beyond 50 MHz. It has two parts.
+
+- **The diodes' wells.** `xmdp` sits in its own nwell and `xmdn` in an isolated pwell (deep nwell). Each well is tied to its rail through 400 um of res_high_po (about 400 kohm) and held by a 0.25 pF MiM capacitor, the nwell to vss and the pwell to vdd. Above about 2 MHz the nwell stands still and the pwell moves with vdd. As vdd rises, each diode sees forward body bias and its threshold falls at the same current, so `vbp` rises by more than vdd and `vbn` falls. At DC both wells sit at their rails, so the DC current, its supply coefficient and the loading of `vbp` and `vbn` are unchanged. This part gives 70% of the DC coefficient at slow and 50 to 70% at fast, where the body effect is weaker (scratch AC deck).
+- **Two small transconductors.** `xmap` (1/0.25 um, m = 2) sources current into `vbp` from a gate held still by its own RC, so the pfet diode carries less as vdd rises. `xman` (1/0.25 um) sinks current from `vbn` with its gate coupled to vdd by a MiM capacitor. Each copies a diode fed by one DAC unit at low current density and sits in the diode's well. A unit-type device sized for the same current (`xmapc`, 0.42/3 um, two nfet units; `xmanc`, 1/2 um, one pfet unit) cancels each one's DC current, so the code shape is kept.
+
+Per fine line this adds four 0.25 pF MiM capacitors (11.2 x 11.2 um), four 400 um poly resistors, a separate nwell, an isolated pwell, and about 1 fF of drain on each bias node. During a fast supply ramp the well junctions conduct for a short time while the capacitors charge (about 45 uA for a 10 ns ramp).
+
+#### The line bench's figure
+
+The line bench now prints the starved current's supply coefficient at 20 MHz beside the DC one (`starved_vdd_coef_*`, mid fine code 16, every corner, not for mismatch samples). The relative change of each source's current is taken as gm/Id times the change of its gate-source voltage (`vdd - vbp`, `vbn`). gm/Id is that of the bias diodes, from a 1 kHz probe current added to the reference, which scales every DAC unit alike. It includes the diode's own gds, so it reads about 8% above the device's gm/Id at slow (5.23 against 4.82 for the pfet diode, scratch deck with device names). The DC figure comes from operating points 1% either side of the nominal supply, through the same `relative_sensitivity` as the reference's coefficient. The 20 MHz figure is the in-phase part of an AC run with unit AC on vdd and `en`, and the quadrature part is printed too.
+
+| Corner | DC p / n (%/%) | 20 MHz before p / n | 20 MHz after p / n | quadrature after p / n |
+|---|---|---|---|---|
+| tt, 1.8 V, 25 C | -2.33 / -2.10 | +0.39 / +0.20 | -2.21 / -2.20 | +0.05 / -0.16 |
+| slow, 1.71 V, 125 C | -2.42 / -2.31 | +0.33 / +0.13 | -2.39 / -2.26 | +0.08 / +0.02 |
+| fast, 1.89 V, -40 C | -2.23 / -2.04 | +0.40 / +0.25 | -2.14 / -2.04 | +0.05 / -0.26 |
+
+Both columns come from the line bench (`signoff sim signoff/sabrik.toml line --samples 0`, schematic). "Before" is the previous cell run with the new bench code. The DC coefficient moved by at most 0.004. At 20 MHz the in-phase part is within 6% of the DC one at every corner, and only the nfet side at tt is more negative than DC, by 5%.
+
+The coefficient follows the code, because the transconductors' part scales as 1/I(f) and the diodes' gm/Id falls with current. The low codes are overcompensated at 20 MHz by up to 45% and the high codes undercompensated by up to 30% (scratch AC deck of the line bench's parts, schematic):
+
+| Corner | f = 0, p / n | f = 16, p / n | f = 31, p / n |
+|---|---|---|---|
+| tt | -3.15 / -3.04 | -2.21 / -2.20 | -1.70 / -1.72 |
+| slow | -3.27 / -3.03 | -2.39 / -2.26 | -1.90 / -1.81 |
+| fast | -3.12 / -2.91 | -2.14 / -2.04 | -1.62 / -1.56 |
+
+Between the reference's own roll-off and the wells' corner, the nfet coefficient dips to about -1.3 %/% at 3 MHz at tt and fast (scratch AC deck).
+
+Over temperature the DC coefficient moves with the present reference, while the 20 MHz one stays between -1.1 and -3.8 %/%. At slow, -40 C the DC coefficient is +2.10 / +6.43 against -1.11 / -2.54 at 20 MHz. At fast, 125 C it is -12.1 / -12.1 against -3.80 / -3.33 (line bench temperature rows, schematic). These DC figures are the present reference's, which its temperature redesign will change.
+
+#### Line bench before and after
+
+Line bench, `signoff sim signoff/sabrik.toml line --corner C --samples 0`, schematic, the corners' own temperatures. Delays in ps, rise / fall where two are given.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| F (seg_f) | 279.7 / 275.2 | 279.5 / 275.5 | 383.6 / 380.3 | 383.4 / 380.6 | 203.4 / 208.2 | 203.3 / 208.5 |
+| R (seg_r) | 72.84 / 72.92 | 72.28 / 73.05 | 91.67 / 90.79 | 91.08 / 90.97 | 62.29 / 62.51 | 61.77 / 62.57 |
+| tc_max | 50.67 | 50.67 | 66.99 | 66.99 | 38.53 | 38.53 |
+| fine range (coarse steps) | 1.438 | 1.427 | 1.355 | 1.358 | 1.616 | 1.603 |
+| fine range, low resistors | | | 1.232 | 1.225 | | |
+| fine step min / max | 1.186 / 4.358 | 1.178 / 4.289 | 1.489 / 5.457 | 1.483 / 5.411 | 1.058 / 3.646 | 1.047 / 3.606 |
+| split_max | 8.168 | 7.779 | 6.296 | 5.079 | 3.370 | 4.035 |
+| bias_settle_ps | 542.5 | 547.5 | 872.5 | 882.5 | 402.5 | 412.5 |
+| window_margin_ps | 26.36 | 26.02 | -151.2 | -151.7 | 159.0 | 158.8 |
+| vdd_sens (%/%, DC) | -1.051 | -1.055 | -1.002 | -1.004 | -0.828 | -0.831 |
+
+The transconductors' DC current does not cancel exactly (the short devices see a different drain voltage than their diodes), which moves R by up to 0.6 ps and the split by up to 1.2 ps. The 0 to 31 settling at the slow corner is 882.5 ps against 925.
+
+The settling grows at every temperature row, by 5 to 15 ps except at fast, 125 C (line bench temperature rows):
+
+| Corner, temperature | bias_settle_ps before | after |
+|---|---|---|
+| tt, -40 / 25 / 125 C | 587.5 / 542.5 / 777.5 | 597.5 / 547.5 / 787.5 |
+| slow, -40 / 25 / 125 C | 1,308 / 922.5 / 872.5 | 1,313 / 937.5 / 882.5 |
+| fast, -40 / 25 / 125 C | 402.5 / 477.5 / 1,078 | 412.5 / 492.5 / 1,127 |
+
+At slow, 25 C the settling passes 925 ps (937.5 against 922.5), and at fast, 125 C it grows by 49 ps, where the low current leaves `vbp` with a high diode resistance. The settling over temperature was already open at -40 C, and the reference's temperature redesign will move every one of these rows.
+
+16 mismatch samples at slow (`signoff sim ... line --corner slow --samples 16`, schematic): the largest fine step is 7.676 ps (sample 13) and the smallest 0.877 ps, against 8.473 ps (sample 1, two samples over 8 ps) and 0.877 ps before. The new devices come before others in the netlist, so every sample draws new mismatch: no sample's figures match its earlier ones (sample 1 now 4.79 ps, sample 13 7.68 against 6.33 ps), and the better worst case is the draw, not the design. `split_k0_ps` over the samples spans 4.6 to 82.0 ps against 6.0 to 93.4 ps.
+
+#### Segment ripple sensitivity (scratch)
+
+A scratch deck of the line bench's path (coarse chain, tap mux, fine line, next input stage and the bias reference, all on one vdd) runs the segment at 533 MHz at a fixed code with 50 mV pk-pk of 20 MHz ripple through 1 ohm on vdd (51 mV pk-pk at the cell). It reads every edge's delay from 250 to 400 ns (three ripple periods, after the wells have settled). Codes and tap enables follow vdd. Without ripple the delay is the same on every edge (0.00 ps pk-pk). The figures are with the codes held, so they leave out the loop's code motion.
+
+| Corner, code (delay) | Edge of out | Before (ps pk-pk) | After (ps pk-pk) |
+|---|---|---|---|
+| slow, k = 1, f = 21 (469 ps, lock at 533 MHz) | falling | 14.8 | 5.8 |
+| | rising | 18.3 | 10.8 |
+| tt, k = 3, f = 10 (469 ps, lock at 533 MHz) | falling | 15.6 | 6.1 |
+| | rising | 16.3 | 7.8 |
+| slow, k = 1, f = 0 (540 ps) | falling | 15.1 | 4.4 |
+| | rising | 16.9 | 1.6 |
+| slow, k = 1, f = 31 (449 ps) | falling | 14.9 | 8.3 |
+| | rising | 19.0 | 13.6 |
+
+The rising edge of out, which the starved nfet source sets, keeps more ripple than the falling edge at every code. At f = 0, where the 20 MHz coefficient is 35% more negative than DC, the segment is not overcompensated.
+
+#### Power-up
+
+The wells and the transconductors' gates start far from their operating points after a supply ramp. The nwell lags vdd until the diode's source junction clamps it, the pwell is kicked up through its capacitor, and `xmap` and `xman` start fully on, and each then recovers through its 400 kohm resistor. In a scratch deck of bias_ref and one fine line at f = 16 from a 10 ns ramp, `vdd - vbp` and `vbn` come within 2 mV (about 1% of the current) 715 ns after the ramp at slow against 578 ns before, and 545 against 472 ns at tt (schematic). The wells alone give 560 ns at slow and the transconductors alone 637 ns. The controller's guard window covers a line that is still settling, but the lock from reset may take longer, and the loop and rtl benches have not been run with this cell. Anti-parallel MOS diodes across the four resistors, which stay off for a 50 mV ripple, would shorten the large-signal part of the recovery; this was not tried.
+
+#### Attempts
+
+| Attempt | 20 MHz p / n at slow | at tt | at fast | Settling at slow, 125 C |
+|---|---|---|---|---|
+| wells only, 200 um resistors | -1.37 / -1.59 | -0.97 / -1.37 | -0.68 / -1.04 | not run |
+| wells, one unit each side (4/1 um) | -1.85 / -2.24 | -1.52 / -2.20 | -1.29 / -2.00 | not run |
+| wells, two units into vbp, one from vbn (4/1 um) | -2.35 / -2.24 | -2.14 / -2.20 | -2.04 / -2.00 | 902.5 ps (with 400 um resistors) |
+| as above, 400 um resistors, 2/0.5 um | -2.45 / -2.25 | -2.27 / -2.22 | -2.21 / -2.06 | 892.5 ps |
+| as above, 1/0.25 um and short cancelling devices (kept) | -2.39 / -2.26 | -2.21 / -2.20 | -2.14 / -2.04 | 882.5 ps |
+
+The coefficients are from scratch AC decks except the last two rows, which the line bench confirmed. The settling figures are the line bench's. With 200 um resistors the nfet side kept up to -0.5 %/% in quadrature at 20 MHz at tt and fast, which 400 um cut to -0.16 and -0.26.
+
+No supply regulator for the lines was tried, so there is no headroom figure for one.
+
+#### Failures
+
+- **The kit's pwell-to-deep-nwell diode gave a false AC answer.** With `sky130_fd_pr__model__parasitic__diode_pw2dn` on the pwell node, the well's coupling at 1 kHz fell to about a third of what its resistor and capacitors give. The result also jumped with the diode's area (30 against 48 um2) and with the choice of KLU or the sparse solver, although the diode's operating point (19 fF, 1 pA) was sane. A deck of the resistor, a plain 270 fF capacitor and the diode alone showed it too. The junction is now an estimated 20 fF capacitor to vdd, and KLU and the sparse solver then agree to three digits.
+- **The transconductors slowed the bias settling.** `vbp` has little capacitance of its own, because its units are minimum width, so each fF on it adds about 10 ps at slow. At 4/1 um the transconductors and two full cancelling units raised the slow settling from 872.5 to 902.5 ps, and at slow, 25 C from 913 to 948 ps (scratch settling deck). With the wells alone it did not move. At 1/0.25 um, with one short cancelling device a side, it is 882.5 ps (line bench, slow).
+
+The cell and the supply term below were merged and the line bench run again on both (`signoff sim signoff/sabrik.toml line --corner tt,slow,fast --samples 0 --at temp=-40,25,125`, schematic). The current reads 12.81 / 11.29 / 10.11 uA at tt, 9.41 / 8.31 / 7.55 at slow and 16.49 / 14.55 / 12.92 at fast (-40 / 25 / 125 C). The fine range is at least 1.212 coarse steps (fast, 125 C) and 1.221 with low resistors at slow, the smallest step at least 0.93 ps, and the 0 to 31 settling at most 882.5 ps (slow, 125 C), so the settling misses of the supply term's own runs on the old reference are gone. F at tt is 280.9 / 277.2 ps at 25 C and 289.0 / 296.2 ps at 125 C. The code window at tt, 800 MHz, 125 C is +5.9 ps. In 16 slow mismatch samples the largest fine step is 8.75 ps (sample 12) and 8.06 ps (sample 6), the other fourteen 4.74 to 7.86 ps, on yet another draw (`signoff sim ... line --corner slow --samples 16`), so `fine_step_max` stays a regression that the sizing of the starved sources for matching must repair.
 
 ### Ripple jitter estimate
 
@@ -126,6 +324,102 @@ Three attempts at F + tc ≤ 312.5 ps at tt and slow and at F < 312.5 ps at slow
 Only attempt 3 meets F + tc ≤ 312.5 ps at tt, and it breaks the fine range at slow. The best result that keeps the fine range is 318.8 ps. At slow F + tc misses by about 90 ps and F by about 35 ps (best 350.7 ps with the fine range kept). Attempt 2 was not adopted, because it adds about 1.2 mW at 800 MHz, its split reaches 10.1 ps at fast, and it changes no row's outcome. So 800 MHz locks at tt without a spare code, and at slow the highest clock is about 663 MHz, or 566 MHz with a spare code (line bench figures).
 
 These three attempts are the recorded attempts for every row that misses because the segment can't reach a quarter period at 800 MHz: `range_spare` (no spare code at tt and no pair at slow), and at slow, 800 MHz `lock_corners`, `slave_delay_corners` (read at the minimum code), `lock_time` and `relock_time` (the guard refuses, so the model never locks).
+
+## Rise/fall split over temperature
+
+### Where the split arises
+
+We split the segment path into its blocks on a scratch copy of the line bench's path deck (chain, mux and fine line, the same input edge and load, no latch), with probes at `t0`, the selected tap, the mux output, `x1` and `out`. Each entry is the block's delay in the rise pass (the segment's output rising) minus its delay in the fall pass. The coarse chain is read at k = 7 (seven buffers), every other block at k = 0. The split columns are the whole path at k = 0. The deck reproduces the line bench: `split_k0_ps` reads 23.95, 8.17 and 19.86 ps at tt, -40, 25 and 125 C on the bench and 24.0, 8.2 and 19.9 ps on the deck. All figures are schematic.
+
+With the previous bias reference (its current in the third column):
+
+| Corner | Temp (C) | I (uA) | Input stage | Coarse chain, k = 7 | Tap mux | Starved stage, f = 31 / 0 | Restoring inverter, f = 31 / 0 | Split, f = 31 / 0 (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 16.6 | 20.8 | 11.0 | 19.2 | -37.6 / -64.6 | 21.6 / 39.1 | 24.0 / 14.3 |
+| tt | 25 | 11.5 | 15.4 | 6.3 | 11.3 | -35.9 / -54.7 | 17.4 / 36.6 | 8.2 / 8.1 |
+| tt | 125 | 5.5 | 6.4 | 0.3 | 2.8 | -15.3 / -8.3 | 6.4 / 19.9 | 0.3 / 19.9 |
+| slow | -40 | 15.5 | 28.5 | 19.2 | 51.5 | -34.7 / -55.6 | 27.9 / 47.7 | 73.1 / 71.9 |
+| slow | 25 | 12.7 | 21.0 | 11.4 | 32.4 | -30.5 / -48.9 | 19.2 / 34.6 | 42.2 / 38.9 |
+| slow | 125 | 7.7 | 9.2 | 2.2 | 12.0 | -16.7 / -24.0 | 1.0 / 9.6 | 5.4 / 6.3 |
+| fast | -40 | 15.6 | 16.1 | 6.1 | 4.0 | -42.2 / -62.4 | 21.0 / 41.5 | -1.1 / -1.3 |
+| fast | 25 | 9.5 | 12.2 | 3.2 | 1.5 | -35.7 / -42.0 | 22.5 / 44.7 | 0.4 / 15.7 |
+| fast | 125 | 2.5 | 5.5 | -0.7 | -2.1 | 28.6 / -10.8 | 29.7 / 56.4 | 61.7 / 47.8 |
+
+To separate the current's part, the same deck was run with the fine line's reference forced to the corner's 25 C value (11.52, 12.68 and 9.46 uA at tt, slow and fast), a scratch stand-in for a reference that is flat over temperature:
+
+| Corner | Temp (C) | Input stage | Coarse chain, k = 7 | Tap mux | Starved stage, f = 31 / 0 | Restoring inverter, f = 31 / 0 | Split, f = 31 / 0 (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 20.8 | 11.0 | 19.2 | -53.0 / -92.7 | 27.7 / 55.0 | 14.7 / 1.8 |
+| tt | 125 | 6.4 | 0.3 | 3.3 | -13.0 / -14.4 | -1.1 / 5.2 | -4.4 / 0.1 |
+| slow | -40 | 28.5 | 19.1 | 51.5 | -40.9 / -73.9 | 29.1 / 51.8 | 68.2 / 57.8 |
+| slow | 125 | 9.2 | 2.2 | 12.2 | -10.4 / -14.3 | 0.2 / 4.2 | 11.2 / 10.9 |
+| fast | -40 | 16.1 | 6.1 | 3.6 | -57.4 / -88.9 | 35.2 / 68.5 | -2.4 / -1.5 |
+| fast | 125 | 5.6 | -0.5 | -0.8 | -11.6 / -0.5 | 2.9 / 12.9 | -3.9 / 16.6 |
+
+The 25 C rows are those of the first table. What we read from the two tables:
+
+- Every CMOS block (input stage, chain, mux, restoring inverter) gives the rise pass more delay in the cold. From -40 to 125 C at f = 31 and flat current, the sum of those terms falls by 59 ps at tt and 87 ps at slow. The starved stage moves the other way by 40 and 30 ps, so the split falls by 19 ps at tt, 57 ps at slow and under 2 ps at fast.
+- The tap mux is the largest single term at slow (51.5 ps at -40 C, 12.2 ps at 125 C). Its rising edge crosses mid-rail through two TGs in series whose standard pfets have little overdrive at 1.71 V in the cold.
+- The current's part: the previous reference's threefold fall in current adds about 5 ps to the swing at tt and 11 ps at slow, and sets the R imbalance hot. At tt, 125 C, R_rise - R_fall is 19.6 ps with the previous current and 4.5 ps with the stand-in. At fast, 125 C the previous 2.5 uA gives 62 to 72 ps, which the stand-in brings back to 17 ps.
+- A second term is in the fine range. R_rise - R_fall at flat current runs from -12.8 ps (tt, -40 C) to +20.5 ps (fast, 125 C), and no width moves that spread (see below). Fast at 25 and 125 C misses on it, with a split of 15.7 and 16.6 ps at f = 0 (R_rise - R_fall 15.3 and 20.5 ps) and under 4 ps at f = 31.
+
+The premise that a flavour mismatch causes the swing does not hold in this kit. A standard-Vt nfet slows with temperature as much as the LVT one does. In a scratch chain of inverters (fan-out 3) at tt the falling edge slows from 45.5 to 56.6 ps (standard nfet, 1.8 um) against 36.7 to 46.7 ps (LVT) between -40 and 125 C, while the standard pfet's rising edge stays between 51.3 and 53.2 ps. At 1.8 V the standard pfet sits near its zero-temperature-coefficient bias and every nfet does not. The only lower-threshold pfet, pfet_01v8_lvt, has a minimum length of 0.35 um, and the kit has no higher-threshold nfet at 1.8 V.
+
+### Attempts at the split over temperature
+
+Every attempt is on the scratch path deck at 3 corners × 3 temperatures with the flat-current stand-in, so the bias reference's own fall does not hide the segment's part. "Swing" is the split at f = 31, k = 0 at -40 C minus that at 125 C. Today's design reads a worst |split| of 72.3 ps, swing 19.1 / 57.0 / 1.5 ps (tt / slow / fast), and F = 281.8 / 273.6 ps at tt, 25 C on this deck.
+
+| Attempt | Worst split (ps) | Swing tt / slow (ps) | F at tt, 25 C (ps) | F at tt, 125 C (ps) |
+|---|---|---|---|---|
+| 1. Standard-Vt nfet, one block at a time (input stage, mux, starved switch, restoring inverter), widths matched | 70.8 to 98.3 | 16.5 to 27.1 / 53.9 to 67.5 | 284.5 to 304.8 rise | not run |
+| 1a. Every signal-path nfet standard-Vt, 1.33 times wider | 133.3 | 27.6 / 73.5 | 339.1 / 302.6 | not run |
+| 2. Re-ratios: each of ten widths 1.3 times (input p and n, mux p and n, starved switches, sources, restoring inverter p and n) | 55.0 to 101.8 | 15.5 to 23.9 / 52.7 to 61.4 | 262.4 to 292.4 rise | not run |
+| 2a. Starved pfet switch 1.0 um, or pfet_01v8_hvt at 2.5 and 4.0 um | 53.9 to 67.4 | 19.9 to 28.6 / 54.8 to 61.1 | 260.5 to 300.3 rise | not run |
+| 3. Mux pfets pfet_01v8_lvt, L = 0.35 um, W = 2 um, in leaves and group gates | 49.6 | 3.5 / 23.6 | 287.4 / 284.2 | 302.6 / 302.9 |
+| 3a. As 3, leaves only or group gates only | 65.2 / 58.2 | 10.4 / 40.2, 13.4 / 42.3 | 284.7 / 277.4, 284.9 / 280.7 | 292.1 / 292.2, 291.4 / 296.8 |
+| 3b. As 3 at 1.5 to 3 um, with 0.8 to 1.2 um mux nfets, one with a 2.0 um restoring nfet | 21.9 to 67.4 | 0.2 to 8.3 / 19.2 to 29.3 | 288.0 to 293.0 / 275.3 to 309.8 | 303.6 to 308.6 / 292.2 to 330.9 |
+| 4. Tristate-inverter mux (two inverting levels, the same select nets) | 58.4 to 87.6 | -10.8 to -17.1 / -10.9 to -26.0 | 351.0 to 366.2 / 389.5 to 423.4 | not run |
+| 5. Restoring inverter's pfet as pfet_01v8_lvt, L = 0.35 um, W = 3.5 and 4.75 um | 100.8 / 189.6 | -13.0 / 33.6, -18.1 / 33.9 | 303.3 / 326.1, 303.7 / 364.4 | not run |
+
+No attempt reaches 10 ps at every corner and temperature. The widths move the split at all corners together and leave the slow swing at 53 to 61 ps, and the R imbalance's spread of about 33 ps over corners and temperatures stays as it is. Only the low-Vt pfets in the mux (attempt 3) make a pull-up track the nfets. They cut the slow swing to 21 to 24 ps and the tt swing to under 4 ps. The cost is 6 to 11 ps of F at tt, 25 C and 17 to 21 ps at tt, 125 C, because the rising edge now slows with heat as the falling one already does. The slow corner also sits 33 to 44 ps above tt at 25 C, so the worst split stays at 49.6 ps, and the sign-off corner slow, 125 C rises from 11.2 to 22.2 ps. Narrower mux nfets bring slow toward tt (best worst split 21.9 ps, with 0.8 um nfets), but F at tt, 25 C then grows by 9 ps rising and 26 ps falling. No cell was changed. A tracking split costs hot F in this kit unless the fall path is made flat, for instance by a reference current that rises slightly with temperature, which is the bias reference's decision. The R imbalance lives in the minimum-length source mirrors, whose diodes are in the BIAS DIODES section.
+
+The scratch runs are the path deck above, driven by a script outside the project (one run per corner and temperature, one ngspice at a time), with the cells edited per attempt. Attempt 3's R imbalance is unchanged (-10.7 to +23.3 ps over the nine conditions), and attempt 5 moves it to -97 to +17 ps.
+
+### Line bench figures
+
+`signoff sim signoff/sabrik.toml line --corner tt,slow,fast --samples 0 --at temp=-40,25,125`, schematic, before and after the commit. No cell changed, so both runs read the same figures; the after run also ran every corner at fclk = 800e6 (the new row's parameter), with identical figures and `window_fclk_mhz` = 800 in all 18 runs.
+
+| Corner | Temp (C) | split_max (ps) | split_k0 (ps) | split_mid (ps) | F rise / fall (ps) | tc_max (ps) | fine_range_coarse | window_margin (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 24.36 | 23.95 | 24.36 | 263.3 / 244.0 | 48.79 | 1.111 | 73.6 |
+| tt | 25 | 8.17 | 8.17 | 6.85 | 279.7 / 275.2 | 50.67 | 1.438 | 26.4 |
+| tt | 125 | 19.86 | 19.86 | 16.05 | 358.2 / 359.9 | 53.91 | 2.034 | -75.4 |
+| slow | -40 | 77.16 | 73.45 | 77.16 | 374.9 / 306.7 | 63.52 | 0.965 | -87.3 |
+| slow | 25 | 43.11 | 42.15 | 43.11 | 365.5 / 327.4 | 64.39 | 0.976 | -88.7 |
+| slow | 125 | 6.30 | 6.30 | 3.45 | 383.6 / 380.3 | 66.99 | 1.355 | -151.2 |
+| fast | -40 | 3.37 | 1.81 | 3.37 | 203.4 / 208.2 | 38.53 | 1.616 | 159.0 |
+| fast | 25 | 15.71 | 15.71 | 12.92 | 246.6 / 249.1 | 40.48 | 1.850 | 94.4 |
+| fast | 125 | 72.26 | 72.26 | 67.12 | 487.1 / 427.1 | 43.78 | 2.770 | -15.4 |
+
+At fast, 125 C the bench exits non-zero after printing these figures, because its bias run ends at 2.41 uA instead of the operating point's 2.47 uA, so every row there reads "not measured".
+
+### Code-change window on a hot typical die
+
+`code_window_hot` runs the line bench's window at tt, 800 MHz, 125 C. The window measurement now takes its clock from `fclk` where a row names one (533 to 800 MHz, anything else or a garbled value fails) and keeps 800 MHz otherwise, and it prints `window_fclk_mhz`, so the log shows the rate judged. `signoff sim` at tt, fclk = 800e6, 125 C reads `window_margin_ps` = -75.4 ps (up -75.4, down -56.2) with the previous bias, where F is 358.2 / 359.9 ps. With the fine line's reference forced to its 25 C value at 125 C (scratch, stand-in for the flat reference), the margin is +22.0 ps at 11.52 uA and +6.5 ps at 10.14 uA, a 12% fall.
+
+### Rows
+
+`edge_split` now runs at every corner at -40, 25 and 125 C, which the line bench already runs for `fine_range`, and `code_window_hot` is new. The new row adds one line bench run (about 60 CPU s) to a sign-off run. The figures above are on the previous bias reference. On the threshold-difference reference with the fine line's supply term (line bench, `signoff sim`, schematic, the merged run in the bias reference's notes):
+
+| Corner | Split at -40 / 25 / 125 C (ps) | Window at -40 / 25 / 125 C (ps) |
+|---|---|---|
+| tt | 17.05 / 7.58 / 8.88 | 30.1 / 22.9 / 5.9 |
+| slow | 61.54 / 33.48 / 5.10 | -141.0 / -146.1 / -153.3 |
+| fast | 3.84 / 5.52 / 12.32 | 166.4 / 151.9 / 124.0 |
+
+- `code_window_hot` is met at +5.9 ps (tt, 800 MHz, 125 C), because the current there is now 10.11 uA and F 289.0 / 296.2 ps.
+- `edge_split` still misses at slow, -40 and 25 C, at tt, -40 C and at fast, 125 C, and stands in `signoff/pending` with its best figure, 61.5 ps at slow, -40 C. The flat current removed the hot fast case's 72 ps and halved tt's cold swing, but the CMOS part of the swing stays. Three records of the attempts above are kept under `doc/out_of_reach/` (standard-Vt nfets, re-ratios, low-Vt mux pfets).
+- The window at slow falls from -88.7 to -146.1 ps at 25 C, because the slow current is lower. `code_window` is judged at tt and fast, where the segment reaches 800 MHz.
 
 ## Code latch and code filter
 

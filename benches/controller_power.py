@@ -24,7 +24,6 @@ CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_16"
 CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
 WIRE_LOAD = "Small"            # the Liberty's default_wire_load
 TOOLS = ("yosys", "iverilog", "vvp", "sta")
-STEP_TIMEOUT = 600             # s, a step that hangs fails the run
 BASIS = f"Liberty estimate, sky130_fd_sc_hd {CORNER}, synthesised netlist"
 
 
@@ -68,12 +67,10 @@ def check_tools():
 
 
 def run(command, folder, log_name):
-    """Runs one step with its output in a log, and fails on a nonzero status."""
+    """Runs one step with its output in a log, and fails on a nonzero status. A step is bounded by its own
+    script (the testbench ends after a counted number of cycles); only the bench's minutes bound its time."""
     log = folder / log_name
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=STEP_TIMEOUT)
-    except subprocess.TimeoutExpired as problem:
-        raise PowerError(f"{command[0]} ran past {STEP_TIMEOUT} s") from problem
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-15:])

@@ -38,7 +38,6 @@ CONTROLLER_INPUT = 5e-15       # a flop's D or clock pin of the controller, with
 CLOCK_LOAD = 20e-15            # clk_ctl into the controller's clock tree, as the loop bench loads it
 STROBE_LOAD = 100e-15
 WHOLE_IP_GB = 4.8
-TIMEOUT = 2400
 
 
 class BenchError(RuntimeError):
@@ -228,8 +227,7 @@ def main():
         for name, value in controller.items():
             figure(name if name.startswith("controller") else f"controller_{name}", value)
 
-        spice.run(power_deck(cond, higher, lower, lower), cond.folder, "power", timeout=TIMEOUT,
-                  memory_gb=WHOLE_IP_GB)
+        spice.run(power_deck(cond, higher, lower, lower), cond.folder, "power", memory_gb=WHOLE_IP_GB)
         wave = read_wrdata(cond.folder / "power.dat")
         start = CLOCK_START + WARM_CYCLES * cond.period
         supplies = supply_power(wave, cond.vdd, start, start + MEASURE_CYCLES * cond.period, STATIC_AT)

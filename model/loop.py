@@ -274,7 +274,8 @@ def scenario_deck(conditions, line, blocks, name, lock_span, loss=True, high_fra
                  detector_model(vdd, period, blocks.guard_skew, "guard_model"),
                  f"vdd vdd 0 {vdd}", "vss vss 0 0",
                  f"vclock clock 0 pulse(0 {vdd} 2n {edge:.4g} {edge:.4g} {high:.6g} {period:.6g})"]
-        control = [f"tran {period / 20:.4g} {stop:.6g} 0 {period / 20:.4g}"]
+        control = [f"stop after {spice.point_limit(stop, period / 20)}",
+                   f"tran {period / 20:.4g} {stop:.6g} 0 {period / 20:.4g}"]
         detectors = ["xpd master ref hold pd_q vdd vss detector_model", "xguard m2 ref hold guard_q vdd vss guard_model"]
     if loss:
         # A timer in microseconds starts at the first lock, or after lock_span cycles without one. The gate takes

@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import resource
 import subprocess
 import threading
@@ -97,10 +99,22 @@ def includes(conditions, parents=()):
     return "\n".join(lines)
 
 
+# LIMITS BY COUNT
+# A run is bounded by what it computes, never by the seconds it takes, so a loaded or slower machine gives the
+# same figures or the same error. A transient stops at a breakpoint after POINTS_PER_STEP times its span over
+# its largest step in accepted time points; the whole IP's ten-cycle run needed 4.4 per step at tt, 533 MHz.
+POINTS_PER_STEP = 20
+OVER_COUNT = re.compile(r"condition met: stop\s+after\s+(\d+)", re.I)
+
+
+def point_limit(stop, step):
+    return max(1000, math.ceil(POINTS_PER_STEP * stop / step))
+
+
 def transient(period, stop, step=None):
-    """About 50 steps a reference cycle at most, or step where that is shorter."""
+    """About 50 steps a reference cycle at most, or step where that is shorter, with its limit of time points."""
     step = min(step or period / 50, period / 50)
-    return f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"
+    return f"stop after {point_limit(stop, step)}\ntran {step:.4g} {stop:.6g} 0 {step:.4g}"
 
 
 def child_cpu():
@@ -124,6 +138,9 @@ def _prepare(folder):
 
 def failure(output):
     """The first line of ngspice's output that marks a failed run, or None."""
+    over = OVER_COUNT.search(output)
+    if over:
+        return f"the transient reached its limit of {over.group(1)} time points and was stopped"
     for line in output.splitlines():
         lowered = line.strip().lower()
         if any(mark in lowered for mark in FAILURE_MARKS) and not lowered.startswith(HARMLESS):
@@ -160,8 +177,8 @@ def _alive(pid):
 
 class Reservation:
     """Waits until gb fits beside the live reservations of every bench on the machine, then holds it until
-    release. One reservation always starts, whatever its size, so a lone large deck is never refused. There is
-    no time limit on the wait: the bench's own time-out bounds it.
+    release. One reservation always starts, whatever its size, so a lone large deck is never refused. The wait
+    has no limit of its own: only the bench's minutes in the sign-off configuration bound it.
 
     Waiters are served in the order they came, so a large deck is not held back for ever by a stream of small
     ones, except that a process which already holds memory goes first. The ms bench keeps its master session
@@ -231,7 +248,7 @@ class Reservation:
             entries.pop(self.key, None)
 
 
-def warm_guess(folder, name, deck_text, timeout=3600):
+def warm_guess(folder, name, deck_text):
     """.nodeset lines from the deck's operating point at WARM C (bypass off), leaving out nodes the deck sets
     with .ic."""
     import re
@@ -242,7 +259,7 @@ def warm_guess(folder, name, deck_text, timeout=3600):
     table = f"{name}_warm.op"
     warm = control.sub(lambda _: f".control\noption temp={WARM:g}\nop\nprint all > {table}\n.endc", deck_text,
                        count=1)
-    _ngspice(Path(folder), f"{name}_warm", warm.replace(OPTIONS, SAFE_OPTIONS), timeout, None)
+    _ngspice(Path(folder), f"{name}_warm", warm.replace(OPTIONS, SAFE_OPTIONS), None)
     held = {node.lower() for node in re.findall(r"v\(([^)]+)\)\s*=", "\n".join(
         line for line in deck_text.splitlines() if line.lower().startswith(".ic")))}
     values = read_values(Path(folder) / table)
@@ -349,12 +366,10 @@ def went_on(name, way):
 
 
 class Starts:
-    """The deck's text for each plan, with the warm guess taken once. timeout is the time the guess may take,
-    or a function giving the time left."""
+    """The deck's text for each plan, with the warm guess taken once."""
 
-    def __init__(self, folder, name, deck_text, timeout):
+    def __init__(self, folder, name, deck_text):
         self.folder, self.name, self.deck_text, self.guess = folder, name, deck_text, None
-        self.timeout = timeout if callable(timeout) else (lambda: timeout)
 
     def text(self, plan):
         guess, safe = plan
@@ -362,7 +377,7 @@ class Starts:
         if not guess:
             return text
         if self.guess is None:
-            self.guess = warm_guess(self.folder, self.name, self.deck_text, self.timeout())
+            self.guess = warm_guess(self.folder, self.name, self.deck_text)
         return with_guess(text, self.guess)
 
 
@@ -374,9 +389,9 @@ class Session:
     prints goes to NAME.log in the folder. A group whose operating point is in doubt is sent again to a new
     session started the next way (plans)."""
 
-    def __init__(self, deck_text, folder, name, timeout=3600, memory_gb=DEFAULT_GB):
-        self.folder, self.name, self.timeout = _prepare(folder), name, timeout
-        self.starts, self.plans, self.gb = Starts(self.folder, name, deck_text, timeout), plans(deck_text), memory_gb
+    def __init__(self, deck_text, folder, name, memory_gb=DEFAULT_GB):
+        self.folder, self.name = _prepare(folder), name
+        self.starts, self.plans, self.gb = Starts(self.folder, name, deck_text), plans(deck_text), memory_gb
         self.memory = Reservation(memory_gb, name)
         try:
             self._start()
@@ -425,7 +440,7 @@ class Session:
         except (BrokenPipeError, OSError):
             raise SimulationError(f"{self.name}: ngspice has ended, see {self.folder / self.name}.log") from None
         try:
-            printed = _collect(self.lines, self.timeout, self.log, mark, DOUBT if len(self.plans) > 1 else None)
+            printed = _collect(self.lines, self.log, mark, DOUBT if len(self.plans) > 1 else None)
         except SimulationError as problem:
             self.close(kill=True)
             kind = Cancelled if isinstance(problem, Cancelled) else SimulationError
@@ -471,20 +486,17 @@ def _forward(stream, lines):
 CANCEL_POLL = 2.0                  # s between looks at a cancelled branch while ngspice prints nothing
 
 
-def _collect(lines, timeout, log, mark=None, doubt=None):
+def _collect(lines, log, mark=None, doubt=None):
     """Lines from the queue up to the mark (or the end of the output where mark is None), written to the log.
-    None where a line holds doubt. A time-out or, where a mark is awaited, the end of the output raises."""
+    None where a line holds doubt. Where a mark is awaited, the end of the output raises."""
     import queue
-    import time
 
-    printed, ends = [], time.monotonic() + timeout
+    printed = []
     while True:
         _check_cancelled()
         try:
-            line = lines.get(timeout=min(CANCEL_POLL, max(0.1, ends - time.monotonic())))
+            line = lines.get(timeout=CANCEL_POLL)
         except queue.Empty:
-            if time.monotonic() >= ends:
-                raise SimulationError(f"ngspice ran longer than {timeout} s") from None
             continue
         if line is None:
             if mark is None:
@@ -501,35 +513,25 @@ def _collect(lines, timeout, log, mark=None, doubt=None):
     return printed
 
 
-def run(deck_text, folder, name, timeout=3600, memory_gb=DEFAULT_GB):
+def run(deck_text, folder, name, memory_gb=DEFAULT_GB):
     """Runs one deck in batch mode in folder; returns ngspice's output. A failed run raises. A run whose
-    operating point is in doubt is stopped there and run the next way (plans). memory_gb is the run's expected
-    peak, reserved before it starts."""
-    import time
-
+    operating point is in doubt is stopped there and run the next way (plans), three ways at most. memory_gb
+    is the run's expected peak, reserved before it starts."""
     folder = _prepare(folder)
     memory = Reservation(memory_gb, name)
-    ends = time.monotonic() + timeout           # for every way the deck is tried, together, once memory is free
-
-    def left():
-        remaining = ends - time.monotonic()
-        if remaining <= 0:
-            raise SimulationError(f"{name}: ngspice ran longer than {timeout} s over the ways it was tried")
-        return remaining
-
-    starts, ways = Starts(folder, name, deck_text, left), plans(deck_text)
+    starts, ways = Starts(folder, name, deck_text), plans(deck_text)
     try:
         for number, plan in enumerate(ways):
             last = number == len(ways) - 1
             try:
-                output = _ngspice(folder, name, starts.text(plan), left(), None if last else DOUBT)
+                output = _ngspice(folder, name, starts.text(plan), None if last else DOUBT)
             except SimulationError:
                 log = folder / f"{name}.log"
                 if not (plan[0] and log.is_file() and REFUSED in log.read_text()):
                     raise
                 # a deck whose behavioural parts leave a guessed node out of KLU's matrix runs without the guess
                 (folder / f"{name}.log").rename(folder / f"{name}_refused.log")
-                output = _ngspice(folder, name, starts.text((False, plan[1])), left(), None if last else DOUBT)
+                output = _ngspice(folder, name, starts.text((False, plan[1])), None if last else DOUBT)
             if output is not None:
                 return output
             went_on(name, plan)
@@ -539,7 +541,7 @@ def run(deck_text, folder, name, timeout=3600, memory_gb=DEFAULT_GB):
     raise SimulationError(f"{name}: no plan ran")
 
 
-def _ngspice(folder, name, text, timeout, doubt):
+def _ngspice(folder, name, text, doubt):
     """One batch run; None where the output showed doubt, which stops the run."""
     import queue
     import threading
@@ -552,15 +554,11 @@ def _ngspice(folder, name, text, timeout, doubt):
                                    stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
         threading.Thread(target=_forward, args=(process.stdout, lines), daemon=True).start()
         try:
-            printed = _collect(lines, timeout, log, None, doubt)
+            printed = _collect(lines, log, None, doubt)
         except Cancelled:
             process.kill()
             process.wait()
             raise Cancelled(f"{name}: cancelled") from None
-        except SimulationError:
-            process.kill()
-            process.wait()
-            raise SimulationError(f"{name}: ngspice ran longer than {timeout} s") from None
         if printed is None:
             process.kill()
             process.wait()

@@ -10,7 +10,7 @@ from model import spice
 
 # The stand-in reads its deck (batch) or its deck and stdin (pipe mode). A deck with bypass=1 and the word
 # DOUBT reports a failed gmin stepping and then hangs, as a long run would; STUBBORN does so with bypass off
-# too, unless it starts from a .nodeset guess. WARMHANG hangs in the operating point taken for the guess. ERROR prints an error, EXIT3 exits with 3 and HANG hangs. A deck that asks
+# too, unless it starts from a .nodeset guess. ERROR prints an error, EXIT3 exits with 3 and HANG hangs. A deck that asks
 # for 'print all > FILE' gets an operating point table with a node, a branch current and a node set by .ic.
 FAKE = r'''#!/usr/bin/env python3
 import re, sys, time
@@ -31,8 +31,6 @@ def analysis():
           flush=True)
 table = re.search(r"print all > (\S+)", deck)
 if table:
-    if "WARMHANG" in deck:
-        time.sleep(60)
     open(table.group(1), "w").write("xa.n1 = 1.25\nvdd#branch = -0.001\nxdiv.q = 0.5\n")
     sys.exit(0)
 if mode == "-b":
@@ -113,9 +111,29 @@ def test_a_failed_run_raises(fake, words, says):
         spice.run(deck(*words), fake, "bad")
 
 
-def test_a_run_past_its_time_raises(fake):
-    with pytest.raises(spice.SimulationError, match="longer than"):
-        spice.run(deck("HANG"), fake, "slow", timeout=2)
+def test_a_transient_past_its_count_of_time_points_fails_with_a_clear_error(tmp_path, monkeypatch):
+    # real ngspice: a 1 ns clock into an RC for 200 ns needs far more points than a limit of one per step
+    monkeypatch.setattr(spice, "MEMORY_TABLE", tmp_path / "memory.json")
+    monkeypatch.setattr(spice, "POINTS_PER_STEP", 1)
+    monkeypatch.setattr(spice, "needed", [0])
+    text = ("count limit\nvclk a 0 pulse(0 1 0 10p 10p 0.5n 1n)\nr1 a b 1k\nc1 b 0 10f\n.control\n"
+            f"{spice.transient(20e-9, 200e-9)}\nwrdata count.dat v(b)\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError, match="limit of 1000 time points"):
+        spice.run(text, tmp_path / "run", "count")
+    monkeypatch.setattr(spice, "POINTS_PER_STEP", 20)
+    text = text.replace("stop after 1000", f"stop after {spice.point_limit(200e-9, 20e-9 / 50)}")
+    assert "condition met" not in spice.run(text, tmp_path / "run", "count")
+
+
+def test_a_stop_on_an_event_is_not_a_count_limit():
+    assert spice.failure("1 : condition met: stop when v(cal_fail_level) > 0.5\n") is None
+    assert "limit of 3000" in spice.failure("2 : condition met: stop  after 3000\n")
+
+
+def test_a_transient_carries_its_limit_of_time_points():
+    lines = spice.transient(1e-9, 10e-9).splitlines()
+    assert lines == ["stop after 10000", "tran 2e-11 1e-08 0 2e-11"]
+    assert spice.point_limit(100e-9, 5e-12) == 400000
 
 
 def test_a_session_runs_each_group_on_one_process(fake):
@@ -237,20 +255,6 @@ def test_a_deck_that_refuses_its_guess_runs_from_its_own_start(fake):
     assert (fake / "settling_refused.log").is_file()
 
 
-def test_the_time_out_holds_for_every_way_a_deck_is_tried_together(fake):
-    started = time.monotonic()
-    with pytest.raises(spice.SimulationError, match="longer than"):
-        spice.run(deck("DOUBT", "HANG"), fake, "both", timeout=3)
-    assert time.monotonic() - started < 8
-
-
-def test_the_time_out_holds_for_the_warm_guess_too(fake):
-    started = time.monotonic()
-    with pytest.raises(spice.SimulationError, match="longer than"):
-        spice.run(deck("STUBBORN", "WARMHANG"), fake, "warm", timeout=4)
-    assert time.monotonic() - started < 9
-
-
 def test_a_deck_already_without_bypass_goes_from_its_own_start_to_the_guess(fake):
     text = deck("STUBBORN").replace(spice.OPTIONS, spice.SAFE_OPTIONS)
     assert "ran bypass=0 guess" in spice.run(text, fake, "safe")
@@ -287,7 +291,7 @@ def test_what_a_branch_needs_reaches_the_run_only_where_it_is_joined(monkeypatch
 @pytest.mark.parametrize("step, expected", [(None, "tran 2e-11 1e-08 0 2e-11"), (5e-12, "tran 5e-12 1e-08 0 5e-12"),
                                             (4e-11, "tran 2e-11 1e-08 0 2e-11")])
 def test_a_transient_steps_at_a_fiftieth_of_a_period_or_less(step, expected):
-    assert spice.transient(1e-9, 10e-9, step) == expected
+    assert spice.transient(1e-9, 10e-9, step).splitlines()[-1] == expected
 
 
 def test_a_cancelled_branch_kills_its_run_at_once_and_an_uncancelled_one_runs_on(fake, monkeypatch):
@@ -295,7 +299,7 @@ def test_a_cancelled_branch_kills_its_run_at_once_and_an_uncancelled_one_runs_on
     monkeypatch.setattr(spice, "CANCEL_POLL", 0.2)
     cancel = threading.Event()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        hung = pool.submit(spice.branch(spice.run, cancel), deck("HANG"), fake, "hung", 50)
+        hung = pool.submit(spice.branch(spice.run, cancel), deck("HANG"), fake, "hung")
         clean = pool.submit(spice.branch(spice.run, threading.Event()), deck(), fake, "clean")
         assert "ran bypass=1" in spice.joined(clean)
         time.sleep(1.0)

@@ -30,9 +30,12 @@ CODE_EDGE = 50e-12
 
 # TEN-CYCLE RUN
 # clk_ctl must first rise after ref edge 4 or 5 (edge 0 is the first), so that the held decision comes from a
-# master edge launched at the written code, and again eight edges later.
-FIRST_HOLD_EDGES = (5, 4)
-LAST_EDGE = 13                # the run ends after this ref edge
+# master edge launched at the written code, and again eight edges later. Edge 4 is taken where div8 allows it,
+# because every ref cycle costs about a twelfth of the run.
+FIRST_HOLD_EDGES = (4, 5)
+LAST_EDGE = 13                # div8's start states are run to this ref edge
+HOLD_SPACING = 8              # ref edges from one clk_ctl edge to the next
+READ_MARGIN = 0.6             # periods after the last clk_ctl's ref edge, for div8's delay and the pd_q read
 # ref's period is 3% long up to edge 7 and 3% short after it, so the held decisions must be 1 and then 0 while
 # the whole IP's master is within about 2% of the period. The settling run's replayed segments put the lock pair
 # up to 18 ps away from the whole IP's (tt), which same_pair judges.
@@ -122,22 +125,32 @@ def divider_start(conditions, name="divider_start"):
     raise WaveError(f"divider start: no state of div8 puts clk_ctl after ref edge {FIRST_HOLD_EDGES} and eight later")
 
 
-def ten_cycle_deck(conditions, pair, carry, name, divider):
-    """The whole IP from a held reference, with the low-delay code of the pair written through the override."""
-    vdd, period = conditions.vdd, conditions.period
-    low = pair[0]
+def ten_cycle_stop(period, first):
+    """The run ends once the second clk_ctl edge, which follows ref edge first + 8, has taken its decision."""
     first_rise = REFERENCE_FALL + EXTRA_PULSES * period + DAC_SETTLE
-    stop = first_rise + (LAST_EDGE + 0.5) * period
+    return first_rise + (first + HOLD_SPACING - 1 + READ_MARGIN) * period
+
+
+def ten_cycle_program(conditions, pair, carry, name):
+    """The register writes of the ten-cycle run: the low-delay code of the pair through the override."""
+    low = pair[0]
     fine_up, fine_down = carry
     writes = [(1, CTRL, ENABLE | OVERRIDE), (2, MCODE, register_code(*low)), (3, SCODE, register_code(*low)),
               (4, CARRY, fine_down << 5 | fine_up), (5, CTRL, ENABLE)]
     bus_program(conditions.folder / f"{name}_bus.txt", list(REGISTER_EDGES), 1.5e-9, writes)
+
+
+def ten_cycle_deck(conditions, name, divider, first):
+    """The whole IP from a held reference, with its code written through the register bus. The deck holds no
+    analysis, so that it can be parsed before the pair is known."""
+    vdd, period = conditions.vdd, conditions.period
+    first_rise = REFERENCE_FALL + EXTRA_PULSES * period + DAC_SETTLE
+    stop = ten_cycle_stop(period, first)
     preset = " ".join(f"{time - 20e-12:.4g} 0 {time:.4g} {vdd} {time + 150e-12:.4g} {vdd} {time + 170e-12:.4g} 0"
                       for time in PRESET_CLOCKS)
     enable = first_rise + ENABLE_EDGE * period
     initial = " ".join(f"v(xip.xdiv.{node})={level * vdd:g}" for node, level in divider.items())
     codes = " ".join(CODES)
-    recorded = " ".join(["d_" + code for code in CODES[:9]] + ["clk_logic"])
     lines = [f"* ten-cycle run {name}", spice.includes(conditions, ["segment", "sabrik"]), spice.OPTIONS,
              bench_driver(),
              f".model code_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={CODE_EDGE:g} t_fall={CODE_EDGE:g}",
@@ -162,13 +175,15 @@ def ten_cycle_deck(conditions, pair, carry, name, divider):
                          "locked": "d_locked", "ref_lost": "d_ref_lost", "cal_fail": "d_cal_fail"}),
              bus_source(f"{name}_bus.txt"),
              f".ic {initial}",
-             ".control",
-             spice.transient(period, stop),
-             f"eprvcd {recorded} > {name}.vcd",
-             "set wr_singlescale", "set wr_vecnames",
-             f"wrdata {name}.dat v(ref) v(clk_ctl) v(pd_q) v(xip.master) v(xip.m1) v(xip.m2) v(xip.m3)",
-             ".endc", ".end"]
+             ".control", "set wr_singlescale", "set wr_vecnames", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ten_cycle_commands(conditions, name, first):
+    recorded = " ".join(["d_" + code for code in CODES[:9]] + ["clk_logic"])
+    return [spice.transient(conditions.period, ten_cycle_stop(conditions.period, first)),
+            f"eprvcd {recorded} > {name}.vcd",
+            f"wrdata {name}.dat v(ref) v(clk_ctl) v(pd_q) v(xip.master) v(xip.m1) v(xip.m2) v(xip.m3)"]
 
 
 def reference_wave(vdd, fall, first_rise, period, stop, step=PERIOD_STEP, pulses=EXTRA_PULSES):
@@ -197,19 +212,35 @@ def ref_edges(time, ref, vdd):
 
 
 WHOLE_IP_GB = 4.8            # ngspice's peak on the whole IP's deck (4.63 GB measured at tt)
-# The ten-cycle run took 15 to 21 minutes at tt with eight benches side by side, and 23 minutes at fast on a
-# loaded machine, where it starts from the 27 C guess (one more parse and a 4-minute operating point). A run
-# past this fails rather than hold a core until the bench's own time-out.
-WHOLE_IP_TIMEOUT = 2700
 
 
-def run_ten_cycle(conditions, pair, carry, divider_found, name="tencycle"):
-    divider, first = divider_found
-    spice.run(ten_cycle_deck(conditions, pair, carry, name, divider), conditions.folder, name,
-              timeout=WHOLE_IP_TIMEOUT, memory_gb=WHOLE_IP_GB)
-    wave = read_wrdata(conditions.folder / f"{name}.dat")
-    changes = read_vcd(conditions.folder / f"{name}.vcd")
-    return measure_ten_cycle(wave, changes, conditions.vdd, first)
+class TenCycleSession:
+    """The whole IP parsed once, with the 27 C guess where this run's decks need it, while the replay and the
+    settling run go on; its one transient runs at the pair the settling run ends on. The register bus file is
+    read when the transient starts, so it is written then. Parsing takes about 4 minutes, and the guess as
+    much again at fast, so neither is spent on a pair that is not used."""
+
+    def __init__(self, conditions, divider_found, name="tencycle"):
+        self.conditions, self.name = conditions, name
+        self.divider, self.first = divider_found
+        # an idle bus until the pair is known
+        bus_program(conditions.folder / f"{name}_bus.txt", list(REGISTER_EDGES), 1.5e-9, [])
+        self.session = spice.Session(ten_cycle_deck(conditions, name, self.divider, self.first), conditions.folder,
+                                     name, memory_gb=WHOLE_IP_GB)
+
+    def run(self, pair, carry):
+        conditions, name = self.conditions, self.name
+        try:
+            ten_cycle_program(conditions, pair, carry, name)
+            self.session.send(ten_cycle_commands(conditions, name, self.first))
+        finally:
+            self.close()
+        wave = read_wrdata(conditions.folder / f"{name}.dat")
+        changes = read_vcd(conditions.folder / f"{name}.vcd")
+        return measure_ten_cycle(wave, changes, conditions.vdd, self.first)
+
+    def close(self):
+        self.session.close(kill=True)
 
 
 def measure_ten_cycle(wave, changes, vdd, first=FIRST_HOLD_EDGES[0]):
@@ -454,14 +485,15 @@ def loop_bench(conditions, line, blocks, divider, arguments):
     preset = preset_code(line, pair, PHASE_STEP, carry, period, skew)
     figure("preset_step_ps", 1e12 * (line.master(*preset) - 0.5 * (line.master(*pair[0]) + line.master(*pair[1]))))
 
-    # The model run needs only the fit, so it goes beside the replay and the settling run. The ten-cycle run
-    # starts beside the settling run, at the pair the replay predicts. It waits for the replay, because a
-    # whole-IP deck queued first held the replay's memory back for 15 minutes at fast in a loaded sign-off run.
-    # Where the settling run ends on another pair, the early run is cancelled, since it would hold a core and
-    # 4.8 GB for up to half an hour beside the run that replaces it, and the ten-cycle run is made again there.
+    # The model run needs only the fit, so it goes beside the replay and the settling run. The whole IP's
+    # session opens beside the settling run, once the replay is done, because a whole-IP deck queued first held
+    # the replay's memory back for 15 minutes at fast in a loaded sign-off run. Its one transient runs at the
+    # pair the settling run ends on; where that run does not settle, the session is ended unused.
     unused = threading.Event()
+    ten = None
     with ThreadPoolExecutor(max_workers=2) as pool:
         modelled = pool.submit(spice.branch(model_run), conditions, line, blocks, preset, carry, pair)
+        opening = None
         try:
             # CODES THE RUNS VISIT
             replay = replay_at(conditions, line, replay_codes(line, period, preset, carry, skew))
@@ -473,8 +505,7 @@ def loop_bench(conditions, line, blocks, divider, arguments):
                 walk_line = replay
             except (KeyError, ValueError):
                 replay_pair, walk_line = pair, line
-            guessed = straddling(walk_line, replay_pair, period + skew)
-            early = pool.submit(spice.branch(run_ten_cycle, unused), conditions, guessed, carry, divider)
+            opening = pool.submit(spice.branch(TenCycleSession, unused), conditions, divider)
 
             # SETTLING RUN
             settled = None
@@ -499,19 +530,14 @@ def loop_bench(conditions, line, blocks, divider, arguments):
                 settled = None
 
             # TEN-CYCLE RUN
-            ten = None
             if settled:
                 pair = straddling(replay, settled.pair, period + skew)
-                if tuple(pair) == tuple(guessed):
-                    ten = spice.joined(early)
-                else:
-                    unused.set()
-                    print(f"the settling run's pair {pair} is not the replay's {guessed}: ten-cycle run again",
-                          file=sys.stderr)
-                    ten = run_ten_cycle(conditions, pair, carry, divider, "tencycle_settled")
+                ten = spice.joined(opening).run(pair, carry)
             model = spice.joined(modelled)
         finally:
             unused.set()
+            if opening is not None and ten is None:
+                end_unused(opening)
 
     # MODEL RUN
     if model:
@@ -541,6 +567,16 @@ def loop_bench(conditions, line, blocks, divider, arguments):
                          and ten.master_before - blocks.reference_rise < period + skew
                          < ten.master_after - blocks.reference_rise)
             figure("same_pair", int(model.pair == settled.pair and straddles))
+
+
+def end_unused(opening):
+    """Ends the whole IP's session of a ten-cycle run that will not be made. A failure to open it is not this
+    run's result, since nothing uses the session."""
+    try:
+        session, _ = opening.result()
+    except (spice.SimulationError, WaveError, ValueError):
+        return
+    session.close()
 
 
 def model_run(conditions, line, blocks, preset, carry, pair):

@@ -509,7 +509,7 @@ def ten_cycle_inputs(first=1, second=0, spacing=8, moved=8e-12, code_after=(3, 1
 
 def test_ten_cycle_reads_decisions_count_and_correction():
     wave, changes = ten_cycle_inputs()
-    result = bench.measure_ten_cycle(wave, changes, VDD)
+    result = bench.measure_ten_cycle(wave, changes, VDD, 5)
     assert (result.first_decision, result.second_decision) == (1, 0)
     assert result.ref_per_clk_ctl == 8
     assert result.code_after == (3, 11)
@@ -519,11 +519,11 @@ def test_ten_cycle_reads_decisions_count_and_correction():
 
 def test_ten_cycle_fails_on_a_swapped_sign_a_wrong_correction_or_a_wrong_count():
     wave, changes = ten_cycle_inputs(first=0, second=1)
-    assert not bench.measure_ten_cycle(wave, changes, VDD).passed((3, 12), (10, 20))
+    assert not bench.measure_ten_cycle(wave, changes, VDD, 5).passed((3, 12), (10, 20))
     wave, changes = ten_cycle_inputs(moved=-8e-12)
-    assert not bench.measure_ten_cycle(wave, changes, VDD).passed((3, 12), (10, 20))
+    assert not bench.measure_ten_cycle(wave, changes, VDD, 5).passed((3, 12), (10, 20))
     wave, changes = ten_cycle_inputs(spacing=4)
-    result = bench.measure_ten_cycle(wave, changes, VDD)
+    result = bench.measure_ten_cycle(wave, changes, VDD, 5)
     assert result.ref_per_clk_ctl == 4 and not result.passed((3, 12), (10, 20))
 
 
@@ -542,19 +542,33 @@ def test_reference_steps_from_a_long_period_to_a_short_one():
     assert spacing[bench.STEP_EDGE:] == pytest.approx(0.97 * period, abs=1e-13)
 
 
+@pytest.mark.parametrize("first", [4, 5])
+def test_ten_cycle_run_ends_after_the_second_hold_edge_and_before_another_ref_edge(first):
+    period = 1.25e-9
+    stop = bench.ten_cycle_stop(period, first)
+    first_rise = bench.REFERENCE_FALL + bench.EXTRA_PULSES * period + bench.DAC_SETTLE
+    values = [float(word) for word in bench.reference_wave(VDD, bench.REFERENCE_FALL, first_rise, period,
+                                                           stop).split()]
+    time, level = np.array(values[0::2]), np.array(values[1::2])
+    edges = bench.ref_edges(time, level, VDD)
+    edges = edges[edges < stop]
+    assert edges.size == first + bench.HOLD_SPACING + 1
+    assert stop - edges[-1] > 0.45 * period
+
+
 def test_ten_cycle_fails_on_a_missing_signal_or_no_decision():
     wave, changes = ten_cycle_inputs()
     del wave["v(pd_q)"]
     with pytest.raises(WaveError):
-        bench.measure_ten_cycle(wave, changes, VDD)
+        bench.measure_ten_cycle(wave, changes, VDD, 5)
     wave, changes = ten_cycle_inputs()
     wave["v(pd_q)"] = np.full_like(wave["time"], 0.9)
     with pytest.raises(WaveError):
-        bench.measure_ten_cycle(wave, changes, VDD)
+        bench.measure_ten_cycle(wave, changes, VDD, 5)
     wave, changes = ten_cycle_inputs()
     del changes["d_mcode_a4"]
     with pytest.raises(WaveError):
-        bench.measure_ten_cycle(wave, changes, VDD)
+        bench.measure_ten_cycle(wave, changes, VDD, 5)
 
 
 def model_wave(tmp_path, name, body, tran, probes):

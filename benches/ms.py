@@ -28,6 +28,10 @@ HELD = (2, 0.1)                    # latency in edges, and offset in periods, to
 SAMPLED = (0, 0.5)                 # the same for the sampling flop, half a period after its edge
 SEARCH_ROUNDS = 4
 CONFIRM_STEPS = 2                  # codes the master may add beyond the searched pair
+# Master runs a bench run may spend to reach and confirm its pair: three for the first aim, two for each of
+# two re-aims and two steps of the detector's walk. A pair not confirmed within them gives no slave figure.
+MASTER_RUNS = 9
+AIM_ROUNDS = 3
 
 # Delay guesses only size each run's stop time, so they are generous. The offset guess (master less four
 # search segments) only aims the first master session where no guard run gives a better one.
@@ -355,6 +359,70 @@ def confirm_pair(decide, pair, steps=CONFIRM_STEPS):
     return None
 
 
+class OverCount(BenchError):
+    """A search that would pass its count of runs."""
+
+
+@dataclass
+class MasterSearch:
+    pair: object = None            # confirmed (higher-delay code, lower-delay code), or None
+    aimed: object = None           # the last segment search, aimed at the master's own offset
+    offset: float = 0.0            # master less four search segments at the code nearest the period
+    runs: dict = field(default_factory=dict)     # code -> MasterRun
+    groups: int = 0
+    reason: str = ""               # why there is no confirmed pair
+
+
+def nearest_offset(runs, delays, period):
+    """Master less four search segments at the code measured on both whose master lies nearest the period."""
+    code = min((code for code in runs if code in delays), key=lambda code: abs(runs[code].master - period))
+    return runs[code].master - 4 * delays[code].share
+
+
+def find_pair(master, measure, delays, period, offset_guess, limit=MASTER_RUNS, rounds=AIM_ROUNDS):
+    """The lock pair on the master, as acquisition and tracking would find it. The segment search aims at a
+    quarter of the period less the master's offset over four segments; each round measures the master at the
+    aimed pair and aims again from the offset at the measured code nearest the period, so a master far from
+    the first guess (125 ps in one mismatch sample) is reached in a round or two. pd on the master then
+    confirms the pair, moving it by CONFIRM_STEPS codes at most. master(codes) gives {code: MasterRun}, one
+    run a code; no more than limit runs are made."""
+    found = MasterSearch()
+
+    def ask(*codes):
+        missing = [code for code in dict.fromkeys(codes) if code not in found.runs]
+        if missing:
+            if len(found.runs) + len(missing) > limit:
+                raise OverCount(f"the master search needs more than {limit} runs")
+            found.runs.update(master(missing))
+            found.groups += 1
+        return found.runs[codes[0]]
+
+    # The first group also runs the next shorter code, because pd on the master has asked for less delay than
+    # the pair aimed at its measured offset at every corner run so far.
+    guessed = search_lock(measure, (period - offset_guess) / 4, delays)
+    try:
+        if guessed.pair:
+            shorter = next_code(guessed.pair[1], False)
+            ask(*guessed.pair[::-1], *([shorter] if shorter else []))
+        else:
+            ask(MINIMUM)
+        for _ in range(rounds):
+            found.offset = nearest_offset(found.runs, delays, period)
+            found.aimed = search_lock(measure, (period - found.offset) / 4, delays)
+            if not found.aimed.pair:
+                found.reason = "no pair: the master's minimum is longer than a period"
+                return found
+            if all(code in found.runs for code in found.aimed.pair):
+                break
+            ask(*found.aimed.pair[::-1])
+        found.pair = confirm_pair(lambda code: ask(code).decision, found.aimed.pair)
+        if found.pair is None:
+            found.reason = f"pd on the master did not confirm a pair within {CONFIRM_STEPS} codes of {found.aimed.pair}"
+    except OverCount as problem:
+        found.pair, found.reason = None, str(problem)
+    return found
+
+
 # SLAVE
 
 def slave_errors(delays, quarter):
@@ -466,9 +534,6 @@ def run_deck(cond, template, swaps, name):
 # one bench run share one session that parses it once; the code sources are altered before every run.
 open_sessions = {}
 MASTER_GB = 3.2                    # ngspice's peak on the master deck (3.05 GB measured at tt)
-# A group of master runs takes 2 to 4 minutes at tt and slow and about 5 at fast, from the warm guess. A group
-# that runs past this fails the bench rather than holding a core until the bench's own time-out.
-MASTER_TIMEOUT = 900
 
 
 def run_in_session(cond, template, swaps, name, commands):
@@ -477,7 +542,7 @@ def run_in_session(cond, template, swaps, name, commands):
     session = open_sessions.get(template)
     if session is None:
         session = spice.Session(fill(template, dict(swaps, OPTIONS=spice.SAFE_OPTIONS, RUNS="")), cond.folder, name,
-                                timeout=MASTER_TIMEOUT, memory_gb=MASTER_GB)
+                                memory_gb=MASTER_GB)
         open_sessions[template] = session
     return session.send(commands)
 
@@ -726,66 +791,62 @@ def search_figures(delays):
 
 def lock_and_slave(cond, measure, delays, offset_guess):
     """The lock pair aimed at the master, confirmed by pd on it, and the slave at that pair. offset_guess is
-    the first guess of the master's delay less four search segments; the first master session gives the
-    offset itself."""
+    the first guess of the master's delay less four search segments. The slave's error is printed only at a
+    confirmed pair; where there is no pair, the slave at the minimum code prints under names of its own."""
     period, quarter = cond.period, cond.period / 4
     minimum = delays[MINIMUM]
     step = (delays[STEP_CODE].share - minimum.share) / STEP_CODE[0]
-    runs, sessions = {}, []
+    calls = iter(range(1000))
 
-    def master(*codes):
-        missing = [code for code in codes if code not in runs]
-        if missing:
-            runs.update(measure_master(cond, missing, f"master{len(sessions)}"))
-            sessions.append(missing)
-        return runs[codes[0]]
+    def master(codes):
+        return measure_master(cond, codes, f"master{next(calls)}")
 
-    # The first session also runs the next shorter code, because pd on the master has asked for less delay
-    # than the pair aimed at its measured offset at every corner run so far.
-    guessed = search_lock(measure, (period - offset_guess) / 4, delays)
-    first = guessed.pair[::-1] if guessed.pair else (MINIMUM,)
-    shorter = next_code(first[0], False) if guessed.pair else None
-    offset = master(*first, *([shorter] if shorter else [])).master - 4 * delays[first[0]].share
+    found = find_pair(master, measure, delays, period, offset_guess)
+    runs, aimed, pair = found.runs, found.aimed, found.pair
     figure("master_offset_guess_ps", offset_guess * 1e12)
-    figure("master_offset_ps", offset * 1e12)
-    aimed = search_lock(measure, (period - offset) / 4, delays)
+    figure("master_offset_ps", found.offset * 1e12)
     figure("search_codes", len(delays))
-
-    if aimed.pair:
-        master(*aimed.pair[::-1])
-    pair = confirm_pair(lambda code: master(code).decision, aimed.pair) if aimed.pair else None
-    figure("lock_pair_found", int(aimed.pair is not None))
+    figure("lock_pair_found", int(bool(aimed and aimed.pair)))
     figure("lock_pair_confirmed", int(pair is not None))
     figure("master_runs", len(runs))
-    figure("master_groups", len(sessions))
+    figure("master_groups", found.groups)
+    if found.reason:
+        print(f"ms.py: {found.reason}", file=sys.stderr)
+    if aimed is None:
+        return
     if aimed.pair:
-        pair = pair or aimed.pair
         figure("spare_coarse", spare_coarse(aimed.coarse, minimum.share, quarter, step))
-        figure("pair_coarse", pair[1][0])
-        figure("pair_fine_low_delay", pair[1][1])
-        figure("pair_fine_high_delay", pair[0][1])
-        for name, code in (("low", pair[1]), ("high", pair[0])):
+        shown = pair or aimed.pair
+        figure("pair_coarse", shown[1][0])
+        figure("pair_fine_low_delay", shown[1][1])
+        figure("pair_fine_high_delay", shown[0][1])
+        for name, code in (("low", shown[1]), ("high", shown[0])):
             if code in runs:
                 figure(f"master_{name}_ps", runs[code].master * 1e12)
                 figure(f"pd_{name}", runs[code].decision)
-        if all(code in runs for code in pair):
-            # where pd on the master divides the pair, against a period: its offset with the IP's own edges
-            figure("master_lock_error_ps", (0.5 * (runs[pair[0]].master + runs[pair[1]].master) - period) * 1e12)
-        codes = list(pair)
+        if pair is None:
+            return
+        # where pd on the master divides the pair, against a period: its offset with the IP's own edges
+        figure("master_lock_error_ps", (0.5 * (runs[pair[0]].master + runs[pair[1]].master) - period) * 1e12)
+        codes, prefix = list(pair), "slave"
     else:
         # counted on the master's own minimum delay, a quarter of it against a quarter period
-        figure("spare_coarse", spare_coarse(None, master(MINIMUM).master / 4, quarter, step))
+        shortest = runs[MINIMUM] if MINIMUM in runs else master([MINIMUM])[MINIMUM]
+        figure("spare_coarse", spare_coarse(None, shortest.master / 4, quarter, step))
         figure("quarter_shortfall_ps", (minimum.share - quarter) * 1e12)
-        figure("master_min_ps", master(MINIMUM).master * 1e12)
-        figure("pd_min", master(MINIMUM).decision)
-        codes = [MINIMUM]
+        figure("master_min_ps", shortest.master * 1e12)
+        figure("pd_min", shortest.decision)
+        codes, prefix = [MINIMUM], "slave_min"
 
     # slave at the pair, or at the minimum where there is none; the master's session, about 3 GB, ends first
     close_sessions()
     errors = slave_errors(measure_slave(cond, codes), quarter)
-    figure("slave_rise_error_ps", errors["rise"] * 1e12)
-    figure("slave_fall_error_ps", errors["fall"] * 1e12)
-    figure("slave_error_ps", max(abs(errors["rise"]), abs(errors["fall"])) * 1e12)
+    figure(f"{prefix}_rise_error_ps", errors["rise"] * 1e12)
+    figure(f"{prefix}_fall_error_ps", errors["fall"] * 1e12)
+    if prefix == "slave":
+        figure("slave_error_ps", max(abs(errors["rise"]), abs(errors["fall"])) * 1e12)
+    else:
+        figure("slave_min_error_ps", max(abs(errors["rise"]), abs(errors["fall"])) * 1e12)
 
 
 def guard_figures(cond, guard, minimum, walks):

@@ -200,6 +200,69 @@ def test_confirm_pair_never_confirms_a_reversed_detector():
     assert ms.confirm_pair(lambda code: int(code[1] < 21), ((3, 20), (3, 21))) is None
 
 
+def recorded_master(path=CASES / "ms_master_offset.csv", shift=0.0):
+    """measure and master stand-ins from a table of segment and master delays and pd's decisions at every
+    code. The table follows the mismatch sample whose master stood 125.5 ps above four search segments
+    against a 30 ps guess, with the master's fine range 10% above theirs and its coarse step 15% below, so
+    the offset moves from code to code; shift moves the master."""
+    rows = [line.split(",") for line in path.read_text().splitlines()[1:]]
+    segment = {(int(k), int(f)): float(share) * 1e-12 for k, f, share, _, _ in rows}
+    masters = {(int(k), int(f)): float(delay) * 1e-12 + shift for k, f, _, delay, _ in rows}
+    asked = []
+
+    def measure(codes):
+        return {code: ms.SegmentDelay(segment[code] + 2e-12, segment[code] - 2e-12, True) for code in codes}
+
+    def master(codes):
+        asked.append(list(codes))
+        return {code: ms.MasterRun(int(masters[code] < 1875e-12 + 3e-12), masters[code]) for code in codes}
+    return measure, master, masters, asked
+
+
+def start_delays(measure):
+    return dict(measure([ms.MINIMUM, ms.STEP_CODE, (0, 0)]))
+
+
+@pytest.mark.parametrize("shift", [0.0, -150e-12])
+def test_master_search_reaches_a_far_master_within_its_count(shift):
+    measure, master, masters, asked = recorded_master(shift=shift)
+    found = ms.find_pair(master, measure, start_delays(measure), 1875e-12, 30e-12)
+    assert found.pair is not None and found.reason == ""
+    high, low = found.pair
+    assert masters[low] < 1875e-12 + 3e-12 <= masters[high]
+    assert found.runs[low].decision == 1 and found.runs[high].decision == 0
+    assert len(found.runs) <= ms.MASTER_RUNS and sum(len(codes) for codes in asked) == len(found.runs)
+
+
+def test_one_aim_from_the_first_offset_does_not_reach_that_master():
+    measure, master, _, _ = recorded_master()
+    found = ms.find_pair(master, measure, start_delays(measure), 1875e-12, 30e-12, rounds=1)
+    assert found.pair is None and "did not confirm" in found.reason
+
+
+def test_master_search_past_its_count_gives_no_pair():
+    measure, master, _, asked = recorded_master()
+    found = ms.find_pair(master, measure, start_delays(measure), 1875e-12, 30e-12, limit=4)
+    assert found.pair is None and "more than 4 runs" in found.reason
+    assert sum(len(codes) for codes in asked) <= 4
+
+
+def test_master_search_without_a_pair_says_so():
+    measure, master, _, _ = recorded_master()
+    found = ms.find_pair(master, measure, start_delays(measure), 1250e-12, 30e-12)
+    assert found.pair is None and found.aimed.pair is None and "no pair" in found.reason
+    assert len(found.runs) == 3
+
+
+def test_master_search_fails_on_a_code_missing_from_the_record(tmp_path):
+    short = tmp_path / "short.csv"
+    lines = (CASES / "ms_master_offset.csv").read_text().splitlines()
+    short.write_text("\n".join(line for line in lines if not line.startswith("2,")) + "\n")
+    measure, master, _, _ = recorded_master(short)
+    with pytest.raises(KeyError):
+        ms.find_pair(master, measure, start_delays(measure), 1875e-12, 30e-12)
+
+
 # SLAVE
 
 def test_slave_errors_pick_the_worst_in_either_order():

@@ -5,12 +5,35 @@
 # read from the run's values: 0 only when the loop locked at both rates.
 LOCK_OUT := build/lock
 LOCK_RATES := tt fclk=533333000.0,tt fclk=800000000.0
+LOCK_POLL := 10
 
 .PHONY: lock
 
+# signoff sim prints its table only at the end, so a loop in the shell reports each run as it
+# starts (its command log appears) and as it ends (the bench prints its CPU seconds or fails).
 lock: rtl requirements
-	mkdir -p build
-	-signoff sim signoff/sabrik.toml loop --corner tt --samples 0 --out $(LOCK_OUT) > $(LOCK_OUT).txt; \
+	@mkdir -p build
+	@echo "make lock: the loop bench at tt, both rates, about 15 minutes on 8 cores; the table follows at the end"
+	@signoff sim signoff/sabrik.toml loop --corner tt --samples 0 --out $(LOCK_OUT) > $(LOCK_OUT).txt 2>&1 & \
+	  simulation=$$!; started=""; ended=""; \
+	  report() { \
+	    for log in $(LOCK_OUT)/spec/*/*/command.log; do \
+	      [ -f "$$log" ] || continue; \
+	      folder=$$(dirname $$log); run=$$(basename $$folder); bench=$$(basename $$(dirname $$folder)); \
+	      corner=$${run%%_*}; rate=$$(echo $$run | sed -n 's/.*fclk_\([0-9]*\)[0-9]\{6\}\..*/\1 MHz/p'); \
+	      case " $$started " in *" $$bench/$$run "*) ;; *) \
+	        echo "$$(date +%H:%M:%S) started $$bench at $$corner, $$rate: log $$log"; started="$$started $$bench/$$run";; \
+	      esac; \
+	      case " $$ended " in *" $$bench/$$run "*) continue;; esac; \
+	      if grep -q "^cpu_s = " $$log || grep -q "bench failed" $$log || [ "$$1" = last ]; then \
+	        cpu=$$(sed -n 's/^cpu_s = \(.*\)/\1 CPU s/p' $$log); \
+	        echo "$$(date +%H:%M:%S) ended $$bench at $$corner, $$rate: $${cpu:-no CPU figure, see the log}"; \
+	        ended="$$ended $$bench/$$run"; \
+	      fi; \
+	    done; \
+	  }; \
+	  while kill -0 $$simulation 2>/dev/null; do report; sleep $(LOCK_POLL); done; \
+	  wait $$simulation; report last; \
 	  cat $(LOCK_OUT).txt
 	@for plot in $(LOCK_OUT)/spec/loop/*/lock.png; do \
 	  [ -f "$$plot" ] || continue; \

@@ -28,9 +28,10 @@ HELD = (2, 0.1)                    # latency in edges, and offset in periods, to
 SAMPLED = (0, 0.5)                 # the same for the sampling flop, half a period after its edge
 SEARCH_ROUNDS = 4
 CONFIRM_STEPS = 2                  # codes the master may add beyond the searched pair
-# Master runs a bench run may spend to reach and confirm its pair: three for the first aim, two for each of
-# two re-aims and two steps of the detector's walk. A pair not confirmed within them gives no slave figure.
-MASTER_RUNS = 9
+# Master runs a bench run may spend to reach and confirm its pair: one at the first guess for the master's
+# own offset, two for each of two aims and two steps of the detector's walk. A pair not confirmed within them
+# gives no slave figure.
+MASTER_RUNS = 7
 AIM_ROUNDS = 3
 
 # Delay guesses only size each run's stop time, so they are generous. The offset guess (master less four
@@ -380,10 +381,11 @@ def nearest_offset(runs, delays, period):
 
 
 def find_pair(master, measure, delays, period, offset_guess, limit=MASTER_RUNS, rounds=AIM_ROUNDS):
-    """The lock pair on the master, as acquisition and tracking would find it. The segment search aims at a
-    quarter of the period less the master's offset over four segments; each round measures the master at the
-    aimed pair and aims again from the offset at the measured code nearest the period, so a master far from
-    the first guess (125 ps in one mismatch sample) is reached in a round or two. pd on the master then
+    """The lock pair on the master, as acquisition and tracking would find it. One master run at the pair
+    that the first guess of the offset gives measures the master's own offset. The segment search then aims
+    at a quarter of the period less that offset over four segments, and each round measures the master at
+    the aimed pair and aims again from the offset at the measured code nearest the period, so a master far
+    from the first guess (125 ps in one mismatch sample) is reached in a round or two. pd on the master then
     confirms the pair, moving it by CONFIRM_STEPS codes at most. master(codes) gives {code: MasterRun}, one
     run a code; no more than limit runs are made."""
     found = MasterSearch()
@@ -397,15 +399,9 @@ def find_pair(master, measure, delays, period, offset_guess, limit=MASTER_RUNS, 
             found.groups += 1
         return found.runs[codes[0]]
 
-    # The first group also runs the next shorter code, because pd on the master has asked for less delay than
-    # the pair aimed at its measured offset at every corner run so far.
     guessed = search_lock(measure, (period - offset_guess) / 4, delays)
     try:
-        if guessed.pair:
-            shorter = next_code(guessed.pair[1], False)
-            ask(*guessed.pair[::-1], *([shorter] if shorter else []))
-        else:
-            ask(MINIMUM)
+        ask(guessed.pair[1] if guessed.pair else MINIMUM)
         for _ in range(rounds):
             found.offset = nearest_offset(found.runs, delays, period)
             found.aimed = search_lock(measure, (period - found.offset) / 4, delays)

@@ -244,14 +244,14 @@ def test_master_search_past_its_count_gives_no_pair():
     measure, master, _, asked = recorded_master()
     found = ms.find_pair(master, measure, start_delays(measure), 1875e-12, 30e-12, limit=4)
     assert found.pair is None and "more than 4 runs" in found.reason
-    assert sum(len(codes) for codes in asked) <= 4
+    assert sum(len(codes) for codes in asked) == 3
 
 
 def test_master_search_without_a_pair_says_so():
     measure, master, _, _ = recorded_master()
     found = ms.find_pair(master, measure, start_delays(measure), 1250e-12, 30e-12)
     assert found.pair is None and found.aimed.pair is None and "no pair" in found.reason
-    assert len(found.runs) == 3
+    assert len(found.runs) == 1
 
 
 def test_master_search_fails_on_a_code_missing_from_the_record(tmp_path):

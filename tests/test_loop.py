@@ -556,6 +556,23 @@ def test_ten_cycle_run_ends_after_the_second_hold_edge_and_before_another_ref_ed
     assert stop - edges[-1] > 0.45 * period
 
 
+def test_ten_cycle_deck_holds_no_analysis_and_its_one_transient_carries_a_count(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* models\n")
+    netlist.write_text(".subckt restore_inv a b\n.ends\n.subckt pd_guard a b\n.ends\n")
+    conditions = spice.Conditions(header, netlist, tmp_path, "tt", 1.8, 27.0, 533.333e6)
+    monkeypatch.setattr(bench, "controller", lambda rename: "* controller")
+    divider = bench.divider_states()[2]
+    deck = bench.ten_cycle_deck(conditions, "tencycle", divider, 5)
+    control = deck[deck.index(".control"):]
+    assert "tran" not in control and "v(xip.xdiv.qb3)" in deck
+    commands = bench.ten_cycle_commands(conditions, "tencycle", 5)
+    limit, tran = commands[0].splitlines()
+    assert limit.startswith("stop after ") and tran.startswith("tran ")
+    assert float(tran.split()[2]) == pytest.approx(bench.ten_cycle_stop(conditions.period, 5), rel=1e-5)
+    assert any(command.startswith("wrdata tencycle.dat") for command in commands)
+
+
 def test_ten_cycle_fails_on_a_missing_signal_or_no_decision():
     wave, changes = ten_cycle_inputs()
     del wave["v(pd_q)"]

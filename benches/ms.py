@@ -29,9 +29,9 @@ SAMPLED = (0, 0.5)                 # the same for the sampling flop, half a peri
 SEARCH_ROUNDS = 4
 CONFIRM_STEPS = 2                  # codes the master may add beyond the searched pair
 # Master runs a bench run may spend to reach and confirm its pair: one at the first guess for the master's
-# own offset, two for each of two aims and two steps of the detector's walk. A pair not confirmed within them
-# gives no slave figure.
-MASTER_RUNS = 7
+# own offset, two for each of three aims and two steps of the detector's walk. A pair not confirmed within
+# them gives no slave figure.
+MASTER_RUNS = 9
 AIM_ROUNDS = 3
 
 # Delay guesses only size each run's stop time, so they are generous. The offset guess (master less four
@@ -368,26 +368,52 @@ class OverCount(BenchError):
 class MasterSearch:
     pair: object = None            # confirmed (higher-delay code, lower-delay code), or None
     aimed: object = None           # the last segment search, aimed at the master's own offset
-    offset: float = 0.0            # master less four search segments at the code nearest the period
+    offset: float = 0.0            # master less four search segments where the last aim put pd's turn
     runs: dict = field(default_factory=dict)     # code -> MasterRun
     groups: int = 0
     reason: str = ""               # why there is no confirmed pair
 
 
-def nearest_offset(runs, delays, period):
-    """Master less four search segments at the code measured on both whose master lies nearest the period."""
-    code = min((code for code in runs if code in delays), key=lambda code: abs(runs[code].master - period))
-    return runs[code].master - 4 * delays[code].share
+def decision_target(runs, period):
+    """The master delay where pd on the master turns, as far as the runs show: the period, or the middle of
+    the two nearest masters that pd decided either way where both lie on one side of it (pd's own offset
+    under mismatch)."""
+    more = [run.master for run in runs.values() if run.decision == 1]
+    less = [run.master for run in runs.values() if run.decision == 0]
+    if not more or not less:
+        return period
+    low, high = max(more), min(less)
+    if low < period < high or low >= high:
+        return period
+    return 0.5 * (low + high)
+
+
+def aim_share(runs, delays, target):
+    """The search segment's share at which the master reaches target: from the master's offset at the
+    measured code nearest target, interpolated against a measured code of the same coarse code on the other
+    side of it where there is one. Coarse steps differ between the master and the search segment by more
+    than fine steps do, so no line is drawn across coarse codes."""
+    measured = {code: (delays[code].share, runs[code].master) for code in runs if code in delays}
+    if not measured:
+        raise BenchError("no master run at a code the segment search measured")
+    nearest = min(measured, key=lambda code: abs(measured[code][1] - target))
+    share0, master0 = measured[nearest]
+    across = [measured[code] for code in measured
+              if code[0] == nearest[0] and (measured[code][1] - target) * (master0 - target) < 0]
+    if across:
+        share1, master1 = min(across, key=lambda point: abs(point[1] - target))
+        return share0 + (target - master0) * (share1 - share0) / (master1 - master0)
+    return (target - (master0 - 4 * share0)) / 4
 
 
 def find_pair(master, measure, delays, period, offset_guess, limit=MASTER_RUNS, rounds=AIM_ROUNDS):
     """The lock pair on the master, as acquisition and tracking would find it. One master run at the pair
-    that the first guess of the offset gives measures the master's own offset. The segment search then aims
-    at a quarter of the period less that offset over four segments, and each round measures the master at
-    the aimed pair and aims again from the offset at the measured code nearest the period, so a master far
-    from the first guess (125 ps in one mismatch sample) is reached in a round or two. pd on the master then
-    confirms the pair, moving it by CONFIRM_STEPS codes at most. master(codes) gives {code: MasterRun}, one
-    run a code; no more than limit runs are made."""
+    that the first guess of the offset gives measures the master's own offset. Each round then aims the
+    segment search at the share where the master reaches pd's turn (the period, until pd's decisions place
+    it elsewhere), interpolated between the measured masters either side, and measures the master at the
+    aimed pair, so a master far from the first guess (125 ps in one mismatch sample) is reached in a round or
+    two. pd on the master then confirms the pair, moving it by CONFIRM_STEPS codes at most. master(codes)
+    gives {code: MasterRun}, one run a code; no more than limit runs are made."""
     found = MasterSearch()
 
     def ask(*codes):
@@ -403,8 +429,10 @@ def find_pair(master, measure, delays, period, offset_guess, limit=MASTER_RUNS, 
     try:
         ask(guessed.pair[1] if guessed.pair else MINIMUM)
         for _ in range(rounds):
-            found.offset = nearest_offset(found.runs, delays, period)
-            found.aimed = search_lock(measure, (period - found.offset) / 4, delays)
+            target = decision_target(found.runs, period)
+            share = aim_share(found.runs, delays, target)
+            found.offset = target - 4 * share
+            found.aimed = search_lock(measure, share, delays)
             if not found.aimed.pair:
                 found.reason = "no pair: the master's minimum is longer than a period"
                 return found

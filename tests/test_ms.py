@@ -200,11 +200,11 @@ def test_confirm_pair_never_confirms_a_reversed_detector():
     assert ms.confirm_pair(lambda code: int(code[1] < 21), ((3, 20), (3, 21))) is None
 
 
-def recorded_master(path=CASES / "ms_master_offset.csv", shift=0.0):
+def recorded_master(path=CASES / "ms_master_offset.csv", shift=0.0, turn=3e-12):
     """measure and master stand-ins from a table of segment and master delays and pd's decisions at every
     code. The table follows the mismatch sample whose master stood 125.5 ps above four search segments
     against a 30 ps guess, with the master's fine range 10% above theirs and its coarse step 15% below, so
-    the offset moves from code to code; shift moves the master."""
+    the offset moves from code to code; shift moves the master, and pd turns at the period plus turn."""
     rows = [line.split(",") for line in path.read_text().splitlines()[1:]]
     segment = {(int(k), int(f)): float(share) * 1e-12 for k, f, share, _, _ in rows}
     masters = {(int(k), int(f)): float(delay) * 1e-12 + shift for k, f, _, delay, _ in rows}
@@ -215,7 +215,7 @@ def recorded_master(path=CASES / "ms_master_offset.csv", shift=0.0):
 
     def master(codes):
         asked.append(list(codes))
-        return {code: ms.MasterRun(int(masters[code] < 1875e-12 + 3e-12), masters[code]) for code in codes}
+        return {code: ms.MasterRun(int(masters[code] < 1875e-12 + turn), masters[code]) for code in codes}
     return measure, master, masters, asked
 
 
@@ -232,6 +232,26 @@ def test_master_search_reaches_a_far_master_within_its_count(shift):
     assert masters[low] < 1875e-12 + 3e-12 <= masters[high]
     assert found.runs[low].decision == 1 and found.runs[high].decision == 0
     assert len(found.runs) <= ms.MASTER_RUNS and sum(len(codes) for codes in asked) == len(found.runs)
+
+
+@pytest.mark.parametrize("turn", [-12e-12, 12e-12])
+def test_master_search_follows_pd_turning_away_from_the_period(turn):
+    measure, master, masters, _ = recorded_master(shift=-30e-12, turn=turn)
+    found = ms.find_pair(master, measure, start_delays(measure), 1875e-12, 30e-12)
+    assert found.pair is not None
+    high, low = found.pair
+    assert masters[low] < 1875e-12 + turn <= masters[high] and len(found.runs) <= ms.MASTER_RUNS
+
+
+def test_decision_target_moves_only_where_pd_turns_off_the_period():
+    # the CI sample's runs at (3, 17), (3, 18) and (3, 21): pd asked for less delay 8 ps short of the period
+    runs = {(3, 17): ms.MasterRun(0, 1876.9e-12), (3, 21): ms.MasterRun(1, 1840.5e-12)}
+    assert ms.decision_target(runs, 1875e-12) == 1875e-12
+    runs[(3, 18)] = ms.MasterRun(0, 1866.8e-12)
+    assert ms.decision_target(runs, 1875e-12) == pytest.approx(1853.65e-12)
+    runs[(3, 18)] = ms.MasterRun(1, 1880e-12)
+    assert ms.decision_target(runs, 1875e-12) == 1875e-12
+    assert ms.decision_target({(3, 21): ms.MasterRun(1, 1840.5e-12)}, 1875e-12) == 1875e-12
 
 
 def test_one_aim_from_the_first_offset_does_not_reach_that_master():

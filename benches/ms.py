@@ -29,10 +29,11 @@ SAMPLED = (0, 0.5)                 # the same for the sampling flop, half a peri
 SEARCH_ROUNDS = 4
 CONFIRM_STEPS = 2                  # codes the master may add beyond the searched pair
 # Master runs a bench run may spend to reach and confirm its pair: one at the first guess for the master's
-# own offset, two for each of three aims and two steps of the detector's walk. A pair not confirmed within
-# them gives no slave figure.
-MASTER_RUNS = 9
-AIM_ROUNDS = 3
+# own offset, two for each of four aims and two steps of the detector's walk. A pair not confirmed within
+# them gives no slave figure. Two mismatch samples at tt needed four aims, because pd on their masters turned
+# 8 to 20 ps short of the period, which only its decisions show.
+MASTER_RUNS = 11
+AIM_ROUNDS = 4
 
 # Delay guesses only size each run's stop time, so they are generous. The offset guess (master less four
 # search segments) only aims the first master session where no guard run gives a better one.

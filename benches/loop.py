@@ -31,7 +31,7 @@ CODE_EDGE = 50e-12
 # TEN-CYCLE RUN
 # clk_ctl must first rise after ref edge 4 or 5 (edge 0 is the first), so that the held decision comes from a
 # master edge launched at the written code, and again eight edges later. Edge 4 is taken where div8 allows it,
-# because every ref cycle costs about a twelfth of the run.
+# because every ref cycle costs about 5% of the run.
 FIRST_HOLD_EDGES = (4, 5)
 LAST_EDGE = 13                # div8's start states are run to this ref edge
 HOLD_SPACING = 8              # ref edges from one clk_ctl edge to the next
@@ -215,10 +215,9 @@ WHOLE_IP_GB = 4.8            # ngspice's peak on the whole IP's deck (4.63 GB me
 
 
 class TenCycleSession:
-    """The whole IP parsed once, with the 27 C guess where this run's decks need it, while the replay and the
-    settling run go on; its one transient runs at the pair the settling run ends on. The register bus file is
-    read when the transient starts, so it is written then. Parsing takes about 4 minutes, and the guess as
-    much again at fast, so neither is spent on a pair that is not used."""
+    """The whole IP parsed once, with the 27 C guess where this run's decks need it, beside the settling run;
+    its one transient runs at the pair the settling run ends on, so no guess, parse or transient is spent on
+    a pair that is not used. The register bus file is read when the transient starts, so it is written then."""
 
     def __init__(self, conditions, divider_found, name="tencycle"):
         self.conditions, self.name = conditions, name

@@ -559,6 +559,56 @@ The first whole CI run of the corner benches did not finish within two hours. Wh
 - **Three corners at two rates and three temperatures: 39 minutes here, over 90 on slower machines.** The specification's rows now start with the loop's, so `signoff run` starts the six loop runs first, beside the ms bench's two tt runs. The clean-clone CI run of 31ab961 on this machine took 39.2 minutes (2,351 s, SIGNOFF OPEN), and its bench runs printed 250 CPU minutes: loop 98, ms 93 (59 of them in the twelve mismatch samples), line 28 (16 samples of about 27 CPU s, and nine corner-temperature runs and three plain-corner runs of 90 to 120 CPU s each), model 19 and strobe 11. The loop runs ended 11.2 to 20.6 minutes in (fast, 533 MHz last, 1,429 CPU s), the ms corner runs by 25.5, the mismatch samples by 35.0, and the model bench, which comes last in the rows, at 38.6. For the first twenty minutes memory, not cores, set the pace: the load stood at 4.5 to 5 for ten minutes while three whole-IP decks held 4.8 GB each and three to six decks waited. Peaks read every 20 s in that run: whole IP 4.87 GB, its 27 C guess 3.98, ms master session 3.11, the fit deck 1.53, replay 1.38, ms slave 1.12, transistor acquisition 0.88, ms segment 0.76, settling run and model scenario 0.74, line decks 0.75 at most. Every deck but the whole IP and the master session reserves the default 1.6 GB, so reservations measured for each deck kind would let the small decks run beside the whole-IP ones. The ten-cycle run started at the replay's pair was used at tt, 800 MHz and at fast at both rates. At tt and slow, 533 MHz the settling run ended one and two fine codes from the replay's pair ((3, 13)/(3, 12) against (3, 12)/(3, 11), (1, 27)/(1, 26) against (1, 25)/(1, 24)), as the settling run's detector turns 7 to 14 ps from the walked skew (where the whole IP's master and the replay part), so the early run was cancelled after two to three minutes and the ten-cycle run made again. Other machines of the same kind ran the same decks two to three times slower in CPU seconds: an ms mismatch sample took 611 to 825 CPU s there against 257 to 349 s here. CI runs there took 93.5 minutes (6913a00, SIGNOFF OPEN), 106 minutes (2281e51, SIGNOFF FAIL) and 104 minutes (31ab961). The failed run's loop bench at fast, 533 MHz passed its 75-minute time-out: its replay had waited 15 minutes for memory behind the early ten-cycle run, which then started as soon as the fit ended. Since then the early run starts after the replay, a branch that nothing will use is cancelled (its ngspice run killed, its place in the memory queue left; tests with threads), and the loop bench's time-out is 90 minutes. A second clean-clone run on this machine, with only the docs and the pending list changed, took 42.7 minutes (2,563 s, 274 CPU minutes, the same `spec/values.csv`); its ms mismatch samples took 263 to 405 CPU s, so this machine's speed also moves by a tenth or so between runs. Within an hour on the slower machines needs the run's CPU about halved; the loop's whole-IP decks (parse, 27 C guess where it is needed, and the ten-cycle transient) and the ms mismatch samples' master sessions are most of it.
 - **The power bench and the new mismatch draw cost 15 minutes.** The clean-clone CI run of 6f5378a took 55.4 minutes (3,324 s, SIGNOFF OPEN), and its bench runs printed 362 CPU minutes: ms 162, loop 127, line 32, model 20, strobe 13, power 7. On the draw that the held chain brought, the ms bench's mismatch samples need five to seven master runs each to find their pair, and took 405 to 727 CPU s against 257 to 349 s before. The first run of the same version shared the machine with two scratch studies (load 9 to 11) and took 67.2 minutes, and its ms master session at fast, 533 MHz passed the 900 s limit of one ngspice run, so that run gave no lock figures. The row printed only signoff's out_of_reach error, which hid it (`out_of_reach_records` in `signoff/pending`). The ngspice limits are wall-clock seconds, which other work on the machine stretches. Limits counted in the child's CPU seconds would hold whatever else runs, and are the next step.
 
+### The loop's ten-cycle run, the ms master search and limits by count
+
+The clean-clone CI run of 6f5378a printed 362 CPU minutes of bench runs (ms 162, loop 127), against a target of 240. This round changed how the loop bench makes its ten-cycle run, how the ms bench finds its lock pair on the master, and how every ngspice run of the project is bounded. Every figure below is from `signoff sim` on this machine, schematic, with other simulations beside ours (load 6 to 12), and "before" is 143488a.
+
+#### Ten-cycle run
+
+The whole IP's deck is now opened as one ngspice session (`TenCycleSession` in `benches/loop.py`) as soon as the replay ends, beside the settling run. The session takes the 27 C guess where the run's decks need it and parses the deck, which holds no analysis. Once the settling run ends, the register bus file for its pair is written and the one transient is sent. `d_source` reads its file when the analysis starts (checked on a small deck in pipe mode), so the deck does not depend on the pair. There is no early transient at the replay's pair any more, so nothing is cancelled, and no second ten-cycle run with its own guess and parse is made where the settling run ends on another pair (tt and slow, 533 MHz in the CI run of 31ab961, fast, 533 MHz in that of 75b7a6c).
+
+The run now ends 0.6 periods after the `ref` edge that the second `clk_ctl` edge follows, in place of a fixed 13.5 periods after the first counted edge. The first hold edge 4 is taken before 5 where div8 allows it, but at fast only its start states 2 and 3 give two `clk_ctl` edges eight apart (first hold at edges 5 and 6), so the run stays at edge 5 and is 0.9 periods shorter: 5,542 accepted points against 5,821.
+
+| Run (loop bench, fast) | `locked` | `same_pair` | `false_lock` | `settle_error_pct` | Settling pair, cycles | Correction (ps) | CPU s |
+|---|---|---|---|---|---|---|---|
+| 533 MHz, before | 1 | 1 | 0 | 0.00607 | (6, 13)/(6, 12), 148.0 | | 921.7 |
+| 533 MHz, after | 1 | 1 | 0 | 0.00607 | (6, 13)/(6, 12), 148.0 | +8.59 | 919.6 |
+| 800 MHz, after | 1 | 0 | 0 | 0.00780 | (2, 15)/(2, 14), 165.9 | +7.86 | 797.5 |
+
+These are the pairs, cycles and corrections of the CI run of 6f5378a, and `same_pair` is 0 at fast, 800 MHz as it was there: the whole IP's master at (2, 14), less `reference_rise`, reads 0.32 ps above the period, under the 0.79 ps detector skew (DR61). We did not run 800 MHz before the change.
+
+- **The fast runs did not get cheaper where the early run was right.** At fast, 533 MHz the replay's pair was the settling run's, so the old bench used its early run and the new one makes the same single transient: 919.6 against 921.7 CPU s. Of the 920 s about 400 s is the transient (6.7 minutes alone on its core), about 110 s the whole IP's 27 C guess and parse, and the rest the fit, blocks, divider, replay, settling and model decks. The change saves the cancelled early run and the second guess and parse only where the settling run ends on another pair.
+- **The whole IP needs its 27 C guess at fast.** From its own start without bypass (fast, 533 MHz, operating point alone, scratch copy of the session's deck) dynamic gmin stepping, true gmin stepping and source stepping failed in turn, and the transient operating point followed, which does not settle the bias reference (the operating point at fast). A second operating point in one session does not start from the first either: ngspice's `CKTic` clears the solution before it applies `.nodeset` and `.ic`, so the guess can't be taken and used in one parse.
+- **Wall clock.** At fast, 533 MHz the bench took 13.5 minutes: fit 1.7, replay 2.2, then the session's guess and parse (2.8) beside the settling run (1.3), then the transient (6.7). Opening the session right after the fit would save about 2 minutes, but a whole-IP deck queued before the replay once held its memory back for 15 minutes, so it still opens after the replay.
+
+#### Mismatch samples: the master search
+
+DR69's sample 2 (tt, 533 MHz) is still the hard one on this draw. Its master reads 1,966.7 ps at the code that the 30 ps guess gives, 1,840.5 and 1,831.9 ps at the first aim, and pd on it asks for less delay already at 1,866.8 ps, 8 ps short of the period, so the old search's walk of two codes could not reach the pair. Sample 2 at 800 MHz is alike (pd turns between 1,234.7 and 1,243.2 ps against 1,250 ps).
+
+The search (`find_pair` in `benches/ms.py`) now makes one master run at the low-delay code of the pair that the guess gives, to measure the master's own offset. Each of up to four rounds then aims the segment search at the share where the master reaches pd's turn, interpolated between measured master codes of the same coarse code where they lie either side, and measures the master at the aimed pair. pd's turn is the period until pd's decisions bracket it on one side, and then the middle of the two nearest masters it decided either way. pd then confirms the pair with a walk of two codes. The search stops at eleven master runs. A pair it can't confirm gives `lock_pair_confirmed = 0` and no slave run and no `slave_error_ps`, so the row fails for that sample. Where there is no pair (slow, 800 MHz and tt, 125 C) the slave at the minimum code prints as `slave_min_rise_error_ps`, `slave_min_fall_error_ps` and `slave_min_error_ps`.
+
+| Run (ms bench, tt) | Master runs, before / after | Confirmed, before / after | `slave_error_ps`, before / after | CPU s, before / after |
+|---|---|---|---|---|
+| 533 MHz | 3 / 3 | 1 / 1 | 16.996 / 16.996 | 142.5 / 134.1 |
+| 800 MHz | 3 / 3 | 1 / 1 | 17.596 / 17.596 | 180.9 / 179.0 |
+| 533 MHz, sample 1 | 5 / 4 | 1 / 1 | 21.980 / 21.980 | 338.1 / 383.9 |
+| 533 MHz, sample 2 | 7 / 7 | 0 / 1 | 36.889 (unconfirmed pair) / 31.637 | 361.3 / 383.1 |
+| 800 MHz, sample 1 | 5 / 4 | 1 / 1 | 23.680 / 23.680 | 276.1 / 222.0 |
+| 800 MHz, sample 2 | 7 / 7 | 0 / 1 | 34.853 (unconfirmed pair) / 30.193 | 204.7 / 197.3 |
+| 800 MHz, 125 C | 1 / 1 | 0 / 0 | 43.187 (no pair) / none, `slave_min_error_ps` 43.187 | 86.5 / 124.9 |
+
+Every sample with a pair before keeps it, and its slave error to the last digit. The two samples 2 now confirm their pairs one fine code from where the old search stopped, and their slave errors fall from 36.9 and 34.9 ps, read at unconfirmed pairs, to 31.6 and 30.2 ps, which still miss `slave_delay`. In all the seven runs took 1,624 CPU s after against 1,590 before, within the 10 to 20% that load moves a run here (the CI run's 405 to 727 s a sample came from a slower machine). A first version of the new search, with seven runs at most and the period as its only target, left both samples 2 unconfirmed after seven runs (386.8 and 207.9 CPU s), which is what made pd's own turn part of the aim. The CPU of a sample is mostly the master deck's parse and operating points, not the short transients of its master runs, so fewer master runs save little here. In both runs sample 1 at 533 MHz failed gmin stepping without bypass on a later master run and started the session again from the 27 C guess (`operating_point_retries` = 1), which cost about 2 of its 6.4 minutes; that retry and the master deck's parse are what is left to cut in the samples.
+
+On a test master with 125.5 ps of offset, its fine range 10% above four search segments' and its coarse step 15% below (`tests/cases/ms_master_offset.csv`), one aim fails to confirm after five runs, as in the CI sample, and the new search confirms in four to eight runs for masters shifted by -300 to +300 ps and with pd turning 12 ps either side of the period.
+
+#### Limits by count
+
+The project's ngspice runs have no time-out of their own any more (`model/spice.py`, and the ms master session, the whole IP, the power bench and the controller's power flow). Every transient carries `stop after N`, with N twenty times its span over its largest step. The whole IP's ten-cycle run needs about 4.5 accepted points a step. A run that reaches N stops and fails with "the transient reached its limit of N time points and was stopped" (test on a real ngspice run). The searches are bounded by their counts (master runs, aims, search rounds, the three ways an operating point is tried) and say so when they pass them. The memory queue has no limit of its own. Only the bench's `minutes` in the sign-off configuration bound time.
+
+#### `make lock`
+
+`make lock` now prints a line as each loop run starts (bench, corner, rate and the path of its command log) and as it ends (its CPU seconds, or that it gave none), then the table, the plots copied and the `lock_tt` verdict as before. The exit status is still 0 only when `lock_tt` is met at both rates.
+
 ### The operating point at fast
 
 - **ngspice's transient operating point does not settle the bias reference.** `optran` from the 27 C guess, with every source held at its value at time zero, left the bias reference in its start-up state after 40 ns (iref0 at 0.05 V) and still rising after 150 ns (iref0 at 0.71 V against about 1.0 V, 0.7 mV a picosecond later), at 65 and 260 s of analysis on the master line's deck (ms bench's master deck, fast, 533 MHz). Its first step starts every device from zero bias, whatever the node guess says.

@@ -27,6 +27,7 @@ SENSE_START = 5e-9                 # first DQS edge of the sensitivity run that 
 FIRST_DQS = 1.5e-9                 # after park's release
 SETTLE_CYCLES = 4                  # DQS cycles after the first left out of the figure
 WINDOW_PERIODS = 3                 # ripple periods judged
+STEPS_PER_PERIOD = 200             # for jitter; the edges in flight hold the step near this anyway
 EDGE_ORDER = ("fall", "rise", "fall", "rise")   # master segments' output edges after a rising ref edge
 
 # LOOP TIMING
@@ -134,7 +135,7 @@ def sine_fit(times, values, frequency):
 @dataclass
 class Ripple:
     """Delay added to each output edge by the ripple, c*cos(wt) + s*sin(wt), t being the DQS edge's time and
-    the supply at its peak at t = 0."""
+    the supply rising through its mean at t = 0."""
 
     terms: dict                    # edge -> (c, s)
     frequency: float = RIPPLE_FREQUENCY
@@ -324,7 +325,12 @@ def common_swaps(cond, amplitude):
 
 
 def ripple_alter(vdd, amplitude):
-    return f"alter @vsupply[sin] = [ {vdd!r} {amplitude:g} {RIPPLE_FREQUENCY:g} 0 0 90 ]"
+    return f"alter @vsupply[sin] = [ {vdd!r} {amplitude:g} {RIPPLE_FREQUENCY:g} 0 0 0 ]"
+
+
+def tran_lines(cond, code, stop, data, vectors):
+    return ms.code_alters(code, cond.vdd) + [spice.transient(cond.period, stop, cond.period / STEPS_PER_PERIOD),
+                                             f"wrdata {data} {' '.join(vectors)}"]
 
 
 class SegmentRuns:
@@ -349,7 +355,7 @@ class SegmentRuns:
         for code in codes:
             data = ms.code_file("segment", code)
             stop = self.START + cond.period / 2 + 1.2 * ms.guess_delay(cond.corner, code) + 200e-12
-            self.session.send(ms.tran_lines(code, cond.vdd, cond.period, stop, data, ["v(dqs)", "v(slave)"], False))
+            self.session.send(tran_lines(cond, code, stop, data, ["v(dqs)", "v(slave)"]))
             wave = waves.read_wrdata(cond.folder / data)
             ms.settled_start(wave, cond.vdd, ["v(dqs)", "v(slave)"])
             delay = ms.segment_delay(wave, cond.vdd, "v(dqs)", "v(slave)")
@@ -365,8 +371,8 @@ class SegmentRuns:
         cond = self.cond
         stop = SENSE_START + 1.0 / RIPPLE_FREQUENCY + 1.5 * ms.guess_delay(cond.corner, code)
         data = "segment_ripple.dat"
-        self.session.send([ripple_alter(cond.vdd, RIPPLE_PP / 2)] + ms.tran_lines(
-            code, cond.vdd, cond.period, stop, data, ["v(dqs)", "v(slave)", "v(vdd)"], False))
+        self.session.send([ripple_alter(cond.vdd, RIPPLE_PP / 2)]
+                          + tran_lines(cond, code, stop, data, ["v(dqs)", "v(slave)", "v(vdd)"]))
         wave = waves.read_wrdata(cond.folder / data)
         ms.settled_start(wave, cond.vdd, ["v(dqs)", "v(slave)"])
         starts, delays, senses = strobe.paired_edges(wave["time"], wave["v(dqs)"], wave["v(slave)"], cond.vdd / 2)
@@ -402,7 +408,7 @@ def run_slave(cond, case, name, slowest):
     swaps = common_swaps(cond, RIPPLE_PP / 2)
     swaps.update({
         "STIMULUS": strobe.stimulus(line, cond.vdd),
-        "RUNS": "\n".join([spice.transient(cond.period, stop),
+        "RUNS": "\n".join([spice.transient(cond.period, stop, cond.period / STEPS_PER_PERIOD),
                            f"wrdata {name}.dat v(dqs) v(slave)"]),
     })
     spice.run(ms.fill("ripple_slave.cir", swaps), cond.folder, name, timeout=2400)
@@ -416,7 +422,8 @@ def run_slave(cond, case, name, slowest):
 # MAIN
 
 def judge_case(cond, table, ripple, case, name, inverting):
-    """A case on transistors: its jitter figures, and the rms gap between its TIE and the model's."""
+    """A case on transistors: its jitter figures, the rms gap between its TIE and the model's, each edge's
+    drift against the model, and the figures with that drift taken out."""
     begin, end = window(cond.period)
     slowest = max(max(value.values()) for value in table.measured.values())
     source, measured, directions, _ = run_slave(cond, case, name, slowest)
@@ -427,7 +434,21 @@ def judge_case(cond, table, ripple, case, name, inverting):
     model_ties = edge_ties(source, model, directions, begin, end)
     measured_ties = edge_ties(source, measured, directions, begin, end)
     error = np.concatenate([measured_ties[sense] - model_ties[sense] for sense in (0, 1)])
-    return jitter(measured_ties), float(np.sqrt(np.mean(error ** 2)))
+    inside = (source >= begin) & (source < end)
+    times = {sense: source[inside & (directions == sense)] for sense in (0, 1)}
+    drifts, steady = drift_lines(times, measured_ties, model_ties, end - begin)
+    return jitter(measured_ties), float(np.sqrt(np.mean(error ** 2))), drifts, jitter(steady)
+
+
+def drift_lines(times, measured, model, span):
+    """The slow drift of the transistor TIE that the model lacks: a line fitted to each edge's measured less
+    modelled TIE, its change over the span, and the measured TIE with that line taken out."""
+    drifts, steady = {}, {}
+    for sense in (0, 1):
+        slope, intercept = np.polyfit(times[sense], measured[sense] - model[sense], 1)
+        drifts[sense] = float(slope * span)
+        steady[sense] = measured[sense] - (slope * times[sense] + intercept)
+    return drifts, steady
 
 
 def main():
@@ -465,8 +486,8 @@ def main():
         mean, cosine, sine, residual = fits[edge]
         figure(f"segment_{edge}_ps", mean * 1e12)
         figure(f"segment_{edge}_ripple_pp_ps", 2 * math.hypot(cosine, sine) * 1e12)
-        figure(f"segment_{edge}_sens_pct_per_pct", (cosine / mean) / (RIPPLE_PP / 2 / cond.vdd))
-        figure(f"segment_{edge}_quadrature_pct_per_pct", (sine / mean) / (RIPPLE_PP / 2 / cond.vdd))
+        figure(f"segment_{edge}_sens_pct_per_pct", (sine / mean) / (RIPPLE_PP / 2 / cond.vdd))
+        figure(f"segment_{edge}_quadrature_pct_per_pct", (cosine / mean) / (RIPPLE_PP / 2 / cond.vdd))
         figure(f"segment_{edge}_fit_residual_ps", residual * 1e12)
     figure("fine_step_ps", abs(table.delay(pair[0], "rise") + table.delay(pair[0], "fall")
                                - table.delay(pair[1], "rise") - table.delay(pair[1], "fall")) / 2 * 1e12)
@@ -495,8 +516,11 @@ def main():
         codes_only = predict(table, ripple, period, case, inverting, quiet=True)
         figure(f"run{number}_model_held_pp_ps", held_model["both"] * 1e12)
         figure(f"run{number}_model_codes_only_pp_ps", codes_only["both"] * 1e12)
-        found, error = judge_case(cond, table, ripple, case, f"slave{number}", inverting)
+        found, error, drifts, steady = judge_case(cond, table, ripple, case, f"slave{number}", inverting)
         figure(f"run{number}_model_error_rms_ps", error * 1e12)
+        figure(f"run{number}_drift_rise_ps", drifts[1] * 1e12)
+        figure(f"run{number}_drift_fall_ps", drifts[0] * 1e12)
+        figure(f"run{number}_without_drift_pp_ps", steady["both"] * 1e12)
         for edge in ("rise", "fall", "both"):
             figure(f"run{number}_{edge}_pp_ps", found[edge] * 1e12)
         results.append(found)

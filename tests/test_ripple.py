@@ -176,3 +176,15 @@ def test_second_case_sits_at_another_phase():
     assert ripple.worst_cases([first], 30e-9) == [first]
     with pytest.raises(ripple.BenchError):
         ripple.worst_cases([], 30e-9)
+
+
+# DRIFT
+
+def test_drift_line_comes_out_of_the_measured_tie():
+    times = {0: np.linspace(0, 150e-9, 80), 1: np.linspace(0.9e-9, 151e-9, 80)}
+    model = {sense: 5e-12 * np.sin(2 * math.pi * 20e6 * times[sense]) for sense in (0, 1)}
+    measured = {0: model[0] + 2e-12 * times[0] / 150e-9, 1: model[1] - 1e-12 * times[1] / 150e-9}
+    drifts, steady = ripple.drift_lines(times, measured, model, 150e-9)
+    assert drifts[0] == pytest.approx(2e-12)
+    assert drifts[1] == pytest.approx(-1e-12)
+    assert ripple.jitter(steady)["both"] == pytest.approx(10e-12, rel=1e-3)

@@ -7,7 +7,7 @@
 * The ripple source reaches the IP's rail through the package and grid resistance. The DQS driver and the
 * controller's outputs stand for blocks outside the IP and sit on a quiet rail.
 * The ripple starts at its mean. Started at its peak, the operating point sat 25 mV high, and the bias
-* reference's slow path drifted the slave by about 2 ps over the run.
+* reference's slow path added 0.5 to 0.7 ps to the slave's drift over the run.
 vsupply supply 0 sin(@VDD@ @AMPLITUDE@ @FREQUENCY@ 0 0 0)
 rsupply supply vdd @RESISTANCE@
 vquiet quiet 0 @VDD@

@@ -344,7 +344,7 @@ class SegmentRuns:
         swaps = common_swaps(cond, 0.0)
         swaps.update(ms.pulse_swaps(cond, self.START))
         swaps.update({"CODE": ms.code_sources(first_code, cond.vdd), "RUNS": ""})
-        self.session = spice.Session(ms.fill("ripple_segment.cir", swaps), cond.folder, "segment", timeout=1800)
+        self.session = spice.Session(ms.fill("ripple_segment.cir", swaps), cond.folder, "segment")
 
     def close(self):
         self.session.close()
@@ -411,7 +411,7 @@ def run_slave(cond, case, name, slowest):
         "RUNS": "\n".join([spice.transient(cond.period, stop, cond.period / STEPS_PER_PERIOD),
                            f"wrdata {name}.dat v(dqs) v(slave)"]),
     })
-    spice.run(ms.fill("ripple_slave.cir", swaps), cond.folder, name, timeout=2400)
+    spice.run(ms.fill("ripple_slave.cir", swaps), cond.folder, name)
     wave = waves.read_wrdata(cond.folder / f"{name}.dat")
     ms.settled_start(wave, cond.vdd, ["v(dqs)", "v(slave)"])
     times = [time for time, _ in line.dqs]

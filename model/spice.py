@@ -114,7 +114,8 @@ def point_limit(stop, step):
 def transient(period, stop, step=None):
     """About 50 steps a reference cycle at most, or step where that is shorter, with its limit of time points."""
     step = min(step or period / 50, period / 50)
-    return f"stop after {point_limit(stop, step)}\ntran {step:.4g} {stop:.6g} 0 {step:.4g}"
+    # A stop condition outlives its run, so a session clears the last transient's limit before setting its own.
+    return f"delete all\nstop after {point_limit(stop, step)}\ntran {step:.4g} {stop:.6g} 0 {step:.4g}"
 
 
 def child_cpu():

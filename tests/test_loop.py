@@ -567,8 +567,8 @@ def test_ten_cycle_deck_holds_no_analysis_and_its_one_transient_carries_a_count(
     control = deck[deck.index(".control"):]
     assert "tran" not in control and "v(xip.xdiv.qb3)" in deck
     commands = bench.ten_cycle_commands(conditions, "tencycle", 5)
-    limit, tran = commands[0].splitlines()
-    assert limit.startswith("stop after ") and tran.startswith("tran ")
+    clear, limit, tran = commands[0].splitlines()
+    assert clear == "delete all" and limit.startswith("stop after ") and tran.startswith("tran ")
     assert float(tran.split()[2]) == pytest.approx(bench.ten_cycle_stop(conditions.period, 5), rel=1e-5)
     assert any(command.startswith("wrdata tencycle.dat") for command in commands)
 

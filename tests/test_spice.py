@@ -132,8 +132,20 @@ def test_a_stop_on_an_event_is_not_a_count_limit():
 
 def test_a_transient_carries_its_limit_of_time_points():
     lines = spice.transient(1e-9, 10e-9).splitlines()
-    assert lines == ["stop after 10000", "tran 2e-11 1e-08 0 2e-11"]
+    assert lines == ["delete all", "stop after 10000", "tran 2e-11 1e-08 0 2e-11"]
     assert spice.point_limit(100e-9, 5e-12) == 400000
+
+
+def test_a_later_longer_transient_is_not_stopped_by_the_first_ones_limit(tmp_path, monkeypatch):
+    # real ngspice: stop conditions outlive their run, as in a session that sends several transients
+    monkeypatch.setattr(spice, "MEMORY_TABLE", tmp_path / "memory.json")
+    monkeypatch.setattr(spice, "needed", [0])
+    text = ("two runs\nvclk a 0 pulse(0 1 0 10p 10p 0.5n 1n)\nr1 a b 1k\nc1 b 0 10f\n.control\n"
+            f"{spice.transient(20e-9, 2e-9)}\n{spice.transient(20e-9, 200e-9)}\n"
+            "print length(time)\n.endc\n.end\n")
+    printed = "".join(spice.run(text, tmp_path / "run", "two"))
+    assert "condition met" not in printed
+    assert float(printed.split("length(time) =")[1].split()[0]) > spice.point_limit(2e-9, 20e-9 / 50)
 
 
 def test_a_session_runs_each_group_on_one_process(fake):

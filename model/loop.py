@@ -266,7 +266,7 @@ def scenario_deck(conditions, line, blocks, name, lock_span, loss=True, high_fra
                  "xmasterload master master_load vdd vss input_stage",
                  "acalfail [cal_fail] [cal_fail_level] level_bridge",
                  ".model level_bridge dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p"]
-        control = ["stop when v(cal_fail_level) > 0.5", spice.transient(period, stop)]
+        conditions = ["stop when v(cal_fail_level) > 0.5"]
         detectors = ["xpd master ref hold pd_q vdd vss pd", "xguard m2 ref hold guard_q vdd vss pd_guard"]
     else:
         lines = [f"* model run {name}", spice.OPTIONS, digital_models(vdd), divider_model(blocks.divider),
@@ -274,8 +274,7 @@ def scenario_deck(conditions, line, blocks, name, lock_span, loss=True, high_fra
                  detector_model(vdd, period, blocks.guard_skew, "guard_model"),
                  f"vdd vdd 0 {vdd}", "vss vss 0 0",
                  f"vclock clock 0 pulse(0 {vdd} 2n {edge:.4g} {edge:.4g} {high:.6g} {period:.6g})"]
-        control = [f"stop after {spice.point_limit(stop, period / 20)}",
-                   f"tran {period / 20:.4g} {stop:.6g} 0 {period / 20:.4g}"]
+        conditions = []
         detectors = ["xpd master ref hold pd_q vdd vss detector_model", "xguard m2 ref hold guard_q vdd vss guard_model"]
     if loss:
         # A timer in microseconds starts at the first lock, or after lock_span cycles without one. The gate takes
@@ -293,9 +292,14 @@ def scenario_deck(conditions, line, blocks, name, lock_span, loss=True, high_fra
                   "agate_level [gate] [gate_level] lock_bridge",
                   "bref ref 0 v = v(clock)*(1 - v(gate_level))",
                   f"bdone done vss v = (v(locked_level) > 0.5)*(v(timer) > {end + 0.01:.6g})"]
-        control = ["stop when v(done) > 0.5"] + control
+        conditions = ["stop when v(done) > 0.5"] + conditions
     elif not transistors:
         lines.append("eref ref 0 clock 0 1")
+    if transistors:
+        control = [spice.transient(period, stop, conditions=conditions)]
+    else:
+        step = period / 20
+        control = [*conditions, f"stop after {spice.point_limit(stop, step)}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
     lines += [master_line(line, vdd, blocks.reference_rise, blocks.reference_fall), *detectors,
               "apd [pd_q guard_q ref] [pd_q_logic guard_q_logic ref_logic] model_adc",
               "xdivider ref clk_ctl hold vdd vss divider_model",

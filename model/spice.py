@@ -111,11 +111,13 @@ def point_limit(stop, step):
     return max(1000, math.ceil(POINTS_PER_STEP * stop / step))
 
 
-def transient(period, stop, step=None):
-    """About 50 steps a reference cycle at most, or step where that is shorter, with its limit of time points."""
+def transient(period, stop, step=None, conditions=()):
+    """About 50 steps a reference cycle at most, or step where that is shorter, with its limit of time points
+    and any further stop conditions."""
     step = min(step or period / 50, period / 50)
     # A stop condition outlives its run, so a session clears the last transient's limit before setting its own.
-    return f"delete all\nstop after {point_limit(stop, step)}\ntran {step:.4g} {stop:.6g} 0 {step:.4g}"
+    return "\n".join(["delete all", *conditions, f"stop after {point_limit(stop, step)}",
+                      f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"])
 
 
 def child_cpu():

@@ -136,6 +136,11 @@ def test_a_transient_carries_its_limit_of_time_points():
     assert spice.point_limit(100e-9, 5e-12) == 400000
 
 
+def test_a_transient_sets_its_stop_conditions_after_clearing_the_last_ones():
+    lines = spice.transient(1e-9, 10e-9, conditions=["stop when v(done) > 0.5"]).splitlines()
+    assert lines[:3] == ["delete all", "stop when v(done) > 0.5", "stop after 10000"]
+
+
 def test_a_later_longer_transient_is_not_stopped_by_the_first_ones_limit(tmp_path, monkeypatch):
     # real ngspice: stop conditions outlive their run, as in a session that sends several transients
     monkeypatch.setattr(spice, "MEMORY_TABLE", tmp_path / "memory.json")

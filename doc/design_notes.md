@@ -293,7 +293,69 @@ The cell and the supply term below were merged and the line bench run again on b
 
 ### Ripple jitter estimate
 
-This is an estimate, not a ripple bench run. With the new bias the segment's sensitivity is -1.07 %/% (line bench, slow, schematic). 50 mV pk-pk is 2.9% of 1.71 V, which on the slave's 469 ps at 533 MHz gives 14.7 ps, plus up to one fine step (6.0 ps), about 21 ps, if the compensation held at 20 MHz. It does not. Taking the CMOS part at -1.8 %/% and the starved share near 14%, the sensitivity at 20 MHz is near 1.4 %/%, which gives 19 ps, or about 25 ps with dither. Both exceed the 18 ps at which the plan calls for a replica-biased source-follower supply for the lines. The ripple bench has to confirm them.
+This was an estimate made before the ripple bench existed, and the bench below replaces it. With the bias of that version the segment's sensitivity is -1.07 %/% (line bench, slow, schematic). 50 mV pk-pk is 2.9% of 1.71 V, which on the slave's 469 ps at 533 MHz gives 14.7 ps, plus up to one fine step (6.0 ps), about 21 ps, if the compensation held at 20 MHz. It does not. Taking the CMOS part at -1.8 %/% and the starved share near 14%, the sensitivity at 20 MHz is near 1.4 %/%, which gives 19 ps, or about 25 ps with dither. Both exceed the 18 ps at which the plan calls for a replica-biased source-follower supply for the lines. The ripple bench has to confirm them.
+
+### Ripple bench
+
+The ripple bench (`benches/ripple.py`, decks `ripple_segment.cir` and `ripple_slave.cir`) judges `ripple_jitter`. It measures the slave's jitter with 50 mV pk-pk of 20 MHz ripple on `vdd` at 533 MHz, with the codes moving as the loop would move them under the same ripple.
+
+#### How the bench works
+
+- **Supply path.** A sine source (the corner's vdd with 25 mV amplitude at 20 MHz, starting at its mean) feeds the IP's rail through 2 ohm, which stands for the package, bond wire and grid up to the IP's pins. The IP has no decoupling of its own, so the same resistance carries the slave's switching current, and the rail reads 52.3 to 54.2 mV pk-pk. The DQS driver (kit inverter and a copy of the restoring inverter behind 50 ohm) and the controller's output sources sit on a quiet rail, since they stand for blocks outside the IP.
+- **Segment session.** One ngspice session holds the slave segment with its own loads (strobe buffer, 100 fF, dummy input stage) and the bias reference. The codes are held through `ld`. With a quiet supply it measures (0, 31), (2, 31) and (0, 0), which give F, tc and R for each output edge. It then measures eight fine codes about the pair that tracking settles on, taking the master as four segments plus the ms bench's offset guess. With the ripple on, it runs one ripple period of DQS at the pair's low-delay code and fits each output edge's delay to mean + c·cos + s·sin of the ripple phase.
+- **Code sequence.** The controller's tracking law in lock (rtl/dll_fsm.sv) makes one fine step per update, every second `clk_ctl` cycle (16 `ref` cycles, 30 ns at 533 MHz), toward more delay where pd_q is 1, with the carries of model/segment.py. pd_q at an update holds the decision on the master edge launched three `ref` cycles earlier. The master carries the ripple of its four segments (falling, rising, falling and rising output edges, each at its own time in the period), so four times the slave's. A new scode reaches the slave 2.5 DQS periods after the rising DQS edge whose filter sample first sees it, because the filter needs two equal samples and the latch then moves after the next falling output edge.
+- **Worst phase.** The behavioural sweep runs the loop for 40 updates before the run, from eleven start codes about the pair and at 120 first-update times across one update interval (1,320 cases), and predicts each case's slave TIE. The worst case is replayed on transistors (slave, code_filter, strobe_buf), with scode driven as the controller's outputs are (50 ps edges, 15 ps between bits, 200 ohm). The run settles for 4 DQS cycles and is judged over the next 150 ns (three ripple periods, 160 edges), with steps of at most T/200.
+- **Figure.** TIE is taken at node `slave` (the strobe buffer's input) for each edge, against the ideal DQS source edges delayed by that edge's own mean delay over the window. The split between the edges stays out, since `edge_split` and `slave_delay` judge it. `jitter_pp_ps` is the peak-to-peak TIE of both edges together. It comes from a noiseless transient, so it is ripple jitter only, with the code motion included. The bench also prints the slow drift of the transistor TIE against the model's, and the figure with that drift taken out, as a check.
+
+#### Results
+
+All figures are from `signoff sim signoff/sabrik.toml ripple --corner C --samples 0` (schematic, 533 MHz, 50 mV pk-pk at 20 MHz, 2 ohm).
+
+| Corner | Pair | Sensitivity at 20 MHz, rising / falling output edge (%/%) | Codes held (ps) | Model, worst phase (ps) | Code motion alone, model (ps) | Drift over the window, rising / falling (ps) | Without the drift (ps) | jitter_pp_ps, rising / falling / both (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 25 C, 1.8 V | (3, 13)/(3, 12) | -1.51 / -0.90 | 19.4 | 24.5 | 5.4 | -1.06 / -2.68 | 23.98 | 23.26 / 15.10 / 23.26 | 214 |
+| slow, 125 C, 1.71 V | (1, 26)/(1, 25) | -1.57 / -0.77 | 20.9 | 24.6 | 3.7 | -1.13 / -2.89 | 24.66 | 23.78 / 12.84 / 23.78 | 172 |
+| fast, -40 C, 1.89 V | (6, 13)/(6, 12) | -1.31 / -0.95 | 15.9 | 20.1 | 4.3 | +0.44 / -0.48 | 20.24 | 20.50 / 15.84 / 20.50 | 316 |
+
+The row reads as met at every corner, by 1.7 ps at tt, 1.2 ps at slow and 4.5 ps at fast, but at tt and slow the margin is smaller than the swing of the raw figure with the bench's own settling (below), which reaches 26.25 ps at tt in a later window. Without the drift the figures are 23.98 and 24.66 ps, and the model gives 24.5 and 24.6 ps, so the row sits within about 1 ps of its limit at tt and slow and is not settled by this bench. The code walks over three codes at every corner (one fine step is 1.7 to 2.5 ps on the slave and four times that on the master). Over all phases the model gives 21.5 to 24.5 ps at tt, and its TIE follows the transistors' to 0.2 to 0.7 ps rms.
+
+#### What dominates
+
+- **The segment's own supply sensitivity at 20 MHz.** With the codes held, the slave moves by 15.9 to 20.9 ps pk-pk, most of the 25 ps. The rising output edge (from a falling DQS edge) reads -1.31 to -1.57 %/% and the falling one -0.77 to -0.95 %/%, so the rising edge sets the figure at every corner.
+- **The bias reference adds almost nothing at 20 MHz.** With bias_ref on a quiet rail and the segment on the rippled one, the segment reads -1.46 / -0.88 %/% against -1.49 / -0.94 %/% with both rippled (scratch copy of the segment deck, tt, 25 C, schematic, ripple starting at its peak). The DC compensation does not reach the starved stage at this frequency, as the review found (DR58, DR64). A 20 MHz term at the fine line's bias diodes must therefore cancel part of the rising edge's -1.5 %/%.
+- **The code motion adds 3.7 to 5.4 ps (model).** The master's ripple (about 55 to 63 ps pk-pk, twice the sum of the two edges') spans six to nine master fine steps, so pd follows the ripple and the code walks over three codes in a pattern that repeats every ten updates (300 ns). Its worst phase puts a slave step on top of the ripple's peak.
+
+Scaling both edges' 20 MHz terms on the behavioural level (tt, the same sweep) gives 22.3 ps at 0.9 of today's sensitivity, 20.4 ps at 0.8 and 14.6 ps at 0.5, with the code still walking over three codes and adding about 5 ps. The rising edge's -1.5 %/% at 20 MHz must come down by about 10% at tt and slow for the row to hold with a margin of about 2 ps whatever the bench's start-up drift does. These are model figures, and the bench must be rerun on the changed cells.
+
+#### Bench failures
+
+- **The slave's TIE drifts against the model's over the run (open).** A straight line fitted to each edge's transistor-less-model TIE changes by -1.06 ps (rising) and -2.68 ps (falling) over the window at tt, -1.13 and -2.89 ps at slow and +0.44 and -0.48 ps at fast (`signoff sim`). The drift is there without the code motion and without the ripple, so part of it is the bench's start-up: with the codes held and the ripple on it reads -0.70 and -1.90 ps, and with the codes held and no ripple the slave alone wanders by 0.72 ps (rising) and 1.29 ps (falling) pk-pk over the window (scratch copies of the bench, tt, schematic). When DQS and the filter start, the rail's mean drops by about 1 mV through the 2 ohm (0.9 mV in the segment deck at tt), and the slow bias nodes settle over hundreds of ns (the DAC mirror takes 651 ns to 1% at tt). It does not settle within the run: with the window moved 107 ns later (60 settling cycles) the drift at tt grows to -3.07 and -3.46 ps, and the figure reads 26.25 ps against 23.26 ps, while at slow the drift falls to -0.48 and +0.89 ps and the figure reads 24.79 ps against 23.78 ps (scratch, the sweep picking its own phase in each). With the supply resistance at 1 mohm the drift at slow turns to about +1 ps and the figure reads 25.74 ps. With the drift line taken out, the figures hold at 23.8 to 24.0 ps at tt and 24.1 to 24.7 ps at slow in every one of these runs, close to the model's 24.5 and 24.6 ps. So the raw figure swings by about ±1.5 ps with the window's place in the bench's settling, and a slow effect tied to the code motion (the bias node settling after each DAC step, which the model leaves out) can't be ruled out as real. The bench keeps the raw transistor figure as `jitter_pp_ps` and prints the drift (`run0_drift_rise_ps`, `run0_drift_fall_ps`) and the figure without it (`run0_without_drift_pp_ps`). Settling the bench for longer costs about 0.9 CPU s a ns at tt and did not settle it in 107 ns.
+- **A ripple started at its peak put the operating point 25 mV high.** The bias reference's slow path then settled toward the mean during the run, and the rising edge's drift against the model was -1.56 ps at tt and -1.84 ps at slow, against -1.06 and -1.13 ps with the ripple starting at its mean (steps of at most T/200). The raw figure read 25.32 ps at tt and 23.24 ps at slow, 24.04 and 24.14 ps with the drift taken out. The ripple now starts at its mean.
+
+#### Checks of the bench
+
+| Change (tt, 25 C, schematic, ripple starting at its peak) | jitter_pp_ps (ps) | CPU (s) |
+|---|---|---|
+| as first built (2 ohm, steps of at most T/50) | 25.29 (`signoff sim`) | 202 |
+| steps of at most T/200 | 25.32 (`signoff sim`) | 173 |
+| supply resistance 0.5 ohm, T/50 | 24.86 (scratch) | 170 |
+| second transistor run at the next worst phase, 19.75 ns later, T/50 | 25.28 (`signoff sim`) | +166 |
+
+A second run at the next worst case also read 22.19 against 22.21 ps at fast, so CI runs the worst case alone. Steps of at most T/200 cost little, since the edges in flight hold the step near that anyway, and the bench uses them. At fast every deck runs without bypass from the warm guess, because the segment session's gmin stepping fails at -40 C, and the bench takes 5.3 CPU minutes there against 3.6 at tt and 2.9 at slow.
+
+#### With the supply term at the bias diodes
+
+The figures above are on the previous bias reference and the fine line without its supply term. On the threshold-difference reference with the supply term (`signoff sim signoff/sabrik.toml ripple --corner tt,slow,fast --samples 0`, schematic, 533 MHz):
+
+| Corner | Pair | Sensitivity at 20 MHz, rising / falling output edge (%/%) | Codes held (ps) | Model, worst phase (ps) | Code motion alone, model (ps) | `jitter_pp_ps` (ps) | Without the drift (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | (3, 14)/(3, 13) | -0.92 / -0.25 | 11.8 | 13.9 | 4.8 | 16.68 | 15.78 | 197 |
+| slow | (1, 27)/(1, 26) | -1.12 / -0.19 | 15.0 | 16.6 | 3.6 | 18.87 | 18.27 | 167 |
+| fast | (6, 11)/(6, 10) | -0.85 / -0.44 | 10.3 | 12.5 | 4.3 | 13.60 | 13.76 | 309 |
+
+`ripple_jitter` is met at every corner with 6 ps or more to spare, so the drift of the bench's own start-up (under 1 ps here) no longer decides it. The rising output edge still carries most of the ripple, because the starved nfet source sets it and the restoring inverter's pfet is not compensated.
+
+- **A transient's count limit outlived its run.** The first run of the bench on the merged cells stopped in its ripple period with "the transient reached its limit of 3716 time points", the limit of the session's first, 1.7 ns run. ngspice keeps every `stop after` of a session until it is deleted, so every transient now clears the last one's conditions first (`delete all`), and the transistor acquisition sets its stop on `cal_fail` after that (test on a real ngspice run with two transients).
 
 ## Segment minimum path
 

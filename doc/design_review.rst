@@ -363,3 +363,88 @@ Cases met while building the corners, outside the reviews, that changed the plan
      - Serious
      - Open: the starved sources are to be sized for matching, so that the rows hold over draws. ``fine_step_max`` and ``slave_delay`` stand in ``signoff/pending``.
      - ``fine_step_max`` (16 slow samples, line bench; 16 more at a second seed with ``signoff sim --seed 2``, design notes, power) and ``slave_delay`` (12 samples, ms bench).
+
+Review of the power version
+---------------------------
+
+The power version was read as built, with the line bench run at temperatures that no row named, a behavioural loop under ripple and an AC deck of the fine line's reference mirrors. DR42 to DR45 and DR51 to DR53 came from the review of the corner version and the check after it; DR56 to DR67 from the review of the power version and the check after it. The findings not listed here belong to parts still being built (matching, guard, controller timing and modes, layout), and stand in ``signoff/pending`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR42
+     - On a typical die the bias current fell from 16.6 to 5.5 uA between -40 and 125 C, so F reached 358 ps at 125 C and no lock pair existed at 800 MHz above about 80 C, while in the cold the fine range fell to 1.18 coarse steps (0.98 at slow).
+     - Serious
+     - A new bias reference on the threshold difference of a high-Vt pfet diode and a low-Vt pfet follower across R1, with the supply term through R2 to an nfet diode and R3 to ground, all res_high_po. The current falls 9 to 11% from 25 to 125 C at every corner (12.81 / 11.29 / 10.11 uA at tt), and F at tt, 125 C is 289.0 / 296.2 ps.
+     - ``fine_range`` and ``fine_step_positive_corners`` at every corner at -40, 25 and 125 C (line bench), ``lock_pair_hot`` (ms bench, tt, 125 C, 800 MHz).
+   * - DR43
+     - The rise/fall split swung from 26.1 ps at tt, -40 C to 13.1 ps at tt, 125 C, and reached 83.8 ps at ss, -40 C, while the sign-off corners read 5.5 to 8.1 ps.
+     - Serious
+     - Open: the standard pfets' pull-ups hold their delay over temperature while every nfet's pull-downs slow by about a quarter, so matching flavours does not help; the only tracking pull-up is the 0.35 um low-Vt pfet, which costs hot F. Three recorded attempts reach 21.9 ps at best. The flat current takes the hot fast case from 72 to 12 ps. ``edge_split`` stands in ``signoff/pending`` at 61.5 ps (slow, -40 C).
+     - Project row ``edge_split`` at every corner at -40, 25 and 125 C (line bench), with three records under ``doc/out_of_reach/``.
+   * - DR51
+     - The bias targets contradicted each other: a hot typical die needs at least 9.1 uA for F near 300 ps, while the slow corner allows at most about 8.0 uA before the low-resistor fine range falls to 1.2, and ss silicon carried 1.3 times the typical current.
+     - Serious
+     - Absolute targets, met by the new reference: 10.11 uA on a typical die at 125 C, 7.55 uA at slow, a fall of at most 11.2% from 25 to 125 C. F at tt, 25 C is 1.2 / 1.5 ps longer than before (280.9 / 277.2 ps), and the falling F at tt, 125 C is 19.0 ps over its 25 C value against 15 ps, because fast runs at 1.29 times typical and more typical current would push fast past its fine-range bound.
+     - ``fine_range_low_res`` (1.221 at slow), ``fine_range`` at every corner and temperature, ``lock_pair_hot``. Design notes, bias reference over temperature (three attempts with their currents).
+   * - DR52
+     - ``ms.spare_coarse`` never consults the guard, and ``code_window`` was judged only at tt and fast at their own temperatures, while a typical die at 125 C read -75 ps.
+     - Serious
+     - The window at tt, 800 MHz, 125 C has a project row, and the window run takes its rate from the row. It reads +5.9 ps with the new reference. The guard rows at both duty ends come with the guard's sizing for the duty range.
+     - Project row ``code_window_hot`` (line bench, tt, 800 MHz, 125 C).
+   * - DR56
+     - The limits gave each ``out_of_reach`` entry as a sentence, while signoff reads every entry as the file of one attempt's record, so four rows reported a missing file in place of their own result, and a run that timed out under one of them showed only in its log.
+     - Moderate
+     - The limits name one record an attempt under ``doc/out_of_reach/`` (the segment floor's three attempts and the model pair's three), and each record gives the change, its figures and the run that made them. The project's ``tool:`` row for it is gone.
+     - signoff's own reading of the records (``signoff lock`` and every ``signoff run``).
+   * - DR57
+     - The studied temperature fix made 80% of R1 an n+ diffusion resistor, which leaves the specification's res_high_po-referenced mirror and has no mismatch model.
+     - Serious
+     - Every resistor of the new reference is res_high_po, and its process and temperature shape comes from the two pfets' threshold difference and the nfet diode. A structure test holds the cell to res_high_po.
+     - ``tests/test_bias.py`` (resistor flavours, with a diffusion case that must fail). ``fine_range``, ``fine_step_positive_corners`` and ``lock_pair_hot``.
+   * - DR58
+     - The supply compensation stopped below the ripple frequency, with an estimate of 19 to 25 ps of ripple jitter and no ripple bench to shape the new reference.
+     - Serious
+     - The ripple bench was built with the reference, and a supply term at the fine line's bias diodes carries the compensation through 20 MHz (DR64).
+     - ``ripple_jitter`` at every corner (ripple bench), the line bench's DC and 20 MHz coefficients.
+   * - DR59
+     - ``fine_step_max`` (7.18 ps before, 8.47 ps after) and ``slave_delay`` (23.8 ps before, 36.9 ps after) were missed again once the held chain's new devices changed the fixed-seed mismatch draw of every later device.
+     - Serious
+     - Open: both rows stand in ``signoff/pending`` as regressions, which the starved sources' sizing for matching repairs.
+     - ``fine_step_max`` (16 slow samples, line bench), ``slave_delay`` (12 samples, ms bench).
+   * - DR60
+     - The benches' own time-outs counted wall-clock seconds, so another simulation on the machine could stop a run and the figure depended on the load.
+     - Moderate
+     - The project's ngspice runs have no time-out of their own. Every transient carries a count of time points, twenty times its span over its largest step, and stops with an error naming the count when it reaches it. Every search is bounded by its count of runs or rounds. Only the bench's ``minutes`` in the sign-off configuration bounds time.
+     - ``tests/test_spice.py`` (a real ngspice run over its count fails with the count named, and an event stop is not read as the limit).
+   * - DR61
+     - ``model_pair`` needs the model within about 0.2 ps of the whole IP's master, while the IP's own master scatters 0.2 to 0.4 ps from edge to edge, and three recorded attempts each moved the pair at one point and lost it, or ``model_settle``, at another.
+     - Moderate
+     - None: the row stays printed and unmet, and the limits name the three attempts' records. ``model_settle`` carries the model's agreement.
+     - ``model_pair`` (loop bench, printed, unmet), with its records.
+   * - DR62
+     - The controller synthesised onto sky130_fd_sc_hd and timed in OpenSTA with ideal clocks at 100 MHz and a 5% derate misses setup by 13.0 ns at ss_100C_1v60 and 17.5 ns at ss_n40C_1v60, on about thirty gates of carry and fine-code arithmetic.
+     - Serious
+     - Open: the arithmetic is to be spread over ``clk_ctl`` cycles with no multicycle exception that the logic does not enforce. ``flow_slack_slow`` stands in ``signoff/pending``.
+     - ``flow_slack_slow`` (pending), and a timing bench on the synthesised netlist until the flow exists.
+   * - DR63
+     - The all-poly candidate gave 5.99 uA at slow and 16.67 uA at fast, 125 C, which projects to a worst slow step near 10 ps and a hot fast range near 0.96.
+     - Serious
+     - The new reference gives 7.55 uA at slow, 12.92 uA at fast, 125 C (fine range 1.212; the bound in this kit is near 13.0 uA) and 1.71 for hot fast over hot slow. In 16 slow samples the largest fine step is 8.75 ps on the merged draw, so ``fine_step_max`` stays a regression for the matching work.
+     - ``fine_range`` at fast, 125 C, ``fine_step_max`` (16 slow samples). Design notes, bias reference over temperature (each attempt's projected slow step and hot fast range).
+   * - DR64
+     - The fine line's reference mirrors pass only 0.22 (``vbp``) and 0.05 (``vbn``) of a 20 MHz supply change at slow, so the starved current's coefficient at 20 MHz was +0.33 / +0.13 %/%, whatever the reference does.
+     - Serious
+     - The bias diodes sit in their own wells, held still (nwell) or moved with vdd (isolated pwell) above a few MHz by 400 kohm and 0.25 pF, and two small transconductors with cancelling DAC units add the rest. The coefficient at 20 MHz is -2.21 / -2.20 %/% at tt against -2.33 / -2.10 at DC, and the 0 to 31 settling is at most 882.5 ps at slow.
+     - The line bench's ``starved_vdd_coef_dc_*`` and ``starved_vdd_coef_20mhz_*`` at every corner, ``bias_settle_ps``, ``tests/test_starved.py``.
+   * - DR65
+     - A ripple bench with the codes held leaves out the loop's response: the master carries four times the slave's ripple, so the detector follows it and the code walks over three or four codes, which in a behavioural loop added 2 to 12 ps.
+     - Serious
+     - The ripple bench measures the segment's own 20 MHz sensitivity, runs the controller's tracking law on a master of four segments over 1,200 to 1,320 phases and start codes, and replays the worst sequence through ``code_filter`` on transistors for three ripple periods. Its figure includes the code motion (3.6 to 4.8 ps) and says that it is ripple jitter from a noiseless transient: 16.7, 18.9 and 13.6 ps at tt, slow and fast.
+     - ``ripple_jitter`` at every corner (ripple bench). ``tests/test_ripple.py`` (TIE, worst case in both orders, the code sequence, garbled input).

@@ -748,3 +748,5 @@ The master's figures did not move in any of them (ms bench, tt, schematic). Atte
 In the CI run of this version every one of the twelve samples met 25 ps: the larger edge error of each read 22.7, 21.0, 20.5, 14.1, 8.0 and 16.0 ps at 533 MHz and 18.9, 20.6, 23.8, 15.5, 10.0 and 19.1 ps at 800 MHz (ms bench, tt, schematic), so `slave_delay` is met and left the pending list. These are other draws than the runs above, because bias_ref gained two devices (the kick latch), which moves the mismatch draw of every later device. The rising edge spans 16 ps over the samples and the falling edge 39 ps at 533 MHz and 37 ps at 800 MHz, so the split is still the larger part of the spread, and the worst sample leaves 1.2 ps.
 
 The held coarse chain moved the draw again, and `slave_delay` is missed once more. With the ms decks' held latches started in a logic state (Detector and range guard) and the half-current DAC, the larger edge error of each sample reads 22.0, 36.9, 20.2, 22.0, 19.5 and 33.5 ps at 533 MHz and 23.7, 34.9, 19.6, 27.8, 20.1 and 29.7 ps at 800 MHz (ms bench, tt, `signoff sim`, schematic), five of twelve over 25 ps. Sample 2 misses on the rising edge (-36.9 and -34.9 ps) and samples 4 and 6 on the falling one, while the nominal runs read 17.0 and 17.6 ps. Without the DAC the same samples read 23.3, 36.3, 21.9, 26.6, 20.3 and 33.2 ps at 533 MHz and 24.9, 34.3, 17.7, 26.8, 21.0 and 31.3 ps at 800 MHz, six of twelve over 25 ps, so the DAC moves a sample by up to 4.6 ps either way but not the misses. `slave_delay` stands in `signoff/pending` until the starved sources are sized for matching and the slave's nominal error is centred.
+
+The bias reference over temperature and the fine line's supply term moved the draw once more, and the master search now confirms every sample's pair. In the clean-clone CI run of bccdf15 the larger edge error of each sample reads 15.8, 17.1, 22.2, 20.1, 11.9 and 18.6 ps at 533 MHz and 18.9, 17.8, 23.5, 23.2, 12.0 and 17.2 ps at 800 MHz (ms bench, tt, schematic), so `slave_delay` is met and leaves the pending list, with 1.5 ps to spare in the worst sample. Every sample confirmed its pair. The nominal runs still read 16.6 and 17.2 ps, so the slave runs short of a quarter period by about 17 ps with nominal devices, and the row holds by the draw, not by the design, until the starved sources are sized for matching and the slave is centred.

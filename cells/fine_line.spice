@@ -96,18 +96,19 @@ cw_pwell vdd pwell 20f ; pwell to deep nwell, about 8 x 6 um
 * one DAC unit at low current density, and a unit-type device sized for the same
 * current cancels its DC current, so the code shape is kept. All are short, because
 * every fF on vbp adds about 10 ps to the settling at slow. Together they add about
-* 1 fF to each bias node.
+* 1 fF to each bias node. Their bodies stay on the rails: in the diodes' wells the
+* whole IP's operating point at fast, -40 C no longer converged from its guess.
 xmapi apref iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmapr apref apref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrap apref apgate vss sky130_fd_pr__res_high_po w=0.35 l=400
 xcap apgate vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xmap vbp apgate vdd nwell sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two nfet units' current
+xmap vbp apgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two nfet units' current
 xmapc vbp iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two units, cancels xmap at DC
 xmani anref vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmanr anref anref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xran anref angate vss sky130_fd_pr__res_high_po w=0.35 l=400
 xcan vdd angate sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xman vbn angate vss pwell sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xman vbn angate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmanc vbn vrp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit, cancels xman at DC
 
 * STARVED STAGE

@@ -441,10 +441,10 @@ The power version was read as built, with the line bench run at temperatures tha
    * - DR64
      - The fine line's reference mirrors pass only 0.22 (``vbp``) and 0.05 (``vbn``) of a 20 MHz supply change at slow, so the starved current's coefficient at 20 MHz was +0.33 / +0.13 %/%, whatever the reference does.
      - Serious
-     - The bias diodes sit in their own wells, held still (nwell) or moved with vdd (isolated pwell) above a few MHz by 400 kohm and 0.25 pF, and two small transconductors with cancelling DAC units add the rest. The coefficient at 20 MHz is -2.21 / -2.20 %/% at tt against -2.33 / -2.10 at DC, and the 0 to 31 settling is at most 882.5 ps at slow.
+     - The bias diodes sit in their own wells, held still (nwell) or moved with vdd (isolated pwell) above a few MHz by 400 kohm and 0.25 pF, and two small transconductors with cancelling DAC units add the rest. The transconductors' bodies stay on the rails, where the whole IP's operating point at fast converges. The coefficient at 20 MHz is -2.12 / -2.11 %/% at tt against -2.34 / -2.13 at DC (pfet / nfet), -2.35 / -2.16 at slow and -1.78 / -1.87 at fast, and the 0 to 31 settling is 887.5 ps at slow.
      - The line bench's ``starved_vdd_coef_dc_*`` and ``starved_vdd_coef_20mhz_*`` at every corner, ``bias_settle_ps``, ``tests/test_starved.py``.
    * - DR65
      - A ripple bench with the codes held leaves out the loop's response: the master carries four times the slave's ripple, so the detector follows it and the code walks over three or four codes, which in a behavioural loop added 2 to 12 ps.
      - Serious
-     - The ripple bench measures the segment's own 20 MHz sensitivity, runs the controller's tracking law on a master of four segments over 1,200 to 1,320 phases and start codes, and replays the worst sequence through ``code_filter`` on transistors for three ripple periods. Its figure includes the code motion (3.6 to 4.8 ps) and says that it is ripple jitter from a noiseless transient: 16.7, 18.9 and 13.6 ps at tt, slow and fast.
+     - The ripple bench measures the segment's own 20 MHz sensitivity, runs the controller's tracking law on a master of four segments over 1,200 to 1,320 phases and start codes, and replays the worst sequence through ``code_filter`` on transistors for three ripple periods. Its figure includes the code motion (3.6 to 4.8 ps) and says that it is ripple jitter from a noiseless transient: 17.1, 19.0 and 14.1 ps at tt, slow and fast.
      - ``ripple_jitter`` at every corner (ripple bench). ``tests/test_ripple.py`` (TIE, worst case in both orders, the code sequence, garbled input).

@@ -290,6 +290,7 @@ No supply regulator for the lines was tried, so there is no headroom figure for 
 - **The transconductors slowed the bias settling.** `vbp` has little capacitance of its own, because its units are minimum width, so each fF on it adds about 10 ps at slow. At 4/1 um the transconductors and two full cancelling units raised the slow settling from 872.5 to 902.5 ps, and at slow, 25 C from 913 to 948 ps (scratch settling deck). With the wells alone it did not move. At 1/0.25 um, with one short cancelling device a side, it is 882.5 ps (line bench, slow).
 
 - **The whole IP lost its operating point at fast.** In the first clean-clone CI run with the supply term (bccdf15) the loop bench's ten-cycle run at fast, 533 and 800 MHz ran 40 CPU minutes each without a result. From the 27 C guess at -40 C the whole IP's operating point failed dynamic gmin stepping, true gmin stepping and source stepping and went on to the transient operating point, which does not settle the bias reference. The same deck converged at once without the supply term, with the wells alone, and with the transconductors alone (scratch copies of the run's deck, operating point only, 36 s of analysis). With the transconductors in the diodes' wells it failed, so their bodies now sit on the rails. A raised iteration limit (`itl1=1000`), `rshunt=1e12` and dropping the new nodes from the guess did not help. The DC operating point is unchanged, since each well sits at its rail at DC.
+  Outside the wells the transconductors lose their own body term, and the coefficient at 20 MHz at the mid code falls to -2.12 / -2.11 %/% at tt, -2.35 / -2.16 at slow and -1.78 / -1.87 at fast (pfet / nfet, against -2.34 / -2.13, -2.56 / -2.45 and -2.13 / -1.88 at DC), with the 0 to 31 settling at 887.5 ps at slow. The ripple bench reads 17.1, 19.0 and 14.1 ps at tt, slow and fast (line and ripple benches, `signoff sim`, schematic).
 
 The cell and the supply term below were merged and the line bench run again on both (`signoff sim signoff/sabrik.toml line --corner tt,slow,fast --samples 0 --at temp=-40,25,125`, schematic). The current reads 12.81 / 11.29 / 10.11 uA at tt, 9.41 / 8.31 / 7.55 at slow and 16.49 / 14.55 / 12.92 at fast (-40 / 25 / 125 C). The fine range is at least 1.212 coarse steps (fast, 125 C) and 1.221 with low resistors at slow, the smallest step at least 0.93 ps, and the 0 to 31 settling at most 882.5 ps (slow, 125 C), so the settling misses of the supply term's own runs on the old reference are gone. F at tt is 280.9 / 277.2 ps at 25 C and 289.0 / 296.2 ps at 125 C. The code window at tt, 800 MHz, 125 C is +5.9 ps. In 16 slow mismatch samples the largest fine step is 8.75 ps (sample 12) and 8.06 ps (sample 6), the other fourteen 4.74 to 7.86 ps, on yet another draw (`signoff sim ... line --corner slow --samples 16`), so `fine_step_max` stays a regression that the sizing of the starved sources for matching must repair.
 

@@ -356,7 +356,7 @@ The figures above are on the previous bias reference and the fine line without i
 | slow | (1, 27)/(1, 26) | -1.12 / -0.19 | 15.0 | 16.6 | 3.6 | 18.87 | 18.27 | 167 |
 | fast | (6, 11)/(6, 10) | -0.85 / -0.44 | 10.3 | 12.5 | 4.3 | 13.60 | 13.76 | 309 |
 
-`ripple_jitter` is met at every corner with 6 ps or more to spare, so the drift of the bench's own start-up (under 1 ps here) no longer decides it. The rising output edge still carries most of the ripple, because the starved nfet source sets it and the restoring inverter's pfet is not compensated.
+With the transconductors' bodies moved to the rails (the whole IP's operating point at fast, in the supply term's failures) the same runs read 17.12, 19.03 and 14.15 ps. `ripple_jitter` is met at every corner with 6 ps or more to spare, so the drift of the bench's own start-up (under 1 ps here) no longer decides it. The rising output edge still carries most of the ripple, because the starved nfet source sets it and the restoring inverter's pfet is not compensated.
 
 - **A transient's count limit outlived its run.** The first run of the bench on the merged cells stopped in its ripple period with "the transient reached its limit of 3716 time points", the limit of the session's first, 1.7 ns run. ngspice keeps every `stop after` of a session until it is deleted, so every transient now clears the last one's conditions first (`delete all`), and the transistor acquisition sets its stop on `cal_fail` after that (test on a real ngspice run with two transients).
 

@@ -79,7 +79,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | installs the Python packages, builds the controller and runs the main job, the loop bench at the typical corner at 533 and 800 MHz, copies the lock transient of each rate that settles to `doc/lock_tt_<rate>.png`, and exits 0 only when `lock_tt` is met at both rates (the other rows are printed, met or not) |
+| `make lock` | installs the Python packages, builds the controller and runs the main job, the loop bench at the typical corner at 533 and 800 MHz, prints each run as it starts and ends with the path of its log, copies the lock transient of each rate that settles to `doc/lock_tt_<rate>.png`, and exits 0 only when `lock_tt` is met at both rates (the other rows are printed, met or not) |
 | `make check` | installs the Python packages, builds everything, runs the project's own tests, then `signoff run` on each configuration in `signoff/` |
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with `read_slang` and OpenSTA (`sta`) for the controller's power estimate, and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`, which both make commands install).

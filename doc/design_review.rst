@@ -448,3 +448,8 @@ The power version was read as built, with the line bench run at temperatures tha
      - Serious
      - The ripple bench measures the segment's own 20 MHz sensitivity, runs the controller's tracking law on a master of four segments over 1,200 to 1,320 phases and start codes, and replays the worst sequence through ``code_filter`` on transistors for three ripple periods. Its figure includes the code motion (3.6 to 4.8 ps) and says that it is ripple jitter from a noiseless transient: 17.1, 19.0 and 14.1 ps at tt, slow and fast.
      - ``ripple_jitter`` at every corner (ripple bench). ``tests/test_ripple.py`` (TIE, worst case in both orders, the code sequence, garbled input).
+   * - DR67
+     - CI took 55.4 minutes on 8 cores here for 362 CPU minutes of bench runs, and machines of the same kind run the same decks two to three times slower, so an hour could not hold there and a run past 120 minutes would not land.
+     - Moderate
+     - The loop bench's ten-cycle run is one whole-IP session, parsed beside the settling run, with one transient at the settled pair, so no early run is cancelled and no second guess or parse is made. The ms bench's master search aims from the master's own offset and pd's turn, and a sample's CPU fell from 405 to 727 s to 80 to 180 s. In the clean-clone CI run of aeb326f on this machine the benches other than power took 163 CPU minutes (loop 76, ms 44, line 18, ripple 10, model 8, strobe 6). ``ci_time`` stays in ``signoff/pending`` until the hour holds on the slower machines.
+     - The CPU seconds that every bench prints, and CI's own time in the README.

@@ -32,21 +32,21 @@ Every row of the specification is listed with its limit and the worst figure of 
 |---|---|---|---|---|---|---|
 | lock_tt | ≥ 1 1 = locked | 1 1 = locked | tt fclk=533333000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
 | lock_corners | ≥ 1 1 = locked | 0 1 = locked | slow fclk=800000000.0 | unmet, pending | `loop` | model (settling run) and schematic (ten-cycle run) |
-| model_settle | ≤ 20 % | 13.78 % | tt fclk=533333000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
-| model_pair | ≥ 1 1 = same | 0 1 = same | fast fclk=800000000.0 | unmet, pending | `loop` | model (settling run) and schematic (ten-cycle run) |
+| model_settle | ≤ 20 % | 11.92 % | tt fclk=800000000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
+| model_pair | ≥ 1 1 = same | 0 1 = same | fast fclk=533333000.0 | unmet, pending | `loop` | model (settling run) and schematic (ten-cycle run) |
 | range_spare | ≥ 1 codes | -2 codes | slow fclk=800000000.0 | unmet, pending | `ms` | schematic |
-| lock_pair_hot | ≥ 0 codes | -2 codes | tt fclk=800000000.0 temp=125 | unmet, pending | `ms` | schematic |
-| fine_step_positive | ≥ 0.1 ps | 0.8766 ps | slow sample 2 | met | `line` | schematic |
-| fine_step_max | ≤ 8 ps | 8.473 ps | slow sample 1 | unmet, pending | `line` | schematic |
-| fine_step_positive_corners | ≥ 0.1 ps | no figure |  | bench failed, pending | `line` | schematic |
-| fine_range | ≥ 1.2 coarse steps | no figure |  | bench failed, pending | `line` | schematic |
-| slave_delay | ≤ 25 ps | 36.89 ps | tt fclk=533333000.0 sample 2 | unmet, pending | `ms` | schematic |
-| slave_delay_corners | ≤ 25 ps | 64.06 ps | slow fclk=800000000.0 | unmet, pending | `ms` | schematic |
-| strobe_no_runt | ≥ 40 % of period | 45.01 % of period | slow fclk=800000000.0 | met | `strobe` | schematic |
-| ripple_jitter | ≤ 25 ps | no figure |  | bench not built, pending | `ripple` | schematic |
-| power | ≤ 10 mW | 10.65 mW | tt fclk=800000000.0 | unmet, pending | `power` | schematic |
+| lock_pair_hot | ≥ 0 codes | 0 codes | tt fclk=800000000.0 temp=125 | met | `ms` | schematic |
+| fine_step_positive | ≥ 0.1 ps | 0.9196 ps | slow sample 5 | met | `line` | schematic |
+| fine_step_max | ≤ 8 ps | 8.748 ps | slow sample 12 | unmet, pending | `line` | schematic |
+| fine_step_positive_corners | ≥ 0.1 ps | 0.9289 ps | fast temp=-40 | met | `line` | schematic |
+| fine_range | ≥ 1.2 coarse steps | 1.212 coarse steps | fast temp=125 | met | `line` | schematic |
+| slave_delay | ≤ 25 ps | 23.59 ps | tt fclk=800000000.0 sample 3 | met | `ms` | schematic |
+| slave_delay_corners | ≤ 25 ps | 20.28 ps | slow fclk=533333000.0 | met (figure from the bench's log, 1 of 6 runs without it), pending | `ms` | schematic |
+| strobe_no_runt | ≥ 40 % of period | 45.04 % of period | slow fclk=800000000.0 | met | `strobe` | schematic |
+| ripple_jitter | ≤ 25 ps | 19.03 ps | slow fclk=533333000.0 | met | `ripple` | schematic |
+| power | ≤ 10 mW | no figure |  | bench failed, pending | `power` | schematic |
 | lock_time | ≤ 1024 cycles | 1100 cycles | slow fclk=800000000.0 | unmet, pending | `model` | model |
-| refloss_flag | ≤ 200 ns | 87.01 ns | fast fclk=533333000.0 | met | `model` | model |
+| refloss_flag | ≤ 200 ns | 86.98 ns | slow fclk=533333000.0 | met | `model` | model |
 | refloss_park | ≥ 1 1 = parked low | 1 1 = parked low | fast fclk=533333000.0 | met | `model` | model |
 | relock_time | ≤ 1024 cycles | 1100 cycles | slow fclk=800000000.0 | unmet, pending | `model` | model |
 | rtl_bench | ≤ 0 checks failed | 0 checks failed | tt | met | `rtl` | RTL |
@@ -57,12 +57,13 @@ Every row of the specification is listed with its limit and the worst figure of 
 | flow_slack_fast | ≥ 0 ns | no figure |  | bench not built, pending | `flow` | routed netlist |
 | rj_estimate | ≤ 2 ps rms | no figure |  | bench not built (stretch) | `rj` | estimate |
 | vt_shift_lock | ≥ 1 1 = locked | no figure |  | bench not built (stretch) | `vtshift` | schematic |
-| fine_range_low_res | ≥ 1.2 coarse steps | 1.232 coarse steps | slow | met | `line` | schematic |
-| edge_split | ≤ 10 ps | 8.168 ps | tt | met | `line` | schematic |
+| fine_range_low_res | ≥ 1.2 coarse steps | 1.221 coarse steps | slow | met | `line` | schematic |
+| edge_split | ≤ 10 ps | 61.54 ps | slow temp=-40 | unmet, pending | `line` | schematic |
 | false_lock | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
 | false_lock_model | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `model` | model |
-| strobe_edge_delay | ≤ 25 ps | 14.77 ps | slow fclk=800000000.0 | met | `strobe` | schematic |
-| code_window | ≥ 0 ps | 26.36 ps | tt | met | `line` | schematic |
+| strobe_edge_delay | ≤ 25 ps | 15.26 ps | slow fclk=800000000.0 | met | `strobe` | schematic |
+| code_window | ≥ 0 ps | 22.97 ps | tt | met | `line` | schematic |
+| code_window_hot | ≥ 0 ps | 6.017 ps | tt fclk=800000000.0 temp=125 | met | `line` | schematic |
 <!-- results: end -->
 
 The closed loop locks at the typical corner at both rates, and at every other corner and rate where the line has a lock pair (loop bench, schematic, clean-clone CI run of aeb326f). At tt, 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 15) and (3, 14) in 132 cycles, and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +8.8 ps. At tt, 800 MHz the settling run settles on (0, 17) and (0, 16) in 134 cycles, the model 16 cycles later (`model_settle` 11.9%), and the ten-cycle run decides 1 then 0 with a correction of +7.7 ps. The loop also locks at slow, 533 MHz ((1, 28)/(1, 27), 148 cycles, +6.9 ps), at fast, 533 MHz ((6, 10)/(6, 9), 164 cycles, +9.3 ps) and at fast, 800 MHz ((2, 12)/(2, 11), 150 cycles, +8.1 ps). `same_pair` is 1 at fast, 800 MHz and slow, 800 MHz, and 0 at the other four points, where the whole IP's master at the longer code of the pair stays short of the period plus the detector skew (three recorded attempts, `doc/out_of_reach/model_pair_*.md`). At slow the segment's fixed delay (384.8 / 382.1 ps) is longer than a quarter period at 800 MHz, and the range guard refuses to lock, in the model and with pd and pd_guard on transistors alike (`cal_fail` = 1, `false_lock` = 0), which the segment floor's three records cover.
@@ -71,7 +72,7 @@ The closed loop locks at the typical corner at both rates, and at every other co
 
 ![Lock transient, tt, 800 MHz](doc/lock_tt_800.png)
 
-The power bench gives 10.65 mW at tt, 800 MHz against the specification's 10 mW (power bench, schematic, in the clean-clone CI run of 6f5378a and in `signoff sim signoff/sabrik.toml power --corner tt` before it): 9.65 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.59 mW, the slave path with the strobe buffer and 100 fF 2.41 mW, pd, the guard and div8 0.43 mW and the bias reference 0.22 mW, and 2.95 mW of the total is static, nearly all of it the five DACs. Before the power work the same bench read 16.18 mW. Holding the coarse chain past the selected group saves about 4 mW, the half-current DAC 0.65 mW and the controller's clock gates 0.85 mW. A code latch gated on a change brought the IP to 8.83 mW in CI but broke `strobe_edge_delay` and was taken out, so `power` stands in `signoff/pending` (design notes, power).
+The power bench gave no figure in the clean-clone CI run of aeb326f. The whole IP's operating point at tt failed dynamic gmin stepping with and without bypass, and its 27 C guess had not converged when the bench's 40 minutes ran out, so `power` stands in `signoff/pending` without a figure of this version. The run before the supply term's transconductors moved out of the diodes' wells (clean-clone CI run of bccdf15, power bench, schematic) read 10.71 mW at tt, 800 MHz against the specification's 10 mW: 9.71 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.61 mW, the slave path with the strobe buffer and 100 fF 2.42 mW, pd, the guard and div8 0.43 mW and the bias reference 0.25 mW, and 3.02 mW of the total is static, nearly all of it the five DACs. Before the power work the same bench read 16.18 mW (design notes, power).
 
 ### A typical die over temperature
 
@@ -100,7 +101,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with `read_slang` and OpenSTA (`sta`) for the controller's power estimate, and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`, which both make commands install).
 
-The table above comes from the clean-clone CI run of 6f5378a, which took 55.4 minutes (3,324 s) on 8 cores here and ended SIGNOFF OPEN; its bench runs printed 362 CPU minutes (ms 162, loop 127, line 32, model 20, strobe 13, power 7). The ms bench's twelve mismatch samples now need five to seven master runs each where the earlier draw needed fewer, and took 405 to 727 CPU s each. The same version's first clean-clone run shared the machine with two scratch studies and took 67.2 minutes; in it the ms master session at fast, 533 MHz passed its 900 s limit, so that run gave no lock figures, which only its log shows, because signoff reports the out_of_reach error of `range_spare` and `slave_delay_corners` in place of the row's own (`out_of_reach_records` in `signoff/pending`). Where a row has out_of_reach records and no figure in the report, the table takes the figures from the bench runs' logs and counts the runs without one. Versions before this one took 39.2 and 42.7 minutes here, and 93.5 to 106 minutes on other machines of the same kind, where the same bench runs took two to three times the CPU, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
+The table above comes from the clean-clone CI run of aeb326f on this machine (8 cores), which took 64.1 minutes (3,845 s) and ended SIGNOFF OPEN. Every bench but power ended within 27 minutes, and those runs printed 163 CPU minutes (loop 76, ms 44, line 18, ripple 10, model 8, strobe 6), against 362 in the CI run of 6f5378a. The power bench's operating point held the last 40 minutes until its time-out. The loop bench's ten-cycle run is now one whole-IP session with one transient at the settled pair, and the ms bench's mismatch samples take 80 to 180 CPU s each against 405 to 727 s. Earlier versions took 39 to 55 minutes here and 93.5 to 106 minutes on other machines of the same kind, where the same decks take two to three times the CPU, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory). The first clean-clone CI run of this work (bccdf15) was stopped after 60 minutes, when its loop runs at fast had spent 40 CPU minutes each on the whole IP's operating point (design notes, supply term at the bias diodes).
 
 ## Layout of the repository
 

@@ -674,6 +674,10 @@ The project's ngspice runs have no time-out of their own any more (`model/spice.
 
 `make lock` now prints a line as each loop run starts (bench, corner, rate and the path of its command log) and as it ends (its CPU seconds, or that it gave none), then the table, the plots copied and the `lock_tt` verdict as before. The exit status is still 0 only when `lock_tt` is met at both rates.
 
+### The power bench's operating point after the transconductors' move
+
+In the clean-clone CI run of aeb326f the power bench gave no figure. The whole IP's operating point at tt, 800 MHz failed dynamic gmin stepping with bypass and without it, and the 27 C guess, run next, had not converged when the bench's 40 minutes ran out, so the CI run took 64.1 minutes where every other bench had ended within 27. In the CI run of bccdf15, with the transconductors in the diodes' wells, the same deck converged at once and read 10.71 mW, while the ten-cycle decks at fast did not. The whole IP's operating point sits close to the edge of what ngspice finds from a guess with these cells, and which deck fails moves with small changes. A guess taken at the corner from the same deck without the supply term, which converged at once at fast, is the next thing to try. `power` and `ci_time` stand in `signoff/pending`.
+
 ### The operating point at fast
 
 - **ngspice's transient operating point does not settle the bias reference.** `optran` from the 27 C guess, with every source held at its value at time zero, left the bias reference in its start-up state after 40 ns (iref0 at 0.05 V) and still rising after 150 ns (iref0 at 0.71 V against about 1.0 V, 0.7 mV a picosecond later), at 65 and 260 s of analysis on the master line's deck (ms bench's master deck, fast, 533 MHz). Its first step starts every device from zero bias, whatever the node guess says.

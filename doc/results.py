@@ -96,7 +96,7 @@ def table(found, measured, pending, spec=None):
     for row in found:
         bench = row["figure"].split(".")[0]
         points = measured.get(row["name"], [])
-        note = ""
+        note, missing = "", 0
         if not points and spec is not None:
             points, asked, missing = logged(row, spec)
             note = " (figure from the bench's log"
@@ -104,7 +104,8 @@ def table(found, measured, pending, spec=None):
         if points:
             value, where = worst(row, points)
             figure = f"{value:.4g} {row.get('unit', '')}".strip()
-            status = ("met" if within(row, value) else "unmet") + note
+            # A run without its figure fails the row, whatever the others read.
+            status = ("met" if within(row, value) and not missing else "unmet") + note
         else:
             built = bench in benches()
             figure, where, status = "no figure", "", "bench failed" if built else "bench not built"

@@ -51,3 +51,12 @@ def test_a_garbled_figure_counts_as_missing_and_a_row_without_logs_has_no_figure
     with pytest.raises(ValueError):
         run(tmp_path, "slow_fclk_800000000.0", "spare_coarse = x\n")
         results.logged(ROW, tmp_path)
+
+
+def test_a_row_with_a_run_without_its_figure_is_unmet(tmp_path):
+    high = dict(ROW, name="slave_delay_corners", figure="ms.slave_error_ps", max=25, unit="ps")
+    del high["min"]
+    run(tmp_path, "tt_fclk_533333000.0", "slave_error_ps = 16.7\n")
+    run(tmp_path, "slow_fclk_800000000.0", "slave_min_error_ps = 65.1\n")
+    line = results.table([high], {}, set(), tmp_path).splitlines()[-1]
+    assert "| 16.7 ps | tt fclk=533333000.0 | unmet (figure from the bench's log, 1 of 2 runs without it) |" in line

@@ -41,7 +41,7 @@ Every row of the specification is listed with its limit and the worst figure of 
 | fine_step_positive_corners | ≥ 0.1 ps | 0.9289 ps | fast temp=-40 | met | `line` | schematic |
 | fine_range | ≥ 1.2 coarse steps | 1.212 coarse steps | fast temp=125 | met | `line` | schematic |
 | slave_delay | ≤ 25 ps | 23.59 ps | tt fclk=800000000.0 sample 3 | met | `ms` | schematic |
-| slave_delay_corners | ≤ 25 ps | 20.28 ps | slow fclk=533333000.0 | met (figure from the bench's log, 1 of 6 runs without it), pending | `ms` | schematic |
+| slave_delay_corners | ≤ 25 ps | 20.28 ps | slow fclk=533333000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `ms` | schematic |
 | strobe_no_runt | ≥ 40 % of period | 45.04 % of period | slow fclk=800000000.0 | met | `strobe` | schematic |
 | ripple_jitter | ≤ 25 ps | 19.03 ps | slow fclk=533333000.0 | met | `ripple` | schematic |
 | power | ≤ 10 mW | no figure |  | bench failed, pending | `power` | schematic |

@@ -490,6 +490,14 @@ def guard_margin(m2_fall, low_times, threshold, expected):
     return min(margins) if expected else min(-margin for margin in margins)
 
 
+def wrong_reads(decisions, expected):
+    """guard_q reads that differ from the expected decision, at every duty."""
+    levels = [level for duty in decisions for level in decisions[duty]]
+    if not levels:
+        raise BenchError("no guard reads")
+    return sum(level != int(expected) for level in levels)
+
+
 def duty_wave(vdd, start, period, duties, edge=SOURCE_EDGE):
     """PWL points of a clock whose cycle n has high time duties[n]*period, first rising edge at start."""
     points = [(0.0, 0.0)]
@@ -647,59 +655,79 @@ MASTER_DECISION = "v(xpd.xcore.sample)"
 MASTER_CYCLES = 1.65
 
 
+# A master run's ramps start at MASTER_START, as a pulse source's would.
+MASTER_START = 200e-12
+
+
+def master_swaps(cond, code, points):
+    swaps = common_swaps(cond)
+    swaps.update({"REF_PWL": points, "CODE": code_sources(code, cond.vdd)})
+    return swaps
+
+
 def measure_master(cond, codes, name):
     """The master at each code, one run a code in one session: {code: MasterRun}."""
-    start = 200e-12
-    stop = start + MASTER_CYCLES * cond.period
+    stop = MASTER_START + MASTER_CYCLES * cond.period
+    points = duty_wave(cond.vdd, MASTER_START + SOURCE_EDGE / 2, cond.period, [0.5] * (math.ceil(MASTER_CYCLES) + 1))
     vectors = ["v(ref)", "v(m1)", "v(m2)", "v(m3)", "v(master)", MASTER_DECISION]
     runs, files = [], {}
     for code in codes:
         files[code] = code_file(name, code)
         runs += tran_lines(code, cond.vdd, cond.period, stop, files[code], vectors, False)
-    swaps = common_swaps(cond)
-    swaps.update({"REF_DELAY": f"{start:g}", "REF_WIDTH": f"{cond.period / 2 - SOURCE_EDGE:.6g}",
-                  "PERIOD": f"{cond.period:.6g}", "CODE": code_sources(codes[0], cond.vdd)})
-    run_in_session(cond, "ms_master.cir", swaps, "master", runs)
+    run_in_session(cond, "ms_master.cir", master_swaps(cond, codes[0], points), "master", runs)
     return {code: master_run(read_wrdata(cond.folder / data), cond.vdd) for code, data in files.items()}
+
+
+def first_delay(wave, vdd, source, target):
+    """First rising edge of source to the first rising edge of target after it. The decks start idle, so that
+    edge is the one the first source edge causes, even where it comes more than a period later."""
+    for name in (source, target):
+        if name not in wave:
+            raise WaveError(f"no signal {name} in the waveform")
+    time = wave["time"]
+    starts = crossings(time, wave[source], 0.5 * vdd, "rise")
+    ends = crossings(time, wave[target], 0.5 * vdd, "rise")
+    if starts.size == 0:
+        raise WaveError(f"no rising edge on {source}")
+    later = ends[ends > starts[0]]
+    if later.size == 0:
+        raise WaveError(f"{target} did not follow {source}")
+    return float(later[0] - starts[0])
 
 
 def master_run(wave, vdd):
     """The detector's decision on the first master edge, which ref edge 1 samples, and that edge's delay."""
     settled_start(wave, vdd, ["v(ref)", "v(master)", MASTER_DECISION])
-    time = wave["time"]
-    ref = crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
-    master = crossings(time, wave["v(master)"], 0.5 * vdd, "rise")
-    if ref.size < 2 or master.size == 0:
-        raise WaveError("no ref or master edge to time")
-    later = master[master > ref[0]]
-    if later.size == 0:
-        raise WaveError("the master did not follow ref")
+    if crossings(wave["time"], wave["v(ref)"], 0.5 * vdd, "rise").size < 2:
+        raise WaveError("no second ref edge to sample the master")
     decision = held_decisions(wave, vdd, "v(ref)", MASTER_DECISION, [1], *SAMPLED)[0]
-    return MasterRun(decision, float(later[0] - ref[0]))
+    return MasterRun(decision, first_delay(wave, vdd, "v(ref)", "v(master)"))
 
 
-# The guard deck reads the guard's sampling flop too. It samples d itself, not d inverted as in pd,
-# so its level is the inverse of guard_q's.
+# The guard run is the master deck at the minimum code with ref's duty alternating between the ends of the
+# range. guard_q and pd_q are read where they hold each decision, and the guard's sampling flop for its core
+# alone. That flop samples d itself, not d inverted as in pd, so its level is the inverse of the core's.
 GUARD_DECISION = "v(xguard.xcore.sample)"
-# The guard is read on cycles 1 and 2, one at each end of the range, because the driver's first high time
+GUARD_VECTORS = ["v(ref)", "v(m2)", "v(master)", "v(guard_q)", "v(pd_q)", GUARD_DECISION]
+# The guard is read on edges 2 and 3, one at each end of the range, because the driver's first high time
 # after the operating point runs about 1.3 ps longer than the later ones.
 GUARD_EDGES = (2, 3)
 
 
+# The guard run is a deck of its own, because a master session opened at the minimum code starts the later
+# master runs from that code's operating point guess, from which gmin and source stepping fail.
 def measure_guard(cond, stretch, name="guard"):
     """The guard at both ends of the duty range at the ref pin. stretch maps each duty to the high time the
     driver adds, which the source leaves out."""
     period = cond.period
-    start = 200e-12
-    cycles = max(GUARD_EDGES) + SAMPLED[0] + 1
+    cycles = max(GUARD_EDGES) + HELD[0] + 1
     duties = [DUTY_RANGE[index % 2] for index in range(cycles)]
     sources = [duty - stretch[duty] / period for duty in duties]
-    stop = start + (cycles - 1 + SAMPLED[1] + 0.15) * period
+    stop = MASTER_START + (cycles - 1 + HELD[1] + 0.15) * period
     data = f"{name}.dat"
-    runs = [spice.transient(period, stop), f"wrdata {data} v(ref) v(m2) {GUARD_DECISION}"]
-    swaps = common_swaps(cond)
-    swaps.update({"REF_PWL": duty_wave(cond.vdd, start, period, sources), "RUNS": "\n".join(runs)})
-    run_deck(cond, "ms_guard.cir", swaps, name)
+    swaps = master_swaps(cond, MINIMUM, duty_wave(cond.vdd, MASTER_START, period, sources))
+    swaps["RUNS"] = "\n".join([spice.transient(period, stop), f"wrdata {data} {' '.join(GUARD_VECTORS)}"])
+    run_deck(cond, "ms_master.cir", swaps, name)
     return guard_run(read_wrdata(cond.folder / data), cond.vdd, duties)
 
 
@@ -720,35 +748,43 @@ def pin_guard(cond, stretch):
 
 @dataclass
 class Guard:
-    by_duty: dict                  # duty -> {'decisions': [...], 'low': [...], 'high': [...]}
+    by_duty: dict                  # duty -> {'guard_q', 'core', 'pd', 'low', 'high'}, a list each
     m2_rise: float                 # ref to m2 at the minimum code, each edge
     m2_fall: float
     period: float = 0.0            # between ref's rising edges
+    master: float = 0.0            # ref to master at the minimum code, first rising edge
 
     def pin_duty(self, duty):
         """Duty at the ref pin of the cycles driven at one end of the range, the one furthest from it."""
         return max((high / self.period for high in self.by_duty[duty]["high"]), key=lambda pin: abs(pin - duty))
 
+    def reads(self, name):
+        return {duty: entry[name] for duty, entry in self.by_duty.items()}
+
 
 def guard_run(wave, vdd, duties, edges=GUARD_EDGES):
-    """Guard decisions and ref low times for each end of the duty range, and m2's delays. The
-    decision at ref edge n is made on the low time that ends there, that of cycle n - 1."""
-    settled_start(wave, vdd, ["v(ref)", "v(m2)", GUARD_DECISION])
-    levels = [1 - level for level in held_decisions(wave, vdd, "v(ref)", GUARD_DECISION, list(edges), *SAMPLED)]
+    """guard_q, the guard's core and pd at each end of the duty range, with ref's low and high times, m2's
+    delays and the master's. The decisions at ref edge n are made on the low time that ends there, that of
+    cycle n - 1."""
+    settled_start(wave, vdd, GUARD_VECTORS)
+    reads = {"guard_q": held_decisions(wave, vdd, "v(ref)", "v(guard_q)", list(edges), *HELD),
+             "core": [1 - level for level in held_decisions(wave, vdd, "v(ref)", GUARD_DECISION, list(edges), *SAMPLED)],
+             "pd": held_decisions(wave, vdd, "v(ref)", "v(pd_q)", list(edges), *HELD)}
     lows = low_times(wave, vdd, "v(ref)")
     highs = high_times(wave, vdd, "v(ref)")
     by_duty = {}
-    for edge, level in zip(edges, levels):
+    for index, edge in enumerate(edges):
         if edge not in lows or edge - 1 not in highs:
             raise WaveError(f"no ref low or high time before edge {edge}")
-        entry = by_duty.setdefault(duties[edge - 1], {"decisions": [], "low": [], "high": []})
-        entry["decisions"].append(level)
+        entry = by_duty.setdefault(duties[edge - 1], {"guard_q": [], "core": [], "pd": [], "low": [], "high": []})
+        for name, levels in reads.items():
+            entry[name].append(levels[index])
         entry["low"].append(lows[edge])
         entry["high"].append(highs[edge - 1])
     delays = pin_delays(wave, vdd, "v(ref)", "v(m2)")
     rises = crossings(wave["time"], wave["v(ref)"], 0.5 * vdd, "rise")
     return Guard(by_duty, float(np.median(delays["rise"])), float(np.median(delays["fall"])),
-                 float(np.median(np.diff(rises))))
+                 float(np.median(np.diff(rises))), first_delay(wave, vdd, "v(ref)", "v(master)"))
 
 
 def measure_detector(cond, name="detector"):
@@ -874,17 +910,21 @@ def lock_and_slave(cond, measure, delays, offset_guess):
         figure("slave_min_error_ps", max(abs(errors["rise"]), abs(errors["fall"])) * 1e12)
 
 
-def guard_figures(cond, guard, minimum, walks):
+def guard_figures(cond, guard, walks):
     (offset, _), (threshold, _), _ = walks
     figure("pd_offset_ps", offset * 1e12)
     figure("guard_threshold_ps", threshold * 1e12)
     figure("m2_min_rise_ps", guard.m2_rise * 1e12)
     figure("m2_min_fall_ps", guard.m2_fall * 1e12)
+    figure("guard_master_ps", guard.master * 1e12)
     for duty in DUTY_RANGE:
-        figure(f"ref_pin_duty{round(duty * 100)}_pct", guard.pin_duty(duty) * 100)
-        figure(f"guard_q_duty{round(duty * 100)}", one_decision(guard.by_duty[duty]["decisions"]))
-    expected = 4 * minimum > cond.period
+        percent = round(duty * 100)
+        figure(f"ref_pin_duty{percent}_pct", guard.pin_duty(duty) * 100)
+        for name, prefix in (("guard_q", "guard_q"), ("core", "guard_core"), ("pd", "guard_pd")):
+            figure(f"{prefix}_duty{percent}", one_decision(guard.by_duty[duty][name]))
+    expected = guard.master > cond.period
     figure("guard_expected", int(expected))
+    figure("guard_wrong_reads", wrong_reads(guard.reads("guard_q"), expected))
     lows = [low for duty in DUTY_RANGE for low in guard.by_duty[duty]["low"]]
     figure("guard_margin_ps", guard_margin(guard.m2_fall, lows, threshold, expected) * 1e12)
 
@@ -935,7 +975,7 @@ def main():
     # DETECTOR AND GUARD FIGURES
     if guard:
         try:
-            guard_figures(cond, guard, delays[MINIMUM].share, walks)
+            guard_figures(cond, guard, walks)
         except STEPS as problem:
             failed.append("guard")
             print(f"ms.py: detector and guard: {problem}", file=sys.stderr)

@@ -14,7 +14,9 @@ xbias en iref0 iref1 iref2 iref3 iref4 vdd vss bias_ref
 xiref4 iref4 vss ms_iref_load
 
 * REF
-vref ref_source 0 pulse(0 @VDD@ @REF_DELAY@ @EDGE@ @EDGE@ @REF_WIDTH@ @PERIOD@)
+* 50% duty for the master runs, and the two ends of the duty range in turn for
+* the guard run.
+vref ref_source 0 pwl(@REF_PWL@)
 rref ref_source ref_drive @RESISTANCE@
 xrefdriver ref_drive ref vdd vss ms_driver
 

@@ -333,6 +333,15 @@ def test_guard_margin_known_answer():
         ms.guard_margin(600e-12, [], -30e-12, True)
 
 
+def test_wrong_reads_count_both_senses():
+    reads = {0.49: [0, 0], 0.51: [1]}
+    assert ms.wrong_reads(reads, False) == 1
+    assert ms.wrong_reads(reads, True) == 2
+    assert ms.wrong_reads({0.51: [1], 0.49: [0, 0]}, True) == 2
+    with pytest.raises(ms.BenchError):
+        ms.wrong_reads({0.49: []}, False)
+
+
 def test_duty_wave_gives_the_low_times():
     period = 1.25e-9
     duties = [0.49, 0.51, 0.49, 0.51]
@@ -347,19 +356,46 @@ def test_duty_wave_gives_the_low_times():
 
 def test_guard_run_sorts_decisions_by_duty():
     period = 1.25e-9
-    duties = [0.49, 0.51, 0.49, 0.51, 0.49]
-    ref = [0.2e-9 + n * period + part for n in range(5) for part in (0, duties[n] * period)]
+    duties = [0.49, 0.51, 0.49, 0.51, 0.49, 0.51]
+    ref = [0.2e-9 + n * period + part for n in range(6) for part in (0, duties[n] * period)]
     m2 = [edge + 600e-12 for edge in ref]
     m2[1::2] = [edge + 10e-12 for edge in m2[1::2]]
-    # the guard's sampling flop holds the inverse: high after edge 1 (guard low), low after edge 2
-    wave = wave_of(5.0e-9, ref=(ref, False), m2=(m2, False), sample=([1.5e-9, 2.75e-9], False))
+    master = [edge + 1230e-12 for edge in ref[:-2]]
+    # The core's sampling flop holds the inverse: high after edge 1 (core low), low after edge 2 (core high).
+    # pd_q and guard_q hold the decision of edge n from half a period after edge n + 1 (read 0.1 period after
+    # edge n + 2): pd reads 1 at edge 1 and 0 at edge 2, so guard_q reads 0 then 1.
+    wave = wave_of(7.0e-9, ref=(ref, False), m2=(m2, False), master=(master, False),
+                   sample=([1.5e-9, 2.75e-9], False), pd_q=([3.3e-9, 4.6e-9], False), guard_q=([4.6e-9], False))
     wave["v(xguard.xcore.sample)"] = wave.pop("v(sample)")
     guard = ms.guard_run(wave, VDD, duties, (1, 2))
-    assert guard.by_duty[0.49]["decisions"] == [0] and guard.by_duty[0.51]["decisions"] == [1]
+    assert guard.by_duty[0.49]["core"] == [0] and guard.by_duty[0.51]["core"] == [1]
+    assert guard.by_duty[0.49]["pd"] == [1] and guard.by_duty[0.51]["pd"] == [0]
+    assert guard.reads("guard_q") == {0.49: [0], 0.51: [1]}
     assert guard.by_duty[0.49]["low"][0] == pytest.approx(0.51 * period, abs=0.3e-12)
     assert guard.by_duty[0.51]["low"][0] == pytest.approx(0.49 * period, abs=0.3e-12)
     assert guard.m2_rise == pytest.approx(600e-12, abs=0.2e-12)
     assert guard.m2_fall == pytest.approx(610e-12, abs=0.2e-12)
+    assert guard.master == pytest.approx(1230e-12, abs=0.2e-12)
+
+
+def test_guard_run_fails_without_a_held_signal():
+    period = 1.25e-9
+    duties = [0.49, 0.51, 0.49, 0.51, 0.49, 0.51]
+    ref = [0.2e-9 + n * period + part for n in range(6) for part in (0, duties[n] * period)]
+    wave = wave_of(7.0e-9, ref=(ref, False), m2=([edge + 600e-12 for edge in ref], False),
+                   master=([edge + 1230e-12 for edge in ref[:-2]], False), sample=([1.5e-9], False),
+                   pd_q=([], False))
+    wave["v(xguard.xcore.sample)"] = wave.pop("v(sample)")
+    with pytest.raises(WaveError):
+        ms.guard_run(wave, VDD, duties, (1, 2))
+
+
+def test_first_delay_past_a_period():
+    # the master follows ref's first edge 1.54 ns later, past the next ref edge at 1.45 ns
+    wave = wave_of(4e-9, ref=([0.2e-9, 0.825e-9, 1.45e-9, 2.075e-9], False), master=([1.74e-9, 2.365e-9], False))
+    assert ms.first_delay(wave, VDD, "v(ref)", "v(master)") == pytest.approx(1.54e-9, abs=0.2e-12)
+    with pytest.raises(WaveError):
+        ms.first_delay(wave, VDD, "v(master)", "v(ref)")
 
 
 def test_high_times_and_driver_stretch_known_answer():
@@ -452,7 +488,7 @@ def test_held_starts_name_latch_nodes_of_both_detectors_at_the_rails():
     flop = cells[cells.index(".subckt pd_flop"):cells.index(".ends", cells.index(".subckt pd_flop"))]
     nodes = {word for line in flop.splitlines() if line.startswith("xm") for word in line.split()[1:4]}
     assert {"s", "m"} <= nodes
-    for deck in ("ms_master.cir", "ms_guard.cir", "ms_detector.cir"):
+    for deck in ("ms_master.cir", "ms_detector.cir"):
         text = (ms.HERE / deck).read_text()
         assert "@START@" in text and "xpd " in text and "xguard " in text
 

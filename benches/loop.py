@@ -17,8 +17,8 @@ from model.fit import bench_driver, blocks_at, fit_segment_at, replay_at
 from model.loop import (CARRY, CODES, CTRL, ENABLE, MCODE, OVERRIDE, SCODE, bus_program, bus_source, controller,
                         model_detector, run_scenario, run_settling, transistor_detector)
 from model.measure import bus_history, read_vcd
-from model.segment import (FINE_CODES, acquisition_coarse, carry_codes, decode_word, lock_pair, multiple_of_period,
-                           preset_code, register_code, replay_codes, step, track)
+from model.segment import (FINE_CODES, acquisition_coarse, carry_codes, decode_word, detector_high, lock_pair,
+                           multiple_of_period, preset_code, register_code, replay_codes, step, track)
 
 PHASE_STEP = -64e-12          # preset master delay against the lock pair
 REFUSED_AT = (0, FINE_CODES - 1)   # the minimum code, where the controller reads the guard
@@ -328,9 +328,10 @@ def straddling(line, codes, target):
 
 
 def guard_refuses(line, blocks, period, high_fraction):
-    """The model's range guard at the minimum code: m2's falling edge later than the guard's skew."""
-    offset = blocks.reference_fall if line.inverting else blocks.reference_rise
-    return line.guard_lateness(period, high_fraction, offset) > blocks.guard_skew
+    """The model's range guard at the minimum code: its core reads m2 high (m2 falls later than the core's
+    skew) and pd reads the master low, which past a period it does at every duty."""
+    late = line.guard_lateness(period, high_fraction, blocks.reference_fall) > blocks.guard_skew
+    return late and not detector_high(line.master(*REFUSED_AT), period, blocks.detector_skew, high_fraction)
 
 
 def model_pair(line, blocks, period):

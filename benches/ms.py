@@ -480,14 +480,26 @@ def walk_threshold(skews, levels):
     return 0.5 * (skews[index] + skews[index + 1]), (levels[index], levels[index + 1])
 
 
-def guard_margin(m2_fall, low_times, threshold, expected):
-    """Distance in master delay (twice m2's) from m2's falling delay to the guard's threshold at each ref
-    low time, on the side the guard should decide; the worst of them. The guard reads high when m2 falls
-    later than ref's low time plus the threshold skew (negative: the guard's D path is slower)."""
+def core_margins(m2_fall, low_times, threshold):
+    """For each ref low time, the master delay (twice m2's) by which m2's falling edge passes the guard core's
+    threshold, positive where the core reads m2 high. The core reads high when m2 falls later than ref's low
+    time plus the threshold skew (negative: the guard's D path is slower)."""
     if not low_times:
         raise BenchError("no ref low times")
-    margins = [2 * (m2_fall - (low + threshold)) for low in low_times]
-    return min(margins) if expected else min(-margin for margin in margins)
+    return [2 * (m2_fall - (low + threshold)) for low in low_times]
+
+
+def guard_margin(core, master, period, offset, expected, high_fraction=max(DUTY_RANGE)):
+    """Master delay by which the line can move before guard_q reads wrong, from the core's margins and the
+    master's delay at the minimum code. guard_q is high where the core reads high and pd on the master reads
+    low, and pd reads low from the period plus its offset until the master rises within ref's high time of
+    the edge after that. A line past the period needs both; a line short of it needs either to hold."""
+    if not core:
+        raise BenchError("no core margins")
+    late = master - (period + offset)
+    if expected:
+        return min(min(core), late, (1 - high_fraction) * period - late)
+    return max(min(-margin for margin in core), -late)
 
 
 def wrong_reads(decisions, expected):
@@ -926,7 +938,8 @@ def guard_figures(cond, guard, walks):
     figure("guard_expected", int(expected))
     figure("guard_wrong_reads", wrong_reads(guard.reads("guard_q"), expected))
     lows = [low for duty in DUTY_RANGE for low in guard.by_duty[duty]["low"]]
-    figure("guard_margin_ps", guard_margin(guard.m2_fall, lows, threshold, expected) * 1e12)
+    margin = guard_margin(core_margins(guard.m2_fall, lows, threshold), guard.master, cond.period, offset, expected)
+    figure("guard_margin_ps", margin * 1e12)
 
 
 def main():

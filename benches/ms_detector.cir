@@ -25,12 +25,13 @@ xddummy d d_dummy vdd vss input_stage
 xpd d ck hold pd_q vdd vss pd
 
 * RANGE GUARD
-* Its d falls a little later every cycle against the clock.
+* Its d falls a little later every cycle against the clock. Its pd_q input is held
+* low, so guard_q follows the guard's core, whose threshold the walk finds.
 vg g_source 0 pulse(0 @VDD@ @G_DELAY@ @EDGE@ @EDGE@ @G_WIDTH@ @G_PERIOD@)
 rg g_source g_drive @RESISTANCE@
 xgdriver g_drive g vdd vss ms_driver
 xgnext g vdd vss ms_next_input
-xguard g ck hold guard_q vdd vss pd_guard
+xguard g ck hold vss guard_q vdd vss pd_guard
 
 .control
 set wr_singlescale

@@ -36,7 +36,7 @@ xdumm master dumm vdd vss input_stage
 * DETECTOR, RANGE GUARD AND DIVIDER INPUT
 * hold is tied high, so pd_q and guard_q follow every ref cycle.
 xpd master ref hold pd_q vdd vss pd
-xguard m2 ref hold guard_q vdd vss pd_guard
+xguard m2 ref hold pd_q guard_q vdd vss pd_guard
 xdiv ref vdd vss ms_divider_input
 
 * CODE

@@ -93,10 +93,13 @@ xcore dbuf cbuf hold pd_q vdd vss pd_core
 .ends pd
 
 * RANGE GUARD
-* The detector on m2 with one inverter more on D, so it reads m2 high while
-* m2 still falls a margin before the ref edge. The output inverter restores the
-* sense that the extra inversion takes away.
-.subckt pd_guard d ck hold pd_q vdd vss
+* The detector on m2 with one inverter more on D, so its core reads m2 high while
+* m2 still falls a margin before the ref edge. m2's falling edge follows ref's, so
+* at 51% duty the core alone also reads high on lines up to about twice (margin +
+* 1% of T) short of a period. The output NOR refuses only where pd reads the master
+* low as well, which it does past a period at any duty, since pd times the master's
+* rising edge against ref's.
+.subckt pd_guard d ck hold pd_q guard_q vdd vss
 xdin d dbuf vdd vss input_stage
 xckin ck cbuf vdd vss input_stage
 
@@ -106,12 +109,19 @@ Xmnd1 ddum1 dbuf vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.21
 Xmpd2 ddum2 dbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmnd2 ddum2 dbuf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Its falling edge, which m2's falling edge becomes, sets the margin. It is sized at fast,
-* where it is smallest: 16 ps covers 1% of duty at 800 MHz (12.5 ps) with room for mismatch.
+* where the margin is smallest, and 15.7 ps there covers 1% of duty at 800 MHz (12.5 ps).
 Xmpg dlate dbuf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmng dlate dbuf vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 cw_dbuf dbuf vss 1f
 
 xcore dlate cbuf hold guard_n vdd vss pd_core
-Xmpo pd_q guard_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the route to the controller
-Xmno pd_q guard_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* QUALIFIED BY PD
+* guard_n and pd_q come from hold flops on the same clock, so they change together.
+Xmpo1 guard_p guard_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmpo2 guard_q pd_q guard_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair drives the route to the controller
+Xmno1 guard_q guard_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmno2 guard_q pd_q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cw_pd_q pd_q vss 1f ; 10 um from pd
+cw_guard_q guard_q vss 3f ; 30 um to the controller
 .ends pd_guard

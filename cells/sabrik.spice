@@ -23,7 +23,7 @@ xdums slave dums vdd vss input_stage
 * DETECTOR, RANGE GUARD AND DIVIDER
 * div8 has no reset here: its phase is arbitrary, and the controller only counts its edges.
 xpd master ref hold pd_q vdd vss pd
-xguard m2 ref hold guard_q vdd vss pd_guard
+xguard m2 ref hold pd_q guard_q vdd vss pd_guard
 xdiv ref vss clk_ctl hold vdd vss div8
 
 * SLAVE

@@ -286,7 +286,7 @@ The first loop was read as built: its netlists, benches, model and RTL, the wave
    * - DR41
      - The guard samples m2's falling edge against ``ref``'s low time, so a rise/fall split or the ``ref`` duty cycle moves its threshold: with a 10 ps split a 4 D_rise of 1,260 ps at 800 MHz went unflagged.
      - Serious
-     - The guard's D path has one inverter, which puts its threshold at -16.2 / -23.5 / -34.6 ps (fast / tt / slow) against the master's 12.5 ps for 1% of duty at 800 MHz. ``ref`` is specified at 50 ± 1%.
+     - The guard's D path has one inverter, which puts its core's threshold at -15.7 / -20.7 / -31.7 ps (fast / tt / slow) against the master's 12.5 ps for 1% of duty at 800 MHz, and ``guard_q`` is qualified by pd (DR68). ``ref`` is specified at 50 ± 1%.
      - ms bench ``guard_q_duty49`` and ``guard_q_duty51`` at every corner and rate. RTL bench ``guard_duty_ends``. Loop and model runs at slow, 800 MHz, at 49, 50 and 51% duty.
 
 Review of the corner version
@@ -453,3 +453,8 @@ The power version was read as built, with the line bench run at temperatures tha
      - Moderate
      - The loop bench's ten-cycle run is one whole-IP session, parsed beside the settling run, with one transient at the settled pair, so no early run is cancelled and no second guess or parse is made. The ms bench's master search aims from the master's own offset and pd's turn, and a sample's CPU fell from 405 to 727 s to 80 to 180 s. In the clean-clone CI run of aeb326f on this machine the benches other than power took 163 CPU minutes (loop 76, ms 44, line 18, ripple 10, model 8, strobe 6). ``ci_time`` stays in ``signoff/pending`` until the hour holds on the slower machines.
      - The CPU seconds that every bench prints, and CI's own time in the README.
+   * - DR68
+     - Typical die, 800 MHz, 125 C, master 54 ps short of a period: the guard read m2 high at 51% duty, refusing a lockable line.
+     - Serious
+     - ``guard_q`` also needs pd reading the master late.
+     - ``guard_refusal`` and ``guard_refusal_hot`` (ms bench).

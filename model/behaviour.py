@@ -177,13 +177,15 @@ def rc_delay(source, target, delay, sections=4):
     return "\n".join(lines)
 
 
-def detector_model(vdd, period, skew=0.0, name="detector_model", back=None):
+def detector_model(vdd, period, skew=0.0, name="detector_model", back=None, qualified=False):
     """pd as a track-and-hold on d, frozen by the rising edge of ck, then logic: the held level is taken into
     a flop a quarter period later, a resolving flop on the next rising edge, and a hold flop that loads on
     the falling edge while hold is high, as in the transistor detector. It samples d's level at the ck edge
-    plus skew, the fitted skew of the transistor detector (or guard). With back, a second track-and-hold
+    plus skew, the fitted skew of the transistor detector (or guard's core). With back, a second track-and-hold
     samples at that skew, and the sampling flop takes it while its last decision was 0: the transistor
-    detector turns from 1 to 0 at skew but only back to 1 at an earlier d edge."""
+    detector turns from 1 to 0 at skew but only back to 1 at an earlier d edge. With qualified it is the range
+    guard, with ports d ck hold pd_q guard_q: pd_q takes pd's held output, and guard_q is high only where the
+    held decision is high and pd_q is low."""
     samplers = [("held", skew)] + ([("held_back", back)] if back is not None else [])
     track = []
     for node, offset in samplers:
@@ -208,9 +210,17 @@ def detector_model(vdd, period, skew=0.0, name="detector_model", back=None):
                            "areturn [last_low low_side] return detector_and",
                            "anext [keep return] next detector_or",
                            f".model detector_or d_or rise_delay={STEP} fall_delay={STEP}"])
+    if qualified:
+        ports = "d ck hold pd_q guard_q"
+        output = "\n".join(["apd_in [pd_q] [pd_high] model_adc",
+                             "apd_low pd_high pd_low model_inverter",
+                             "aqualify [q pd_low] guarded detector_and",
+                             "aout [guarded] [guard_q] detector_bridge"])
+    else:
+        ports, output = "d ck hold pd_q", "aout [q] [pd_q] detector_bridge"
     newline = "\n"
     return f"""
-.subckt {name} d ck hold pd_q vdd vss
+.subckt {name} {ports} vdd vss
 * TRACK AND HOLD
 * ck lags by the tracking time constant, so the hold instant lands on the ck crossing, plus a positive skew;
 * d lags by a negative one.
@@ -226,7 +236,7 @@ aresolve sample ck_logic null null resolved null model_flop
 agate [ck_low hold_logic] hold_clock detector_and
 .model detector_and d_and rise_delay={STEP} fall_delay={STEP}
 ahold resolved hold_clock null null q null model_flop
-aout [q] [pd_q] detector_bridge
+{output}
 .model detector_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p
 .ends {name}
 """

@@ -53,7 +53,7 @@ class BlockFit:
     divider: DividerFit
     detector_skew: float          # d rising edge against ck at which pd turns from 1 to 0, walking later
     detector_return: float        # the same walking earlier, where pd turns from 0 back to 1
-    guard_skew: float             # d falling edge against ck at which pd_guard decides 50/50
+    guard_skew: float             # d falling edge against ck at which the guard's core decides 50/50
     reference_rise: float         # extra input-stage delay on ref's rising edge over a segment's edge
     reference_fall: float
 
@@ -104,9 +104,9 @@ def source(name, node, vdd, delay, period, width=None):
 
 def reference_loads(node, prefix):
     """What ref drives in the IP besides seg0: the clock inputs of pd, pd_guard and div8. The held decisions
-    and the divider's outputs are left open."""
+    and the divider's outputs are left open, and the guard's pd_q input is tied low."""
     return (f"x{prefix}pd {prefix}_d_pd {node} vdd {prefix}_pd_q vdd vss pd\n"
-            f"x{prefix}guard {prefix}_d_guard {node} vdd {prefix}_guard_q vdd vss pd_guard\n"
+            f"x{prefix}guard {prefix}_d_guard {node} vdd vss {prefix}_guard_q vdd vss pd_guard\n"
             f"x{prefix}div {node} vss {prefix}_clk_ctl {prefix}_hold vdd vss div8\n"
             f"v{prefix}dpd {prefix}_d_pd 0 0\nv{prefix}dguard {prefix}_d_guard 0 0")
 
@@ -302,7 +302,9 @@ def blocks_deck(conditions):
              source("ck", "ref", vdd, start, period),
              "xrefstage ref ref_tap vdd vss input_stage",
              f"xdetector dpd ref hold detector_q vdd vss pd",
-             f"xguard dguard ref hold guard_q vdd vss pd_guard",
+             "* The guard's pd_q input is tied low, so guard_q is its core's decision and the walk gives the",
+             "* core's own skew.",
+             "xguard dguard ref hold vss guard_q vdd vss pd_guard",
              f"xdivider ref rst clk_ctl div_hold vdd vss div8",
              "cclock clk_ctl 0 20f",
              f"vrst rst 0 pwl(0 {vdd} {DIVIDER_RESET:.6g} {vdd} {DIVIDER_RESET + 50e-12:.6g} 0)",

@@ -267,15 +267,16 @@ def scenario_deck(conditions, line, blocks, name, lock_span, loss=True, high_fra
                  "acalfail [cal_fail] [cal_fail_level] level_bridge",
                  ".model level_bridge dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p"]
         conditions = ["stop when v(cal_fail_level) > 0.5"]
-        detectors = ["xpd master ref hold pd_q vdd vss pd", "xguard m2 ref hold guard_q vdd vss pd_guard"]
+        detectors = ["xpd master ref hold pd_q vdd vss pd", "xguard m2 ref hold pd_q guard_q vdd vss pd_guard"]
     else:
         lines = [f"* model run {name}", spice.OPTIONS, digital_models(vdd), divider_model(blocks.divider),
                  detector_model(vdd, period, blocks.detector_skew, back=blocks.detector_return),
-                 detector_model(vdd, period, blocks.guard_skew, "guard_model"),
+                 detector_model(vdd, period, blocks.guard_skew, "guard_model", qualified=True),
                  f"vdd vdd 0 {vdd}", "vss vss 0 0",
                  f"vclock clock 0 pulse(0 {vdd} 2n {edge:.4g} {edge:.4g} {high:.6g} {period:.6g})"]
         conditions = []
-        detectors = ["xpd master ref hold pd_q vdd vss detector_model", "xguard m2 ref hold guard_q vdd vss guard_model"]
+        detectors = ["xpd master ref hold pd_q vdd vss detector_model",
+                     "xguard m2 ref hold pd_q guard_q vdd vss guard_model"]
     if loss:
         # A timer in microseconds starts at the first lock, or after lock_span cycles without one. The gate takes
         # its level at ref's falling edges, so ref stops and returns whole.

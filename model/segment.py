@@ -99,8 +99,8 @@ class SegmentLine:
         return 4.0 * self.rise.delay(coarse, fine)
 
     def guard_lateness(self, period, high_fraction=0.5, offset=0.0):
-        """m2's falling edge against the next rising edge of ref, at the minimum code: the range guard samples
-        m2 high when this is later than its own skew. offset is seg0's extra delay on ref's falling edge."""
+        """m2's falling edge against the next rising edge of ref, at the minimum code: the range guard's core
+        reads m2 high when this is later than its own skew. offset is seg0's extra delay on ref's falling edge."""
         coarse, fine = 0, FINE_CODES - 1
         if self.inverting:
             two = self.rise.delay(coarse, fine) + self.fall.delay(coarse, fine)
@@ -211,6 +211,12 @@ def step(code, add, carry):
     if coarse > 0:
         return coarse - 1, fine_down
     return code
+
+
+def detector_high(master, period, offset=0.0, high_fraction=0.5):
+    """pd's decision on a master delay: 1 where the master, which rises master after each ref edge and stays
+    high for high_fraction of a period, is high at a ref edge plus offset (the detector's skew)."""
+    return (period + offset - master) % period < high_fraction * period
 
 
 def track(line, period, start, carry, offset=0.0, updates=64):

@@ -96,6 +96,29 @@ def test_guard_lateness_follows_the_duty_and_the_line():
     assert line.guard_lateness(period, offset=3e-12) - line.guard_lateness(period) == pytest.approx(3e-12)
 
 
+def test_detector_high_while_the_master_is_high_at_the_skewed_edge():
+    master = 1100e-12
+    assert segment.detector_high(master, 1102e-12, 4e-12)
+    assert not segment.detector_high(master, 1102e-12, -4e-12)
+    assert not segment.detector_high(master, 1090e-12, 4e-12)
+    # a master that rose 900 ps before the next ref edge is high there for a half period, not for 45% of one
+    assert segment.detector_high(master, 2000e-12)
+    assert not segment.detector_high(master, 2000e-12, high_fraction=0.45)
+
+
+# master(0, 31) = 1100 ps and m2's two segments 550 ps
+@pytest.mark.parametrize("period, high_fraction, refuses", [
+    (1090e-12, 0.49, True), (1090e-12, 0.5, True), (1090e-12, 0.51, True),   # core high, master past T + skew
+    (1102e-12, 0.5, False),                                                  # core high, master 2 ps short of T
+    (2750e-12, 0.5, False)])                                                 # core low, pd low
+def test_guard_refuses_only_with_its_core_high_and_pd_low(period, high_fraction, refuses):
+    divider = fit.DividerFit(VDD, 400e-12, 420e-12, 330e-12, 350e-12, 60e-12, 1)
+    blocks = fit.BlockFit(divider, 4e-12, 3e-12, -3e-12, 2e-12, 9e-12)
+    line = synthetic_line()
+    assert line.master(*bench.REFUSED_AT) == pytest.approx(1100e-12)
+    assert bench.guard_refuses(line, blocks, period, high_fraction) == refuses
+
+
 def test_carry_codes_keep_the_master_delay():
     line = synthetic_line()
     fine_up, fine_down = segment.carry_codes(line, 2)
@@ -635,16 +658,19 @@ x1 in out c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss half_model
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-@pytest.mark.parametrize("fall_after_ck, expected", [(-10e-12, 1), (-30e-12, 0)])
-def test_model_guard_samples_at_its_negative_skew(tmp_path, fall_after_ck, expected):
+@pytest.mark.parametrize("fall_after_ck, pd_level, expected", [(-10e-12, 0, 1), (-30e-12, 0, 0), (-10e-12, 1, 0)])
+def test_model_guard_samples_at_its_negative_skew_and_yields_to_pd(tmp_path, fall_after_ck, pd_level, expected):
     period = 1.25e-9
     body = f"""vhold hold 0 {VDD}
+vpd pd 0 {pd_level * VDD}
 vck ck 0 pulse(0 {VDD} 1n 20p 20p {period / 2 - 20e-12:.4g} {period:.4g})
 vd d 0 pulse(0 {VDD} {1e-9 + fall_after_ck - period / 2:.4g} 20p 20p {period / 2 - 20e-12:.4g} {period:.4g})
-{behaviour.detector_model(VDD, period, -20e-12, "guard_model")}
-x1 d ck hold q vdd vss guard_model"""
+{behaviour.detector_model(VDD, period, -20e-12, "guard_model", qualified=True)}
+x1 d ck hold pd q vdd vss guard_model"""
     wave = model_wave(tmp_path, "guard", body, "tran 10p 8n", "v(ck) v(q)")
     assert wave["v(q)"][-1] == pytest.approx(VDD * expected, abs=0.1)
+    if expected == 0:
+        assert np.max(wave["v(q)"]) < 0.1
 
 
 def test_detector_return_threshold_walking_earlier():

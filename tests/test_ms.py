@@ -321,16 +321,31 @@ def test_walk_threshold_fails_without_one_change():
         ms.walk_threshold([0.0, -2e-12, 2e-12], [1, 1, 0])
 
 
-def test_guard_margin_known_answer():
-    # m2 falls 600 ps after ref falls; the guard flips when m2 falls 30 ps before ref rises
-    # at the longer low time it reads low (15 ps of master delay short), at the shorter one high (35 ps over)
+def test_core_margins_known_answer():
+    # m2 falls 600 ps after ref falls, and the core flips when m2 falls 30 ps before ref rises.
+    # At the longer low time it reads low (15 ps of master delay short), at the shorter one high (35 ps over).
     lows = [637.5e-12, 612.5e-12]
-    for order in (lows, lows[::-1]):
-        assert ms.guard_margin(600e-12, order, -30e-12, True) == pytest.approx(-15e-12)
-        assert ms.guard_margin(600e-12, order, -30e-12, False) == pytest.approx(-35e-12)
-    assert ms.guard_margin(560e-12, lows, -30e-12, False) == pytest.approx(45e-12)
+    assert ms.core_margins(600e-12, lows, -30e-12) == pytest.approx([-15e-12, 35e-12])
+    assert ms.core_margins(560e-12, lows, -30e-12) == pytest.approx([-95e-12, -45e-12])
     with pytest.raises(ms.BenchError):
-        ms.guard_margin(600e-12, [], -30e-12, True)
+        ms.core_margins(600e-12, [], -30e-12)
+
+
+def test_guard_margin_takes_pd_on_a_line_short_of_the_period():
+    period, offset = 1.25e-9, -4e-12
+    core = [-15e-12, 35e-12]
+    for order in (core, core[::-1]):
+        # the core reads high at one duty, and pd holds guard_q low until the master passes 1246 ps
+        assert ms.guard_margin(order, 1197e-12, period, offset, False) == pytest.approx(49e-12)
+        # a line past the period: the core's worst duty gives the smaller margin
+        assert ms.guard_margin(order, 1290e-12, period, offset, True) == pytest.approx(-15e-12)
+    # the core low at every duty holds the short line on its own
+    assert ms.guard_margin([-95e-12, -45e-12], 1270e-12, period, offset, False) == pytest.approx(45e-12)
+    # past the period, pd's own distance from its turn, and from its turn back at 2T less ref's high time
+    assert ms.guard_margin([80e-12, 60e-12], 1290e-12, period, offset, True) == pytest.approx(44e-12)
+    assert ms.guard_margin([900e-12], 1800e-12, period, offset, True) == pytest.approx(58.5e-12)
+    with pytest.raises(ms.BenchError):
+        ms.guard_margin([], 1197e-12, period, offset, False)
 
 
 def test_wrong_reads_count_both_senses():

@@ -2,7 +2,7 @@
 
 Sabrik is the read-strobe delay-locked loop of a DDR3 PHY on SKY130, for a 533 to 800 MHz clock (DDR3-1066 to DDR3-1600). A master line of four matched segments is locked to one clock period. Its codes set a fifth, slave segment, which delays DQS by a quarter period (313 to 469 ps) to centre it in the data eye. Supply is 1.8 V ±5% and the temperature range is -40 to 125 °C.
 
-Each segment inverts. A one-inverter input stage drives a 16-tap coarse chain of CMOS buffers behind a transmission-gate tap mux, and one current-starved stage, biased by a 5-bit DAC with 34 fixed units, drives a restoring inverter, whose edge is the interface edge for `ref` and `dqs`. The code latch takes the Gray code on the rising edge of the segment's output and changes the mux enables only after its falling edge. The bias reference sets its current from the threshold difference of a high-Vt and a low-Vt pfet across a res_high_po resistor, so the current is lower on slow silicon, where the coarse step is longer, and falls only about a tenth from 25 to 125 °C. It has a designed negative supply coefficient, so the starved stage slows down with supply and cancels part of the CMOS delay's supply sensitivity (the supply-compensated segment). The fine line's bias diodes sit in wells held by RC, with two small transconductors beside them, so the same coefficient holds at the 20 MHz of supply ripple, beyond the DAC mirrors' bandwidth. A range guard samples the master's midpoint and refuses a line whose shortest delay is already past a period, so the loop never locks on 2T. A SystemVerilog controller on ref/8 waits for the bias, reads the guard, acquires, learns the coarse carry and tracks one fine step every 16 cycles.
+Each segment inverts. A one-inverter input stage drives a 16-tap coarse chain of CMOS buffers behind a transmission-gate tap mux, and one current-starved stage, biased by a 5-bit DAC with 34 fixed units, drives a restoring inverter, whose edge is the interface edge for `ref` and `dqs`. The code latch takes the Gray code on the rising edge of the segment's output and changes the mux enables only after its falling edge. The bias reference sets its current from the threshold difference of a high-Vt and a low-Vt pfet across a res_high_po resistor, so the current is lower on slow silicon, where the coarse step is longer, and falls only about a tenth from 25 to 125 °C. It has a designed negative supply coefficient, so the starved stage slows down with supply and cancels part of the CMOS delay's supply sensitivity (the supply-compensated segment). The fine line's bias diodes sit in wells held by RC, with two small transconductors beside them, so the same coefficient holds at the 20 MHz of supply ripple, beyond the DAC mirrors' bandwidth. A range guard samples the master's midpoint and refuses the line only where pd also reads the master late, so at either end of the `ref` duty range it refuses exactly the lines whose shortest delay is already past a period, and the loop never locks on 2T. A SystemVerilog controller on ref/8 waits for the bias, reads the guard, acquires, learns the coarse carry and tracks one fine step every 16 cycles.
 
 `ref` is specified at 50 ± 1% duty, and `ref` and `dqs` must arrive with the edge of a segment's restoring inverter driving one input stage.
 
@@ -12,6 +12,7 @@ Each segment inverts. A one-inverter input stage drives a 16-tap coarse chain of
 ref ----+--> seg0 -m1-> seg1 -m2-> seg2 -m3-> seg3 --> pd.d      (every segment output also drives one
         |                     +--> guard.d (pd_guard)               sampler or dummy input stage)
         +--> pd.ck, guard.ck                              pd_q, guard_q --> controller
+                                                          pd_q --> guard (refuses only where pd reads late)
         +--> div8 (TSPC) --> clk_ctl, hold ------------------------> controller (RTL)
 dqs -------> seg4 (slave) --> strobe_buf --> strobe (100 fF)
 bias_ref (res_high_po) --> one reference current to each fine line
@@ -88,7 +89,7 @@ A typical die at -40, 25 and 125 °C sits beside the slow and fast corners below
 | Split (ps) | 17.05 | 7.58 | 8.88 | 5.10 | 3.84 |
 | Ripple jitter (ps) | 18.98 | 17.12 | 15.18 | 19.03 | 14.15 |
 
-The bias current falls by 9.1 to 11.2% from 25 to 125 °C at the three corners, so a typical die keeps a lock pair at 800 MHz at 125 °C (`lock_pair_hot`, spare 0, ms bench) and its code window at 800 MHz stays open (+6.0 ps, `code_window_hot`). The split still grows in the cold, 17.1 ps on a typical die and 61.5 ps at slow, -40 °C, because the standard pfets' pull-ups hold their delay over temperature while the nfets' pull-downs slow, and `edge_split` stands in `signoff/pending` with three recorded attempts.
+The bias current falls by 9.1 to 11.2% from 25 to 125 °C at the three corners, so a typical die keeps a lock pair at 800 MHz at 125 °C (`lock_pair_hot`, spare 0, ms bench), the range guard accepts that line at both ends of the `ref` duty range (`guard_refusal_hot`), and its code window at 800 MHz stays open (+6.0 ps, `code_window_hot`). The split still grows in the cold, 17.1 ps on a typical die and 61.5 ps at slow, -40 °C, because the standard pfets' pull-ups hold their delay over temperature while the nfets' pull-downs slow, and `edge_split` stands in `signoff/pending` with three recorded attempts.
 
 ## Using it
 

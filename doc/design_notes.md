@@ -505,14 +505,32 @@ At fast, 125 C the bench exits non-zero after printing these figures, because it
 
 - **The one-inverter input stage turned the detector over.** pd's D and CK input stages copy the segment's, so with one inverter the old clock chain sampled on ``ref``'s falling edge and inverted the decision. D now goes from its input stage straight into the sampling flop, the sampling clock has two inverters before the flop, and the resolving clock three. pd and pd_guard share one core behind the input stages.
 - **Offset retune.** With the old clock inverter the offset was +10.8 ps at tt, and widening its nfet moved it non-monotonically (+5.4, +7.4, +7.5 and +11.7 ps for 1, 1.5, 2 and 3 um). The clock inverter is now 0.5/1 um, and a 2/1 um dummy on the D input stage trims D smoothly, about 6 ps per um. The walk offset is +0.22 ps at tt and -5.5 ps at slow (ms bench), +1.5 ps at fast (scratch walk).
-- **Two inverters on the guard's D path refused good lines.** They cost 28 to 34 ps at fast, which would refuse 800 MHz at tt for F above about 284 ps. The guard has one 0.84/0.6 um inverter, and its threshold is -16.2 ps at fast, -23.5 at tt and -34.6 at slow (ms bench walks and a scratch walk at fast). It is sized at fast to cover 1% of duty at 800 MHz (12.5 ps). It does not cover 1% at 533 MHz (18.8 ps), where the minimum master delay is at least 400 ps short of T at every corner run.
+- **Two inverters on the guard's D path refused good lines.** They cost 28 to 34 ps at fast, which would refuse 800 MHz at tt for F above about 284 ps. The guard has one 0.84/0.8 um inverter, and its core's threshold is -15.7 ps at fast, -20.7 at tt and -31.7 at slow (ms bench walks at 800 MHz, each corner at its own temperature). It is sized at fast to cover 1% of duty at 800 MHz (12.5 ps). It does not cover 1% at 533 MHz (18.8 ps), where the minimum master delay is at least 400 ps short of T at every corner run.
 - **A segment fed by a segment is slower than one fed by the bench driver.** In a master run at tt, 800 MHz, each segment was 4.5 ps slower on a rising input edge and about 12 ps slower on a falling one than the lone segment, because the restoring inverter's edge follows the starved ramp into it. The ms bench aims its pair search at the master's measured offset.
 - **False operating points with bypass.** With ``bypass=1``, after dynamic gmin stepping failed, the master deck twice came back with every logic node near 0.8 V and the bias at a third of its current. A session whose log says so is rerun without bypass, and every run checks that its logic nodes start at a rail.
 - **A held latch of a detector could start at its balance point.** Every ms deck starts with its clock low, where pd's and the guard's sampling and resolving flops hold in their slave latches and the hold flop in its master. With mismatch the operating point twice left the sampling flop's slave between the rails, with its output at 1.06 V (tt, 533 MHz, sample 3, CI run of 9d0b3fd) and at 0.25 V (tt, 800 MHz, sample 2, CI run of acb1506), and the bench stopped, as it must. The master, guard and detector decks now start every held latch in the state of the nominal operating point through `.ic` (the sampler's output high, the resolver's output low, the hold flop's master low). The first `ref` edge overwrites the sampler before any decision is read, and the nominal runs give the same figures as before (ms bench, tt, 800 MHz, `signoff sim`, schematic). Sample 2 at 800 MHz now runs through and reads a slave error of 34.3 ps.
 - **Parsing the master deck costs as much as simulating it.** Parameter expansion took 63 s and parsing 33 s for about 2,800 devices, against 58 s of analysis, and a ``reset`` repeats both.
 
 - **The bench driver stretches ``ref``'s high time.** It adds 5.2 to 7.9 ps of high time at the ``ref`` pin, so the first guard runs at "49 and 51%" were really at about 49.45 and 51.45%. The ms bench now corrects the source by the stretch measured at the detector walk's clock pin, which carries ``ref``'s loads, and the pin duties land within 0.02% of 49% and 51%.
-- **The guard refuses a good line at tt, 800 MHz (open).** At 50.996% pin duty ``guard_q`` reads 1 although 4·D(0, 31), about 1,152 ps, is below a period (ms bench, tt, 800 MHz). From the walked threshold of -23.5 ps, m2 should fall 3.4 ps clear of it. The walk's driver edge is faster than m2's restoring-inverter edge, so the walked threshold does not hold for m2, and the guard needs about 4 ps more margin at tt.
+- **The guard refused lines short of a period (typical die, 800 MHz, 125 C).** The guard's core reads m2's falling edge, which follows `ref`'s falling edge, against `ref`'s next rising edge. A margin that makes it read high on every line just past a period at 49% duty (12.5 ps at 800 MHz) makes it read high at 51% on lines up to about twice (margin + 12.5 ps) short of one, so no sizing serves both ends of the duty range. On a typical die at 125 C the master at (0, 31) is 1,196.2 ps, 53.8 ps short of the period, and a lock pair exists at (0, 24) and (0, 23). The core read m2 high at 51.00% pin duty, where m2 falls about 18 ps before the edge, inside the walked threshold of -20.9 ps, so `guard_q` was 1 (ms bench, tt, 800 MHz, 125 C, `signoff sim`, schematic). In the model the controller then never locked there. The guard now refuses only where its core reads high and pd reads the master low, through a NOR of the core's held output and `pd_q`. pd times the master's rising edge against `ref`'s rising edge, so past a period it reads low at any duty, and short of it it reads high wherever the master rose within `ref`'s high time before the edge, which holds for every line that the core reads high. The core only has to read high on every line past a period, and its threshold covers 1% of duty at 800 MHz at every corner. The refusal ends where the master rises within `ref`'s high time of the edge after next, above 1.49 T at 51% duty, while the slow corner's master at (0, 31) is 1.26 T at 800 MHz.
+
+  | Point (ms bench, schematic) | Master at (0, 31) | Core at 49 / 51% | pd at 49 / 51% | `guard_q` at 49 / 51% | Guard margin |
+  |---|---|---|---|---|---|
+  | tt, 800 MHz, 125 C, before | 1,196.2 ps | 0 / 1 | 1 / 1 | 0 / 1 | -6.5 ps |
+  | tt, 800 MHz, -40 C | 1,108.9 ps | 0 / 0 | 1 / 1 | 0 / 0 | 141.2 ps |
+  | tt, 800 MHz, 25 C | 1,144.6 ps | 0 / 0 | 1 / 1 | 0 / 0 | 103.7 ps |
+  | tt, 800 MHz, 125 C | 1,196.2 ps | 0 / 1 | 1 / 1 | 0 / 0 | 50.2 ps |
+  | slow, 800 MHz, -40 C | 1,540.1 ps | 1 / 1 | 0 / 0 | 1 / 1 | 288.6 ps |
+  | slow, 800 MHz, 125 C | 1,571.6 ps | 1 / 1 | 0 / 0 | 1 / 1 | 283.4 ps |
+  | fast, 800 MHz, -40 C | 827.9 ps | 0 / 0 | 1 / 1 | 0 / 0 | 423.4 ps |
+  | fast, 800 MHz, 125 C | 939.0 ps | 0 / 0 | 1 / 1 | 0 / 0 | 308.5 ps |
+  | fast, 533 MHz, -40 C | 828.0 ps | 0 / 0 | 0 / 0 | 0 / 0 | 1,048.3 ps |
+  | fast, 533 MHz, 125 C | 939.2 ps | 0 / 0 | 0 / 1 | 0 / 0 | 933.4 ps |
+
+  Every point reads no wrong `guard_q`. The rows at 533 MHz show the other half of pd's range: a master shorter than `ref`'s low time is read low by pd, and the core, far from its threshold, holds `guard_q` low. These points come from `signoff sim` runs of the ms bench made while the guard run still sat in the master session, which simulates the same circuit and edges. The fast corner's core threshold is -15.7 ps at -40 C and -14.7 ps at 125 C, above the 12.5 ps of 1% duty at 800 MHz.
+
+  The margin is the master delay by which the line could move before `guard_q` reads wrong, from the core's walked threshold, pd's walked offset and the master's own delay. Before the change it counted the core alone. With the new guard the model locks from reset on a typical die at 800 MHz and 125 C in 614 cycles at (0, 22), and at slow, 800 MHz it still refuses through the guard (`cal_fail` after 814 cycles, `false_lock` 0) (model bench, `signoff sim`, schematic fits).
+- **The guard run needs the whole master, in a deck of its own.** pd must read the master for the guard to decide, so the guard run moved from a deck of the first two segments to the master deck at the minimum code, whose `ref` source is now a PWL (50% for the master runs, which read the same figures as with the pulse source). Run first in the master session, the guard left the session's operating point guess at the minimum code, and every later master run at fast then failed gmin and source stepping before it converged, so the fast bench run took 1,314 CPU s against 703 s (ms bench, fast, 533 MHz, `signoff sim`). The guard run is now its own deck. It costs about 130 CPU s more than the two-segment deck at tt (ms bench, tt, 800 MHz, 125 C).
 - **The detector on the master locks short of a period.** The master's lock error is -5.5 ps at tt, 800 MHz, -12.0 ps at tt, 533 MHz and -19.0 ps at slow, 533 MHz, against walk offsets of +0.2 and -5.5 ps (ms bench). With the slave driven by the bench's faster edge, the slave comes out 15 to 21 ps short of T/4. Driving ``ref`` and ``dqs`` with a segment's own output edge is the next step.
 - **Master sessions dominate the ms bench's CPU.** Codes now change through ``alter`` on the code sources with no ``reset``, and a session runs every code it is given, but a run still takes 370 to 1,180 CPU s, because a pair move starts a new session of about 96 s of parsing plus 60 to 90 s a code, and every fast session needs the rerun without bypass.
 - **The detector's hysteresis came from its slave latch.** Walking d later, pd turned from 1 to 0 at +1.35 ps, and walking back it returned to 1 only at -3.0 ps, a band of 4.4 ps at tt, 9.2 ps at slow and 3.7 ps at fast, alike at 800 and 533 MHz (scratch detector walk in 0.5 ps steps, schematic). The slave's input TG opened onto mb at the sampling edge while the master was still regenerating, and the slave node still held the previous decision. At a d skew of +0.24 ps (tt, 800 MHz), m at the edge was 0.43 or 0.41 V whatever the previous decision, but 40 ps later mb was 1.07 V with the slave high and 0.56 V with it low, and the master resolved to the previous decision each time. The slave now reads the master through its own minimum inverter on mb (Xmp10/Xmn10), and qn is taken from s, so the flop still inverts. An inverter on m also removed the band, but its gate load moved the offset by -5.3 ps at tt and the guard by 12 ps. With the inverter on mb the offset moved -0.6 ps at tt and the guard -3.1 ps at fast, and ddum3 (2/1 to 1.5/0.75 um) and the guard's Xmng (0.6 to 0.8 um) restore them. The band is now below the walk step at every corner and both rates (0.26 ps at tt, 0.31 ps at slow, 0.15 ps at fast in 0.25 ps walks at 800 MHz). The offset is -0.1 ps at tt, -4.7 ps at slow and +1.6 ps at fast, and the guard threshold is -14.5 ps at fast against -14.6 ps before. pd_q sits at a rail at every hold point across the 0.25 ps walks. The loop bench's fit now gives a hysteresis of -0.12 ps at tt and -1.5 ps at slow, within its 1.5 ps walk step, and the settling run settles on two codes at tt, 800 MHz ((0, 20) and (0, 19), 150 cycles) and at slow, 533 MHz ((1, 23) and (1, 22)), where the loop now locks (loop bench, tt and slow, schematic).

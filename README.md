@@ -60,6 +60,8 @@ Every row of the specification is listed with its limit and the worst figure of 
 | vt_shift_lock | ≥ 1 1 = locked | no figure |  | bench not built (stretch) | `vtshift` | schematic |
 | fine_range_low_res | ≥ 1.2 coarse steps | 1.221 coarse steps | slow | met | `line` | schematic |
 | edge_split | ≤ 10 ps | 61.54 ps | slow temp=-40 | unmet, pending | `line` | schematic |
+| guard_refusal | ≤ 0 wrong reads | 0 wrong reads | tt fclk=800000000.0 | met | `ms` | schematic |
+| guard_refusal_hot | ≤ 0 wrong reads | 0 wrong reads | tt fclk=800000000.0 temp=125 | met | `ms` | schematic |
 | false_lock | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
 | false_lock_model | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `model` | model |
 | strobe_edge_delay | ≤ 25 ps | 15.26 ps | slow fclk=800000000.0 | met | `strobe` | schematic |
@@ -67,13 +69,13 @@ Every row of the specification is listed with its limit and the worst figure of 
 | code_window_hot | ≥ 0 ps | 6.017 ps | tt fclk=800000000.0 temp=125 | met | `line` | schematic |
 <!-- results: end -->
 
-The closed loop locks at the typical corner at both rates, and at every other corner and rate where the line has a lock pair (loop bench, schematic, clean-clone CI run of aeb326f). At tt, 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 15) and (3, 14) in 132 cycles, and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +8.8 ps. At tt, 800 MHz the settling run settles on (0, 17) and (0, 16) in 134 cycles, the model 16 cycles later (`model_settle` 11.9%), and the ten-cycle run decides 1 then 0 with a correction of +7.7 ps. The loop also locks at slow, 533 MHz ((1, 28)/(1, 27), 148 cycles, +6.9 ps), at fast, 533 MHz ((6, 10)/(6, 9), 164 cycles, +9.3 ps) and at fast, 800 MHz ((2, 12)/(2, 11), 150 cycles, +8.1 ps). `same_pair` is 1 at fast, 800 MHz and slow, 800 MHz, and 0 at the other four points, where the whole IP's master at the longer code of the pair stays short of the period plus the detector skew (three recorded attempts, `doc/out_of_reach/model_pair_*.md`). At slow the segment's fixed delay (384.8 / 382.1 ps) is longer than a quarter period at 800 MHz, and the range guard refuses to lock, in the model and with pd and pd_guard on transistors alike (`cal_fail` = 1, `false_lock` = 0), which the segment floor's three records cover.
+The closed loop locks at the typical corner at both rates, and at every other corner and rate where the line has a lock pair (loop bench, schematic, clean-clone CI run of f3911f8). At tt, 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 15) and (3, 14) in 132 cycles, and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +8.8 ps. At tt, 800 MHz the settling run settles on (0, 17) and (0, 16) in 134 cycles, the model 16 cycles later (`model_settle` 11.9%), and the ten-cycle run decides 1 then 0 with a correction of +7.7 ps. The loop also locks at slow, 533 MHz ((1, 28)/(1, 27), 148 cycles, +6.8 ps), at fast, 533 MHz ((6, 10)/(6, 9), 164 cycles, +8.9 ps) and at fast, 800 MHz ((2, 12)/(2, 11), 150 cycles, +8.1 ps). `same_pair` is 1 at fast, 800 MHz and slow, 800 MHz, and 0 at the other four points, where the whole IP's master at the longer code of the pair stays short of the period plus the detector skew (three recorded attempts, `doc/out_of_reach/model_pair_*.md`). At slow the segment's fixed delay (384.8 / 382.1 ps) is longer than a quarter period at 800 MHz, and the range guard, whose core reads m2 high while pd reads the master late, refuses to lock, in the model and with pd and pd_guard on transistors alike (`cal_fail` = 1, `false_lock` = 0), which the segment floor's three records cover.
 
 ![Lock transient, tt, 533 MHz](doc/lock_tt_533.png)
 
 ![Lock transient, tt, 800 MHz](doc/lock_tt_800.png)
 
-The power bench gave no figure in the clean-clone CI run of aeb326f. The whole IP's operating point at tt failed dynamic gmin stepping with and without bypass, and its 27 C guess had not converged when the bench's 40 minutes ran out, so `power` stands in `signoff/pending` without a figure of this version. The run before the supply term's transconductors moved out of the diodes' wells (clean-clone CI run of bccdf15, power bench, schematic) read 10.71 mW at tt, 800 MHz against the specification's 10 mW: 9.71 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.61 mW, the slave path with the strobe buffer and 100 fF 2.42 mW, pd, the guard and div8 0.43 mW and the bias reference 0.25 mW, and 3.02 mW of the total is static, nearly all of it the five DACs. Before the power work the same bench read 16.18 mW (design notes, power).
+The power bench gave no figure in the clean-clone CI runs of aeb326f and f3911f8. The whole IP's operating point at tt failed dynamic gmin stepping with and without bypass, and its 27 C guess had not converged when the bench's 40 minutes ran out, so `power` stands in `signoff/pending` without a figure of this version. The run before the supply term's transconductors moved out of the diodes' wells (clean-clone CI run of bccdf15, power bench, schematic) read 10.71 mW at tt, 800 MHz against the specification's 10 mW: 9.71 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.61 mW, the slave path with the strobe buffer and 100 fF 2.42 mW, pd, the guard and div8 0.43 mW and the bias reference 0.25 mW, and 3.02 mW of the total is static, nearly all of it the five DACs. Before the power work the same bench read 16.18 mW (design notes, power).
 
 ### A typical die over temperature
 
@@ -102,7 +104,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with `read_slang` and OpenSTA (`sta`) for the controller's power estimate, and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`, which both make commands install).
 
-The table above comes from the clean-clone CI run of aeb326f on this machine (8 cores), which took 64.1 minutes (3,845 s) and ended SIGNOFF OPEN. Every bench but power ended within 27 minutes, and those runs printed 163 CPU minutes (loop 76, ms 44, line 18, ripple 10, model 8, strobe 6), against 362 in the CI run of 6f5378a. The power bench's operating point held the last 40 minutes until its time-out. The loop bench's ten-cycle run is now one whole-IP session with one transient at the settled pair, and the ms bench's mismatch samples take 80 to 180 CPU s each against 405 to 727 s. Earlier versions took 39 to 55 minutes here and 93.5 to 106 minutes on other machines of the same kind, where the same decks take two to three times the CPU, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory). The first clean-clone CI run of this work (bccdf15) was stopped after 60 minutes, when its loop runs at fast had spent 40 CPU minutes each on the whole IP's operating point (design notes, supply term at the bias diodes).
+The table above comes from the clean-clone CI run of f3911f8 on this machine (8 cores), which took 93.9 minutes (5,634 s) and ended SIGNOFF OPEN. Every bench but power ended within 70 minutes, and those runs printed 408 CPU minutes (loop 161, ms 130, line 44, ripple 34, model 24, strobe 15). The power bench started 54 minutes into the run, and its operating point held it until its 40-minute time-out. The CI run of aeb326f took 64.1 minutes here for 163 CPU minutes (loop 76, ms 44, line 18, ripple 10, model 8, strobe 6). The benches that this version leaves alone (line, ripple, model and strobe) took 2.4 to 3.4 times their CPU of that run, so this machine ran two to three times slower. The ms bench took 3.0 times, because its guard run now simulates the whole master (design notes, detector and range guard). Earlier versions took 39 to 55 minutes on faster machines of the same kind and 93.5 to 106 minutes on slower ones, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
 
 ## Layout of the repository
 

@@ -530,7 +530,7 @@ At fast, 125 C the bench exits non-zero after printing these figures, because it
   Every point reads no wrong `guard_q`. The rows at 533 MHz show the other half of pd's range: a master shorter than `ref`'s low time is read low by pd, and the core, far from its threshold, holds `guard_q` low. These points come from `signoff sim` runs of the ms bench made while the guard run still sat in the master session, which simulates the same circuit and edges. The fast corner's core threshold is -15.7 ps at -40 C and -14.7 ps at 125 C, above the 12.5 ps of 1% duty at 800 MHz.
 
   The margin is the master delay by which the line could move before `guard_q` reads wrong, from the core's walked threshold, pd's walked offset and the master's own delay. Before the change it counted the core alone. With the new guard the model locks from reset on a typical die at 800 MHz and 125 C in 614 cycles at (0, 22), and at slow, 800 MHz it still refuses through the guard (`cal_fail` after 814 cycles, `false_lock` 0) (model bench, `signoff sim`, schematic fits).
-- **The guard run needs the whole master, in a deck of its own.** pd must read the master for the guard to decide, so the guard run moved from a deck of the first two segments to the master deck at the minimum code, whose `ref` source is now a PWL (50% for the master runs, which read the same figures as with the pulse source). Run first in the master session, the guard left the session's operating point guess at the minimum code, and every later master run at fast then failed gmin and source stepping before it converged, so the fast bench run took 1,314 CPU s against 703 s (ms bench, fast, 533 MHz, `signoff sim`). The guard run is now its own deck. It costs about 130 CPU s more than the two-segment deck at tt (ms bench, tt, 800 MHz, 125 C).
+- **The guard run needs the whole master, in a deck of its own.** pd must read the master for the guard to decide, so the guard run moved from a deck of the first two segments to the master deck at the minimum code, whose `ref` source is now a PWL (50% for the master runs, which read the same figures as with the pulse source). Run first in the master session, the guard left the session's operating point guess at the minimum code, and every later master run at fast then failed gmin and source stepping before it converged, so the fast bench run took 1,314 CPU s against 703 s (ms bench, fast, 533 MHz, `signoff sim`). The guard run is now its own deck. It costs about 130 CPU s more than the two-segment deck at tt, 800 MHz, 125 C, and the whole fast, 533 MHz bench run took 907 CPU s against 703 s before the change (`signoff sim` on this machine, each beside other runs). In the clean-clone CI run of f3911f8 the ms bench printed 130 CPU minutes against 44 in that of aeb326f, while the benches this change leaves alone took 2.4 to 3.4 times their earlier CPU, because the machine was slower.
 - **The detector on the master locks short of a period.** The master's lock error is -5.5 ps at tt, 800 MHz, -12.0 ps at tt, 533 MHz and -19.0 ps at slow, 533 MHz, against walk offsets of +0.2 and -5.5 ps (ms bench). With the slave driven by the bench's faster edge, the slave comes out 15 to 21 ps short of T/4. Driving ``ref`` and ``dqs`` with a segment's own output edge is the next step.
 - **Master sessions dominate the ms bench's CPU.** Codes now change through ``alter`` on the code sources with no ``reset``, and a session runs every code it is given, but a run still takes 370 to 1,180 CPU s, because a pair move starts a new session of about 96 s of parsing plus 60 to 90 s a code, and every fast session needs the rerun without bypass.
 - **The detector's hysteresis came from its slave latch.** Walking d later, pd turned from 1 to 0 at +1.35 ps, and walking back it returned to 1 only at -3.0 ps, a band of 4.4 ps at tt, 9.2 ps at slow and 3.7 ps at fast, alike at 800 and 533 MHz (scratch detector walk in 0.5 ps steps, schematic). The slave's input TG opened onto mb at the sampling edge while the master was still regenerating, and the slave node still held the previous decision. At a d skew of +0.24 ps (tt, 800 MHz), m at the edge was 0.43 or 0.41 V whatever the previous decision, but 40 ps later mb was 1.07 V with the slave high and 0.56 V with it low, and the master resolved to the previous decision each time. The slave now reads the master through its own minimum inverter on mb (Xmp10/Xmn10), and qn is taken from s, so the flop still inverts. An inverter on m also removed the band, but its gate load moved the offset by -5.3 ps at tt and the guard by 12 ps. With the inverter on mb the offset moved -0.6 ps at tt and the guard -3.1 ps at fast, and ddum3 (2/1 to 1.5/0.75 um) and the guard's Xmng (0.6 to 0.8 um) restore them. The band is now below the walk step at every corner and both rates (0.26 ps at tt, 0.31 ps at slow, 0.15 ps at fast in 0.25 ps walks at 800 MHz). The offset is -0.1 ps at tt, -4.7 ps at slow and +1.6 ps at fast, and the guard threshold is -14.5 ps at fast against -14.6 ps before. pd_q sits at a rail at every hold point across the 0.25 ps walks. The loop bench's fit now gives a hysteresis of -0.12 ps at tt and -1.5 ps at slow, within its 1.5 ps walk step, and the settling run settles on two codes at tt, 800 MHz ((0, 20) and (0, 19), 150 cycles) and at slow, 533 MHz ((1, 23) and (1, 22)), where the loop now locks (loop bench, tt and slow, schematic).

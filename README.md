@@ -104,7 +104,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with `read_slang` and OpenSTA (`sta`) for the controller's power estimate, and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`, which both make commands install).
 
-The table above comes from the clean-clone CI run of f3911f8 on this machine (8 cores), which took 93.9 minutes (5,634 s) and ended SIGNOFF OPEN. Every bench but power ended within 70 minutes, and those runs printed 408 CPU minutes (loop 161, ms 130, line 44, ripple 34, model 24, strobe 15). The power bench started 54 minutes into the run, and its operating point held it until its 40-minute time-out. The CI run of aeb326f took 64.1 minutes here for 163 CPU minutes (loop 76, ms 44, line 18, ripple 10, model 8, strobe 6). The benches that this version leaves alone (line, ripple, model and strobe) took 2.4 to 3.4 times their CPU of that run, so this machine ran two to three times slower. The ms bench took 3.0 times, because its guard run now simulates the whole master (design notes, detector and range guard). Earlier versions took 39 to 55 minutes on faster machines of the same kind and 93.5 to 106 minutes on slower ones, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
+The table above comes from the clean-clone CI run of f3911f8 on this machine (8 cores), which took 93.9 minutes (5,634 s) and ended SIGNOFF OPEN. Every bench but power ended within 70 minutes, and those runs printed 408 CPU minutes (loop 161, ms 130, line 44, ripple 34, model 24, strobe 15). The power bench started 54 minutes into the run, and its operating point held it until its 40-minute time-out. The CI run of aeb326f took 64.1 minutes here for 163 CPU minutes (loop 76, ms 44, line 18, ripple 10, model 8, strobe 6). The benches that this version leaves alone (line, ripple, model and strobe) took 2.4 to 3.4 times their CPU of that run, so this machine ran two to three times slower. The ms bench took 3.0 times, within the same range, although its guard run now simulates the whole master, which costs about 130 to 200 CPU s more a run in `signoff sim` runs (design notes, detector and range guard). Earlier versions took 39 to 55 minutes on faster machines of the same kind and 93.5 to 106 minutes on slower ones, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
 
 ## Layout of the repository
 

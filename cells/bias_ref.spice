@@ -1,9 +1,17 @@
 .subckt bias_ref en iref0 iref1 iref2 iref3 iref4 vdd vss
-* R1 carries V1 = Vsg(xph) - Vsg(xpl), a high-Vt against a low-Vt pfet, and the
-* output is V1/R1 less the currents of R2 and R3 from b. The low-Vt threshold moves
-* about three times as far over the corners, so the output falls on slow silicon.
-* R2 ends on an nfet diode, whose Vgs rises at ss and takes back part of that
-* fall, so hot fast over hot slow stays near 1.71. R2 and R3 set -2.4 %/% of supply.
+* R1 carries V1 = Vsg(xph) - Vsg(xpl), a wide high-Vt pfet in weak inversion
+* against a narrow low-Vt pfet in strong inversion, and the output is V1/R1 plus
+* the top-up through xp4 and R4. xpl's overdrive takes most of the threshold
+* difference, so V1 is only 55 to 90 mV and falls as the current rises: low
+* resistors give 5 to 9% more current than high ones. The threshold difference is
+* smaller on slow silicon, which carries about 0.83 of the typical current at
+* equal supply, and fast silicon about 1.2 times, resistors included.
+* The fine range is R over the coarse step, and R goes as V/I, so the fine range
+* needs the least current at 1.71 V, while F needs the most on a hot typical die
+* at 1.8 V. The core alone holds the current nearly flat against the supply. The
+* top-up conducts once vdd passes xp4's Vsg plus nd's Vgs: it adds 1.2 to 2.7 uA
+* from 1.71 to 1.89 V at 125 C and under 0.3 uA at -40 C, so the output rises by
+* about 1.8 %/% of supply hot and 0.5 %/% cold.
 
 * ENABLE
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -11,16 +19,16 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xaoff a en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoff pm en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdoff nd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsr3 r3 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.1% of R3
-xsd sd en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs4 s4 enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 2 mV at the top-up current
 
 * THRESHOLD DIFFERENCE
 xph a a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=14.65 l=2 m=5 ad=4.249 as=4.249 pd=29.88 ps=29.88 ; weak inversion, a stays above 0.44 V at ss, 1.71 V, -40 C
-xpl nd a b b sky130_fd_pr__pfet_01v8_lvt w=7.81 l=2 ad=2.265 as=2.265 pd=16.2 ps=16.2 ; denser than xph, so V1 falls as the current rises and the resistor spread is 1.12
-xr1 vdd b vss sky130_fd_pr__res_high_po w=1.41 l=25.75 ; R1
-xr2 b rd vss sky130_fd_pr__res_high_po w=1.41 l=127.9 ; R2, 70% of the supply term
-xr3 b r3 vss sky130_fd_pr__res_high_po w=1.41 l=298.3 ; R3
-xd rd rd sd vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; near weak inversion, its Vgs follows the resistors little
+xpl nd a b b sky130_fd_pr__pfet_01v8_lvt w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; strong inversion, so V1 falls as the current rises
+xr1 vdd b vss sky130_fd_pr__res_high_po w=1.41 l=30.49 ; R1, sets the current
+
+* SUPPLY TOP-UP
+xp4 x4 x4 s4 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; its Vsg sets where the top-up starts
+xr4 x4 nd vss sky130_fd_pr__res_high_po w=1.41 l=150 ; R4, sets the slope above the knee
 
 * MIRRORS
 xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

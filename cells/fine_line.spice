@@ -41,8 +41,8 @@ cw_y y vss 1f
 .subckt fine_line in out lck iref f0 f1 f2 f3 f4 vdd vss
 
 * REFERENCE
-* iref (11.5 uA at typical) into ten units gives 1.15 uA an nfet unit, and vrp
-* carries twice iref into ten pfet units, 2.3 uA each. Only the nfet units, which
+* iref (10.3 uA at typical) into ten units gives 1.03 uA an nfet unit, and vrp
+* carries twice iref into ten pfet units, 2.1 uA each. Only the nfet units, which
 * feed vbp, run at half current. The pfet units stay at full current, because
 * with the nfet diode halved too the nfet source mirror raised the largest fine
 * step in slow mismatch samples to 8.7 ps.
@@ -51,7 +51,7 @@ xmrx vrp iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=20 ad=0.1218 as=0.121
 xmrp vrp vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIXED UNITS
-* 34 units against 31 binary ones keep R near 1.3 coarse steps at slow, so the
+* 34 units against 31 binary ones keep R at 1.4 to 1.6 coarse steps at slow, so the
 * f = 0 step stays under 8 ps with mismatch in the starved sources. The fixed
 * units stay at the unit length, because shorter ones moved the balance of R
 * between the edges with the corner.
@@ -77,8 +77,10 @@ cw_vbp vbp vss 3f ; 30 um to the stage
 cw_vbn vbn vss 3f
 
 * SUPPLY TERM AT THE DIODES
-* The reference lowers the current as vdd rises, but its mirrors pass little of
-* that at 20 MHz. Above about 2 MHz the diodes' wells stop following their rails:
+* The reference's current rises slightly with vdd at DC, which the fine range
+* needs at 1.71 V, and its mirrors pass little of a 20 MHz change. The ripple
+* needs the starved current to fall as vdd rises, so the term for it acts here,
+* after the mirrors. Above about 2 MHz the diodes' wells stop following their rails:
 * the nwell is held to vss and the pwell lifted with vdd, so each diode's threshold
 * falls as vdd rises, vbp rises by more than vdd and vbn falls. Each well is at its
 * rail at DC, so the DC current, its supply coefficient and the settling are kept.
@@ -89,7 +91,7 @@ xrpw pwell vss vss sky130_fd_pr__res_high_po w=0.35 l=400
 xcpw vdd pwell sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 cw_pwell vdd pwell 20f ; pwell to deep nwell, about 8 x 6 um
 
-* The body term gives 70% of the reference's DC coefficient at slow and 50 to 70%
+* The body term gives about 70% of the 20 MHz coefficient at slow and 50 to 70%
 * at fast. Two small transconductors give the rest. xmap sources current into vbp
 * from a gate held at its DC point, so the diode carries less as vdd rises. xman
 * sinks current from vbn with its gate coupled to vdd. Each copies a diode fed by

@@ -38,7 +38,7 @@ First review
    * - DR5
      - The CMOS supply sensitivity was taken as -0.8 %/% instead of -1.4 to -2.6 %/%, so ripple jitter reached 22 to 27 ps.
      - Serious
-     - Supply-compensated segment: the bias current has a designed negative supply coefficient.
+     - Supply-compensated segment: the starved current falls as vdd rises at the ripple's frequency (DR64); at DC the reference serves the fine range (DR69).
      - ``line.vdd_sens_pct_per_pct`` at every corner. ``ripple_jitter`` (ripple bench) is pending.
    * - DR6
      - At 800 MHz the watchdog's toggle and ``clk_reg`` were both 100 MHz, so a false ``ref_lost`` came with p = 1/64, and the toggle sat in the domain it reset.
@@ -281,7 +281,7 @@ The first loop was read as built: its netlists, benches, model and RTL, the wave
    * - DR40
      - A subtraction ratio of 0.3 or less leaves -0.3 to -1.0 %/% of supply coefficient, so ripple jitter at 533 MHz slow reaches about 21 ps with dither.
      - Serious
-     - The subtraction is kept (α-equivalent 0.74), with a supply coefficient of -2.61 / -2.29 / -2.71 %/% at tt / slow / fast. The compensation falls off above about 1 MHz, so the ripple estimate at 20 MHz is 19 to 25 ps (design notes).
+     - Superseded: the compensation acts at the fine line's bias diodes through 20 MHz (DR64), and the reference no longer subtracts (DR69).
      - ``line.bias_supply_coeff`` and ``vdd_sens_pct_per_pct`` at every corner. ``ripple_jitter`` (ripple bench, not built).
    * - DR41
      - The guard samples m2's falling edge against ``ref``'s low time, so a rise/fall split or the ``ref`` duty cycle moves its threshold: with a 10 ps split a 4 D_rise of 1,260 ps at 800 MHz went unflagged.
@@ -406,7 +406,7 @@ The power version was read as built, with the line bench run at temperatures tha
    * - DR57
      - The studied temperature fix made 80% of R1 an n+ diffusion resistor, which leaves the specification's res_high_po-referenced mirror and has no mismatch model.
      - Serious
-     - Every resistor of the new reference is res_high_po, and its process and temperature shape comes from the two pfets' threshold difference and the nfet diode. A structure test holds the cell to res_high_po.
+     - Every resistor of the new reference is res_high_po, and its process and temperature shape comes from the two pfets' threshold difference (DR69). A structure test holds the cell to res_high_po.
      - ``tests/test_bias.py`` (resistor flavours, with a diffusion case that must fail). ``fine_range``, ``fine_step_positive_corners`` and ``lock_pair_hot``.
    * - DR58
      - The supply compensation stopped below the ripple frequency, with an estimate of 19 to 25 ps of ripple jitter and no ripple bench to shape the new reference.
@@ -458,3 +458,8 @@ The power version was read as built, with the line bench run at temperatures tha
      - Serious
      - ``guard_q`` also needs pd reading the master late.
      - ``guard_refusal`` and ``guard_refusal_hot`` (ms bench).
+   * - DR69
+     - Typical die at 1.71 V, 125 C: fine range 1.07, fast 0.87; the reference's negative supply coefficient raised the current as the supply fell.
+     - Serious
+     - Reference flat with supply, top-up above 1.75 V.
+     - ``fine_range_low_supply``.

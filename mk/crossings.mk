@@ -18,3 +18,18 @@ build/crossings/%/spec/table.md:
 	-signoff sim mk/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1; echo "exit = $$?" >> build/crossings/$*.log
 	@test -f $@ || { mkdir -p $(dir $@); echo "no table: see build/crossings/$*.log" > $@; }
+
+# SUPPLY GRID
+# The line bench at every crossing of 1.71, 1.8 and 1.89 V with -40, 25 and 125 C on typical, slow and fast
+# transistors, each with its corner's resistors and capacitors, outside CI; doc/supply_grid.md is written
+# from the runs' logs. The bench's other rows run at each point too, and their table stays in the run folder;
+# code_window_hot names 800 MHz, so each point also runs once under that name, which doubles the time.
+.PHONY: supply-grid
+
+supply-grid:
+	rm -rf build/supply_grid
+	mkdir -p build
+	-signoff sim signoff/sabrik.toml line --corner tt,slow,fast --samples 0 --at vdd=1.71,1.8,1.89 \
+	  --at temp=-40,25,125 -j 6 --out build/supply_grid > build/supply_grid.log 2>&1; \
+	  echo "exit = $$?" >> build/supply_grid.log
+	$(PYTHON) doc/supply_grid.py build/supply_grid

@@ -95,6 +95,8 @@ Two directions were studied on scratch decks of the reference alone into five fi
 
 ### Bias reference over temperature: threshold difference against the supply term
 
+This section describes the cell as it was built for temperature. Its supply term (R2, R3 and the nfet diode) was taken out for the fine range at 1.71 V (next section).
+
 The reference is now built on a threshold difference of two pfets. A high-Vt pfet diode (`xph`, 73/2 um in five fingers, weak inversion) sets `a` one gate voltage below the supply. A low-Vt pfet (`xpl`, 7.8/2 um, its well tied to its source) follows from `a` to `b`, and R1 from the supply to `b` carries V1 = Vsg(xph) - Vsg(xpl), about 0.35 V at tt. Two resistors leave `b`, R3 to ground and R2 to an nfet diode (10/1 um). The output is the current of `xpl`, which is V1/R1 less the currents of R2 and R3, mirrored once in nfets and once in low-Vt pfets. All three resistors are res_high_po.
 
 - The low-Vt pfet's threshold moves about three times as far as the high-Vt one's over the corners (+71 against +25 mV at ss, 125 C), so V1 and the output fall on slow silicon. The old sum of gate voltages had this dependence the wrong way round.
@@ -185,7 +187,70 @@ Currents are in uA at -40 / 25 / 125 C. The projected worst slow step is 8.47 ps
 - **A stack of three nfet diodes on a fourth leg from `b`** was tried to subtract more at the fast corner's high supply only. With `xph` narrowed to 40/2 um to hold the temperature slope it gave 12.58 / 11.51 / 10.38 at tt, 9.19 / 8.50 / 7.87 at slow, 16.32 / 14.84 / 13.12 at fast and 10.69 / 9.78 / 9.00 at slow with low resistors (scratch). Fast over typical at 125 C fell only from 1.29 to 1.26, the slow low-R current rose to 9.0 uA, where the low-R range would be near 1.16, and a typical die held to the fast bound gains 0.2 uA, about 1 ps of F. It was dropped.
 - The DAC's fixed-unit count stays at 34. With 33 the fast range would rise by 4.6%, but the slow f = 0 step would rise by 6% and F by about 1 ps, and the slow step is the tighter limit.
 
+### Bias reference over supply: the fine range at 1.71 V
+
+The cell of the section above ran the fine range below 1.2 coarse steps at the supply's low end when hot. The line bench at 1.71 V and 125 C (`signoff sim signoff/sabrik.toml line --corner tt,fast --samples 0 --at vdd=1.71 --at temp=125`, schematic, the row `fine_range_low_supply`) read 1.066 on a typical die (11.25 uA, R 63.9 / 61.2 ps, tc 57.4 ps, F 301.3 / 302.9 ps) and 0.875 at fast with low resistors (R 50.1 / 42.6 ps, tc 48.7 ps). The `fine_range` row runs each corner only at its own supply, so neither point had been run.
+
+**Cause.** The reference's supply coefficient (-1.9 to -2.8 %/%) raised the current by about 12% as the supply fell by 5%. R goes as V/I and fell 12 to 13%, while the coarse step, plain CMOS, grew 5%. The coefficient had been set for the ripple, but at 20 MHz the supply term at the bias diodes carries the compensation (section below), and the DC coefficient only moved the fine range with the supply.
+
+**What the fine line needs.** A scratch copy of the line bench's path deck with an ideal current in place of the reference (6, 9 and 13 uA at tt, ss and ff, 1.71, 1.8 and 1.89 V, -40, 25 and 125 C) gives the fine range and F against the current. Interpolated in log-log, the fine range reaches 1.2 at 125 C at 9.9 uA on a typical die at 1.71 V, 10.9 uA on fast silicon at 1.71 V and 8.6 uA on slow silicon at 1.71 V, with either resistor corner, since the ideal current does not see them. F of a hot typical die at 1.8 V stays near 300 ps, where `code_window_hot` read +6.0 ps, only above about 9.5 uA. The interpolation read the old reference's fine range within 2% of the line bench at the points inside the map (1.05 against 1.066 at tt, 1.71 V, 125 C; 1.21 against 1.212 at fast, 1.89 V, 125 C) and 4% high outside it (0.91 against 0.875 at 15.4 uA). A reference whose current rises with the supply, falls on both slow and fast silicon against the typical die by less than the threshold difference alone gives, and changes little with the resistors meets all three.
+
+**A typical die at 1.71 V and 125 C loses its 800 MHz lock pair.** On the ideal-current map its fine range is 1.2 at 9.9 uA, where F is about 312 ps, the quarter period at 800 MHz. Fast silicon carries about 1.2 times the typical current in every form of this reference tried below, and at 1.71 V, 125 C it holds 1.2 only up to 10.9 uA, so the typical die gets 9.0 uA there and F is 319.1 ps (line bench). Its code window at 800 MHz was already -7.8 ps with the old cell. No row names that crossing; the fine range is the specification's row at every corner, so it is kept.
+
+#### Attempts
+
+Each attempt was tuned by R1's length so that a typical die at 1.71 V, 125 C carries 9.3 or 9.0 uA, its currents taken from operating points of bias_ref alone into five reference diodes at the 30 points, and its fine range and F projected from the ideal-current map (scratch). "Worst" is the lowest projected fine range over the 27 crossings and slow with low resistors at 1.71 V.
+
+| Attempt | Change from the previous cell | Supply coeff. at tt, -40 / 25 / 125 C (%/%) | ss / tt, ff / tt at 1.8 V, 125 C | Low R over high R at slow | Worst (where) | F at tt, 1.8 V, 125 C (ps) |
+|---|---|---|---|---|---|---|
+| A | R2, R3 and the nfet diode removed, 9.3 uA | +0.2 / +0.2 / +0.1 | 0.80, 1.25 | 1.25 | 1.10 (slow, low R) | 301.6 |
+| B | as A, `xpl` 3/2, 2.5/2 and 2/2 um | +0.2 | 0.81, 1.21 | 1.13, 1.09, 1.04 | 1.175, 1.177, 1.147 (fast, 1.71 V, 125 C; the last slow, low R, -40 C) | 302 |
+| C | as B at 3/2 um, R2 to the nfet diode kept (150 and 300 um) | -0.6, -0.4 | 0.78 to 0.79, 1.23 to 1.24 | 1.06 to 1.07 | 1.156 to 1.161 | 304.0 to 304.7 |
+| D | as B at 3/2 um, `xph` a standard pfet | +0.2 | 0.76, 1.27 | 1.08 | 1.128 (fast, 1.71 V, 125 C) | 301.7 |
+| E | as B at 3/2 um, R4 from vdd into `nd` (1,000 and 2,000 um) | +0.9, +0.6 | 0.83 to 0.85, 1.20 to 1.21 | 1.26, 1.21 | 1.02, 1.09 (slow, low R) | 298.6, 299.9 |
+| F | as B at 1.6 to 2/2 um, R4 from vdd through a low-Vt nfet diode into `nd`, 9.0 uA | +0.8 to +1.1 at every temperature | 0.82 to 0.83, 1.21 | 1.13 to 1.17 | 1.18 to 1.20 | 300.3 to 301.5 |
+| G (kept) | as B at 1.8/2 um, R4 into `nd` from a standard pfet diode, 9.0 uA | +0.5 / +1.3 / +1.8 | 0.83, 1.19 | 1.05 | 1.21 (fast, 1.71 V, 125 C) | 297.3 |
+
+- **A: without the subtraction the resistor spread came back.** The core alone follows the resistor nearly as 1/R at its old density (1.25 from low to high at slow), so slow with low resistors ran out first.
+- **B: a narrower `xpl` flattened the resistor spread but not fast against typical.** In strong inversion its overdrive takes most of the threshold difference, so V1 falls with the current. Fast silicon stayed at 1.21 times typical at 125 C, and with the typical die at 9.3 uA the fast die carried 11.2 uA, above the 10.9 uA that its fine range allows at 1.71 V.
+- **C and D made fast worse.** R2's diode brought the negative coefficient back, and a standard-Vt `xph` widened the threshold difference's process spread.
+- **E: a plain supply resistor into the mirror diode carried too much of the current.** For +1 %/% it needs about two thirds of the output, which then follows 1/R.
+- **F: a linear supply branch holds +1 %/% at every temperature, but its resistor spread costs slow with low resistors**, and with the typical die at 9.0 uA at 1.71 V it carries only 9.5 uA at 1.8 V, 125 C, where F reads about 301 ps.
+- **G: the top-up through a pfet diode rises more steeply with the supply than a resistor alone.** At 125 C it adds 1.25 uA at 1.71 V and 1.91 uA at 1.8 V, where F needs it, and at -40 C under 0.3 uA, where F has room. Its share of the output is small, so the resistor spread stays at 1.05.
+- **A narrower pfet source in the starved stage (3.8 and 3.6 um against 4.1 um)** raised R on the falling edge, the shorter one at tt and fast when hot, by 7 and 12% at 9 uA (ideal current, scratch). It also lengthened F on the falling edge at tt, 1.8 V, 125 C by 7.8 and 13.8 ps, which would take back more current than the fine range gains, so the stage is unchanged.
+
+#### The kept cell
+
+`xpl` is 1.8/2 um, R1 30.49 um, and the top-up is a standard pfet diode of 2/2 um behind a 4/0.15 um enable switch, with R4 150 um into `nd`. R2, R3, the nfet diode and their switches are gone. V1 is 55 to 90 mV. The top-up carries under 0.3 uA at -40 C and 1.2 to 2.7 uA at 125 C from 1.71 to 1.89 V (scratch operating points). `a` stays at 0.447 V at ss, 1.71 V, -40 C.
+
+Line bench on the kept cell (`make supply-grid`, which runs `signoff sim signoff/sabrik.toml line --corner tt,slow,fast --samples 0 --at vdd=1.71,1.8,1.89 --at temp=-40,25,125`, schematic). The first nine rows are the corners at their own supplies, the last two the row `fine_range_low_supply`:
+
+| Corner | Supply (V) | T (C) | I (uA) | Range (coarse) | Range low R | Step min / max (ps) | F rise / fall (ps) | tc rise / fall (ps) | R rise / fall (ps) | Split (ps) | Reference supply coeff. (%/%) | Starved coeff. at 20 MHz, p / n (%/%) | Start-up (ns) | Window at 800 MHz (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | -40 | 11.97 | 1.563 |  | 1.25 / 5.24 | 281.0 / 270.7 | 48.79 / 48.80 | 76.3 / 89.7 | 15.38 | +0.42 | -2.29 / -2.26 | 143 | +17.7 |
+| tt | 1.8 | 25 | 10.28 | 1.590 |  | 1.33 / 4.75 | 288.3 / 285.4 | 50.27 / 50.69 | 80.9 / 80.6 | 7.05 | +1.31 | -2.36 / -2.19 | 165 | +8.9 |
+| tt | 1.8 | 125 | 9.90 | 1.305 |  | 1.22 / 4.57 | 290.7 / 297.9 | 53.17 / 53.89 | 76.9 / 70.3 | 8.90 | +1.86 | -2.17 / -1.92 | 183 | +3.4 |
+| slow | 1.71 | -40 | 9.37 | 1.531 | 1.426 | 1.58 / 7.24 | 401.8 / 349.6 | 63.54 / 62.87 | 97.3 / 120.3 | 61.37 | +0.25 | -2.25 / -2.58 | 168 | -142.2 |
+| slow | 1.71 | 25 | 7.77 | 1.596 | 1.507 | 1.73 / 6.46 | 399.5 / 372.5 | 64.37 / 64.38 | 102.7 / 112.2 | 32.17 | +0.81 | -2.50 / -2.48 | 196 | -162.7 |
+| slow | 1.71 | 125 | 7.39 | 1.403 | 1.339 | 1.56 / 5.57 | 386.8 / 384.3 | 66.51 / 67.00 | 94.4 / 94.0 | 5.14 | +1.86 | -2.40 / -2.17 | 215 | -156.3 |
+| fast | 1.89 | -40 | 15.11 | 1.648 |  | 1.04 / 3.67 | 205.2 / 210.7 | 38.20 / 38.54 | 63.5 / 64.2 | 4.09 | +0.94 | -2.21 / -1.97 | 125 | +154.4 |
+| fast | 1.89 | 25 | 13.42 | 1.445 |  | 1.06 / 3.82 | 215.7 / 221.4 | 39.94 / 40.48 | 66.5 / 58.5 | 5.43 | +1.58 | -2.14 / -1.89 | 143 | +142.2 |
+| fast | 1.89 | 125 | 12.89 | 1.214 |  | 0.93 / 3.85 | 225.7 / 235.5 | 43.05 / 43.87 | 65.4 / 53.3 | 12.30 | +1.84 | -1.91 / -1.65 | 161 | +123.8 |
+| tt | 1.71 | 125 | 9.04 | 1.310 |  | 1.30 / 4.80 | 316.2 / 319.1 | 56.77 / 57.39 | 80.7 / 75.2 | 4.85 | +1.68 | -2.11 / -1.92 | 195 | -33.6 |
+| fast | 1.71 | 125 | 10.85 | 1.224 |  | 1.04 / 4.21 | 259.6 / 264.6 | 48.10 / 48.75 | 71.3 / 59.7 | 8.94 | +1.56 | -1.79 / -1.64 | 180 | +55.3 |
+
+- The fine range holds at all 27 crossings of supply and temperature with typical, slow and fast transistors (doc/supply_grid.md), at least 1.214 coarse steps (fast, 1.89 V, 125 C). Slow with low resistors reads 1.339 at 125 C, against 1.228 before.
+- Against the old cell, the typical die at 1.71 V, 125 C went from 1.066 to 1.310 and fast from 0.875 to 1.224. At the corners' own supplies the fine range moved from 1.280 to 1.305 at tt, 125 C, from 1.373 to 1.403 at slow, 125 C and from 1.212 to 1.214 at fast, 125 C.
+- F on a typical die at 1.8 V is 288.3 / 285.4 ps at 25 C (281.1 / 276.9 before) and 290.7 / 297.9 ps at 125 C (289.1 / 295.9). The code window at 800 MHz reads +3.4 ps at 125 C (`code_window_hot`, +6.0 before) and +8.9 ps at 25 C (`code_window`, 22.97).
+- The reference's own DC coefficient is now +0.3 to +1.9 %/% (+0.4 / +1.3 / +1.9 on a typical die at -40 / 25 / 125 C), while at 20 MHz the starved current's coefficient is -1.65 to -2.58 %/% at the nine corner points (-1.1 to -3.8 before), so the diodes' term, not the reference, sets it. The ripple bench reads 18.88 ps at slow and 16.67 ps at tt (`signoff sim signoff/sabrik.toml ripple --corner slow,tt`, 533 MHz, schematic, before the enable switch of the top-up was widened from 1 to 4 um, which moves the current by 0.3%), against 19.03 and 17.12.
+- Between the loop's tracking and the wells' corner near 2 MHz the segment is no longer compensated, since the reference now moves the current the other way at DC; the specification's ripple row is at 20 MHz, and slower supply changes move master and slave alike, which the loop tracks.
+- In 16 slow mismatch samples the largest fine step is 8.52 ps (sample 9) and 8.30 ps (sample 13), the other fourteen 5.25 to 7.11 ps, and the smallest step 0.88 ps (`signoff sim signoff/sabrik.toml line --corner slow --samples 16`), so `fine_step_max` stays a regression on yet another draw.
+- Start-up from a zero seed and from a 10 ns ramp takes at most 215 ns (slow, 125 C), within the controller's 260 ns bias wait.
+- The ms bench at tt, 800 MHz, 125 C (`signoff sim signoff/sabrik.toml ms --corner tt --samples 0 --at fclk=800e6 --at temp=125`, schematic, before the switch was widened) finds the pair at coarse 0, fine 25 and 24, spare 0 (`lock_pair_hot`), with no wrong guard read (`guard_refusal_hot`) and a slave error of 17.6 ps. At tt, 25 C the pairs are (3, 19/18) at 533 MHz and (0, 22/21) at 800 MHz, with slave errors of 14.8 and 17.2 ps. The strobe bench at tt, 800 MHz reads a 46.2% shortest pulse and a 10.0 ps edge error.
+
 ### Supply term at the bias diodes
+
+The figures in this section were taken with the reference before its supply redesign (previous section), which gave the starved current a negative DC coefficient.
 
 The reference gives the starved current a negative supply coefficient at DC, but the DAC's reference mirrors pass little of it at 20 MHz. At the ripple frequency the starved current was therefore flat or slightly positive (+0.13 to +0.40 %/%). A term now acts after the mirrors, at the `vbp` and `vbn` diodes, and lowers the starved current as vdd rises from a few MHz to beyond 50 MHz. It has two parts.
 

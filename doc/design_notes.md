@@ -246,6 +246,7 @@ Line bench on the kept cell (`make supply-grid`, which runs `signoff sim signoff
 - Between the loop's tracking and the wells' corner near 2 MHz the segment is no longer compensated, since the reference now moves the current the other way at DC; the specification's ripple row is at 20 MHz, and slower supply changes move master and slave alike, which the loop tracks.
 - In 16 slow mismatch samples the largest fine step is 8.52 ps (sample 9) and 8.30 ps (sample 13), the other fourteen 5.25 to 7.11 ps, and the smallest step 0.88 ps (`signoff sim signoff/sabrik.toml line --corner slow --samples 16`), so `fine_step_max` stays a regression on yet another draw.
 - Start-up from a zero seed and from a 10 ns ramp takes at most 215 ns (slow, 125 C), within the controller's 260 ns bias wait.
+- **`slave_delay` is missed again on the new draw.** The cell's devices changed in number, which moves the fixed-seed mismatch draw of every later device, as each change of this cell has (Mismatch samples of the slave). In the clean-clone CI run of 890e31e the tt samples read 27.4, 23.3, 21.8, 4.5, 30.9 and 22.7 ps at 533 MHz and 26.9, 22.3, 20.7, 3.2 and 30.0 ps at 800 MHz (samples 1 to 5), four of them over 25 ps, against 23.6 ps at worst before. The nominal runs read 14.9 and 17.1 ps. Samples 1 and 5 miss on the rising edge at 533 MHz (-27.4 and -30.9 ps), so the miss is again the split that mismatch in the slave's starved stage puts between its edges, and the row stands in `signoff/pending` as a regression for the same matching work as `fine_step_max`.
 - The ms bench at tt, 800 MHz, 125 C (`signoff sim signoff/sabrik.toml ms --corner tt --samples 0 --at fclk=800e6 --at temp=125`, schematic, before the switch was widened) finds the pair at coarse 0, fine 25 and 24, spare 0 (`lock_pair_hot`), with no wrong guard read (`guard_refusal_hot`) and a slave error of 17.6 ps. At tt, 25 C the pairs are (3, 19/18) at 533 MHz and (0, 22/21) at 800 MHz, with slave errors of 14.8 and 17.2 ps. The strobe bench at tt, 800 MHz reads a 46.2% shortest pulse and a 10.0 ps edge error.
 
 ### Supply term at the bias diodes

@@ -32,22 +32,22 @@ Every row of the specification is listed with its limit and the worst figure of 
 | Row | Limit | Worst figure | Where | Status | Bench | From |
 |---|---|---|---|---|---|---|
 | lock_tt | ≥ 1 1 = locked | 1 1 = locked | tt fclk=533333000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
-| lock_corners | ≥ 1 1 = locked | 0 1 = locked | slow fclk=800000000.0 | unmet, pending | `loop` | model (settling run) and schematic (ten-cycle run) |
-| model_settle | ≤ 20 % | 11.92 % | tt fclk=800000000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
-| model_pair | ≥ 1 1 = same | 0 1 = same | fast fclk=533333000.0 | unmet, pending | `loop` | model (settling run) and schematic (ten-cycle run) |
+| lock_corners | ≥ 1 1 = locked | 0 1 = locked | slow fclk=800000000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
+| model_settle | ≤ 20 % | 11.92 % | tt fclk=800000000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
+| model_pair | ≥ 1 1 = same | 0 1 = same | fast fclk=533333000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
 | range_spare | ≥ 1 codes | -2 codes | slow fclk=800000000.0 | unmet, pending | `ms` | schematic |
 | lock_pair_hot | ≥ 0 codes | 0 codes | tt fclk=800000000.0 temp=125 | met | `ms` | schematic |
-| fine_step_positive | ≥ 0.1 ps | 0.9196 ps | slow sample 5 | met | `line` | schematic |
-| fine_step_max | ≤ 8 ps | 8.748 ps | slow sample 12 | unmet, pending | `line` | schematic |
-| fine_step_positive_corners | ≥ 0.1 ps | 0.9289 ps | fast temp=-40 | met | `line` | schematic |
-| fine_range | ≥ 1.2 coarse steps | 1.212 coarse steps | fast temp=125 | met | `line` | schematic |
-| slave_delay | ≤ 25 ps | 23.59 ps | tt fclk=800000000.0 sample 3 | met | `ms` | schematic |
-| slave_delay_corners | ≤ 25 ps | 20.28 ps | slow fclk=533333000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `ms` | schematic |
-| strobe_no_runt | ≥ 40 % of period | 45.04 % of period | slow fclk=800000000.0 | met | `strobe` | schematic |
-| ripple_jitter | ≤ 25 ps | 19.03 ps | slow fclk=533333000.0 | met | `ripple` | schematic |
+| fine_step_positive | ≥ 0.1 ps | 0.8832 ps | slow sample 14 | met | `line` | schematic |
+| fine_step_max | ≤ 8 ps | 8.515 ps | slow sample 9 | unmet, pending | `line` | schematic |
+| fine_step_positive_corners | ≥ 0.1 ps | 0.9349 ps | fast temp=125 | met | `line` | schematic |
+| fine_range | ≥ 1.2 coarse steps | 1.214 coarse steps | fast temp=125 | met | `line` | schematic |
+| slave_delay | ≤ 25 ps | 30.86 ps | tt fclk=533333000.0 sample 5 | unmet, pending | `ms` | schematic |
+| slave_delay_corners | ≤ 25 ps | 19.61 ps | slow fclk=533333000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `ms` | schematic |
+| strobe_no_runt | ≥ 40 % of period | 44.97 % of period | slow fclk=800000000.0 | met | `strobe` | schematic |
+| ripple_jitter | ≤ 25 ps | 18.85 ps | slow fclk=533333000.0 | met | `ripple` | schematic |
 | power | ≤ 10 mW | no figure |  | bench failed, pending | `power` | schematic |
 | lock_time | ≤ 1024 cycles | 1100 cycles | slow fclk=800000000.0 | unmet, pending | `model` | model |
-| refloss_flag | ≤ 200 ns | 86.98 ns | slow fclk=533333000.0 | met | `model` | model |
+| refloss_flag | ≤ 200 ns | 87.01 ns | fast fclk=533333000.0 | met | `model` | model |
 | refloss_park | ≥ 1 1 = parked low | 1 1 = parked low | fast fclk=533333000.0 | met | `model` | model |
 | relock_time | ≤ 1024 cycles | 1100 cycles | slow fclk=800000000.0 | unmet, pending | `model` | model |
 | rtl_bench | ≤ 0 checks failed | 0 checks failed | tt | met | `rtl` | RTL |
@@ -58,18 +58,19 @@ Every row of the specification is listed with its limit and the worst figure of 
 | flow_slack_fast | ≥ 0 ns | no figure |  | bench not built, pending | `flow` | routed netlist |
 | rj_estimate | ≤ 2 ps rms | no figure |  | bench not built (stretch) | `rj` | estimate |
 | vt_shift_lock | ≥ 1 1 = locked | no figure |  | bench not built (stretch) | `vtshift` | schematic |
-| fine_range_low_res | ≥ 1.2 coarse steps | 1.221 coarse steps | slow | met | `line` | schematic |
-| edge_split | ≤ 10 ps | 61.54 ps | slow temp=-40 | unmet, pending | `line` | schematic |
+| fine_range_low_res | ≥ 1.2 coarse steps | 1.339 coarse steps | slow | met | `line` | schematic |
+| fine_range_low_supply | ≥ 1.2 coarse steps | 1.224 coarse steps | fast temp=125 vdd=1.71 | met | `line` | schematic |
+| edge_split | ≤ 10 ps | 61.37 ps | slow temp=-40 | unmet, pending | `line` | schematic |
 | guard_refusal | ≤ 0 wrong reads | 0 wrong reads | tt fclk=800000000.0 | met | `ms` | schematic |
 | guard_refusal_hot | ≤ 0 wrong reads | 0 wrong reads | tt fclk=800000000.0 temp=125 | met | `ms` | schematic |
-| false_lock | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
+| false_lock | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
 | false_lock_model | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `model` | model |
-| strobe_edge_delay | ≤ 25 ps | 15.26 ps | slow fclk=800000000.0 | met | `strobe` | schematic |
-| code_window | ≥ 0 ps | 22.97 ps | tt | met | `line` | schematic |
-| code_window_hot | ≥ 0 ps | 6.017 ps | tt fclk=800000000.0 temp=125 | met | `line` | schematic |
+| strobe_edge_delay | ≤ 25 ps | 16.34 ps | slow fclk=800000000.0 | met | `strobe` | schematic |
+| code_window | ≥ 0 ps | 8.924 ps | tt | met | `line` | schematic |
+| code_window_hot | ≥ 0 ps | 3.431 ps | tt fclk=800000000.0 temp=125 | met | `line` | schematic |
 <!-- results: end -->
 
-The closed loop locks at the typical corner at both rates, and at every other corner and rate where the line has a lock pair (loop bench, schematic, clean-clone CI run of f3911f8). At tt, 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 15) and (3, 14) in 132 cycles, and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +8.8 ps. At tt, 800 MHz the settling run settles on (0, 17) and (0, 16) in 134 cycles, the model 16 cycles later (`model_settle` 11.9%), and the ten-cycle run decides 1 then 0 with a correction of +7.7 ps. The loop also locks at slow, 533 MHz ((1, 28)/(1, 27), 148 cycles, +6.8 ps), at fast, 533 MHz ((6, 10)/(6, 9), 164 cycles, +8.9 ps) and at fast, 800 MHz ((2, 12)/(2, 11), 150 cycles, +8.1 ps). `same_pair` is 1 at fast, 800 MHz and slow, 800 MHz, and 0 at the other four points, where the whole IP's master at the longer code of the pair stays short of the period plus the detector skew (three recorded attempts, `doc/out_of_reach/model_pair_*.md`). At slow the segment's fixed delay (384.8 / 382.1 ps) is longer than a quarter period at 800 MHz, and the range guard, whose core reads m2 high while pd reads the master late, refuses to lock, in the model and with pd and pd_guard on transistors alike (`cal_fail` = 1, `false_lock` = 0), which the segment floor's three records cover.
+The closed loop locks at the typical corner at both rates and at fast at both rates (loop bench, schematic, clean-clone CI run of 890e31e). At tt, 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 19) and (3, 18), and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +8.5 ps. At tt, 800 MHz the settling run settles on (0, 22) and (0, 21), the model within 11.9% of its settling time (`model_settle`), and the ten-cycle run decides 1 then 0 with a correction of +6.9 ps. At fast the pairs are (6, 14)/(6, 13) at 533 MHz (+8.2 ps) and (2, 16)/(2, 15) at 800 MHz (+7.4 ps). At slow, 533 MHz the settling run settles on (1, 30)/(1, 29), but the whole IP's ten-cycle run failed dynamic gmin stepping at its operating point, its retries did not finish, and the bench ran out of its 90 minutes, so `model_settle`, `false_lock`, `lock_corners` and `model_pair` have no figure there and stand in `signoff/pending` (design notes, bias reference over supply). `same_pair` is 1 at fast, 800 MHz and slow, 800 MHz, and 0 at tt and fast, 533 MHz, where the whole IP's master at the longer code of the pair stays short of the period plus the detector skew (three recorded attempts, `doc/out_of_reach/model_pair_*.md`). At slow the segment's fixed delay (386.8 / 384.3 ps) is longer than a quarter period at 800 MHz, and the range guard, whose core reads m2 high while pd reads the master late, refuses to lock, in the model and with pd and pd_guard on transistors alike (`cal_fail` = 1, `false_lock` = 0), which the segment floor's three records cover.
 
 ![Lock transient, tt, 533 MHz](doc/lock_tt_533.png)
 
@@ -79,19 +80,19 @@ The power bench gave no figure in the clean-clone CI runs of aeb326f and f3911f8
 
 ### A typical die over temperature
 
-A typical die at -40, 25 and 125 °C sits beside the slow and fast corners below (line and ripple benches, schematic, clean-clone CI run of aeb326f; the ripple jitter of the typical die at -40 and 125 °C from `signoff sim signoff/sabrik.toml ripple --corner tt --at temp=-40,125` on the same commit). F is the segment's delay at its shortest code, tc its largest coarse step and R its fine range, on the rising and falling output edges. The fine range is R in units of tc, and the split is the largest difference between a segment's rising and falling delay at k = 0 and at a mid coarse code. Ripple jitter is the slave's peak-to-peak TIE at 533 MHz under 50 mV of 20 MHz supply ripple, with the loop's code motion, from a noiseless transient.
+A typical die at -40, 25 and 125 °C sits beside the slow and fast corners below (line and ripple benches, schematic, clean-clone CI run of 06a1644; the ripple jitter of the typical die at -40 and 125 °C from `signoff sim signoff/sabrik.toml ripple --corner tt --at temp=-40,125` on 890e31e). F is the segment's delay at its shortest code, tc its largest coarse step and R its fine range, on the rising and falling output edges. The fine range is R in units of tc, and the split is the largest difference between a segment's rising and falling delay at k = 0 and at a mid coarse code. Ripple jitter is the slave's peak-to-peak TIE at 533 MHz under 50 mV of 20 MHz supply ripple, with the loop's code motion, from a noiseless transient.
 
 | Figure | tt, -40 °C | tt, 25 °C | tt, 125 °C | slow (ss, 1.71 V, 125 °C) | fast (ff, 1.89 V, -40 °C) |
 |---|---|---|---|---|---|
-| Bias current (uA) | 12.81 | 11.29 | 10.11 | 7.55 | 16.49 |
-| F, rise / fall (ps) | 276.3 / 264.3 | 280.9 / 277.2 | 289.0 / 296.2 | 384.8 / 382.1 | 199.8 / 204.5 |
+| Bias current (uA) | 11.97 | 10.28 | 9.90 | 7.40 | 15.11 |
+| F, rise / fall (ps) | 281.0 / 270.7 | 288.3 / 285.4 | 290.7 / 297.9 | 386.8 / 384.3 | 205.2 / 210.7 |
 | tc (ps) | 48.8 | 50.7 | 53.9 | 67.0 | 38.5 |
-| R, rise / fall (ps) | 71.2 / 84.1 | 73.7 / 74.3 | 75.2 / 69.0 | 92.4 / 92.2 | 58.3 / 59.6 |
-| Fine range (coarse steps) | 1.458 | 1.455 | 1.281 | 1.376 | 1.514 |
-| Split (ps) | 17.05 | 7.58 | 8.88 | 5.10 | 3.84 |
-| Ripple jitter (ps) | 18.98 | 17.12 | 15.18 | 19.03 | 14.15 |
+| R, rise / fall (ps) | 76.3 / 89.7 | 80.9 / 80.6 | 76.9 / 70.3 | 94.4 / 94.0 | 63.5 / 64.2 |
+| Fine range (coarse steps) | 1.563 | 1.590 | 1.305 | 1.403 | 1.648 |
+| Split (ps) | 15.38 | 7.05 | 8.90 | 5.14 | 4.09 |
+| Ripple jitter (ps) | 19.97 | 16.68 | 15.24 | 18.85 | 14.92 |
 
-The bias current falls by 9.1 to 11.2% from 25 to 125 °C at the three corners, so a typical die keeps a lock pair at 800 MHz at 125 °C (`lock_pair_hot`, spare 0, ms bench), the range guard accepts that line at both ends of the `ref` duty range (`guard_refusal_hot`), and its code window at 800 MHz stays open (+6.0 ps, `code_window_hot`). The split still grows in the cold, 17.1 ps on a typical die and 61.5 ps at slow, -40 °C, because the standard pfets' pull-ups hold their delay over temperature while the nfets' pull-downs slow, and `edge_split` stands in `signoff/pending` with three recorded attempts.
+The bias current falls by about 4 to 5% from 25 to 125 °C at the three corners, and it does not rise as the supply falls, so the fine range stays above 1.2 coarse steps at every crossing of 1.71 to 1.89 V and -40 to 125 °C with typical, slow and fast transistors, at least 1.214 (line bench, `make supply-grid`, [doc/supply_grid.md](doc/supply_grid.md)). A typical die at 125 °C keeps a lock pair at 800 MHz at 1.8 V (`lock_pair_hot`, spare 0, ms bench), the range guard accepts that line at both ends of the `ref` duty range (`guard_refusal_hot`), and its code window at 800 MHz stays open (+3.4 ps, `code_window_hot`). At 1.71 V and 125 °C the same die reads F = 319.1 ps and has no 800 MHz lock pair: with 34 fixed DAC units its fine range and a shortest delay under a quarter period at 800 MHz can't both hold there, and no row names that crossing (design notes, bias reference over supply). The split still grows in the cold, 15.4 ps on a typical die and 61.4 ps at slow, -40 °C, because the standard pfets' pull-ups hold their delay over temperature while the nfets' pull-downs slow, and `edge_split` stands in `signoff/pending` with three recorded attempts.
 
 ## Using it
 
@@ -104,7 +105,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with `read_slang` and OpenSTA (`sta`) for the controller's power estimate, and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`, which both make commands install).
 
-The table above comes from the clean-clone CI run of f3911f8 on this machine (8 cores), which took 93.9 minutes (5,634 s) and ended SIGNOFF OPEN. Every bench but power ended within 70 minutes, and those runs printed 408 CPU minutes (loop 161, ms 130, line 44, ripple 34, model 24, strobe 15). The power bench started 54 minutes into the run, and its operating point held it until its 40-minute time-out. The CI run of aeb326f took 64.1 minutes here for 163 CPU minutes (loop 76, ms 44, line 18, ripple 10, model 8, strobe 6). The benches that this version leaves alone (line, ripple, model and strobe) took 2.4 to 3.4 times their CPU of that run, so this machine ran two to three times slower. The ms bench took 3.0 times, within the same range, although its guard run now simulates the whole master, which costs about 130 to 200 CPU s more a run in `signoff sim` runs (design notes, detector and range guard). Earlier versions took 39 to 55 minutes on faster machines of the same kind and 93.5 to 106 minutes on slower ones, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
+The table above comes from the clean-clone CI run of 890e31e on this machine (8 cores), generated by `doc/results.py` with the pending list of this version. That run ended SIGNOFF FAIL after 124 minutes of sign-off (7,469 s): `slave_delay` missed on the new mismatch draw, and the loop bench at slow, 533 MHz ran out of its 90 minutes, and both now stand in `signoff/pending` with `model_settle` and `false_lock`. Other simulations shared the machine for most of that run, and its power bench was stopped by hand after 160 CPU s, because in the runs before its operating point only ran to its 40-minute time-out. Its benches printed 501 CPU minutes (ms 180, loop 175 without slow, 533 MHz, line 53, ripple 40, model 30, strobe 19). The CI run of f3911f8 took 93.9 minutes (5,634 s) for 408 CPU minutes and that of aeb326f 64.1 minutes for 163, on machines of the same kind that ran two to three times apart in speed, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
 
 ## Layout of the repository
 

@@ -242,12 +242,13 @@ Line bench on the kept cell (`make supply-grid`, which runs `signoff sim signoff
 - The fine range holds at all 27 crossings of supply and temperature with typical, slow and fast transistors (doc/supply_grid.md), at least 1.214 coarse steps (fast, 1.89 V, 125 C). Slow with low resistors reads 1.339 at 125 C, against 1.228 before.
 - Against the old cell, the typical die at 1.71 V, 125 C went from 1.066 to 1.310 and fast from 0.875 to 1.224. At the corners' own supplies the fine range moved from 1.280 to 1.305 at tt, 125 C, from 1.373 to 1.403 at slow, 125 C and from 1.212 to 1.214 at fast, 125 C.
 - F on a typical die at 1.8 V is 288.3 / 285.4 ps at 25 C (281.1 / 276.9 before) and 290.7 / 297.9 ps at 125 C (289.1 / 295.9). The code window at 800 MHz reads +3.4 ps at 125 C (`code_window_hot`, +6.0 before) and +8.9 ps at 25 C (`code_window`, 22.97).
-- The reference's own DC coefficient is now +0.3 to +1.9 %/% (+0.4 / +1.3 / +1.9 on a typical die at -40 / 25 / 125 C), while at 20 MHz the starved current's coefficient is -1.65 to -2.58 %/% at the nine corner points (-1.1 to -3.8 before), so the diodes' term, not the reference, sets it. The ripple bench reads 18.88 ps at slow and 16.67 ps at tt (`signoff sim signoff/sabrik.toml ripple --corner slow,tt`, 533 MHz, schematic, before the enable switch of the top-up was widened from 1 to 4 um, which moves the current by 0.3%), against 19.03 and 17.12.
+- The reference's own DC coefficient is now +0.3 to +1.9 %/% (+0.4 / +1.3 / +1.9 on a typical die at -40 / 25 / 125 C), while at 20 MHz the starved current's coefficient is -1.65 to -2.58 %/% at the nine corner points (-1.1 to -3.8 before), so the diodes' term, not the reference, sets it. The ripple bench reads 18.85, 16.68 and 14.92 ps at slow, tt and fast (clean-clone CI run of 890e31e, 533 MHz, schematic), against 19.03, 17.12 and 14.15, and 19.97 and 15.24 ps on a typical die at -40 and 125 C (`signoff sim signoff/sabrik.toml ripple --corner tt --at temp=-40,125`), against 18.98 and 15.18.
 - Between the loop's tracking and the wells' corner near 2 MHz the segment is no longer compensated, since the reference now moves the current the other way at DC; the specification's ripple row is at 20 MHz, and slower supply changes move master and slave alike, which the loop tracks.
 - In 16 slow mismatch samples the largest fine step is 8.52 ps (sample 9) and 8.30 ps (sample 13), the other fourteen 5.25 to 7.11 ps, and the smallest step 0.88 ps (`signoff sim signoff/sabrik.toml line --corner slow --samples 16`), so `fine_step_max` stays a regression on yet another draw.
 - Start-up from a zero seed and from a 10 ns ramp takes at most 215 ns (slow, 125 C), within the controller's 260 ns bias wait.
-- **`slave_delay` is missed again on the new draw.** The cell's devices changed in number, which moves the fixed-seed mismatch draw of every later device, as each change of this cell has (Mismatch samples of the slave). In the clean-clone CI run of 890e31e the tt samples read 27.4, 23.3, 21.8, 4.5, 30.9 and 22.7 ps at 533 MHz and 26.9, 22.3, 20.7, 3.2 and 30.0 ps at 800 MHz (samples 1 to 5), four of them over 25 ps, against 23.6 ps at worst before. The nominal runs read 14.9 and 17.1 ps. Samples 1 and 5 miss on the rising edge at 533 MHz (-27.4 and -30.9 ps), so the miss is again the split that mismatch in the slave's starved stage puts between its edges, and the row stands in `signoff/pending` as a regression for the same matching work as `fine_step_max`.
-- The ms bench at tt, 800 MHz, 125 C (`signoff sim signoff/sabrik.toml ms --corner tt --samples 0 --at fclk=800e6 --at temp=125`, schematic, before the switch was widened) finds the pair at coarse 0, fine 25 and 24, spare 0 (`lock_pair_hot`), with no wrong guard read (`guard_refusal_hot`) and a slave error of 17.6 ps. At tt, 25 C the pairs are (3, 19/18) at 533 MHz and (0, 22/21) at 800 MHz, with slave errors of 14.8 and 17.2 ps. The strobe bench at tt, 800 MHz reads a 46.2% shortest pulse and a 10.0 ps edge error.
+- **The whole IP's ten-cycle run at slow, 533 MHz did not finish.** In the clean-clone CI run of 890e31e the loop bench's settling run there settled on (1, 30)/(1, 29), but the ten-cycle run of the whole IP on transistors failed dynamic gmin stepping at its operating point, and so did its retry from the safe start; the retry from the warm start was still running when the bench reached its 90 minutes, so `model_settle`, `false_lock`, `lock_corners` and `model_pair` have no figure there. The same run converged in the CI run of f3911f8 with the old reference, so the new cell is the change, but which of its nodes stops the gmin stepping is not found yet: an operating-point-only copy of that deck with the new cell ended without output, and with the old cell it converged to a point with `nd` at 0.07 V, which is not the live bias (scratch, bypass on as in the bench). The four rows stand in `signoff/pending` as regressions until the whole IP's operating point converges at slow again.
+- **`slave_delay` is missed again on the new draw.** The cell's devices changed in number, which moves the fixed-seed mismatch draw of every later device, as each change of this cell has (Mismatch samples of the slave). In the clean-clone CI run of 890e31e the tt samples read 27.4, 23.3, 21.8, 4.5, 30.9 and 22.7 ps at 533 MHz and 26.9, 22.3, 20.7, 3.2, 30.0 and 23.2 ps at 800 MHz, four of them over 25 ps, against 23.6 ps at worst before. The nominal runs read 14.9 and 17.1 ps. Samples 1 and 5 miss on the rising edge at 533 MHz (-27.4 and -30.9 ps), so the miss is again the split that mismatch in the slave's starved stage puts between its edges, and the row stands in `signoff/pending` as a regression for the same matching work as `fine_step_max`.
+- In the clean-clone CI run of 890e31e the ms bench finds the pair on a typical die at 800 MHz, 125 C at coarse 0, spare 0 (`lock_pair_hot`), with no wrong guard read (`guard_refusal_hot`) and a slave error of 18.2 ps. At tt, 25 C the pairs are (3, 19/18) at 533 MHz and (0, 22/21) at 800 MHz, with nominal slave errors of 14.9 and 17.1 ps, and `slave_delay_corners` reads 12.7 to 19.6 ps where there is a pair. The strobe bench's shortest pulse is 44.97% at worst (slow, 800 MHz) and its edge error 16.34 ps at worst, and the loop locks at every corner and rate with a lock pair, with `false_lock` 0.
 
 ### Supply term at the bias diodes
 

@@ -80,7 +80,7 @@ The power bench gave no figure in the clean-clone CI runs of aeb326f and f3911f8
 
 ### A typical die over temperature
 
-A typical die at -40, 25 and 125 °C sits beside the slow and fast corners below (line and ripple benches, schematic, clean-clone CI run of 06a1644; the ripple jitter of the typical die at -40 and 125 °C from `signoff sim signoff/sabrik.toml ripple --corner tt --at temp=-40,125` on 890e31e). F is the segment's delay at its shortest code, tc its largest coarse step and R its fine range, on the rising and falling output edges. The fine range is R in units of tc, and the split is the largest difference between a segment's rising and falling delay at k = 0 and at a mid coarse code. Ripple jitter is the slave's peak-to-peak TIE at 533 MHz under 50 mV of 20 MHz supply ripple, with the loop's code motion, from a noiseless transient.
+A typical die at -40, 25 and 125 °C sits beside the slow and fast corners below (line and ripple benches, schematic, clean-clone CI run of 890e31e; the ripple jitter of the typical die at -40 and 125 °C from `signoff sim signoff/sabrik.toml ripple --corner tt --at temp=-40,125` on 890e31e). F is the segment's delay at its shortest code, tc its largest coarse step and R its fine range, on the rising and falling output edges. The fine range is R in units of tc, and the split is the largest difference between a segment's rising and falling delay at k = 0 and at a mid coarse code. Ripple jitter is the slave's peak-to-peak TIE at 533 MHz under 50 mV of 20 MHz supply ripple, with the loop's code motion, from a noiseless transient.
 
 | Figure | tt, -40 °C | tt, 25 °C | tt, 125 °C | slow (ss, 1.71 V, 125 °C) | fast (ff, 1.89 V, -40 °C) |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ A typical die at -40, 25 and 125 °C sits beside the slow and fast corners below
 | Split (ps) | 15.38 | 7.05 | 8.90 | 5.14 | 4.09 |
 | Ripple jitter (ps) | 19.97 | 16.68 | 15.24 | 18.85 | 14.92 |
 
-The bias current falls by about 4 to 5% from 25 to 125 °C at the three corners, and it does not rise as the supply falls, so the fine range stays above 1.2 coarse steps at every crossing of 1.71 to 1.89 V and -40 to 125 °C with typical, slow and fast transistors, at least 1.214 (line bench, `make supply-grid`, [doc/supply_grid.md](doc/supply_grid.md)). A typical die at 125 °C keeps a lock pair at 800 MHz at 1.8 V (`lock_pair_hot`, spare 0, ms bench), the range guard accepts that line at both ends of the `ref` duty range (`guard_refusal_hot`), and its code window at 800 MHz stays open (+3.4 ps, `code_window_hot`). At 1.71 V and 125 °C the same die reads F = 319.1 ps and has no 800 MHz lock pair: with 34 fixed DAC units its fine range and a shortest delay under a quarter period at 800 MHz can't both hold there, and no row names that crossing (design notes, bias reference over supply). The split still grows in the cold, 15.4 ps on a typical die and 61.4 ps at slow, -40 °C, because the standard pfets' pull-ups hold their delay over temperature while the nfets' pull-downs slow, and `edge_split` stands in `signoff/pending` with three recorded attempts.
+The bias current falls by about 4 to 5% from 25 to 125 °C at the three corners, and it does not rise as the supply falls, so the fine range stays above 1.2 coarse steps at every crossing of 1.71 to 1.89 V and -40 to 125 °C with typical, slow and fast transistors, at least 1.214 (line bench, schematic, `make supply-grid` with the cells of 890e31e, [doc/supply_grid.md](doc/supply_grid.md)). A typical die at 125 °C keeps a lock pair at 800 MHz at 1.8 V (`lock_pair_hot`, spare 0, ms bench), the range guard accepts that line at both ends of the `ref` duty range (`guard_refusal_hot`), and its code window at 800 MHz stays open (+3.4 ps, `code_window_hot`; line and ms benches, schematic, clean-clone CI run of 890e31e). At 1.71 V and 125 °C the same die reads F = 319.1 ps (line bench, schematic, same grid run) and has no 800 MHz lock pair: with 34 fixed DAC units its fine range and a shortest delay under a quarter period at 800 MHz can't both hold there, and no row names that crossing (design notes, bias reference over supply). The split still grows in the cold, 15.4 ps on a typical die and 61.4 ps at slow, -40 °C, because the standard pfets' pull-ups hold their delay over temperature while the nfets' pull-downs slow, and `edge_split` stands in `signoff/pending` with three recorded attempts.
 
 ## Using it
 

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Write the crossing runs' tables into doc/crossings.md between its markers."""
 
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from markers import fill  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BEGIN, END = "<!-- crossings: begin -->", "<!-- crossings: end -->"
@@ -37,13 +39,12 @@ def main(argv):
         print("unknown corners: " + ", ".join(unknown), file=sys.stderr)
         return 2
     page = ROOT / "doc" / "crossings.md"
-    text = page.read_text()
-    if BEGIN not in text or END not in text:
-        print("doc/crossings.md has no crossings markers", file=sys.stderr)
-        return 1
     body = "\n".join(section(folder, corner) for corner in argv[2:])
-    text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: f"{BEGIN}\n{body}\n{END}", text, flags=re.S)
-    page.write_text(text)
+    try:
+        fill(page, BEGIN, END, body)
+    except ValueError as problem:
+        print(problem, file=sys.stderr)
+        return 1
     return 0
 
 

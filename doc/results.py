@@ -7,6 +7,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from markers import fill  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
@@ -125,13 +128,12 @@ def main(argv):
     measured = values(argv[1:])
     pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()}
     readme = ROOT / "README.md"
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print("README.md has no results markers", file=sys.stderr)
-        return 1
     body = table(rows(), measured, pending, Path(argv[1]).resolve().parent)
-    text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: f"{BEGIN}\n{body}\n{END}", text, flags=re.S)
-    readme.write_text(text)
+    try:
+        fill(readme, BEGIN, END, body)
+    except ValueError as problem:
+        print(problem, file=sys.stderr)
+        return 1
     return 0
 
 

@@ -10,6 +10,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from markers import fill  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 BEGIN, END = "<!-- supply grid: begin -->", "<!-- supply grid: end -->"
 CORNERS = ("tt", "slow", "fast")
@@ -82,13 +85,12 @@ def main(argv):
         print(f"no grid runs under {argv[1]}", file=sys.stderr)
         return 1
     page = ROOT / "doc" / "supply_grid.md"
-    text = page.read_text()
-    if BEGIN not in text or END not in text:
-        print("doc/supply_grid.md has no grid markers", file=sys.stderr)
-        return 1
     body = table(grid)
-    text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: f"{BEGIN}\n{body}\n{END}", text, flags=re.S)
-    page.write_text(text)
+    try:
+        fill(page, BEGIN, END, body)
+    except ValueError as problem:
+        print(problem, file=sys.stderr)
+        return 1
     missing = sum(1 for corner in CORNERS for vdd in SUPPLIES for temp in TEMPS
                   if "fine_range_coarse" not in grid.get((corner, vdd, temp), {}))
     return 1 if missing else 0

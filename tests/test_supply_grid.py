@@ -48,3 +48,23 @@ def test_a_figure_printed_twice_fails(tmp_path):
     run(tmp_path, "fast_temp_25.0_vdd_1.71", "fine_range_coarse = 1.3\nfine_range_coarse = 1.4\n")
     with pytest.raises(ValueError):
         supply_grid.runs(tmp_path)
+
+
+MARKERS = importlib.util.spec_from_file_location("markers", Path(__file__).resolve().parents[1] / "doc" / "markers.py")
+markers = importlib.util.module_from_spec(MARKERS)
+MARKERS.loader.exec_module(markers)
+
+
+def test_fill_replaces_only_the_text_between_the_markers(tmp_path):
+    page = tmp_path / "page.md"
+    page.write_text("head\n<!-- a -->\nold\nlines\n<!-- b -->\ntail\n")
+    markers.fill(page, "<!-- a -->", "<!-- b -->", "new")
+    assert page.read_text() == "head\n<!-- a -->\nnew\n<!-- b -->\ntail\n"
+
+
+def test_fill_refuses_a_page_without_both_markers(tmp_path):
+    page = tmp_path / "page.md"
+    page.write_text("head\n<!-- a -->\nold\n")
+    with pytest.raises(ValueError):
+        markers.fill(page, "<!-- a -->", "<!-- b -->", "new")
+    assert page.read_text() == "head\n<!-- a -->\nold\n"

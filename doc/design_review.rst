@@ -463,3 +463,8 @@ The power version was read as built, with the line bench run at temperatures tha
      - Serious
      - Reference flat with supply, top-up above 1.75 V.
      - ``fine_range_low_supply``.
+   * - DR70
+     - Typical die, 1.71 V, 25 C: no 800 MHz lock pair (master 1,281 ps at the shortest code); the reference no longer rose as the supply fell.
+     - Serious
+     - Boost branch: below 125 C, the core over 0.85 outweighs the top-up.
+     - ``lock_pair_low_supply``.

@@ -2,7 +2,7 @@
 
 Sabrik is the read-strobe delay-locked loop of a DDR3 PHY on SKY130, for a 533 to 800 MHz clock (DDR3-1066 to DDR3-1600). A master line of four matched segments is locked to one clock period. Its codes set a fifth, slave segment, which delays DQS by a quarter period (313 to 469 ps) to centre it in the data eye. Supply is 1.8 V ±5% and the temperature range is -40 to 125 °C.
 
-Each segment inverts. A one-inverter input stage drives a 16-tap coarse chain of CMOS buffers behind a transmission-gate tap mux, and one current-starved stage, biased by a 5-bit DAC with 34 fixed units, drives a restoring inverter, whose edge is the interface edge for `ref` and `dqs`. The code latch takes the Gray code on the rising edge of the segment's output and changes the mux enables only after its falling edge. The bias reference sets its current from the threshold difference of a high-Vt and a low-Vt pfet across a res_high_po resistor, so the current is lower on slow silicon, where the coarse step is longer, and falls about 5% from 25 to 125 °C. The fine range goes as V/I against a coarse step that grows as the supply falls, so the reference's current does not rise as the supply falls: it is nearly flat at the low end, and a top-up branch adds current above about 1.75 V, where a hot typical die needs it for F. The fine line's bias diodes sit in wells held by RC, with two small transconductors beside them, so at the 20 MHz of supply ripple, beyond the DAC mirrors' bandwidth, the starved stage slows down as the supply rises and cancels part of the CMOS delay's supply sensitivity (the supply-compensated segment). A range guard samples the master's midpoint and refuses the line only where pd also reads the master late, so at either end of the `ref` duty range it refuses exactly the lines whose shortest delay is already past a period, and the loop never locks on 2T. A SystemVerilog controller on ref/8 waits for the bias, reads the guard, acquires, learns the coarse carry and tracks one fine step every 16 cycles.
+Each segment inverts. A one-inverter input stage drives a 16-tap coarse chain of CMOS buffers behind a transmission-gate tap mux, and one current-starved stage, biased by a 5-bit DAC with 34 fixed units, drives a restoring inverter, whose edge is the interface edge for `ref` and `dqs`. The code latch takes the Gray code on the rising edge of the segment's output and changes the mux enables only after its falling edge. The bias reference sets its current from the threshold difference of a high-Vt and a low-Vt pfet across a res_high_po resistor, so the current is lower on slow silicon, where the coarse step is longer. The fine range goes as V/I against a coarse step that grows as the supply falls, so the reference's current does not rise as the supply falls: its core is nearly flat against the supply and falls by about a fifth from 25 to 125 °C. Two branches add to the core and the larger one wins: a top-up adds current above about 1.75 V when hot, where a typical die at 1.8 V needs it for F, and a boost lifts the core by about 18% where the top-up is smaller, below 125 °C, where a typical die at 1.71 V needs it for its 800 MHz lock pair. The fine line's bias diodes sit in wells held by RC, with two small transconductors beside them, so at the 20 MHz of supply ripple, beyond the DAC mirrors' bandwidth, the starved stage slows down as the supply rises and cancels part of the CMOS delay's supply sensitivity (the supply-compensated segment). A range guard samples the master's midpoint and refuses the line only where pd also reads the master late, so at either end of the `ref` duty range it refuses exactly the lines whose shortest delay is already past a period, and the loop never locks on 2T. A SystemVerilog controller on ref/8 waits for the bias, reads the guard, acquires, learns the coarse carry and tracks one fine step every 16 cycles.
 
 `ref` is specified at 50 ± 1% duty, and `ref` and `dqs` must arrive with the edge of a segment's restoring inverter driving one input stage.
 
@@ -84,15 +84,15 @@ A typical die at -40, 25 and 125 °C sits beside the slow and fast corners below
 
 | Figure | tt, -40 °C | tt, 25 °C | tt, 125 °C | slow (ss, 1.71 V, 125 °C) | fast (ff, 1.89 V, -40 °C) |
 |---|---|---|---|---|---|
-| Bias current (uA) | 11.97 | 10.28 | 9.90 | 7.40 | 15.11 |
-| F, rise / fall (ps) | 281.0 / 270.7 | 288.3 / 285.4 | 290.7 / 297.9 | 386.8 / 384.3 | 205.2 / 210.7 |
+| Bias current (uA) | 13.88 | 11.34 | 9.89 | 7.39 | 17.22 |
+| F, rise / fall (ps) | 271.4 / 257.3 | 280.7 / 276.9 | 290.8 / 298.0 | 386.9 / 384.4 | 197.4 / 201.7 |
 | tc (ps) | 48.8 | 50.7 | 53.9 | 67.0 | 38.5 |
-| R, rise / fall (ps) | 76.3 / 89.7 | 80.9 / 80.6 | 76.9 / 70.3 | 94.4 / 94.0 | 63.5 / 64.2 |
-| Fine range (coarse steps) | 1.563 | 1.590 | 1.305 | 1.403 | 1.648 |
-| Split (ps) | 15.38 | 7.05 | 8.90 | 5.14 | 4.09 |
+| R, rise / fall (ps) | 65.3 / 77.6 | 73.5 / 74.1 | 77.0 / 70.4 | 94.5 / 94.1 | 55.9 / 57.3 |
+| Fine range (coarse steps) | 1.338 | 1.450 | 1.306 | 1.404 | 1.449 |
+| Split (ps) | 19.12 | 7.62 | 8.90 | 5.14 | 3.66 |
 | Ripple jitter (ps) | 19.97 | 16.68 | 15.24 | 18.85 | 14.92 |
 
-The bias current falls by about 4 to 5% from 25 to 125 °C at the three corners, and it does not rise as the supply falls, so the fine range stays above 1.2 coarse steps at every crossing of 1.71 to 1.89 V and -40 to 125 °C with typical, slow and fast transistors, at least 1.214 (line bench, schematic, `make supply-grid` with the cells of 890e31e, [doc/supply_grid.md](doc/supply_grid.md)). A typical die at 125 °C keeps a lock pair at 800 MHz at 1.8 V (`lock_pair_hot`, spare 0, ms bench), the range guard accepts that line at both ends of the `ref` duty range (`guard_refusal_hot`), and its code window at 800 MHz stays open (+3.4 ps, `code_window_hot`; line and ms benches, schematic, clean-clone CI run of 890e31e). At 1.71 V and 125 °C the same die reads F = 319.1 ps (line bench, schematic, same grid run) and has no 800 MHz lock pair: with 34 fixed DAC units its fine range and a shortest delay under a quarter period at 800 MHz can't both hold there, and no row names that crossing (design notes, bias reference over supply). The split still grows in the cold, 15.4 ps on a typical die and 61.4 ps at slow, -40 °C, because the standard pfets' pull-ups hold their delay over temperature while the nfets' pull-downs slow, and `edge_split` stands in `signoff/pending` with three recorded attempts.
+The bias current falls by 8 to 17% from 25 to 125 °C at the three corners, and it does not rise as the supply falls, so the fine range stays above 1.2 coarse steps at every crossing of 1.71 to 1.89 V and -40 to 125 °C with typical, slow and fast transistors, at least 1.212 (line bench, schematic, `make supply-grid` with the cells of 57c3a8a, [doc/supply_grid.md](doc/supply_grid.md)). A typical die at 1.71 V has a lock pair at 800 MHz at 25 and -40 °C (`lock_pair_low_supply`, spare 0 at both, pairs (0, 29/28) and (0, 22/21), ms bench, schematic). A typical die at 125 °C keeps a lock pair at 800 MHz at 1.8 V (`lock_pair_hot`, spare 0, ms bench), the range guard accepts that line at both ends of the `ref` duty range (`guard_refusal_hot`), and its code window at 800 MHz stays open (+3.3 ps, `code_window_hot`; line bench, schematic, same grid run). At 1.71 V and 125 °C the same die reads F = 319.2 ps (line bench, schematic, same grid run) and has no 800 MHz lock pair: with 34 fixed DAC units its fine range and a shortest delay under a quarter period at 800 MHz can't both hold there, so the specification's lock and spare rows (`lock_corners`, `range_spare`) are unmet at that crossing (design notes, bias reference over supply). The split still grows in the cold, 19.1 ps on a typical die and 66.7 ps at slow, -40 °C, because the standard pfets' pull-ups hold their delay over temperature while the nfets' pull-downs slow, and `edge_split` stands in `signoff/pending` with three recorded attempts.
 
 ## Using it
 

@@ -189,13 +189,15 @@ Currents are in uA at -40 / 25 / 125 C. The projected worst slow step is 8.47 ps
 
 ### Bias reference over supply: the fine range at 1.71 V
 
+The figures in this section were taken with the cell of 890e31e, before the boost branch of the next section.
+
 The cell of the section above ran the fine range below 1.2 coarse steps at the supply's low end when hot. The line bench at 1.71 V and 125 C (`signoff sim signoff/sabrik.toml line --corner tt,fast --samples 0 --at vdd=1.71 --at temp=125`, schematic, the row `fine_range_low_supply`) read 1.066 on a typical die (11.25 uA, R 63.9 / 61.2 ps, tc 57.4 ps, F 301.3 / 302.9 ps) and 0.875 at fast with low resistors (R 50.1 / 42.6 ps, tc 48.7 ps). The `fine_range` row runs each corner only at its own supply, so neither point had been run.
 
 **Cause.** The reference's supply coefficient (-1.9 to -2.8 %/%) raised the current by about 12% as the supply fell by 5%. R goes as V/I and fell 12 to 13%, while the coarse step, plain CMOS, grew 5%. The coefficient had been set for the ripple, but at 20 MHz the supply term at the bias diodes carries the compensation (section below), and the DC coefficient only moved the fine range with the supply.
 
 **What the fine line needs.** A scratch copy of the line bench's path deck with an ideal current in place of the reference (6, 9 and 13 uA at tt, ss and ff, 1.71, 1.8 and 1.89 V, -40, 25 and 125 C) gives the fine range and F against the current. Interpolated in log-log, the fine range reaches 1.2 at 125 C at 9.9 uA on a typical die at 1.71 V, 10.9 uA on fast silicon at 1.71 V and 8.6 uA on slow silicon at 1.71 V, with either resistor corner, since the ideal current does not see them. F of a hot typical die at 1.8 V stays near 300 ps, where `code_window_hot` read +6.0 ps, only above about 9.5 uA. The interpolation read the old reference's fine range within 2% of the line bench at the points inside the map (1.05 against 1.066 at tt, 1.71 V, 125 C; 1.21 against 1.212 at fast, 1.89 V, 125 C) and 4% high outside it (0.91 against 0.875 at 15.4 uA). A reference whose current rises with the supply, falls on both slow and fast silicon against the typical die by less than the threshold difference alone gives, and changes little with the resistors meets all three.
 
-**A typical die at 1.71 V and 125 C loses its 800 MHz lock pair.** On the ideal-current map its fine range is 1.2 at 9.9 uA, where F is about 312 ps, the quarter period at 800 MHz. Fast silicon carries about 1.2 times the typical current in every form of this reference tried below, and at 1.71 V, 125 C it holds 1.2 only up to 10.9 uA, so the typical die gets 9.0 uA there and F is 319.1 ps (line bench). Its code window at 800 MHz was already -7.8 ps with the old cell. No row names that crossing; the fine range is the specification's row at every corner, so it is kept.
+**A typical die at 1.71 V and 125 C loses its 800 MHz lock pair.** On the ideal-current map its fine range is 1.2 at 9.9 uA, where F is about 312 ps, the quarter period at 800 MHz. Fast silicon carries about 1.2 times the typical current in every form of this reference tried below, and at 1.71 V, 125 C it holds 1.2 only up to 10.9 uA, so the typical die gets 9.0 uA there and F is 319.1 ps (line bench). Its code window at 800 MHz was already -7.8 ps with the old cell. The fine range is the specification's row at every corner, so it is kept, and the specification's lock and spare rows are unmet at that crossing (`lock_corners` and `range_spare` in `signoff/pending`).
 
 #### Attempts
 
@@ -249,6 +251,45 @@ Line bench on the kept cell (`make supply-grid`, which runs `signoff sim signoff
 - **The whole IP's ten-cycle run at slow, 533 MHz did not finish.** In the clean-clone CI run of 890e31e the loop bench's settling run there settled on (1, 30)/(1, 29), but the ten-cycle run of the whole IP on transistors failed dynamic gmin stepping at its operating point, and so did its retry from the safe start; the retry from the warm start was still running when the bench reached its 90 minutes, so `model_settle`, `false_lock`, `lock_corners` and `model_pair` have no figure there. The same run converged in the CI run of f3911f8 with the old reference, so the new cell is the change, but which of its nodes stops the gmin stepping is not found yet: an operating-point-only copy of that deck with the new cell ended without output, and with the old cell it converged to a point with `nd` at 0.07 V, which is not the live bias (scratch, bypass on as in the bench). The four rows stand in `signoff/pending` as regressions until the whole IP's operating point converges at slow again.
 - **`slave_delay` is missed again on the new draw.** The cell's devices changed in number, which moves the fixed-seed mismatch draw of every later device, as each change of this cell has (Mismatch samples of the slave). In the clean-clone CI run of 890e31e the tt samples read 27.4, 23.3, 21.8, 4.5, 30.9 and 22.7 ps at 533 MHz and 26.9, 22.3, 20.7, 3.2, 30.0 and 23.2 ps at 800 MHz, four of them over 25 ps, against 23.6 ps at worst before. The nominal runs read 14.9 and 17.1 ps. Samples 1 and 5 miss on the rising edge at 533 MHz (-27.4 and -30.9 ps), so the miss is again the split that mismatch in the slave's starved stage puts between its edges, and the row stands in `signoff/pending` as a regression for the same matching work as `fine_step_max`.
 - In the clean-clone CI run of 890e31e the ms bench finds the pair on a typical die at 800 MHz, 125 C at coarse 0, spare 0 (`lock_pair_hot`), with no wrong guard read (`guard_refusal_hot`) and a slave error of 18.2 ps. At tt, 25 C the pairs are (3, 19/18) at 533 MHz and (0, 22/21) at 800 MHz, with nominal slave errors of 14.9 and 17.1 ps, and `slave_delay_corners` reads 12.7 to 19.6 ps where there is a pair. The strobe bench's shortest pulse is 44.97% at worst (slow, 800 MHz) and its edge error 16.34 ps at worst, and the loop locks at every corner and rate with a lock pair, with `false_lock` 0.
+
+### Bias reference at 1.71 V: the 800 MHz lock pair below 125 C
+
+The cell of the previous section left a typical die at 1.71 V, 25 C without a lock pair at 800 MHz. The ms bench (`signoff sim signoff/sabrik.toml ms --corner tt --samples 0 --at vdd=1.71 --at temp=25 --at fclk=800e6`, schematic, the row `lock_pair_low_supply`) read `spare_coarse` -1: the segment's shortest delay was 311.7 ps at 9.74 uA, and the master's 1,281.4 ps against a period of 1,250 ps, with `guard_q` reading 1 and no wrong read. At -40 C a pair remained at coarse 0 (segment 302.2 ps). The lock and guard rows run each corner only at its own supply, so the crossing had not been run.
+
+**Cause.** The reference no longer raised its current as the supply fell (9.74 uA at 1.71 V against 10.27 uA at 1.8 V, 25 C), so F grew about 10% for 5% less supply. The fine range at 1.71 V below 125 C had room for more current (1.46 to 1.53 coarse steps on a typical die).
+
+**What the segment needs.** The ms bench read the segment's shortest delay at 311.7 ps with 9.74 uA and 297.7 ps with 11.62 uA (attempt H below), about 843 ps·uA on 1/I, and the whole IP's master is about 33 ps longer than four segments. A pair at 1.71 V, 25 C therefore needs about 10.7 uA. Taking the fine range as 1/I from the supply grid of the previous cell, a typical die at 1.71 V, -40 C holds 1.2 up to about 14.3 uA, fast silicon at 1.71 V, 125 C up to about 11.0 uA, and `code_window_hot` (tt, 1.8 V, 125 C, +3.4 ps) needs about 9.5 uA. The current must rise by about a tenth from 125 to 25 C on a typical die at 1.71 V, on top of what the cell gave, but by no more than a quarter from 25 to -40 C.
+
+#### Attempts
+
+Currents from operating points of bias_ref alone into five reference diodes (scratch), fine range projected as 1/I from the supply grid of 890e31e; H's pair is from the ms bench.
+
+| Attempt | Change from the cell of 890e31e | tt, 1.71 V, -40 / 25 / 125 C (uA) | fast, 1.71 V, 125 C (uA) | tt, 1.8 V, 125 C (uA) | Result |
+|---|---|---|---|---|---|
+| H | `xpl` 2.2/2 um | 13.96 / 11.62 / 10.53 | 12.60 | 11.40 | pair (0, 27/26) at tt, 1.71 V, 25 C, but fast at 1.71 V, 125 C projects a fine range of 1.05 |
+| I | `xpl` 2.2/2 um, top-up removed | 13.95 / 11.43 / 9.16 | 11.07 | 9.24 | `code_window_hot` projects about -3 ps |
+| J | core more dependent on temperature: `xpl` 4/4 um, R1 6 to 15 um, `xph` 0.5 to 4 um long, 1 to 10 in parallel | e.g. 15.64 / 11.92 / 9.00 | 10.69 | 9.07 | the 25 to 125 C ratio reached 1.31 to 1.36, but the -40 to 25 C ratio rose with it (1.30 to 1.48), so -40 C projects 1.10 |
+| K (kept) | boost: nd fed by 2.4/16 of its own current less a copy of the top-up | 13.72 / 11.21 / 9.02 | 10.98 | 9.88 | below |
+
+- **H and I: the core and the top-up are each needed where the other is not.** The core falls by about a fifth from 25 to 125 C, as a pair at 1.71 V, 25 C needs, but fast silicon carries 1.2 times the typical current, so any core large enough at 25 C is too large on fast silicon at 125 C once the top-up is added. Without the top-up, the hot typical die at 1.8 V falls short.
+- **J: a steeper core bends the wrong way.** Its current rises alike from 125 to 25 C and from 25 to -40 C, while the fine range at -40 C allows only a quarter more than at 25 C.
+- **K: the larger of the two wins.** The boost's nfet xk (2.4/4 um against xnd's 16/4 um) sinks 0.15 of nd's current from `mx`, xt (as xp4) sources the top-up's current into it, and the pfet diode xmx carries the difference, which xmxo returns into nd. While the top-up is the smaller, nd carries the core over 1 - 0.15 and the top-up cancels; once it is the larger, `mx` rises, the boost carries nothing and nd carries the core plus the top-up. Hot, the top-up wins at every corner but fast at 1.71 V (10.98 against 10.85 uA), so the 125 C rows keep their currents; at 25 and -40 C the boost wins and lifts the current by 2 to 17%, least at 1.89 V and 25 C. The loop through xk and xmxo has a gain of 0.15, so it needs no start-up of its own. xk's width sets the trade: 2.2 um gave 11.01 uA at tt, 1.71 V, 25 C (a projected master of about 1,240 ps at the shortest code, against about 1,234 ps from the segment and master offset measured with 2.4 um) and 2.6 um 11.15 uA at fast, 1.71 V, 125 C (projected fine range 1.19).
+
+#### The kept cell
+
+Supply grid on 57c3a8a (`make supply-grid`, line bench, schematic, doc/supply_grid.md):
+
+- The fine range is at least 1.212 coarse steps at the 27 crossings (fast, 1.71 V, 125 C, at 10.98 uA), 1.275 on a typical die at 1.71 V, -40 C (13.72 uA) and 1.328 at slow, 1.71 V, -40 C. Every point at 125 C reads within 0.002 of the previous cell.
+- A typical die at 1.8 V carries 13.88 / 11.34 / 9.885 uA at -40 / 25 / 125 C (11.97 / 10.28 / 9.90 before), with F 271.4 / 257.3, 280.7 / 276.9 and 290.8 / 298.0 ps (rise / fall) and a fine range of 1.338, 1.450 and 1.306. The code window at 800 MHz reads 23.5 ps at 25 C (`code_window`, 8.9 before) and 3.3 ps at 125 C (`code_window_hot`, 3.4).
+- Fast at 1.89 V, -40 C carries 17.22 uA (15.11 before) and reads a fine range of 1.449 and a smallest step of 0.878 ps.
+- The split grows with the current in the cold: 19.1 ps on a typical die at 1.8 V, -40 C (15.4 before), 66.7 ps at slow, -40 C (61.4) and 34.9 ps at slow, 25 C (32.2), and `edge_split` stays in `signoff/pending`.
+- Start-up takes at most 217 ns (slow, 125 C), within the controller's 260 ns bias wait.
+
+ms bench at tt, 1.71 V, 800 MHz (`signoff sim signoff/sabrik.toml ms --corner tt --samples 0 --at vdd=1.71 --at temp=-40,25 --at fclk=800e6`, schematic):
+
+- At 25 C the segment's shortest delay is 300.4 ps and the pair is (0, 29/28), pd turning between masters of 1,243.6 and 1,249.0 ps: `spare_coarse` 0, `lock_pair_low_supply` met, no wrong guard read. The slave error is 21.7 ps.
+- At -40 C the segment's shortest delay is 291.1 ps and the pair is (0, 22/21), spare 0. The slave's rising edge misses by 29.0 ps (27.3 ps with the previous cell, same bench): the segment's rise/fall split there is -31.8 ps (-26.1 before), the cold split that `edge_split` records. No row runs the slave at that crossing.
+- At 1.71 V, 125 C a typical die keeps 9.02 uA and F = 319.2 ps (line bench, supply grid), past a quarter period at 800 MHz, so it has no lock pair, and the specification's lock and spare rows stand unmet there in `signoff/pending` (`lock_corners`, `range_spare`).
 
 ### Supply term at the bias diodes
 

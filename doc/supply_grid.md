@@ -1,6 +1,6 @@
 # Fine range over supply and temperature
 
-The line bench at every crossing of the supply (1.71, 1.8 and 1.89 V) with the temperature (-40, 25 and 125 C), on typical transistors with typical resistors and capacitors, slow transistors with high ones and fast transistors with low ones. Each cell gives the fine range in coarse steps (the specification's limit is above 1.2), F of the longer edge at (0, 31), and the bias current. Schematic netlists with estimated wire loads; the table below was run with the cells of 890e31e.
+The line bench at every crossing of the supply (1.71, 1.8 and 1.89 V) with the temperature (-40, 25 and 125 C), on typical transistors with typical resistors and capacitors, slow transistors with high ones and fast transistors with low ones. Each cell gives the fine range in coarse steps (the specification's limit is above 1.2), F of the longer edge at (0, 31), and the bias current. Schematic netlists with estimated wire loads; the table below was run with the cells of 57c3a8a.
 
 `make supply-grid` runs it outside CI (`signoff sim signoff/sabrik.toml line --corner tt,slow,fast --samples 0 --at vdd=1.71,1.8,1.89 --at temp=-40,25,125`), and `doc/supply_grid.py` writes the table below from the runs' logs; the table is generated, so it is not edited by hand.
 

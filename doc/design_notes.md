@@ -289,7 +289,7 @@ ms bench at tt, 1.71 V, 800 MHz (`signoff sim signoff/sabrik.toml ms --corner tt
 
 - At 25 C the segment's shortest delay is 300.4 ps and the pair is (0, 29/28), pd turning between masters of 1,243.6 and 1,249.0 ps: `spare_coarse` 0, `lock_pair_low_supply` met, no wrong guard read. The slave error is 21.7 ps.
 - At -40 C the segment's shortest delay is 291.1 ps and the pair is (0, 22/21), spare 0. The slave's rising edge misses by 29.0 ps (27.3 ps with the previous cell, same bench): the segment's rise/fall split there is -31.8 ps (-26.1 before), the cold split that `edge_split` records. No row runs the slave at that crossing.
-- At 1.71 V, 125 C a typical die keeps 9.02 uA and F = 319.2 ps (line bench, supply grid), past a quarter period at 800 MHz, so it has no lock pair, and the specification's lock and spare rows stand unmet there in `signoff/pending` (`lock_corners`, `range_spare`).
+- At 1.71 V, 125 C a typical die keeps 9.02 uA and F = 319.2 ps (line bench, supply grid), past a quarter period at 800 MHz, so it has no lock pair: the ms bench reads a segment of 317.4 ps, a master of 1,300.5 ps at the shortest code and `spare_coarse` -1 (same command at 125 C), and the specification's lock and spare rows stand unmet there in `signoff/pending` (`lock_corners`, `range_spare`).
 
 ### Supply term at the bias diodes
 

@@ -34,17 +34,17 @@ Every row of the specification is listed with its limit and the worst figure of 
 | lock_tt | ≥ 1 1 = locked | 1 1 = locked | tt fclk=533333000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
 | lock_corners | ≥ 1 1 = locked | 0 1 = locked | slow fclk=800000000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
 | model_settle | ≤ 20 % | 11.92 % | tt fclk=800000000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
-| model_pair | ≥ 1 1 = same | 0 1 = same | fast fclk=533333000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
+| model_pair | ≥ 1 1 = same | 0 1 = same | tt fclk=800000000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
 | range_spare | ≥ 1 codes | -2 codes | slow fclk=800000000.0 | unmet, pending | `ms` | schematic |
 | lock_pair_hot | ≥ 0 codes | 0 codes | tt fclk=800000000.0 temp=125 | met | `ms` | schematic |
-| fine_step_positive | ≥ 0.1 ps | 0.8832 ps | slow sample 14 | met | `line` | schematic |
-| fine_step_max | ≤ 8 ps | 8.515 ps | slow sample 9 | unmet, pending | `line` | schematic |
-| fine_step_positive_corners | ≥ 0.1 ps | 0.9349 ps | fast temp=125 | met | `line` | schematic |
-| fine_range | ≥ 1.2 coarse steps | 1.214 coarse steps | fast temp=125 | met | `line` | schematic |
-| slave_delay | ≤ 25 ps | 30.86 ps | tt fclk=533333000.0 sample 5 | unmet, pending | `ms` | schematic |
-| slave_delay_corners | ≤ 25 ps | 19.61 ps | slow fclk=533333000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `ms` | schematic |
-| strobe_no_runt | ≥ 40 % of period | 44.97 % of period | slow fclk=800000000.0 | met | `strobe` | schematic |
-| ripple_jitter | ≤ 25 ps | 18.85 ps | slow fclk=533333000.0 | met | `ripple` | schematic |
+| fine_step_positive | ≥ 0.1 ps | 1.019 ps | slow sample 9 | met | `line` | schematic |
+| fine_step_max | ≤ 8 ps | 7.939 ps | slow sample 4 | met | `line` | schematic |
+| fine_step_positive_corners | ≥ 0.1 ps | 0.8784 ps | fast temp=-40 | met | `line` | schematic |
+| fine_range | ≥ 1.2 coarse steps | 1.216 coarse steps | fast temp=125 | met | `line` | schematic |
+| slave_delay | ≤ 25 ps | 32.03 ps | tt fclk=533333000.0 sample 1 | unmet, pending | `ms` | schematic |
+| slave_delay_corners | ≤ 25 ps | 19.44 ps | slow fclk=533333000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `ms` | schematic |
+| strobe_no_runt | ≥ 40 % of period | 44.99 % of period | slow fclk=800000000.0 | met | `strobe` | schematic |
+| ripple_jitter | ≤ 25 ps | 18.75 ps | slow fclk=533333000.0 | met | `ripple` | schematic |
 | power | ≤ 10 mW | no figure |  | bench failed, pending | `power` | schematic |
 | lock_time | ≤ 1024 cycles | 1100 cycles | slow fclk=800000000.0 | unmet, pending | `model` | model |
 | refloss_flag | ≤ 200 ns | 87.01 ns | fast fclk=533333000.0 | met | `model` | model |
@@ -58,29 +58,30 @@ Every row of the specification is listed with its limit and the worst figure of 
 | flow_slack_fast | ≥ 0 ns | no figure |  | bench not built, pending | `flow` | routed netlist |
 | rj_estimate | ≤ 2 ps rms | no figure |  | bench not built (stretch) | `rj` | estimate |
 | vt_shift_lock | ≥ 1 1 = locked | no figure |  | bench not built (stretch) | `vtshift` | schematic |
-| fine_range_low_res | ≥ 1.2 coarse steps | 1.339 coarse steps | slow | met | `line` | schematic |
-| fine_range_low_supply | ≥ 1.2 coarse steps | 1.224 coarse steps | fast temp=125 vdd=1.71 | met | `line` | schematic |
-| edge_split | ≤ 10 ps | 61.37 ps | slow temp=-40 | unmet, pending | `line` | schematic |
+| fine_range_low_res | ≥ 1.2 coarse steps | 1.341 coarse steps | slow | met | `line` | schematic |
+| fine_range_low_supply | ≥ 1.2 coarse steps | 1.212 coarse steps | fast temp=125 vdd=1.71 | met | `line` | schematic |
+| edge_split | ≤ 10 ps | 66.67 ps | slow temp=-40 | unmet, pending | `line` | schematic |
 | guard_refusal | ≤ 0 wrong reads | 0 wrong reads | tt fclk=800000000.0 | met | `ms` | schematic |
+| lock_pair_low_supply | ≥ 0 codes | 0 codes | tt fclk=800000000.0 temp=-40 vdd=1.71 | met | `ms` | schematic |
 | guard_refusal_hot | ≤ 0 wrong reads | 0 wrong reads | tt fclk=800000000.0 temp=125 | met | `ms` | schematic |
 | false_lock | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
 | false_lock_model | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `model` | model |
-| strobe_edge_delay | ≤ 25 ps | 16.34 ps | slow fclk=800000000.0 | met | `strobe` | schematic |
-| code_window | ≥ 0 ps | 8.924 ps | tt | met | `line` | schematic |
-| code_window_hot | ≥ 0 ps | 3.431 ps | tt fclk=800000000.0 temp=125 | met | `line` | schematic |
+| strobe_edge_delay | ≤ 25 ps | 16.87 ps | slow fclk=800000000.0 | met | `strobe` | schematic |
+| code_window | ≥ 0 ps | 23.51 ps | tt | met | `line` | schematic |
+| code_window_hot | ≥ 0 ps | 3.321 ps | tt fclk=800000000.0 temp=125 | met | `line` | schematic |
 <!-- results: end -->
 
-The closed loop locks at the typical corner at both rates and at fast at both rates (loop bench, schematic, clean-clone CI run of 890e31e). At tt, 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 19) and (3, 18), and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +8.5 ps. At tt, 800 MHz the settling run settles on (0, 22) and (0, 21), the model within 11.9% of its settling time (`model_settle`), and the ten-cycle run decides 1 then 0 with a correction of +6.9 ps. At fast the pairs are (6, 14)/(6, 13) at 533 MHz (+8.2 ps) and (2, 16)/(2, 15) at 800 MHz (+7.4 ps). At slow, 533 MHz the settling run settles on (1, 30)/(1, 29), but the whole IP's ten-cycle run failed dynamic gmin stepping at its operating point, its retries did not finish, and the bench ran out of its 90 minutes, so `model_settle`, `false_lock`, `lock_corners` and `model_pair` have no figure there and stand in `signoff/pending` (design notes, bias reference over supply). `same_pair` is 1 at fast, 800 MHz and slow, 800 MHz, and 0 at tt and fast, 533 MHz, where the whole IP's master at the longer code of the pair stays short of the period plus the detector skew (three recorded attempts, `doc/out_of_reach/model_pair_*.md`). At slow the segment's fixed delay (386.8 / 384.3 ps) is longer than a quarter period at 800 MHz, and the range guard, whose core reads m2 high while pd reads the master late, refuses to lock, in the model and with pd and pd_guard on transistors alike (`cal_fail` = 1, `false_lock` = 0), which the segment floor's three records cover.
+The closed loop locks at the typical corner at both rates and at fast at both rates (loop bench, schematic, clean-clone CI run of 3d7aaba). At tt, 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 14) and (3, 13), and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +9.7 ps. At tt, 800 MHz the settling run settles on (0, 17) and (0, 16), the model within 11.9% of its settling time (`model_settle`), and the ten-cycle run decides 1 then 0 with a correction of +7.7 ps. At fast the pairs are (6, 9)/(6, 8) at 533 MHz (+8.8 ps) and (2, 10)/(2, 9) at 800 MHz (+8.7 ps). At slow, 533 MHz the settling run settles on (1, 30)/(1, 29), but the whole IP's ten-cycle run does not finish: in the CI run of 890e31e it failed dynamic gmin stepping at its operating point and its retries did not finish, and in that of 3d7aaba the bench again ran out of its 90 minutes, so `model_settle`, `false_lock`, `lock_corners` and `model_pair` have no figure there and stand in `signoff/pending` (design notes, bias reference over supply). `same_pair` is 1 at tt, 533 MHz, at fast at both rates and at slow, 800 MHz, and 0 at tt, 800 MHz, where the whole IP's master at the longer code of the pair stays short of the period plus the detector skew (three recorded attempts, `doc/out_of_reach/model_pair_*.md`). At slow the segment's fixed delay (386.9 / 384.4 ps) is longer than a quarter period at 800 MHz, and the range guard, whose core reads m2 high while pd reads the master late, refuses to lock, in the model and with pd and pd_guard on transistors alike (`cal_fail` = 1, `false_lock` = 0), which the segment floor's three records cover.
 
 ![Lock transient, tt, 533 MHz](doc/lock_tt_533.png)
 
 ![Lock transient, tt, 800 MHz](doc/lock_tt_800.png)
 
-The power bench gave no figure in the clean-clone CI runs of aeb326f and f3911f8. The whole IP's operating point at tt failed dynamic gmin stepping with and without bypass, and its 27 C guess had not converged when the bench's 40 minutes ran out, so `power` stands in `signoff/pending` without a figure of this version. The run before the supply term's transconductors moved out of the diodes' wells (clean-clone CI run of bccdf15, power bench, schematic) read 10.71 mW at tt, 800 MHz against the specification's 10 mW: 9.71 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.61 mW, the slave path with the strobe buffer and 100 fF 2.42 mW, pd, the guard and div8 0.43 mW and the bias reference 0.25 mW, and 3.02 mW of the total is static, nearly all of it the five DACs. Before the power work the same bench read 16.18 mW (design notes, power).
+The power bench gave no figure in the clean-clone CI runs of aeb326f, f3911f8 and 3d7aaba. The whole IP's operating point at tt failed dynamic gmin stepping with and without bypass, and its 27 C guess had not converged when the bench's 40 minutes ran out, so `power` stands in `signoff/pending` without a figure of this version. The run before the supply term's transconductors moved out of the diodes' wells (clean-clone CI run of bccdf15, power bench, schematic) read 10.71 mW at tt, 800 MHz against the specification's 10 mW: 9.71 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.61 mW, the slave path with the strobe buffer and 100 fF 2.42 mW, pd, the guard and div8 0.43 mW and the bias reference 0.25 mW, and 3.02 mW of the total is static, nearly all of it the five DACs. Before the power work the same bench read 16.18 mW (design notes, power).
 
 ### A typical die over temperature
 
-A typical die at -40, 25 and 125 °C sits beside the slow and fast corners below (line and ripple benches, schematic, clean-clone CI run of 890e31e; the ripple jitter of the typical die at -40 and 125 °C from `signoff sim signoff/sabrik.toml ripple --corner tt --at temp=-40,125` on 890e31e). F is the segment's delay at its shortest code, tc its largest coarse step and R its fine range, on the rising and falling output edges. The fine range is R in units of tc, and the split is the largest difference between a segment's rising and falling delay at k = 0 and at a mid coarse code. Ripple jitter is the slave's peak-to-peak TIE at 533 MHz under 50 mV of 20 MHz supply ripple, with the loop's code motion, from a noiseless transient.
+A typical die at -40, 25 and 125 °C sits beside the slow and fast corners below (line bench, schematic, `make supply-grid` on 57c3a8a; ripple bench, schematic, clean-clone CI run of 3d7aaba; the ripple jitter of the typical die at -40 °C from `signoff sim signoff/sabrik.toml ripple --corner tt --at temp=-40` on 57c3a8a, and at 125 °C from the same command on 890e31e, whose reference carried 9.90 uA there against 9.89 uA now). F is the segment's delay at its shortest code, tc its largest coarse step and R its fine range, on the rising and falling output edges. The fine range is R in units of tc, and the split is the largest difference between a segment's rising and falling delay at k = 0 and at a mid coarse code. Ripple jitter is the slave's peak-to-peak TIE at 533 MHz under 50 mV of 20 MHz supply ripple, with the loop's code motion, from a noiseless transient.
 
 | Figure | tt, -40 °C | tt, 25 °C | tt, 125 °C | slow (ss, 1.71 V, 125 °C) | fast (ff, 1.89 V, -40 °C) |
 |---|---|---|---|---|---|
@@ -90,7 +91,7 @@ A typical die at -40, 25 and 125 °C sits beside the slow and fast corners below
 | R, rise / fall (ps) | 65.3 / 77.6 | 73.5 / 74.1 | 77.0 / 70.4 | 94.5 / 94.1 | 55.9 / 57.3 |
 | Fine range (coarse steps) | 1.338 | 1.450 | 1.306 | 1.404 | 1.449 |
 | Split (ps) | 19.12 | 7.62 | 8.90 | 5.14 | 3.66 |
-| Ripple jitter (ps) | 19.97 | 16.68 | 15.24 | 18.85 | 14.92 |
+| Ripple jitter (ps) | 20.88 | 17.36 | 15.24 | 18.75 | 13.75 |
 
 The bias current falls by 8 to 17% from 25 to 125 °C at the three corners, and it does not rise as the supply falls, so the fine range stays above 1.2 coarse steps at every crossing of 1.71 to 1.89 V and -40 to 125 °C with typical, slow and fast transistors, at least 1.212 (line bench, schematic, `make supply-grid` with the cells of 57c3a8a, [doc/supply_grid.md](doc/supply_grid.md)). A typical die at 1.71 V has a lock pair at 800 MHz at 25 and -40 °C (`lock_pair_low_supply`, spare 0 at both, pairs (0, 29/28) and (0, 22/21), ms bench, schematic). A typical die at 125 °C keeps a lock pair at 800 MHz at 1.8 V (`lock_pair_hot`, spare 0, ms bench), the range guard accepts that line at both ends of the `ref` duty range (`guard_refusal_hot`), and its code window at 800 MHz stays open (+3.3 ps, `code_window_hot`; line bench, schematic, same grid run). At 1.71 V and 125 °C the same die reads F = 319.2 ps (line bench, schematic, same grid run) and has no 800 MHz lock pair: with 34 fixed DAC units its fine range and a shortest delay under a quarter period at 800 MHz can't both hold there, so the specification's lock and spare rows (`lock_corners`, `range_spare`) are unmet at that crossing (design notes, bias reference over supply). The split still grows in the cold, 19.1 ps on a typical die and 66.7 ps at slow, -40 °C, because the standard pfets' pull-ups hold their delay over temperature while the nfets' pull-downs slow, and `edge_split` stands in `signoff/pending` with three recorded attempts.
 
@@ -105,7 +106,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with `read_slang` and OpenSTA (`sta`) for the controller's power estimate, and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`, which both make commands install).
 
-The table above comes from the clean-clone CI run of 890e31e on this machine (8 cores), generated by `doc/results.py` with the pending list of this version. That run ended SIGNOFF FAIL after 124 minutes of sign-off (7,469 s): `slave_delay` missed on the new mismatch draw, and the loop bench at slow, 533 MHz ran out of its 90 minutes, and both now stand in `signoff/pending` with `model_settle` and `false_lock`. Other simulations shared the machine for most of that run, and its power bench was stopped by hand after 160 CPU s, because in the runs before its operating point only ran to its 40-minute time-out. Its benches printed 501 CPU minutes (ms 180, loop 175 without slow, 533 MHz, line 53, ripple 40, model 30, strobe 19). The CI run of f3911f8 took 93.9 minutes (5,634 s) for 408 CPU minutes and that of aeb326f 64.1 minutes for 163, on machines of the same kind that ran two to three times apart in speed, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
+The table above comes from the clean-clone CI run of 3d7aaba on this machine (8 cores), generated by `doc/results.py` with the pending list of this version. That run ended SIGNOFF OPEN after 139 minutes of sign-off (8,355 s), one other single-thread simulation sharing its first 20 minutes: the loop bench at slow, 533 MHz ran out of its 90 minutes and the power bench of its 40, and every row it missed stands in `signoff/pending`. Its benches printed 605 CPU minutes without those two (ms 217, loop 208, line 71, ripple 50, model 37, strobe 22). The CI run of f3911f8 took 93.9 minutes (5,634 s) for 408 CPU minutes and that of aeb326f 64.1 minutes for 163, on machines of the same kind that ran two to three times apart in speed, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
 
 ## Layout of the repository
 

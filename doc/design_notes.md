@@ -291,6 +291,14 @@ ms bench at tt, 1.71 V, 800 MHz (`signoff sim signoff/sabrik.toml ms --corner tt
 - At -40 C the segment's shortest delay is 291.1 ps and the pair is (0, 22/21), spare 0. The slave's rising edge misses by 29.0 ps (27.3 ps with the previous cell, same bench): the segment's rise/fall split there is -31.8 ps (-26.1 before), the cold split that `edge_split` records. No row runs the slave at that crossing.
 - At 1.71 V, 125 C a typical die keeps 9.02 uA and F = 319.2 ps (line bench, supply grid), past a quarter period at 800 MHz, so it has no lock pair: the ms bench reads a segment of 317.4 ps, a master of 1,300.5 ps at the shortest code and `spare_coarse` -1 (same command at 125 C), and the specification's lock and spare rows stand unmet there in `signoff/pending` (`lock_corners`, `range_spare`).
 
+Clean-clone CI run of 3d7aaba (schematic), against that of 890e31e:
+
+- `lock_pair_low_supply` is met at -40 and 25 C (spare 0), `lock_pair_hot` (spare 0), `guard_refusal` and `guard_refusal_hot` (no wrong read), `code_window` 23.5 ps and `code_window_hot` 3.3 ps.
+- Ripple jitter reads 18.75, 17.36 and 13.75 ps at slow, tt and fast (18.85, 16.68 and 14.92 before), and 20.88 ps on a typical die at -40 C (`signoff sim signoff/sabrik.toml ripple --corner tt --at temp=-40` on 57c3a8a, 19.97 before).
+- In 16 slow mismatch samples the largest fine step is 7.94 ps (sample 4) and the smallest 1.02 ps, so `fine_step_max` is met on this draw; the draw moves with every cell change, as the matching of the starved sources still has to hold it.
+- `slave_delay` misses on this draw too: the tt samples read up to 32.0 ps at 533 MHz (sample 1) and 29.8 ps at 800 MHz, five of twelve over 25 ps, now mostly on the falling edge, with nominal runs of 17.0 and 17.4 ps. It stays a regression in `signoff/pending` for the starved sources' matching.
+- The loop locks at tt and fast at both rates with `false_lock` 0, and `same_pair` is now 1 at tt, 533 MHz and fast, 533 MHz, 0 at tt, 800 MHz. At slow, 533 MHz the whole IP's ten-cycle run again ran the loop bench out of its 90 minutes, and the power bench ran out of its 40, so both stay pending without a figure.
+
 ### Supply term at the bias diodes
 
 The figures in this section were taken with the reference before its supply redesign (previous section), which gave the starved current a negative DC coefficient.

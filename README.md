@@ -2,7 +2,7 @@
 
 Sabrik is the read-strobe delay-locked loop of a DDR3 PHY on SKY130, for a 533 to 800 MHz clock (DDR3-1066 to DDR3-1600). A master line of four matched segments is locked to one clock period. Its codes set a fifth, slave segment, which delays DQS by a quarter period (313 to 469 ps) to centre it in the data eye. Supply is 1.8 V ±5% and the temperature range is -40 to 125 °C.
 
-Each segment inverts. A one-inverter input stage drives a 16-tap coarse chain of CMOS buffers behind a transmission-gate tap mux, and one current-starved stage, biased by a 5-bit DAC with 34 fixed units, drives a restoring inverter, whose edge is the interface edge for `ref` and `dqs`. The code latch takes the Gray code on the rising edge of the segment's output and changes the mux enables only after its falling edge. The bias reference sets its current from the threshold difference of a high-Vt and a low-Vt pfet across a res_high_po resistor, so the current is lower on slow silicon, where the coarse step is longer. The fine range goes as V/I against a coarse step that grows as the supply falls, so the reference's current does not rise as the supply falls: its core is nearly flat against the supply and falls by about a fifth from 25 to 125 °C. Two branches add to the core and the larger one wins: a top-up adds current above about 1.75 V when hot, where a typical die at 1.8 V needs it for F, and a boost lifts the core by about 18% where the top-up is smaller, below 125 °C, where a typical die at 1.71 V needs it for its 800 MHz lock pair. The fine line's bias diodes sit in wells held by RC, with two small transconductors beside them, so at the 20 MHz of supply ripple, beyond the DAC mirrors' bandwidth, the starved stage slows down as the supply rises and cancels part of the CMOS delay's supply sensitivity (the supply-compensated segment). A range guard samples the master's midpoint and refuses the line only where pd also reads the master late, so at either end of the `ref` duty range it refuses exactly the lines whose shortest delay is already past a period, and the loop never locks on 2T. A SystemVerilog controller on ref/8 waits for the bias, reads the guard, acquires, learns the coarse carry and tracks one fine step every 16 cycles.
+Each segment inverts. A one-inverter input stage drives a 16-tap coarse chain of CMOS buffers behind a transmission-gate tap mux, and one current-starved stage, biased by a 5-bit DAC with 34 fixed units, drives a restoring inverter, whose edge is the interface edge for `ref` and `dqs`. The code latch takes the Gray code on the rising edge of the segment's output and changes the mux enables only after its falling edge. The bias reference sets its current from the threshold difference of a high-Vt and a low-Vt pfet across a res_high_po resistor, so the current is lower on slow silicon, where the coarse step is longer. The fine range goes as V/I against a coarse step that grows as the supply falls, so the reference's current does not rise as the supply falls: its core is nearly flat against the supply and falls by about a fifth from 25 to 125 °C (operating points of the cell alone on 57c3a8a, schematic, design notes). Two branches add to the core and the larger one wins: a top-up adds current above about 1.75 V when hot, where a typical die at 1.8 V needs it for F, and a boost lifts the core by 1/(1 - 2.4/16), about 18%, where the top-up is smaller, below 125 °C, where a typical die at 1.71 V needs it for its 800 MHz lock pair. The fine line's bias diodes sit in wells held by RC, with two small transconductors beside them, so at the 20 MHz of supply ripple, beyond the DAC mirrors' bandwidth, the starved stage slows down as the supply rises and cancels part of the CMOS delay's supply sensitivity (the supply-compensated segment). A range guard samples the master's midpoint and refuses the line only where pd also reads the master late, so at either end of the `ref` duty range it refuses exactly the lines whose shortest delay is already past a period, and the loop never locks on 2T. A SystemVerilog controller on ref/8 waits for the bias, reads the guard, acquires, learns the coarse carry and tracks one fine step every 16 cycles.
 
 `ref` is specified at 50 ± 1% duty, and `ref` and `dqs` must arrive with the edge of a segment's restoring inverter driving one input stage.
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.waves import WaveError, crossings, read_wrdata
-from model import spice
+from model import spice, storage
 from model.fit import bench_driver, blocks_at, fit_segment_at, replay_at
 from model.loop import (CARRY, CODES, CTRL, ENABLE, MCODE, OVERRIDE, SCODE, bus_program, bus_source, controller,
                         model_detector, run_scenario, run_settling, transistor_detector)
@@ -151,7 +151,10 @@ def ten_cycle_deck(conditions, name, divider, first):
     enable = first_rise + ENABLE_EDGE * period
     initial = " ".join(f"v(xip.xdiv.{node})={level * vdd:g}" for node, level in divider.items())
     codes = " ".join(CODES)
-    lines = [f"* ten-cycle run {name}", spice.includes(conditions, ["segment", "sabrik"]), spice.OPTIONS,
+    includes = spice.includes(conditions, ["segment", "sabrik"])
+    ip = f"xip ref dqs strobe clk_ctl hold pd_q guard_q {codes} sld park en vdd vss sabrik"
+    latches = storage.deck_ic(includes, conditions.header, [ip], vdd, [f"xip.xdiv.{node}" for node in divider])
+    lines = [f"* ten-cycle run {name}", includes, spice.OPTIONS,
              bench_driver(),
              f".model code_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={CODE_EDGE:g} t_fall={CODE_EDGE:g}",
              f".model clock_bridge adc_bridge in_low={0.5 * vdd - 0.01:.4f} in_high={0.5 * vdd + 0.01:.4f} "
@@ -162,7 +165,7 @@ def ten_cycle_deck(conditions, name, divider, first):
              f"vref ref_source 0 pwl({reference_wave(vdd, REFERENCE_FALL, first_rise, period, stop)})",
              "rref ref_source ref_drive 50", "xrefdriver ref_drive ref vdd vss bench_driver",
              "vdqs dqs_drive 0 0", "xdqsdriver dqs_drive dqs vdd vss bench_driver",
-             f"xip ref dqs strobe clk_ctl hold pd_q guard_q {codes} sld park en vdd vss sabrik",
+             ip,
              "cstrobe strobe 0 100f", "cclock clk_ctl 0 20f",
              f"acodes [{' '.join('d_' + code for code in CODES)} d_sld d_park] [{codes} sld park] code_bridge",
              f"vpreset preset 0 pwl(0 0 {preset})",
@@ -174,7 +177,7 @@ def ten_cycle_deck(conditions, name, divider, first):
                          "sld": "d_sld", "park": "d_park",
                          "locked": "d_locked", "ref_lost": "d_ref_lost", "cal_fail": "d_cal_fail"}),
              bus_source(f"{name}_bus.txt"),
-             f".ic {initial}",
+             f".ic {initial}", latches,
              ".control", "set wr_singlescale", "set wr_vecnames", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

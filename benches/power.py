@@ -11,7 +11,7 @@ from benches import ms
 from benches.controller_power import PowerError, controller_power
 from benches.line import segment_code
 from benches.waves import WaveError, read_wrdata
-from model import spice
+from model import spice, storage
 from model.fit import bench_driver
 
 # SUPPLY GROUPS
@@ -122,7 +122,8 @@ def power_deck(cond, master_a, master_b, slave, name="power"):
     codes = master_sources("mcode_a", master_a, vdd, change) + master_sources("mcode_b", master_b, vdd, change) \
         + [f"v{node} {node} 0 {level:g}" for node, level in code_levels("scode", slave, vdd)]
     instances = split_supplies(top_instances())
-    lines = [f"* power bench {name}", spice.includes(cond, ["segment"]), spice.OPTIONS, bench_driver(),
+    includes = spice.includes(cond, ["segment"])
+    lines = [f"* power bench {name}", includes, spice.OPTIONS, bench_driver(),
              *(f"vsupply_{group} vdd_{group} 0 {vdd}" for group in SUPPLIES),
              f"vsupply_bench vdd_bench 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}",
              clock("ref", "ref", vdd, CLOCK_START, period),
@@ -134,6 +135,7 @@ def power_deck(cond, master_a, master_b, slave, name="power"):
              f"cstrobe strobe 0 {STROBE_LOAD:g}", f"cclock clk_ctl 0 {CLOCK_LOAD:g}",
              f"chold hold 0 {CONTROLLER_INPUT:g}", f"cpd pd_q 0 {CONTROLLER_INPUT:g}",
              f"cguard guard_q 0 {CONTROLLER_INPUT:g}",
+             storage.deck_ic(includes, cond.header, instances, vdd),
              ".control", spice.transient(period, stop, period / 100),
              "set wr_singlescale", "set wr_vecnames",
              f"wrdata {name}.dat v(ref) " + " ".join(f"i(vsupply_{group})" for group in SUPPLIES),
@@ -233,7 +235,7 @@ def main():
         supplies = supply_power(wave, cond.vdd, start, start + MEASURE_CYCLES * cond.period, STATIC_AT)
         for name, value in breakdown(supplies, controller["controller_mw"] * 1e-3).items():
             figure(name, value)
-    except (BenchError, WaveError, spice.SimulationError, ms.BenchError, PowerError) as problem:
+    except (BenchError, WaveError, spice.SimulationError, ms.BenchError, PowerError, storage.StorageError) as problem:
         print(f"power.py: {problem}", file=sys.stderr)
         figure("cpu_s", spice.child_cpu() + spice.own_cpu())
         return 1

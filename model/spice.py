@@ -253,7 +253,7 @@ class Reservation:
 
 def warm_guess(folder, name, deck_text):
     """.nodeset lines from the deck's operating point at WARM C (bypass off), leaving out nodes the deck sets
-    with .ic."""
+    with .ic, which that operating point takes as its own .nodeset."""
     import re
 
     control = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.S | re.M | re.I)
@@ -262,6 +262,9 @@ def warm_guess(folder, name, deck_text):
     table = f"{name}_warm.op"
     warm = control.sub(lambda _: f".control\noption temp={WARM:g}\nop\nprint all > {table}\n.endc", deck_text,
                        count=1)
+    # op ignores .ic, which holds the latches out of their balance point (storage.py), so the warm run takes the
+    # same levels as a guess
+    warm = re.sub(r"^\.ic\b", ".nodeset", warm, flags=re.M | re.I)
     _ngspice(Path(folder), f"{name}_warm", warm.replace(OPTIONS, SAFE_OPTIONS), None)
     held = {node.lower() for node in re.findall(r"v\(([^)]+)\)\s*=", "\n".join(
         line for line in deck_text.splitlines() if line.lower().startswith(".ic")))}

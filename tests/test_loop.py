@@ -582,13 +582,18 @@ def test_ten_cycle_run_ends_after_the_second_hold_edge_and_before_another_ref_ed
 def test_ten_cycle_deck_holds_no_analysis_and_its_one_transient_carries_a_count(tmp_path, monkeypatch):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* models\n")
-    netlist.write_text(".subckt restore_inv a b\n.ends\n.subckt pd_guard a b\n.ends\n")
+    cells = spice.PARENTS
+    netlist.write_text("".join((cells / f"{cell}.spice").read_text() for cell in
+                               ["input_stage", "coarse_chain", "tap_mux", "fine_line", "code_latch", "code_filter",
+                                "bias_ref", "pd", "div8", "strobe_buf"]))
     conditions = spice.Conditions(header, netlist, tmp_path, "tt", 1.8, 27.0, 533.333e6)
     monkeypatch.setattr(bench, "controller", lambda rename: "* controller")
     divider = bench.divider_states()[2]
     deck = bench.ten_cycle_deck(conditions, "tencycle", divider, 5)
     control = deck[deck.index(".control"):]
     assert "tran" not in control and "v(xip.xdiv.qb3)" in deck
+    # every latch starts from a level, not from its balance point
+    assert "v(xip.xseg3.xlatch.xfg0.m)=0" in deck and "v(xip.xseg0.selb0)=0" in deck
     commands = bench.ten_cycle_commands(conditions, "tencycle", 5)
     clear, limit, tran = commands[0].splitlines()
     assert clear == "delete all" and limit.startswith("stop after ") and tran.startswith("tran ")

@@ -88,7 +88,9 @@ def test_a_run_still_in_doubt_without_bypass_starts_from_a_warm_guess_and_so_do_
     assert ".nodeset v(xa.n1)=1.25" in text and "bypass=0" in text
     assert "#branch" not in text and "xdiv.q" not in text.split("operating point guess")[1]   # .ic nodes stay
     assert (fake / "stubborn_doubt1.log").is_file()
-    assert "option temp=27" in (fake / "stubborn_warm.cir").read_text()
+    warm = (fake / "stubborn_warm.cir").read_text()
+    assert "option temp=27" in warm
+    assert ".nodeset v(xdiv.q)=0" in warm and ".ic " not in warm      # op ignores .ic, so it takes them as a guess
     assert "ran bypass=0 guess" in spice.run(deck(), fake, "later")
     assert not (fake / "later_doubt0.log").exists()
 

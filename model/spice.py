@@ -253,7 +253,7 @@ class Reservation:
 
 def warm_guess(folder, name, deck_text):
     """.nodeset lines from the deck's operating point at WARM C (bypass off), leaving out nodes the deck sets
-    with .ic, which that operating point takes as its own .nodeset."""
+    with .ic."""
     import re
 
     control = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.S | re.M | re.I)
@@ -262,9 +262,6 @@ def warm_guess(folder, name, deck_text):
     table = f"{name}_warm.op"
     warm = control.sub(lambda _: f".control\noption temp={WARM:g}\nop\nprint all > {table}\n.endc", deck_text,
                        count=1)
-    # op ignores .ic, which holds the latches out of their balance point (storage.py), so the warm run takes the
-    # same levels as a guess
-    warm = re.sub(r"^\.ic\b", ".nodeset", warm, flags=re.M | re.I)
     _ngspice(Path(folder), f"{name}_warm", warm.replace(OPTIONS, SAFE_OPTIONS), None)
     held = {node.lower() for node in re.findall(r"v\(([^)]+)\)\s*=", "\n".join(
         line for line in deck_text.splitlines() if line.lower().startswith(".ic")))}
@@ -379,12 +376,21 @@ class Starts:
 
     def text(self, plan):
         guess, safe = plan
-        text = self.deck_text.replace(OPTIONS, SAFE_OPTIONS) if safe else self.deck_text
+        deck_text = without_levels(self.deck_text) if guess else self.deck_text
+        text = deck_text.replace(OPTIONS, SAFE_OPTIONS) if safe else deck_text
         if not guess:
             return text
         if self.guess is None:
-            self.guess = warm_guess(self.folder, self.name, self.deck_text)
+            self.guess = warm_guess(self.folder, self.name, deck_text)
         return with_guess(text, self.guess)
+
+
+LEVELS = re.compile(r"^\* latch levels:[^\n]*\n\.ic [^\n]*\n?", re.M)
+
+
+def without_levels(deck_text):
+    """The deck without its latch levels (storage.py), for a start from the 27 C guess."""
+    return LEVELS.sub("", deck_text)
 
 
 class Session:

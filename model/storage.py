@@ -8,6 +8,9 @@ segments and every detector flop between 0.85 and 0.9 V. One node of each loop i
 while the operating point is solved and let go when the transient starts, which leaves one solution. A latch
 that is open at that point follows its input within a gate delay of the start, and one that is closed keeps
 the level, as it would keep whatever it powered up with; every bench clocks the latches before it measures.
+A deck that starts from its operating point at 27 C (model/spice.py) runs without the levels: that guess
+already puts every node near a solution, and at -40 C the held levels where an open latch's input disagrees
+left ngspice in gmin stepping (design notes, the whole IP's operating point).
 """
 
 import re
@@ -103,13 +106,17 @@ def levels(cells, instance, nets, cell, table=STORAGE):
     return found
 
 
+# The line after this comment holds the levels; model/spice.py drops both where a deck starts from its 27 C guess.
+MARK = "* latch levels: one node of each storage loop (model/storage.py)"
+
+
 def ic_line(found, vdd, held=()):
-    """One .ic line for the levels, leaving out the nodes in held (those the deck already sets)."""
+    """The levels as one .ic line after MARK, leaving out the nodes in held (those the deck already sets)."""
     held = {node.lower() for node in held}
     parts = [f"v({node})={level * vdd:g}" for node, level in sorted(found.items()) if node not in held]
     if not parts:
         raise StorageError("no storage node to set")
-    return ".ic " + " ".join(parts)
+    return f"{MARK}\n.ic " + " ".join(parts)
 
 
 def files_text(paths):

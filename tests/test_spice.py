@@ -88,9 +88,7 @@ def test_a_run_still_in_doubt_without_bypass_starts_from_a_warm_guess_and_so_do_
     assert ".nodeset v(xa.n1)=1.25" in text and "bypass=0" in text
     assert "#branch" not in text and "xdiv.q" not in text.split("operating point guess")[1]   # .ic nodes stay
     assert (fake / "stubborn_doubt1.log").is_file()
-    warm = (fake / "stubborn_warm.cir").read_text()
-    assert "option temp=27" in warm
-    assert ".nodeset v(xdiv.q)=0" in warm and ".ic " not in warm      # op ignores .ic, so it takes them as a guess
+    assert "option temp=27" in (fake / "stubborn_warm.cir").read_text()
     assert "ran bypass=0 guess" in spice.run(deck(), fake, "later")
     assert not (fake / "later_doubt0.log").exists()
 
@@ -347,3 +345,14 @@ def test_a_branch_cancelled_while_it_waits_for_memory_leaves_the_queue(tmp_path,
             waiting.result(timeout=5)
     assert list(json.loads(table.read_text())) == [held.key]
     held.release()
+
+
+def test_latch_levels_stay_on_a_decks_own_start_and_go_with_the_guess(fake):
+    levels = "* latch levels: one node of each storage loop (model/storage.py)\n.ic v(xa.m)=0 v(xa.s)=1.8\n"
+    text = deck("STUBBORN").replace(".control", levels + ".control")
+    assert "ran bypass=0 guess" in spice.run(text, fake, "held")
+    first_try = spice.without_levels(text)
+    assert "xa.m" not in first_try and ".ic v(xdiv.q)=0" in first_try     # the bench's own .ic stays
+    assert "xa.m" not in (fake / "held_warm.cir").read_text()
+    guessed = (fake / "held.cir").read_text()
+    assert "latch levels" not in guessed and ".ic v(xdiv.q)=0" in guessed and ".nodeset v(xa.n1)=1.25" in guessed

@@ -56,7 +56,8 @@ def test_wrong_connection_count_fails():
 
 def test_ic_line_scales_to_vdd_and_leaves_out_held_nodes():
     line = storage.ic_line({"a.m": 0, "a.s": 1, "b.m": 1}, 1.71, held=["B.M"])
-    assert line == ".ic v(a.m)=0 v(a.s)=1.71"
+    assert line == f"{storage.MARK}\n.ic v(a.m)=0 v(a.s)=1.71"
+    assert spice.without_levels(f"* deck\n{line}\n.end\n") == "* deck\n.end\n"
 
 
 def test_nothing_to_set_fails():
@@ -84,7 +85,9 @@ def whole_ip(held=()):
 
 
 def test_the_whole_ip_has_one_level_for_each_loop():
-    levels = dict(part[2:].split(")=") for part in whole_ip().split()[1:])
+    mark, line = whole_ip().split("\n")
+    assert mark == storage.MARK
+    levels = dict(part[2:].split(")=") for part in line.split()[1:])
     # 45 code flops (2 each), 125 hold latches, 6 detector flops (2 each), 2 divider flops, 9 filter flops
     # (2 each), 9 filter latches, the filter's enable latch and the park latch
     assert len(levels) == 90 + 125 + 12 + 2 + 18 + 9 + 1 + 1

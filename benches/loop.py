@@ -214,7 +214,7 @@ def ref_edges(time, ref, vdd):
     return crossings(time, ref, 0.5 * vdd, "rise")[EXTRA_PULSES - 1:]
 
 
-WHOLE_IP_GB = 4.8            # ngspice's peak on the whole IP's deck (4.63 GB measured at tt)
+WHOLE_IP_GB = 5.0            # ngspice's peak on the whole IP's deck (4.86 GB measured at fast)
 
 
 class TenCycleSession:

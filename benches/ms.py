@@ -571,8 +571,8 @@ def settled_start(wave, vdd, names):
 # A deck whose operating point is in doubt is run again without bypass and then from a warm guess, by
 # model/spice.py, which starts every later deck of the run the furthest way an earlier one needed.
 
-def run_deck(cond, template, swaps, name):
-    spice.run(fill(template, dict(swaps, OPTIONS=spice.OPTIONS)), cond.folder, name)
+def run_deck(cond, template, swaps, name, memory_gb=spice.DEFAULT_GB):
+    spice.run(fill(template, dict(swaps, OPTIONS=spice.OPTIONS)), cond.folder, name, memory_gb)
 
 
 # The master deck costs about 200 s to parse at tt, four times a segment's squared, so the master runs of
@@ -739,7 +739,7 @@ def measure_guard(cond, stretch, name="guard"):
     data = f"{name}.dat"
     swaps = master_swaps(cond, MINIMUM, duty_wave(cond.vdd, MASTER_START, period, sources))
     swaps["RUNS"] = "\n".join([spice.transient(period, stop), f"wrdata {data} {' '.join(GUARD_VECTORS)}"])
-    run_deck(cond, "ms_master.cir", swaps, name)
+    run_deck(cond, "ms_master.cir", swaps, name, MASTER_GB)       # the master deck, with the master's peak
     return guard_run(read_wrdata(cond.folder / data), cond.vdd, duties)
 
 

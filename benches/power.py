@@ -37,7 +37,7 @@ SLD_FALL = 0.4e-9
 CONTROLLER_INPUT = 5e-15       # a flop's D or clock pin of the controller, with its wire
 CLOCK_LOAD = 20e-15            # clk_ctl into the controller's clock tree, as the loop bench loads it
 STROBE_LOAD = 100e-15
-WHOLE_IP_GB = 4.8
+WHOLE_IP_GB = 5.0              # as the loop bench's ten-cycle deck
 
 
 class BenchError(RuntimeError):

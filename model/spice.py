@@ -158,7 +158,7 @@ def failure(output):
 # peak in a table shared by every bench on the machine and starts once the reservations fit.
 MEMORY_TABLE = Path("/tmp/sabrik-ngspice-memory.json")
 DEFAULT_GB = 1.6                   # the largest deck apart from the master line and the whole IP
-SPARE_GB = 2.0                     # left to the system and the benches' own Python
+SPARE_GB = 2.5                     # left to the system and the benches' own Python (about 0.6 GB for 15 benches)
 
 
 def total_gb(meminfo=Path("/proc/meminfo")):

@@ -557,3 +557,19 @@ def test_the_divider_input_copy_matches_the_divider_cell():
     cell = devices((ms.ROOT / "cells" / "div8.spice").read_text(), ".subckt div8 ", names)
     copy = devices((ms.HERE / "ms_parts.cir").read_text(), ".subckt ms_divider_input ", names)
     assert len(cell) == 4 and copy == cell
+
+
+def test_the_guard_deck_reserves_the_master_decks_memory(tmp_path, monkeypatch):
+    """The guard run is the master deck, so it waits for the master's peak, not a segment deck's."""
+    from types import SimpleNamespace
+    asked = {}
+    monkeypatch.setattr(ms.spice, "run", lambda text, folder, name, memory_gb: asked.update({name: memory_gb}))
+    monkeypatch.setattr(ms, "master_swaps", lambda cond, code, points: {})
+    monkeypatch.setattr(ms, "fill", lambda template, swaps: template)
+    monkeypatch.setattr(ms, "read_wrdata", lambda path: {})
+    monkeypatch.setattr(ms, "guard_run", lambda wave, vdd, duties: "read")
+    cond = SimpleNamespace(period=1.25e-9, vdd=1.8, folder=tmp_path)
+    assert ms.measure_guard(cond, {duty: 0.0 for duty in ms.DUTY_RANGE}, "guard0") == "read"
+    assert asked == {"guard0": ms.MASTER_GB} and ms.MASTER_GB > ms.spice.DEFAULT_GB
+    ms.run_deck(cond, "ms_segment.cir", {}, "segment0")
+    assert asked["segment0"] == ms.spice.DEFAULT_GB

@@ -32,9 +32,9 @@ Every row of the specification is listed with its limit and the worst figure of 
 | Row | Limit | Worst figure | Where | Status | Bench | From |
 |---|---|---|---|---|---|---|
 | lock_tt | ≥ 1 1 = locked | 1 1 = locked | tt fclk=533333000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
-| lock_corners | ≥ 1 1 = locked | 0 1 = locked | slow fclk=800000000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
-| model_settle | ≤ 20 % | 11.92 % | tt fclk=800000000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
-| model_pair | ≥ 1 1 = same | 0 1 = same | slow fclk=533333000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
+| lock_corners | ≥ 1 1 = locked | 0 1 = locked | slow fclk=800000000.0 | unmet, pending | `loop` | model (settling run) and schematic (ten-cycle run) |
+| model_settle | ≤ 20 % | 11.92 % | tt fclk=800000000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
+| model_pair | ≥ 1 1 = same | 0 1 = same | slow fclk=533333000.0 | unmet, pending | `loop` | model (settling run) and schematic (ten-cycle run) |
 | range_spare | ≥ 1 codes | -2 codes | slow fclk=800000000.0 | unmet, pending | `ms` | schematic |
 | lock_pair_hot | ≥ 0 codes | 0 codes | tt fclk=800000000.0 temp=125 | met | `ms` | schematic |
 | fine_step_positive | ≥ 0.1 ps | 1.019 ps | slow sample 9 | met | `line` | schematic |
@@ -58,26 +58,26 @@ Every row of the specification is listed with its limit and the worst figure of 
 | flow_slack_fast | ≥ 0 ns | no figure |  | bench not built, pending | `flow` | routed netlist |
 | rj_estimate | ≤ 2 ps rms | no figure |  | bench not built (stretch) | `rj` | estimate |
 | vt_shift_lock | ≥ 1 1 = locked | no figure |  | bench not built (stretch) | `vtshift` | schematic |
+| lock_pair_low_supply | ≥ 0 codes | 0 codes | tt fclk=800000000.0 temp=-40 vdd=1.71 | met | `ms` | schematic |
 | fine_range_low_res | ≥ 1.2 coarse steps | 1.341 coarse steps | slow | met | `line` | schematic |
 | fine_range_low_supply | ≥ 1.2 coarse steps | 1.212 coarse steps | fast temp=125 vdd=1.71 | met | `line` | schematic |
 | edge_split | ≤ 10 ps | 66.67 ps | slow temp=-40 | unmet, pending | `line` | schematic |
 | guard_refusal | ≤ 0 wrong reads | 0 wrong reads | tt fclk=800000000.0 | met | `ms` | schematic |
-| lock_pair_low_supply | ≥ 0 codes | 0 codes | tt fclk=800000000.0 temp=-40 vdd=1.71 | met | `ms` | schematic |
 | guard_refusal_hot | ≤ 0 wrong reads | 0 wrong reads | tt fclk=800000000.0 temp=125 | met | `ms` | schematic |
-| false_lock | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `loop` | model (settling run) and schematic (ten-cycle run) |
+| false_lock | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
 | false_lock_model | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `model` | model |
 | strobe_edge_delay | ≤ 25 ps | 16.87 ps | slow fclk=800000000.0 | met | `strobe` | schematic |
 | code_window | ≥ 0 ps | 23.51 ps | tt | met | `line` | schematic |
 | code_window_hot | ≥ 0 ps | 3.321 ps | tt fclk=800000000.0 temp=125 | met | `line` | schematic |
 <!-- results: end -->
 
-The closed loop locks at the typical corner at both rates, at slow, 533 MHz and at fast, 533 MHz (loop bench, schematic, clean-clone CI run of 6c2de1a). At tt, 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 14) and (3, 13), and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +9.4 ps. At tt, 800 MHz the settling run settles on (0, 17) and (0, 16), the model within 11.9% of its settling time (`model_settle`), and the ten-cycle run decides 1 then 0 with a correction of +7.7 ps. At slow, 533 MHz the pair is (1, 30)/(1, 29) with a correction of +6.4 ps and the model within 10.8%, and at fast, 533 MHz (6, 9)/(6, 8) with +8.8 ps. At fast, 800 MHz the settling run settles on (2, 10)/(2, 9), but the kernel's OOM killer ended the ten-cycle run in that CI run, so `lock_corners`, `model_settle`, `model_pair` and `false_lock` have no figure there and stand in `signoff/pending`; the memory queue that let too many runs start is mended in c7d97c5, which has had no CI run (design notes, the whole IP's operating point). The CI run of 3d7aaba locked there on the same pair (+8.7 ps). `same_pair` is 1 at tt, 533 MHz, at fast, 533 MHz and at slow, 800 MHz, and 0 at tt, 800 MHz and at slow, 533 MHz, where the whole IP's master at the longer code of the pair stays short of the period plus the detector skew, or the model settles one fine code lower (three recorded attempts, `doc/out_of_reach/model_pair_*.md`). At slow the segment's fixed delay (386.9 / 384.4 ps) is longer than a quarter period at 800 MHz, and the range guard, whose core reads m2 high while pd reads the master late, refuses to lock, in the model and with pd and pd_guard on transistors alike (`cal_fail` = 1, `false_lock` = 0), which the segment floor's three records cover.
+The closed loop locks at the typical corner at both rates, at slow, 533 MHz and at fast at both rates (loop bench, schematic, clean-clone CI run of 4249a7a). At tt, 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 14) and (3, 13), and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +9.4 ps. At tt, 800 MHz the settling run settles on (0, 17) and (0, 16), the model within 11.9% of its settling time (`model_settle`), and the ten-cycle run decides 1 then 0 with a correction of +7.7 ps. At slow, 533 MHz the pair is (1, 30)/(1, 29) with a correction of +6.4 ps and the model within 10.8%, at fast, 533 MHz (6, 9)/(6, 8) with +8.8 ps, and at fast, 800 MHz (2, 10)/(2, 9) with +8.7 ps, the model within 0.01% at both fast points. `same_pair` is 1 at tt, 533 MHz, at fast at both rates and at slow, 800 MHz, and 0 at tt, 800 MHz and at slow, 533 MHz, where the whole IP's master at the longer code of the pair stays short of the period plus the detector skew, or the model settles one fine code lower (three recorded attempts, `doc/out_of_reach/model_pair_*.md`). At slow the segment's fixed delay (386.9 / 384.4 ps) is longer than a quarter period at 800 MHz, and the range guard, whose core reads m2 high while pd reads the master late, refuses to lock, in the model and with pd and pd_guard on transistors alike (`cal_fail` = 1, `false_lock` = 0), which the segment floor's three records cover.
 
 ![Lock transient, tt, 533 MHz](doc/lock_tt_533.png)
 
 ![Lock transient, tt, 800 MHz](doc/lock_tt_800.png)
 
-The power bench reads 10.64 mW at tt, 800 MHz against the specification's 10 mW (power bench, schematic, clean-clone CI run of 6c2de1a): 9.64 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.62 mW, the slave path with the strobe buffer and 100 fF 2.42 mW, pd, the guard and div8 0.43 mW and the bias reference 0.17 mW, and 3.40 mW of the total is static, nearly all of it the five DACs. `power` stands in `signoff/pending`. Before the power work the same bench read 16.18 mW (design notes, power).
+The power bench reads 10.64 mW at tt, 800 MHz against the specification's 10 mW (power bench, schematic, clean-clone CI run of 4249a7a): 9.64 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.62 mW, the slave path with the strobe buffer and 100 fF 2.42 mW, pd, the guard and div8 0.43 mW and the bias reference 0.17 mW, and 3.40 mW of the total is static, nearly all of it the five DACs. `power` stands in `signoff/pending`. Before the power work the same bench read 16.18 mW (design notes, power).
 
 ### A typical die over temperature
 
@@ -106,7 +106,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with `read_slang` and OpenSTA (`sta`) for the controller's power estimate, and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`, which both make commands install).
 
-The table above comes from the clean-clone CI run of 6c2de1a on this machine (8 cores), generated by `doc/results.py` with the pending list of this version. That run ended SIGNOFF OPEN after 102.4 minutes in all (6,084 s of sign-off), and every row it missed stands in `signoff/pending`. Its benches printed 631 CPU minutes (ms 234, loop 164 without the fast, 800 MHz run, line 87, ripple 56, model 41, power 28, strobe 21). The CI run of 3d7aaba took 139 minutes of sign-off, because the whole IP's operating point failed at slow and in the power bench and both ran out of their time; the latches now start from levels (design notes, the whole IP's operating point). c7d97c5 and the documents after it have had no CI run of their own. The project allows 60 minutes, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
+The table above comes from the clean-clone CI run of 4249a7a on this machine (8 cores), generated by `doc/results.py` with the pending list of this version. That run ended SIGNOFF OPEN after 103.5 minutes in all (6,154 s of sign-off), and every row it missed stands in `signoff/pending`. Its benches printed 665 CPU minutes (ms 242, loop 184, line 81, ripple 59, model 45, power 27, strobe 27). The last of its runs to end are the power bench (29 minutes from 71 minutes in) and the ms bench on a typical die at 1.71 V, -40 °C (22 minutes from 81 minutes in), because `signoff run` starts the project's own rows after the specification's. The project allows 60 minutes, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
 
 ## Layout of the repository
 

@@ -818,7 +818,7 @@ In the clean-clone CI runs of aeb326f, f3911f8 and 3d7aaba the power bench gave 
 - **What it gives.** On the same copy at tt, 800 MHz the operating point converges directly (no gmin stepping, about 80 s after the 200 s parse), with the bias reference and every master segment's bias nodes equal to the earlier operating point's to the printed digit (nd 0.6849 V, iref0 0.9471 V, vbp and vbn 0.8148 and 0.9365 V). On the slow, 533 MHz copy it needed dynamic gmin stepping while the hold latches all started deselected (about 200 s), and converges directly with tap 0 and group 0 selected. `signoff sim` of the loop bench (schematic): slow, 533 MHz locks on (1, 30)/(1, 29), decisions 1 then 0, correction +6.4 ps, `model_settle` 10.8%, `false_lock` 0, `same_pair` 0 (the model settles on (1, 29)/(1, 28)), in 1,526 CPU s; tt, 800 MHz gives the CI run's figures (correction +7.71 against +7.72 ps, whole-IP master error -1.87 against -1.65 ps, now with bypass) in 1,436 CPU s against 2,700. The power bench at tt, 800 MHz reads 10.64 mW (analog 9.64, controller 1.00) in 1,366 CPU s; its operating point still needs dynamic gmin stepping.
 - **Not at fast.** On a copy of the ten-cycle deck at fast, 533 MHz the levels alone still left dynamic gmin stepping running after 14 minutes, as the one-segment decks at -40 C need their guess for another reason (the operating point at fast). With the levels beside the 27 C guess, in a clean-clone CI run of the first version of this change, both fast ten-cycle runs were still in their transient's operating point after 38 and 50 minutes, and a copy of the fast, 800 MHz deck went to dynamic gmin stepping; the levels held where an open latch's input disagrees are the likely cause. The same copy with the guess alone converged directly, so a deck that starts from the guess leaves the levels out. The ms bench's master deck keeps its own levels for the detectors (held latches at the start), and its segments take their codes through `ld` held high; the other benches' decks were not changed.
 - **In CI.** In the clean-clone CI run of 6c2de1a (levels on a deck's own start, none from the guess) the loop locks at tt at both rates, at slow, 533 MHz ((1, 30)/(1, 29), +6.4 ps) and at fast, 533 MHz ((6, 9)/(6, 8), +8.8 ps, from the guess); the loop runs took 1,165 to 3,230 CPU s, the power bench read 10.64 mW in 1,722 CPU s, and the whole run took 102.4 minutes against 140 for 3d7aaba (loop, power and ms benches, schematic). Its fast, 800 MHz ten-cycle run gave no figure (next entry).
-- **The memory queue let too much start.** In the clean-clone CI run of 6c2de1a, with the ten-cycle runs no longer failing, the kernel's OOM killer ended the ten-cycle run at fast, 800 MHz (4.37 GB resident). The ngspice runs then held 24.0 GB on a 23.5 GB machine: two whole-IP decks (4.37 and 4.10 GB) and five master-size decks of 3.0 to 3.1 GB, two of them ms guard runs, which parse the master deck but reserved a segment deck's 1.6 GB. The guard run now reserves the master's 3.2 GB, the whole IP's decks reserve 5.0 GB (4.86 GB was seen at fast), and the spare left to the system and the benches' Python is 2.5 GB. In the clean-clone CI run of 4249a7a, with these sizes, every ten-cycle run ended: fast, 800 MHz locks on (2, 10)/(2, 9) with a correction of +8.7 ps, the model within 0.009% and on the same pair, `false_lock` 0, in 2,305 CPU s (loop bench, schematic), so `model_settle` and `false_lock` are met at every point. The run took 103.5 minutes against 102.4 for 6c2de1a. The low-supply lock pair row was moved to the head of the project's own rows, which `signoff run` starts after the specification's, but its run at -40 C still started 81 minutes in and ended the run 22 minutes later.
+- **The memory queue let too much start.** In the clean-clone CI run of 6c2de1a, with the ten-cycle runs no longer failing, the kernel's OOM killer ended the ten-cycle run at fast, 800 MHz (4.37 GB resident). The ngspice runs then held 24.0 GB on a 23.5 GB machine: two whole-IP decks (4.37 and 4.10 GB) and five master-size decks of 3.0 to 3.1 GB, two of them ms guard runs, which parse the master deck but reserved a segment deck's 1.6 GB. The guard run now reserves the master's 3.2 GB, the whole IP's decks reserve 5.0 GB (4.86 GB was seen at fast), and the spare left to the system and the benches' Python is 2.5 GB. In the clean-clone CI run of 4249a7a, with these sizes, every ten-cycle run ended: fast, 800 MHz locks on (2, 10)/(2, 9) with a correction of +8.7 ps, the model within 0.009% and on the same pair, `false_lock` 0, in 2,305 CPU s (loop bench, schematic), so `model_settle` and `false_lock` are met at every point. The CI run of 05d1d92, where this first happened, ended SIGNOFF FAIL because their pending rows still stood with nothing failing under them; the rows are removed. The run took 103.5 minutes against 102.4 for 6c2de1a. The low-supply lock pair row was moved to the head of the project's own rows, which `signoff run` starts after the specification's, but its run at -40 C still started 81 minutes in and ended the run 22 minutes later.
 - **The same code ran 14 minutes longer, and the ripple bench ran out of its time.** A clean-clone CI run of 173ecac, whose code and configuration are those of 4249a7a (only the README, the pending reasons and these notes differ), took 117.9 minutes (7,014 s of sign-off) and ended SIGNOFF FAIL: the ripple bench at fast, 533 MHz had not finished within its 30 minutes. Nothing else ran on the machine, yet its benches printed 730 CPU minutes against 665, and the same decks took 25 to 40% more CPU seconds (the ripple bench at tt 1,282 against 964 s; the power bench 41.6 minutes of wall clock against 29.4, and the ms bench at 1.71 V, -40 C 30.2 against 21.9). In the run of 4249a7a that ripple run had already taken 29.9 of its 30 minutes (1,694 CPU s: 477 s for the segment decks and 1,210 s for the ripple transient, every deck without bypass). The ripple bench's time-out is now 60 minutes; the bench's work is unchanged.
 
 ### The operating point at fast

@@ -26,6 +26,7 @@ xdqsdriver dqs_drive dqs vdd vss ms_driver
 xfilter lck4 sld c8 c7 c6 c5 c4 c3 c2 c1 c0 sq8 sq7 sq6 sq5 sq4 sq3 sq2 sq1 sq0 slave_en vdd vss code_filter
 xseg4 dqs slave lck4 iref4 sq8 sq7 sq6 sq5 sq4 sq3 sq2 sq1 sq0 slave_en sld vdd vss segment
 xdums slave dums vdd vss input_stage
+xdums2 slave dums2 vdd vss input_stage
 xstrobe slave park strobe vdd vss strobe_buf
 cstrobe strobe vss 100f
 

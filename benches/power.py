@@ -22,7 +22,7 @@ GROUPS = {
     "xseg0": "master", "xseg1": "master", "xseg2": "master", "xseg3": "master",
     "xdum1": "master", "xdum3": "master", "xdumm": "master",
     "xpd": "detector", "xguard": "detector", "xdiv": "detector",
-    "xfilter": "slave", "xseg4": "slave", "xdums": "slave", "xstrobe": "slave",
+    "xfilter": "slave", "xseg4": "slave", "xdums": "slave", "xdums2": "slave", "xstrobe": "slave",
 }
 SUPPLIES = ("bias", "master", "detector", "slave")
 

@@ -33,6 +33,7 @@ xdqsdummy dqs dqs_dummy quiet vss input_stage
 * sld is held high, so each run's code loads asynchronously at the operating point.
 xseg4 dqs slave lck4 iref4 c8 c7 c6 c5 c4 c3 c2 c1 c0 en sld vdd vss segment
 xdums slave dums vdd vss input_stage
+xdums2 slave dums2 vdd vss input_stage
 xstrobe slave park strobe vdd vss strobe_buf
 cstrobe strobe vss 100f
 

@@ -30,6 +30,7 @@ xdqsdummy dqs dqs_dummy quiet vss input_stage
 xfilter lck4 sld s8 s7 s6 s5 s4 s3 s2 s1 s0 sq8 sq7 sq6 sq5 sq4 sq3 sq2 sq1 sq0 slave_en vdd vss code_filter
 xseg4 dqs slave lck4 iref4 sq8 sq7 sq6 sq5 sq4 sq3 sq2 sq1 sq0 slave_en sld vdd vss segment
 xdums slave dums vdd vss input_stage
+xdums2 slave dums2 vdd vss input_stage
 xstrobe slave park strobe vdd vss strobe_buf
 cstrobe strobe vss 100f
 

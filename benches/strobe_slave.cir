@@ -25,6 +25,7 @@ xdqs_dummy dqs dqs_dummy vdd 0 input_stage
 xfilter lck sld s8 s7 s6 s5 s4 s3 s2 s1 s0 q8 q7 q6 q5 q4 q3 q2 q1 q0 slave_en vdd 0 code_filter
 xslave dqs slave lck iref0 q8 q7 q6 q5 q4 q3 q2 q1 q0 slave_en sld vdd 0 segment
 xslave_dummy slave slave_dummy vdd 0 input_stage
+xslave_dummy2 slave slave_dummy2 vdd 0 input_stage
 xstrobe slave park strobe vdd 0 strobe_buf
 cstrobe strobe 0 100f
 

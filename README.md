@@ -10,7 +10,8 @@ Each segment inverts. A one-inverter input stage drives a 16-tap coarse chain of
 
 ```
 ref ----+--> seg0 -m1-> seg1 -m2-> seg2 -m3-> seg3 --> pd.d      (every segment output also drives one
-        |                     +--> guard.d (pd_guard)               sampler or dummy input stage)
+        |                     +--> guard.d (pd_guard)               sampler or dummy input stage, the
+                                                                    slave's two, which centre it on T/4)
         +--> pd.ck, guard.ck                              pd_q, guard_q --> controller
                                                           pd_q --> guard (refuses only where pd reads late)
         +--> div8 (TSPC) --> clk_ctl, hold ------------------------> controller (RTL)
@@ -41,11 +42,11 @@ Every row of the specification is listed with its limit and the worst figure of 
 | fine_step_max | ≤ 8 ps | 7.939 ps | slow sample 4 | met | `line` | schematic |
 | fine_step_positive_corners | ≥ 0.1 ps | 0.8784 ps | fast temp=-40 | met | `line` | schematic |
 | fine_range | ≥ 1.2 coarse steps | 1.216 coarse steps | fast temp=125 | met | `line` | schematic |
-| slave_delay | ≤ 25 ps | 32.03 ps | tt fclk=533333000.0 sample 1 | unmet, pending | `ms` | schematic |
-| slave_delay_corners | ≤ 25 ps | 19.44 ps | slow fclk=533333000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `ms` | schematic |
-| strobe_no_runt | ≥ 40 % of period | 44.99 % of period | slow fclk=800000000.0 | met | `strobe` | schematic |
-| ripple_jitter | ≤ 25 ps | 18.75 ps | slow fclk=533333000.0 | met | `ripple` | schematic |
-| power | ≤ 10 mW | 10.64 mW | tt fclk=800000000.0 | unmet, pending | `power` | schematic |
+| slave_delay | ≤ 25 ps | 22.08 ps | tt fclk=533333000.0 sample 4 | met | `ms` | schematic |
+| slave_delay_corners | ≤ 25 ps | 6.411 ps | fast fclk=800000000.0 | unmet (figure from the bench's log, 1 of 6 runs without it), pending | `ms` | schematic |
+| strobe_no_runt | ≥ 40 % of period | 44.61 % of period | slow fclk=800000000.0 | met | `strobe` | schematic |
+| ripple_jitter | ≤ 25 ps | 17.95 ps | tt fclk=533333000.0 | met | `ripple` | schematic |
+| power | ≤ 10 mW | 10.67 mW | tt fclk=800000000.0 | unmet, pending | `power` | schematic |
 | lock_time | ≤ 1024 cycles | 1100 cycles | slow fclk=800000000.0 | unmet, pending | `model` | model |
 | refloss_flag | ≤ 200 ns | 87.01 ns | fast fclk=533333000.0 | met | `model` | model |
 | refloss_park | ≥ 1 1 = parked low | 1 1 = parked low | fast fclk=533333000.0 | met | `model` | model |
@@ -66,7 +67,7 @@ Every row of the specification is listed with its limit and the worst figure of 
 | guard_refusal_hot | ≤ 0 wrong reads | 0 wrong reads | tt fclk=800000000.0 temp=125 | met | `ms` | schematic |
 | false_lock | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `loop` | model (settling run) and schematic (ten-cycle run) |
 | false_lock_model | ≤ 0 1 = locked on a multiple of the period | 0 1 = locked on a multiple of the period | tt fclk=800000000.0 | met | `model` | model |
-| strobe_edge_delay | ≤ 25 ps | 16.87 ps | slow fclk=800000000.0 | met | `strobe` | schematic |
+| strobe_edge_delay | ≤ 25 ps | 27.97 ps | slow fclk=800000000.0 | unmet, pending | `strobe` | schematic |
 | code_window | ≥ 0 ps | 23.51 ps | tt | met | `line` | schematic |
 | code_window_hot | ≥ 0 ps | 3.321 ps | tt fclk=800000000.0 temp=125 | met | `line` | schematic |
 <!-- results: end -->
@@ -77,7 +78,7 @@ The closed loop locks at the typical corner at both rates, at slow, 533 MHz and 
 
 ![Lock transient, tt, 800 MHz](doc/lock_tt_800.png)
 
-The power bench reads 10.64 mW at tt, 800 MHz against the specification's 10 mW (power bench, schematic, clean-clone CI run of 4249a7a): 9.64 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.62 mW, the slave path with the strobe buffer and 100 fF 2.42 mW, pd, the guard and div8 0.43 mW and the bias reference 0.17 mW, and 3.40 mW of the total is static, nearly all of it the five DACs. `power` stands in `signoff/pending`. Before the power work the same bench read 16.18 mW (design notes, power).
+The power bench reads 10.67 mW at tt, 800 MHz against the specification's 10 mW (power bench, schematic, clean-clone CI run of a713987): 9.67 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.62 mW, the slave path with the strobe buffer, its two dummy input stages and 100 fF 2.46 mW, pd, the guard and div8 0.43 mW and the bias reference 0.17 mW, and 3.40 mW of the total is static, nearly all of it the five DACs. `power` stands in `signoff/pending`. Before the power work the same bench read 16.18 mW (design notes, power).
 
 ### A typical die over temperature
 
@@ -106,7 +107,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with `read_slang` and OpenSTA (`sta`) for the controller's power estimate, and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`, which both make commands install).
 
-The table above comes from the clean-clone CI run of 4249a7a on this machine (8 cores), generated by `doc/results.py` with the pending list of this version. That run ended SIGNOFF OPEN after 103.5 minutes in all (6,154 s of sign-off), and every row it missed stands in `signoff/pending`. Its benches printed 665 CPU minutes (ms 242, loop 184, line 81, ripple 59, model 45, power 27, strobe 27). The last of its runs to end are the power bench (29 minutes from 71 minutes in) and the ms bench on a typical die at 1.71 V, -40 °C (22 minutes from 81 minutes in), because `signoff run` starts the project's own rows after the specification's. A second clean-clone run of the same code (173ecac) took 117.9 minutes, as every deck took 25 to 40% more CPU seconds, and ended SIGNOFF FAIL because the ripple bench at fast, 533 MHz passed its 30-minute time-out; that time-out is now 60 minutes. The project allows 60 minutes, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
+The table above comes from the clean-clone CI run of a713987 on this machine (8 cores), generated by `doc/results.py` with the pending list of this version. That run took 107.9 minutes in all and ended SIGNOFF FAIL on one row, `strobe_edge_delay` at slow, 800 MHz (27.97 ps), which the centred slave's third output load turned from met into unmet and which now stands in `signoff/pending` as a regression; every other row it missed was already pending. This version differs from a713987 only in that row of the pending list and in documents, and has had no whole CI run of its own. Its benches printed 713 CPU minutes (ms 250, loop 225, line 85, ripple 58, model 41, power 29, strobe 25). The last of its runs to end are the power bench (from 76 minutes in) and the ms bench on a typical die at 1.71 V, -40 °C (from 84 minutes in), both at 106 minutes, because `signoff run` starts the project's own rows after the specification's. Runs of the same code here have taken 103.5 to 117.9 minutes, and one of 117.9 minutes lost the ripple bench at fast, 533 MHz to its old 30-minute time-out, now 60 minutes. The project allows 60 minutes, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
 
 ## Layout of the repository
 

@@ -900,3 +900,29 @@ In the CI run of this version every one of the twelve samples met 25 ps: the lar
 The held coarse chain moved the draw again, and `slave_delay` is missed once more. With the ms decks' held latches started in a logic state (Detector and range guard) and the half-current DAC, the larger edge error of each sample reads 22.0, 36.9, 20.2, 22.0, 19.5 and 33.5 ps at 533 MHz and 23.7, 34.9, 19.6, 27.8, 20.1 and 29.7 ps at 800 MHz (ms bench, tt, `signoff sim`, schematic), five of twelve over 25 ps. Sample 2 misses on the rising edge (-36.9 and -34.9 ps) and samples 4 and 6 on the falling one, while the nominal runs read 17.0 and 17.6 ps. Without the DAC the same samples read 23.3, 36.3, 21.9, 26.6, 20.3 and 33.2 ps at 533 MHz and 24.9, 34.3, 17.7, 26.8, 21.0 and 31.3 ps at 800 MHz, six of twelve over 25 ps, so the DAC moves a sample by up to 4.6 ps either way but not the misses. `slave_delay` stands in `signoff/pending` until the starved sources are sized for matching and the slave's nominal error is centred.
 
 The bias reference over temperature and the fine line's supply term moved the draw once more, and the master search now confirms every sample's pair. In the clean-clone CI run of bccdf15 the larger edge error of each sample reads 15.8, 17.1, 22.2, 20.1, 11.9 and 18.6 ps at 533 MHz and 18.9, 17.8, 23.5, 23.2, 12.0 and 17.2 ps at 800 MHz (ms bench, tt, schematic), so `slave_delay` is met and leaves the pending list, with 1.5 ps to spare in the worst sample. Every sample confirmed its pair. The nominal runs still read 16.6 and 17.2 ps, so the slave runs short of a quarter period by about 17 ps with nominal devices, and the row holds by the draw, not by the design, until the starved sources are sized for matching and the slave is centred.
+
+The bias reference's boost branch moved the draw once more, and in the clean-clone CI run of 4249a7a five of the twelve samples missed: the larger edge error of each read 32.0, 24.0, 25.8, 14.5, 18.4 and 28.0 ps at 533 MHz and 29.8, 21.1, 24.8, 15.2, 18.0 and 29.3 ps at 800 MHz, against nominal runs of 17.0 and 17.4 ps, and the largest step in 16 slow samples read 7.94 ps (`fine_step_max`, met). The row passed or failed with the draw, so the matching of the starved sources and the centring were taken up.
+
+#### Matching the starved sources: attempts
+
+A scratch deck of the slave alone (bias_ref, code_filter, the slave segment with its loads, dqs from the bench driver; tt, 533 MHz, code (3, 17), 24 mismatch seeds) gave the spread of each edge, and nominal runs of the same deck at (0, 31) and (0, 0) gave F and R. Every variant has the same device count, so each seed draws the same normalised values, and the variants compare sample for sample. "pfet" and "nfet" name the edge that each source times.
+
+| Attempt | Change (sources, their bias diodes and the dump replicas) | σ, pfet / nfet edge (ps) | R, pfet / nfet edge, tt (ps) | Result |
+|---|---|---|---|---|
+| before | 0.15 um, 34 fixed units on each side | 8.9 / 13.2 | 74.2 / 73.4 | |
+| 1 | W and L x2, then x4 | 4.0 / 4.7, then 2.0 / 3.2 | 37 / 50, then 11 / 28 | the larger drain junction on the source's node puts a fixed charge into every edge, and R collapses |
+| 2 | L 0.3 um, W kept | 4.5 / 5.1 | 45.5 / 56.6 | more current at every code than at 0.15 um |
+| 3 | L 0.3 um, sources 1.0 / 1.15 times as wide, 26 fixed units on each side (28 in a second run) | not run | 72.2 / 72.4 (line bench, 26 units) | line bench at every corner: fine range at -40 C 1.191 (tt) and 1.181 (fast), 1.04 with 28 units; largest step at slow 7.67 ps nominal; bias settling 1,648 ps at tt against 547.5; code window at tt, 800 MHz, 125 C -11.4 ps (-1.4 with 28 units) |
+| 4 | W x2, L 0.15 um | 8.1 / 11.5 | 62.1 / 68.2 | little gain: at 0.15 um the spread follows the length more than the area |
+| 5 | nfet side only, L 0.3 um, source 1.2 times as wide, 24 fixed units | 8.8 / 5.3 | 74.7 / 76.9 (line bench) | largest step at slow 7.68 ps nominal; R of the nfet edge 1.41 times larger at 125 than at -40 C on a typical die, against 1.18 before |
+| 6 | nfet side only, L 0.2 um, 32 fixed units | 8.9 / 8.4 | 74.3 / 70.4 (line bench) | largest step 7.63 ps in 16 slow samples, but the fine range reads 1.187 at slow, -40 C (`fine_range`, 1.328 before) and 1.117 on a typical die at 1.71 V, -40 C (1.275 before) |
+
+- **Why a longer source loses the range in the cold.** At 0.15 um a source delivers less current than its diode's geometry asks, through drain-induced barrier lowering at its lower drain voltage, and that loss is larger in the cold, which flattens R against the reference's current (13.88 / 11.34 / 9.885 uA at -40 / 25 / 125 C on a typical die). A longer source follows the reference: R at -40 C falls to 0.81 of R at 25 C at 0.3 um and 0.83 at 0.2 um, against 0.89 at 0.15 um (nfet edge, tt, line bench). The fine range's low point is in the cold (slow and tt, -40 C) and the largest step's at slow, 125 C. Each length tried closed the window between them, and fewer fixed units trade one for the other (one unit less raises both by about 4%, from the 1/I shape). The pfet edge was not lengthened alone: in attempt 3 it lost a quarter of its R at -40 C (58.2 against 77.6 ps, tt).
+- **What is open.** No source length is kept, and `cells/fine_line.spice` is unchanged: the spread under mismatch is still 8.9 ps on the pfet edge and 13.2 ps on the nfet edge, one sigma, on the scratch deck. A length that matches needs R flatter over temperature than the present reference gives, which none of these attempts changed.
+
+#### Centring the slave
+
+The slave ran 15 to 17 ps short of a quarter period with nominal devices, because its dqs pin brings a faster edge than a segment output into one input stage rather than two (attempts 1 to 3 above the previous table). A third input stage on the slave's output (attempt 2 there) is now part of the IP: `xdums2` in the top cell, in the ms, strobe and ripple slave decks and in the power bench's slave group.
+
+- **ms bench, clean-clone CI run of a713987** (tt, schematic): the nominal slave error is -5.00 / -2.51 ps at 533 MHz and -5.48 / -2.29 ps at 800 MHz (rise / fall), against -17.03 / -15.52 and -17.43 / -15.10 before. The master decks and their pairs are unchanged, and each sample moved by about the nominal shift (12 to 14 ps), so the draw is the one before. The larger edge error of each sample reads 19.31, 11.20, 14.07, 22.08, 6.15 and 16.27 ps at 533 MHz and 17.81, 8.47, 13.23, 20.39, 5.63 and 17.13 ps at 800 MHz, all within 25 ps, and `slave_delay` leaves `signoff/pending`. The falling edge still spans 41 ps over the samples at 533 MHz (38 at 800), so sample 4 keeps 2.9 ps: the row holds by the centring on this draw, not by matching.
+- **A standalone re-run disagreed.** Before that CI run, the slave decks of the CI run of 4249a7a (nominal and twelve samples) were re-run by hand with the third stage added (the same deck text, headers and seeds, `ngspice -b` in scratch folders). Their nominal errors agreed within 0.3 ps, but their samples read other figures (for example sample 4 at 533 MHz +10.62 / +8.52 ps against -2.03 / +22.08 in the CI run), as if drawn anew. The commit message of a713987 quotes those re-run figures and says the new device moved the draw; the CI run shows it did not. Why the hand re-run drew differently is not known.- **The strobe bench misses at slow, 800 MHz.** In the same CI run `strobe_edge_delay` reads 27.97 ps at slow, 800 MHz on the coarse-up code change, against 16.87 ps before; its coarse-down change reads 4.09 ps (12.95 before), and every other point reads 10.51 ps or less (strobe bench, schematic). The bench now takes fine code 19 rather than 20 for the coarse-up change. The cause is not traced. Slow has no lock pair at 800 MHz, so the guard keeps the strobe parked there, and the code-change window at slow, 800 MHz is negative with nominal devices (-156 ps, line bench). The row stands in `signoff/pending` as a regression of this change. The other slave rows hold: `strobe_no_runt` 44.61% at worst (44.99 before), ripple jitter 17.95, 13.36 and 14.24 ps at tt, slow and fast (17.36, 18.75 and 13.75 before), `slave_delay_corners` 4.4 to 6.4 ps where there is a pair, and the power bench 10.67 mW (10.64 before, the slave path 2.46 mW against 2.42).

@@ -925,4 +925,4 @@ A scratch deck of the slave alone (bias_ref, code_filter, the slave segment with
 The slave ran 15 to 17 ps short of a quarter period with nominal devices, because its dqs pin brings a faster edge than a segment output into one input stage rather than two (attempts 1 to 3 above the previous table). A third input stage on the slave's output (attempt 2 there) is now part of the IP: `xdums2` in the top cell, in the ms, strobe and ripple slave decks and in the power bench's slave group.
 
 - **ms bench, clean-clone CI run of a713987** (tt, schematic): the nominal slave error is -5.00 / -2.51 ps at 533 MHz and -5.48 / -2.29 ps at 800 MHz (rise / fall), against -17.03 / -15.52 and -17.43 / -15.10 before. The master decks and their pairs are unchanged, and each sample moved by about the nominal shift (12 to 14 ps), so the draw is the one before. The larger edge error of each sample reads 19.31, 11.20, 14.07, 22.08, 6.15 and 16.27 ps at 533 MHz and 17.81, 8.47, 13.23, 20.39, 5.63 and 17.13 ps at 800 MHz, all within 25 ps, and `slave_delay` leaves `signoff/pending`. The falling edge still spans 41 ps over the samples at 533 MHz (38 at 800), so sample 4 keeps 2.9 ps: the row holds by the centring on this draw, not by matching.
-- **A standalone re-run disagreed.** Before that CI run, the slave decks of the CI run of 4249a7a (nominal and twelve samples) were re-run by hand with the third stage added (the same deck text, headers and seeds, `ngspice -b` in scratch folders). Their nominal errors agreed within 0.3 ps, but their samples read other figures (for example sample 4 at 533 MHz +10.62 / +8.52 ps against -2.03 / +22.08 in the CI run), as if drawn anew. The commit message of a713987 quotes those re-run figures and says the new device moved the draw; the CI run shows it did not. Why the hand re-run drew differently is not known.- **The strobe bench misses at slow, 800 MHz.** In the same CI run `strobe_edge_delay` reads 27.97 ps at slow, 800 MHz on the coarse-up code change, against 16.87 ps before; its coarse-down change reads 4.09 ps (12.95 before), and every other point reads 10.51 ps or less (strobe bench, schematic). The bench now takes fine code 19 rather than 20 for the coarse-up change. The cause is not traced. Slow has no lock pair at 800 MHz, so the guard keeps the strobe parked there, and the code-change window at slow, 800 MHz is negative with nominal devices (-156 ps, line bench). The row stands in `signoff/pending` as a regression of this change. The other slave rows hold: `strobe_no_runt` 44.61% at worst (44.99 before), ripple jitter 17.95, 13.36 and 14.24 ps at tt, slow and fast (17.36, 18.75 and 13.75 before), `slave_delay_corners` 4.4 to 6.4 ps where there is a pair, and the power bench 10.67 mW (10.64 before, the slave path 2.46 mW against 2.42).
+- **A standalone re-run disagreed.** Before that CI run, the slave decks of the CI run of 4249a7a (nominal and twelve samples) were re-run by hand with the third stage added (the same deck text, headers and seeds, `ngspice -b` in scratch folders). Their nominal errors agreed within 0.3 ps, but their samples read other figures (for example sample 4 at 533 MHz +10.62 / +8.52 ps against -2.03 / +22.08 in the CI run), as if drawn anew. The commit message of a713987 quotes those re-run figures and says the new device moved the draw; the CI run shows it did not. The hand re-run lacked the `.spiceinit` that the benches write into each run folder (`set ngbehavior=hsa` among others), so ngspice drew its mismatch otherwise: the CI run's deck for sample 4 at 533 MHz, run by hand with that file beside it, gives the CI run's waveform byte for byte, and without it another one. The scratch Monte Carlo decks of the attempts above ran without it too, so their spreads compare the variants with one another, not with the bench's samples.- **The strobe bench misses at slow, 800 MHz.** In the same CI run `strobe_edge_delay` reads 27.97 ps at slow, 800 MHz on the coarse-up code change, against 16.87 ps before; its coarse-down change reads 4.09 ps (12.95 before), and every other point reads 10.51 ps or less (strobe bench, schematic). The bench now takes fine code 19 rather than 20 for the coarse-up change. The cause is not traced. Slow has no lock pair at 800 MHz, so the guard keeps the strobe parked there, and the code-change window at slow, 800 MHz is negative with nominal devices (-156 ps, line bench). The row stands in `signoff/pending` as a regression of this change. The other slave rows hold: `strobe_no_runt` 44.61% at worst (44.99 before), ripple jitter 17.95, 13.36 and 14.24 ps at tt, slow and fast (17.36, 18.75 and 13.75 before), `slave_delay_corners` 4.4 to 6.4 ps where there is a pair, and the power bench 10.67 mW (10.64 before, the slave path 2.46 mW against 2.42).

@@ -18,7 +18,7 @@ xseg3 m3 master lck3 iref3 mcode_b8 mcode_b7 mcode_b6 mcode_b5 mcode_b4 mcode_b3
 * The slave drives one more: its dqs pin brings a faster edge than a segment output
 * into one input stage rather than two, which left the slave 15 to 17 ps short of a
 * quarter period with nominal devices. A third input stage on its output brings it
-* to within 5 ps at tt.
+* to within 5.5 ps at tt (5.0 ps at 533 MHz, 5.5 ps at 800 MHz).
 xdum1 m1 dum1 vdd vss input_stage
 xdum3 m3 dum3 vdd vss input_stage
 xdumm master dumm vdd vss input_stage

@@ -276,7 +276,7 @@ The first loop was read as built: its netlists, benches, model and RTL, the wave
    * - DR39
      - A segment ending in its last starved stage hands the next input stage an edge whose slew follows 1/I(f), which moves the masters' delay by 15 to 38 ps over the fine range and not the slave's.
      - Serious
-     - ``restore_inv`` ends every segment, and the benches drive ``ref`` and ``dqs`` through a copy of it. The next input stage's delay still moves 5.8 to 7.0 ps over the fine range. The benches' driver edge is faster than a segment's output edge, which left the slave 15 to 20 ps short of T/4; a third input stage on the slave's output brings it within 5 ps at tt (DR71).
+     - ``restore_inv`` ends every segment, and the benches drive ``ref`` and ``dqs`` through a copy of it. The next input stage's delay still moves 5.8 to 7.0 ps over the fine range. The benches' driver edge is faster than a segment's output edge, which left the slave 15 to 20 ps short of T/4; a third input stage on the slave's output brings it within 5.5 ps at tt (DR71).
      - Line bench ``next_shift_ps`` and ``edge_sens_ps_per_ps``. ``slave_delay`` at both codes of the pair (ms bench).
    * - DR40
      - A subtraction ratio of 0.3 or less leaves -0.3 to -1.0 %/% of supply coefficient, so ripple jitter at 533 MHz slow reaches about 21 ps with dither.

@@ -473,3 +473,8 @@ The power version was read as built, with the line bench run at temperatures tha
      - Serious
      - Third input stage on the slave's output centres it; longer sources closed the cold-range/slow-step window.
      - ``slave_delay`` (ms bench).
+   * - DR72
+     - Twelve fixed-seed draws, 800 MHz: slave 33.1 ps off T/4 in draw 7; six draws hid it.
+     - Serious
+     - Open: matching needs twice the source length, which loses cold fine range and slows the bias.
+     - ``slave_delay_draws`` (ms bench), pending.

@@ -80,6 +80,8 @@ The closed loop locks at the typical corner at both rates, at slow, 533 MHz and 
 
 The power bench reads 10.67 mW at tt, 800 MHz against the specification's 10 mW (power bench, schematic, clean-clone CI run of a713987): 9.67 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.62 mW, the slave path with the strobe buffer, its two dummy input stages and 100 fF 2.46 mW, pd, the guard and div8 0.43 mW and the bias reference 0.17 mW, and 3.40 mW of the total is static, nearly all of it the five DACs. `power` stands in `signoff/pending`. Before the power work the same bench read 16.18 mW (design notes, power).
 
+The slave meets `slave_delay` on its six fixed-seed draws at each rate (22.08 ps at worst, tt, 533 MHz, draw 4; ms bench, schematic, clean-clone CI run of a713987), but not over twelve draws at 800 MHz: draw 7 reads 33.09 ps on its falling output (`slave_delay_draws`, unmet, pending; ms bench, schematic, `signoff sim` on 2b95c88). Each of the slave's output edges is timed by one 0.15 um current source in its starved stage, and over the twelve draws the falling output spreads by 16.3 ps and the rising by 11.7 ps, one sigma. Sources twice as long would halve that, but on this fine line they lose the fine range in the cold and triple the bias settling after a code change, and three recorded attempts (`doc/out_of_reach/slave_match_*.md`) found no length that keeps both (design notes, mismatch samples of the slave).
+
 ### A typical die over temperature
 
 A typical die at -40, 25 and 125 °C sits beside the slow and fast corners below (line bench, schematic, `make supply-grid` on 57c3a8a; ripple bench, schematic, clean-clone CI run of 3d7aaba; the ripple jitter of the typical die at -40 °C from `signoff sim signoff/sabrik.toml ripple --corner tt --at temp=-40` on 57c3a8a, and at 125 °C from the same command on 890e31e, whose reference carried 9.90 uA there against 9.89 uA now). F is the segment's delay at its shortest code, tc its largest coarse step and R its fine range, on the rising and falling output edges. The fine range is R in units of tc, and the split is the largest difference between a segment's rising and falling delay at k = 0 and at a mid coarse code. Ripple jitter is the slave's peak-to-peak TIE at 533 MHz under 50 mV of 20 MHz supply ripple, with the loop's code motion, from a noiseless transient.

@@ -925,4 +925,41 @@ A scratch deck of the slave alone (bias_ref, code_filter, the slave segment with
 The slave ran 15 to 17 ps short of a quarter period with nominal devices, because its dqs pin brings a faster edge than a segment output into one input stage rather than two (attempts 1 to 3 above the previous table). A third input stage on the slave's output (attempt 2 there) is now part of the IP: `xdums2` in the top cell, in the ms, strobe and ripple slave decks and in the power bench's slave group.
 
 - **ms bench, clean-clone CI run of a713987** (tt, schematic): the nominal slave error is -5.00 / -2.51 ps at 533 MHz and -5.48 / -2.29 ps at 800 MHz (rise / fall), against -17.03 / -15.52 and -17.43 / -15.10 before. The master decks and their pairs are unchanged, and each sample moved by about the nominal shift (12 to 14 ps), so the draw is the one before. The larger edge error of each sample reads 19.31, 11.20, 14.07, 22.08, 6.15 and 16.27 ps at 533 MHz and 17.81, 8.47, 13.23, 20.39, 5.63 and 17.13 ps at 800 MHz, all within 25 ps, and `slave_delay` leaves `signoff/pending`. The falling edge still spans 41 ps over the samples at 533 MHz (38 at 800), so sample 4 keeps 2.9 ps: the row holds by the centring on this draw, not by matching.
-- **A standalone re-run disagreed.** Before that CI run, the slave decks of the CI run of 4249a7a (nominal and twelve samples) were re-run by hand with the third stage added (the same deck text, headers and seeds, `ngspice -b` in scratch folders). Their nominal errors agreed within 0.3 ps, but their samples read other figures (for example sample 4 at 533 MHz +10.62 / +8.52 ps against -2.03 / +22.08 in the CI run), as if drawn anew. The commit message of a713987 quotes those re-run figures and says the new device moved the draw; the CI run shows it did not. The hand re-run lacked the `.spiceinit` that the benches write into each run folder (`set ngbehavior=hsa` among others), so ngspice drew its mismatch otherwise: the CI run's deck for sample 4 at 533 MHz, run by hand with that file beside it, gives the CI run's waveform byte for byte, and without it another one. The scratch Monte Carlo decks of the attempts above ran without it too, so their spreads compare the variants with one another, not with the bench's samples.- **The strobe bench misses at slow, 800 MHz.** In the same CI run `strobe_edge_delay` reads 27.97 ps at slow, 800 MHz on the coarse-up code change, against 16.87 ps before; its coarse-down change reads 4.09 ps (12.95 before), and every other point reads 10.51 ps or less (strobe bench, schematic). The bench now takes fine code 19 rather than 20 for the coarse-up change. The cause is not traced. Slow has no lock pair at 800 MHz, so the guard keeps the strobe parked there, and the code-change window at slow, 800 MHz is negative with nominal devices (-156 ps, line bench). The row stands in `signoff/pending` as a regression of this change. The other slave rows hold: `strobe_no_runt` 44.61% at worst (44.99 before), ripple jitter 17.95, 13.36 and 14.24 ps at tt, slow and fast (17.36, 18.75 and 13.75 before), `slave_delay_corners` 4.4 to 6.4 ps where there is a pair, and the power bench 10.67 mW (10.64 before, the slave path 2.46 mW against 2.42).
+- **A standalone re-run disagreed.** Before that CI run, the slave decks of the CI run of 4249a7a (nominal and twelve samples) were re-run by hand with the third stage added (the same deck text, headers and seeds, `ngspice -b` in scratch folders). Their nominal errors agreed within 0.3 ps, but their samples read other figures (for example sample 4 at 533 MHz +10.62 / +8.52 ps against -2.03 / +22.08 in the CI run), as if drawn anew. The commit message of a713987 quotes those re-run figures and says the new device moved the draw; the CI run shows it did not. The hand re-run lacked the `.spiceinit` that the benches write into each run folder (`set ngbehavior=hsa` among others), so ngspice drew its mismatch otherwise: the CI run's deck for sample 4 at 533 MHz, run by hand with that file beside it, gives the CI run's waveform byte for byte, and without it another one. The scratch Monte Carlo decks of the attempts above ran without it too, so their spreads compare the variants with one another, not with the bench's samples.
+- **The strobe bench misses at slow, 800 MHz.** In the same CI run `strobe_edge_delay` reads 27.97 ps at slow, 800 MHz on the coarse-up code change, against 16.87 ps before; its coarse-down change reads 4.09 ps (12.95 before), and every other point reads 10.51 ps or less (strobe bench, schematic). The bench now takes fine code 19 rather than 20 for the coarse-up change. The cause is not traced. Slow has no lock pair at 800 MHz, so the guard keeps the strobe parked there, and the code-change window at slow, 800 MHz is negative with nominal devices (-156 ps, line bench). The row stands in `signoff/pending` as a regression of this change. The other slave rows hold: `strobe_no_runt` 44.61% at worst (44.99 before), ripple jitter 17.95, 13.36 and 14.24 ps at tt, slow and fast (17.36, 18.75 and 13.75 before), `slave_delay_corners` 4.4 to 6.4 ps where there is a pair, and the power bench 10.67 mW (10.64 before, the slave path 2.46 mW against 2.42).
+
+#### Twelve draws at 800 MHz
+
+`slave_delay` takes six fixed-seed draws at each rate, and on the present draw every one meets 25 ps. The spread over those six, 41 ps on the falling edge at 533 MHz, made a miss on a seventh draw likely, so `slave_delay_draws` runs twelve at 800 MHz: the six of `slave_delay` (the same seeds, so `signoff run` runs them once for both rows) and six more. It is the configuration's last row, so its six new runs start after every other row's. Six more at 533 MHz would add about 70 CPU minutes to a sign-off run near its time bound; those draws are recorded below from `signoff sim` instead.
+
+`signoff sim signoff/sabrik.toml ms --corner tt --samples 12 --at fclk=800e6` on 2b95c88 (schematic). The error is the slave's delay less a quarter period, the larger of the pair's two codes on each output edge. Draws 1 to 6 read what the clean-clone CI run of a713987 read.
+
+| Draw | Pair | Rising output (ps) | Falling output (ps) | Master runs | CPU (s) |
+|---|---|---|---|---|---|
+| nominal | (0, 17)/(0, 16) | -5.48 | -2.29 | 3 | 726 |
+| 1 | (0, 21)/(0, 20) | -11.78 | -17.81 | 3 | 428 |
+| 2 | (0, 16)/(0, 15) | -6.38 | -8.47 | 5 | 561 |
+| 3 | (0, 15)/(0, 14) | -13.23 | -9.09 | 2 | 405 |
+| 4 | (0, 16)/(0, 15) | -3.23 | +20.39 | 3 | 445 |
+| 5 | (0, 18)/(0, 17) | -5.63 | -2.08 | 4 | 481 |
+| 6 | (0, 20)/(0, 19) | -8.18 | -17.13 | 5 | 624 |
+| 7 | (0, 23)/(0, 22) | -9.16 | **-33.09** | 9 | 851 |
+| 8 | (0, 18)/(0, 17) | -5.42 | -12.61 | 3 | 498 |
+| 9 | (0, 19)/(0, 18) | -2.09 | -4.41 | 7 | 751 |
+| 10 | (0, 15)/(0, 14) | +23.68 | +23.63 | 4 | 555 |
+| 11 | (0, 19)/(0, 18) | -24.21 | -14.42 | 3 | 481 |
+| 12 | (0, 14)/(0, 13) | +7.38 | -22.36 | 3 | 481 |
+
+Draw 7 misses by 8.1 ps on the falling output, and draws 10 and 11 keep less than 1.4 ps. Over the twelve draws the rising output reads -4.9 ps on average with 11.7 ps one sigma and the falling output -8.1 ps with 16.3 ps. The split between the edges spreads by 14.1 ps, but draw 10 is 23.7 ps late on both edges, so each edge's own source, not the split alone, sets the spread. With the mean at about 5 ps, every draw inside 25 ps at three sigma needs about 6.5 ps on each edge, 2.5 times less than the falling output's. The six new draws took 3,617 CPU seconds.
+
+#### Why matching the sources is out of reach on this fine line
+
+Each output edge of the slave is timed by one current source of its starved stage, mirrored from its own bias diode, and each source sits well above threshold (at f = 31, tt, 25 C the pfet source's gate is 1.110 V below vdd and the nfet source's 1.049 V above vss; operating point of the ms bench's nominal segment deck). There a source's current spreads as its threshold spread over its overdrive, so at a given current the spread follows the length and not the area: twice the width at 0.15 um took the spread from 8.9 / 13.2 to 8.1 / 11.5 ps, and twice the length to 4.5 / 5.1 ps (attempts above, `doc/out_of_reach/slave_match_1.md`). The draws need the falling output's spread cut by 2.5, so the sources need about twice their length, or, at 0.15 um, a slave scaled to four times its width and current, which the power row can't carry (10.67 mW against 10, the slave path 2.46 mW of it).
+
+Twice the length fails on three other rows' margins at once (`slave_match_2.md`, `_3.md`):
+
+- **The cold fine range.** At 0.15 um drain-induced barrier lowering takes more of each source's current in the cold, which holds R up there against a reference whose current rises by 22% from 25 to -40 C. A 0.3 um source follows the reference, and the fine range at -40 C falls by about 11% even with 26 fixed units in place of 34 (1.191 at tt and 1.181 at fast, against 1.338 and 1.449 as built).
+- **The hot fine range and the largest step.** The fine range's least figure is already hot (1.216 at fast, 125 C and 1.212 there at 1.71 V), and the largest step at slow, 125 C sits near its 8 ps with mismatch (7.94 ps). More current hot would restore the step but lower the hot fine range, and less current cold raises the cold fine range only if the hot current stays. A current that rises with temperature, which the present reference does not give, would widen that window; a resistor from the fine line's reference diode to vss, to take a share of the reference's current that grows in the cold, was worked out and not built: the diode's gate voltage moves by a few per cent over temperature (0.947 V at 25 C and 0.919 V at 125 C on a typical die, operating points of the ms bench's nominal segment deck) while the reference's current moves by 13 to 22%, so the resistor's share falls in the cold and it tilts the wrong way.
+- **The bias settling.** Twice the gate area on `vbp` and `vbn` and the diodes' lower transconductance tripled the settling after a code change (1,648 against 547.5 ps at tt), which closed the code window on a hot typical die (-11.4 ps).
+
+`slave_delay_draws` therefore stands in `signoff/pending` as unmet, with its worst figure and the three records in its row. `slave_delay` itself holds on its six draws at each rate, by the centring and this draw.

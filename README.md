@@ -70,6 +70,7 @@ Every row of the specification is listed with its limit and the worst figure of 
 | strobe_edge_delay | ≤ 25 ps | 27.97 ps | slow fclk=800000000.0 | unmet, pending | `strobe` | schematic |
 | code_window | ≥ 0 ps | 23.51 ps | tt | met | `line` | schematic |
 | code_window_hot | ≥ 0 ps | 3.321 ps | tt fclk=800000000.0 temp=125 | met | `line` | schematic |
+| slave_delay_draws | ≤ 25 ps | 33.09 ps | tt fclk=800000000.0 sample 7 | unmet, pending | `ms` | schematic |
 <!-- results: end -->
 
 The closed loop locks at the typical corner at both rates, at slow, 533 MHz and at fast at both rates (loop bench, schematic, clean-clone CI run of 4249a7a). At tt, 533 MHz the settling run (behavioural segments replaying the delays measured on transistors, pd on transistors, the controller in d_cosim) settles on the pair (3, 14) and (3, 13), and the ten-cycle run of the whole IP on transistors decides 1 then 0 over eight `ref` edges a `clk_ctl` cycle with a correction of +9.4 ps. At tt, 800 MHz the settling run settles on (0, 17) and (0, 16), the model within 11.9% of its settling time (`model_settle`), and the ten-cycle run decides 1 then 0 with a correction of +7.7 ps. At slow, 533 MHz the pair is (1, 30)/(1, 29) with a correction of +6.4 ps and the model within 10.8%, at fast, 533 MHz (6, 9)/(6, 8) with +8.8 ps, and at fast, 800 MHz (2, 10)/(2, 9) with +8.7 ps, the model within 0.01% at both fast points. `same_pair` is 1 at tt, 533 MHz, at fast at both rates and at slow, 800 MHz, and 0 at tt, 800 MHz and at slow, 533 MHz, where the whole IP's master at the longer code of the pair stays short of the period plus the detector skew, or the model settles one fine code lower (three recorded attempts, `doc/out_of_reach/model_pair_*.md`). At slow the segment's fixed delay (386.9 / 384.4 ps) is longer than a quarter period at 800 MHz, and the range guard, whose core reads m2 high while pd reads the master late, refuses to lock, in the model and with pd and pd_guard on transistors alike (`cal_fail` = 1, `false_lock` = 0), which the segment floor's three records cover.
@@ -80,7 +81,7 @@ The closed loop locks at the typical corner at both rates, at slow, 533 MHz and 
 
 The power bench reads 10.67 mW at tt, 800 MHz against the specification's 10 mW (power bench, schematic, clean-clone CI run of a713987): 9.67 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.62 mW, the slave path with the strobe buffer, its two dummy input stages and 100 fF 2.46 mW, pd, the guard and div8 0.43 mW and the bias reference 0.17 mW, and 3.40 mW of the total is static, nearly all of it the five DACs. `power` stands in `signoff/pending`. Before the power work the same bench read 16.18 mW (design notes, power).
 
-The slave meets `slave_delay` on its six fixed-seed draws at each rate (22.08 ps at worst, tt, 533 MHz, draw 4; ms bench, schematic, clean-clone CI run of a713987), but not over twelve draws at 800 MHz: draw 7 reads 33.09 ps on its falling output (`slave_delay_draws`, unmet, pending; ms bench, schematic, `signoff sim` on 2b95c88). Each of the slave's output edges is timed by one 0.15 um current source in its starved stage, and over the twelve draws the falling output spreads by 16.3 ps and the rising by 11.7 ps, one sigma. Sources twice as long would halve that, but on this fine line they lose the fine range in the cold and triple the bias settling after a code change, and three recorded attempts (`doc/out_of_reach/slave_match_*.md`) found no length that keeps both (design notes, mismatch samples of the slave).
+The slave meets `slave_delay` on its six fixed-seed draws at each rate (22.08 ps at worst, tt, 533 MHz, draw 4; ms bench, schematic, clean-clone CI run of a713987), but not over twelve draws at 800 MHz: draw 7 reads 33.09 ps on its falling output (`slave_delay_draws`, unmet, pending; ms bench, schematic, `signoff sim` on 2b95c88), and at 533 MHz, which the row leaves to a recorded run for CI's time, three of twelve draws miss, 34.43 ps at worst (same command). Each of the slave's output edges is timed by one 0.15 um current source in its starved stage, and over the twelve draws the falling output spreads by 16.3 ps and the rising by 11.7 ps, one sigma. Sources twice as long would halve that, but on this fine line they lose the fine range in the cold and triple the bias settling after a code change, and three recorded attempts (`doc/out_of_reach/slave_match_*.md`) found no length that keeps both (design notes, mismatch samples of the slave).
 
 ### A typical die over temperature
 
@@ -109,7 +110,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs the sign-off command `signoff`, which runs the benches at the typical, slow and fast corners with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with `read_slang` and OpenSTA (`sta`) for the controller's power estimate, and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`, which both make commands install).
 
-The table above comes from the clean-clone CI run of a713987 on this machine (8 cores), generated by `doc/results.py` with the pending list of this version. That run took 107.9 minutes in all and ended SIGNOFF FAIL on one row, `strobe_edge_delay` at slow, 800 MHz (27.97 ps), which the centred slave's third output load turned from met into unmet and which now stands in `signoff/pending` as a regression; every other row it missed was already pending. This version differs from a713987 only in that row of the pending list, in documents and in one comment line of the top cell, and has had no whole CI run of its own. Its benches printed 713 CPU minutes (ms 250, loop 225, line 85, ripple 58, model 41, power 29, strobe 25). The last of its runs to end are the power bench (from 76 minutes in) and the ms bench on a typical die at 1.71 V, -40 °C (from 84 minutes in), both at 106 minutes, because `signoff run` starts the project's own rows after the specification's. Runs of the same code here have taken 103.5 to 117.9 minutes, and one of 117.9 minutes lost the ripple bench at fast, 533 MHz to its old 30-minute time-out, now 60 minutes. The project allows 60 minutes, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
+The table above comes from the clean-clone CI run of 329686d on this machine (8 cores), generated by `doc/results.py` with the pending list of this version. That run took 83.4 minutes in all and ended SIGNOFF OPEN: every row it missed stands in `signoff/pending`, `slave_delay_draws` among them. This version differs from 329686d only in documents, in a comment of `signoff/sabrik.toml` and in the reasons of two pending rows. Its benches printed 512 CPU minutes (ms 223, loop 164, line 45, ripple 28, model 24, power 14, strobe 14), against 713 in the CI run of a713987 here, which had six ms runs fewer, so the same runs took about a third less CPU time in this session. The last of its runs to end are the six draws that `slave_delay_draws` adds (from 72 to 76 minutes in, the configuration's last row) and the ms bench on a typical die at 1.71 V, -40 °C (from 67 minutes in), all at 81 to 82 minutes, because `signoff run` starts the project's own rows after the specification's. CI runs of earlier versions, here and at landing, have taken 103.1 to 117.9 minutes, and one of 117.9 minutes lost the ripple bench at fast, 533 MHz to its old 30-minute time-out, now 60 minutes. The project allows 60 minutes, so `ci_time` stands in `signoff/pending` (design notes, sign-off time and memory).
 
 ## Layout of the repository
 

@@ -930,7 +930,7 @@ The slave ran 15 to 17 ps short of a quarter period with nominal devices, becaus
 
 #### Twelve draws at 800 MHz
 
-`slave_delay` takes six fixed-seed draws at each rate, and on the present draw every one meets 25 ps. The spread over those six, 41 ps on the falling edge at 533 MHz, made a miss on a seventh draw likely, so `slave_delay_draws` runs twelve at 800 MHz: the six of `slave_delay` (the same seeds, so `signoff run` runs them once for both rows) and six more. It is the configuration's last row, so its six new runs start after every other row's. Six more at 533 MHz would add about 70 CPU minutes to a sign-off run near its time bound; those draws are recorded below from `signoff sim` instead.
+`slave_delay` takes six fixed-seed draws at each rate, and on the present draw every one meets 25 ps. The spread over those six, 41 ps on the falling edge at 533 MHz, made a miss on a seventh draw likely, so `slave_delay_draws` runs twelve at 800 MHz: the six of `slave_delay` (the same seeds, so `signoff run` runs them once for both rows) and six more. It is the configuration's last row, so its six new runs start after every other row's. Six more at 533 MHz would add about 56 CPU minutes to a sign-off run near its time bound; those draws are recorded below from `signoff sim` instead.
 
 `signoff sim signoff/sabrik.toml ms --corner tt --samples 12 --at fclk=800e6` on 2b95c88 (schematic). The error is the slave's delay less a quarter period, the larger of the pair's two codes on each output edge. Draws 1 to 6 read what the clean-clone CI run of a713987 read.
 
@@ -950,7 +950,26 @@ The slave ran 15 to 17 ps short of a quarter period with nominal devices, becaus
 | 11 | (0, 19)/(0, 18) | -24.21 | -14.42 | 3 | 481 |
 | 12 | (0, 14)/(0, 13) | +7.38 | -22.36 | 3 | 481 |
 
-Draw 7 misses by 8.1 ps on the falling output, and draws 10 and 11 keep less than 1.4 ps. Over the twelve draws the rising output reads -4.9 ps on average with 11.7 ps one sigma and the falling output -8.1 ps with 16.3 ps. The split between the edges spreads by 14.1 ps, but draw 10 is 23.7 ps late on both edges, so each edge's own source, not the split alone, sets the spread. With the mean at about 5 ps, every draw inside 25 ps at three sigma needs about 6.5 ps on each edge, 2.5 times less than the falling output's. The six new draws took 3,617 CPU seconds.
+Draw 7 misses by 8.1 ps on the falling output, and draws 10 and 11 keep less than 1.4 ps. Over the twelve draws the rising output reads -4.9 ps on average with 11.7 ps one sigma and the falling output -8.1 ps with 16.3 ps. The split between the edges spreads by 14.1 ps, but draw 10 is 23.7 ps late on both edges, so each edge's own source, not the split alone, sets the spread. With the mean at about 5 ps, every draw inside 25 ps at three sigma needs about 6.5 ps on each edge, 2.5 times less than the falling output's. The six new draws took 3,617 CPU seconds. In the clean-clone CI run of 329686d, which adds the row, every draw read the same figures, the six new draws took 2,135 CPU seconds, started 72 to 76 minutes in and, with the ms bench at 1.71 V, -40 C, ended the 83.4-minute run at 82 minutes; the row is unmet there with 33.09 ps and stands in `signoff/pending` with its three records.
+
+The same command at 533 MHz (`--at fclk=533.333e6`, on 2b95c88, schematic) misses on three of the twelve draws. Draws 1 to 6 read what the CI run of a713987 read; the nominal run reads -5.00 / -2.51 ps at (3, 15)/(3, 14).
+
+| Draw | Pair | Rising output (ps) | Falling output (ps) | Master runs | CPU (s) |
+|---|---|---|---|---|---|
+| 1 | (3, 18)/(3, 17) | -11.47 | -19.31 | 3 | 523 |
+| 2 | (3, 15)/(3, 14) | -7.68 | -11.20 | 7 | 786 |
+| 3 | (3, 14)/(3, 13) | -14.07 | -11.56 | 3 | 506 |
+| 4 | (3, 14)/(3, 13) | -2.03 | +22.08 | 3 | 465 |
+| 5 | (3, 16)/(3, 15) | -6.15 | -4.00 | 4 | 502 |
+| 6 | (3, 18)/(3, 17) | -7.59 | -16.27 | 4 | 562 |
+| 7 | (3, 21)/(3, 20) | -9.80 | **-34.43** | 9 | 880 |
+| 8 | (3, 16)/(3, 15) | -6.23 | -11.46 | 3 | 431 |
+| 9 | (3, 16)/(3, 15) | +3.80 | +3.05 | 5 | 616 |
+| 10 | (3, 13)/(3, 12) | **+26.27** | +24.56 | 3 | 462 |
+| 11 | (3, 17)/(3, 16) | -23.61 | -15.76 | 3 | 495 |
+| 12 | (3, 12)/(3, 11) | +7.87 | **-25.27** | 3 | 468 |
+
+The rising output reads -4.2 ps on average with 12.6 ps one sigma and the falling output -8.3 ps with 17.6 ps. Draws 7, 10 and 12 miss at 533 MHz as draw 7 does at 800 MHz, and draws 10 and 11 come within 1.4 ps at 800 MHz, so the same draws are the worst at both rates. The six new draws took 3,353 CPU seconds, which a sign-off run would add to the 800 MHz draws' 3,617 if the row ran both rates.
 
 #### Why matching the sources is out of reach on this fine line
 

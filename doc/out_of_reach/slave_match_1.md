@@ -18,7 +18,7 @@ Scratch deck of the slave alone (bias_ref, code_filter, the slave segment with i
 | L 0.3 um, W kept | 4.5 / 5.1 | 45.5 / 56.6 |
 | W x2, L 0.15 um | 8.1 / 11.5 | 62.1 / 68.2 |
 
-At a fixed current the spread follows the length, not the area: the sources sit well above threshold (at f = 31, tt, 25 C the pfet source's gate is 1.110 V below vdd and the nfet source's 1.049 V above vss, operating point of the ms bench's segment deck), where a wider device gains in threshold matching what it loses in overdrive. Twice the length halves the spread, which is what the twelve draws need: their falling output spreads by 16.3 ps one sigma at 800 MHz, and a mean error of about 5 ps plus three sigma stays inside 25 ps only below about 6.5 ps. Larger devices put a larger drain junction on the source's node, whose charge enters every edge whatever the code, so R collapses; at 0.3 um with W kept each source carries more current at every code than at 0.15 um, where drain-induced barrier lowering at its lower drain voltage held the current down, so R falls by a third.
+At a fixed current the spread follows the length, not the area: the sources sit well above threshold (at f = 31, tt, 25 C the pfet source's gate is 1.110 V below vdd and the nfet source's 1.049 V above vss, operating point of the ms bench's segment deck), where a wider device gains in threshold matching what it loses in overdrive. Twice the length halves the spread, which is what the twelve draws need: their falling output spreads by 16.3 ps one sigma at 800 MHz, and a mean error of about 5 ps plus three sigma stays inside 25 ps only below about 6.5 ps. Larger devices put a larger drain junction on the source's node, whose charge enters every edge whatever the code, so R collapses; at 0.3 um with W kept each source carries more current at every code than at 0.15 um, where drain-induced barrier lowering at its lower drain voltage held the current down, so R falls by a quarter to two fifths.
 
 ## Run
 

@@ -12,10 +12,10 @@ Line bench at every corner at -40, 25 and 125 C, nominal devices, schematic. The
 
 | Figure | 0.15 um, 34 units (as built) | 0.3 um, 26 units | 0.3 um, 28 units |
 |---|---|---|---|
-| R at tt, rise / fall (ps) | 73.5 / 74.1 | 72.2 / 72.4 | |
+| R at tt, rise / fall (ps) | 73.5 / 74.1 | 72.2 / 72.4 | not recorded |
 | Fine range at -40 C, tt / fast (coarse steps) | 1.338 / 1.449 | 1.191 / 1.181 | 1.04 at the lower point |
-| Largest fine step at slow, nominal (ps) | | 7.67 | |
-| Bias settling, 0 to 31, tt (ps) | 547.5 | 1,648 | |
+| Largest fine step at slow, nominal (ps) | not recorded | 7.67 | not recorded |
+| Bias settling, 0 to 31, tt (ps) | 547.5 | 1,648 | not recorded |
 | Code window at tt, 800 MHz, 125 C (ps) | +3.3 | -11.4 | -1.4 |
 
 A 0.3 um source follows the reference's current over temperature (13.88 / 11.34 / 9.885 uA at -40 / 25 / 125 C on a typical die): R at -40 C falls to 0.81 of R at 25 C, against 0.89 at 0.15 um, where drain-induced barrier lowering takes more of the source's current in the cold. The fine range's low point moves into the cold, below 1.2 coarse steps, while the largest step at slow, 125 C rises to 7.67 ps with nominal devices, against 8 ps for every mismatch sample. Fewer fixed units trade one against the other (one unit less raises both by about 4%). The gate area, twice as large, and the diodes' lower transconductance triple the bias settling after a code change, and the code window on a hot typical die closes.

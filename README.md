@@ -81,7 +81,7 @@ The closed loop locks at the typical corner at both rates, at slow, 533 MHz and 
 
 The power bench reads 10.67 mW at tt, 800 MHz against the specification's 10 mW (power bench, schematic, clean-clone CI run of a713987): 9.67 mW for the analog IP on transistors and 1.00 mW for the controller, which is a Liberty estimate from its synthesised netlist (Yosys on sky130_fd_sc_hd, Icarus activity over two tracking updates, OpenSTA with the tt Liberty). Of the analog part, the four master segments with their loads draw 6.62 mW, the slave path with the strobe buffer, its two dummy input stages and 100 fF 2.46 mW, pd, the guard and div8 0.43 mW and the bias reference 0.17 mW, and 3.40 mW of the total is static, nearly all of it the five DACs. `power` stands in `signoff/pending`. Before the power work the same bench read 16.18 mW (design notes, power).
 
-The slave meets `slave_delay` on its six fixed-seed draws at each rate (22.08 ps at worst, tt, 533 MHz, draw 4; ms bench, schematic, clean-clone CI run of a713987), but not over twelve draws at 800 MHz: draw 7 reads 33.09 ps on its falling output (`slave_delay_draws`, unmet, pending; ms bench, schematic, `signoff sim` on 2b95c88), and at 533 MHz, which the row leaves to a recorded run for CI's time, three of twelve draws miss, 34.43 ps at worst (same command). Each of the slave's output edges is timed by one 0.15 um current source in its starved stage, and over the twelve draws the falling output spreads by 16.3 ps and the rising by 11.7 ps, one sigma. Sources twice as long would halve that, but on this fine line they lose the fine range in the cold and triple the bias settling after a code change, and three recorded attempts (`doc/out_of_reach/slave_match_*.md`) found no length that keeps both (design notes, mismatch samples of the slave).
+The slave meets `slave_delay` on its six fixed-seed draws at each rate (22.08 ps at worst, tt, 533 MHz, draw 4), but not over twelve draws at 800 MHz: draw 7 reads 33.09 ps on its falling output (`slave_delay_draws`, unmet, pending; both from the ms bench, schematic, clean-clone CI runs of 329686d and 1a3f972). At 533 MHz, which the row leaves to a recorded run for CI's time, three of twelve draws miss, 34.43 ps at worst (ms bench, schematic, `signoff sim signoff/sabrik.toml ms --corner tt --samples 12 --at fclk=533.333e6` on 2b95c88). Each of the slave's output edges is timed by one 0.15 um current source in its starved stage, and over the twelve draws at 800 MHz the falling output spreads by 16.3 ps and the rising by 11.7 ps, one sigma (same CI runs). Sources twice as long would halve that, but on this fine line they lose the fine range in the cold and triple the bias settling after a code change, and three recorded attempts (`doc/out_of_reach/slave_match_*.md`) found no length that keeps both (design notes, mismatch samples of the slave).
 
 ### A typical die over temperature
 

@@ -14,7 +14,8 @@ xm3 iref3 iref3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=10 ad=0.1218 as=0.1218 
 xm4 iref4 iref4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DQS DRIVER
-* A segment's restoring inverter drives dqs into two input stages, as on every segment output.
+* A kit inverter and a copy of the restoring inverter drive dqs into two input stages, as on every
+* segment output; the edge is faster than a segment's own.
 rdqs dqs_src dqs_drive 50
 xdrvp dqs_n dqs_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xdrvn dqs_n dqs_drive 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98

@@ -478,3 +478,8 @@ The power version was read as built, with the line bench run at temperatures tha
      - Serious
      - Open: matching needs twice the source length, which loses cold fine range and slows the bias.
      - ``slave_delay_draws`` (ms bench), pending.
+   * - DR73
+     - README named a segment's output edge (69–71 ps) for ``ref`` and ``dqs``; the slave is centred for the benches' 31–36 ps edge.
+     - Moderate
+     - README names the benches' edge; slower edges make the slave late.
+     - None; documents only.

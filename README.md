@@ -2,9 +2,9 @@
 
 Sabrik is the read-strobe delay-locked loop of a DDR3 PHY on SKY130, for a 533 to 800 MHz clock (DDR3-1066 to DDR3-1600). A master line of four matched segments is locked to one clock period. Its codes set a fifth, slave segment, which delays DQS by a quarter period (313 to 469 ps) to centre it in the data eye. Supply is 1.8 V ±5% and the temperature range is -40 to 125 °C.
 
-Each segment inverts. A one-inverter input stage drives a 16-tap coarse chain of CMOS buffers behind a transmission-gate tap mux, and one current-starved stage, biased by a 5-bit DAC with 34 fixed units, drives a restoring inverter, whose edge is the interface edge for `ref` and `dqs`. The code latch takes the Gray code on the rising edge of the segment's output and changes the mux enables only after its falling edge. The bias reference sets its current from the threshold difference of a high-Vt and a low-Vt pfet across a res_high_po resistor, so the current is lower on slow silicon, where the coarse step is longer. The fine range goes as V/I against a coarse step that grows as the supply falls, so the reference's current does not rise as the supply falls: its core is nearly flat against the supply and falls by about a fifth from 25 to 125 °C (operating points of the cell alone on 57c3a8a, schematic, design notes). Two branches add to the core and the larger one wins: a top-up adds current above about 1.75 V when hot, where a typical die at 1.8 V needs it for F, and a boost lifts the core by 1/(1 - 2.4/16), about 18%, where the top-up is smaller, below 125 °C, where a typical die at 1.71 V needs it for its 800 MHz lock pair. The fine line's bias diodes sit in wells held by RC, with two small transconductors beside them, so at the 20 MHz of supply ripple, beyond the DAC mirrors' bandwidth, the starved stage slows down as the supply rises and cancels part of the CMOS delay's supply sensitivity (the supply-compensated segment). A range guard samples the master's midpoint and refuses the line only where pd also reads the master late, so at either end of the `ref` duty range it refuses exactly the lines whose shortest delay is already past a period, and the loop never locks on 2T. A SystemVerilog controller on ref/8 waits for the bias, reads the guard, acquires, learns the coarse carry and tracks one fine step every 16 cycles.
+Each segment inverts. A one-inverter input stage drives a 16-tap coarse chain of CMOS buffers behind a transmission-gate tap mux, and one current-starved stage, biased by a 5-bit DAC with 34 fixed units, drives a restoring inverter. The code latch takes the Gray code on the rising edge of the segment's output and changes the mux enables only after its falling edge. The bias reference sets its current from the threshold difference of a high-Vt and a low-Vt pfet across a res_high_po resistor, so the current is lower on slow silicon, where the coarse step is longer. The fine range goes as V/I against a coarse step that grows as the supply falls, so the reference's current does not rise as the supply falls: its core is nearly flat against the supply and falls by about a fifth from 25 to 125 °C (operating points of the cell alone on 57c3a8a, schematic, design notes). Two branches add to the core and the larger one wins: a top-up adds current above about 1.75 V when hot, where a typical die at 1.8 V needs it for F, and a boost lifts the core by 1/(1 - 2.4/16), about 18%, where the top-up is smaller, below 125 °C, where a typical die at 1.71 V needs it for its 800 MHz lock pair. The fine line's bias diodes sit in wells held by RC, with two small transconductors beside them, so at the 20 MHz of supply ripple, beyond the DAC mirrors' bandwidth, the starved stage slows down as the supply rises and cancels part of the CMOS delay's supply sensitivity (the supply-compensated segment). A range guard samples the master's midpoint and refuses the line only where pd also reads the master late, so at either end of the `ref` duty range it refuses exactly the lines whose shortest delay is already past a period, and the loop never locks on 2T. A SystemVerilog controller on ref/8 waits for the bias, reads the guard, acquires, learns the coarse carry and tracks one fine step every 16 cycles.
 
-`ref` is specified at 50 ± 1% duty, and `ref` and `dqs` must arrive with the edge of a segment's restoring inverter driving one input stage.
+`ref` is specified at 50 ± 1% duty. `ref` and `dqs` must arrive with the edge the benches drive: a kit inverter (pfet W 2 um, nfet W 1 um, L 0.15 um) driving a copy of the restoring inverter, an edge of 31 to 36 ps from 20 to 80% (scratch deck, tt, 533 MHz, schematic; design notes, mismatch samples of the slave), into one input stage. The slave rows (`slave_delay`, `slave_delay_draws`, `slave_delay_corners`) are measured with that edge in the ms bench; the ripple and strobe benches add a dummy input stage on `dqs`, and the strobe bench's kit inverter is 2.4/1.2 um. A slower edge makes the slave late. A segment's own output edge is 69 to 71 ps, and a segment fed by it is 4.4 ps slower on a rising input edge and 12.8 ps on a falling one (same deck, nominal devices). Draw 4 of `slave_delay` at 533 MHz keeps 2.9 ps on its falling output, which a rising `dqs` edge times, so with a segment's output edge on `ref` and `dqs` the slave fails `slave_delay` under mismatch (an estimate that adds the two runs at the same codes; the slave was not run with that edge).
 
 ## Block diagram
 

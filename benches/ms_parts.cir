@@ -1,7 +1,6 @@
 * BENCH DRIVER
 * A kit-device inverter behind the source resistor, then a copy of the restoring
-* inverter: the specified interface edge (31 to 36 ps, 20 to 80%), faster than a
-* segment's own output edge (69 to 71 ps).
+* inverter: the interface edge, faster than a segment's own output edge.
 .subckt ms_driver in out vdd vss
 xmp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -30,9 +30,9 @@ xmns ns vbn vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.
 .ends fine_stage
 
 * RESTORING INVERTER
-* Ends every segment. Behind the starved stage its edge is 69 to 71 ps (20 to
-* 80%); the benches drive ref and dqs through a kit inverter and a copy of it,
-* a 31 to 36 ps edge, which is the interface edge the slave is centred for.
+* Ends every segment. The benches drive ref and dqs through a kit inverter and
+* a copy of it, an edge faster than a segment's own; that is the interface edge
+* the slave is centred for.
 .subckt restore_inv a y vdd vss
 xmrip y a vdd vdd sky130_fd_pr__pfet_01v8 w=4.75 l=0.15 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 ; p/n ratio trims the segment's rise/fall split
 xmrin y a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
